@@ -1,0 +1,10 @@
+* clk_amp, behavioural
+*-------------------------------------------------------------------------------
+* clk_amp.spice  behavioural stand-in, linear amplifier
+*-------------------------------------------------------------------------------
+.subckt clk_amp inp inn outp outn ib vcc vss
+rib ib vss 11k
+bd d vss v = 0.4*tanh(2*(v(inp)-v(inn)))
+bp outp vss v = v(vcc) - 1.0 + 0.5*v(d)
+bn outn vss v = v(vcc) - 1.0 - 0.5*v(d)
+.ends clk_amp

@@ -1,0 +1,536 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# lane.py  lane bench: sampling phase, code choice, PRBS7 run
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import channel, measure, prbs, stimulus, waves     # noqa: E402
+
+UI          = 100e-12
+EDGE        = 25e-12
+CODE_STEP   = 200e-12 / 64
+SLICES      = 8
+UNITS       = 15            # cursor weight, tap weights are in fifteenths
+OFFSET_MID  = 31.5          # offset DAC code of zero offset, in LSB
+CAL_CODE    = 32            # interpolator code of the sampling-phase run
+LATE_EDGE   = 1.6e-9        # clock pads settle this long after the line delay
+STEP        = "1p"
+TMAX        = "2p"
+
+BLOCKS = ["rx_term", "sampler", "vic", "tap", "offset_dac", "latch", "cml2cmos",
+          "demux", "clk_amp", "interp", "div8", "phase_buf", "bias"]
+
+SUPPLIES = {
+    "vcc": ["vcc_term", "vcc_smp", "vcc_vic", "vcc_lat", "vcc_c2c", "vcc_amp", "vcc_int",
+            "vcc_div", "vcc_pb", "vcc_bias"],
+    "vdd": ["vdd_dac", "vdd_c2c", "vdd_dmx", "vdd_int", "vdd_bias"],
+}
+RETURNS = ["vss_tap", "vss_dac"]
+
+
+class LaneError(RuntimeError):
+    """A lane run that cannot give its figures."""
+
+
+# ------------------------------------------------------------------------------
+# Corner and run folder
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    vcc: float
+    vdd: float
+    header: Path
+    netlist: list
+    folder: Path
+    behavioural: bool = False
+    cpu: float = 0.0
+    figures: dict = field(default_factory=dict)
+
+
+def corner_from_environment(behavioural: bool) -> Corner:
+    """The corner that signoff set, or the typical one for a behavioural run."""
+    try:
+        name = os.environ["SIGNOFF_CORNER"]
+        vcc = float(os.environ["SIGNOFF_VCC"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = [Path(os.environ["SIGNOFF_NETLIST"])]
+    except KeyError as missing:
+        raise LaneError(f"environment variable {missing} is not set; run the bench through signoff") from None
+    if behavioural:
+        netlist = [ROOT / "benches" / "behavioural" / f"{block}.spice" for block in BLOCKS]
+    for path in [header, *netlist]:
+        if not path.is_file():
+            raise LaneError(f"missing file {path}")
+    return Corner(name, vcc, vdd, header, netlist, folder, behavioural)
+
+
+def lane_ports() -> list:
+    """Port names of the lane subcircuit, in order."""
+    text = (ROOT / "spice" / "lane.spice").read_text()
+    match = re.search(r"^\.subckt lane (.*?)\n(?!\+)", text, re.S | re.M)
+    if not match:
+        raise LaneError("spice/lane.spice has no .subckt lane line")
+    return match[1].replace("\n+", " ").split()
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def deck_head(corner: Corner, title: str, top: Path) -> list:
+    lines = [f"* {title} at {corner.name}", f".include {corner.header}"]
+    lines += [f".include {path}" for path in corner.netlist]
+    lines += [f".include {top}", f".include {ROOT / 'benches' / 'channel.spice'}",
+              f".include {ROOT / 'benches' / 'tx.spice'}"]
+    return lines
+
+
+def supply_lines(corner: Corner) -> list:
+    """Supplies, with a 0 V ammeter on every block group's supply net."""
+    lines = [f"vvcc vcc 0 {corner.vcc}", f"vvdd vdd 0 {corner.vdd}", f"vvtx vtx 0 {corner.vcc}"]
+    for rail, nets in SUPPLIES.items():
+        lines += [f"vam_{net} {rail} {net} 0" for net in nets]
+    lines += [f"vam_{net} {net} 0 0" for net in RETURNS]
+    return lines
+
+
+def level(bit: int, corner: Corner) -> str:
+    return f"{corner.vdd}" if bit else "0"
+
+
+def code_lines(codes: "Codes", corner: Corner) -> list:
+    """Code bits as DC levels, as the logic's registers drive them."""
+    lines = []
+    for index in range(6):
+        lines.append(f"vc{index} c{index} 0 {level((codes.interp >> index) & 1, corner)}")
+    for prefix, taps in (("ta", codes.taps_a), ("tb", codes.taps_b)):
+        for name, weight in zip(("pre", "po1", "po2"), taps):
+            magnitude, sign = abs(weight), int(weight < 0)
+            for index in range(4):
+                lines.append(f"v{prefix}{name}{index} {prefix}{name}{index} 0 "
+                             f"{level((magnitude >> index) & 1, corner)}")
+            lines.append(f"v{prefix}{name}s {prefix}{name}s 0 {level(sign, corner)}")
+    for slice_ in range(SLICES):
+        for index in range(6):
+            lines.append(f"vo{slice_}{index} o{slice_}{index} 0 "
+                         f"{level((codes.offsets[slice_] >> index) & 1, corner)}")
+    lines += [f"ven_data en_data 0 {corner.vdd}", f"ven_clk en_clk 0 {corner.vdd}"]
+    return lines
+
+
+def transmitter_lines(data_channel: bool) -> list:
+    """Bench transmitters, the clocks through their channels, the data through its own or straight to the pads."""
+    lines = ["xtxd ctl_data dtxp dtxn vtx 0 tx", "xtxi ctl_clki itxp itxn vtx 0 tx",
+             "xtxq ctl_clkq qtxp qtxn vtx 0 tx"]
+    for tx, pad in (("itx", "ci"), ("qtx", "cq")):
+        lines += [f"xch{pad}p {tx}p {pad}p 0 channel", f"xch{pad}n {tx}n {pad}n 0 channel"]
+    if data_channel:
+        lines += ["xchdp dtxp dp 0 channel", "xchdn dtxn dn 0 channel"]
+    else:
+        lines += ["rdirp dtxp dp 0.01", "rdirn dtxn dn 0.01"]
+    return lines
+
+
+def lane_instance(top: str = "lane") -> str:
+    ports = ["0" if port == "vss" else port for port in lane_ports()]
+    return f"xlane {' '.join(ports)} {top}"
+
+
+def divider_start(corner: Corner) -> list:
+    """The dividers have no reset, so the run picks one start state."""
+    path = ROOT / "benches" / "lane_start.spice"
+    return [f".include {path}"] if path.is_file() and not corner.behavioural else []
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def run_ngspice(corner: Corner, name: str, lines: list) -> str:
+    """Run one deck in the corner's folder; any ngspice error stops the bench."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    corner.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log.write_text(done.stdout)
+    fatal = [line for line in done.stdout.splitlines()
+             if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                          r"no such command|Unable to open|is not a valid .* line|Undefined parameter", line)]
+    if done.returncode != 0 or fatal:
+        raise LaneError(f"ngspice failed on {name} at {corner.name}: {fatal[:3] or done.returncode}; see {log}")
+    return done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Sampling phase run
+# ------------------------------------------------------------------------------
+
+# The data pad is held at -RAMP_SPAN / 2, ramps linearly to +RAMP_SPAN / 2 and
+# holds again, while the forwarded clock runs through its channels. Each held
+# value maps back to the instant at which its sampler saw the pad. The two flat
+# levels give every sampler's gain and offset, and slice 0's summing node at
+# its decision instants gives the slice gain.
+
+RAMP_SPAN  = 0.3            # fraction of the transmitter's full swing, each way
+FLAT       = 1.2e-9
+RAMP       = 1.6e-9
+
+
+@dataclass
+class Sampling:
+    instants: np.ndarray    # effective sampling instant of each slice, one period, s
+    gain: float             # hold node over pad, differential
+    slice_gain: float       # summing node over pad per tap unit
+    offset_mv: float        # slice 0 summing-node offset at zero input
+    lsb_mv: float
+    skew: float             # sampling instant of slice 0 after the clock pad's rising crossing
+
+
+def front_subckt(corner: Corner) -> Path:
+    """The lane without the demultiplexer and slices 1 to 7's summing stages."""
+    keep = re.compile(r"^x(term[diq]|amp[iq]|interp|div|pb\d|smp\d|vic\d|bias|t(pre|cur|po1|po2)0|dac0|lat0|cd0)\s")
+    logical = []
+    for line in (ROOT / "spice" / "lane.spice").read_text().splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    body = []
+    for line in logical:
+        if line.startswith(".subckt lane "):
+            line = line.replace(".subckt lane ", ".subckt lane_front ", 1)
+        elif line.startswith(".ends"):
+            line = ".ends lane_front"
+        elif line.startswith("x") and not keep.match(line):
+            continue
+        body.append(line)
+    path = corner.folder / "lane_front.spice"
+    path.write_text("\n".join(body) + "\n")
+    return path
+
+
+def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
+    delay = channel.ladder().delay
+    start = delay + LATE_EDGE
+    ramp_start = start + FLAT
+    stop = ramp_start + RAMP + 1.5 * FLAT
+
+    top = front_subckt(corner)
+    lines = deck_head(corner, "sampling phase", top)
+    lines += supply_lines(corner) + code_lines(codes, corner)
+    lines += transmitter_lines(data_channel=False)
+    lines += clock_lines(stop)
+    low, high = 0.5 - RAMP_SPAN, 0.5 + RAMP_SPAN
+    lines.append(f"vctl_data ctl_data 0 pwl(0 {low} {ramp_start:.6e} {low} "
+                 f"{ramp_start + RAMP:.6e} {high} {stop:.6e} {high})")
+    lines += divider_start(corner)
+    lines.append(lane_instance("lane_front"))
+
+    # no demultiplexer here, so the interpolator's retiming clock comes from the bench
+    lines.append(f"vclk312 clk312 0 pulse(0 {corner.vdd} 0 25p 25p 1.575n 3.2n)")
+    lines += [f"rq{index} q{index} 0 1meg" for index in range(32)]
+    saved = ["v(dp)", "v(dn)", "v(cip)", "v(cin)", "v(xlane.sp0)", "v(xlane.sn0)",
+             "v(xlane.latp0)", "v(xlane.latn0)"]
+    for slice_ in range(SLICES):
+        saved += [f"v(xlane.trkp{slice_})", f"v(xlane.trkn{slice_})",
+                  f"v(xlane.hp{slice_})", f"v(xlane.hn{slice_})"]
+    lines += [f".tran {STEP} {stop:.6e} 0 {TMAX}", ".control", "run",
+              "set wr_vecnames", "set wr_singlescale",
+              "wrdata sampling.txt " + " ".join(saved), ".endc"]
+    run_ngspice(corner, "sampling", lines)
+    wave = waves.read_wrdata(corner.folder / "sampling.txt")
+    return sampling_figures(wave, ramp_start, corner)
+
+
+def sampling_figures(wave, ramp_start: float, corner: Corner) -> Sampling:
+    time = wave.time
+    pad = wave["v(dp)"] - wave["v(dn)"]
+    ramp_stop = ramp_start + RAMP
+    instants = np.zeros(SLICES)
+    gains = []
+    for slice_ in range(SLICES):
+        clock = wave[f"v(xlane.trkp{slice_})"] - wave[f"v(xlane.trkn{slice_})"]
+        held = wave[f"v(xlane.hp{slice_})"] - wave[f"v(xlane.hn{slice_})"]
+        holds = waves.crossings(time, clock, 0.0, "falling")
+        readout = holds + 2 * UI
+        before = holds[(readout < ramp_start) & (holds > ramp_start - FLAT)]
+        after = holds[(holds > ramp_stop + 3 * UI) & (readout < time[-1])]
+        during = holds[(holds > ramp_start + 2 * UI) & (holds < ramp_stop - 2 * UI)]
+        if not (len(before) and len(after) and len(during)):
+            raise LaneError(f"slice {slice_}: too few hold instants in the sampling run")
+        low = waves.values_at(time, held, before[-1:] + 2 * UI)[0]
+        high = waves.values_at(time, held, after[:1] + 2 * UI)[0]
+        pad_low = waves.values_at(time, pad, before[-1:])[0]
+        pad_high = waves.values_at(time, pad, after[:1])[0]
+        gain = (high - low) / (pad_high - pad_low)
+        if not gain > 0.3:
+            raise LaneError(f"slice {slice_}: sampler gain {gain:.3f} is too low to read the ramp")
+        gains.append(gain)
+
+        # pad level seen by the sampler, mapped back to the instant on the ramp
+        seen = pad_low + (waves.values_at(time, held, during + 2 * UI) - low) / gain
+        window = (time > ramp_start) & (time < ramp_stop)
+        effective = np.interp(seen, pad[window], time[window])
+        instants[slice_] = np.median((effective - ramp_start) % (SLICES * UI))
+
+    clock_pad = wave["v(cip)"] - wave["v(cin)"]
+    rising = waves.crossings(time, clock_pad, 0.0, "rising")
+    reference = rising[rising > ramp_start - FLAT][0]
+    skew = (instants[0] + ramp_start - reference) % (SLICES * UI)
+
+    # slice 0 at its decisions, both flat levels
+    decision = waves.crossings(time, wave["v(xlane.latp0)"] - wave["v(xlane.latn0)"], 0.0, "rising")
+    summing = wave["v(xlane.sp0)"] - wave["v(xlane.sn0)"]
+    low_decisions = decision[(decision < ramp_start) & (decision > ramp_start - FLAT)]
+    high_decisions = decision[(decision > ramp_stop + 5 * UI) & (decision < time[-1])]
+    if not (len(low_decisions) and len(high_decisions)):
+        raise LaneError("slice 0 made no decision on a flat level")
+    sum_low = waves.values_at(time, summing, low_decisions[-1:])[0]
+    sum_high = waves.values_at(time, summing, high_decisions[:1])[0]
+    pad_low = waves.values_at(time, pad, low_decisions[-1:])[0]
+    pad_high = waves.values_at(time, pad, high_decisions[:1])[0]
+    slice_gain = (sum_high - sum_low) / (pad_high - pad_low) / UNITS
+    offset = (sum_high + sum_low) / 2 - slice_gain * UNITS * (pad_high + pad_low) / 2
+    return Sampling(instants=(instants + ramp_start) % (SLICES * UI), gain=float(np.mean(gains)),
+                    slice_gain=float(slice_gain), offset_mv=1e3 * float(offset), lsb_mv=LSB_MV,
+                    skew=float(skew))
+
+
+LSB_MV = 6.0                # offset DAC step at the latch input, design value
+
+
+# ------------------------------------------------------------------------------
+# Code choice
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Codes:
+    interp: int = CAL_CODE
+    taps_a: tuple = (0, 0, 0)         # pre, first post, second post, in fifteenths
+    taps_b: tuple = (0, 0, 0)
+    offsets: list = field(default_factory=lambda: [32] * SLICES)
+
+
+def clock_lines(stop: float) -> list:
+    """Forwarded clock, I and Q, running from the first bit to the end of the run."""
+    count = int(np.ceil(stop / UI)) + 2
+    lines = []
+    for name, shift in (("ctl_clki", 0.0), ("ctl_clkq", stimulus.QUADRATURE)):
+        times, values = stimulus.pwl_points(stimulus.clock_bits(count), start=UI + shift)
+        lines += stimulus.pwl_source(name, name, "0", times, values).splitlines()
+    return lines
+
+
+def data_lines(count: int) -> list:
+    """PRBS7 from its fixed seed, bit n centred on UI + (n + 0.5) UI at the transmitter."""
+    times, values = stimulus.pwl_points(stimulus.data_bits(count), start=UI)
+    return stimulus.pwl_source("ctl_data", "ctl_data", "0", times, values).splitlines()
+
+
+def pulse_samples(instant: float) -> tuple:
+    """Symbol response at instant + m UI for m = -4 .. 12, and the cursor's bit index."""
+    times, pulse = channel.pulse_response(UI, EDGE, step=0.25e-12)
+    symbol = pulse / 2
+    peak = times[np.argmax(symbol)]
+    # bit n starts at UI + n UI, so its cursor lands near UI + n UI + peak
+    bit = int(round((instant - UI - peak) / UI))
+    offsets = np.arange(-4, 13)
+    samples = np.interp(instant - UI - bit * UI + offsets * UI, times, symbol, left=0.0, right=0.0)
+    return offsets, samples, bit
+
+
+def zero_forcing(offsets: np.ndarray, samples: np.ndarray) -> tuple:
+    """Pre and two post taps, in fifteenths of the cursor, forcing h(-1), h(1), h(2) to zero."""
+    h = dict(zip(offsets.tolist(), samples.tolist()))
+    lags = (-1, 0, 1, 2)                    # tap on sampler k+1 is lag -1
+    matrix = np.array([[h.get(d - lag, 0.0) for lag in (-1, 1, 2)] for d in (-1, 1, 2)])
+    target = -UNITS * np.array([h.get(d, 0.0) for d in (-1, 1, 2)])
+    weights = np.linalg.solve(matrix, target)
+    taps = tuple(int(np.clip(round(w), -15, 15)) for w in weights)
+    return taps
+
+
+def equalised(offsets: np.ndarray, samples: np.ndarray, taps: tuple) -> dict:
+    h = dict(zip(offsets.tolist(), samples.tolist()))
+    weights = {-1: taps[0], 0: UNITS, 1: taps[1], 2: taps[2]}
+    return {d: sum(w * h.get(d - lag, 0.0) for lag, w in weights.items()) for d in range(-3, 11)}
+
+
+def choose_codes(sampling: Sampling, base: Codes) -> tuple:
+    """Interpolator code and shared taps that open the equalised eye most, with offset trim."""
+    best = None
+    for code in range(64):
+        shift = (code - base.interp) * CODE_STEP
+        instants = sampling.instants + shift
+        per_slice = [pulse_samples(t) for t in instants]
+        mean = np.mean([samples for _, samples, _ in per_slice], axis=0)
+        offsets = per_slice[0][0]
+        taps = zero_forcing(offsets, mean)
+        worst = min(opening(equalised(offsets, samples, taps)) for _, samples, _ in per_slice)
+        if best is None or worst > best[0]:
+            best = (worst, code, taps)
+    opening_units, code, taps = best
+    trim = int(round(OFFSET_MID - (sampling.offset_mv / sampling.lsb_mv - (base.offsets[0] - OFFSET_MID))))
+    trim = int(np.clip(trim, 0, 63))
+    return Codes(interp=code, taps_a=taps, taps_b=taps, offsets=[trim] * SLICES), opening_units
+
+
+def opening(response: dict) -> float:
+    return response[0] - sum(abs(v) for d, v in response.items() if d != 0)
+
+
+# ------------------------------------------------------------------------------
+# Whole-lane run
+# ------------------------------------------------------------------------------
+
+WORDS_COMPARED = 5          # 32-bit words after the warm-up
+WARMUP         = 3.4e-9     # after the clock's arrival, pipeline and demultiplexer filled
+
+
+def lane_run(corner: Corner, codes: Codes):
+    settle = channel.ladder().delay + LATE_EDGE + WARMUP
+    stop = settle + (WORDS_COMPARED + 0.5) * 32 * UI
+    count = int(np.ceil(stop / UI)) + 2
+
+    lines = deck_head(corner, "lane", ROOT / "spice" / "lane.spice")
+    lines += supply_lines(corner) + code_lines(codes, corner)
+    lines += transmitter_lines(data_channel=True) + clock_lines(stop) + data_lines(count)
+    lines += divider_start(corner)
+    lines.append(lane_instance())
+
+    saved = [f"v(q{index})" for index in range(32)] + ["v(clk312)", "v(dp)", "v(dn)"]
+    for slice_ in range(SLICES):
+        saved += [f"v(xlane.sp{slice_})", f"v(xlane.sn{slice_})",
+                  f"v(xlane.latp{slice_})", f"v(xlane.latn{slice_})"]
+    saved += ["i(vvcc)", "i(vvdd)"] + [f"i(vam_{net})" for nets in SUPPLIES.values() for net in nets]
+    saved += [f"i(vam_{net})" for net in RETURNS]
+    lines += [".save " + " ".join(saved)]
+    lines += [f".tran {STEP} {stop:.6e} 0 {TMAX}", ".control", "run",
+              "set wr_vecnames", "set wr_singlescale",
+              "wrdata lane.txt " + " ".join(saved), ".endc"]
+    run_ngspice(corner, "lane", lines)
+    return waves.read_wrdata(corner.folder / "lane.txt"), settle, stop
+
+
+def decisions(wave, settle: float) -> tuple:
+    """Summing-node differential voltage at every latch decision after settle, in time order."""
+    instants, volts = [], []
+    for slice_ in range(SLICES):
+        clock = wave[f"v(xlane.latp{slice_})"] - wave[f"v(xlane.latn{slice_})"]
+        summing = wave[f"v(xlane.sp{slice_})"] - wave[f"v(xlane.sn{slice_})"]
+        edges = waves.crossings(wave.time, clock, 0.0, "rising")
+        edges = edges[edges > settle]
+        instants.append(edges)
+        volts.append(waves.values_at(wave.time, summing, edges))
+    instants, volts = np.concatenate(instants), np.concatenate(volts)
+    order = np.argsort(instants)
+    instants, volts = instants[order], volts[order]
+    gaps = np.diff(instants)
+    if len(gaps) == 0 or np.max(np.abs(gaps - UI)) > 0.25 * UI:
+        raise LaneError("latch decisions are not one a UI; a latch clock is missing or doubled")
+    return instants, volts
+
+
+def lane_figures(wave, settle: float, stop: float, corner: Corner) -> dict:
+    pattern = prbs.prbs7_period()
+    time = wave.time
+    q = np.array([wave[f"v(q{index})"] for index in range(32)])
+    clock = wave["v(clk312)"]
+    edges = waves.crossings(time, clock - corner.vdd / 2, 0.0, "rising")
+    received = measure.sample_word_bus(time, q, clock, corner.vdd)
+    if received.size != 32 * edges.size:
+        raise LaneError(f"{received.size} bits read at {edges.size} word clock edges")
+    received = received[32 * int(np.count_nonzero(edges < settle)):]
+    if received.size < 127:
+        raise LaneError(f"only {received.size} bits after the warm-up")
+    match = measure.correlate_pattern(received, pattern)
+    if match.peak < 0:
+        raise LaneError(f"the received word is inverted (correlation {match.peak:.3f})")
+    errors, bits = measure.count_errors(received, pattern, match.offset)
+
+    instants, volts = decisions(wave, settle)
+    signs = (volts > 0).astype(int)
+    latch_match = measure.correlate_pattern(signs, pattern)
+    sent = pattern[(np.arange(signs.size) + latch_match.offset) % pattern.size]
+    eye = measure.eye_height_mv(volts, sent)
+
+    start, end = settle, min(stop, time[-1])
+    supplies = {"vcc": (corner.vcc, -wave["i(vvcc)"]), "vdd": (corner.vdd, -wave["i(vvdd)"])}
+    energy = measure.energy_per_bit_pj(time, supplies, 1 / UI, start, end)
+    branches = {net: wave[f"i(vam_{net})"] for nets in SUPPLIES.values() for net in nets}
+    branches.update({net: wave[f"i(vam_{net})"] for net in RETURNS})
+    currents = measure.mean_currents_ma(time, branches, start, end)
+    currents["vcc_lat"] -= currents["vss_tap"] + currents["vss_dac"]
+
+    figures = {"errors": errors, "bits": bits, "offset": match.offset, "correlation": match.peak,
+               "decisions": int(signs.size), "eye_mv": eye, "energy_pj": energy}
+    figures.update({f"i_{net}_ma": value for net, value in currents.items()})
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def show(name: str, value) -> None:
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description="Drole lane bench at the corner that signoff sets.")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="stand-in blocks from benches/behavioural, for the bench itself only")
+    arguments = parser.parse_args()
+    try:
+        corner = corner_from_environment(arguments.behavioural)
+        base = Codes()
+        sampling = sampling_run(corner, base)
+        show("sampler_gain", sampling.gain)
+        show("slice_gain", sampling.slice_gain)
+        show("t_skew_ps", 1e12 * sampling.skew)
+        for slice_, instant in enumerate(sampling.instants):
+            show(f"sampling_ps_{slice_}", 1e12 * instant)
+        ordered = np.sort(sampling.instants)
+        spacing = np.diff(np.concatenate([ordered, ordered[:1] + SLICES * UI]))
+        show("sampling_spacing_error_ps", 1e12 * float(np.max(np.abs(spacing - UI))))
+        show("offset_zero_input_mv", sampling.offset_mv)
+
+        codes, opening_units = choose_codes(sampling, base)
+        show("interp_code", codes.interp)
+        for name, weight in zip(("tap_pre", "tap_post1", "tap_post2"), codes.taps_a):
+            show(name, weight)
+        show("offset_code", codes.offsets[0])
+        show("predicted_opening", opening_units / UNITS)
+
+        wave, settle, stop = lane_run(corner, codes)
+        for name, value in lane_figures(wave, settle, stop, corner).items():
+            show(name, value)
+        show("cpu_s", corner.cpu)
+    except (LaneError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

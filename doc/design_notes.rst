@@ -1,0 +1,133 @@
+=====================================
+Drole receive lane: design notes
+=====================================
+
+1 Signal path
+=============
+
+The data pad feeds eight switched-follower track-and-hold samplers. Each held
+sample drives an emitter-degenerated V-to-I converter (VIC) whose collector
+currents flow through two diode-connected npn13G2 devices hung from vcc. The
+diode voltages are the mirror rails. Every tap is a translinear gain cell: an
+npn13G2 pair whose bases sit on the rails of one VIC, so that its collector
+currents copy the VIC's current ratio exactly, scaled by the pair's own tail.
+The tail is a 4-bit binary current DAC. A sign bit steers the whole tail into
+a straight or a crossed pair, and a leg whose bit is clear is steered into a
+neutral pair at the summing node, so the summing-node common mode does not
+depend on the codes. The four taps of a slice and its offset DAC sink current
+from two load resistors to vcc, which are also the loads of the regenerative
+current latch.
+
+The tap weight is set by the tail current alone, so it is linear in the code
+and independent of temperature. The cursor tap runs at code 15 with the sign
+clear, so tap weights are in fifteenths of the cursor.
+
+2 Level plan
+============
+
+All levels are at tt unless noted, and hold at slow_cold (vcc 2.375 V, -40 C,
+highest VBE) and fast_cold (vcc 2.625 V, -40 C). VBE is about 0.89 V at -40 C,
+0.85 V at 27 C and 0.73 V at 125 C for the currents used.
+
+The table below gives the nominal level of every shared net.
+
+=====================  ==============================  =====================================
+Net                    Level                           Note
+=====================  ==============================  =====================================
+data and clock pads    vcc - 0.2 V common mode         +-0.2 V per side at DC, 50 mV less
+                                                       common mode from the samplers' hold
+                                                       pull-down
+hold node (sampler     pad - VBE (0.8 mA, Nx = 2)      1.0 V at slow_cold, lowest input
+outp/outn)
+VIC emitters           hold node - VBE                 at least 0.15 V across each tail
+rails (VIC railp/n)    vcc - VBE                       diode from vcc, 0.6 mA per side
+tap pair emitters      rail - VBE                      about 0.65 V at slow_cold
+summing nodes          vcc - 0.2 to vcc - 1.0 V        load resistors in the latch
+trk and lat clocks     high vcc - 1.15 V, low          differential, 25 ps edges
+                       vcc - 1.55 V
+div8 phases            common mode vcc - 1.0 V,        4 complementary pairs
+                       at least 300 mV per side
+=====================  ==============================  =====================================
+
+3 Clocking
+==========
+
+The divider's phases are numbered so that phase j (ph_j) rises at
+T0 + 100 ps x j and stays high for 400 ps in every 800 ps period. ph_(j+4) is the
+complement of ph_j. Slice k then works on the instants below.
+
+================  ===============================  ===============================
+Event             Time                             Formed from
+================  ===============================  ===============================
+sampler k tracks  T0 + 100k + 100 to T0 + 100k     ph_k AND ph_(k+1)
+                  + 400 ps
+sampler k holds   t_k = T0 + 100k + 400 ps, for    falling edge of ph_k
+                  500 ps
+latch k decides   t_k + 250 ps, holds 400 ps       mid-phase of ph_(k+6) and
+                                                   ph_(k+7)
+capture of d_k    rising edge of ck_k              ph_k through cml2cmos
+================  ===============================  ===============================
+
+Slice k takes its pre-cursor from VIC k+1, its cursor from VIC k and its two
+post-cursors from VICs k-1 and k-2, indices modulo 8.
+
+4 Block interfaces
+==================
+
+The table below lists every block, its ports in order and its budget at tt.
+Currents marked ib are 50 uA reference currents that the bias block sources
+into the block, where a diode-connected sg13_lv_nmos sinks them.
+
+The unit current source is sg13_lv_nmos w=2u l=0.5u at 50 uA (VGS about
+0.56 V at tt, saturated above 0.25 V). nb is the gate voltage of that unit
+connected as a diode.
+
+===========  =====  ==================================================  ====================================
+Block        Count  Ports                                               Budget
+===========  =====  ==================================================  ====================================
+rx_term      3      padp padn outp outn vcc vss                         rsil 50 ohm per side to vcc, 200 fF
+                                                                        of pad and ESD per side
+sampler      8      inp inn trkp trkn outp outn ib vcc vss              0.8 mA track, 0.4 mA hold per side
+vic          8      inp inn railp railn ib vcc vss                      0.6 mA per side, rails are diodes
+                                                                        from vcc
+tap          32     railp railn sump sumn neu b0 b1 b2 b3 sgn nb vref   50 uA unit, legs of 1, 2, 4 and 8
+                    vss                                                 units
+offset_dac   8      sump sumn o0 o1 o2 o3 o4 o5 ib vcc vdd vss          offset binary, LSB at most 6 mV
+latch        8      sump sumn neu latp latn ib vcc vss                  load resistors, neutral pair,
+                                                                        1.5 mA
+cml2cmos     16     inp inn out vcc vdd vss                             0.5 mA
+demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four
+clk_amp      2      inp inn outp outn ib vcc vss                        3 mA, linear
+interp       1      ip in qp qn outp outn c0..c5 ck ib vcc vdd vss      5 mA, limiter to div8
+div8         1      clkp clkn ph0..ph7 ib vcc vss                       four CML latches, 8 mA
+phase_buf    8      ap an bp bn cp cn dp dn trkp trkn latp latn ib      track clock and mid-phase latch
+                    vcc vss                                             clock
+bias         1      en_data en_clk ... vcc vdd vss                      reference, nb and vref, gated groups
+===========  =====  ==================================================  ====================================
+
+5 Parts not yet built
+=====================
+
+The rules below bind the parts that are still on the pending list.
+
+Idle. In idle the sampler, VIC, tap and latch currents stop. The sampler's
+follower bases must then stay pulled down and a small VIC current must keep
+flowing, so that neither the hold node nor the VIC emitters float up to the
+pad. Otherwise the VIC tail drains reach about 1.5 V at tt and 1.9 V at the
+fast-hot point, beyond the 1.32 V that an sg13_lv device may see. An idle and
+wake transistor deck checks the device voltages at the fast-hot point.
+
+Wake. The bias, sampler, VIC, tap and latch are simulated from idle to settled
+at every corner, and the measured settling time of gain and offset is an input
+of the model's wake run, so that the wake row sees the analog restart and not
+only the logic's latency.
+
+Margin scan. The code stepper keeps a signed count of interpolator turns, and
+every scan returns to the trained code with zero net turns, because one turn
+moves every slice by two bits. The logic bench checks the word framing after a
+scan.
+
+PRBS checker. Every all-zero 128-bit word counts as errored, for PRBS7 and
+PRBS31, and centring and the margin scan use that count, because a
+self-synchronising checker predicts zeros from zeros and would call a dead lane
+error-free.

@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------------------
+# test_prbs.py  PRBS sequences and ctl PWL sources
+# ------------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+
+from model.prbs import prbs7, prbs7_period, prbs31
+from model.stimulus import QUADRATURE, clock_bits, lane_sources, pwl_points, pwl_source
+
+
+def bits(text: str) -> np.ndarray:
+    return np.array([int(character) for character in text if character in "01"])
+
+
+def windows(sequence: np.ndarray, width: int) -> np.ndarray:
+    """Every width-bit window as an integer."""
+    count = sequence.size - width + 1
+    values = np.zeros(count, dtype=np.int64)
+    for k in range(width):
+        values = (values << 1) | sequence[k:k + count].astype(np.int64)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# PRBS7
+# ------------------------------------------------------------------------------
+
+# Worked by hand from b[n] = b[n - 6] XOR b[n - 7], the seed being the first
+# seven bits.
+
+def test_prbs7_from_all_ones():
+    assert np.array_equal(prbs7(28, 0x7F), bits("1111111 0000001 0000011 0000101"))
+
+
+def test_prbs7_from_one():
+    assert np.array_equal(prbs7(21, 0x01), bits("0000001 0000011 0000101"))
+
+
+def test_prbs7_period():
+    period = prbs7_period()
+    assert period.size == 127 and period.sum() == 64
+    assert np.array_equal(prbs7(381)[127:254], period)
+    assert np.array_equal(prbs7(381)[254:], period)
+    assert np.unique(windows(np.concatenate([period, period[:6]]), 7)).size == 127
+
+
+def test_prbs7_recurrence():
+    sequence = prbs7(1000, 0x35).astype(int)
+    assert np.array_equal(sequence[7:], sequence[1:-6] ^ sequence[:-7])
+
+
+def test_short_count_is_the_seed():
+    assert np.array_equal(prbs7(3, 0x7F), [1, 1, 1])
+    assert prbs7(0).size == 0
+
+
+# ------------------------------------------------------------------------------
+# PRBS31
+# ------------------------------------------------------------------------------
+
+def test_prbs31_from_one():
+    # ones where exactly one of b[n - 28] and b[n - 31] is one, by hand
+    expected = np.zeros(96, dtype=int)
+    expected[[30, 58, 61, 86, 92]] = 1
+    assert np.array_equal(prbs31(96, 1), expected)
+
+
+def test_prbs31_recurrence_and_no_short_period():
+    sequence = prbs31(100_000, 0x5A5A5A5A).astype(int)
+    assert np.array_equal(sequence[31:], sequence[3:-28] ^ sequence[:-31])
+    assert np.unique(windows(sequence, 31)).size == sequence.size - 30
+    assert 0.49 < sequence.mean() < 0.51
+
+
+# ------------------------------------------------------------------------------
+# bad seeds and counts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("generator, seed", [(prbs7, 0), (prbs31, 0), (prbs7, 1 << 7), (prbs31, 1 << 31),
+                                             (prbs7, -1), (prbs7, 1.5)])
+def test_bad_seed_raises(generator, seed):
+    with pytest.raises(ValueError):
+        generator(10, seed)
+
+
+def test_negative_count_raises():
+    with pytest.raises(ValueError):
+        prbs7(-1)
+
+
+# ------------------------------------------------------------------------------
+# PWL corners
+# ------------------------------------------------------------------------------
+
+def test_pwl_corners():
+    times, values = pwl_points([0, 1, 1, 0, 1], start=200e-12)
+    # ramps of 31.25 ps centred on the bit boundaries at 300, 500 and 600 ps
+    expected = [(0.0, 0), (284.375, 0), (315.625, 1), (484.375, 1), (515.625, 0),
+                (584.375, 0), (615.625, 1), (700.0, 1)]
+    assert np.allclose(times * 1e12, [time for time, _ in expected], atol=1e-9)
+    assert np.array_equal(values, [value for _, value in expected])
+
+
+def test_pwl_levels_and_edge():
+    sent = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    start, ui = 150e-12, 100e-12
+    times, values = pwl_points(sent, start, low=-0.5, high=0.5)
+    centres = start + (np.arange(sent.size) + 0.5) * ui
+    assert np.allclose(np.interp(centres, times, values), sent - 0.5)
+    assert np.allclose(np.interp(start + 3 * ui, times, values), 0.0)
+
+    # 10-90 % of the rising edge at bit 3
+    fine = np.linspace(start + 2.5 * ui, start + 3.5 * ui, 100001)
+    wave = np.interp(fine, times, values)
+    rise = fine[np.argmax(wave >= 0.4)] - fine[np.argmax(wave >= -0.4)]
+    assert rise == pytest.approx(25e-12, abs=0.01e-12)
+
+
+def test_pwl_rejects_bad_input():
+    with pytest.raises(ValueError):
+        pwl_points([0, 2, 1], 100e-12)
+    with pytest.raises(ValueError):
+        pwl_points([], 100e-12)
+    with pytest.raises(ValueError):
+        pwl_points([0, 1], 100e-12, ui=100e-12, edge=90e-12)
+    with pytest.raises(ValueError):
+        pwl_points([0, 1], 10e-12)
+
+
+# ------------------------------------------------------------------------------
+# source cards and the lane's three sources
+# ------------------------------------------------------------------------------
+
+def parse_cards(text: str) -> dict[str, tuple[str, np.ndarray, np.ndarray]]:
+    cards = {}
+    for match in re.finditer(r"^V(\w+) (\w+) 0 PWL\(\n((?:\+ .*\n)+)", text, re.MULTILINE):
+        numbers = match.group(3).replace("+", " ").replace(")", " ").replace("p", "e-12").split()
+        pairs = np.array(numbers, dtype=float).reshape(-1, 2)
+        cards[match.group(1)] = (match.group(2), pairs[:, 0], pairs[:, 1])
+    return cards
+
+
+def rising_crossings(times, values, level=0.5) -> np.ndarray:
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return times[index] + (level - values[index]) * (times[index + 1] - times[index]) / (values[index + 1] - values[index])
+
+
+def test_source_card_round_trip():
+    times, values = pwl_points([1, 0, 1], 100e-12)
+    card = pwl_source("x", "a", "0", times, values)
+    assert card.startswith("Vx a 0 PWL(\n") and card.endswith("+ )\n")
+    _, parsed_times, parsed_values = parse_cards(card)["x"]
+    assert np.allclose(parsed_times, times, atol=1e-16) and np.array_equal(parsed_values, values)
+
+
+def test_lane_sources():
+    start, clock_start = 300e-12, 100e-12
+    cards = parse_cards(lane_sources(40, start, clock_start))
+    assert set(cards) == {"data", "clki", "clkq"}
+    assert [cards[name][0] for name in ("data", "clki", "clkq")] == ["ctl_data", "ctl_clki", "ctl_clkq"]
+
+    _, times, values = cards["data"]
+    centres = start + (np.arange(40) + 0.5) * 100e-12
+    assert np.array_equal(np.interp(centres, times, values), prbs7(40))
+
+    # I rises every 200 ps from clock_start, Q 50 ps later
+    rise_i = rising_crossings(*cards["clki"][1:])
+    rise_q = rising_crossings(*cards["clkq"][1:])
+    assert np.allclose(rise_i, clock_start + 200e-12 * np.arange(20), atol=1e-16)
+    assert np.allclose(rise_q - rise_i, QUADRATURE, atol=1e-16)
+    assert np.array_equal(clock_bits(4), [1, 0, 1, 0])
