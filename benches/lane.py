@@ -57,13 +57,13 @@ class Corner:
     header: Path
     netlist: list
     folder: Path
-    behavioural: bool = False
+    stand_ins: list = field(default_factory=list)
     cpu: float = 0.0
     figures: dict = field(default_factory=dict)
 
 
-def corner_from_environment(behavioural: bool) -> Corner:
-    """The corner that signoff set, or the typical one for a behavioural run."""
+def corner_from_environment(stand_ins: list) -> Corner:
+    """The corner that signoff set, with stand-ins for the blocks named."""
     try:
         name = os.environ["SIGNOFF_CORNER"]
         vcc = float(os.environ["SIGNOFF_VCC"])
@@ -73,12 +73,16 @@ def corner_from_environment(behavioural: bool) -> Corner:
         netlist = [Path(os.environ["SIGNOFF_NETLIST"])]
     except KeyError as missing:
         raise LaneError(f"environment variable {missing} is not set; run the bench through signoff") from None
-    if behavioural:
-        netlist = [ROOT / "benches" / "behavioural" / f"{block}.spice" for block in BLOCKS]
+    unknown = set(stand_ins) - set(BLOCKS)
+    if unknown:
+        raise LaneError(f"no stand-in for {sorted(unknown)}")
+    if stand_ins:
+        netlist = [(ROOT / "benches" / "behavioural" if block in stand_ins else ROOT / "spice") / f"{block}.spice"
+                   for block in BLOCKS]
     for path in [header, *netlist]:
         if not path.is_file():
             raise LaneError(f"missing file {path}")
-    return Corner(name, vcc, vdd, header, netlist, folder, behavioural)
+    return Corner(name, vcc, vdd, header, netlist, folder, list(stand_ins))
 
 
 def lane_ports() -> list:
@@ -156,7 +160,7 @@ def lane_instance(top: str = "lane") -> str:
 def divider_start(corner: Corner) -> list:
     """The dividers have no reset, so the run picks one start state."""
     path = ROOT / "benches" / "lane_start.spice"
-    return [f".include {path}"] if path.is_file() and not corner.behavioural else []
+    return [f".include {path}"] if path.is_file() and "div8" not in corner.stand_ins else []
 
 
 # ------------------------------------------------------------------------------
@@ -498,11 +502,12 @@ def show(name: str, value) -> None:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description="Drole lane bench at the corner that signoff sets.")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="stand-in blocks from benches/behavioural, for the bench itself only")
+    parser.add_argument("--stand-in", default="",
+                        help="comma-separated blocks (or all) taken from benches/behavioural, never for sign-off")
     arguments = parser.parse_args()
     try:
-        corner = corner_from_environment(arguments.behavioural)
+        stand_ins = BLOCKS if arguments.stand_in == "all" else [b for b in arguments.stand_in.split(",") if b]
+        corner = corner_from_environment(stand_ins)
         base = Codes()
         sampling = sampling_run(corner, base)
         show("sampler_gain", sampling.gain)

@@ -5,6 +5,6 @@
 .subckt clk_amp inp inn outp outn ib vcc vss
 rib ib vss 11k
 bd d vss v = 0.4*tanh(2*(v(inp)-v(inn)))
-bp outp vss v = v(vcc) - 1.0 + 0.5*v(d)
-bn outn vss v = v(vcc) - 1.0 - 0.5*v(d)
+bp outp vss v = (0.6 + 0.2*v(d))*v(vcc)
+bn outn vss v = (0.6 - 0.2*v(d))*v(vcc)
 .ends clk_amp

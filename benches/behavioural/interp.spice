@@ -12,6 +12,6 @@ bm m vss v = cos(6.283185*v(c)/64)*(v(ip)-v(in)) + sin(6.283185*v(c)/64)*(v(qp)-
 bd d vss v = 0.3*tanh(v(m)/0.01)
 rd d dd 1k
 cd dd vss 10f
-bp outp vss v = v(vcc) - 1.0 + 0.5*v(dd)
-bn outn vss v = v(vcc) - 1.0 - 0.5*v(dd)
+bp outp vss v = (0.6 + 0.2*v(dd))*v(vcc)
+bn outn vss v = (0.6 - 0.2*v(dd))*v(vcc)
 .ends interp

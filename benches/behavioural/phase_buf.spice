@@ -21,10 +21,12 @@ cc c vss 60f
 cd d vss 60f
 
 * track is A AND B, latch is the mid-phase of C and D
-btrk t vss v = 0.2*tanh((min(v(a), v(b)))/0.05)
+* Levels scale with vcc so that source stepping never drives a base below ground.
+* smooth minimum, because min() has no derivative where a equals b
+btrk t vss v = 0.2*tanh(((v(a) + v(b))/2 - sqrt(((v(a) - v(b))/2)^2 + 1e-4))/0.05)
 blat l vss v = 0.2*tanh((v(c) + v(d))/0.05)
-btp trkp vss v = v(vcc) - 1.35 + v(t)
-btn trkn vss v = v(vcc) - 1.35 - v(t)
-blp latp vss v = v(vcc) - 1.35 + v(l)
-bln latn vss v = v(vcc) - 1.35 - v(l)
+btp trkp vss v = (0.46 + 0.4*v(t))*v(vcc)
+btn trkn vss v = (0.46 - 0.4*v(t))*v(vcc)
+blp latp vss v = (0.46 + 0.4*v(l))*v(vcc)
+bln latn vss v = (0.46 - 0.4*v(l))*v(vcc)
 .ends phase_buf
