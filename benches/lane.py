@@ -28,7 +28,15 @@ OFFSET_MID  = 31.5          # offset DAC code of zero offset, in LSB
 CAL_CODE    = 32            # interpolator code of the sampling-phase run
 LATE_EDGE   = 1.6e-9        # clock pads settle this long after the line delay
 STEP        = "1p"
-TMAX        = "2p"
+TMAX        = "20p"
+
+# Newton's method does not find the whole lane's operating point at full
+# supply: the kit's self-heating HBTs, the divider ring and the bias loop defeat
+# gmin and source stepping. Every run therefore powers the lane up from zero,
+# vcc first, lets the bias block start, and only then starts the far end's
+# clock and data, as on a real board.
+POWER_ON    = 50e-9         # longer than the bias block's start-up at every corner
+FIRST_BIT   = POWER_ON + 100e-12
 
 BLOCKS = ["rx_term", "sampler", "vic", "tap", "offset_dac", "latch", "cml2cmos",
           "demux", "clk_amp", "interp", "div8", "phase_buf", "bias"]
@@ -98,8 +106,15 @@ def lane_ports() -> list:
 # Deck pieces
 # ------------------------------------------------------------------------------
 
+# Gear integration, because the trapezoidal rule stalls (time step too small)
+# on the self-heating HBTs while the lane powers up. A gmin of 1 nS and a
+# 10 Gohm shunt on every node help the operating point, and both are far below
+# any current that the circuits carry.
+OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear"
+
+
 def deck_head(corner: Corner, title: str, top: Path) -> list:
-    lines = [f"* {title} at {corner.name}", f".include {corner.header}"]
+    lines = [f"* {title} at {corner.name}", f".include {corner.header}", OPTIONS]
     lines += [f".include {path}" for path in corner.netlist]
     lines += [f".include {top}", f".include {ROOT / 'benches' / 'channel.spice'}",
               f".include {ROOT / 'benches' / 'tx.spice'}"]
@@ -108,15 +123,20 @@ def deck_head(corner: Corner, title: str, top: Path) -> list:
 
 def supply_lines(corner: Corner) -> list:
     """Supplies, with a 0 V ammeter on every block group's supply net."""
-    lines = [f"vvcc vcc 0 {corner.vcc}", f"vvdd vdd 0 {corner.vdd}", f"vvtx vtx 0 {corner.vcc}"]
+    lines = [f"vvcc vcc 0 pwl(0 0 1n {corner.vcc})", f"vvdd vdd 0 {ramp_vdd(corner)}",
+             f"vvtx vtx 0 pwl(0 0 1n {corner.vcc})"]
     for rail, nets in SUPPLIES.items():
         lines += [f"vam_{net} {rail} {net} 0" for net in nets]
     lines += [f"vam_{net} {net} 0 0" for net in RETURNS]
     return lines
 
 
+def ramp_vdd(corner: Corner) -> str:
+    return f"pwl(0 0 1n 0 2n {corner.vdd})"
+
+
 def level(bit: int, corner: Corner) -> str:
-    return f"{corner.vdd}" if bit else "0"
+    return ramp_vdd(corner) if bit else "0"
 
 
 def code_lines(codes: "Codes", corner: Corner) -> list:
@@ -135,7 +155,7 @@ def code_lines(codes: "Codes", corner: Corner) -> list:
         for index in range(6):
             lines.append(f"vo{slice_}{index} o{slice_}{index} 0 "
                          f"{level((codes.offsets[slice_] >> index) & 1, corner)}")
-    lines += [f"ven_data en_data 0 {corner.vdd}", f"ven_clk en_clk 0 {corner.vdd}"]
+    lines += [f"ven_data en_data 0 {ramp_vdd(corner)}", f"ven_clk en_clk 0 {ramp_vdd(corner)}"]
     return lines
 
 
@@ -235,7 +255,7 @@ def front_subckt(corner: Corner) -> Path:
 
 def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     delay = channel.ladder().delay
-    start = delay + LATE_EDGE
+    start = FIRST_BIT + delay + LATE_EDGE
     ramp_start = start + FLAT
     stop = ramp_start + RAMP + 1.5 * FLAT
 
@@ -251,17 +271,17 @@ def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     lines.append(lane_instance("lane_front"))
 
     # no demultiplexer here, so the interpolator's retiming clock comes from the bench
-    lines.append(f"vclk312 clk312 0 pulse(0 {corner.vdd} 0 25p 25p 1.575n 3.2n)")
+    lines.append(f"vclk312 clk312 0 pulse(0 {corner.vdd} {POWER_ON:.6e} 25p 25p 1.575n 3.2n)")
     lines += [f"rq{index} q{index} 0 1meg" for index in range(32)]
     saved = ["v(dp)", "v(dn)", "v(cip)", "v(cin)", "v(xlane.sp0)", "v(xlane.sn0)",
              "v(xlane.latp0)", "v(xlane.latn0)"]
     for slice_ in range(SLICES):
         saved += [f"v(xlane.trkp{slice_})", f"v(xlane.trkn{slice_})",
                   f"v(xlane.hp{slice_})", f"v(xlane.hn{slice_})"]
-    lines += [f".tran {STEP} {stop:.6e} 0 {TMAX}", ".control", "run",
-              "set wr_vecnames", "set wr_singlescale",
-              "wrdata sampling.txt " + " ".join(saved), ".endc"]
-    run_ngspice(corner, "sampling", lines)
+    analysis = [f".tran {STEP} {stop:.6e} 0 {TMAX}", ".control", "run",
+                "set wr_vecnames", "set wr_singlescale",
+                "wrdata sampling.txt " + " ".join(saved), ".endc"]
+    run_ngspice(corner, "sampling", lines + analysis)
     wave = waves.read_wrdata(corner.folder / "sampling.txt")
     return sampling_figures(wave, ramp_start, corner)
 
@@ -340,14 +360,14 @@ def clock_lines(stop: float) -> list:
     count = int(np.ceil(stop / UI)) + 2
     lines = []
     for name, shift in (("ctl_clki", 0.0), ("ctl_clkq", stimulus.QUADRATURE)):
-        times, values = stimulus.pwl_points(stimulus.clock_bits(count), start=UI + shift)
+        times, values = stimulus.pwl_points(stimulus.clock_bits(count), start=FIRST_BIT + shift)
         lines += stimulus.pwl_source(name, name, "0", times, values).splitlines()
     return lines
 
 
 def data_lines(count: int) -> list:
-    """PRBS7 from its fixed seed, bit n centred on UI + (n + 0.5) UI at the transmitter."""
-    times, values = stimulus.pwl_points(stimulus.data_bits(count), start=UI)
+    """PRBS7 from its fixed seed, bit n between FIRST_BIT + n UI and FIRST_BIT + (n + 1) UI."""
+    times, values = stimulus.pwl_points(stimulus.data_bits(count), start=FIRST_BIT)
     return stimulus.pwl_source("ctl_data", "ctl_data", "0", times, values).splitlines()
 
 
@@ -356,10 +376,10 @@ def pulse_samples(instant: float) -> tuple:
     times, pulse = channel.pulse_response(UI, EDGE, step=0.25e-12)
     symbol = pulse / 2
     peak = times[np.argmax(symbol)]
-    # bit n starts at UI + n UI, so its cursor lands near UI + n UI + peak
-    bit = int(round((instant - UI - peak) / UI))
+    # bit n starts at FIRST_BIT + n UI, so its cursor lands near there plus the peak
+    bit = int(round((instant - FIRST_BIT - peak) / UI))
     offsets = np.arange(-4, 13)
-    samples = np.interp(instant - UI - bit * UI + offsets * UI, times, symbol, left=0.0, right=0.0)
+    samples = np.interp(instant - FIRST_BIT - bit * UI + offsets * UI, times, symbol, left=0.0, right=0.0)
     return offsets, samples, bit
 
 
@@ -408,11 +428,11 @@ def opening(response: dict) -> float:
 # ------------------------------------------------------------------------------
 
 WORDS_COMPARED = 5          # 32-bit words after the warm-up
-WARMUP         = 3.4e-9     # after the clock's arrival, pipeline and demultiplexer filled
+WARMUP         = 6.4e-9     # after the clock's arrival: codes loaded, pipeline and demultiplexer filled
 
 
 def lane_run(corner: Corner, codes: Codes):
-    settle = channel.ladder().delay + LATE_EDGE + WARMUP
+    settle = FIRST_BIT + channel.ladder().delay + LATE_EDGE + WARMUP
     stop = settle + (WORDS_COMPARED + 0.5) * 32 * UI
     count = int(np.ceil(stop / UI)) + 2
 
@@ -428,11 +448,9 @@ def lane_run(corner: Corner, codes: Codes):
                   f"v(xlane.latp{slice_})", f"v(xlane.latn{slice_})"]
     saved += ["i(vvcc)", "i(vvdd)"] + [f"i(vam_{net})" for nets in SUPPLIES.values() for net in nets]
     saved += [f"i(vam_{net})" for net in RETURNS]
-    lines += [".save " + " ".join(saved)]
-    lines += [f".tran {STEP} {stop:.6e} 0 {TMAX}", ".control", "run",
-              "set wr_vecnames", "set wr_singlescale",
-              "wrdata lane.txt " + " ".join(saved), ".endc"]
-    run_ngspice(corner, "lane", lines)
+    analysis = [".save " + " ".join(saved), f".tran {STEP} {stop:.6e} 0 {TMAX}", ".control", "run",
+                "set wr_vecnames", "set wr_singlescale", "wrdata lane.txt " + " ".join(saved), ".endc"]
+    run_ngspice(corner, "lane", lines + analysis)
     return waves.read_wrdata(corner.folder / "lane.txt"), settle, stop
 
 

@@ -61,11 +61,13 @@ xnnb    nb   nb   vss vss sg13_lv_nmos w=2u l=0.5u m=4   $ unit density
 xoff    nb   enb  vss vss sg13_lv_nmos w=4u l=0.5u       $ its 20 fF on enb damps the edge kick
 xcnb    nb   vss          cap_cmim w=40u l=40u           $ 2.4 pF against drain coupling of the legs
 
-* vref is the unit VGS plus 0.25 V across an rppd. The product I*R is fixed by
-* the core, so the unit legs keep their drain voltage as VGS moves.
-xpvr    vref gc   vdd vdd sg13_lv_pmos w=16u l=1u m=2
-xrvr    vref vr   vss     rppd w=1u l=9.5u
-xnvr    vr   vr   vss vss sg13_lv_nmos w=2u l=0.5u m=2
+* vref is the unit VGS plus about 0.4 V across an rppd. The product I*R is fixed
+* by the core, so the unit legs keep their drain voltage as VGS moves. At the
+* slow corners the mirror runs out of headroom under vdd and the step falls to
+* 0.36 V, which the taps still tolerate.
+xpvr    vref gc   vdd vdd sg13_lv_pmos w=16u l=1u m=3    $ 150 uA
+xrvr    vref vr   vss     rppd w=1u l=11.9u              $ 3 kohm, 0.45 V at 150 uA
+xnvr    vr   vr   vss vss sg13_lv_nmos w=2u l=0.5u m=3   $ unit density
 xcvr    vref vss          cap_cmim w=40u l=40u
 
 *-------------------------------------------------------------------------------

@@ -18,8 +18,8 @@ XCp   padp vss  cap_cmim w=9.2u l=9.2u
 XCn   padn vss  cap_cmim w=9.2u l=9.2u
 
 * estimated wire to the samplers, 100 um of metal
-XWp   padp outp Rparasitic R=2
-XWn   padn outn Rparasitic R=2
-XCwp  outp vss  cparasitic c=10f
-XCwn  outn vss  cparasitic c=10f
+Rwp   padp outp 2                                       $ estimated wire resistance
+Rwn   padn outn 2
+Cwp   outp vss  10f                                     $ estimated wire load
+Cwn   outn vss  10f
 .ends rx_term
