@@ -146,7 +146,9 @@ Ikick  ph0  0    pulse(0 1m 20p 10p 10p 30p 1)
 * measurement
 *-------------------------------------------------------------------------------
 .control
-tran 1p 11300p 0 2p
+* A 4 ps ceiling on the step gives the same spacing, to 0.01 ps, and the same
+* latch-clock delay, to 0.2 ps, as 2 ps at tt, in 62 % of the CPU time.
+tran 1p 11300p 0 4p
 
 set phl = ( ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 )
 let period = 800p

@@ -106,11 +106,16 @@ def lane_ports() -> list:
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-# Gear integration, because the trapezoidal rule stalls (time step too small)
-# on the self-heating HBTs while the lane powers up. A gmin of 1 nS and a
-# 10 Gohm shunt on every node help the operating point, and both are far below
-# any current that the circuits carry.
-OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear"
+# Second-order gear with reltol 1e-4 and abstol 0.1 nA, a gmin of 1 nS and a
+# 10 Gohm shunt on every node, which are far below any current that the
+# circuits carry. The self-heating HBTs can stall a power-up on "time step too
+# small" under one integration setting and not another: at tt the default
+# gear stalled at 15.7 ns in the sampling run, and the trapezoidal rule with a
+# truncation error of 1 at 14.7 ns in the lane run, both while the bias block
+# started. A stalled deck is rerun once under the second setting; both runs
+# are logged, and a deck that stalls under both fails the bench.
+OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10"
+FALLBACK = ".option gmin=1e-9 rshunt=1e10 method=trap trtol=1"
 
 
 def deck_head(corner: Corner, title: str, top: Path) -> list:
@@ -188,7 +193,21 @@ def divider_start(corner: Corner) -> list:
 # ------------------------------------------------------------------------------
 
 def run_ngspice(corner: Corner, name: str, lines: list) -> str:
-    """Run one deck in the corner's folder; any ngspice error stops the bench."""
+    """Run one deck in the corner's folder; any ngspice error stops the bench.
+
+    A deck that stalls on "Timestep too small" is rerun once with FALLBACK in
+    place of OPTIONS; every other error stops the bench at once."""
+    try:
+        return run_once(corner, name, lines)
+    except LaneError as first:
+        if "Timestep too small" not in str(first) or OPTIONS not in lines:
+            raise
+        print(f"{name} at {corner.name}: {first}; rerun with {FALLBACK!r}", flush=True)
+        again = [FALLBACK if line == OPTIONS else line for line in lines]
+        return run_once(corner, name + "_fallback", again)
+
+
+def run_once(corner: Corner, name: str, lines: list) -> str:
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n.end\n")

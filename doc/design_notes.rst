@@ -131,3 +131,98 @@ PRBS checker. Every all-zero 128-bit word counts as errored, for PRBS7 and
 PRBS31, and centring and the margin scan use that count, because a
 self-synchronising checker predicts zeros from zeros and would call a dead lane
 error-free.
+
+6 Design failures
+=================
+
+Each note gives what failed, in which run, its cause and the fix. Figures are
+from schematic runs of the block benches at the corner named, unless a note
+says otherwise.
+
+Front end
+---------
+
+Sampler dump collectors. The dump devices first took their collectors from
+vcc directly, and their VCE passed 1.4 V while the switch emitters sat near
+vcc - 2 V. A diode-connected npn13G2 from vcc now feeds the dump node, which
+keeps the VCE below 1.4 V.
+
+Hold pull-down. The pull-down device took the follower base directly, and its
+VCE fell to near zero at the hold edge. A cascode now takes the base, with its
+own base on the midpoint of the split base resistor, which keeps its VCE near
+one VBE at the hold edge and its VBC at 0.35 V in hold.
+
+Still open. The pad common mode drops 57 mV at slow_hot against a 50 mV budget,
+because the rsil termination rises with temperature; an rppd termination is
+the next attempt. The track time constant is 20.6 ps at slow_hot against 20 ps.
+At slow_cold the VIC tail falls to 0.123 V for a moment when tracking starts,
+below its 0.15 V floor. These figures come from the front-end bench; none of
+them has a row of its own yet.
+
+Slice
+-----
+
+Latch offset. Undegenerated, the neutral pair left 60 mV rms of offset before
+trim over 20 mismatch samples against a trim range of +-140 mV. 56 ohm in each
+emitter brought it to 33 mV rms, and the latch bench's offset after trim is
+at most 4.1 mV over its 20 samples at tt.
+
+Regeneration. With larger regenerative devices the latch time constant was
+27 ps. The smallest device, which sets most of the node capacitance, brought it
+to 16 to 24 ps over the corners.
+
+Summing-node common mode. The common mode moved 39 mV over the tap codes,
+because a cleared leg's drain sat at a different voltage from a set one's. A
+device at vref now holds each cleared leg's drain near the signal node, and the
+common mode moves at most 15 mV.
+
+Idle pairs. A tap pair without tail current let its emitters float up to the
+rail, beyond 1.32 V on the sign switch at the fast-hot point. Equal rhigh
+bleeds on both pairs keep them down and cancel in the output.
+
+Reference for the tap switches. The straight sign switch needs its gate about
+0.36 to 0.43 V above one unit VGS. The bias block's vref was raised to 0.95 to
+0.99 V with a PMOS of three fingers, a longer rppd and a three-finger NMOS
+diode.
+
+Still open. A tap unit moves the latch input by 4.0 mV near the cursor against
+2.9 mV on a small tap, so the weights are not linear in the code, and the
+offset moves with the tap codes, so the trim must follow the LMS.
+
+Clock path
+----------
+
+Interpolator sign switches. A sign switch that changed at full weight coupled
+enough charge into its cascode emitter to hold the phase off for about 1 ns.
+The sign now changes only at zero weight, and the switches are small. Each
+tail keeps one unit, so that an idle pair and its cascode stay biased; the
+straight and crossed pairs of a channel cancel it.
+
+Divider under mismatch. Over 10 mismatch samples at tt the eight phases
+departed from 100 ps spacing by up to 16.4 ps against 6 ps, and sample 6 found
+no operating point. The cause is the DC offset of clk_amp and the
+interpolator, which reaches div8 as a duty-cycle error. AC coupling or offset
+cancellation ahead of div8 is the next attempt; the row stays pending.
+
+CMOS
+----
+
+Demultiplexer levels. The TSPC capture flops pass their dynamic nodes above
+vdd when the clock edge couples in, 1.40 to 1.56 V over the corners, beyond
+the 1.32 V that an sg13_lv device may see. Static capture flops are the next
+attempt.
+
+Lane bench
+----------
+
+Operating point. The whole lane has no DC operating point at full supply: the
+self-heating HBTs give NaN, the divider ring has no unique state and the bias
+loop has two. The lane bench ramps vcc and then vdd from zero and starts the
+data after 50 ns.
+
+Time step. The power-up stalled on "time step too small" under the
+trapezoidal rule with its default truncation error, in the tt sampling run
+under gear at 15.7 ns, and in the tt lane run under the trapezoidal rule with
+a truncation error of 1 at 14.7 ns, each while the bias block started. The
+bench now uses second-order gear with reltol 1e-4 and abstol 0.1 nA, and reruns
+a stalled deck once under the trapezoidal rule with a truncation error of 1.
