@@ -28,15 +28,17 @@ OFFSET_MID  = 31.5          # offset DAC code of zero offset, in LSB
 CAL_CODE    = 32            # interpolator code of the sampling-phase run
 LATE_EDGE   = 1.6e-9        # clock pads settle this long after the line delay
 STEP        = "1p"
-TMAX        = "20p"
+TMAX        = "100p"        # the clocks hold the step near 1 ps once they run
 
 # Newton's method does not find the whole lane's operating point at full
 # supply: the kit's self-heating HBTs, the divider ring and the bias loop defeat
 # gmin and source stepping. Every run therefore powers the lane up from zero,
 # vcc first, lets the bias block start, and only then starts the far end's
-# clock and data, as on a real board.
-POWER_ON    = 50e-9         # longer than the bias block's start-up at every corner
-FIRST_BIT   = POWER_ON + 100e-12
+# clock and data, as on a real board. The wait at each corner is the bias
+# block's start-up after vdd in its own bench (22 ns at tt, 30 ns at fast_cold,
+# 39 ns at slow_cold, 78 ns at slow_hot, to within 5 %) plus at least 20 ns;
+# a corner not listed waits longest.
+POWER_ON    = {"tt": 50e-9, "fast_cold": 55e-9, "slow_cold": 60e-9, "slow_hot": 100e-9}
 
 BLOCKS = ["rx_term", "sampler", "vic", "tap", "offset_dac", "latch", "cml2cmos",
           "demux", "clk_amp", "interp", "div8", "phase_buf", "bias"]
@@ -68,6 +70,15 @@ class Corner:
     stand_ins: list = field(default_factory=list)
     cpu: float = 0.0
     figures: dict = field(default_factory=dict)
+
+    @property
+    def power_on(self) -> float:
+        """Supplies ramp from zero; the far end starts after this."""
+        return POWER_ON.get(self.name, max(POWER_ON.values()))
+
+    @property
+    def first_bit(self) -> float:
+        return self.power_on + 100e-12
 
 
 def corner_from_environment(stand_ins: list) -> Corner:
@@ -106,16 +117,18 @@ def lane_ports() -> list:
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-# Second-order gear with reltol 1e-4 and abstol 0.1 nA, a gmin of 1 nS and a
-# 10 Gohm shunt on every node, which are far below any current that the
-# circuits carry. The self-heating HBTs can stall a power-up on "time step too
-# small" under one integration setting and not another: at tt the default
-# gear stalled at 15.7 ns in the sampling run, and the trapezoidal rule with a
-# truncation error of 1 at 14.7 ns in the lane run, both while the bias block
-# started. A stalled deck is rerun once under the second setting; both runs
-# are logged, and a deck that stalls under both fails the bench.
-OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10"
-FALLBACK = ".option gmin=1e-9 rshunt=1e10 method=trap trtol=1"
+# Second-order gear with abstol 0.1 nA, a gmin of 1 nS and a 10 Gohm shunt on
+# every node, which are far below any current that the circuits carry. The
+# self-heating HBTs can stall a power-up on "time step too small" under one
+# integration setting and not another: at tt the default gear stalled at
+# 15.7 ns in the sampling run, and the trapezoidal rule with a truncation error
+# of 1 at 14.7 ns in the lane run, both while the bias block started. A stalled
+# deck is rerun once under the second setting, with reltol 1e-4; both runs are
+# logged, and a deck that stalls under both fails the bench. At tt the two
+# settings put the sampling instants within 1.5 ps and the slice gain within
+# 1.5 % of each other; the first takes half the CPU time.
+OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
+FALLBACK = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10"
 
 
 def deck_head(corner: Corner, title: str, top: Path) -> list:
@@ -182,12 +195,6 @@ def lane_instance(top: str = "lane") -> str:
     return f"xlane {' '.join(ports)} {top}"
 
 
-def divider_start(corner: Corner) -> list:
-    """The dividers have no reset, so the run picks one start state."""
-    path = ROOT / "benches" / "lane_start.spice"
-    return [f".include {path}"] if path.is_file() and "div8" not in corner.stand_ins else []
-
-
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
@@ -246,7 +253,7 @@ class Sampling:
     slice_gain: float       # summing node over pad per tap unit
     offset_mv: float        # slice 0 summing-node offset at zero input
     lsb_mv: float
-    skew: float             # sampling instant of slice 0 after the clock pad's rising crossing
+    skew: float             # sampling instant of slice 0 after the clock pad's rising crossing, within a clock period
 
 
 def front_subckt(corner: Corner) -> Path:
@@ -274,7 +281,7 @@ def front_subckt(corner: Corner) -> Path:
 
 def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     delay = channel.ladder().delay
-    start = FIRST_BIT + delay + LATE_EDGE
+    start = corner.first_bit + delay + LATE_EDGE
     ramp_start = start + FLAT
     stop = ramp_start + RAMP + 1.5 * FLAT
 
@@ -282,15 +289,14 @@ def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     lines = deck_head(corner, "sampling phase", top)
     lines += supply_lines(corner) + code_lines(codes, corner)
     lines += transmitter_lines(data_channel=False)
-    lines += clock_lines(stop)
+    lines += clock_lines(stop, corner.first_bit)
     low, high = 0.5 - RAMP_SPAN, 0.5 + RAMP_SPAN
     lines.append(f"vctl_data ctl_data 0 pwl(0 {low} {ramp_start:.6e} {low} "
                  f"{ramp_start + RAMP:.6e} {high} {stop:.6e} {high})")
-    lines += divider_start(corner)
     lines.append(lane_instance("lane_front"))
 
     # no demultiplexer here, so the interpolator's retiming clock comes from the bench
-    lines.append(f"vclk312 clk312 0 pulse(0 {corner.vdd} {POWER_ON:.6e} 25p 25p 1.575n 3.2n)")
+    lines.append(f"vclk312 clk312 0 pulse(0 {corner.vdd} {corner.power_on:.6e} 25p 25p 1.575n 3.2n)")
     lines += [f"rq{index} q{index} 0 1meg" for index in range(32)]
     saved = ["v(dp)", "v(dn)", "v(cip)", "v(cin)", "v(xlane.sp0)", "v(xlane.sn0)",
              "v(xlane.latp0)", "v(xlane.latn0)"]
@@ -339,7 +345,9 @@ def sampling_figures(wave, ramp_start: float, corner: Corner) -> Sampling:
     clock_pad = wave["v(cip)"] - wave["v(cin)"]
     rising = waves.crossings(time, clock_pad, 0.0, "rising")
     reference = rising[rising > ramp_start - FLAT][0]
-    skew = (instants[0] + ramp_start - reference) % (SLICES * UI)
+    # The divider has no reset and starts in any of its four states, which
+    # moves slice 0 by whole clock periods, so the skew is taken within one.
+    skew = (instants[0] + ramp_start - reference) % (2 * UI)
 
     # slice 0 at its decisions, both flat levels
     decision = waves.crossings(time, wave["v(xlane.latp0)"] - wave["v(xlane.latn0)"], 0.0, "rising")
@@ -374,31 +382,39 @@ class Codes:
     offsets: list = field(default_factory=lambda: [32] * SLICES)
 
 
-def clock_lines(stop: float) -> list:
+# The far end rests at differential zero (electrical idle) until its first
+# edge. Started from a full low level instead, the clock's mean stepped by
+# 400 mV, and the channel's slow skin-effect tail still left -25 to -40 mV of
+# it at the clock pads 2 to 4 ns later, against a 200 mVppd clock: a duty
+# error that spaced the sampling instants 75 and 125 ps apart at tt.
+IDLE = 0.5
+
+
+def clock_lines(stop: float, first_bit: float) -> list:
     """Forwarded clock, I and Q, running from the first bit to the end of the run."""
-    count = int(np.ceil(stop / UI)) + 2
+    count = int(np.ceil((stop - first_bit) / UI)) + 2
     lines = []
     for name, shift in (("ctl_clki", 0.0), ("ctl_clkq", stimulus.QUADRATURE)):
-        times, values = stimulus.pwl_points(stimulus.clock_bits(count), start=FIRST_BIT + shift)
+        times, values = stimulus.pwl_points(stimulus.clock_bits(count), start=first_bit + shift, idle=IDLE)
         lines += stimulus.pwl_source(name, name, "0", times, values).splitlines()
     return lines
 
 
-def data_lines(count: int) -> list:
-    """PRBS7 from its fixed seed, bit n between FIRST_BIT + n UI and FIRST_BIT + (n + 1) UI."""
-    times, values = stimulus.pwl_points(stimulus.data_bits(count), start=FIRST_BIT)
+def data_lines(count: int, first_bit: float) -> list:
+    """PRBS7 from its fixed seed, bit n between first_bit + n UI and first_bit + (n + 1) UI."""
+    times, values = stimulus.pwl_points(stimulus.data_bits(count), start=first_bit, idle=IDLE)
     return stimulus.pwl_source("ctl_data", "ctl_data", "0", times, values).splitlines()
 
 
-def pulse_samples(instant: float) -> tuple:
+def pulse_samples(instant: float, first_bit: float) -> tuple:
     """Symbol response at instant + m UI for m = -4 .. 12, and the cursor's bit index."""
     times, pulse = channel.pulse_response(UI, EDGE, step=0.25e-12)
     symbol = pulse / 2
     peak = times[np.argmax(symbol)]
-    # bit n starts at FIRST_BIT + n UI, so its cursor lands near there plus the peak
-    bit = int(round((instant - FIRST_BIT - peak) / UI))
+    # bit n starts at first_bit + n UI, so its cursor lands near there plus the peak
+    bit = int(round((instant - first_bit - peak) / UI))
     offsets = np.arange(-4, 13)
-    samples = np.interp(instant - FIRST_BIT - bit * UI + offsets * UI, times, symbol, left=0.0, right=0.0)
+    samples = np.interp(instant - first_bit - bit * UI + offsets * UI, times, symbol, left=0.0, right=0.0)
     return offsets, samples, bit
 
 
@@ -419,13 +435,13 @@ def equalised(offsets: np.ndarray, samples: np.ndarray, taps: tuple) -> dict:
     return {d: sum(w * h.get(d - lag, 0.0) for lag, w in weights.items()) for d in range(-3, 11)}
 
 
-def choose_codes(sampling: Sampling, base: Codes) -> tuple:
+def choose_codes(sampling: Sampling, base: Codes, first_bit: float) -> tuple:
     """Interpolator code and shared taps that open the equalised eye most, with offset trim."""
     best = None
     for code in range(64):
         shift = (code - base.interp) * CODE_STEP
         instants = sampling.instants + shift
-        per_slice = [pulse_samples(t) for t in instants]
+        per_slice = [pulse_samples(t, first_bit) for t in instants]
         mean = np.mean([samples for _, samples, _ in per_slice], axis=0)
         offsets = per_slice[0][0]
         taps = zero_forcing(offsets, mean)
@@ -446,19 +462,18 @@ def opening(response: dict) -> float:
 # Whole-lane run
 # ------------------------------------------------------------------------------
 
-WORDS_COMPARED = 5          # 32-bit words after the warm-up
+WORDS_COMPARED = 4          # 32-bit words after the warm-up, 128 bits against 127
 WARMUP         = 6.4e-9     # after the clock's arrival: codes loaded, pipeline and demultiplexer filled
 
 
 def lane_run(corner: Corner, codes: Codes):
-    settle = FIRST_BIT + channel.ladder().delay + LATE_EDGE + WARMUP
+    settle = corner.first_bit + channel.ladder().delay + LATE_EDGE + WARMUP
     stop = settle + (WORDS_COMPARED + 0.5) * 32 * UI
-    count = int(np.ceil(stop / UI)) + 2
+    count = int(np.ceil((stop - corner.first_bit) / UI)) + 2
 
     lines = deck_head(corner, "lane", ROOT / "spice" / "lane.spice")
     lines += supply_lines(corner) + code_lines(codes, corner)
-    lines += transmitter_lines(data_channel=True) + clock_lines(stop) + data_lines(count)
-    lines += divider_start(corner)
+    lines += transmitter_lines(data_channel=True) + clock_lines(stop, corner.first_bit) + data_lines(count, corner.first_bit)
     lines.append(lane_instance())
 
     saved = [f"v(q{index})" for index in range(32)] + ["v(clk312)", "v(dp)", "v(dn)"]
@@ -557,7 +572,7 @@ def main() -> int:
         show("sampling_spacing_error_ps", 1e12 * float(np.max(np.abs(spacing - UI))))
         show("offset_zero_input_mv", sampling.offset_mv)
 
-        codes, opening_units = choose_codes(sampling, base)
+        codes, opening_units = choose_codes(sampling, base, corner.first_bit)
         show("interp_code", codes.interp)
         for name, weight in zip(("tap_pre", "tap_post1", "tap_post2"), codes.taps_a):
             show(name, weight)

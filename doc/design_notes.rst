@@ -226,3 +226,11 @@ under gear at 15.7 ns, and in the tt lane run under the trapezoidal rule with
 a truncation error of 1 at 14.7 ns, each while the bias block started. The
 bench now uses second-order gear with reltol 1e-4 and abstol 0.1 nA, and reruns
 a stalled deck once under the trapezoidal rule with a truncation error of 1.
+
+Far-end start. The bench transmitters first rested at their low level and
+then started the clock and the data. The clock's mean stepped by 400 mV, and
+the channel's slow skin-effect tail left -25 to -40 mV of that step at the
+clock pads 2 to 4 ns later, against a 200 mVppd clock. In the tt sampling run
+that duty error spaced the sampling instants 75 and 125 ps apart in turn. The
+transmitters now rest at differential zero, as a far end in electrical idle
+does, until their first edge.

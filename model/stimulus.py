@@ -23,11 +23,11 @@ def ramp(edge: float) -> float:
 
 
 def pwl_points(bits, start: float, ui: float = UI, edge: float = EDGE,
-               low: float = LOW, high: float = HIGH) -> tuple[np.ndarray, np.ndarray]:
+               low: float = LOW, high: float = HIGH, idle: float | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Corners of a PWL carrying bits, bit k between the 50 % points start + k ui and start + (k + 1) ui.
 
-    The level is low from time 0 until the first bit, and holds the last bit
-    after the end.
+    The level is idle (low unless given) from time 0 until the first bit, and
+    holds the last bit after the end.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
@@ -38,11 +38,14 @@ def pwl_points(bits, start: float, ui: float = UI, edge: float = EDGE,
     if start < length / 2:
         raise ValueError(f"start {start} is earlier than half a ramp, {length / 2}")
 
+    idle = low if idle is None else float(idle)
+    if not min(low, high) <= idle <= max(low, high):
+        raise ValueError(f"idle level {idle} is outside {low} to {high}")
     levels = np.where(bits == 1, high, low)
-    before = np.concatenate([[low], levels[:-1]])
+    before = np.concatenate([[idle], levels[:-1]])
     changes = np.flatnonzero(levels != before)
 
-    times, values = [0.0], [low]
+    times, values = [0.0], [idle]
     for index in changes:
         centre = start + index * ui
         times += [centre - length / 2, centre + length / 2]

@@ -119,7 +119,28 @@ def test_pwl_levels_and_edge():
     assert rise == pytest.approx(25e-12, abs=0.01e-12)
 
 
+def test_pwl_idle_level_before_the_first_bit():
+    # a clock that rests at its mean carries no DC step into the channel
+    times, values = pwl_points([1, 0, 1], start=200e-12, idle=0.5)
+    assert values[0] == 0.5
+    assert np.interp(150e-12, times, values) == pytest.approx(0.5)
+    assert np.interp(200e-12, times, values) == pytest.approx(0.75)   # half-way up the first ramp
+    assert np.interp(250e-12, times, values) == pytest.approx(1.0)
+    assert np.interp(350e-12, times, values) == pytest.approx(0.0)
+    # a first bit of 0 starts downwards
+    times, values = pwl_points([0, 1], start=200e-12, idle=0.5)
+    assert np.interp(200e-12, times, values) == pytest.approx(0.25)
+    assert np.interp(250e-12, times, values) == pytest.approx(0.0)
+    # without idle the level starts low, as before
+    times, values = pwl_points([0, 1], start=200e-12)
+    assert values[0] == 0.0 and np.interp(200e-12, times, values) == 0.0
+
+
 def test_pwl_rejects_bad_input():
+    with pytest.raises(ValueError):
+        pwl_points([0, 1], 100e-12, idle=1.5)
+    with pytest.raises(ValueError):
+        pwl_points([0, 1], 100e-12, idle=-0.1)
     with pytest.raises(ValueError):
         pwl_points([0, 2, 1], 100e-12)
     with pytest.raises(ValueError):
