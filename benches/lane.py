@@ -117,18 +117,19 @@ def lane_ports() -> list:
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-# Second-order gear with abstol 0.1 nA, a gmin of 1 nS and a 10 Gohm shunt on
-# every node, which are far below any current that the circuits carry. The
-# self-heating HBTs can stall a power-up on "time step too small" under one
-# integration setting and not another: at tt the default gear stalled at
-# 15.7 ns in the sampling run, and the trapezoidal rule with a truncation error
-# of 1 at 14.7 ns in the lane run, both while the bias block started. A stalled
-# deck is rerun once under the second setting, with reltol 1e-4; both runs are
-# logged, and a deck that stalls under both fails the bench. At tt the two
-# settings put the sampling instants within 1.5 ps and the slice gain within
-# 1.5 % of each other; the first takes half the CPU time.
-OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
-FALLBACK = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10"
+# Second-order gear with reltol 1e-4 and abstol 0.1 nA, a gmin of 1 nS and a
+# 10 Gohm shunt on every node, which are far below any current that the
+# circuits carry. The self-heating HBTs can stall a run on "time step too
+# small" under one integration setting and not another. At tt the default gear
+# stalled at 15.7 ns in the sampling run, the trapezoidal rule with a
+# truncation error of 1 at 14.7 ns in the lane run, and gear with reltol 1e-3
+# at 69 ns in the lane run. Raising the Newton iteration limit to 100 moved
+# neither of two sampling-run stalls that it was tried on. A stalled deck is rerun once under the second setting, with reltol
+# 1e-3; both runs are logged, and a deck that stalls under both fails the
+# bench. At tt the two settings put the sampling instants within 1.5 ps and
+# the slice gain within 1.5 % of each other.
+OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10"
+FALLBACK = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
 
 
 def deck_head(corner: Corner, title: str, top: Path) -> list:

@@ -220,12 +220,13 @@ self-heating HBTs give NaN, the divider ring has no unique state and the bias
 loop has two. The lane bench ramps vcc and then vdd from zero and starts the
 data after 50 ns.
 
-Time step. The power-up stalled on "time step too small" under the
-trapezoidal rule with its default truncation error, in the tt sampling run
-under gear at 15.7 ns, and in the tt lane run under the trapezoidal rule with
-a truncation error of 1 at 14.7 ns, each while the bias block started. The
-bench now uses second-order gear with reltol 1e-4 and abstol 0.1 nA, and reruns
-a stalled deck once under the trapezoidal rule with a truncation error of 1.
+Time step. The lane stalled on "time step too small" under the trapezoidal
+rule with its default truncation error; at tt, in the sampling run under gear
+at 15.7 ns, in the lane run under the trapezoidal rule with a truncation error
+of 1 at 14.7 ns, and in the lane run under second-order gear with reltol 1e-3
+at 69 ns. A Newton iteration limit of 100 moved neither of two sampling-run
+stalls that it was tried on. The bench now uses second-order gear with reltol
+1e-4 and abstol 0.1 nA, and reruns a stalled deck once with reltol 1e-3.
 
 Far-end start. The bench transmitters first rested at their low level and
 then started the clock and the data. The clock's mean stepped by 400 mV, and
