@@ -190,53 +190,6 @@ def read_raw(path) -> Waves:
     return make_waves(time, vectors, str(path))
 
 
-def read_operating_point(path) -> dict:
-    """Node voltages of an ascii raw file holding one operating point, by node name."""
-    path = Path(path)
-    text = path.read_text() if path.is_file() else ""
-    if not re.search(r"^Plotname:\s*Operating Point\s*$", text, flags=re.MULTILINE):
-        raise WaveError(f"{path}: no operating-point plot")
-    return read_point(path, 0)
-
-
-def read_point(path, index: int = -1) -> dict:
-    """Node voltages at one point of an ascii raw file holding one plot, by node name."""
-    path = Path(path)
-    text = path.read_text() if path.is_file() else ""
-    if not text.startswith("Title:") or text.count("\nTitle:"):
-        raise WaveError(f"{path}: expected exactly one plot")
-    header, marker, values = text.partition("\nValues:\n")
-    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", header, flags=re.MULTILINE)
-    points = re.search(r"^No\. Points:\s*(\d+)\s*$", header, flags=re.MULTILINE)
-    if not marker or not count or not points or "\nVariables:\n" not in header:
-        raise WaveError(f"{path}: no variable table or values")
-    count, points = int(count[1]), int(points[1])
-    table = header.split("\nVariables:\n", 1)[1].splitlines()
-    tokens = values.split()
-    if len(table) != count or points < 1 or len(tokens) != points * (count + 1):
-        raise WaveError(f"{path}: {len(table)} variables and {len(tokens)} tokens, expected "
-                        f"{points} points of {count}")
-    if not -points <= index < points:
-        raise WaveError(f"{path}: no point {index} among {points}")
-    block = tokens[(index % points) * (count + 1):(index % points + 1) * (count + 1)]
-    if block[0] != str(index % points):
-        raise WaveError(f"{path}: point {index % points} is labelled {block[0]!r}")
-
-    # XSPICE instances can repeat a current's name, never a node's
-    voltages = {}
-    for line, token in zip(table, block[1:]):
-        fields = line.split()
-        if len(fields) < 3 or not fields[1].startswith("v(") or not fields[1].endswith(")"):
-            continue
-        node = fields[1][2:-1].lower()
-        if node in voltages:
-            raise WaveError(f"{path}: node {node} appears twice")
-        voltages[node] = parse_float(token, f"{path} node {node}")
-    if not voltages:
-        raise WaveError(f"{path}: no node voltage")
-    return voltages
-
-
 def parse_raw_plot(text: str, where: str):
     """One plot of an ascii raw file as (scale name, scale, vectors)."""
     marker = re.search(r"^(Values|Binary):[ \t]*$", text, flags=re.MULTILINE)

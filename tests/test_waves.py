@@ -2,7 +2,6 @@
 # test_waves.py  waveform readers and sampling helpers
 # ------------------------------------------------------------------------------
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.waves import (WaveError, crossings, read_operating_point, read_point, read_raw, read_waves,
+from model.waves import (WaveError, crossings, read_raw, read_waves,
                          read_wrdata, values_at)
 
 CASES = Path(__file__).parent / "cases"
@@ -250,59 +249,3 @@ def test_crossings_reject_bad_input():
         crossings(time, [0, 1, np.nan, 1])
     with pytest.raises(WaveError):
         crossings(time, [0, 1, 0])
-
-
-# ------------------------------------------------------------------------------
-# operating point
-# ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def operating_point(tmp_path_factory):
-    """An ascii raw file of one ngspice operating point."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("op")
-    shutil.copy(CASES / "waves_op.sp", folder)
-    result = subprocess.run(["ngspice", "-b", "waves_op.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder / "waves_op.raw"
-
-
-def test_operating_point_holds_known_divider(operating_point):
-    point = read_operating_point(operating_point)
-    # 1k over 6k from 3 V, then 4k of the 6k
-    assert point["mid"] == pytest.approx(3 * 6 / 7, rel=1e-6)
-    assert point["x1.inner"] == pytest.approx(3 * 4 / 7, rel=1e-6)
-    assert point["in"] == pytest.approx(3.0)
-    assert not any(name.startswith("i(") or name.startswith("v1") for name in point)
-
-
-def test_operating_point_rejects_other_files(operating_point, divider, tmp_path):
-    with pytest.raises(WaveError):
-        read_operating_point(tmp_path / "missing.raw")
-    transient = sorted(divider.glob("*raw*"))
-    assert transient
-    with pytest.raises(WaveError):
-        read_operating_point(transient[0])
-    cut = tmp_path / "cut.raw"
-    text = operating_point.read_text()
-    cut.write_text(text[: text.index("Values:") + 8])
-    with pytest.raises(WaveError):
-        read_operating_point(cut)
-    garbled = tmp_path / "garbled.raw"
-    garbled.write_text(re.sub(r"(Values:\n\s*0\s+)\S+", r"\1not-a-number", text))
-    assert garbled.read_text() != text
-    with pytest.raises(WaveError):
-        read_operating_point(garbled)
-
-
-def test_point_of_a_transient_is_its_last_sample(divider):
-    raw = sorted(divider.glob("*raw*"))[0]
-    whole = read_raw(raw)
-    last = read_point(raw, -1)
-    first = read_point(raw, 0)
-    assert last["in"] == pytest.approx(whole["v(in)"][-1])
-    assert last["x1.y"] == pytest.approx(whole["v(in)"][-1] / 2)
-    assert first["x1.y"] == pytest.approx(whole["v(x1.y)"][0])
-    with pytest.raises(WaveError):
-        read_point(raw, len(whole.time))
