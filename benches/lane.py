@@ -510,14 +510,15 @@ def decisions(wave, settle: float) -> tuple:
 
 def lane_figures(wave, settle: float, stop: float, corner: Corner) -> dict:
     pattern = prbs.prbs7_period()
-    time = wave.time
-    q = np.array([wave[f"v(q{index})"] for index in range(32)])
-    clock = wave["v(clk312)"]
-    edges = waves.crossings(time, clock - corner.vdd / 2, 0.0, "rising")
+    # Only words after the warm-up are read: while vdd ramps, the divide-by-four
+    # can give clk312 an edge with the word bus still between the rails.
+    window = wave.time >= settle
+    if np.count_nonzero(window) < 2:
+        raise LaneError(f"the run ends before the warm-up, at {wave.time[-1]:.4e} s")
+    time = wave.time[window]
+    q = np.array([wave[f"v(q{index})"][window] for index in range(32)])
+    clock = wave["v(clk312)"][window]
     received = measure.sample_word_bus(time, q, clock, corner.vdd)
-    if received.size != 32 * edges.size:
-        raise LaneError(f"{received.size} bits read at {edges.size} word clock edges")
-    received = received[32 * int(np.count_nonzero(edges < settle)):]
     if received.size < 127:
         raise LaneError(f"only {received.size} bits after the warm-up")
     match = measure.correlate_pattern(received, pattern)
@@ -531,12 +532,12 @@ def lane_figures(wave, settle: float, stop: float, corner: Corner) -> dict:
     sent = pattern[(np.arange(signs.size) + latch_match.offset) % pattern.size]
     eye = measure.eye_height_mv(volts, sent)
 
-    start, end = settle, min(stop, time[-1])
+    start, end = settle, min(stop, wave.time[-1])
     supplies = {"vcc": (corner.vcc, -wave["i(vvcc)"]), "vdd": (corner.vdd, -wave["i(vvdd)"])}
-    energy = measure.energy_per_bit_pj(time, supplies, 1 / UI, start, end)
+    energy = measure.energy_per_bit_pj(wave.time, supplies, 1 / UI, start, end)
     branches = {net: wave[f"i(vam_{net})"] for nets in SUPPLIES.values() for net in nets}
     branches.update({net: wave[f"i(vam_{net})"] for net in RETURNS})
-    currents = measure.mean_currents_ma(time, branches, start, end)
+    currents = measure.mean_currents_ma(wave.time, branches, start, end)
     currents["vcc_lat"] -= currents["vss_tap"] + currents["vss_dac"]
 
     figures = {"errors": errors, "bits": bits, "offset": match.offset, "correlation": match.peak,

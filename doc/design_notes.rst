@@ -235,3 +235,24 @@ clock pads 2 to 4 ns later, against a 200 mVppd clock. In the tt sampling run
 that duty error spaced the sampling instants 75 and 125 ps apart in turn. The
 transmitters now rest at differential zero, as a far end in electrical idle
 does, until their first edge.
+
+Word clock during the ramp. The slow_cold lane run of CI's sign-off run on
+commit 74750a8 ended, but the bench read the word bus at every clk312 edge
+from time zero, and the divide-by-four gave an edge at 1.9 ns while vdd was
+still ramping and q0 sat at 0.56 V; the measurement rightly refused the level
+and the bench gave no figures. The bench now reads only words after the
+warm-up. Read again from that run's waveforms with the mended code, slow_cold
+gave 14 errors in 160 bits with a 67 mV eye at the latch inputs and
+33.4 pJ/bit.
+
+Still open. Away from tt the lane bench still stalls under both settings: in
+the slow_hot sampling run at 37.8 ns and, rerun, at 102 ns, each time in an
+interpolator device. Every stall seen so far names a device of the
+interpolator or of clk_amp, whose cascode bias stack is the interpolator's. The
+interpolator's code flops are clocked only once the clock path runs, so after
+the supplies ramp from zero their latches may rest at their balance point
+until the simulator's own error tips them. One test supports that: the tt
+sampling deck that stalled at 15.4 ns under second-order gear with reltol
+1e-4 and a 20 ps step ceiling ran through 30 ns when the bench clocked the
+code flops from 3 ns. A defined power-up state for those flops is the next
+attempt.

@@ -28,15 +28,38 @@ its cause and fix; the design review there lists the review findings and what co
 
 ## Results
 
-The table below gives the figures met so far. Every figure names the run that made it and whether it comes
-from the model or the schematic. Nothing here comes from an extracted layout yet.
+All figures below come from schematic simulations of the blocks in `spice/` with the kit's models. None comes
+from the model (not built yet) or from an extracted layout (none drawn yet). Two runs made them:
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| PRBS7 errors at tt | pending | 0 | schematic, lane bench |
+- Run A, the whole lane at tt: the lane bench (`benches/lane.py`) run outside signoff in a scratch folder with
+  the tt header and the netlists of commit 74750a8. Its sampling run used gear with reltol 1e-3; its lane run
+  stalled under that setting at 69 ns and was rerun under gear with reltol 1e-4, which is now the bench's first
+  setting. The figures were read from that rerun's waveforms with the bench's present code, which reads the
+  word bus only after the warm-up.
+- Run B, every other row: CI's sign-off run (`make test`) on a clean clone of commit 74750a8.
 
-The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
-which CI prints.
+The lane run is a noiseless transient with a fixed PRBS7 stimulus: 128 bits were compared at tt, which shows
+that the lane carries data and proves no error rate.
+
+| Figure | Corner | Value | Limit | Run, bench |
+|---|---|---|---|---|
+| PRBS7 errors | tt | 0 of 128 bits, correlation 1.0 | 0 | A, lane |
+| Eye height at the latch inputs | tt | 71 mV | 50 mV at the slow corners | A, lane |
+| Energy per bit, both supplies | tt | 40.6 pJ/bit | 50 pJ/bit | A, lane |
+| Largest block current | tt | phase_buf, 38.8 mA from vcc | | A, lane |
+| Sampling-instant spacing error | tt | 0.67 ps | 6 ps for the divider's phases | A, lane's sampling run |
+| PRBS7 errors | slow_cold | 14 of 160 bits, eye 67 mV | 0 | B, lane, read again as in A (unmet) |
+| Latch offset after trim, 20 mismatch samples | tt | 4.14 mV at most | 8 mV | B, latch |
+| Interpolator INL over 64 codes | tt / slow_hot / slow_cold / fast_cold | 1.03 / 3.06 / 7.25 / 1.41 ps | 8 ps | B, interp |
+| Interpolator backward steps | tt / slow_hot / slow_cold / fast_cold | 0 / 0 / 8 / 0 | 0 | B, interp (slow_cold unmet) |
+| Phase spacing error, nominal | tt / slow_hot / slow_cold / fast_cold | 0.08 / 0.13 / 0.19 / 0.09 ps | 6 ps | B, divider |
+| Phase spacing error, mismatch | tt, 19 of 20 samples | 17.2 ps at most | 6 ps | B, divider (unmet; sample 6 finds no operating point) |
+| Latch clock after the hold edge | tt / slow_hot / slow_cold / fast_cold | 250 / 244 / 247 / 256 ps | 250 +- 15 ps | B, divider |
+
+The lane's codes come from the bench's own zero-forcing choice on the channel model's pulse response: at tt
+interpolator code 19, taps -1, -7 and 0 fifteenths of the cursor, offset code 32. The rows that are not met, and
+every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The design
+notes record each design failure with its cause and fix.
 
 ## Use
 
