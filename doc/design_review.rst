@@ -47,8 +47,9 @@ R9     serious   The agreement row compared a     The model runs noise-free on  
                  noiseless eye with a 1e-12       the transistor run's own bits    voltage (0 % for an equal waveform, 25 % for a
                  figure                           and codes                        25 % gain error). The row waits for the model.
 R10    serious   The current budget left out      Full budget of about 36 pJ/bit   The lane bench prints the supply current of
-                 taps, buffers, converters and                                     every block beside energy_pj.
-                 terminations
+                 taps, buffers, converters and                                     every block beside energy_pj: 40.6 pJ/bit at
+                 terminations                                                      tt on schematics, phase_buf the largest at
+                                                                                   38.8 mA, in run A of the Results.
 R11    blocking  A whole CI run came to 195 to    200 CPU minutes with faults,     The lane bench prints its CPU seconds and CI
                  299 CPU minutes                  short block benches, the lane    prints its wall time and CPU time. The make
                                                   cut to warm-up and 127 bits      target for the time on two cores is not
