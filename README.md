@@ -29,14 +29,15 @@ its cause and fix; the design review there lists the review findings and what co
 ## Results
 
 All figures below come from schematic simulations of the blocks in `spice/` with the kit's models. None comes
-from the model (not built yet) or from an extracted layout (none drawn yet). Two runs made them:
+from the model (not built yet) or from an extracted layout (none drawn yet). All come from one sign-off run,
+read in two ways:
 
-- Run A, the whole lane at tt: the lane bench (`benches/lane.py`) run outside signoff in a scratch folder with
-  the tt header and the netlists of commit 74750a8. Its sampling run used gear with reltol 1e-3; its lane run
-  stalled under that setting at 69 ns and was rerun under gear with reltol 1e-4, which is now the bench's first
-  setting. The figures were read from that rerun's waveforms with the bench's present code, which reads the
-  word bus only after the warm-up.
-- Run B, every other row: CI's sign-off run (`make test`) on a clean clone of commit 74750a8.
+- Run A, the whole lane at tt: the lane bench in CI's sign-off run (`make test`) on a clean clone of commit
+  74750a8, under gear with reltol 1e-4. That bench read the word bus from time zero and refused a level at a
+  clk312 edge while vdd ramped, so it printed no figures; the figures below were read from its waveforms with
+  the bench's present code, which reads only words after the warm-up. A scratch run of the same deck gave the
+  same figures.
+- Run B, every other row: the block benches of that same sign-off run, and its slow_cold lane read again as in A.
 
 The lane run is a noiseless transient with a fixed PRBS7 stimulus: 128 bits were compared at tt, which shows
 that the lane carries data and proves no error rate.
@@ -47,7 +48,7 @@ that the lane carries data and proves no error rate.
 | Eye height at the latch inputs | tt | 71 mV | 50 mV at the slow corners | A, lane |
 | Energy per bit, both supplies | tt | 40.6 pJ/bit | 50 pJ/bit | A, lane |
 | Largest block current | tt | phase_buf, 38.8 mA from vcc | | A, lane |
-| Sampling-instant spacing error | tt | 0.67 ps | 6 ps for the divider's phases | A, lane's sampling run |
+| Sampling-instant spacing error | tt | 0.32 ps | 6 ps for the divider's phases | A, lane's sampling run |
 | PRBS7 errors | slow_cold | 14 of 160 bits, eye 67 mV | 0 | B, lane, read again as in A (unmet) |
 | Latch offset after trim, 20 mismatch samples | tt | 4.14 mV at most | 8 mV | B, latch |
 | Interpolator INL over 64 codes | tt / slow_hot / slow_cold / fast_cold | 1.03 / 3.06 / 7.25 / 1.41 ps | 8 ps | B, interp |
