@@ -124,9 +124,9 @@ def lane_ports() -> list:
 # stalled at 15.7 ns in the sampling run, the trapezoidal rule with a
 # truncation error of 1 at 14.7 ns in the lane run, and gear with reltol 1e-3
 # at 69 ns in the lane run. Raising the Newton iteration limit to 100 moved
-# neither of two sampling-run stalls that it was tried on. A stalled deck is rerun once under the second setting, with reltol
-# 1e-3; both runs are logged, and a deck that stalls under both fails the
-# bench. At tt the two settings put the sampling instants within 1.5 ps and
+# neither of two sampling-run stalls that it was tried on. A stalled deck is
+# rerun once under the second setting, with reltol 1e-3; both runs are logged,
+# and a deck that stalls under both fails the bench. At tt the two settings put the sampling instants within 1.5 ps and
 # the slice gain within 1.5 % of each other.
 OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10"
 FALLBACK = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
