@@ -67,7 +67,7 @@ Vck    sck  0    pwl(0 0 100p 0 130p {vdd} 2450p {vdd} 2480p 0 2700p 0 2730p {vd
 +                    7900p 0 7930p {vdd})
 Rck    sck  ck   200
 
-Xi     aip  ain  aqp  aqn  clkp clkn c0 c1 c2 c3 c4 c5 ck ibi vcc vdd vss interp
+Xi     aip  ain  aqp  aqn  clkp clkn c0 c1 c2 c3 c4 c5 ck vdd ibi vcc vdd vss interp
 
 *-------------------------------------------------------------------------------
 * divider and phase buffers
@@ -148,7 +148,10 @@ Ikick  ph0  0    pulse(0 1m 20p 10p 10p 30p 1)
 .control
 * A 4 ps ceiling on the step gives the same spacing, to 0.01 ps, and the same
 * latch-clock delay, to 0.2 ps, as 2 ps at tt, in 62 % of the CPU time.
-tran 1p 11300p 0 4p
+* A stop at 11300p, a whole number of ceilings, ended every tt run on "time
+* step too small" at the stop itself, with all its data written; 50 ps more
+* ran through with the same figures.
+tran 1p 11350p 0 4p
 
 set phl = ( ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 )
 let period = 800p

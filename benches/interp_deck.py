@@ -41,7 +41,8 @@ pa, da = parse('spice/clk_amp.spice', 'clk_amp')
 pi, di = parse('spice/interp.spice', 'interp')
 amp_i = ['ri_p', 'ri_n', 'aip', 'ain', 'iba', 'vcc', 'vss']
 amp_q = ['rq_p', 'rq_n', 'aqp', 'aqn', 'ibb', 'vcc', 'vss']
-dut = ['aip', 'ain', 'aqp', 'aqn', 'outp', 'outn', 'c0', 'c1', 'c2', 'c3', 'c4', 'c5', 'ck', 'ibi', 'vcc', 'vdd', 'vss']
+# en high: the retiming flops take ck from the first edge
+dut = ['aip', 'ain', 'aqp', 'aqn', 'outp', 'outn', 'c0', 'c1', 'c2', 'c3', 'c4', 'c5', 'ck', 'vdd', 'ibi', 'vcc', 'vdd', 'vss']
 npn = []; lv = []
 for inst, ports, conn, devs in [('xai', pa, amp_i, da), ('xaq', pa, amp_q, da), ('xi', pi, dut, di)]:
     for name, model, nodes in devs:
@@ -141,7 +142,7 @@ a("""
 *-------------------------------------------------------------------------------
 * interpolator and divider load
 *-------------------------------------------------------------------------------
-Xi     aip  ain  aqp  aqn  outp outn c0 c1 c2 c3 c4 c5 ck ibi vcc vdd vss interp
+Xi     aip  ain  aqp  aqn  outp outn c0 c1 c2 c3 c4 c5 ck vdd ibi vcc vdd vss interp
 
 * Estimated div8 clock input: 30 fF of wire per side and the clock pairs of
 * four CML latches, 2 mA each, collectors held where the latch emitters sit.

@@ -28,17 +28,19 @@ OFFSET_MID  = 31.5          # offset DAC code of zero offset, in LSB
 CAL_CODE    = 32            # interpolator code of the sampling-phase run
 LATE_EDGE   = 1.6e-9        # clock pads settle this long after the line delay
 STEP        = "1p"
-TMAX        = "100p"        # the clocks hold the step near 1 ps once they run
 
 # Newton's method does not find the whole lane's operating point at full
 # supply: the kit's self-heating HBTs, the divider ring and the bias loop defeat
 # gmin and source stepping. Every run therefore powers the lane up from zero,
-# vcc first, lets the bias block start, and only then starts the far end's
-# clock and data, as on a real board. The wait at each corner is the bias
-# block's start-up after vdd in its own bench (22 ns at tt, 30 ns at fast_cold,
-# 39 ns at slow_cold, 78 ns at slow_hot, to within 5 %) plus at least 20 ns;
-# a corner not listed waits longest.
-POWER_ON    = {"tt": 50e-9, "fast_cold": 55e-9, "slow_cold": 60e-9, "slow_hot": 100e-9}
+# vcc first, then vdd, then the clock path's enable at EN_CLK, lets the bias
+# block start, and only then starts the far end's clock and data, as on a real
+# board. The wait at each corner is EN_CLK plus the bias block's start-up after
+# vdd in its own bench (22 ns at tt, 30 ns at fast_cold, 39 ns at slow_cold,
+# 78 ns at slow_hot, to within 5 %) plus at least 20 ns; a corner not listed
+# waits longest. While en_clk is low the interpolator's code flows through its
+# retiming flops, so its DAC holds the code from power-up.
+EN_CLK      = 3e-9
+POWER_ON    = {"tt": 53e-9, "fast_cold": 58e-9, "slow_cold": 63e-9, "slow_hot": 103e-9}
 
 BLOCKS = ["rx_term", "sampler", "vic", "tap", "offset_dac", "latch", "cml2cmos",
           "demux", "clk_amp", "interp", "div8", "phase_buf", "bias"]
@@ -117,19 +119,29 @@ def lane_ports() -> list:
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-# Second-order gear with reltol 1e-4 and abstol 0.1 nA, a gmin of 1 nS and a
-# 10 Gohm shunt on every node, which are far below any current that the
-# circuits carry. The self-heating HBTs can stall a run on "time step too
-# small" under one integration setting and not another. At tt the default gear
-# stalled at 15.7 ns in the sampling run, the trapezoidal rule with a
-# truncation error of 1 at 14.7 ns in the lane run, and gear with reltol 1e-3
-# at 69 ns in the lane run. Raising the Newton iteration limit to 100 moved
-# neither of two sampling-run stalls that it was tried on. A stalled deck is
-# rerun once under the second setting, with reltol 1e-3; both runs are logged,
-# and a deck that stalls under both fails the bench. At tt the two settings put the sampling instants within 1.5 ps and
-# the slice gain within 1.5 % of each other.
-OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10"
-FALLBACK = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
+# Integration settings, tried in order on "time step too small". All use
+# second-order gear, abstol 0.1 nA, a gmin of 1 nS and a 10 Gohm shunt on every
+# node, far below any current that the circuits carry. reltol 1e-3 takes half
+# the time points of 1e-4; at tt the two put the sampling instants within
+# 1.5 ps and the slice gain within 1.5 % of each other.
+#
+# The self-heating HBTs stall a run now and then with the step cut to 1e-22 s,
+# at a point that moves with the settings and is no physical event, each time
+# naming another device. The slow_hot sampling run stalled at 37.4 ns during
+# the power-up, with nothing moving, under every setting tried with a 100 ps
+# ceiling, and ran through with a 50 ps ceiling. The tt lane run stalled at
+# 55.68 ns under reltol 1e-3 with either ceiling, also with an offset current
+# in the divider and with the line's breakpoint threshold at 1e9, but ran
+# through that point under reltol 5e-4. So a stalled deck is rerun under the next setting; each run is
+# logged, and a deck that stalls under all four fails the bench. Raising the
+# Newton iteration limit to 100 moved neither of two stalls that it was tried on.
+SETTINGS = (
+    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10", "100p"),
+    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=5e-4 abstol=1e-10", "100p"),
+    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10", "50p"),
+    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10", "100p"),
+)
+OPTIONS, TMAX = SETTINGS[0]
 
 
 def deck_head(corner: Corner, title: str, top: Path) -> list:
@@ -174,7 +186,8 @@ def code_lines(codes: "Codes", corner: Corner) -> list:
         for index in range(6):
             lines.append(f"vo{slice_}{index} o{slice_}{index} 0 "
                          f"{level((codes.offsets[slice_] >> index) & 1, corner)}")
-    lines += [f"ven_data en_data 0 {ramp_vdd(corner)}", f"ven_clk en_clk 0 {ramp_vdd(corner)}"]
+    lines += [f"ven_data en_data 0 {ramp_vdd(corner)}",
+              f"ven_clk en_clk 0 pwl(0 0 {EN_CLK:.4e} 0 {EN_CLK + 100e-12:.4e} {corner.vdd})"]
     return lines
 
 
@@ -203,16 +216,31 @@ def lane_instance(top: str = "lane") -> str:
 def run_ngspice(corner: Corner, name: str, lines: list) -> str:
     """Run one deck in the corner's folder; any ngspice error stops the bench.
 
-    A deck that stalls on "Timestep too small" is rerun once with FALLBACK in
-    place of OPTIONS; every other error stops the bench at once."""
-    try:
-        return run_once(corner, name, lines)
-    except LaneError as first:
-        if "Timestep too small" not in str(first) or OPTIONS not in lines:
-            raise
-        print(f"{name} at {corner.name}: {first}; rerun with {FALLBACK!r}", flush=True)
-        again = [FALLBACK if line == OPTIONS else line for line in lines]
-        return run_once(corner, name + "_fallback", again)
+    A deck that stalls on "Timestep too small" is rerun under the next of
+    SETTINGS, as NAME_retry1, NAME_retry2 and so on; every other error stops
+    the bench at once."""
+    for attempt, (options, ceiling) in enumerate(SETTINGS):
+        deck = [with_setting(line, options, ceiling) for line in lines]
+        try:
+            return run_once(corner, name if attempt == 0 else f"{name}_retry{attempt}", deck)
+        except LaneError as error:
+            if "Timestep too small" not in str(error) or attempt == len(SETTINGS) - 1:
+                raise
+            print(f"{name} at {corner.name}: {error}; rerun with {options!r} and a {ceiling} ceiling", flush=True)
+    raise AssertionError("unreachable")
+
+
+def with_setting(line: str, options: str, ceiling: str) -> str:
+    """The deck line under one integration setting: the options line and the
+    step ceiling of the .tran line are replaced, every other line is kept."""
+    if line == OPTIONS:
+        return options
+    if line.startswith(".tran "):
+        words = line.split()
+        if len(words) != 5:
+            raise LaneError(f"unexpected analysis line {line!r}")
+        return " ".join(words[:4] + [ceiling])
+    return line
 
 
 def run_once(corner: Corner, name: str, lines: list) -> str:
@@ -290,7 +318,7 @@ def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     lines = deck_head(corner, "sampling phase", top)
     lines += supply_lines(corner) + code_lines(codes, corner)
     lines += transmitter_lines(data_channel=False)
-    lines += clock_lines(stop, corner.first_bit)
+    lines += far_end_lines(int(np.ceil((stop - corner.first_bit) / UI)) + 2, corner.first_bit, data=False)
     low, high = 0.5 - RAMP_SPAN, 0.5 + RAMP_SPAN
     lines.append(f"vctl_data ctl_data 0 pwl(0 {low} {ramp_start:.6e} {low} "
                  f"{ramp_start + RAMP:.6e} {high} {stop:.6e} {high})")
@@ -391,20 +419,14 @@ class Codes:
 IDLE = 0.5
 
 
-def clock_lines(stop: float, first_bit: float) -> list:
-    """Forwarded clock, I and Q, running from the first bit to the end of the run."""
-    count = int(np.ceil((stop - first_bit) / UI)) + 2
-    lines = []
-    for name, shift in (("ctl_clki", 0.0), ("ctl_clkq", stimulus.QUADRATURE)):
-        times, values = stimulus.pwl_points(stimulus.clock_bits(count), start=first_bit + shift, idle=IDLE)
-        lines += stimulus.pwl_source(name, name, "0", times, values).splitlines()
-    return lines
-
-
-def data_lines(count: int, first_bit: float) -> list:
-    """PRBS7 from its fixed seed, bit n between first_bit + n UI and first_bit + (n + 1) UI."""
-    times, values = stimulus.pwl_points(stimulus.data_bits(count), start=first_bit, idle=IDLE)
-    return stimulus.pwl_source("ctl_data", "ctl_data", "0", times, values).splitlines()
+def far_end_lines(count: int, first_bit: float, data: bool = True) -> list:
+    """Forwarded clock, I and Q, and unless data is False PRBS7 from its fixed
+    seed, bit n between first_bit + n UI and first_bit + (n + 1) UI."""
+    if data:
+        text = stimulus.lane_sources(count, first_bit, idle=IDLE)
+    else:
+        text = stimulus.clock_sources(count, first_bit, idle=IDLE)
+    return text.splitlines()
 
 
 def pulse_samples(instant: float, first_bit: float) -> tuple:
@@ -474,7 +496,7 @@ def lane_run(corner: Corner, codes: Codes):
 
     lines = deck_head(corner, "lane", ROOT / "spice" / "lane.spice")
     lines += supply_lines(corner) + code_lines(codes, corner)
-    lines += transmitter_lines(data_channel=True) + clock_lines(stop, corner.first_bit) + data_lines(count, corner.first_bit)
+    lines += transmitter_lines(data_channel=True) + far_end_lines(count, corner.first_bit)
     lines.append(lane_instance())
 
     saved = [f"v(q{index})" for index in range(32)] + ["v(clk312)", "v(dp)", "v(dn)"]

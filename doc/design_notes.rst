@@ -98,7 +98,7 @@ latch        8      sump sumn neu latp latn ib vcc vss                  load res
 cml2cmos     16     inp inn out vcc vdd vss                             0.5 mA
 demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four
 clk_amp      2      inp inn outp outn ib vcc vss                        3 mA, linear
-interp       1      ip in qp qn outp outn c0..c5 ck ib vcc vdd vss      5 mA, limiter to div8
+interp       1      ip in qp qn outp outn c0..c5 ck en ib vcc vdd vss   5 mA, limiter to div8
 div8         1      clkp clkn ph0..ph7 ib vcc vss                       four CML latches, 8 mA
 phase_buf    8      ap an bp bn cp cn dp dn trkp trkn latp latn ib      track clock and mid-phase latch
                     vcc vss                                             clock
@@ -198,6 +198,24 @@ The sign now changes only at zero weight, and the switches are small. Each
 tail keeps one unit, so that an idle pair and its cascode stay biased; the
 straight and crossed pairs of a channel cancel it.
 
+Code flops at power-up. The interpolator's retiming flops had no defined
+state until the first clk312 edge, which comes only once the clock path runs.
+Through the power-up the DAC sat at whatever code the flops settled to, or
+between codes, and the first edge moved it to the code on its inputs in one
+jump, where the interpolator is built for single steps. In the fast_cold
+sampling run a stall came 0.4 ns after that first edge. The flops now flow
+through while en_clk is low, both latches open, so that the DAC holds the code
+on its inputs from power-up and across idle, and the first edge changes
+nothing. The interpolator bench, with en_clk high, gave an INL of 1.23 ps and
+no backward step at tt, and the divider bench a spacing error of 0.11 ps. The
+change did not remove the lane bench's stalls (see Lane bench).
+
+Divider bench stop. Run through signoff at tt on commit 1b6bc5a, all 21
+divider decks, nominal and mismatch, ended on "time step too small" at their
+stop time of 11.3 ns, a whole number of the 4 ps step ceiling, after all
+their data was written, and signoff rightly voids such a run. The deck now
+stops at 11.35 ns; rerun by hand, the nominal deck gave the same figures.
+
 Divider under mismatch. Over 10 mismatch samples at tt the eight phases
 departed from 100 ps spacing by up to 16.4 ps against 6 ps, and sample 6 found
 no operating point. The cause is the DC offset of clk_amp and the
@@ -217,16 +235,24 @@ Lane bench
 
 Operating point. The whole lane has no DC operating point at full supply: the
 self-heating HBTs give NaN, the divider ring has no unique state and the bias
-loop has two. The lane bench ramps vcc and then vdd from zero and starts the
-data after 50 ns.
+loop has two. The lane bench ramps vcc, then vdd, raises the clock path's
+enable at 3 ns, and starts the far end after 53 ns at tt (58, 63 and 103 ns
+at fast_cold, slow_cold and slow_hot).
 
 Time step. The lane stalled on "time step too small" under the trapezoidal
 rule with its default truncation error; at tt, in the sampling run under gear
 at 15.7 ns, in the lane run under the trapezoidal rule with a truncation error
 of 1 at 14.7 ns, and in the lane run under second-order gear with reltol 1e-3
 at 69 ns. A Newton iteration limit of 100 moved neither of two sampling-run
-stalls that it was tried on. The bench now uses second-order gear with reltol
-1e-4 and abstol 0.1 nA, and reruns a stalled deck once with reltol 1e-3.
+stalls that it was tried on. Under reltol 1e-4 the tt lane run took about
+77 CPU minutes, far beyond the CPU budget, and reltol 1e-3 takes half the time
+points. Most of the time goes into the far end: with the lane quiet and only
+the transmitters and channels switching, the whole deck still took a time
+point every 1.1 ps, and the transmitters and channels alone took nearly as
+many; breakpoint-free tanh edges in place of the PWL corners cut that count
+by only 3 %. The bench now runs second-order gear with reltol 1e-3 and a 100 ps
+step ceiling, and reruns a stalled deck under reltol 5e-4, then with a 50 ps
+ceiling, then under reltol 1e-4.
 
 Far-end start. The bench transmitters first rested at their low level and
 then started the clock and the data. The clock's mean stepped by 400 mV, and
@@ -245,14 +271,15 @@ warm-up. Read again from that run's waveforms with the mended code, slow_cold
 gave 14 errors in 160 bits with a 67 mV eye at the latch inputs and
 33.4 pJ/bit.
 
-Still open. Away from tt the lane bench still stalls under both settings: in
-the slow_hot sampling run at 37.8 ns and, rerun, at 102 ns, each time in an
-interpolator device. Every stall seen so far names a device of the
-interpolator or of clk_amp, whose cascode bias stack is the interpolator's. The
-interpolator's code flops are clocked only once the clock path runs, so after
-the supplies ramp from zero their latches may rest at their balance point
-until the simulator's own error tips them. One test supports that: the tt
-sampling deck that stalled at 15.4 ns under second-order gear with reltol
-1e-4 and a 20 ps step ceiling ran through 30 ns when the bench clocked the
-code flops from 3 ns. A defined power-up state for those flops is the next
-attempt.
+Stalls, still open. Runs still stall with the step cut to 1e-22 s, at points
+that move with the settings, each naming another device. The slow_hot sampling
+run stalled at 37.4 ns in the power-up, with the bias still settling and no
+clock running, under gear with reltol 1e-3 and 1e-4, without the node shunt,
+with a gmin of 1 pS and with a kick into two divider latches, all with a
+100 ps ceiling, and under the trapezoidal rule at 35 ns; with a 50 ps ceiling
+it ran through. The tt lane run stalled at 55.68 ns, 0.6 ns after the clock
+reached the pads, under reltol 1e-3 with either ceiling, with an offset
+current in the divider and with the line's breakpoint threshold at 1e9;
+reltol 2e-3 stalled at 54.65 ns and trtol 5 at 56.58 ns, while reltol 5e-4
+and chgtol 1e-15 ran through 57 ns. The cause is not found. The bench's
+reruns work round it, at the cost of the stalled runs' time.

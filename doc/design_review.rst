@@ -51,9 +51,9 @@ R10    serious   The current budget left out      Full budget of about 36 pJ/bit
                  terminations                                                      tt on schematics, phase_buf the largest at
                                                                                    38.8 mA, in run A of the Results.
 R11    blocking  A whole CI run came to 195 to    200 CPU minutes with faults,     The lane bench prints its CPU seconds and CI
-                 299 CPU minutes                  short block benches, the lane    prints its wall time and CPU time. The make
-                                                  cut to warm-up and 127 bits      target for the time on two cores is not
-                                                                                   written yet.
+                 299 CPU minutes                  short block benches, the lane    prints its core count, wall time and CPU time.
+                                                  cut to warm-up and 127 bits      The make target for the time on two cores is
+                                                                                   not written yet.
 =====  ========  ===============================  ===============================  ===============================================
 
 2 Second review

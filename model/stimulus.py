@@ -78,20 +78,28 @@ def clock_bits(count: int) -> np.ndarray:
     return (np.arange(count) + 1) % 2
 
 
+def clock_sources(count: int, start: float, ui: float = UI, edge: float = EDGE,
+                  idle: float | None = None) -> str:
+    """Sources on ctl_clki and ctl_clkq: the clock runs for count bits from start, and Q lags I by QUADRATURE."""
+    clock = clock_bits(count)
+    text = pwl_source("clki", NODES[1], "0", *pwl_points(clock, start, ui, edge, idle=idle))
+    text += pwl_source("clkq", NODES[2], "0", *pwl_points(clock, start + QUADRATURE, ui, edge, idle=idle))
+    return text
+
+
 def lane_sources(count: int, start: float, clock_start: float | None = None, data=None,
-                 ui: float = UI, edge: float = EDGE, seed: int = PRBS7_SEED) -> str:
+                 ui: float = UI, edge: float = EDGE, seed: int = PRBS7_SEED,
+                 idle: float | None = None) -> str:
     """Sources on ctl_data, ctl_clki and ctl_clkq, each against node 0.
 
     data defaults to PRBS7 from seed. The clock runs for count bits from
-    clock_start, which defaults to start, and Q lags I by QUADRATURE.
+    clock_start, which defaults to start, and Q lags I by QUADRATURE. Every
+    source rests at idle (the low level unless given) until its first edge.
     """
     data = data_bits(count, seed) if data is None else np.asarray(data)
     clock_start = start if clock_start is None else clock_start
-    clock = clock_bits(count)
-    text = pwl_source("data", NODES[0], "0", *pwl_points(data, start, ui, edge))
-    text += pwl_source("clki", NODES[1], "0", *pwl_points(clock, clock_start, ui, edge))
-    text += pwl_source("clkq", NODES[2], "0", *pwl_points(clock, clock_start + QUADRATURE, ui, edge))
-    return text
+    text = pwl_source("data", NODES[0], "0", *pwl_points(data, start, ui, edge, idle=idle))
+    return text + clock_sources(count, clock_start, ui, edge, idle)
 
 
 def main() -> None:

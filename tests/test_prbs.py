@@ -194,3 +194,18 @@ def test_lane_sources():
     assert np.allclose(rise_i, clock_start + 200e-12 * np.arange(20), atol=1e-16)
     assert np.allclose(rise_q - rise_i, QUADRATURE, atol=1e-16)
     assert np.array_equal(clock_bits(4), [1, 0, 1, 0])
+
+
+def test_lane_sources_rest_at_idle():
+    start = 300e-12
+    cards = parse_cards(lane_sources(40, start, idle=0.5))
+    for name in ("data", "clki", "clkq"):
+        _, times, values = cards[name]
+        assert times[0] == 0.0 and values[0] == 0.5
+        assert np.all(values[times < start - 20e-12] == 0.5)
+    _, times, values = cards["data"]
+    centres = start + (np.arange(40) + 0.5) * 100e-12
+    assert np.array_equal(np.interp(centres, times, values), prbs7(40))
+    # without idle, every source starts from its low level
+    cards = parse_cards(lane_sources(40, start))
+    assert all(cards[name][2][0] == 0.0 for name in cards)

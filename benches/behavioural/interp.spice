@@ -2,7 +2,7 @@
 *-------------------------------------------------------------------------------
 * interp.spice  behavioural stand-in, ideal sine-weighted interpolator
 *-------------------------------------------------------------------------------
-.subckt interp ip in qp qn outp outn c0 c1 c2 c3 c4 c5 ck ib vcc vdd vss
+.subckt interp ip in qp qn outp outn c0 c1 c2 c3 c4 c5 ck en ib vcc vdd vss
 rib ib vss 11k
 bc c vss v = u(v(c0)-0.55) + 2*u(v(c1)-0.55) + 4*u(v(c2)-0.55)
 + + 8*u(v(c3)-0.55) + 16*u(v(c4)-0.55) + 32*u(v(c5)-0.55)
