@@ -119,33 +119,30 @@ def lane_ports() -> list:
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-# Integration settings, tried in order on "time step too small". All use
-# second-order gear, abstol 0.1 nA, a gmin of 1 nS and a 10 Gohm shunt on every
-# node, far below any current that the circuits carry. reltol 1e-3 takes half
-# the time points of 1e-4; at tt the two put the sampling instants within
-# 1.5 ps and the slice gain within 1.5 % of each other.
+# Integration settings. Both runs use second-order gear, abstol 0.1 nA, a gmin
+# of 1 nS and a 10 Gohm shunt on every node, far below any current that the
+# circuits carry, and a 100 ps step ceiling that only the power-up reaches.
+# The sampling run takes reltol 1e-3 and the lane run reltol 5e-4; reltol 1e-3
+# takes half the time points of 1e-4, and at tt the two put the sampling
+# instants within 1.5 ps and the slice gain within 1.5 % of each other.
 #
-# The self-heating HBTs stall a run now and then with the step cut to 1e-22 s,
-# at a point that moves with the settings and is no physical event, each time
-# naming another device. The slow_hot sampling run stalled at 37.4 ns during
-# the power-up, with nothing moving, under every setting tried with a 100 ps
-# ceiling, and ran through with a 50 ps ceiling. The tt lane run stalled at
-# 55.68 ns under reltol 1e-3 with either ceiling, also with an offset current
-# in the divider and with the line's breakpoint threshold at 1e9, but ran
-# through that point under reltol 5e-4. So a stalled deck is rerun under the next setting; each run is
-# logged, and a deck that stalls under all four fails the bench. Raising the
-# Newton iteration limit to 100 moved neither of two stalls that it was tried on.
-SETTINGS = (
-    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10", "100p"),
-    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=5e-4 abstol=1e-10", "100p"),
-    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10", "50p"),
-    (".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 reltol=1e-4 abstol=1e-10", "100p"),
-)
-OPTIONS, TMAX = SETTINGS[0]
+# The self-heating HBTs stall some runs with the step cut to 1e-22 s, at a
+# point that moves with the settings and is no physical event, each time naming
+# another device. Under reltol 1e-3 the tt lane run stalled at 55.68 ns with a
+# 100 ps or a 50 ps ceiling, also with an offset current in the divider and
+# with the line's breakpoint threshold at 1e9, and ran through under reltol
+# 5e-4. A stalled run fails the bench: signoff takes no figures from a command
+# whose output records a stall, so a rerun under other settings could only
+# cost time. Raising the Newton iteration limit to 100 moved neither of two
+# stalls that it was tried on.
+OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
+SAMPLING_RELTOL = "1e-3"
+LANE_RELTOL = "5e-4"
+TMAX = "100p"
 
 
-def deck_head(corner: Corner, title: str, top: Path) -> list:
-    lines = [f"* {title} at {corner.name}", f".include {corner.header}", OPTIONS]
+def deck_head(corner: Corner, title: str, top: Path, reltol: str) -> list:
+    lines = [f"* {title} at {corner.name}", f".include {corner.header}", f"{OPTIONS} reltol={reltol}"]
     lines += [f".include {path}" for path in corner.netlist]
     lines += [f".include {top}", f".include {ROOT / 'benches' / 'channel.spice'}",
               f".include {ROOT / 'benches' / 'tx.spice'}"]
@@ -214,36 +211,7 @@ def lane_instance(top: str = "lane") -> str:
 # ------------------------------------------------------------------------------
 
 def run_ngspice(corner: Corner, name: str, lines: list) -> str:
-    """Run one deck in the corner's folder; any ngspice error stops the bench.
-
-    A deck that stalls on "Timestep too small" is rerun under the next of
-    SETTINGS, as NAME_retry1, NAME_retry2 and so on; every other error stops
-    the bench at once."""
-    for attempt, (options, ceiling) in enumerate(SETTINGS):
-        deck = [with_setting(line, options, ceiling) for line in lines]
-        try:
-            return run_once(corner, name if attempt == 0 else f"{name}_retry{attempt}", deck)
-        except LaneError as error:
-            if "Timestep too small" not in str(error) or attempt == len(SETTINGS) - 1:
-                raise
-            print(f"{name} at {corner.name}: {error}; rerun with {options!r} and a {ceiling} ceiling", flush=True)
-    raise AssertionError("unreachable")
-
-
-def with_setting(line: str, options: str, ceiling: str) -> str:
-    """The deck line under one integration setting: the options line and the
-    step ceiling of the .tran line are replaced, every other line is kept."""
-    if line == OPTIONS:
-        return options
-    if line.startswith(".tran "):
-        words = line.split()
-        if len(words) != 5:
-            raise LaneError(f"unexpected analysis line {line!r}")
-        return " ".join(words[:4] + [ceiling])
-    return line
-
-
-def run_once(corner: Corner, name: str, lines: list) -> str:
+    """Run one deck in the corner's folder; any ngspice error stops the bench."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n.end\n")
@@ -315,7 +283,7 @@ def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     stop = ramp_start + RAMP + 1.5 * FLAT
 
     top = front_subckt(corner)
-    lines = deck_head(corner, "sampling phase", top)
+    lines = deck_head(corner, "sampling phase", top, SAMPLING_RELTOL)
     lines += supply_lines(corner) + code_lines(codes, corner)
     lines += transmitter_lines(data_channel=False)
     lines += far_end_lines(int(np.ceil((stop - corner.first_bit) / UI)) + 2, corner.first_bit, data=False)
@@ -494,7 +462,7 @@ def lane_run(corner: Corner, codes: Codes):
     stop = settle + (WORDS_COMPARED + 0.5) * 32 * UI
     count = int(np.ceil((stop - corner.first_bit) / UI)) + 2
 
-    lines = deck_head(corner, "lane", ROOT / "spice" / "lane.spice")
+    lines = deck_head(corner, "lane", ROOT / "spice" / "lane.spice", LANE_RELTOL)
     lines += supply_lines(corner) + code_lines(codes, corner)
     lines += transmitter_lines(data_channel=True) + far_end_lines(count, corner.first_bit)
     lines.append(lane_instance())

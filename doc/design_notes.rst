@@ -206,9 +206,16 @@ jump, where the interpolator is built for single steps. In the fast_cold
 sampling run a stall came 0.4 ns after that first edge. The flops now flow
 through while en_clk is low, both latches open, so that the DAC holds the code
 on its inputs from power-up and across idle, and the first edge changes
-nothing. The interpolator bench, with en_clk high, gave an INL of 1.23 ps and
-no backward step at tt, and the divider bench a spacing error of 0.11 ps. The
-change did not remove the lane bench's stalls (see Lane bench).
+nothing. This did not remove the lane bench's stalls (see Lane bench), and it
+costs accuracy at the slow corners: the gating puts four gates between ck and
+the pass gates, where two inverters stood, and in CI's sign-off run on commit
+3f9a365 the interpolator's INL was 8.73 ps at slow_hot and 12.8 ps at
+slow_cold, with 10 and 12 backward steps, against 3.06 and 7.25 ps and 0 and 8
+steps without the gating (sign-off run on commit 74750a8); at tt and
+fast_cold it was 1.23 and 1.41 ps, with no backward step. Gating at the old depth of two
+gates, run by hand through signoff, gave 4.59 and 8.0007 ps with 3 and 11
+backward steps, still short at slow_cold. The row stays pending; a flop clock
+with the depth and edge of the old inverters is the next attempt.
 
 Divider bench stop. Run through signoff at tt on commit 1b6bc5a, all 21
 divider decks, nominal and mismatch, ended on "time step too small" at their
@@ -250,9 +257,9 @@ points. Most of the time goes into the far end: with the lane quiet and only
 the transmitters and channels switching, the whole deck still took a time
 point every 1.1 ps, and the transmitters and channels alone took nearly as
 many; breakpoint-free tanh edges in place of the PWL corners cut that count
-by only 3 %. The bench now runs second-order gear with reltol 1e-3 and a 100 ps
-step ceiling, and reruns a stalled deck under reltol 5e-4, then with a 50 ps
-ceiling, then under reltol 1e-4.
+by only 3 %. The sampling run now runs second-order gear with reltol 1e-3 and
+the lane run with reltol 5e-4, each with a 100 ps step ceiling, and a stall
+fails the bench.
 
 Far-end start. The bench transmitters first rested at their low level and
 then started the clock and the data. The clock's mean stepped by 400 mV, and
@@ -281,5 +288,10 @@ it ran through. The tt lane run stalled at 55.68 ns, 0.6 ns after the clock
 reached the pads, under reltol 1e-3 with either ceiling, with an offset
 current in the divider and with the line's breakpoint threshold at 1e9;
 reltol 2e-3 stalled at 54.65 ns and trtol 5 at 56.58 ns, while reltol 5e-4
-and chgtol 1e-15 ran through 57 ns. The cause is not found. The bench's
-reruns work round it, at the cost of the stalled runs' time.
+and chgtol 1e-15 ran through 57 ns. The cause is not found. In CI's sign-off run
+on commit 3f9a365 the bench reran a stalled deck under other settings: the
+sampling runs stalled at fast_cold and slow_hot and the lane runs at tt and
+slow_hot, at the same instants as by hand, and every rerun ran through, with 0
+errors at each corner. signoff takes no figure from a command whose output
+records a stall, so it took none from those three corners, and the bench no
+longer reruns.
