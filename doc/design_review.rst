@@ -40,14 +40,15 @@ R7     serious   vdd-domain DACs drove nodes      npn13G2 cascodes between every
                  near 2.3 V through sg13_lv       vdd-domain DAC and its vcc-      terminal difference and npn13G2 VCE.
                  devices                          domain node                      make stress is not written yet.
 R8     blocking  Plain CML pairs blending square  Linear clock amplifier,          Interpolator bench driven by the real clk_amp
-                 currents gave 11 to 14 ps INL    degenerated interpolator pairs,  (INL 1.05 ps at tt, schematic), divider bench
-                                                  limiter before the divider       driven by the interpolator at codes 8, 24, 40
-                                                                                   and 56.
+                 currents gave 11 to 14 ps INL    degenerated interpolator pairs,  (INL 1.23 ps at tt, schematic; 8.73 and 12.8
+                                                  limiter before the divider       ps at slow_hot and slow_cold, pending), divider
+                                                                                   bench driven by the interpolator at codes 8,
+                                                                                   24, 40 and 56.
 R9     serious   The agreement row compared a     The model runs noise-free on     The measurement test with a synthetic latch
                  noiseless eye with a 1e-12       the transistor run's own bits    voltage (0 % for an equal waveform, 25 % for a
                  figure                           and codes                        25 % gain error). The row waits for the model.
 R10    serious   The current budget left out      Full budget of about 36 pJ/bit   The lane bench prints the supply current of
-                 taps, buffers, converters and                                     every block beside energy_pj: 40.6 pJ/bit at
+                 taps, buffers, converters and                                     every block beside energy_pj: 40.5 pJ/bit at
                  terminations                                                      tt on schematics, phase_buf the largest at
                                                                                    38.8 mA, in run A of the Results.
 R11    blocking  A whole CI run came to 195 to    200 CPU minutes with faults,     The lane bench prints its CPU seconds and CI

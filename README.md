@@ -29,38 +29,41 @@ its cause and fix; the design review there lists the review findings and what co
 ## Results
 
 All figures below come from schematic simulations of the blocks in `spice/` with the kit's models. None comes
-from the model (not built yet) or from an extracted layout (none drawn yet). All come from one sign-off run,
-read in two ways:
+from the model (not built yet) or from an extracted layout (none drawn yet). They come from two sign-off runs of
+CI (`make test` on a clean clone with an empty HOME, on 8 cores):
 
-- Run A, the whole lane at tt: the lane bench in CI's sign-off run (`make test`) on a clean clone of commit
-  74750a8, under gear with reltol 1e-4. That bench read the word bus from time zero and refused a level at a
-  clk312 edge while vdd ramped, so it printed no figures; the figures below were read from its waveforms with
-  the bench's present code, which reads only words after the warm-up. A scratch run of the same deck gave the
-  same figures.
-- Run B, every other row: the block benches of that same sign-off run, and its slow_cold lane read again as in A.
+- Run A, on commit 9416972: every row that signoff judged. Its lane bench runs each deck under one integration
+  setting, and the sampling runs at fast_cold and slow_hot stall under it, so those two corners give no lane
+  figures in this run. It ended SIGNOFF OPEN after 42 minutes and 136 CPU minutes.
+- Run B, on commit 3f9a365, whose lane bench reran a stalled deck under other settings: the lane at fast_cold and
+  slow_hot, from such reruns. signoff takes no figure from a command whose output records a stall, so these
+  figures stand here only, as the bench printed them.
 
-The lane run is a noiseless transient with a fixed PRBS7 stimulus: 128 bits were compared at tt, which shows
-that the lane carries data and proves no error rate.
+Each lane run is a noiseless transient with a fixed PRBS7 stimulus: 128 bits were compared at each corner, which
+shows that the lane carries data there and proves no error rate.
 
 | Figure | Corner | Value | Limit | Run, bench |
 |---|---|---|---|---|
 | PRBS7 errors | tt | 0 of 128 bits, correlation 1.0 | 0 | A, lane |
-| Eye height at the latch inputs | tt | 71 mV | 50 mV at the slow corners | A, lane |
-| Energy per bit, both supplies | tt | 40.6 pJ/bit | 50 pJ/bit | A, lane |
+| Eye height at the latch inputs | tt | 71.2 mV | 50 mV at the slow corners | A, lane |
+| Energy per bit, both supplies | tt | 40.5 pJ/bit | 50 pJ/bit | A, lane |
 | Largest block current | tt | phase_buf, 38.8 mA from vcc | | A, lane |
-| Sampling-instant spacing error | tt | 0.32 ps | 6 ps for the divider's phases | A, lane's sampling run |
-| PRBS7 errors | slow_cold | 14 of 160 bits, eye 67 mV | 0 | B, lane, read again as in A (unmet) |
-| Latch offset after trim, 20 mismatch samples | tt | 4.14 mV at most | 8 mV | B, latch |
-| Interpolator INL over 64 codes | tt / slow_hot / slow_cold / fast_cold | 1.03 / 3.06 / 7.25 / 1.41 ps | 8 ps | B, interp |
-| Interpolator backward steps | tt / slow_hot / slow_cold / fast_cold | 0 / 0 / 8 / 0 | 0 | B, interp (slow_cold unmet) |
-| Phase spacing error, nominal | tt / slow_hot / slow_cold / fast_cold | 0.08 / 0.13 / 0.19 / 0.09 ps | 6 ps | B, divider |
-| Phase spacing error, mismatch | tt, 19 of 20 samples | 17.2 ps at most | 6 ps | B, divider (unmet; sample 6 finds no operating point) |
-| Latch clock after the hold edge | tt / slow_hot / slow_cold / fast_cold | 250 / 244 / 247 / 256 ps | 250 +- 15 ps | B, divider |
+| Sampling-instant spacing error | tt | 0.50 ps | 6 ps for the divider's phases | A, lane's sampling run |
+| PRBS7 errors, eye, energy | slow_cold | 0 of 128 bits, 67.4 mV, 33.3 pJ/bit | 0, 50 mV | A, lane |
+| PRBS7 errors, eye, energy | fast_cold | 0 of 128 bits, 53.6 mV, 48.5 pJ/bit | 0 | B, lane rerun (not taken by signoff) |
+| PRBS7 errors, eye, energy | slow_hot | 0 of 128 bits, 87.1 mV, 33.6 pJ/bit | 0, 50 mV | B, lane rerun (not taken by signoff) |
+| Latch offset after trim, 20 mismatch samples | tt | 4.14 mV at most | 8 mV | A, latch |
+| Interpolator INL over 64 codes | tt / slow_hot / slow_cold / fast_cold | 1.23 / 8.73 / 12.8 / 1.41 ps | 8 ps | A, interp (slow_hot, slow_cold unmet) |
+| Interpolator backward steps | tt / slow_hot / slow_cold / fast_cold | 0 / 10 / 12 / 0 | 0 | A, interp (slow_hot, slow_cold unmet) |
+| Phase spacing error, nominal | tt / slow_hot / slow_cold / fast_cold | 0.11 / 0.14 / 0.23 / 0.08 ps | 6 ps | A, divider |
+| Phase spacing error, mismatch | tt, 20 samples | 16.7 ps at most | 6 ps | A, divider (unmet) |
+| Latch clock after the hold edge | tt / slow_hot / slow_cold / fast_cold | 250 / 244 / 247 / 256 ps | 250 +- 15 ps | A, divider |
 
 The lane's codes come from the bench's own zero-forcing choice on the channel model's pulse response: at tt
-interpolator code 19, taps -1, -7 and 0 fifteenths of the cursor, offset code 32. The rows that are not met, and
-every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The design
-notes record each design failure with its cause and fix.
+interpolator code 19, taps -1, -7 and 0 fifteenths of the cursor, offset code 32. The interpolator's INL at the
+slow corners worsened when its retiming flops gained a flow-through mode for power-up; the design notes give the
+cause. The rows that are not met, and every part of the specification not built yet, are listed in
+`signoff/pending`, which CI prints. The design notes record each design failure with its cause and fix.
 
 ## Use
 
