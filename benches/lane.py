@@ -286,7 +286,7 @@ def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     lines = deck_head(corner, "sampling phase", top, SAMPLING_RELTOL)
     lines += supply_lines(corner) + code_lines(codes, corner)
     lines += transmitter_lines(data_channel=False)
-    lines += far_end_lines(int(np.ceil((stop - corner.first_bit) / UI)) + 2, corner.first_bit, data=False)
+    lines += far_end_lines(stop, corner.first_bit, data=False)
     low, high = 0.5 - RAMP_SPAN, 0.5 + RAMP_SPAN
     lines.append(f"vctl_data ctl_data 0 pwl(0 {low} {ramp_start:.6e} {low} "
                  f"{ramp_start + RAMP:.6e} {high} {stop:.6e} {high})")
@@ -387,9 +387,11 @@ class Codes:
 IDLE = 0.5
 
 
-def far_end_lines(count: int, first_bit: float, data: bool = True) -> list:
+def far_end_lines(stop: float, first_bit: float, data: bool = True) -> list:
     """Forwarded clock, I and Q, and unless data is False PRBS7 from its fixed
-    seed, bit n between first_bit + n UI and first_bit + (n + 1) UI."""
+    seed, bit n between first_bit + n UI and first_bit + (n + 1) UI, running
+    from the first bit to past the end of the run."""
+    count = int(np.ceil((stop - first_bit) / UI)) + 2
     if data:
         text = stimulus.lane_sources(count, first_bit, idle=IDLE)
     else:
@@ -460,11 +462,10 @@ WARMUP         = 6.4e-9     # after the clock's arrival: codes loaded, pipeline 
 def lane_run(corner: Corner, codes: Codes):
     settle = corner.first_bit + channel.ladder().delay + LATE_EDGE + WARMUP
     stop = settle + (WORDS_COMPARED + 0.5) * 32 * UI
-    count = int(np.ceil((stop - corner.first_bit) / UI)) + 2
 
     lines = deck_head(corner, "lane", ROOT / "spice" / "lane.spice", LANE_RELTOL)
     lines += supply_lines(corner) + code_lines(codes, corner)
-    lines += transmitter_lines(data_channel=True) + far_end_lines(count, corner.first_bit)
+    lines += transmitter_lines(data_channel=True) + far_end_lines(stop, corner.first_bit)
     lines.append(lane_instance())
 
     saved = [f"v(q{index})" for index in range(32)] + ["v(clk312)", "v(dp)", "v(dn)"]
