@@ -198,24 +198,25 @@ The sign now changes only at zero weight, and the switches are small. Each
 tail keeps one unit, so that an idle pair and its cascode stay biased; the
 straight and crossed pairs of a channel cancel it.
 
-Code flops at power-up. The interpolator's retiming flops had no defined
-state until the first clk312 edge, which comes only once the clock path runs.
+Code flops at power-up. The interpolator's retiming flops had no defined state
+until the first clk312 edge, which comes only once the clock path runs.
 Through the power-up the DAC sat at whatever code the flops settled to, or
 between codes, and the first edge moved it to the code on its inputs in one
 jump, where the interpolator is built for single steps. In the fast_cold
-sampling run a stall came 0.4 ns after that first edge. The flops now flow
-through while en_clk is low, both latches open, so that the DAC holds the code
-on its inputs from power-up and across idle, and the first edge changes
-nothing. This did not remove the lane bench's stalls (see Lane bench), and it
-costs accuracy at the slow corners: the gating puts four gates between ck and
-the pass gates, where two inverters stood, and in CI's sign-off run on commit
-3f9a365 the interpolator's INL was 8.73 ps at slow_hot and 12.8 ps at
-slow_cold, with 10 and 12 backward steps, against 3.06 and 7.25 ps and 0 and 8
-steps without the gating (sign-off run on commit 74750a8); at tt and
-fast_cold it was 1.23 and 1.41 ps, with no backward step. Gating at the old depth of two
-gates, run by hand through signoff, gave 4.59 and 8.0007 ps with 3 and 11
-backward steps, still short at slow_cold. The row stays pending; a flop clock
-with the depth and edge of the old inverters is the next attempt.
+sampling run, run by hand on the circuit of commit 1b6bc5a under reltol 1e-3,
+a stall came 0.4 ns after that first edge. The flops now flow through while
+en_clk is low, both latches open, so that the DAC holds the code on its inputs
+from power-up and across idle, and the first edge changes nothing. This did
+not remove the lane bench's stalls (see Lane bench), and it costs accuracy at
+the slow corners: the gating puts four gates between ck and the pass gates,
+where two inverters stood, and in CI's sign-off run on commit 3f9a365 the
+interpolator's INL was 8.73 ps at slow_hot and 12.8 ps at slow_cold, with 10
+and 12 backward steps, against 3.06 and 7.25 ps and 0 and 8 steps without the
+gating (sign-off run on commit 74750a8); at tt and fast_cold it was 1.23 and
+1.41 ps, with no backward step. Gating at the old depth of two gates, run by
+hand through signoff, gave 4.59 and 8.0007 ps with 3 and 11 backward steps,
+still short at slow_cold. The row stays pending; a flop clock with the depth
+and edge of the old inverters is the next attempt.
 
 Divider bench stop. Run through signoff at tt on commit 1b6bc5a, all 21
 divider decks, nominal and mismatch, ended on "time step too small" at their
@@ -251,9 +252,11 @@ rule with its default truncation error; at tt, in the sampling run under gear
 at 15.7 ns, in the lane run under the trapezoidal rule with a truncation error
 of 1 at 14.7 ns, and in the lane run under second-order gear with reltol 1e-3
 at 69 ns. A Newton iteration limit of 100 moved neither of two sampling-run
-stalls that it was tried on. Under reltol 1e-4 the tt lane run took about
-77 CPU minutes, far beyond the CPU budget, and reltol 1e-3 takes half the time
-points. Most of the time goes into the far end: with the lane quiet and only
+stalls that it was tried on. Under reltol 1e-4 the tt lane run of CI's
+sign-off run on commit 74750a8 took about 77 CPU minutes, far beyond the CPU
+budget. In hand runs of the tt lane deck (schematic, codes of that run),
+reltol 1e-3 took half the time points of 1e-4 from 50 to 54 ns, and most of
+the time went into the far end: from 50 to 52 ns, with the lane quiet and only
 the transmitters and channels switching, the whole deck still took a time
 point every 1.1 ps, and the transmitters and channels alone took nearly as
 many; breakpoint-free tanh edges in place of the PWL corners cut that count
