@@ -1,0 +1,140 @@
+# ------------------------------------------------------------------------------
+# test_model_figures.py  block figures, design values and files
+# ------------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model.figures import BlockFigures, FiguresError, figures_from
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return BlockFigures.design("tt")
+
+
+def record(figures) -> dict:
+    text = json.dumps({**figures.__dict__, "tap_gains": list(figures.tap_gains)})
+    return json.loads(text)
+
+
+def write(path: Path, values: dict) -> Path:
+    path.write_text(json.dumps(values))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# design values and files
+# ------------------------------------------------------------------------------
+
+def test_design_values(design):
+    assert design.corner == "tt" and design.source == "design"
+    assert design.slice_gain == pytest.approx(0.9 * 270 * 50e-6 / (876 * 0.6e-3))
+    assert design.interp_phase_ps[1] == pytest.approx(3.125) and design.interp_phase_ps[63] == pytest.approx(196.875)
+    spacing = np.diff(np.sort(design.instants_ps))
+    assert np.allclose(spacing, 100.0)
+
+
+def test_phase_of_code_and_turns(design):
+    assert design.phase_ps(0) == 0.0
+    assert design.phase_ps(8, 1) == pytest.approx(225.0)
+    assert design.phase_ps(63, -1) == pytest.approx(-3.125)
+    with pytest.raises(FiguresError):
+        design.phase_ps(64)
+
+
+def test_round_trip(design, tmp_path):
+    loaded = BlockFigures.load(design.save(tmp_path / "tt.json"))
+    assert loaded == design
+
+
+# ------------------------------------------------------------------------------
+# missing or garbled figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, value", [
+    ("slice_gain", "0.023"),
+    ("slice_gain", float("nan")),
+    ("slice_gain", -0.02),
+    ("lsb_mv", None),
+    ("latch_sensitivity_mv", float("inf")),
+    ("tap_gains", [1.0, 1.0, 1.0]),
+    ("tap_gains", [1.0, float("nan"), 1.0, 1.0]),
+    ("offsets_mv", [0.0] * 7),
+    ("interp_phase_ps", list(np.arange(63) * 3.125)),
+    ("interp_phase_ps", [1.0] + list(np.arange(1, 64) * 3.125)),
+    ("instants_ps", [0, 100, 200, 300, 400, 500, 600, 800]),
+    ("reference_code", 64),
+    ("reference_code", 32.0),
+    ("skew_ps", "fifty"),
+    ("corner", ""),
+])
+def test_garbled_field_fails(design, tmp_path, field, value):
+    values = record(design)
+    values[field] = value
+    with pytest.raises(FiguresError):
+        BlockFigures.load(write(tmp_path / "garbled.json", values))
+
+
+@pytest.mark.parametrize("field", ["slice_gain", "tap_gains", "offsets_mv", "latch_sensitivity_mv",
+                                   "interp_phase_ps", "instants_ps", "reference_code", "skew_ps", "lsb_mv"])
+def test_missing_field_fails(design, tmp_path, field):
+    values = record(design)
+    del values[field]
+    with pytest.raises(FiguresError, match=field):
+        BlockFigures.load(write(tmp_path / "missing.json", values))
+
+
+def test_unknown_field_fails(design, tmp_path):
+    values = record(design)
+    values["slice_gian"] = 0.02
+    with pytest.raises(FiguresError, match="slice_gian"):
+        BlockFigures.load(write(tmp_path / "unknown.json", values))
+
+
+@pytest.mark.parametrize("name", ["figures_truncated.json", "figures_not_record.json", "absent.json"])
+def test_unreadable_file_fails(name):
+    with pytest.raises(FiguresError):
+        BlockFigures.load(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# figures from the lane's sampling run and the block runs
+# ------------------------------------------------------------------------------
+
+def sampling(**changes):
+    values = dict(instants=(np.arange(8) * 100e-12 + 53.1e-9 + 37e-12) % 800e-12, gain=0.88,
+                  slice_gain=0.021, offset_mv=7.0, lsb_mv=6.0, skew=48e-12)
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+LATCH = SimpleNamespace(corner="slow_cold", lsb_mv=5.0, sensitivity_mv=0.6, tap_gains=(0.8, 1.0, 0.9, 0.7))
+
+
+def test_figures_from_runs():
+    table = [2.0 + 3.1 * code for code in range(64)]
+    figures = figures_from(sampling(gains=[0.88, 0.9, 0.86, 0.88, 0.88, 0.88, 0.88, 0.88]), table, LATCH,
+                           first_bit=53.1e-9)
+    assert figures.corner == "slow_cold" and figures.source == "schematic"
+    assert figures.interp_phase_ps[0] == 0.0 and figures.interp_phase_ps[10] == pytest.approx(31.0)
+    assert figures.instants_ps[0] == pytest.approx(37.0) and figures.instants_ps[7] == pytest.approx(737.0)
+    # slice 0 ran at offset code 32, half an LSB above zero offset
+    assert figures.offsets_mv == pytest.approx([4.5] * 8)
+    assert figures.sampler_gains[1] == pytest.approx(0.9 / 0.88)
+    assert figures.skew_ps == pytest.approx(48.0) and figures.tap_gains == (0.8, 1.0, 0.9, 0.7)
+
+
+def test_figures_from_garbled_runs():
+    with pytest.raises(FiguresError):
+        figures_from(sampling(slice_gain=float("nan")), [3.125 * code for code in range(64)], LATCH)
+    with pytest.raises(FiguresError):
+        figures_from(sampling(), [3.125 * code for code in range(60)], LATCH)
+    with pytest.raises(FiguresError):
+        figures_from(SimpleNamespace(instants=np.zeros(8)), [3.125 * code for code in range(64)], LATCH)
