@@ -182,3 +182,108 @@ def slice_openings(link: Link, phase_ps: float, taps_shared, taps_error) -> np.n
     lags, coefficients = link.responses(phase_ps, taps_shared, taps_error)
     main = int(np.flatnonzero(lags == link.cursor_lag(phase_ps))[0])
     return coefficients[:, main] - (np.abs(coefficients).sum(axis=1) - np.abs(coefficients[:, main]))
+
+
+# ------------------------------------------------------------------------------
+# Codes for a figure without the logic
+# ------------------------------------------------------------------------------
+
+PRE_RANGE   = range(-4, 1)
+POST1_RANGE = range(-12, 1)
+POST2_RANGE = range(-6, 3)
+
+
+def open_codes(link: Link, codes=range(64)) -> tuple:
+    """Interpolator code and shared taps with the largest worst-case opening over all slices, by search.
+
+    Every slice takes the shared taps, and the offset codes cancel the
+    untrimmed offsets to the nearest LSB.
+    """
+    combos = np.array([(pre, post1, post2) for pre in PRE_RANGE for post1 in POST1_RANGE for post2 in POST2_RANGE])
+    best = None
+    for code in codes:
+        phase = link.figures.phase_ps(code)
+        lags, base = link.responses(phase, (0, 0, 0), (0, 0, 0))
+        basis = [link.responses(phase, unit, unit)[1] - base for unit in ((1, 0, 0), (0, 1, 0), (0, 0, 1))]
+        main = int(np.flatnonzero(lags == link.cursor_lag(phase))[0])
+        total = base[None] + np.einsum("ct,tsl->csl", combos.astype(float), np.array(basis))
+        openings = 2 * total[:, :, main] - np.abs(total).sum(axis=2)
+        worst = openings.min(axis=1)
+        pick = int(np.argmax(worst))
+        if best is None or worst[pick] > best[0]:
+            best = (float(worst[pick]), code, tuple(int(tap) for tap in combos[pick]))
+    opening, code, taps = best
+    offsets = [int(np.clip(round(31.5 - value / link.figures.lsb_mv), 0, 63)) for value in link.figures.offsets_mv]
+    return code, taps, offsets, opening
+
+
+# ------------------------------------------------------------------------------
+# Bathtub plot
+# ------------------------------------------------------------------------------
+
+PLOT = "doc/bathtub.png"
+
+
+def plot_bathtub(tub: Bathtub, margin: float, path, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    offsets = (tub.phases_ps - tub.trained_ps) / UI_PS
+    for slice_ in range(SLICES):
+        axes.semilogy(offsets, np.maximum(tub.error[slice_], 1e-30), color="tab:gray", linewidth=0.6,
+                      label="each slice" if slice_ == 0 else None)
+    axes.semilogy(offsets, np.maximum(tub.worst, 1e-30), color="tab:blue", linewidth=1.6, label="worst slice")
+    axes.axhline(TARGET, color="black", linewidth=0.8, linestyle="--")
+    axes.annotate(f"{margin:.3f} UI at 1e-12", (0.0, TARGET), xytext=(0, 8), textcoords="offset points",
+                  ha="center")
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlim(-0.6, 0.6)
+    axes.set_xlabel("sampling phase from the trained phase (UI)")
+    axes.set_ylabel("estimated error probability")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main() -> int:
+    import argparse
+
+    from model.figures import BlockFigures, FiguresError
+    from model.link import LinkError
+
+    parser = argparse.ArgumentParser(description="Timing margin estimate of the lane model.")
+    parser.add_argument("--figures", default="design", help="design, or a JSON file of block figures")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot", nargs="?", const=PLOT, default=None)
+    arguments = parser.parse_args()
+    try:
+        figures = BlockFigures.design(arguments.corner) if arguments.figures == "design" \
+            else BlockFigures.load(arguments.figures)
+        link = Link(figures)
+        code, taps, offsets, opening = open_codes(link)
+        phase = figures.phase_ps(code)
+        tub = bathtub(link, phase, taps, taps, offsets)
+        margin = timing_margin_ui(tub)
+    except (EyeError, FiguresError, LinkError) as error:
+        print(f"eye failed: {error}")
+        return 1
+    print(f"interp_code = {code}")
+    print("taps = " + " ".join(str(tap) for tap in taps))
+    print("offset_codes = " + " ".join(str(value) for value in offsets))
+    print(f"worst_opening_mv = {1e3 * opening:.3f}")
+    print(f"margin_ui = {margin:.4f}")
+    if arguments.plot:
+        title = (f"Lane model, {figures.source}-value figures, {figures.corner}, codes {code} / {taps}\n"
+                 f"estimate with {NOISE_MV:g} mV rms noise and {JITTER_PS:g} ps rms jitter")
+        plot_bathtub(tub, margin, arguments.plot, title)
+        print(f"plot = {arguments.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

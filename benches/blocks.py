@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# blocks.py  block runs that the lane model takes
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import stress                                # noqa: E402
+from model.figures import CODES, TURN_PS, UI_PS, UNITS  # noqa: E402
+from model.figures import figures_from                  # noqa: E402,F401
+from model.waves import read_waves                      # noqa: E402
+
+INTERP_DECK = ROOT / "benches" / "interp.spice"
+LATCH_DECK  = ROOT / "benches" / "latch.spice"
+
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|[Tt]ime ?step too small|"
+                   r"no such command|Unable to open|is not a valid .* line|Undefined parameter|measure .* failed")
+
+
+class BlockError(RuntimeError):
+    """A block run that cannot give its figures."""
+
+
+# ------------------------------------------------------------------------------
+# Corner and ngspice
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    cpu: dict = field(default_factory=dict)
+
+
+def corner_from_environment() -> Corner:
+    try:
+        corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                        Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                        Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise BlockError(f"environment variable {missing} is not set; run the bench through signoff") from None
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise BlockError(f"missing file {path}")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    return corner
+
+
+def run_ngspice(corner: Corner, name: str, text: str) -> str:
+    """Run one deck in the corner's folder; an ngspice error, a stall or a failed measure raises."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    corner.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log.write_text(done.stdout)
+    fatal = [line for line in done.stdout.splitlines() if FATAL.search(line)]
+    if done.returncode != 0 or fatal:
+        raise BlockError(f"ngspice failed on {name} at {corner.name}: {fatal[:3] or done.returncode}; see {log}")
+    return done.stdout
+
+
+def echoed(log: str, name: str) -> float:
+    """The last 'name = value' that a deck printed, which must be a finite number."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise BlockError(f"the deck printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BlockError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{name} is {value}")
+    return value
+
+
+def body(deck: Path) -> list:
+    """A deck's lines after its title line, up to its .control block."""
+    lines = deck.read_text().splitlines()[1:]
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return lines[:index]
+    raise BlockError(f"{deck.name} has no .control block")
+
+
+# ------------------------------------------------------------------------------
+# Interpolator step table
+# ------------------------------------------------------------------------------
+
+@dataclass
+class InterpTable:
+    corner: str
+    phase_ps: list          # each code's phase from code 0, unwrapped over one turn
+    inl_ps: float
+    backward_steps: int
+    lv_max: float
+
+
+def interp_table(corner: Corner) -> InterpTable:
+    """The interp bench's deck, driven by clk_amp, with every code's settled output phase."""
+    text = INTERP_DECK.read_text().splitlines()
+    deck = [text[0], f".include {corner.header}", f".include {corner.netlist}"] + text[1:]
+    log = run_ngspice(corner, "interp", "\n".join(deck) + "\n")
+    phases = read_code_phases(corner.folder / "interp_codes.txt")
+    return InterpTable(corner.name, unwrap(phases), echoed(log, "inl_ps"), int(echoed(log, "backward_steps")),
+                       echoed(log, "lv_max"))
+
+
+def read_code_phases(path: Path) -> np.ndarray:
+    """Output phase of codes 0 to 63 from the deck's table, with code 0 again at its end."""
+    if not path.is_file():
+        raise BlockError(f"the interp deck wrote no {path.name}")
+    rows = {}
+    for line in path.read_text().splitlines():
+        fields_ = line.split()
+        if len(fields_) == 4 and fields_[0].isdigit():
+            try:
+                rows[int(fields_[0])] = float(fields_[2])
+            except ValueError:
+                raise BlockError(f"{path.name}: unreadable row {line.strip()!r}") from None
+    if sorted(rows) != list(range(CODES + 1)):
+        raise BlockError(f"{path.name} holds codes {sorted(rows)[:3]}..., not 0 to {CODES}")
+    phases = np.array([rows[code] for code in range(CODES + 1)])
+    if not np.all(np.isfinite(phases)):
+        raise BlockError(f"{path.name} holds a phase that is not finite")
+    return phases
+
+
+def unwrap(phases: np.ndarray) -> list:
+    """Phase of every code from code 0, each step taken within half a turn, as the deck takes its steps."""
+    steps = np.diff(phases)
+    steps -= TURN_PS * np.floor((steps + TURN_PS / 2) / TURN_PS)
+    turn = float(steps.sum())
+    if abs(turn - TURN_PS) > UI_PS / 2:
+        raise BlockError(f"64 codes span {turn:.1f} ps, not one turn of {TURN_PS:g} ps")
+    return [0.0] + list(np.cumsum(steps[:CODES - 1]))
+
+
+# ------------------------------------------------------------------------------
+# Latch sensitivity and tap unit
+# ------------------------------------------------------------------------------
+
+# The latch bench's slice (four taps on ideal VIC rails, the offset DAC and the
+# latch, clocked twice) is reused with another control block. A rail input x
+# sets the VIC currents to 0.6 mA (1 +- x), as in that bench.
+
+SIDE_CODE   = 7         # tap code at which a side tap's unit is taken
+RAIL_STEP   = 0.02
+SEARCH_MV   = 20.0      # threshold searched within this of the zero-input level
+SEARCH_RUNS = 10
+RESOLVED_V  = 0.2
+NEAR_MV     = 0.2       # the two regeneration inputs beyond the threshold
+FAR_MV      = 1.0
+TAPS        = ("pre", "cursor", "post1", "post2")
+
+
+@dataclass
+class LatchFigures:
+    corner: str
+    lsb_mv: float
+    sensitivity_mv: float
+    tap_gains: tuple        # pre, cursor, post1, post2 per unit, over the cursor's
+    rail_gain_mv: float     # summing node per 1 % of cursor rail imbalance
+    threshold_mv: float     # at the summing node, offset code 32
+    regen_tau_ps: float
+    regen_ps: float         # from FAR_MV beyond the threshold
+    stress: dict
+
+
+def code_lines(code: int) -> list:
+    """Offset DAC code on vo0 .. vo5."""
+    return [f"alter vo{bit} dc = {'$vddv' if (code >> bit) & 1 else 0}" for bit in range(6)]
+
+
+def taps_to(codes: dict) -> list:
+    """Tap codes, sign and magnitude, every tap not named at zero."""
+    lines = []
+    for tap in TAPS:
+        code = codes.get(tap, 0)
+        lines += [f"alter vb{bit}_{tap} dc = {'$vddv' if (abs(code) >> bit) & 1 else 0}" for bit in range(4)]
+        lines.append(f"alter vsgn_{tap} dc = {'$vddv' if code < 0 else 0}")
+    return lines
+
+
+def rails(tap: str, x: str) -> list:
+    """VIC rail currents of one tap at 0.6 mA (1 +- x)."""
+    return [f"let current_p = 0.6e-3*(1 + {x})", f"let current_n = 0.6e-3*(1 - {x})",
+            f"alter ip_{tap} dc = $&current_p", f"alter in_{tap} dc = $&current_n"]
+
+
+def latch_control() -> list:
+    """Operating points for the DAC step and tap units, then the threshold search and regeneration runs."""
+    lines = [".control", "set noaskquit", "set filetype=ascii", "op", "let vddop = v(vdd)",
+             'set vddv = "$&vddop"']
+    lines += taps_to({"cursor": UNITS})
+
+    # DAC step
+    lines += code_lines(0) + ["op", "let low = v(sump) - v(sumn)", 'set low = "$&low"']
+    lines += code_lines(63) + ["op", "let lsb = (v(sump) - v(sumn) - $low)/63", 'set lsb = "$&lsb"']
+    lines += code_lines(32)
+
+    # tap units
+    lines += ["op", "let zero = v(sump) - v(sumn)", 'set zero = "$&zero"']
+    for tap in TAPS:
+        code = UNITS if tap == "cursor" else SIDE_CODE
+        lines += taps_to({"cursor": UNITS, tap: code}) + ["op", "let base = v(sump) - v(sumn)", 'set base = "$&base"']
+        lines += rails(tap, str(RAIL_STEP)) + ["op", f"let unit_{tap} = (v(sump) - v(sumn) - $base)/{RAIL_STEP}/{code}",
+                                               f'set unit_{tap} = "$&unit_{tap}"']
+        lines += rails(tap, "0")
+    lines += taps_to({"cursor": UNITS})
+    lines += [f"let rail = $unit_cursor*{UNITS}", 'set rail = "$&rail"']
+
+    # threshold at offset code 32, on the second decision of each run
+    lines += [f"let lowx = -{SEARCH_MV}e-3/$rail", f"let highx = {SEARCH_MV}e-3/$rail",
+              'set lowx = "$&lowx"', 'set highx = "$&highx"', "set moved_low = 0", "set moved_high = 0",
+              "set runs = 0", f"repeat {SEARCH_RUNS}",
+              "  let middle = ($lowx + $highx)/2", '  set middle = "$&middle"']
+    lines += ["  " + line for line in rails("cursor", "$middle")]
+    lines += ["  tran 2p 1.3n 0 5p", "  let count = $runs + 1", '  set runs = "$&count"',
+              "  let vd = v(sump) - v(sumn)", "  meas tran decided find vd at=1280p",
+              "  if decided gt 0", "    set highx = $middle", "    set moved_high = 1",
+              "  else", "    set lowx = $middle", "    set moved_low = 1", "  end",
+              "  write search_{$runs}.raw", "end",
+              "let threshold = ($lowx + $highx)/2", 'set threshold = "$&threshold"']
+
+    # regeneration from NEAR_MV and FAR_MV on either side, timed from the second clock edge
+    for name, millivolts in (("near", NEAR_MV), ("far", FAR_MV)):
+        for side, sign, edge in (("up", "", "rise"), ("down", "-", "fall")):
+            level = f"$threshold {sign or '+'} {millivolts}e-3/$rail"
+            lines += [f"let x = {level}", 'set x = "$&x"'] + rails("cursor", "$x")
+            lines += ["tran 1p 1.3n 0 2p", "let vd = v(sump) - v(sumn)", "let vclock = v(latp) - v(latn)",
+                      "meas tran clock_edge when vclock=0 rise=2",
+                      f"meas tran resolved when vd={sign}{RESOLVED_V} td=900p {edge}=1",
+                      f"let t_{name}_{side} = (resolved - clock_edge)*1e12",
+                      f'set t_{name}_{side} = "$&t_{name}_{side}"', f"write regen_{name}_{side}.raw"]
+
+    lines += ["let lsb_mv = 1000*$lsb", "let rail_gain_mv = $rail*10", "let threshold_mv = 1000*$rail*$threshold",
+              'echo "lsb_mv = $&lsb_mv"', 'echo "rail_gain_mv = $&rail_gain_mv"',
+              'echo "threshold_mv = $&threshold_mv"', 'echo "search_runs = $runs"',
+              'echo "bracketed = $moved_low $moved_high"']
+    for tap in TAPS:
+        lines.append(f'echo "unit_{tap} = $unit_{tap}"')
+    for name in ("near", "far"):
+        for side in ("up", "down"):
+            lines.append(f'echo "t_{name}_{side}_ps = $t_{name}_{side}"')
+    return lines + [".endc", ".end"]
+
+
+def latch_figures(corner: Corner) -> LatchFigures:
+    circuit = body(LATCH_DECK)
+    deck = ["* latch sensitivity and tap unit", f".include {corner.header}", f".include {corner.netlist}"]
+    text = "\n".join(deck + circuit + latch_control()) + "\n"
+    log = run_ngspice(corner, "latch", text)
+
+    if echoed(log, "search_runs") != SEARCH_RUNS or "bracketed = 1 1" not in log:
+        raise BlockError("the latch threshold search did not run through or did not bracket the threshold")
+    units = {tap: echoed(log, f"unit_{tap}") for tap in TAPS}
+    if not all(value > 0 for value in units.values()):
+        raise BlockError(f"a tap unit is not positive: {units}")
+    gains = tuple(units[tap] / units["cursor"] for tap in TAPS)
+
+    # t = t0 - tau ln(input), so tau from the two inputs, then the input that
+    # resolves in one UI. No input closer to the threshold than the search's
+    # bracket can be told apart from it, so the figure is held at the bracket.
+    bracket = 2 * SEARCH_MV / 2 ** SEARCH_RUNS
+    sensitivities, taus = [bracket], []
+    for side in ("up", "down"):
+        near, far = echoed(log, f"t_near_{side}_ps"), echoed(log, f"t_far_{side}_ps")
+        if not 0 < far < near:
+            raise BlockError(f"regeneration from {NEAR_MV} mV took {near} ps against {far} ps from {FAR_MV} mV")
+        tau = (near - far) / math.log(FAR_MV / NEAR_MV)
+        taus.append(tau)
+        sensitivities.append(FAR_MV * math.exp((far - UI_PS) / tau))
+
+    figures = worst_stress(corner, text)
+    return LatchFigures(corner.name, echoed(log, "lsb_mv"), max(sensitivities), gains,
+                        echoed(log, "rail_gain_mv"), echoed(log, "threshold_mv"), max(taus),
+                        max(echoed(log, "t_far_up_ps"), echoed(log, "t_far_down_ps")), figures)
+
+
+def worst_stress(corner: Corner, text: str) -> dict:
+    """Largest device voltages over every transient run of the latch deck."""
+    netlist = corner.folder / "latch_devices.sp"
+    netlist.write_text(text.split("\n.control", 1)[0] + "\n.end\n")
+    devices = stress.deck_devices(netlist)
+    worst = {}
+    raws = sorted(corner.folder.glob("search_*.raw")) + sorted(corner.folder.glob("regen_*.raw"))
+    if len(raws) != SEARCH_RUNS + 4:
+        raise BlockError(f"{len(raws)} transient records of {SEARCH_RUNS + 4}")
+    for raw in raws:
+        for name, value in stress.stress(devices, read_waves(raw)).items():
+            if value is not None and (name not in worst or value.value > worst[name]):
+                worst[name] = value.value
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def show(name: str, value) -> None:
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def main() -> int:
+    try:
+        corner = corner_from_environment()
+        latch = latch_figures(corner)
+        for name in ("lsb_mv", "sensitivity_mv", "rail_gain_mv", "threshold_mv", "regen_tau_ps", "regen_ps"):
+            show(f"latch_{name}", getattr(latch, name))
+        for tap, gain in zip(TAPS, latch.tap_gains):
+            show(f"tap_gain_{tap}", gain)
+        for name, value in latch.stress.items():
+            show(f"latch_{name}", value)
+
+        table = interp_table(corner)
+        show("interp_inl_ps", table.inl_ps)
+        show("interp_backward_steps", table.backward_steps)
+        show("interp_lv_max", table.lv_max)
+        for code in (8, 24, 40, 56, 63):
+            show(f"interp_phase_c{code}_ps", table.phase_ps[code])
+        for name, seconds in corner.cpu.items():
+            show(f"cpu_s_{name}", seconds)
+    except (BlockError, ValueError, OSError) as error:
+        print(f"block runs failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
