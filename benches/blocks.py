@@ -125,19 +125,33 @@ def interp_table(corner: Corner) -> InterpTable:
 
 
 def read_code_phases(path: Path) -> np.ndarray:
-    """Output phase of codes 0 to 63 from the deck's table, with code 0 again at its end."""
+    """Output phase of codes 0 to 63 from the deck's printed table, with code 0 again at its end.
+
+    ngspice prints the table against the run's time axis, so rows past the
+    65 codes carry the index and time alone, and the header repeats on every
+    page.
+    """
     if not path.is_file():
         raise BlockError(f"the interp deck wrote no {path.name}")
-    rows = {}
+    header, rows = None, {}
     for line in path.read_text().splitlines():
         fields_ = line.split()
-        if len(fields_) == 4 and fields_[0].isdigit():
+        if fields_[:1] == ["Index"]:
+            if header is not None and fields_ != header:
+                raise BlockError(f"{path.name}: the table's columns change to {fields_}")
+            header = fields_
+        elif header is not None and fields_[:1] and fields_[0].isdigit() and len(fields_) == len(header):
+            if "phase_ps" not in header:
+                raise BlockError(f"{path.name} has no phase_ps column")
+            index = int(fields_[0])
+            if index in rows:
+                raise BlockError(f"{path.name} repeats code {index}")
             try:
-                rows[int(fields_[0])] = float(fields_[2])
+                rows[index] = float(fields_[header.index("phase_ps")])
             except ValueError:
                 raise BlockError(f"{path.name}: unreadable row {line.strip()!r}") from None
     if sorted(rows) != list(range(CODES + 1)):
-        raise BlockError(f"{path.name} holds codes {sorted(rows)[:3]}..., not 0 to {CODES}")
+        raise BlockError(f"{path.name} holds {len(rows)} codes, not 0 to {CODES - 1} and code 0 again")
     phases = np.array([rows[code] for code in range(CODES + 1)])
     if not np.all(np.isfinite(phases)):
         raise BlockError(f"{path.name} holds a phase that is not finite")
@@ -151,7 +165,7 @@ def unwrap(phases: np.ndarray) -> list:
     turn = float(steps.sum())
     if abs(turn - TURN_PS) > UI_PS / 2:
         raise BlockError(f"64 codes span {turn:.1f} ps, not one turn of {TURN_PS:g} ps")
-    return [0.0] + list(np.cumsum(steps[:CODES - 1]))
+    return [0.0] + [float(value) for value in np.cumsum(steps[:CODES - 1])]
 
 
 # ------------------------------------------------------------------------------
@@ -264,10 +278,26 @@ def latch_control() -> list:
     return lines + [".endc", ".end"]
 
 
+def regeneration(near_ps: float, far_ps: float) -> tuple:
+    """Regeneration time constant and the input that resolves within one UI, in ps and mV.
+
+    The resolution time is t0 - tau ln(input), taken from NEAR_MV and FAR_MV
+    beyond the threshold. No input closer to the threshold than the search's
+    bracket can be told apart from it, so the input is held at that bracket.
+    """
+    if not 0 < far_ps < near_ps:
+        raise BlockError(f"regeneration from {NEAR_MV} mV took {near_ps} ps against {far_ps} ps from {FAR_MV} mV")
+    tau = (near_ps - far_ps) / math.log(FAR_MV / NEAR_MV)
+    bracket = 2 * SEARCH_MV / 2 ** SEARCH_RUNS
+    return tau, max(bracket, FAR_MV * math.exp((far_ps - UI_PS) / tau))
+
+
 def latch_figures(corner: Corner) -> LatchFigures:
     circuit = body(LATCH_DECK)
     deck = ["* latch sensitivity and tap unit", f".include {corner.header}", f".include {corner.netlist}"]
     text = "\n".join(deck + circuit + latch_control()) + "\n"
+    for stale in [*corner.folder.glob("search_*.raw"), *corner.folder.glob("regen_*.raw")]:
+        stale.unlink()
     log = run_ngspice(corner, "latch", text)
 
     if echoed(log, "search_runs") != SEARCH_RUNS or "bracketed = 1 1" not in log:
@@ -277,18 +307,11 @@ def latch_figures(corner: Corner) -> LatchFigures:
         raise BlockError(f"a tap unit is not positive: {units}")
     gains = tuple(units[tap] / units["cursor"] for tap in TAPS)
 
-    # t = t0 - tau ln(input), so tau from the two inputs, then the input that
-    # resolves in one UI. No input closer to the threshold than the search's
-    # bracket can be told apart from it, so the figure is held at the bracket.
-    bracket = 2 * SEARCH_MV / 2 ** SEARCH_RUNS
-    sensitivities, taus = [bracket], []
+    taus, sensitivities = [], []
     for side in ("up", "down"):
-        near, far = echoed(log, f"t_near_{side}_ps"), echoed(log, f"t_far_{side}_ps")
-        if not 0 < far < near:
-            raise BlockError(f"regeneration from {NEAR_MV} mV took {near} ps against {far} ps from {FAR_MV} mV")
-        tau = (near - far) / math.log(FAR_MV / NEAR_MV)
+        tau, sensitivity = regeneration(echoed(log, f"t_near_{side}_ps"), echoed(log, f"t_far_{side}_ps"))
         taus.append(tau)
-        sensitivities.append(FAR_MV * math.exp((far - UI_PS) / tau))
+        sensitivities.append(sensitivity)
 
     figures = worst_stress(corner, text)
     return LatchFigures(corner.name, echoed(log, "lsb_mv"), max(sensitivities), gains,

@@ -132,7 +132,86 @@ PRBS31, and centring and the margin scan use that count, because a
 self-synchronising checker predicts zeros from zeros and would call a dead lane
 error-free.
 
-6 Design failures
+6 Model
+=======
+
+The lane model (``model/link.py``) gives the latch input of every decision from
+the channel's pulse response and from block figures measured at the same
+corner. Decision m is taken by slice k = m mod 8, and its latch input is::
+
+    y_m  = G * sum over lag of g_lag * s_(m-lag) * w_lag * x(T_(m-lag)) + v_off,k
+    x(t) = sum over n of (b_n - 1/2) * p(t - n UI)
+    T_n  = floor(n / 8) * 800 ps + t_(n mod 8) + phase
+
+The lags are -1 (pre-cursor, sampler k+1), 0 (cursor), 1 and 2 (post-cursors,
+samplers k-1 and k-2), w_lag is the tap code with the cursor at 15, and
+v_off,k = (offset code - 31.5) * lsb plus the slice's untrimmed offset. p is
+the pad's response to one bit of the bench transmitter, edges included, kept
+to 64 UI after its peak, and bits outside the stream count as differential
+zero. Each tap of a slice reads its own sampler's instant, so spacing errors
+between the samplers enter the taps as well as the cursor.
+
+The model takes the figures below. The design values serve the logic bench
+and the tests; a corner's own figures come from the lane bench's sampling run
+and from ``benches/blocks.py``.
+
+=====================  ======  =====================================  ===============================
+Figure                 Symbol  Measured by                            Design value
+=====================  ======  =====================================  ===============================
+slice gain             G       sampling run, slice 0, cursor at 15    0.0231 per unit (sampler 0.9,
+                                                                      270 ohm, 50 uA over 0.53 V)
+tap gain, per unit     g_lag   latch deck, side tap at code 7 over    1.0
+                               the cursor at 15
+sampler gain           s_k     sampling run, over sampler 0           1.0
+offset DAC step        lsb     latch deck, codes 0 and 63             6 mV
+untrimmed offset       v_off   sampling run, slice 0                  0 mV
+latch sensitivity              latch deck, see below                  1 mV
+interpolator phase             interp deck, 64 settled codes          3.125 ps per code
+sampling instants      t_k     sampling run at code 32                clock pad crossing + 50 ps
+=====================  ======  =====================================  ===============================
+
+Statistical eye. The residual ISI of each slice is the convolution of the
+two-point distributions of every bit other than the cursor, over the whole
+64 UI. It is placed on a grid of 1/16 of the noise, and the variance that the
+grid adds is taken back from the noise. Gaussian noise of 5 mV rms, referred
+to the pad through each slice's cursor gain, is added in closed form, and a
+latch input within the latch sensitivity of zero counts as an error. Jitter of
+1 ps rms moves the four instants of a slice together and smears the error
+probability over phase. The timing margin is the width of the phase run about
+the trained phase in which every slice's estimated error probability is at
+most 1e-12. ``Link.latch_inputs`` draws the same noise per decision and the
+jitter per sampler instant.
+
+Agreement. ``margin_error_pct`` compares the sampling margin at the latch input
+(the lowest input of a sent one less the highest of a sent zero) of the
+transistor run against the model run without noise or jitter on exactly the
+same bits, codes, offsets and slices, in percent of the transistor figure.
+
+Latch figures. The latch deck reuses the latch bench's slice on ideal VIC
+rails. The threshold at offset code 32 is searched in 10 runs to 0.039 mV, and
+the regeneration time from 0.2 mV and 1 mV beyond it on either side gives the
+regeneration time constant. The sensitivity is the input that would resolve
+0.2 V within one UI on that time constant, held at the search bracket.
+
+The results below are estimates with 5 mV rms noise and 1 ps rms jitter. They
+were made by ``.venv/bin/python -m model.eye --plot`` at tt on commit b2bb737,
+from the model with design-value figures, with the codes that give the largest
+worst-case opening in a search on the model (interpolator code 0, taps -1, -7
+and 0, offset code 32), not with the logic's training.
+
+=============================================  ==========================
+Result, tt, design-value figures               Value
+=============================================  ==========================
+timing margin at an estimated 1e-12            0.578 UI
+same, 10 mV rms noise                          0.439 UI
+same, no jitter                                0.616 UI
+worst-case opening at the latch input          78.6 mV
+worst-case opening with 130 UI of pulse        76.2 mV
+=============================================  ==========================
+
+.. image:: bathtub.png
+
+7 Design failures
 =================
 
 Each note gives what failed, in which run, its cause and the fix. Figures are
@@ -298,3 +377,23 @@ slow_hot, at the same instants as by hand, and every rerun ran through, with 0
 errors at each corner. signoff takes no figure from a command whose output
 records a stall, so it took none from those three corners, and the bench no
 longer reruns.
+
+Model
+-----
+
+Clock reference. The design-value instants first took the forwarded clock's
+edge as the 50 % point of the channel's step response. Its slow skin-effect
+tail put that point 6 ps after the pulse's peak, which placed the sample late.
+The clock's own rising zero crossing, from the pattern 1010 through the same
+pulse response, is now the reference, 57 ps before the peak at tt.
+
+Bathtub time. The first statistical eye took 36 s for one bathtub, because it
+convolved the ISI at every phase within one UI of the trained phase and shifted
+with array rolls. It now stops a side once the eye has stayed shut for the
+width of the jitter kernel and shifts in place, which takes 4 s at tt.
+
+Latch sensitivity. On the regeneration time constant measured at tt (4 to 9 ps
+between 0.2 mV and 1 mV), the input that resolves within one UI is a few uV,
+below what the threshold search can place. The figure is held at the search's
+bracket of 0.039 mV. The latch's memory of its previous decision and its
+kickback are not measured by the deck.
