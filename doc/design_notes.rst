@@ -149,7 +149,9 @@ v_off,k = (offset code - 31.5) * lsb plus the slice's untrimmed offset. p is
 the pad's response to one bit of the bench transmitter, edges included, kept
 to 64 UI after its peak, and bits outside the stream count as differential
 zero. Each tap of a slice reads its own sampler's instant, so spacing errors
-between the samplers enter the taps as well as the cursor.
+between the samplers enter the taps as well as the cursor. The pulse response
+comes from the channel's S21, which ``model/channel.py`` builds with
+scikit-rf, and the model works on that pulse alone.
 
 The model takes the figures below. The design values serve the logic bench
 and the tests; a corner's own figures come from the lane bench's sampling run

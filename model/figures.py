@@ -230,7 +230,8 @@ def figures_from(sampling, interp_table, latch, corner: str | None = None, first
             tap_gains=tuple(float(value) for value in latch.tap_gains), lsb_mv=lsb,
             offsets_mv=[offset] * SLICES, latch_sensitivity_mv=float(latch.sensitivity_mv),
             interp_phase_ps=[value - phases[0] for value in phases],
-            instants_ps=list((1e12 * (instants - first_bit)) % PERIOD_PS), reference_code=reference,
+            instants_ps=[float(value) for value in (1e12 * (instants - first_bit)) % PERIOD_PS],
+            reference_code=reference,
             skew_ps=1e12 * float(sampling.skew), sampler_gains=sampler, source="schematic")
     except (AttributeError, TypeError, IndexError) as error:
         raise FiguresError(f"block figures incomplete: {error}") from None
