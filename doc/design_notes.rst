@@ -213,6 +213,45 @@ worst-case opening with 130 UI of pulse        76.2 mV
 
 .. image:: bathtub.png
 
+The block figures at tt were measured on schematics on commit cdfe1ba, outside
+signoff, with signoff's tt header (models, 27 C, vdd 1.2 V, vcc 2.5 V) and a
+netlist of the blocks in ``spice/``: the sampling run of the lane bench
+(``lane.sampling_run`` at interpolator code 32) and ``benches/blocks.py``. The
+table below gives them with the CPU time of each run.
+
+=============================================  ==========================  ==========================
+Figure, tt, schematic                          Value                       Run, CPU time
+=============================================  ==========================  ==========================
+slice gain G                                   0.0228 per unit             sampling run, 290 s
+sampler gain                                   0.996
+untrimmed offset at the latch input            -3.03 mV
+skew after the clock pad crossing              190 ps
+offset DAC step                                4.53 mV                     latch deck, 48 to 50 s
+tap gain per unit at code 7, pre / posts       1.19 / 1.19 / 1.19
+regeneration from 1 mV                         50 to 57 ps
+latch sensitivity                              0.039 mV (search bracket)
+interpolator INL                               1.23 ps                     interp deck, 262 to 294 s
+interpolator steps                             1.56 to 4.45 ps
+=============================================  ==========================  ==========================
+
+With these figures the model gives the estimates below, with 5 mV rms noise
+and 1 ps rms jitter, by ``.venv/bin/python -m model.eye --figures FILE`` on
+the saved figures. The lane bench's own codes (interpolator code 19, taps -1,
+-7 and 0) are included for comparison with its transistor run.
+
+=============================================  ==========================
+Result, tt, schematic figures                  Value
+=============================================  ==========================
+codes by search on the model                   52, taps -1, -5 and -1
+timing margin at an estimated 1e-12            0.605 UI
+worst-case opening at the latch input          76.7 mV
+timing margin at the lane bench's codes        0.597 UI
+worst-case opening at the lane bench's codes   67.5 mV
+=============================================  ==========================
+
+The three runs together take about 10.5 CPU minutes at tt, against the model
+bench's aim of 8, and the interp deck is the larger half of that.
+
 7 Design failures
 =================
 
