@@ -195,11 +195,13 @@ the regeneration time from 0.2 mV and 1 mV beyond it on either side gives the
 regeneration time constant. The sensitivity is the input that would resolve
 0.2 V within one UI on that time constant, held at the search bracket.
 
-The results below are estimates with 5 mV rms noise and 1 ps rms jitter. They
-were made by ``.venv/bin/python -m model.eye --plot`` at tt on commit 05a49a9,
-from the model with design-value figures, with the codes that give the largest
-worst-case opening in a search on the model (interpolator code 0, taps -1, -7
-and 0, offset code 32), not with the logic's training.
+The results below are estimates with 5 mV rms noise and 1 ps rms jitter unless
+a row says otherwise. They were made by ``.venv/bin/python -m model.eye --plot``
+(with ``--noise-mv 10`` or ``--jitter-ps 0`` for the second and third rows) at
+tt on commit 05a49a9, from the model with design-value figures, with the codes
+that give the largest worst-case opening in a search on the model
+(interpolator code 0, taps -1, -7 and 0, offset code 32), not with the logic's
+training.
 
 =============================================  ==========================
 Result, tt, design-value figures               Value

@@ -260,6 +260,8 @@ def main() -> int:
     parser.add_argument("--figures", default="design", help="design, or a JSON file of block figures")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", nargs="?", const=PLOT, default=None)
+    parser.add_argument("--noise-mv", type=float, default=NOISE_MV, help="rms, input-referred")
+    parser.add_argument("--jitter-ps", type=float, default=JITTER_PS, help="rms")
     arguments = parser.parse_args()
     try:
         figures = BlockFigures.design(arguments.corner) if arguments.figures == "design" \
@@ -267,7 +269,7 @@ def main() -> int:
         link = Link(figures)
         code, taps, offsets, opening = open_codes(link)
         phase = figures.phase_ps(code)
-        tub = bathtub(link, phase, taps, taps, offsets)
+        tub = bathtub(link, phase, taps, taps, offsets, arguments.noise_mv, arguments.jitter_ps)
         margin = timing_margin_ui(tub)
     except (EyeError, FiguresError, LinkError) as error:
         print(f"eye failed: {error}")
@@ -279,7 +281,7 @@ def main() -> int:
     print(f"margin_ui = {margin:.4f}")
     if arguments.plot:
         title = (f"Lane model, {figures.source}-value figures, {figures.corner}, codes {code} / {taps}\n"
-                 f"estimate with {NOISE_MV:g} mV rms noise and {JITTER_PS:g} ps rms jitter")
+                 f"estimate with {tub.noise_mv:g} mV rms noise and {tub.jitter_ps:g} ps rms jitter")
         plot_bathtub(tub, margin, arguments.plot, title)
         print(f"plot = {arguments.plot}")
     return 0
