@@ -198,7 +198,7 @@ regeneration time constant. The sensitivity is the input that would resolve
 The results below are estimates with 5 mV rms noise and 1 ps rms jitter unless
 a row says otherwise. They were made by ``.venv/bin/python -m model.eye --plot``
 (with ``--noise-mv 10`` or ``--jitter-ps 0`` for the second and third rows) at
-tt on commit 05a49a9, from the model with design-value figures, with the codes
+tt on commit 6306bcc, from the model with design-value figures, with the codes
 that give the largest worst-case opening in a search on the model
 (interpolator code 0, taps -1, -7 and 0, offset code 32), not with the logic's
 training.
