@@ -262,12 +262,17 @@ def main() -> int:
     parser.add_argument("--plot", nargs="?", const=PLOT, default=None)
     parser.add_argument("--noise-mv", type=float, default=NOISE_MV, help="rms, input-referred")
     parser.add_argument("--jitter-ps", type=float, default=JITTER_PS, help="rms")
+    parser.add_argument("--codes", type=int, nargs=4, metavar=("INTERP", "PRE", "POST1", "POST2"),
+                        help="codes to take instead of the search's")
     arguments = parser.parse_args()
     try:
         figures = BlockFigures.design(arguments.corner) if arguments.figures == "design" \
             else BlockFigures.load(arguments.figures)
         link = Link(figures)
         code, taps, offsets, opening = open_codes(link)
+        if arguments.codes:
+            code, taps = arguments.codes[0], tuple(arguments.codes[1:])
+            opening = float(slice_openings(link, figures.phase_ps(code), taps, taps).min())
         phase = figures.phase_ps(code)
         tub = bathtub(link, phase, taps, taps, offsets, arguments.noise_mv, arguments.jitter_ps)
         margin = timing_margin_ui(tub)
