@@ -238,7 +238,7 @@ interpolator steps                             1.56 to 4.45 ps
 
 With these figures the model gives the estimates below, with 5 mV rms noise
 and 1 ps rms jitter, by ``.venv/bin/python -m model.eye --figures FILE`` on
-the saved figures at commit 6306bcc, and with ``--codes 19 -1 -7 0`` for the
+the saved figures at commit 38d442d, and with ``--codes 19 -1 -7 0`` for the
 lane bench's own codes, which its transistor run takes.
 
 =============================================  ==========================
