@@ -107,3 +107,10 @@ def test_shut_or_garbled_input_fails():
         margin_error_pct([10.0, -10.0], [10.0, -10.0], [1, 2])
     with pytest.raises(MeasureError):
         margin_error_pct([10.0, 12.0], [10.0, 12.0], [1, 1])
+
+
+def test_margin_takes_its_worst_in_either_order():
+    latch = np.array([40.0, -30.0, 25.0, -35.0, 50.0, -20.0])
+    bits = np.array([1, 0, 1, 0, 1, 0])
+    assert sampling_margin_mv(latch, bits) == pytest.approx(45.0)
+    assert sampling_margin_mv(latch[::-1], bits[::-1]) == pytest.approx(45.0)

@@ -183,3 +183,21 @@ def test_design_margin_is_an_estimate_near_the_plan():
     tub = eye.bathtub(link, 0.0, (-1, -7, 0), (-1, -7, 0), ZERO)
     assert tub.noise_mv == 5.0 and tub.jitter_ps == 1.0
     assert 0.3 < eye.timing_margin_ui(tub) < 0.8
+
+
+@pytest.mark.parametrize("bad", [0, 3, 7])
+def test_worst_slice_sets_the_margin_wherever_it_sits(bad):
+    offsets = [-3.0] * 8
+    offsets[bad] = 9.0
+    link = Link(figures(offsets_mv=offsets), pulse=tent())
+    tub = eye.bathtub(link, 100.0, FLAT, FLAT, ZERO, jitter_ps=0.0)
+    assert np.array_equal(tub.worst, tub.error[bad])
+    # 12 mV of offset against the tent's cursor, in closed form
+    sigma = GAIN * 5e-3
+    def error(tau):
+        cursor = GAIN * 0.4 * (1 - abs(tau) / 100)
+        neighbour = GAIN * 0.4 * abs(tau) / 100
+        return 0.25 * sum(q((cursor / 2 + s * neighbour / 2 + o * 12e-3 - 1e-3) / sigma)
+                          for s in (1, -1) for o in (1, -1))
+    edge = brentq(lambda tau: np.log10(max(error(tau), 1e-300)) + 12, 0.0, 60.0)
+    assert eye.timing_margin_ui(tub) == pytest.approx(2 * edge / 100, abs=0.004)
