@@ -10,14 +10,14 @@ from scipy.special import ndtr
 from model.figures import SLICES, UI_PS
 from model.link import Link
 
-NOISE_MV  = 5.0         # rms, input-referred
-JITTER_PS = 1.0         # rms, sampling instant
-TARGET    = 1e-12
-STEP_PS   = 0.5
-REACH_PS  = 100.0
+NOISE_MV       = 5.0     # rms, input-referred
+JITTER_PS      = 1.0     # rms, sampling instant
+TARGET         = 1e-12
+STEP_PS        = 0.5
+REACH_PS       = 100.0
 BINS_PER_SIGMA = 16
-JITTER_SPAN    = 8      # sigmas of jitter kept, which leaves 1e-15 of its weight
-CLOSED         = 1e-3   # beyond this, phases further out count as 0.5
+JITTER_SPAN    = 8       # sigmas of jitter kept, which leaves 1e-15 of its weight
+CLOSED         = 1e-3    # beyond this, phases further out count as 0.5
 
 
 class EyeError(ValueError):
@@ -127,7 +127,7 @@ def bathtub(link: Link, phase_ps: float, taps_shared, taps_error, offset_codes,
     count = int(np.ceil(reach_ps / step_ps))
     steps = np.arange(-count - pad, count + pad + 1)
     phases = phase_ps + step_ps * steps
-    # From the trained phase outward, until the eye has closed for the width of the jitter kernel
+    # outward from the trained phase, until shut for a kernel width
     error = np.full((SLICES, phases.size), 0.5)
     centre = count + pad
     for direction in (-1, 1):
