@@ -252,7 +252,9 @@ worst-case opening at the lane bench's codes   67.5 mV
 =============================================  ==========================
 
 The three runs together take about 10.5 CPU minutes at tt, against the model
-bench's aim of 8, and the interp deck is the larger half of that.
+bench's aim of 8, and the interp deck is the larger half of that. The latch
+deck also ran at slow_cold, with signoff's slow_cold header, in 53 s: LSB
+4.83 mV, tap gains 1.28, 1.27 and 1.27 per unit, threshold search bracketed.
 
 7 Design failures
 =================
@@ -440,3 +442,8 @@ between 0.2 mV and 1 mV), the input that resolves within one UI is a few uV,
 below what the threshold search can place. The figure is held at the search's
 bracket of 0.039 mV. The latch's memory of its previous decision and its
 kickback are not measured by the deck.
+
+Block-run CPU, still open. The block runs of the model take about 10.5 CPU
+minutes at tt against 8. The interp deck under an 8 ps step ceiling took 185 s
+instead of 262 to 294 s, but moved single codes by up to 2.45 ps against the
+4 ps ceiling's table, so the deck keeps its 4 ps ceiling.
