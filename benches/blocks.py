@@ -232,7 +232,6 @@ def latch_control() -> list:
     lines += code_lines(32)
 
     # tap units
-    lines += ["op", "let zero = v(sump) - v(sumn)", 'set zero = "$&zero"']
     for tap in TAPS:
         code = UNITS if tap == "cursor" else SIDE_CODE
         lines += taps_to({"cursor": UNITS, tap: code}) + ["op", "let base = v(sump) - v(sumn)", 'set base = "$&base"']
@@ -242,18 +241,17 @@ def latch_control() -> list:
     lines += taps_to({"cursor": UNITS})
     lines += [f"let rail = $unit_cursor*{UNITS}", 'set rail = "$&rail"']
 
-    # threshold at offset code 32, on the second decision of each run
+    # Threshold at offset code 32, on the second decision of each run. Every
+    # measure has its own name, because a failed one keeps its old value.
     lines += [f"let lowx = -{SEARCH_MV}e-3/$rail", f"let highx = {SEARCH_MV}e-3/$rail",
-              'set lowx = "$&lowx"', 'set highx = "$&highx"', "set moved_low = 0", "set moved_high = 0",
-              "set runs = 0", f"repeat {SEARCH_RUNS}",
-              "  let middle = ($lowx + $highx)/2", '  set middle = "$&middle"']
-    lines += ["  " + line for line in rails("cursor", "$middle")]
-    lines += ["  tran 2p 1.3n 0 5p", "  let count = $runs + 1", '  set runs = "$&count"',
-              "  let vd = v(sump) - v(sumn)", "  meas tran decided find vd at=1280p",
-              "  if decided gt 0", "    set highx = $middle", "    set moved_high = 1",
-              "  else", "    set lowx = $middle", "    set moved_low = 1", "  end",
-              "  write search_{$runs}.raw", "end",
-              "let threshold = ($lowx + $highx)/2", 'set threshold = "$&threshold"']
+              'set lowx = "$&lowx"', 'set highx = "$&highx"', "set moved_low = 0", "set moved_high = 0"]
+    for run in range(1, SEARCH_RUNS + 1):
+        lines += ["let middle = ($lowx + $highx)/2", 'set middle = "$&middle"'] + rails("cursor", "$middle")
+        lines += ["tran 2p 1.3n 0 5p", "let vd = v(sump) - v(sumn)", f"meas tran decided_{run} find vd at=1280p",
+                  f"if decided_{run} gt 0", "  set highx = $middle", "  set moved_high = 1",
+                  "else", "  set lowx = $middle", "  set moved_low = 1", "end",
+                  f"write search_{run}.raw"]
+    lines += ["let threshold = ($lowx + $highx)/2", 'set threshold = "$&threshold"']
 
     # regeneration from NEAR_MV and FAR_MV on either side, timed from the second clock edge
     for name, millivolts in (("near", NEAR_MV), ("far", FAR_MV)):
@@ -261,14 +259,14 @@ def latch_control() -> list:
             level = f"$threshold {sign or '+'} {millivolts}e-3/$rail"
             lines += [f"let x = {level}", 'set x = "$&x"'] + rails("cursor", "$x")
             lines += ["tran 1p 1.3n 0 2p", "let vd = v(sump) - v(sumn)", "let vclock = v(latp) - v(latn)",
-                      "meas tran clock_edge when vclock=0 rise=2",
-                      f"meas tran resolved when vd={sign}{RESOLVED_V} td=900p {edge}=1",
-                      f"let t_{name}_{side} = (resolved - clock_edge)*1e12",
+                      f"meas tran clock_{name}_{side} when vclock=0 rise=2",
+                      f"meas tran resolved_{name}_{side} when vd={sign}{RESOLVED_V} td=900p {edge}=1",
+                      f"let t_{name}_{side} = (resolved_{name}_{side} - clock_{name}_{side})*1e12",
                       f'set t_{name}_{side} = "$&t_{name}_{side}"', f"write regen_{name}_{side}.raw"]
 
     lines += ["let lsb_mv = 1000*$lsb", "let rail_gain_mv = $rail*10", "let threshold_mv = 1000*$rail*$threshold",
               'echo "lsb_mv = $&lsb_mv"', 'echo "rail_gain_mv = $&rail_gain_mv"',
-              'echo "threshold_mv = $&threshold_mv"', 'echo "search_runs = $runs"',
+              'echo "threshold_mv = $&threshold_mv"',
               'echo "bracketed = $moved_low $moved_high"']
     for tap in TAPS:
         lines.append(f'echo "unit_{tap} = $unit_{tap}"')
@@ -300,8 +298,8 @@ def latch_figures(corner: Corner) -> LatchFigures:
         stale.unlink()
     log = run_ngspice(corner, "latch", text)
 
-    if echoed(log, "search_runs") != SEARCH_RUNS or "bracketed = 1 1" not in log:
-        raise BlockError("the latch threshold search did not run through or did not bracket the threshold")
+    if "bracketed = 1 1" not in log:
+        raise BlockError("the latch threshold search did not bracket the threshold")
     units = {tap: echoed(log, f"unit_{tap}") for tap in TAPS}
     if not all(value > 0 for value in units.values()):
         raise BlockError(f"a tap unit is not positive: {units}")
