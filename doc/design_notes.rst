@@ -154,7 +154,7 @@ comes from the channel's S21, which ``model/channel.py`` builds with
 scikit-rf, and the model works on that pulse alone.
 
 The model takes the figures below. The design values serve the logic bench
-and the tests; a corner's own figures come from the lane bench's sampling run
+and the tests. A corner's own figures come from the lane bench's sampling run
 and from ``benches/blocks.py``.
 
 =====================  ======  =====================================  ===============================
