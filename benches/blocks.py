@@ -193,7 +193,8 @@ class LatchFigures:
     sensitivity_mv: float
     tap_gains: tuple        # pre, cursor, post1, post2 per unit, over the cursor's
     rail_gain_mv: float     # summing node per 1 % of cursor rail imbalance
-    threshold_mv: float     # at the summing node, offset code 32
+    threshold_mv: float     # signal at the summing node that flips the latch, offset code 32
+    flip_mv: float          # summing-node level at which the latch flips, whatever the code
     regen_tau_ps: float
     regen_ps: float         # from FAR_MV beyond the threshold
     stress: dict
@@ -240,6 +241,7 @@ def latch_control() -> list:
         lines += rails(tap, "0")
     lines += taps_to({"cursor": UNITS})
     lines += [f"let rail = $unit_cursor*{UNITS}", 'set rail = "$&rail"']
+    lines += ["op", "let zero_mv = 1000*(v(sump) - v(sumn))", 'set zero_mv = "$&zero_mv"']
 
     # Threshold at offset code 32, on the second decision of each run. Every
     # measure has its own name, because a failed one keeps its old value.
@@ -266,7 +268,7 @@ def latch_control() -> list:
 
     lines += ["let lsb_mv = 1000*$lsb", "let rail_gain_mv = $rail*10", "let threshold_mv = 1000*$rail*$threshold",
               'echo "lsb_mv = $&lsb_mv"', 'echo "rail_gain_mv = $&rail_gain_mv"',
-              'echo "threshold_mv = $&threshold_mv"',
+              'echo "threshold_mv = $&threshold_mv"', 'echo "zero_mv = $zero_mv"',
               'echo "bracketed = $moved_low $moved_high"']
     for tap in TAPS:
         lines.append(f'echo "unit_{tap} = $unit_{tap}"')
@@ -312,8 +314,9 @@ def latch_figures(corner: Corner) -> LatchFigures:
         sensitivities.append(sensitivity)
 
     figures = worst_stress(corner, text)
+    threshold = echoed(log, "threshold_mv")
     return LatchFigures(corner.name, echoed(log, "lsb_mv"), max(sensitivities), gains,
-                        echoed(log, "rail_gain_mv"), echoed(log, "threshold_mv"), max(taus),
+                        echoed(log, "rail_gain_mv"), threshold, echoed(log, "zero_mv") + threshold, max(taus),
                         max(echoed(log, "t_far_up_ps"), echoed(log, "t_far_down_ps")), figures)
 
 
@@ -345,7 +348,8 @@ def main() -> int:
     try:
         corner = corner_from_environment()
         latch = latch_figures(corner)
-        for name in ("lsb_mv", "sensitivity_mv", "rail_gain_mv", "threshold_mv", "regen_tau_ps", "regen_ps"):
+        for name in ("lsb_mv", "sensitivity_mv", "rail_gain_mv", "threshold_mv", "flip_mv", "regen_tau_ps",
+                     "regen_ps"):
             show(f"latch_{name}", getattr(latch, name))
         for tap, gain in zip(TAPS, latch.tap_gains):
             show(f"tap_gain_{tap}", gain)

@@ -211,18 +211,20 @@ def figures_from(sampling, interp_table, latch, corner: str | None = None, first
                  reference_code: int = 32, offset_code: int = 32) -> BlockFigures:
     """Block figures from the sampling run, the interpolator's step table and the latch run.
 
-    sampling carries instants (s, one period), slice_gain, offset_mv (slice 0 at
-    offset_code), skew (s) and, where present, per-slice gains, all taken at
-    interpolator reference_code. Its instants count from first_bit, the far
-    end's first 50 % edge in that run. interp_table is the 64 codes' phases in
-    ps, or an object holding them as phase_ps.
+    sampling carries instants (s, one period), slice_gain, offset_mv (slice 0's
+    summing node at zero input and offset_code), skew (s) and, where present,
+    per-slice gains, all taken at interpolator reference_code. Its instants
+    count from first_bit, the far end's first 50 % edge in that run.
+    interp_table is the 64 codes' phases in ps, or an object holding them as
+    phase_ps. latch carries lsb_mv, sensitivity_mv, tap_gains and flip_mv, the
+    summing-node level at which the latch flips, which the offset takes in.
     """
     try:
         instants = np.asarray(sampling.instants, dtype=float)
         phases = [float(value) for value in getattr(interp_table, "phase_ps", interp_table)]
         reference = reference_code
         lsb = float(latch.lsb_mv)
-        offset = float(sampling.offset_mv) - (offset_code - OFFSET_MID) * lsb
+        offset = float(sampling.offset_mv) - float(latch.flip_mv) - (offset_code - OFFSET_MID) * lsb
         gains = getattr(sampling, "gains", None)
         sampler = [1.0] * SLICES if gains is None else list(np.asarray(gains, dtype=float) / float(gains[0]))
         return BlockFigures(

@@ -115,7 +115,8 @@ def sampling(**changes):
     return SimpleNamespace(**values)
 
 
-LATCH = SimpleNamespace(corner="slow_cold", lsb_mv=5.0, sensitivity_mv=0.6, tap_gains=(0.8, 1.0, 0.9, 0.7))
+LATCH = SimpleNamespace(corner="slow_cold", lsb_mv=5.0, sensitivity_mv=0.6, tap_gains=(0.8, 1.0, 0.9, 0.7),
+                        flip_mv=1.5)
 
 
 def test_figures_from_runs():
@@ -125,8 +126,8 @@ def test_figures_from_runs():
     assert figures.corner == "slow_cold" and figures.source == "schematic"
     assert figures.interp_phase_ps[0] == 0.0 and figures.interp_phase_ps[10] == pytest.approx(31.0)
     assert figures.instants_ps[0] == pytest.approx(37.0) and figures.instants_ps[7] == pytest.approx(737.0)
-    # slice 0 ran at offset code 32, half an LSB above zero offset
-    assert figures.offsets_mv == pytest.approx([4.5] * 8)
+    # slice 0 ran at offset code 32, half an LSB above zero offset, and the latch flips at +1.5 mV
+    assert figures.offsets_mv == pytest.approx([3.0] * 8)
     assert figures.sampler_gains[1] == pytest.approx(0.9 / 0.88)
     assert figures.skew_ps == pytest.approx(48.0) and figures.tap_gains == (0.8, 1.0, 0.9, 0.7)
 
@@ -138,3 +139,6 @@ def test_figures_from_garbled_runs():
         figures_from(sampling(), [3.125 * code for code in range(60)], LATCH)
     with pytest.raises(FiguresError):
         figures_from(SimpleNamespace(instants=np.zeros(8)), [3.125 * code for code in range(64)], LATCH)
+    with pytest.raises(FiguresError):
+        figures_from(sampling(), [3.125 * code for code in range(64)],
+                     SimpleNamespace(corner="tt", lsb_mv=5.0, sensitivity_mv=0.6, tap_gains=(1.0,) * 4))
