@@ -190,8 +190,10 @@ transistor run against the model run without noise or jitter on exactly the
 same bits, codes, offsets and slices, in percent of the transistor figure.
 
 Latch figures. The latch deck reuses the latch bench's slice on ideal VIC
-rails. The threshold at offset code 32 is searched in 10 runs to 0.039 mV, and
-the regeneration time from 0.2 mV and 1 mV beyond it on either side gives the
+rails. The threshold at offset code 32 is searched in 10 runs to 0.039 mV.
+Added to the summing node's level at zero input, it gives the level at which
+the latch flips, which the untrimmed offset takes in. The regeneration time
+from 0.2 mV and 1 mV beyond the threshold on either side gives the
 regeneration time constant. The sensitivity is the input that would resolve
 0.2 V within one UI on that time constant, held at the search bracket.
 
@@ -215,20 +217,22 @@ worst-case opening with 130 UI of pulse        76.2 mV
 
 .. image:: bathtub.png
 
-The block figures at tt were measured on schematics on commit cdfe1ba, outside
-signoff, with signoff's tt header (models, 27 C, vdd 1.2 V, vcc 2.5 V) and a
-netlist of the blocks in ``spice/``: the sampling run of the lane bench
-(``lane.sampling_run`` at interpolator code 32) and ``benches/blocks.py``. The
-table below gives them with the CPU time of each run.
+The block figures at tt were measured on schematics outside signoff, with
+signoff's tt header (models, 27 C, vdd 1.2 V, vcc 2.5 V) and a netlist of the
+blocks in ``spice/``: the sampling run of the lane bench (``lane.sampling_run``
+at interpolator code 32) and the interp deck on commit cdfe1ba, and the latch
+deck of ``benches/blocks.py`` on commit 04f5fc7. The table below gives them
+with the CPU time of each run.
 
 =============================================  ==========================  ==========================
 Figure, tt, schematic                          Value                       Run, CPU time
 =============================================  ==========================  ==========================
 slice gain G                                   0.0228 per unit             sampling run, 290 s
 sampler gain                                   0.996
-untrimmed offset at the latch input            -3.03 mV
+untrimmed offset at the latch input            -2.97 mV
 skew after the clock pad crossing              190 ps
 offset DAC step                                4.53 mV                     latch deck, 48 to 50 s
+latch flip level at the summing node           -0.06 mV
 tap gain per unit at code 7, pre / posts       1.19 / 1.19 / 1.19
 regeneration from 1 mV                         50 to 57 ps
 latch sensitivity                              0.039 mV (search bracket)
@@ -238,23 +242,23 @@ interpolator steps                             1.56 to 4.45 ps
 
 With these figures the model gives the estimates below, with 5 mV rms noise
 and 1 ps rms jitter, by ``.venv/bin/python -m model.eye --figures FILE`` on
-the saved figures at commit 38d442d, and with ``--codes 19 -1 -7 0`` for the
+the saved figures at commit 04f5fc7, and with ``--codes 19 -1 -7 0`` for the
 lane bench's own codes, which its transistor run takes.
 
 =============================================  ==========================
 Result, tt, schematic figures                  Value
 =============================================  ==========================
 codes by search on the model                   52, taps -1, -5 and -1
-timing margin at an estimated 1e-12            0.605 UI
+timing margin at an estimated 1e-12            0.606 UI
 worst-case opening at the latch input          76.7 mV
-timing margin at the lane bench's codes        0.597 UI
+timing margin at the lane bench's codes        0.598 UI
 worst-case opening at the lane bench's codes   67.5 mV
 =============================================  ==========================
 
 The three runs together take about 10.5 CPU minutes at tt, against the model
 bench's aim of 8, and the interp deck is the larger half of that. The latch
-deck also ran at slow_cold, with signoff's slow_cold header, in 53 s: LSB
-4.83 mV, tap gains 1.28, 1.27 and 1.27 per unit, threshold search bracketed.
+deck also ran at slow_cold, with signoff's slow_cold header, in 47 s: LSB
+4.83 mV, tap gains 1.28, 1.27 and 1.27 per unit, flip level 0.06 mV.
 
 7 Design failures
 =================
