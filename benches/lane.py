@@ -26,7 +26,8 @@ SLICES      = 8
 UNITS       = 15            # cursor weight, tap weights are in fifteenths
 OFFSET_MID  = 31.5          # offset DAC code of zero offset, in LSB
 CAL_CODE    = 32            # interpolator code of the sampling-phase run
-LATE_EDGE   = 1.6e-9        # clock pads settle this long after the line delay
+LATE_EDGE   = 1.0e-9        # clock pads settle this long after the clock's onset, a whole number of UI
+DECISION    = 250e-12       # latch decides this long after its sampler holds
 STEP        = "1p"
 
 # Newton's method does not find the whole lane's operating point at full
@@ -39,6 +40,12 @@ STEP        = "1p"
 # 78 ns at slow_hot, to within 5 %) plus at least 20 ns; a corner not listed
 # waits longest. While en_clk is low the interpolator's code flows through its
 # retiming flops, so its DAC holds the code from power-up.
+#
+# The far end's clock reaches the pads as the power-up ends, and its data
+# follows once the clock pads have settled. The data rests at differential
+# zero until then, because a data pad held away from zero let slice 0's latch,
+# clocked but balanced through the power-up, drift to its tipping point and
+# stall the fast_cold and slow_hot sampling runs.
 EN_CLK      = 3e-9
 POWER_ON    = {"tt": 53e-9, "fast_cold": 58e-9, "slow_cold": 63e-9, "slow_hot": 103e-9}
 
@@ -75,12 +82,23 @@ class Corner:
 
     @property
     def power_on(self) -> float:
-        """Supplies ramp from zero; the far end starts after this."""
+        """Supplies ramp from zero; the far end reaches the pads after this."""
         return POWER_ON.get(self.name, max(POWER_ON.values()))
 
     @property
+    def clock_start(self) -> float:
+        """The clock transmitters leave rest one line delay before the power-up ends."""
+        return self.power_on - channel.ladder().delay
+
+    @property
     def first_bit(self) -> float:
-        return self.power_on + 100e-12
+        """Start of the data transmitter's bit 0, whole UIs after the clock's start."""
+        return self.clock_start + stimulus.ONSET + LATE_EDGE
+
+    @property
+    def clock_settled(self) -> float:
+        """Expected instant at which the clock pads have settled and the data arrives."""
+        return self.power_on + stimulus.ONSET + LATE_EDGE
 
 
 def corner_from_environment(stand_ins: list) -> Corner:
@@ -122,23 +140,15 @@ def lane_ports() -> list:
 # Integration settings. Both runs use second-order gear, abstol 0.1 nA, a gmin
 # of 1 nS and a 10 Gohm shunt on every node, far below any current that the
 # circuits carry, and a 100 ps step ceiling that only the power-up reaches.
-# The sampling run takes reltol 1e-3 and the lane run reltol 5e-4; reltol 1e-3
-# takes half the time points of 1e-4, and at tt the two put the sampling
-# instants within 1.5 ps and the slice gain within 1.5 % of each other.
-#
-# The self-heating HBTs stall some runs with the step cut to 1e-22 s, at a
-# point that moves with the settings and is no physical event, each time naming
-# another device. Under reltol 1e-3 the tt lane run stalled at 55.68 ns with a
-# 100 ps or a 50 ps ceiling, also with an offset current in the divider and
-# with the line's breakpoint threshold at 1e9, and ran through under reltol
-# 5e-4. A stalled run fails the bench: signoff takes no figures from a command
-# whose output records a stall, so a rerun under other settings could only
-# cost time. Raising the Newton iteration limit to 100 moved neither of two
-# stalls that it was tried on.
-OPTIONS = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
+# Both take reltol 1e-3, which takes half the time points of 1e-4; at tt the
+# two put the sampling instants within 1.5 ps and the slice gain within 1.5 %
+# of each other. Under PWL far-end clocks the tt lane run stalled at 55.68 ns
+# under reltol 1e-3 and needed 5e-4. A stalled run fails the bench, because
+# signoff takes no figure from a command whose output records a stall.
+OPTIONS         = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
 SAMPLING_RELTOL = "1e-3"
-LANE_RELTOL = "5e-4"
-TMAX = "100p"
+LANE_RELTOL     = "1e-3"
+TMAX            = "100p"
 
 
 def deck_head(corner: Corner, title: str, top: Path, reltol: str) -> list:
@@ -232,11 +242,12 @@ def run_ngspice(corner: Corner, name: str, lines: list) -> str:
 # Sampling phase run
 # ------------------------------------------------------------------------------
 
-# The data pad is held at -RAMP_SPAN / 2, ramps linearly to +RAMP_SPAN / 2 and
-# holds again, while the forwarded clock runs through its channels. Each held
-# value maps back to the instant at which its sampler saw the pad. The two flat
-# levels give every sampler's gain and offset, and slice 0's summing node at
-# its decision instants gives the slice gain.
+# The data pad rests at zero until the clock pads settle, then is held at
+# -RAMP_SPAN / 2, ramps linearly to +RAMP_SPAN / 2 and holds again, while the
+# forwarded clock runs through its channels. Each held value maps back to the
+# instant at which its sampler saw the pad. The two flat levels give every
+# sampler's gain and offset, and slice 0's summing node at its decision
+# instants gives the slice gain.
 
 RAMP_SPAN  = 0.3            # fraction of the transmitter's full swing, each way
 FLAT       = 1.2e-9
@@ -246,7 +257,8 @@ RAMP       = 1.6e-9
 @dataclass
 class Sampling:
     instants: np.ndarray    # effective sampling instant of each slice, one period, s
-    gain: float             # hold node over pad, differential
+    gains: np.ndarray       # hold node over pad of each slice, differential
+    gain: float             # mean of gains
     slice_gain: float       # summing node over pad per tap unit
     offset_mv: float        # slice 0 summing-node offset at zero input
     lsb_mv: float
@@ -277,8 +289,7 @@ def front_subckt(corner: Corner) -> Path:
 
 
 def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
-    delay = channel.ladder().delay
-    start = corner.first_bit + delay + LATE_EDGE
+    start = corner.clock_settled
     ramp_start = start + FLAT
     stop = ramp_start + RAMP + 1.5 * FLAT
 
@@ -286,10 +297,11 @@ def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     lines = deck_head(corner, "sampling phase", top, SAMPLING_RELTOL)
     lines += supply_lines(corner) + code_lines(codes, corner)
     lines += transmitter_lines(data_channel=False)
-    lines += far_end_lines(stop, corner.first_bit, data=False)
+    lines += far_end_lines(corner, stop, data=False)
     low, high = 0.5 - RAMP_SPAN, 0.5 + RAMP_SPAN
-    lines.append(f"vctl_data ctl_data 0 pwl(0 {low} {ramp_start:.6e} {low} "
-                 f"{ramp_start + RAMP:.6e} {high} {stop:.6e} {high})")
+    step = stimulus.ramp(stimulus.EDGE)
+    lines.append(f"vctl_data ctl_data 0 pwl(0 {IDLE} {start:.6e} {IDLE} {start + step:.6e} {low} "
+                 f"{ramp_start:.6e} {low} {ramp_start + RAMP:.6e} {high} {stop:.6e} {high})")
     lines.append(lane_instance("lane_front"))
 
     # no demultiplexer here, so the interpolator's retiming clock comes from the bench
@@ -359,7 +371,8 @@ def sampling_figures(wave, ramp_start: float, corner: Corner) -> Sampling:
     pad_high = waves.values_at(time, pad, high_decisions[:1])[0]
     slice_gain = (sum_high - sum_low) / (pad_high - pad_low) / UNITS
     offset = (sum_high + sum_low) / 2 - slice_gain * UNITS * (pad_high + pad_low) / 2
-    return Sampling(instants=(instants + ramp_start) % (SLICES * UI), gain=float(np.mean(gains)),
+    return Sampling(instants=(instants + ramp_start) % (SLICES * UI), gains=np.array(gains),
+                    gain=float(np.mean(gains)),
                     slice_gain=float(slice_gain), offset_mv=1e3 * float(offset), lsb_mv=LSB_MV,
                     skew=float(skew))
 
@@ -387,16 +400,14 @@ class Codes:
 IDLE = 0.5
 
 
-def far_end_lines(stop: float, first_bit: float, data: bool = True) -> list:
-    """Forwarded clock, I and Q, and unless data is False PRBS7 from its fixed
-    seed, bit n between first_bit + n UI and first_bit + (n + 1) UI, running
-    from the first bit to past the end of the run."""
-    count = int(np.ceil((stop - first_bit) / UI)) + 2
-    if data:
-        text = stimulus.lane_sources(count, first_bit, idle=IDLE)
-    else:
-        text = stimulus.clock_sources(count, first_bit, idle=IDLE)
-    return text.splitlines()
+def far_end_lines(corner: Corner, stop: float, data: bool = True) -> list:
+    """Forwarded clock, I and Q, from the corner's clock start, and unless data
+    is False PRBS7 from its fixed seed, bit n between first_bit + n UI and
+    first_bit + (n + 1) UI, running to past the end of the run."""
+    if not data:
+        return stimulus.clock_sources(corner.clock_start).splitlines()
+    count = int(np.ceil((stop - corner.first_bit) / UI)) + 2
+    return stimulus.lane_sources(count, corner.first_bit, corner.clock_start, idle=IDLE).splitlines()
 
 
 def pulse_samples(instant: float, first_bit: float) -> tuple:
@@ -455,20 +466,26 @@ def opening(response: dict) -> float:
 # Whole-lane run
 # ------------------------------------------------------------------------------
 
-WORDS_COMPARED = 4          # 32-bit words after the warm-up, 128 bits against 127
-WARMUP         = 6.4e-9     # after the clock's arrival: codes loaded, pipeline and demultiplexer filled
+# Bits are compared from the first word whose oldest bit was sampled after the
+# clock ran, taken as LATE_EDGE and one UI after the clock's measured arrival
+# at the pads. The data's bit 0 reaches the pads about LATE_EDGE after that
+# arrival, and the extra UI keeps an idle bit sampled late out of the count.
+# The run stops once four such words are read whatever the word phase: one
+# word of alignment, four compared, and one word and 1 ns for the delay from
+# sampler to word bus.
+WORDS_COMPARED = 4
+RUN_AFTER      = (WORDS_COMPARED + 2) * 32 * UI + 1e-9
 
 
 def lane_run(corner: Corner, codes: Codes):
-    settle = corner.first_bit + channel.ladder().delay + LATE_EDGE + WARMUP
-    stop = settle + (WORDS_COMPARED + 0.5) * 32 * UI
+    stop = corner.clock_settled + RUN_AFTER
 
     lines = deck_head(corner, "lane", ROOT / "spice" / "lane.spice", LANE_RELTOL)
     lines += supply_lines(corner) + code_lines(codes, corner)
-    lines += transmitter_lines(data_channel=True) + far_end_lines(stop, corner.first_bit)
+    lines += transmitter_lines(data_channel=True) + far_end_lines(corner, stop)
     lines.append(lane_instance())
 
-    saved = [f"v(q{index})" for index in range(32)] + ["v(clk312)", "v(dp)", "v(dn)"]
+    saved = [f"v(q{index})" for index in range(32)] + ["v(clk312)", "v(dp)", "v(dn)", "v(cip)", "v(cin)"]
     for slice_ in range(SLICES):
         saved += [f"v(xlane.sp{slice_})", f"v(xlane.sn{slice_})",
                   f"v(xlane.latp{slice_})", f"v(xlane.latn{slice_})"]
@@ -477,7 +494,7 @@ def lane_run(corner: Corner, codes: Codes):
     analysis = [".save " + " ".join(saved), f".tran {STEP} {stop:.6e} 0 {TMAX}", ".control", "run",
                 "set wr_vecnames", "set wr_singlescale", "wrdata lane.txt " + " ".join(saved), ".endc"]
     run_ngspice(corner, "lane", lines + analysis)
-    return waves.read_wrdata(corner.folder / "lane.txt"), settle, stop
+    return waves.read_wrdata(corner.folder / "lane.txt"), stop
 
 
 def decisions(wave, settle: float) -> tuple:
@@ -499,31 +516,43 @@ def decisions(wave, settle: float) -> tuple:
     return instants, volts
 
 
-def lane_figures(wave, settle: float, stop: float, corner: Corner) -> dict:
+def lane_figures(wave, stop: float, corner: Corner) -> dict:
     pattern = prbs.prbs7_period()
-    # Only words after the warm-up are read: while vdd ramps, the divide-by-four
+    arrival = measure.arrival_time(wave.time, wave["v(cip)"] - wave["v(cin)"])
+    ran = arrival + LATE_EDGE + UI
+
+    # latch decisions once the clock ran, each matched to a pattern bit
+    instants, volts = decisions(wave, ran)
+    signs = (volts > 0).astype(int)
+    latch_match = measure.correlate_pattern(signs, pattern)
+
+    # Words are read only once the clock ran: while vdd ramps, the divide-by-four
     # can give clk312 an edge with the word bus still between the rails.
-    window = wave.time >= settle
-    if np.count_nonzero(window) < 2:
-        raise LaneError(f"the run ends before the warm-up, at {wave.time[-1]:.4e} s")
+    window = wave.time >= ran
     time = wave.time[window]
     q = np.array([wave[f"v(q{index})"][window] for index in range(32)])
     clock = wave["v(clk312)"][window]
     received = measure.sample_word_bus(time, q, clock, corner.vdd)
-    if received.size < 127:
-        raise LaneError(f"only {received.size} bits after the warm-up")
+    edges = measure.word_edges(time, clock, corner.vdd)
     match = measure.correlate_pattern(received, pattern)
     if match.peak < 0:
         raise LaneError(f"the received word is inverted (correlation {match.peak:.3f})")
-    errors, bits = measure.count_errors(received, pattern, match.offset)
 
-    instants, volts = decisions(wave, settle)
-    signs = (volts > 0).astype(int)
-    latch_match = measure.correlate_pattern(signs, pattern)
+    # compared span
+    placed = measure.bit_instants(edges, match.offset, instants, latch_match.offset) - DECISION
+    first = 32 * measure.first_compared_word(placed, ran)
+    errors, bits = measure.count_errors(received, pattern, match.offset, skip=first)
+    if bits < 127:
+        raise LaneError(f"only {bits} bits from the first word sampled after the clock ran")
+    compared = placed[first:]
+    span = (instants >= np.nanmin(compared) + DECISION) & (instants <= np.nanmax(compared) + DECISION)
+    spacing = np.mean(np.diff(instants[span]))
+    if abs(spacing - UI) > 0.01 * UI:
+        raise LaneError(f"decisions {1e12 * spacing:.1f} ps apart in the compared span; the divider is not locked")
     sent = pattern[(np.arange(signs.size) + latch_match.offset) % pattern.size]
-    eye = measure.eye_height_mv(volts, sent)
+    eye = measure.eye_height_mv(volts[span], sent[span])
 
-    start, end = settle, min(stop, wave.time[-1])
+    start, end = compared[0], min(stop, wave.time[-1])
     supplies = {"vcc": (corner.vcc, -wave["i(vvcc)"]), "vdd": (corner.vdd, -wave["i(vvdd)"])}
     energy = measure.energy_per_bit_pj(wave.time, supplies, 1 / UI, start, end)
     branches = {net: wave[f"i(vam_{net})"] for nets in SUPPLIES.values() for net in nets}
@@ -532,7 +561,9 @@ def lane_figures(wave, settle: float, stop: float, corner: Corner) -> dict:
     currents["vcc_lat"] -= currents["vss_tap"] + currents["vss_dac"]
 
     figures = {"errors": errors, "bits": bits, "offset": match.offset, "correlation": match.peak,
-               "decisions": int(signs.size), "eye_mv": eye, "energy_pj": energy}
+               "decisions": int(np.count_nonzero(span)), "eye_mv": eye, "energy_pj": energy,
+               "clock_arrival_ns": 1e9 * arrival, "first_bit_ns": 1e9 * float(compared[0]),
+               "points_per_ns": measure.points_per_ns(wave.time, corner.clock_start, end)}
     figures.update({f"i_{net}_ma": value for net, value in currents.items()})
     return figures
 
@@ -546,6 +577,7 @@ def show(name: str, value) -> None:
 
 
 def main() -> int:
+    corner = None
     parser = argparse.ArgumentParser(description="Drole lane bench at the corner that signoff sets.")
     parser.add_argument("--stand-in", default="",
                         help="comma-separated blocks (or all) taken from benches/behavioural, never for sign-off")
@@ -564,6 +596,8 @@ def main() -> int:
         spacing = np.diff(np.concatenate([ordered, ordered[:1] + SLICES * UI]))
         show("sampling_spacing_error_ps", 1e12 * float(np.max(np.abs(spacing - UI))))
         show("offset_zero_input_mv", sampling.offset_mv)
+        for slice_, gain in enumerate(sampling.gains):
+            show(f"sampler_gain_{slice_}", float(gain))
 
         codes, opening_units = choose_codes(sampling, base, corner.first_bit)
         show("interp_code", codes.interp)
@@ -572,12 +606,16 @@ def main() -> int:
         show("offset_code", codes.offsets[0])
         show("predicted_opening", opening_units / UNITS)
 
-        wave, settle, stop = lane_run(corner, codes)
-        for name, value in lane_figures(wave, settle, stop, corner).items():
+        show("sampling_cpu_s", corner.cpu)
+
+        wave, stop = lane_run(corner, codes)
+        for name, value in lane_figures(wave, stop, corner).items():
             show(name, value)
         show("cpu_s", corner.cpu)
     except (LaneError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
+        if corner is not None:
+            show("cpu_s", corner.cpu)
         return 1
     return 0
 

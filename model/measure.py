@@ -37,6 +37,18 @@ def as_samples(values, name: str) -> np.ndarray:
 # word bus
 # ------------------------------------------------------------------------------
 
+def word_edges(time, clk312, vdd) -> np.ndarray:
+    """Rising clk312 crossings of vdd/2, at which the word bus is read."""
+    time = as_samples(time, "time")
+    clk312 = as_samples(clk312, "clk312")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd}")
+    edges = crossings(time, clk312, vdd / 2, "rising")
+    if edges.size == 0:
+        raise MeasureError("clk312 has no rising edge")
+    return edges
+
+
 def sample_word_bus(time, q, clk312, vdd, undecided=0.2) -> np.ndarray:
     """Bits on q0..q31 at every rising clk312 edge, word by word with q0 first."""
     time = as_samples(time, "time")
@@ -46,12 +58,7 @@ def sample_word_bus(time, q, clk312, vdd, undecided=0.2) -> np.ndarray:
         raise MeasureError(f"q must be (bits, {time.size}) samples, got {q.shape}")
     if not np.all(np.isfinite(q)):
         raise MeasureError("q holds NaN or inf")
-    if vdd <= 0:
-        raise MeasureError(f"vdd must be positive, got {vdd}")
-
-    edges = crossings(time, clk312, vdd / 2, "rising")
-    if edges.size == 0:
-        raise MeasureError("clk312 has no rising edge")
+    edges = word_edges(time, clk312, vdd)
 
     levels = np.array([values_at(time, line, edges) for line in q]).T
 
@@ -107,6 +114,88 @@ def count_errors(received, pattern, offset, skip=0) -> tuple[int, int]:
     expected = pattern[(index + offset) % pattern.size]
     errors = int(np.count_nonzero(received[skip:] != expected))
     return errors, int(index.size)
+
+
+# ------------------------------------------------------------------------------
+# compared span
+# ------------------------------------------------------------------------------
+
+def arrival_time(time, signal, fraction=0.5) -> float:
+    """First instant at which |signal| reaches fraction of its final amplitude.
+
+    The final amplitude is the largest |signal| over the last quarter of the
+    record. A signal that is already there at the start has no arrival.
+    """
+    time = as_samples(time, "time")
+    signal = as_samples(signal, "signal")
+    if signal.size != time.size or time.size < 4:
+        raise MeasureError(f"{time.size} times against {signal.size} samples")
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction {fraction} must lie between 0 and 1")
+    magnitude = np.abs(signal)
+    final = magnitude[time >= time[0] + 0.75 * (time[-1] - time[0])].max()
+    if final == 0:
+        raise MeasureError("the signal is zero over the last quarter of the record")
+    level = fraction * final
+    if magnitude[0] >= level:
+        raise MeasureError(f"the signal is at {magnitude[0]:.4g} from the start, above {level:.4g}")
+    index = int(np.argmax(magnitude >= level))
+    before, after = magnitude[index - 1], magnitude[index]
+    return float(time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1]))
+
+
+def bit_instants(edges, received_offset, instants, decision_offset, period=127, word=32) -> np.ndarray:
+    """Decision instant of every received bit, NaN where none is found.
+
+    received[i] sits in the word read at edges[i // word] and matches
+    pattern[(i + received_offset) % period]; decision j, at instants[j],
+    matches pattern[(j + decision_offset) % period]. A bit's decision is the
+    latest one on the same pattern bit before its word's edge, which holds
+    while the delay from decision to word bus stays below one pattern period.
+    """
+    edges = as_samples(edges, "edges")
+    instants = as_samples(instants, "instants")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(instants) <= 0):
+        raise MeasureError("edges and decision instants must increase strictly")
+    if period < 2 or word < 1:
+        raise MeasureError(f"period {period} and word {word} must be at least 2 and 1")
+
+    residues = (np.arange(instants.size) + decision_offset) % period
+    bits = np.arange(edges.size * word)
+    wanted = (bits + received_offset) % period
+    read = edges[bits // word]
+    found = np.full(bits.size, np.nan)
+    for residue in range(period):
+        candidates = instants[residues == residue]
+        chosen = wanted == residue
+        if candidates.size == 0 or not np.any(chosen):
+            continue
+        position = np.searchsorted(candidates, read[chosen], side="left") - 1
+        placed = np.where(position >= 0, candidates[np.maximum(position, 0)], np.nan)
+        found[np.flatnonzero(chosen)] = placed
+    return found
+
+
+def first_compared_word(instants, after, word=32) -> int:
+    """First word whose bits all have an instant, the oldest of them after after."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or instants.size % word:
+        raise MeasureError(f"{instants.size} bit instants are not whole words of {word}")
+    words = instants.reshape(-1, word)
+    placed = np.all(np.isfinite(words), axis=1)
+    oldest = np.where(placed, np.min(np.where(placed[:, None], words, np.inf), axis=1), -np.inf)
+    late = np.flatnonzero(placed & (oldest > after))
+    if late.size == 0:
+        raise MeasureError(f"no placed word starts after {after:.4e} s")
+    return int(late[0])
+
+
+def points_per_ns(time, start, stop) -> float:
+    """Time points of a transient record per ns over [start, stop]."""
+    time = as_samples(time, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty or leaves the record")
+    return float(np.count_nonzero((time >= start) & (time <= stop)) / ((stop - start) * 1e9))
 
 
 # ------------------------------------------------------------------------------

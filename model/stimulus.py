@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# stimulus.py  PWL sources for the bench transmitter's ctl input
+# stimulus.py  sources for the bench transmitter's ctl input
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -15,6 +15,12 @@ QUADRATURE  = 50e-12     # Q lags I by a quarter of the 5 GHz period
 LOW         = 0.0
 HIGH        = 1.0
 NODES       = ("ctl_data", "ctl_clki", "ctl_clkq")
+
+# forwarded clock
+CLOCK       = 5e9
+SHARPNESS   = 3          # k of tanh(k sin), 10-90 % edges of 23.6 ps
+ONSET       = 200e-12    # centre of the start-up envelope after the clock's start
+ONSET_WIDTH = 50e-12
 
 
 def ramp(edge: float) -> float:
@@ -73,33 +79,53 @@ def data_bits(count: int, seed: int = PRBS7_SEED) -> np.ndarray:
     return prbs7(count, seed)
 
 
-def clock_bits(count: int) -> np.ndarray:
-    """1010..., one 5 GHz period every two bits."""
-    return (np.arange(count) + 1) % 2
+def clock_level(time, start: float, delay: float = 0.0, sharpness: float = SHARPNESS) -> np.ndarray:
+    """ctl of a clock at rest (0.5) before start, rising through 0.5 at start + delay + n / CLOCK.
+
+    0.5 + 0.5 e(t) tanh(k sin(2 pi f (t - start - delay))) / tanh(k), where the
+    envelope e(t) = (1 + tanh((t - start - delay - ONSET) / ONSET_WIDTH)) / 2
+    takes the clock from rest in about two periods.
+    """
+    if not sharpness > 0:
+        raise ValueError(f"sharpness {sharpness} must be positive")
+    shifted = np.asarray(time, dtype=float) - start - delay
+    envelope = 0.5 * (1 + np.tanh((shifted - ONSET) / ONSET_WIDTH))
+    return 0.5 + 0.5 * envelope * np.tanh(sharpness * np.sin(2 * np.pi * CLOCK * shifted)) / np.tanh(sharpness)
 
 
-def clock_sources(count: int, start: float, ui: float = UI, edge: float = EDGE,
-                  idle: float | None = None) -> str:
-    """Sources on ctl_clki and ctl_clkq: the clock runs for count bits from start, and Q lags I by QUADRATURE."""
-    clock = clock_bits(count)
-    text = pwl_source("clki", NODES[1], "0", *pwl_points(clock, start, ui, edge, idle=idle))
-    text += pwl_source("clkq", NODES[2], "0", *pwl_points(clock, start + QUADRATURE, ui, edge, idle=idle))
-    return text
+def clock_expression(start: float, delay: float = 0.0, sharpness: float = SHARPNESS) -> str:
+    """clock_level as an ngspice B-source expression of time."""
+    if not sharpness > 0:
+        raise ValueError(f"sharpness {sharpness} must be positive")
+    origin = start + delay
+    return (f"0.5 + {0.25 / np.tanh(sharpness):.12g} * (1 + tanh((time - {origin + ONSET:.6e}) / {ONSET_WIDTH:.6e}))"
+            f" * tanh({sharpness:g} * sin({2 * np.pi * CLOCK:.12e} * (time - {origin:.6e})))")
+
+
+def clock_sources(start: float, sharpness: float = SHARPNESS) -> str:
+    """B-sources on ctl_clki and ctl_clkq: the clock starts from rest at start, and Q lags I by QUADRATURE.
+
+    The levels have no corner, because every PWL corner resets ngspice's step
+    and one of them set up the lane's step stall at 55.68 ns at tt.
+    """
+    text = f"Bclki {NODES[1]} 0 V = {clock_expression(start, 0.0, sharpness)}\n"
+    return text + f"Bclkq {NODES[2]} 0 V = {clock_expression(start, QUADRATURE, sharpness)}\n"
 
 
 def lane_sources(count: int, start: float, clock_start: float | None = None, data=None,
                  ui: float = UI, edge: float = EDGE, seed: int = PRBS7_SEED,
-                 idle: float | None = None) -> str:
+                 idle: float | None = None, sharpness: float = SHARPNESS) -> str:
     """Sources on ctl_data, ctl_clki and ctl_clkq, each against node 0.
 
-    data defaults to PRBS7 from seed. The clock runs for count bits from
-    clock_start, which defaults to start, and Q lags I by QUADRATURE. Every
-    source rests at idle (the low level unless given) until its first edge.
+    data defaults to count bits of PRBS7 from seed, bit k between start + k ui
+    and start + (k + 1) ui, resting at idle (the low level unless given) until
+    its first edge. The clock starts from rest at clock_start, which defaults
+    to start.
     """
     data = data_bits(count, seed) if data is None else np.asarray(data)
     clock_start = start if clock_start is None else clock_start
     text = pwl_source("data", NODES[0], "0", *pwl_points(data, start, ui, edge, idle=idle))
-    return text + clock_sources(count, clock_start, ui, edge, idle)
+    return text + clock_sources(clock_start, sharpness)
 
 
 def main() -> None:

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_prbs.py  PRBS sequences and ctl PWL sources
+# test_prbs.py  PRBS sequences and ctl sources
 # ------------------------------------------------------------------------------
 
 import re
@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from model.prbs import prbs7, prbs7_period, prbs31
-from model.stimulus import QUADRATURE, clock_bits, lane_sources, pwl_points, pwl_source
+from model.stimulus import (ONSET, QUADRATURE, clock_expression, clock_level, clock_sources, lane_sources,
+                            pwl_points, pwl_source)
 
 
 def bits(text: str) -> np.ndarray:
@@ -178,34 +179,79 @@ def test_source_card_round_trip():
     assert np.allclose(parsed_times, times, atol=1e-16) and np.array_equal(parsed_values, values)
 
 
-def test_lane_sources():
-    start, clock_start = 300e-12, 100e-12
-    cards = parse_cards(lane_sources(40, start, clock_start))
-    assert set(cards) == {"data", "clki", "clkq"}
-    assert [cards[name][0] for name in ("data", "clki", "clkq")] == ["ctl_data", "ctl_clki", "ctl_clkq"]
+def b_cards(text: str) -> dict[str, tuple[str, str]]:
+    return {match[1]: (match[2], match[3]) for match in re.finditer(r"^B(\w+) (\w+) 0 V = (.*)$", text, re.MULTILINE)}
 
+
+def evaluate(expression: str, time: np.ndarray) -> np.ndarray:
+    return eval(expression, {"__builtins__": {}}, {"time": time, "tanh": np.tanh, "sin": np.sin})
+
+
+def test_lane_sources():
+    start, clock_start = 1300e-12, 100e-12
+    text = lane_sources(40, start, clock_start)
+    cards = parse_cards(text)
+    assert set(cards) == {"data"} and cards["data"][0] == "ctl_data"
     _, times, values = cards["data"]
     centres = start + (np.arange(40) + 0.5) * 100e-12
     assert np.array_equal(np.interp(centres, times, values), prbs7(40))
 
-    # I rises every 200 ps from clock_start, Q 50 ps later
-    rise_i = rising_crossings(*cards["clki"][1:])
-    rise_q = rising_crossings(*cards["clkq"][1:])
-    assert np.allclose(rise_i, clock_start + 200e-12 * np.arange(20), atol=1e-16)
-    assert np.allclose(rise_q - rise_i, QUADRATURE, atol=1e-16)
-    assert np.array_equal(clock_bits(4), [1, 0, 1, 0])
+    clocks = b_cards(text)
+    assert {name: node for name, (node, _) in clocks.items()} == {"clki": "ctl_clki", "clkq": "ctl_clkq"}
+    time = np.arange(0, 5e-9, 0.1e-12)
+    level_i = evaluate(clocks["clki"][1], time)
+    level_q = evaluate(clocks["clkq"][1], time)
+    assert np.allclose(level_i, clock_level(time, clock_start), atol=1e-9)
+    assert np.allclose(level_q, clock_level(time, clock_start, QUADRATURE), atol=1e-9)
+
+    # once running, I rises every 200 ps on the clock's own grid and Q 50 ps later
+    running = time > clock_start + 2 * ONSET
+    rise_i = rising_crossings(time[running], level_i[running])
+    rise_q = rising_crossings(time[running], level_q[running])
+    assert np.allclose((rise_i - clock_start) / 200e-12, np.round((rise_i - clock_start) / 200e-12), atol=1e-4)
+    following = rise_q[np.searchsorted(rise_q, rise_i[:-1])]
+    assert np.allclose(following - rise_i[:-1], QUADRATURE, atol=1e-15)
+
+
+def test_clock_rests_then_swings_fully():
+    start = 1e-9
+    time = np.arange(0, 4e-9, 0.05e-12)
+    level = clock_level(time, start)
+    assert np.all(np.abs(level[time < start - ONSET] - 0.5) < 1e-6)
+    assert np.all(np.abs(level[time < start] - 0.5) < 1e-3)
+    late = time > start + 3 * ONSET
+    assert level[late].max() == pytest.approx(1.0, abs=1e-6) and level[late].min() == pytest.approx(0.0, abs=1e-6)
+    # no corner: between 0.05 ps samples the slope changes by under 2 % of its peak, where a corner changes it by half or more
+    slope = np.diff(level) / np.diff(time)
+    assert np.max(np.abs(np.diff(slope))) < 0.02 * np.max(np.abs(slope))
+
+
+def test_clock_edges_follow_the_sharpness():
+    # tanh(k sin x) / tanh(k) = 0.8 gives 10-90 % edges of 23.6 ps at k = 3 and 17.7 ps at k = 4
+    time = np.arange(3e-9, 3.5e-9, 0.01e-12)
+    for sharpness, expected in ((3, 23.6e-12), (4, 17.7e-12)):
+        level = clock_level(time, 1e-9, sharpness=sharpness)
+        low = rising_crossings(time, level, 0.1)[0]
+        high = rising_crossings(time, level, 0.9)
+        assert high[high > low][0] - low == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_clock_rejects_bad_sharpness():
+    with pytest.raises(ValueError):
+        clock_level(np.zeros(3), 0.0, sharpness=0)
+    with pytest.raises(ValueError):
+        clock_expression(0.0, sharpness=-3)
+    assert clock_sources(0.0).count("\n") == 2
 
 
 def test_lane_sources_rest_at_idle():
     start = 300e-12
     cards = parse_cards(lane_sources(40, start, idle=0.5))
-    for name in ("data", "clki", "clkq"):
-        _, times, values = cards[name]
-        assert times[0] == 0.0 and values[0] == 0.5
-        assert np.all(values[times < start - 20e-12] == 0.5)
     _, times, values = cards["data"]
+    assert times[0] == 0.0 and values[0] == 0.5
+    assert np.all(values[times < start - 20e-12] == 0.5)
     centres = start + (np.arange(40) + 0.5) * 100e-12
     assert np.array_equal(np.interp(centres, times, values), prbs7(40))
-    # without idle, every source starts from its low level
+    # without idle, the data starts from its low level
     cards = parse_cards(lane_sources(40, start))
-    assert all(cards[name][2][0] == 0.0 for name in cards)
+    assert cards["data"][2][0] == 0.0
