@@ -467,9 +467,11 @@ def opening(response: dict) -> float:
 # ------------------------------------------------------------------------------
 
 # Bits are compared from the first word whose oldest bit was sampled after the
-# clock ran, taken as LATE_EDGE and one UI after the clock's measured arrival
-# at the pads. The data's bit 0 reaches the pads about LATE_EDGE after that
-# arrival, and the extra UI keeps an idle bit sampled late out of the count.
+# clock ran. That is LATE_EDGE and one UI after the clock's measured arrival at
+# the pads, or later if the latch decisions come one a UI only later. The
+# data's bit 0 reaches the pads about LATE_EDGE after that arrival, and the
+# extra UI keeps an idle bit sampled late out of the count. A free-running
+# divider decides about every 58 ps, which the regularity test rejects.
 # The run stops once four such words are read whatever the word phase: one
 # word of alignment, four compared, and one word and 1 ns for the delay from
 # sampler to word bus.
@@ -509,20 +511,18 @@ def decisions(wave, settle: float) -> tuple:
         volts.append(waves.values_at(wave.time, summing, edges))
     instants, volts = np.concatenate(instants), np.concatenate(volts)
     order = np.argsort(instants)
-    instants, volts = instants[order], volts[order]
-    gaps = np.diff(instants)
-    if len(gaps) == 0 or np.max(np.abs(gaps - UI)) > 0.25 * UI:
-        raise LaneError("latch decisions are not one a UI; a latch clock is missing or doubled")
-    return instants, volts
+    return instants[order], volts[order]
 
 
 def lane_figures(wave, stop: float, corner: Corner) -> dict:
     pattern = prbs.prbs7_period()
     arrival = measure.arrival_time(wave.time, wave["v(cip)"] - wave["v(cin)"])
-    ran = arrival + LATE_EDGE + UI
 
     # latch decisions once the clock ran, each matched to a pattern bit
-    instants, volts = decisions(wave, ran)
+    instants, volts = decisions(wave, arrival)
+    regular = measure.regular_start(instants, UI)
+    instants, volts = instants[regular:], volts[regular:]
+    ran = max(arrival + LATE_EDGE + UI, instants[0] - DECISION)
     signs = (volts > 0).astype(int)
     latch_match = measure.correlate_pattern(signs, pattern)
 
@@ -562,7 +562,8 @@ def lane_figures(wave, stop: float, corner: Corner) -> dict:
 
     figures = {"errors": errors, "bits": bits, "offset": match.offset, "correlation": match.peak,
                "decisions": int(np.count_nonzero(span)), "eye_mv": eye, "energy_pj": energy,
-               "clock_arrival_ns": 1e9 * arrival, "first_bit_ns": 1e9 * float(compared[0]),
+               "clock_arrival_ns": 1e9 * arrival, "clock_ran_ns": 1e9 * ran,
+               "first_bit_ns": 1e9 * float(compared[0]),
                "points_per_ns": measure.points_per_ns(wave.time, corner.clock_start, end)}
     figures.update({f"i_{net}_ma": value for net, value in currents.items()})
     return figures

@@ -144,6 +144,19 @@ def arrival_time(time, signal, fraction=0.5) -> float:
     return float(time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1]))
 
 
+def regular_start(instants, spacing, tolerance=0.25) -> int:
+    """Index of the first instant from which every gap lies within tolerance * spacing of spacing."""
+    instants = as_samples(instants, "instants")
+    if instants.size < 2:
+        raise MeasureError(f"{instants.size} instants give no gap")
+    if not (spacing > 0 and 0 < tolerance < 1):
+        raise MeasureError(f"spacing {spacing} and tolerance {tolerance} must be positive, the latter below 1")
+    wrong = np.flatnonzero(np.abs(np.diff(instants) - spacing) > tolerance * spacing)
+    if wrong.size and wrong[-1] == instants.size - 2:
+        raise MeasureError("the last gap is already irregular")
+    return int(wrong[-1] + 1) if wrong.size else 0
+
+
 def bit_instants(edges, received_offset, instants, decision_offset, period=127, word=32) -> np.ndarray:
     """Decision instant of every received bit, NaN where none is found.
 

@@ -5,9 +5,10 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, correlate_pattern, count_errors, decision_margins_mv,
-                           energy_per_bit_pj, eye_height_mv, mean_currents_ma, opening_error_pct,
-                           sample_word_bus, window_mean)
+from model.measure import (MeasureError, arrival_time, bit_instants, correlate_pattern, count_errors,
+                           decision_margins_mv, energy_per_bit_pj, eye_height_mv, first_compared_word,
+                           mean_currents_ma, opening_error_pct, points_per_ns, regular_start, sample_word_bus,
+                           window_mean, word_edges)
 from model.prbs import prbs7_period
 
 VDD = 1.2
@@ -182,6 +183,129 @@ def test_errors_reject_bad_skip_and_bits():
         count_errors(shifted(0, 127), PATTERN, 0, skip=-1)
     with pytest.raises(MeasureError):
         count_errors(np.full(127, 0.5), PATTERN, 0)
+
+
+# ------------------------------------------------------------------------------
+# compared span
+# ------------------------------------------------------------------------------
+
+def test_word_edges_are_the_rising_crossings():
+    time, q, clock = bus_waves(np.ones((3, 32), dtype=int))
+    edges = word_edges(time, clock, VDD)
+    assert np.allclose(edges, 1.6e-9 + 3.2e-9 * np.arange(4) + 12.5e-12, atol=1e-15)
+    with pytest.raises(MeasureError):
+        word_edges(time, np.zeros_like(time), VDD)
+    with pytest.raises(MeasureError):
+        word_edges(time, clock, 0.0)
+
+
+def test_arrival_at_half_the_final_amplitude():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    for start, amplitude in ((2e-9, 0.2), (5.05e-9, 0.35)):
+        clock = np.where(time > start, amplitude * np.sin(2 * np.pi * 5e9 * (time - start)), 0.0)
+        # the sine reaches half its peak 1/12 of a period after it starts, on either sign
+        assert arrival_time(time, clock) == pytest.approx(start + 1 / 12 / 5e9, abs=0.05e-12)
+        assert arrival_time(time, -clock) == pytest.approx(start + 1 / 12 / 5e9, abs=0.05e-12)
+        assert arrival_time(time, clock, 0.25) < arrival_time(time, clock)
+
+
+def test_arrival_rejects_a_signal_that_never_arrives_or_is_garbled():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        arrival_time(time, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        arrival_time(time, 0.2 * np.sin(2 * np.pi * 5e9 * time + 1.0))
+    with pytest.raises(MeasureError):
+        arrival_time(time, np.where(time > 5e-9, np.nan, 0.0))
+    with pytest.raises(MeasureError):
+        arrival_time(time, time[:-1])
+    with pytest.raises(MeasureError):
+        arrival_time(time, np.sin(time * 1e10), fraction=1.0)
+
+
+def test_regular_start_after_a_free_running_divider():
+    fast = 58e-12 * np.arange(20)
+    steady = fast[-1] + 100e-12 * np.arange(1, 40)
+    instants = np.concatenate([fast, steady])
+    assert regular_start(instants, 100e-12) == 19
+    # regular from the start, and a single missing decision late on
+    assert regular_start(steady, 100e-12) == 0
+    gap = np.delete(steady, 30)
+    assert regular_start(gap, 100e-12) == 30
+    assert regular_start(np.concatenate([steady, steady[-1] + 124e-12 + 100e-12 * np.arange(5)]), 100e-12) == 0
+
+
+def test_regular_start_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        regular_start([1e-9], 100e-12)
+    with pytest.raises(MeasureError):
+        regular_start(100e-12 * np.arange(10), 0.0)
+    with pytest.raises(MeasureError):
+        regular_start(np.append(100e-12 * np.arange(10), 1.1e-9), 100e-12)
+    with pytest.raises(MeasureError):
+        regular_start([0.0, np.nan, 2e-10], 100e-12)
+
+
+def lane_case(word_phase=5, latency=2.3e-9, received_offset=11, decisions=400):
+    """Decisions every 100 ps from 1 ns, words of 32 read latency after their youngest decision."""
+    instants = 1e-9 + 100e-12 * np.arange(decisions)
+    words = (decisions - word_phase) // 32
+    edges = instants[word_phase + 31 + 32 * np.arange(words)] + latency
+    # received bit i is decision word_phase + i, so the offsets must agree
+    decision_offset = (received_offset - word_phase) % 127
+    return instants, edges, received_offset, decision_offset
+
+
+def test_bit_instants_place_every_bit_on_its_decision():
+    for phase, latency in ((5, 2.3e-9), (20, 0.4e-9), (0, 9e-9)):
+        instants, edges, received_offset, decision_offset = lane_case(phase, latency)
+        placed = bit_instants(edges, received_offset, instants, decision_offset)
+        assert np.allclose(placed, instants[phase:phase + placed.size], atol=0)
+
+
+def test_bit_instants_leave_bits_without_a_decision_unplaced():
+    instants, edges, received_offset, decision_offset = lane_case(5, 2.3e-9)
+    # decisions start 60 bits late, so only bits from the 60th are placed
+    placed = bit_instants(edges, received_offset, instants[55:], (decision_offset + 55) % 127)
+    assert np.all(np.isnan(placed[:50])) and np.allclose(placed[50:], instants[55:55 + placed.size - 50])
+
+
+def test_bit_instants_reject_bad_input():
+    instants, edges, received_offset, decision_offset = lane_case()
+    with pytest.raises(MeasureError):
+        bit_instants(edges[::-1], received_offset, instants, decision_offset)
+    with pytest.raises(MeasureError):
+        bit_instants(edges, received_offset, instants[::-1], decision_offset)
+    with pytest.raises(MeasureError):
+        bit_instants(edges, received_offset, np.append(instants, np.nan), decision_offset)
+    with pytest.raises(MeasureError):
+        bit_instants(edges, received_offset, instants, decision_offset, period=1)
+
+
+def test_first_compared_word():
+    instants = 100e-12 * np.arange(128.0)
+    instants[:40] = np.nan
+    # word 1 has unplaced bits, word 2 starts at 6.4 ns
+    assert first_compared_word(instants, 0.0) == 2
+    assert first_compared_word(instants, 6.4e-9 - 1e-15) == 2
+    assert first_compared_word(instants, 6.4e-9) == 3
+    # the oldest bit decides, whichever place it holds in the word
+    reversed_words = instants.reshape(-1, 32)[:, ::-1].ravel()
+    assert first_compared_word(reversed_words, 6.4e-9 - 1e-15) == 2
+    with pytest.raises(MeasureError):
+        first_compared_word(instants, 20e-9)
+    with pytest.raises(MeasureError):
+        first_compared_word(instants[:100], 0.0)
+
+
+def test_points_per_ns():
+    time = np.concatenate([np.arange(0, 10e-9, 10e-12), np.arange(10e-9, 20e-9, 2e-12)])
+    assert points_per_ns(time, 12e-9, 18e-9) == pytest.approx(500, rel=2e-3)
+    assert points_per_ns(time, 1e-9, 9e-9) == pytest.approx(100, rel=2e-2)
+    with pytest.raises(MeasureError):
+        points_per_ns(time, 15e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        points_per_ns(time, 15e-9, 15e-9)
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------------------
+# test_lane.py  lane figures from a synthetic lane record
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane                                            # noqa: E402
+from model.prbs import prbs7_period                    # noqa: E402
+from model.waves import make_waves                     # noqa: E402
+
+PATTERN  = prbs7_period()
+UI       = 100e-12
+STEP     = 2e-12
+VDD      = 1.2
+VCC      = 2.5
+LATENCY  = 2.0e-9     # youngest bit's decision to the clk312 edge that reads its word
+
+
+def record(arrival=54.5e-9, decision_zero=50.05e-9, decision_offset=40, word_phase=7, flips=(),
+           spacing=UI, clock=True):
+    """A lane record whose bits and instants are known.
+
+    The clock reaches the pads at arrival. Decision j (of slice j % 8) falls at
+    decision_zero + j spacing on pattern[(j + decision_offset) % 127], with its
+    summing node at +-50 mV. Word w holds decisions word_phase + 32 w onwards,
+    read LATENCY after its youngest one; the bits at the indices in flips are
+    wrong on the word bus only.
+    """
+    stop = lane.Corner("tt", VCC, VDD, Path(), [], Path()).clock_settled + lane.RUN_AFTER
+    time = np.arange(0, stop, STEP)
+    vectors = {}
+
+    pad = np.where(time > arrival, 0.2 * np.sin(2 * np.pi * 5e9 * (time - arrival)), 0.0) if clock else 0 * time
+    vectors["v(cip)"], vectors["v(cin)"] = pad / 2, -pad / 2
+
+    count = int((stop - decision_zero) / spacing) + 1
+    decisions = decision_zero + np.arange(count) * spacing
+    sent = PATTERN[(np.arange(count) + decision_offset) % 127].astype(int)
+    for slice_ in range(8):
+        mine = np.arange(slice_, count, 8)
+        # latch clock rising at each of its decisions, summing node flat around them
+        phase = 2 * np.pi * (time - decisions[slice_]) / (8 * spacing)
+        vectors[f"v(xlane.latp{slice_})"] = 0.1 * np.sin(phase)
+        vectors[f"v(xlane.latn{slice_})"] = np.zeros_like(time)
+        index = np.clip(np.searchsorted(decisions[mine] + 4 * spacing, time), 0, mine.size - 1)
+        level = 0.05 * (2 * sent[mine] - 1)
+        vectors[f"v(xlane.sp{slice_})"] = level[index] / 2
+        vectors[f"v(xlane.sn{slice_})"] = -level[index] / 2
+
+    bus = sent.copy()
+    bus[list(flips)] ^= 1
+    words = (count - word_phase) // 32
+    reads = decisions[word_phase + 32 * np.arange(words) + 31] + LATENCY
+    q = np.zeros((32, time.size))
+    for word, read in enumerate(reads):
+        held = (time >= read - 1.6e-9) & (time < read + 1.6e-9)
+        q[:, held] = VDD * bus[word_phase + 32 * word: word_phase + 32 * word + 32, None]
+    for index in range(32):
+        vectors[f"v(q{index})"] = q[index]
+    clk312 = np.zeros_like(time)
+    for read in reads:
+        clk312[(time >= read) & (time < read + 1.6e-9)] = VDD
+    vectors["v(clk312)"] = clk312
+
+    vectors["i(vvcc)"] = np.full_like(time, -0.08)
+    vectors["i(vvdd)"] = np.full_like(time, -0.02)
+    for nets in lane.SUPPLIES.values():
+        for net in nets:
+            vectors[f"i(vam_{net})"] = np.full_like(time, 1e-3)
+    for net in lane.RETURNS:
+        vectors[f"i(vam_{net})"] = np.full_like(time, 0.1e-3)
+    wave = make_waves(time, vectors, "synthetic")
+    corner = lane.Corner("tt", VCC, VDD, Path(), [], Path())
+    return wave, stop, corner, decisions, reads, word_phase
+
+
+def first_expected(arrival, decisions, word_phase):
+    """Sampling instant of the oldest bit of the first word sampled after the clock ran."""
+    ran = arrival + lane.LATE_EDGE + UI
+    oldest = decisions[word_phase::32] - lane.DECISION
+    return oldest[oldest > ran][0]
+
+
+def test_clean_record_compares_from_the_first_word_after_the_clock_ran():
+    wave, stop, corner, decisions, reads, phase = record()
+    figures = lane.lane_figures(wave, stop, corner)
+    assert figures["errors"] == 0
+    # half the amplitude is reached 1/12 of a period after the sine starts
+    assert figures["clock_arrival_ns"] == pytest.approx(54.5 + 1e9 / 12 / 5e9, abs=1e-4)
+    expected = first_expected(54.5e-9, decisions, phase)
+    assert figures["first_bit_ns"] == pytest.approx(1e9 * expected, abs=1e-6)
+    oldest = reads - LATENCY - 31 * UI - lane.DECISION
+    words_after = np.count_nonzero((oldest >= expected - 1e-15) & (reads < stop))
+    assert figures["bits"] == 32 * words_after >= 127
+    assert figures["eye_mv"] == pytest.approx(100.0)
+    assert figures["energy_pj"] == pytest.approx(1e12 * (0.08 * VCC + 0.02 * VDD) * UI)
+
+
+def test_word_phase_and_pattern_offset_move_the_first_bit():
+    for phase, offset in ((7, 40), (23, 90)):
+        wave, stop, corner, decisions, _, _ = record(word_phase=phase, decision_offset=offset)
+        figures = lane.lane_figures(wave, stop, corner)
+        assert figures["errors"] == 0
+        assert figures["first_bit_ns"] == pytest.approx(1e9 * first_expected(54.5e-9, decisions, phase), abs=1e-6)
+
+
+def test_errors_count_only_inside_the_compared_span():
+    wave, stop, corner, decisions, _, phase = record()
+    first = 1e-9 * lane.lane_figures(wave, stop, corner)["first_bit_ns"]
+    index = int(np.argmin(np.abs(decisions - lane.DECISION - first)))
+    # one wrong bit just before the compared span, two inside it
+    wave, stop, corner, _, _, _ = record(flips=(index - 1, index + 5, index + 100))
+    figures = lane.lane_figures(wave, stop, corner)
+    assert figures["errors"] == 2
+
+
+def test_missing_clock_or_unlocked_divider_fails():
+    wave, stop, corner, _, _, _ = record(clock=False)
+    with pytest.raises(ValueError):
+        lane.lane_figures(wave, stop, corner)
+    # a divider running 5 % fast gives decisions 95 ps apart
+    wave, stop, corner, _, _, _ = record(spacing=0.95 * UI)
+    with pytest.raises(lane.LaneError):
+        lane.lane_figures(wave, stop, corner)
