@@ -545,14 +545,15 @@ def lane_figures(wave, stop: float, corner: Corner) -> dict:
     if bits < 127:
         raise LaneError(f"only {bits} bits from the first word sampled after the clock ran")
     compared = placed[first:]
-    span = (instants >= np.nanmin(compared) + DECISION) & (instants <= np.nanmax(compared) + DECISION)
+    oldest, youngest = np.nanmin(compared), np.nanmax(compared)
+    span = (instants >= oldest + DECISION) & (instants <= youngest + DECISION)
     spacing = np.mean(np.diff(instants[span]))
     if abs(spacing - UI) > 0.01 * UI:
         raise LaneError(f"decisions {1e12 * spacing:.1f} ps apart in the compared span; the divider is not locked")
     sent = pattern[(np.arange(signs.size) + latch_match.offset) % pattern.size]
     eye = measure.eye_height_mv(volts[span], sent[span])
 
-    start, end = compared[0], min(stop, wave.time[-1])
+    start, end = oldest, min(stop, wave.time[-1])
     supplies = {"vcc": (corner.vcc, -wave["i(vvcc)"]), "vdd": (corner.vdd, -wave["i(vvdd)"])}
     energy = measure.energy_per_bit_pj(wave.time, supplies, 1 / UI, start, end)
     branches = {net: wave[f"i(vam_{net})"] for nets in SUPPLIES.values() for net in nets}
@@ -563,7 +564,7 @@ def lane_figures(wave, stop: float, corner: Corner) -> dict:
     figures = {"errors": errors, "bits": bits, "offset": match.offset, "correlation": match.peak,
                "decisions": int(np.count_nonzero(span)), "eye_mv": eye, "energy_pj": energy,
                "clock_arrival_ns": 1e9 * arrival, "clock_ran_ns": 1e9 * ran,
-               "first_bit_ns": 1e9 * float(compared[0]),
+               "first_bit_ns": 1e9 * float(oldest),
                "points_per_ns": measure.points_per_ns(wave.time, corner.clock_start, end)}
     figures.update({f"i_{net}_ma": value for net, value in currents.items()})
     return figures
