@@ -140,14 +140,14 @@ def lane_ports() -> list:
 # Integration settings. Both runs use second-order gear, abstol 0.1 nA, a gmin
 # of 1 nS and a 10 Gohm shunt on every node, far below any current that the
 # circuits carry, and a 100 ps step ceiling that only the power-up reaches.
-# Both take reltol 1e-3, which takes half the time points of 1e-4; at tt the
-# two put the sampling instants within 1.5 ps and the slice gain within 1.5 %
-# of each other. Under PWL far-end clocks the tt lane run stalled at 55.68 ns
-# under reltol 1e-3 and needed 5e-4. A stalled run fails the bench, because
-# signoff takes no figure from a command whose output records a stall.
+# Both take reltol 5e-4. Under 1e-3 the slow_hot sampling run stalled at
+# 101.76 ns, while the clock was still in its channels, and the tt lane run
+# stalled 0.6 to 0.9 ns after the clock reached the pads, with smooth clocks
+# as with PWL ones. A stalled run fails the bench, because signoff takes no
+# figure from a command whose output records a stall.
 OPTIONS         = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
-SAMPLING_RELTOL = "1e-3"
-LANE_RELTOL     = "1e-3"
+SAMPLING_RELTOL = "5e-4"
+LANE_RELTOL     = "5e-4"
 TMAX            = "100p"
 
 
