@@ -298,10 +298,8 @@ def sampling_run(corner: Corner, codes: "Codes") -> Sampling:
     lines += supply_lines(corner) + code_lines(codes, corner)
     lines += transmitter_lines(data_channel=False)
     lines += far_end_lines(corner, stop, data=False)
-    low, high = 0.5 - RAMP_SPAN, 0.5 + RAMP_SPAN
-    step = stimulus.ramp(stimulus.EDGE)
-    lines.append(f"vctl_data ctl_data 0 pwl(0 {IDLE} {start:.6e} {IDLE} {start + step:.6e} {low} "
-                 f"{ramp_start:.6e} {low} {ramp_start + RAMP:.6e} {high} {stop:.6e} {high})")
+    level = stimulus.ramp_expression(IDLE, 0.5 - RAMP_SPAN, 0.5 + RAMP_SPAN, start, ramp_start, ramp_start + RAMP)
+    lines.append(f"Bctl_data ctl_data 0 V = {level}")
     lines.append(lane_instance("lane_front"))
 
     # no demultiplexer here, so the interpolator's retiming clock comes from the bench

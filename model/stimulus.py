@@ -74,6 +74,68 @@ def pwl_source(name: str, node: str, ref: str, times, values) -> str:
     return "\n".join(lines) + "\n"
 
 
+# Smooth edges. 0.5 (1 + tanh(x / tau)) rises from 10 to 90 % over
+# 2 atanh(0.8) tau, so tau = EDGE / TANH_SPAN gives the linear edge's 10-90 % time.
+TANH_SPAN   = 2 * np.arctanh(0.8)
+CORNER      = 20e-12     # rounding of the sampling ramp's corners, (x + sqrt(x^2 + w^2)) / 2
+
+
+def data_changes(bits, start: float, ui: float = UI, low: float = LOW, high: float = HIGH,
+                 idle: float | None = None) -> tuple[float, np.ndarray, np.ndarray]:
+    """Rest level, and the centre time and size of every change of a level carrying bits."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a non-empty 1-D array of 0 and 1")
+    idle = low if idle is None else float(idle)
+    if not min(low, high) <= idle <= max(low, high):
+        raise ValueError(f"idle level {idle} is outside {low} to {high}")
+    levels = np.where(bits == 1, high, low)
+    before = np.concatenate([[idle], levels[:-1]])
+    changes = np.flatnonzero(levels != before)
+    return idle, start + changes * ui, levels[changes] - before[changes]
+
+
+def data_level(time, bits, start: float, ui: float = UI, edge: float = EDGE, low: float = LOW,
+               high: float = HIGH, idle: float | None = None) -> np.ndarray:
+    """ctl carrying bits with tanh edges, bit k between the 50 % points start + k ui and start + (k + 1) ui."""
+    rest, centres, sizes = data_changes(bits, start, ui, low, high, idle)
+    tau = edge / TANH_SPAN
+    time = np.asarray(time, dtype=float)
+    return rest + sum(size * 0.5 * (1 + np.tanh((time - centre) / tau)) for centre, size in zip(centres, sizes))
+
+
+def data_source(name: str, node: str, bits, start: float, ui: float = UI, edge: float = EDGE,
+                low: float = LOW, high: float = HIGH, idle: float | None = None) -> str:
+    """data_level as a B-source card, four edges a line.
+
+    Every PWL corner is a breakpoint that restarts ngspice's step, and the
+    lane's stalls came within a few ps of such restarts, so the data edges are
+    tanh steps with no corner and no breakpoint.
+    """
+    rest, centres, sizes = data_changes(bits, start, ui, low, high, idle)
+    tau = edge / TANH_SPAN
+    terms = [f"{rest:g}"] + [f"{0.5 * size:g} * (1 + tanh((time - {centre:.6e}) / {tau:.6e}))"
+                             for centre, size in zip(centres, sizes)]
+    lines = [" + ".join(terms[k:k + 4]) for k in range(0, len(terms), 4)]
+    return f"B{name} {node} 0 V = " + " +\n+ ".join(lines) + "\n"
+
+
+def ramp_expression(rest: float, low: float, high: float, step: float, ramp_start: float, ramp_stop: float,
+                    edge: float = EDGE) -> str:
+    """B-source level resting at rest, stepping to low at step and ramping linearly to high between
+    ramp_start and ramp_stop, with a tanh step and corners rounded over CORNER."""
+    if not step < ramp_start < ramp_stop:
+        raise ValueError(f"step {step}, ramp start {ramp_start} and stop {ramp_stop} must increase")
+    tau = edge / TANH_SPAN
+    slope = (high - low) / (ramp_stop - ramp_start)
+
+    def corner(at: float) -> str:
+        return f"((time - {at:.6e}) + sqrt((time - {at:.6e}) * (time - {at:.6e}) + {CORNER ** 2:.6e})) / 2"
+
+    return (f"{rest:g} + {0.5 * (low - rest):g} * (1 + tanh((time - {step:.6e}) / {tau:.6e}))"
+            f" + {slope:.6e} * ({corner(ramp_start)} - {corner(ramp_stop)})")
+
+
 def data_bits(count: int, seed: int = PRBS7_SEED) -> np.ndarray:
     """PRBS7, repeated for count bits."""
     return prbs7(count, seed)
@@ -118,14 +180,13 @@ def lane_sources(count: int, start: float, clock_start: float | None = None, dat
     """Sources on ctl_data, ctl_clki and ctl_clkq, each against node 0.
 
     data defaults to count bits of PRBS7 from seed, bit k between start + k ui
-    and start + (k + 1) ui, resting at idle (the low level unless given) until
-    its first edge. The clock starts from rest at clock_start, which defaults
-    to start.
+    and start + (k + 1) ui, with tanh edges, resting at idle (the low level
+    unless given) until its first edge. The clock starts from rest at
+    clock_start, which defaults to start.
     """
     data = data_bits(count, seed) if data is None else np.asarray(data)
     clock_start = start if clock_start is None else clock_start
-    text = pwl_source("data", NODES[0], "0", *pwl_points(data, start, ui, edge, idle=idle))
-    return text + clock_sources(clock_start, sharpness)
+    return data_source("data", NODES[0], data, start, ui, edge, idle=idle) + clock_sources(clock_start, sharpness)
 
 
 def main() -> None:
