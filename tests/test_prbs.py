@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from model.prbs import prbs7, prbs7_period, prbs31
-from model.stimulus import (ONSET, QUADRATURE, clock_expression, clock_level, clock_sources, lane_sources,
-                            pwl_points, pwl_source)
+from model.stimulus import (CORNER, ONSET, QUADRATURE, clock_expression, clock_level, clock_sources, data_level,
+                            data_source, lane_sources, pwl_points, pwl_source, ramp_expression)
 
 
 def bits(text: str) -> np.ndarray:
@@ -180,24 +180,24 @@ def test_source_card_round_trip():
 
 
 def b_cards(text: str) -> dict[str, tuple[str, str]]:
-    return {match[1]: (match[2], match[3]) for match in re.finditer(r"^B(\w+) (\w+) 0 V = (.*)$", text, re.MULTILINE)}
+    joined = text.replace("\n+ ", " ")
+    return {match[1]: (match[2], match[3]) for match in re.finditer(r"^B(\w+) (\w+) 0 V = (.*)$", joined, re.MULTILINE)}
 
 
 def evaluate(expression: str, time: np.ndarray) -> np.ndarray:
-    return eval(expression, {"__builtins__": {}}, {"time": time, "tanh": np.tanh, "sin": np.sin})
+    return eval(expression, {"__builtins__": {}}, {"time": time, "tanh": np.tanh, "sin": np.sin, "sqrt": np.sqrt})
 
 
 def test_lane_sources():
     start, clock_start = 1300e-12, 100e-12
     text = lane_sources(40, start, clock_start)
-    cards = parse_cards(text)
-    assert set(cards) == {"data"} and cards["data"][0] == "ctl_data"
-    _, times, values = cards["data"]
-    centres = start + (np.arange(40) + 0.5) * 100e-12
-    assert np.array_equal(np.interp(centres, times, values), prbs7(40))
-
+    assert parse_cards(text) == {}
     clocks = b_cards(text)
-    assert {name: node for name, (node, _) in clocks.items()} == {"clki": "ctl_clki", "clkq": "ctl_clkq"}
+    assert {name: node for name, (node, _) in clocks.items()} == {"data": "ctl_data", "clki": "ctl_clki",
+                                                                   "clkq": "ctl_clkq"}
+    # tanh edges leave 1.5e-4 of a step half a UI away, twice for a lone bit
+    centres = start + (np.arange(40) + 0.5) * 100e-12
+    assert np.allclose(evaluate(clocks["data"][1], centres), prbs7(40), atol=5e-4)
     time = np.arange(0, 5e-9, 0.1e-12)
     level_i = evaluate(clocks["clki"][1], time)
     level_q = evaluate(clocks["clkq"][1], time)
@@ -246,12 +246,64 @@ def test_clock_rejects_bad_sharpness():
 
 def test_lane_sources_rest_at_idle():
     start = 300e-12
-    cards = parse_cards(lane_sources(40, start, idle=0.5))
-    _, times, values = cards["data"]
-    assert times[0] == 0.0 and values[0] == 0.5
-    assert np.all(values[times < start - 20e-12] == 0.5)
+    expression = b_cards(lane_sources(40, start, idle=0.5))["data"][1]
+    time = np.arange(0, start - 100e-12, 1e-12)
+    assert np.allclose(evaluate(expression, time), 0.5, atol=1e-6)
     centres = start + (np.arange(40) + 0.5) * 100e-12
-    assert np.array_equal(np.interp(centres, times, values), prbs7(40))
+    assert np.allclose(evaluate(expression, centres), prbs7(40), atol=5e-4)
     # without idle, the data starts from its low level
-    cards = parse_cards(lane_sources(40, start))
-    assert cards["data"][2][0] == 0.0
+    expression = b_cards(lane_sources(40, start))["data"][1]
+    assert evaluate(expression, np.array([0.0]))[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_data_edges_match_the_linear_edge_at_10_and_90_percent():
+    # a first bit of 1 from rest at 0 crosses 50 % at start and spans 10-90 % in EDGE
+    time = np.arange(0, 1e-9, 0.01e-12)
+    for edge in (25e-12, 50e-12):
+        level = data_level(time, [1, 1, 0], 300e-12, edge=edge)
+        assert rising_crossings(time, level, 0.5)[0] == pytest.approx(300e-12, abs=0.02e-12)
+        assert rising_crossings(time, level, 0.9)[0] - rising_crossings(time, level, 0.1)[0] == pytest.approx(
+            edge, abs=0.02e-12)
+        # the fall at the third bit is the mirror image
+        falling = time[1:][(level[:-1] >= 0.5) & (level[1:] < 0.5)]
+        assert falling[0] == pytest.approx(500e-12, abs=0.02e-12)
+
+
+def test_data_source_matches_data_level_over_several_lines():
+    bits = prbs7(30)
+    card = data_source("data", "ctl_data", bits, 200e-12, idle=0.5)
+    assert card.count("\n+ ") >= 2
+    time = np.arange(0, 3.5e-9, 0.5e-12)
+    assert np.allclose(evaluate(b_cards(card)["data"][1], time), data_level(time, bits, 200e-12, idle=0.5), atol=1e-9)
+
+
+def test_ramp_expression_levels():
+    step, start, stop = 1e-9, 2e-9, 3.6e-9
+    expression = ramp_expression(0.5, 0.2, 0.8, step, start, stop)
+    time = np.array([0.0, 0.9e-9, 1.5e-9, 2.8e-9, 3.2e-9, 5e-9, 60e-9])
+    level = evaluate(expression, time)
+
+    # the rounded corners leave w^2 / (4 |x|) of time at x from a corner
+    rounding = 0.375e9 * CORNER ** 2 / 4 * (1 / np.abs(time - start) - 1 / np.abs(time - stop))
+    assert level[0] == pytest.approx(0.5 + rounding[0], abs=1e-7)
+    assert level[2] == pytest.approx(0.2 + rounding[2], abs=1e-7)
+    # linear in the middle of the ramp, 0.375 per ns, both sides of its centre
+    assert level[3] == pytest.approx(0.2 + 0.375 * 0.8 + rounding[3], abs=1e-7)
+    assert level[4] == pytest.approx(0.2 + 0.375 * 1.2 + rounding[4], abs=1e-7)
+    assert level[5:] == pytest.approx(0.8 + rounding[5:], abs=1e-7)
+    assert abs(level[1] - 0.5) < 2e-3
+
+    # the corner is rounded by CORNER / 2 in time at its apex
+    apex = evaluate(expression, np.array([start]))[0]
+    assert apex == pytest.approx(0.2 + 0.375e9 * (CORNER / 2 - CORNER ** 2 / 4 / (stop - start)), abs=1e-7)
+
+
+def test_data_and_ramp_reject_bad_input():
+    with pytest.raises(ValueError):
+        data_level(np.zeros(2), [0, 2], 0.0)
+    with pytest.raises(ValueError):
+        data_source("d", "n", [], 0.0)
+    with pytest.raises(ValueError):
+        data_source("d", "n", [0, 1], 0.0, idle=1.5)
+    with pytest.raises(ValueError):
+        ramp_expression(0.5, 0.2, 0.8, 2e-9, 1e-9, 3e-9)
