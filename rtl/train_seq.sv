@@ -1,0 +1,484 @@
+// -----------------------------------------------------------------------------
+// train_seq.sv  training steps, time-outs and failure codes
+// -----------------------------------------------------------------------------
+
+module train_seq #(
+  parameter int unsigned TRIM_TIMEOUT   = 4096,
+  parameter int unsigned MARKER_TIMEOUT = 16384,
+  parameter int unsigned COARSE_TIMEOUT = 4096,
+  parameter int unsigned LMS_TIMEOUT    = 32768,
+  parameter int unsigned FINE_TIMEOUT   = 4096,
+  parameter int unsigned FRAME_TIMEOUT  = 2048,
+  parameter int unsigned ROUNDS         = 3
+) (
+  input  logic               clk312_i,
+  input  logic               rst_ni,
+  input  logic               clk312_start_i,
+  input  logic               clk312_scan_i,
+  input  logic [31:0]        clk312_raw_i,
+  input  logic [1:0]         clk312_slot_i,
+  input  logic [14:0]        clk312_taps_preset_i,
+  // phase centring
+  output logic               clk312_centre_start_o,
+  output logic               clk312_centre_fine_o,
+  input  logic               clk312_centre_done_i,
+  input  logic               clk312_centre_fail_i,
+  input  logic signed [13:0] clk312_position_i,
+  // LMS and lock
+  output logic               clk312_lms_start_o,
+  output logic               clk312_lock_o,
+  input  logic               clk312_lms_done_i,
+  input  logic [14:0]        clk312_lms_taps_i,
+  input  logic               clk312_locked_i,
+  input  logic [6:0]         clk312_lock_state_i,
+  // margin scan
+  output logic               clk312_scan_start_o,
+  input  logic               clk312_scan_done_i,
+  // results
+  output logic [47:0]        clk312_trim_o,
+  output logic [14:0]        clk312_taps_o,
+  output logic [6:0]         clk312_rotation_o,
+  output logic               clk312_busy_o,
+  output logic               clk312_trained_o,
+  output logic               clk312_framed_o,
+  output logic               clk312_scan_busy_o,
+  output logic [2:0]         clk312_step_o,
+  output logic [3:0]         clk312_failure_o,
+  output logic [1:0]         clk312_rounds_o,
+  output logic [31:0]        clk312_clocks_o
+);
+
+  // ---------------------------------------------------------------------------
+  // Failure codes
+  // ---------------------------------------------------------------------------
+
+  localparam logic [3:0] FailTrim       = 4'd1;
+  localparam logic [3:0] FailMarker     = 4'd2;
+  localparam logic [3:0] FailCoarse     = 4'd3;
+  localparam logic [3:0] FailLms        = 4'd4;
+  localparam logic [3:0] FailFine       = 4'd5;
+  localparam logic [3:0] FailFrame      = 4'd6;
+  localparam logic [3:0] FailTrimRange  = 4'd7;
+
+  typedef enum logic [3:0] {
+    Idle, Trim, Marker, Coarse, Lms, Fine, FrameSettle, FrameLock, FrameSearch,
+    Done, Failed, ScanRun
+  } state_e;
+
+  state_e      state_q;
+  logic [15:0] timer_q;
+  logic [15:0] timeout;
+  logic [3:0]  timeout_code;
+  logic        timed_out;
+  logic [3:0]  failure_q;
+  logic [31:0] clocks_q;
+  logic        trained_q;
+  logic        framed_q;
+  logic        checking_q;
+  logic [1:0]  rounds_q;
+  logic [14:0] taps_q;
+  logic        step_started_q;
+
+  always_comb begin
+    case (state_q)
+      Trim:                               begin timeout = 16'(TRIM_TIMEOUT);   timeout_code = FailTrim;   end
+      Marker:                             begin timeout = 16'(MARKER_TIMEOUT); timeout_code = FailMarker; end
+      Coarse:                             begin timeout = 16'(COARSE_TIMEOUT); timeout_code = FailCoarse; end
+      Lms:                                begin timeout = 16'(LMS_TIMEOUT);    timeout_code = FailLms;    end
+      Fine:                               begin timeout = 16'(FINE_TIMEOUT);   timeout_code = FailFine;   end
+      default:                            begin timeout = 16'(FRAME_TIMEOUT);  timeout_code = FailFrame;  end
+    endcase
+  end
+
+  assign timed_out = (timer_q == timeout - 16'd1) &&
+                     state_q != Idle && state_q != Done && state_q != Failed && state_q != ScanRun;
+
+  // ---------------------------------------------------------------------------
+  // Offset trim
+  // ---------------------------------------------------------------------------
+
+  // Every slice walks one code per word, judged on the word after next so that
+  // the new code is seen, and stops at its second change of direction.
+
+  logic [5:0]  trim_q     [8];
+  logic [4:0]  ones_q     [8];
+  logic [4:0]  ones_word  [8];
+  logic [1:0]  turns_q    [8];
+  logic [7:0]  last_down_q;
+  logic [7:0]  moved_q;
+  logic [7:0]  settled_q;
+  logic [7:0]  railed_q;
+  logic        judge_q;
+
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      ones_word[k] = ones_q[k] + 5'(clk312_raw_i[k]) + 5'(clk312_raw_i[k + 8]) +
+                     5'(clk312_raw_i[k + 16]) + 5'(clk312_raw_i[k + 24]);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Marker and reference
+  // ---------------------------------------------------------------------------
+
+  // The marker's middle edge is a one-to-zero step with at least twelve ones
+  // before it and twelve zeros after it, which neither PRBS7 nor a trimmed
+  // slice at rest can show. It is searched at 32 positions of a 64-bit window.
+
+  logic [31:0] raw_prev_q;
+  logic [63:0] window;
+  logic        marker_found;
+  logic [5:0]  marker_edge;
+  logic [6:0]  reference_q;
+  logic [6:0]  ref_index_q;
+  logic [6:0]  ref_index_next;
+  logic [6:0]  ref_index_found;
+  logic [6:0]  reference_found;
+
+  assign window = {clk312_raw_i, raw_prev_q};
+
+  always_comb begin
+    marker_found = 1'b0;
+    marker_edge  = '0;
+    for (int e = 43; e >= 12; e--) begin
+      if (&window[e - 12 +: 12] && !(|window[e +: 12])) begin
+        marker_found = 1'b1;
+        marker_edge  = 6'(e);
+      end
+    end
+  end
+
+  function automatic logic [6:0] mod127(input logic [7:0] value);
+    return (value >= 8'd127) ? 7'(value - 8'd127) : 7'(value);
+  endfunction
+
+  function automatic logic [6:0] wrap127(input logic signed [9:0] value);
+    if (value < 0) begin
+      return 7'(value + 10'sd127);
+    end else if (value >= 10'sd127) begin
+      return 7'(value - 10'sd127);
+    end
+    return 7'(value);
+  endfunction
+
+  // ref_index_q is the reference PRBS7 index of bit 0 of the word now in raw,
+  // modulo 127; the PRBS starts 16 bits after the marker's middle edge.
+  assign ref_index_next  = mod127({1'b0, ref_index_q} + 8'd32);
+  assign ref_index_found = mod127(8'd127 + 8'd16 - 8'({2'b0, marker_edge}));
+  assign reference_found = 7'({clk312_slot_i - 2'd1, 5'd0} + 7'(marker_edge) + 7'd16);
+
+  // ---------------------------------------------------------------------------
+  // Framing search
+  // ---------------------------------------------------------------------------
+
+  // The locked state is found in the PRBS7 sequence from seed 7F by stepping a
+  // generator, at most 127 steps, and compared with the reference index.
+
+  logic [6:0]  locked_state_q;
+  logic [6:0]  locked_ref_q;
+  logic [6:0]  search_state_q;
+  logic [6:0]  search_index_q;
+  logic [6:0]  difference;
+  logic signed [7:0] shift;
+  logic [6:0]  rotation_q;
+  logic [6:0]  settle_q;
+
+  assign difference = mod127({1'b0, locked_ref_q} + 8'd127 - {1'b0, search_index_q});
+  assign shift      = (difference > 7'd63) ? $signed({1'b0, difference}) - 8'sd127
+                                           : $signed({1'b0, difference});
+
+  // ---------------------------------------------------------------------------
+  // Rounds of LMS and fine centring
+  // ---------------------------------------------------------------------------
+
+  logic signed [13:0] position_before_q;
+  logic signed [13:0] moved;
+
+  assign moved = clk312_position_i - position_before_q;
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge clk312_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q           <= Idle;
+      timer_q           <= '0;
+      failure_q         <= '0;
+      clocks_q          <= '0;
+      trained_q         <= 1'b0;
+      framed_q          <= 1'b0;
+      checking_q        <= 1'b0;
+      rounds_q          <= '0;
+      taps_q            <= '0;
+      step_started_q    <= 1'b0;
+      last_down_q       <= '0;
+      moved_q           <= '0;
+      settled_q         <= '0;
+      railed_q          <= '0;
+      judge_q           <= 1'b0;
+      raw_prev_q        <= '0;
+      reference_q       <= '0;
+      ref_index_q       <= '0;
+      locked_state_q    <= '0;
+      locked_ref_q      <= '0;
+      search_state_q    <= '0;
+      search_index_q    <= '0;
+      rotation_q        <= '0;
+      settle_q          <= '0;
+      position_before_q <= '0;
+      for (int k = 0; k < 8; k++) begin
+        trim_q[k]  <= 6'd32;
+        ones_q[k]  <= '0;
+        turns_q[k] <= '0;
+      end
+    end else begin
+      raw_prev_q     <= clk312_raw_i;
+      ref_index_q    <= ref_index_next;
+      step_started_q <= 1'b0;
+
+      if (state_q == Trim || state_q == Marker || state_q == Coarse || state_q == Lms ||
+          state_q == Fine || state_q == FrameSettle || state_q == FrameLock || state_q == FrameSearch) begin
+        clocks_q <= clocks_q + 32'd1;
+      end
+
+      case (state_q)
+        Idle: begin
+          if (clk312_start_i) begin
+            state_q        <= Trim;
+            step_started_q <= 1'b1;
+            failure_q      <= '0;
+            clocks_q       <= '0;
+            trained_q      <= 1'b0;
+            framed_q       <= 1'b0;
+            rounds_q       <= '0;
+            taps_q         <= clk312_taps_preset_i;
+            last_down_q    <= '0;
+            moved_q        <= '0;
+            settled_q      <= '0;
+            railed_q       <= '0;
+            judge_q        <= 1'b0;
+            for (int k = 0; k < 8; k++) begin
+              trim_q[k]  <= 6'd32;
+              ones_q[k]  <= '0;
+              turns_q[k] <= '0;
+            end
+          end
+        end
+
+        // step 1
+        Trim: begin
+          for (int k = 0; k < 8; k++) begin
+            ones_q[k] <= (clk312_slot_i == 2'd3) ? 5'd0 : ones_word[k];
+          end
+          if (clk312_slot_i == 2'd3) begin
+            judge_q <= !judge_q;
+            if (judge_q) begin
+              for (int k = 0; k < 8; k++) begin
+                if (turns_q[k] == 2'd2) begin
+                  settled_q[k] <= 1'b1;
+                end else begin
+                  // ones_word >= 8 of 16: the slice reads high, so lower its code
+                  if (ones_word[k] >= 5'd8) begin
+                    if (trim_q[k] == 6'd0) begin
+                      railed_q[k] <= 1'b1;
+                    end else begin
+                      trim_q[k] <= trim_q[k] - 6'd1;
+                    end
+                    if (moved_q[k] && !last_down_q[k]) begin
+                      turns_q[k] <= turns_q[k] + 2'd1;
+                    end
+                    last_down_q[k] <= 1'b1;
+                  end else begin
+                    if (trim_q[k] == 6'd63) begin
+                      railed_q[k] <= 1'b1;
+                    end else begin
+                      trim_q[k] <= trim_q[k] + 6'd1;
+                    end
+                    if (moved_q[k] && last_down_q[k]) begin
+                      turns_q[k] <= turns_q[k] + 2'd1;
+                    end
+                    last_down_q[k] <= 1'b0;
+                  end
+                  moved_q[k] <= 1'b1;
+                end
+              end
+            end
+          end
+          if (|railed_q) begin
+            failure_q <= FailTrimRange;
+            state_q   <= Failed;
+          end else if (&settled_q) begin
+            state_q        <= Marker;
+            step_started_q <= 1'b1;
+          end
+        end
+
+        // step 2
+        Marker: begin
+          if (marker_found) begin
+            reference_q    <= reference_found;
+            ref_index_q    <= mod127({1'b0, ref_index_found} + 8'd32);
+            state_q        <= Coarse;
+            step_started_q <= 1'b1;
+          end
+        end
+
+        // step 3
+        Coarse: begin
+          if (clk312_centre_fail_i) begin
+            failure_q <= FailCoarse;
+            state_q   <= Failed;
+          end else if (clk312_centre_done_i) begin
+            state_q        <= Lms;
+            step_started_q <= 1'b1;
+          end
+        end
+
+        // step 4
+        Lms: begin
+          if (clk312_lms_done_i) begin
+            taps_q            <= clk312_lms_taps_i;
+            position_before_q <= clk312_position_i;
+            rounds_q          <= rounds_q + 2'd1;
+            state_q           <= Fine;
+            step_started_q    <= 1'b1;
+          end
+        end
+
+        // step 5
+        Fine: begin
+          if (clk312_centre_fail_i) begin
+            failure_q <= FailFine;
+            state_q   <= Failed;
+          end else if (clk312_centre_done_i) begin
+            step_started_q <= 1'b1;
+            if (moved >= -14'sd1 && moved <= 14'sd1 || rounds_q == 2'(ROUNDS)) begin
+              settle_q <= '0;
+              state_q  <= FrameSettle;
+            end else begin
+              state_q <= Lms;
+            end
+          end
+        end
+
+        // step 6
+        FrameSettle: begin
+          settle_q <= settle_q + 7'd1;
+          if (settle_q == 7'd63) begin
+            state_q <= FrameLock;
+          end
+        end
+
+        FrameLock: begin
+          if (clk312_locked_i) begin
+            locked_state_q <= clk312_lock_state_i;
+            locked_ref_q   <= mod127({1'b0, ref_index_q} + 8'd25);
+            search_state_q <= 7'h7F;
+            search_index_q <= '0;
+            state_q        <= FrameSearch;
+          end
+        end
+
+        FrameSearch: begin
+          if (search_state_q == locked_state_q) begin
+            if (checking_q) begin
+              framed_q <= (shift == 8'sd0);
+              state_q  <= Done;
+            end else begin
+              rotation_q  <= 7'($signed({1'b0, reference_q}) + shift);
+              reference_q <= 7'($signed({1'b0, reference_q}) + shift);
+              ref_index_q <= wrap127($signed({3'b0, ref_index_next}) - 10'(shift));
+              trained_q   <= 1'b1;
+              framed_q    <= 1'b1;
+              state_q     <= Done;
+            end
+            checking_q <= 1'b0;
+          end else if (search_index_q == 7'd126) begin
+            failure_q  <= FailFrame;
+            checking_q <= 1'b0;
+            state_q    <= Failed;
+          end else begin
+            search_state_q <= {search_state_q[1] ^ search_state_q[0], search_state_q[6:1]};
+            search_index_q <= search_index_q + 7'd1;
+          end
+        end
+
+        Done: begin
+          if (clk312_start_i) begin
+            state_q <= Idle;
+          end else if (clk312_scan_i && trained_q) begin
+            state_q <= ScanRun;
+          end
+        end
+
+        ScanRun: begin
+          if (clk312_scan_done_i) begin
+            checking_q     <= 1'b1;
+            settle_q       <= '0;
+            state_q        <= FrameSettle;
+            step_started_q <= 1'b1;
+          end
+        end
+
+        Failed: begin
+          if (clk312_start_i) begin
+            state_q <= Idle;
+          end
+        end
+
+        default: state_q <= Idle;
+      endcase
+
+      // step timer
+      // It comes after the steps so that a time-out overrides their moves.
+      if (step_started_q) begin
+        timer_q <= '0;
+      end else if (timed_out) begin
+        failure_q  <= timeout_code;
+        checking_q <= 1'b0;
+        state_q    <= Failed;
+      end else begin
+        timer_q <= timer_q + 16'd1;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      clk312_trim_o[6 * k +: 6] = trim_q[k];
+    end
+  end
+
+  assign clk312_centre_start_o = step_started_q && (state_q == Coarse || state_q == Fine);
+  assign clk312_centre_fine_o  = (state_q == Fine);
+  assign clk312_lms_start_o    = step_started_q && state_q == Lms;
+  assign clk312_lock_o         = (state_q == Lms) || (state_q == FrameLock);
+  assign clk312_scan_start_o   = (state_q == Done) && clk312_scan_i && trained_q && !clk312_start_i;
+  assign clk312_taps_o         = taps_q;
+  assign clk312_rotation_o     = rotation_q;
+  assign clk312_busy_o         = (state_q != Idle && state_q != Done && state_q != Failed);
+  assign clk312_trained_o      = trained_q;
+  assign clk312_framed_o       = framed_q;
+  assign clk312_scan_busy_o    = (state_q == ScanRun) || checking_q;
+  assign clk312_failure_o      = failure_q;
+  assign clk312_rounds_o       = rounds_q;
+  assign clk312_clocks_o       = clocks_q;
+
+  always_comb begin
+    case (state_q)
+      Trim:                                  clk312_step_o = 3'd1;
+      Marker:                                clk312_step_o = 3'd2;
+      Coarse:                                clk312_step_o = 3'd3;
+      Lms:                                   clk312_step_o = 3'd4;
+      Fine:                                  clk312_step_o = 3'd5;
+      FrameSettle, FrameLock, FrameSearch:   clk312_step_o = 3'd6;
+      default:                               clk312_step_o = 3'd0;
+    endcase
+  end
+
+endmodule
