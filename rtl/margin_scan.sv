@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 
 module margin_scan #(
-  parameter int unsigned SETTLE_WORDS  = 1,
+  parameter int unsigned SETTLE_WORDS  = 2,
   parameter int unsigned MEASURE_WORDS = 2
 ) (
   input  logic         clk312_i,

@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 
 module phase_centre #(
-  parameter int unsigned SETTLE_WORDS  = 2,
+  parameter int unsigned SETTLE_WORDS  = 3,
   parameter int unsigned MEASURE_WORDS = 6
 ) (
   input  logic               clk312_i,

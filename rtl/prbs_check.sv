@@ -19,102 +19,88 @@ module prbs_check (
 );
 
   logic [30:0] history_q;
-  logic [62:0] stream;
-  logic [31:0] miss;
-  logic [31:0] checked;
-  logic [5:0]  miss_count;
-  logic [5:0]  checked_count;
-  logic        quarter_errored;
   logic        word_errored_q;
   logic        word_zero_q;
-  logic        word_errored;
+  logic        word_done_q;
+  logic        word_result_q;
   logic [31:0] errors_q;
   logic [31:0] errored_words_q;
   logic [47:0] bits_q;
 
-  assign stream = {clk312_raw_i, history_q};
-
-  // prediction from earlier bits
-  always_comb begin
-    for (int i = 0; i < 32; i++) begin
-      if (clk312_prbs31_i) begin
-        miss[i] = stream[31 + i] ^ stream[31 + i - 28] ^ stream[31 + i - 31];
-      end else begin
-        miss[i] = stream[31 + i] ^ stream[31 + i - 6] ^ stream[31 + i - 7];
-      end
-    end
-  end
-
   // bits left out while slice 7 is the error slicer
   // A bit is skipped when it or either bit that predicts it came from slice 7.
-  always_comb begin
-    for (int i = 0; i < 32; i++) begin
-      if (!clk312_skip_error_slice_i) begin
-        checked[i] = 1'b1;
-      end else if (clk312_prbs31_i) begin
-        checked[i] = (i % 8 != 7) && (i % 8 != 3) && (i % 8 != 6);
-      end else begin
-        checked[i] = (i % 8 != 7) && (i % 8 != 5) && (i % 8 != 6);
-      end
-    end
-  end
+  function automatic logic [31:0] checked_bits(input logic skip, input logic prbs31);
+    logic [7:0] lane;
+    lane = !skip ? 8'hFF : (prbs31 ? 8'b0011_0111 : 8'b0001_1111);
+    return {4{lane}};
+  endfunction
 
-  always_comb begin
-    miss_count    = '0;
-    checked_count = '0;
-    for (int i = 0; i < 32; i++) begin
-      miss_count    = miss_count + 6'(miss[i] & checked[i]);
-      checked_count = checked_count + 6'(checked[i]);
-    end
-  end
-
-  assign quarter_errored = (miss_count != 6'd0);
-
-  // A self-synchronising checker predicts zeros from zeros, so an all-zero
-  // 128-bit word is counted as errored whatever the prediction says.
-  assign word_errored = word_errored_q | quarter_errored |
-                        (word_zero_q & (clk312_raw_i == 32'd0));
-
+  // The word's verdict is registered, so word_done_o follows the word's last
+  // quarter by one clock.
   always_ff @(posedge clk312_i or negedge rst_ni) begin
+    logic [62:0] stream;
+    logic [31:0] miss;
+    logic [31:0] checked;
+    logic [5:0]  miss_count;
+    logic [5:0]  checked_count;
+    logic        errored;
+    logic        zero;
     if (!rst_ni) begin
-      history_q      <= '0;
-      word_errored_q <= 1'b0;
-      word_zero_q    <= 1'b1;
+      history_q       <= '0;
+      word_errored_q  <= 1'b0;
+      word_zero_q     <= 1'b1;
+      word_done_q     <= 1'b0;
+      word_result_q   <= 1'b0;
+      errors_q        <= '0;
+      errored_words_q <= '0;
+      bits_q          <= '0;
     end else begin
-      history_q <= clk312_raw_i[31:1];
+      stream  = {clk312_raw_i, history_q};
+      checked = checked_bits(clk312_skip_error_slice_i, clk312_prbs31_i);
+      if (clk312_prbs31_i) begin
+        miss = stream[62:31] ^ stream[34:3] ^ stream[31:0];
+      end else begin
+        miss = stream[62:31] ^ stream[56:25] ^ stream[55:24];
+      end
+      miss          = miss & checked;
+      miss_count    = 6'($countones(miss));
+      checked_count = 6'($countones(checked));
+
+      // A self-synchronising checker predicts zeros from zeros, so an
+      // all-zero 128-bit word is errored whatever the prediction says.
+      errored = word_errored_q || miss_count != 6'd0;
+      zero    = word_zero_q && clk312_raw_i == 32'd0;
+
+      history_q   <= clk312_raw_i[31:1];
+      word_done_q <= (clk312_slot_i == 2'd3);
       if (clk312_slot_i == 2'd3) begin
+        word_result_q  <= errored || zero;
         word_errored_q <= 1'b0;
         word_zero_q    <= 1'b1;
       end else begin
-        word_errored_q <= word_errored_q | quarter_errored;
-        word_zero_q    <= word_zero_q & (clk312_raw_i == 32'd0);
+        word_errored_q <= errored;
+        word_zero_q    <= zero;
+      end
+
+      // counters
+      if (clk312_clear_i) begin
+        errors_q        <= '0;
+        errored_words_q <= '0;
+        bits_q          <= '0;
+      end else if (clk312_count_i) begin
+        if (errors_q <= 32'hFFFF_FFFF - 32'd32) begin
+          errors_q <= errors_q + 32'(miss_count);
+        end
+        if (clk312_slot_i == 2'd3 && (errored || zero) && errored_words_q != 32'hFFFF_FFFF) begin
+          errored_words_q <= errored_words_q + 32'd1;
+        end
+        bits_q <= bits_q + 48'(checked_count);
       end
     end
   end
 
-  // counters
-  always_ff @(posedge clk312_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      errors_q        <= '0;
-      errored_words_q <= '0;
-      bits_q          <= '0;
-    end else if (clk312_clear_i) begin
-      errors_q        <= '0;
-      errored_words_q <= '0;
-      bits_q          <= '0;
-    end else if (clk312_count_i) begin
-      if (errors_q <= 32'hFFFF_FFFF - 32'd32) begin
-        errors_q <= errors_q + 32'(miss_count);
-      end
-      if (clk312_slot_i == 2'd3 && word_errored && errored_words_q != 32'hFFFF_FFFF) begin
-        errored_words_q <= errored_words_q + 32'd1;
-      end
-      bits_q <= bits_q + 48'(checked_count);
-    end
-  end
-
-  assign clk312_word_done_o     = (clk312_slot_i == 2'd3);
-  assign clk312_word_errored_o  = word_errored;
+  assign clk312_word_done_o     = word_done_q;
+  assign clk312_word_errored_o  = word_result_q;
   assign clk312_errors_o        = errors_q;
   assign clk312_errored_words_o = errored_words_q;
   assign clk312_bits_o          = bits_q;

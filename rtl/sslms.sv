@@ -30,89 +30,40 @@ module sslms #(
   typedef enum logic [2:0] {Idle, Wait, Run, Average} state_e;
 
   // ---------------------------------------------------------------------------
-  // PRBS7 locked to slices 0 to 6
+  // Lock and updates
   // ---------------------------------------------------------------------------
 
-  logic [6:0]  state_q;
-  logic [31:0] predicted;
-  logic [31:0] predicted_prev_q;
-  logic [31:0] raw_prev_q;
-  logic [2:0]  clean_words_q;
-  logic        locked_q;
-  logic        locked_prev_q;
-  logic        mismatch;
-
-  function automatic logic [31:0] prbs7_extend(input logic [6:0] start, input logic seeded);
-    logic [38:0] bits;
-    bits[6:0] = start;
-    for (int n = 7; n < 39; n++) begin
-      bits[n] = bits[n - 6] ^ bits[n - 7];
-    end
-    return seeded ? bits[31:0] : bits[38:7];
-  endfunction
-
-  // Before lock the generator is seeded from bits 0 to 6 of the word itself,
-  // which are slices 0 to 6 and never the error slicer.
-  assign predicted = locked_q || clean_words_q != 3'd0 ? prbs7_extend(state_q, 1'b0)
-                                                       : prbs7_extend(clk312_raw_i[6:0], 1'b1);
-
-  always_comb begin
-    mismatch = 1'b0;
-    for (int i = 0; i < 32; i++) begin
-      if (i % 8 != 7 && predicted[i] != clk312_raw_i[i]) begin
-        mismatch = 1'b1;
-      end
-    end
-  end
-
-  always_ff @(posedge clk312_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      state_q          <= '0;
-      clean_words_q    <= '0;
-      locked_q         <= 1'b0;
-      locked_prev_q    <= 1'b0;
-      predicted_prev_q <= '0;
-      raw_prev_q       <= '0;
-    end else begin
-      locked_prev_q    <= locked_q;
-      predicted_prev_q <= predicted;
-      raw_prev_q       <= clk312_raw_i;
-      if (!clk312_lock_i || mismatch) begin
-        state_q       <= '0;
-        clean_words_q <= '0;
-        locked_q      <= 1'b0;
-      end else begin
-        state_q <= predicted[31:25];
-        if (clean_words_q == 3'(LOCK_WORDS - 1)) begin
-          locked_q <= 1'b1;
-        end else begin
-          clean_words_q <= clean_words_q + 3'd1;
-        end
-      end
-    end
-  end
-
-  // ---------------------------------------------------------------------------
-  // Sign-sign updates
-  // ---------------------------------------------------------------------------
-
-  // Each slice 7 decision of the previous word gives one update. Polarity
-  // plus adapts on ones against a threshold at +ref, minus on zeros at -ref.
+  // The generator is seeded from bits 0 to 6 of a word, which are slices 0
+  // to 6 and never the error slicer, and is locked after LOCK_WORDS words
+  // whose slices 0 to 6 all match it.
 
   state_e              mode_q;
   logic                minus_q;
   logic [15:0]         clocks_q;
+  logic [6:0]          state_q;
+  logic [2:0]          clean_words_q;
+  logic                locked_q;
+  logic                locked_prev_q;
+  logic [31:0]         predicted_prev_q;
+  logic [31:0]         raw_prev_q;
   logic signed [17:0]  acc_q     [3];
   logic signed [17:0]  acc_plus_q[3];
   logic signed [17:0]  start_acc [3];
   logic signed [11:0]  ref_q;
   logic signed [4:0]   taps_now  [3];
   logic signed [4:0]   taps_avg  [3];
-  logic signed [4:0]   update    [3];
-  logic signed [4:0]   ref_update;
   logic [14:0]         taps_result_q;
   logic                done_q;
   logic signed [7:0]   offset;
+
+  function automatic logic [38:0] prbs7_run(input logic [6:0] start);
+    logic [38:0] bits;
+    bits[6:0] = start;
+    for (int n = 7; n < 39; n++) begin
+      bits[n] = bits[n - 6] ^ bits[n - 7];
+    end
+    return bits;
+  endfunction
 
   function automatic logic signed [4:0] tap_value(input logic [4:0] code);
     return code[4] ? -$signed({1'b0, code[3:0]}) : $signed({1'b0, code[3:0]});
@@ -148,33 +99,59 @@ module sslms #(
     assign taps_avg[j]  = tap_round((acc_q[j] + acc_plus_q[j]) >>> 1);
   end
 
-  // update sums
-  // Taps are pre (bit n+1), post1 (n-1) and post2 (n-2); bit n+1 of the last
-  // decision in a word is bit 0 of the next word.
-  always_comb begin
-    logic d_now;
-    logic e_sign;
-    logic [2:0] neighbour;
-    for (int j = 0; j < 3; j++) begin
-      update[j] = '0;
-    end
-    ref_update = '0;
-    for (int k = 0; k < 4; k++) begin
-      d_now        = predicted_prev_q[8 * k + 7];
-      e_sign       = raw_prev_q[8 * k + 7];
-      neighbour[0] = (k == 3) ? predicted[0] : predicted_prev_q[8 * k + 8];
-      neighbour[1] = predicted_prev_q[8 * k + 6];
-      neighbour[2] = predicted_prev_q[8 * k + 5];
-      if (d_now == !minus_q) begin
-        for (int j = 0; j < 3; j++) begin
-          update[j] = update[j] + ((e_sign == neighbour[j]) ? -5'sd1 : 5'sd1);
+  // lock
+  always_ff @(posedge clk312_i or negedge rst_ni) begin
+    logic [38:0] run;
+    logic [31:0] predicted;
+    logic        mismatch;
+    if (!rst_ni) begin
+      state_q          <= '0;
+      clean_words_q    <= '0;
+      locked_q         <= 1'b0;
+      locked_prev_q    <= 1'b0;
+      predicted_prev_q <= '0;
+      raw_prev_q       <= '0;
+    end else begin
+      if (locked_q || clean_words_q != 3'd0) begin
+        run       = prbs7_run(state_q);
+        predicted = run[38:7];
+      end else begin
+        run       = prbs7_run(clk312_raw_i[6:0]);
+        predicted = run[31:0];
+      end
+      mismatch = ((predicted ^ clk312_raw_i) & 32'h7F7F_7F7F) != 32'd0;
+
+      locked_prev_q    <= locked_q;
+      predicted_prev_q <= predicted;
+      raw_prev_q       <= clk312_raw_i;
+      if (!clk312_lock_i || mismatch) begin
+        state_q       <= '0;
+        clean_words_q <= '0;
+        locked_q      <= 1'b0;
+      end else begin
+        state_q <= predicted[31:25];
+        if (clean_words_q == 3'(LOCK_WORDS - 1)) begin
+          locked_q <= 1'b1;
+        end else begin
+          clean_words_q <= clean_words_q + 3'd1;
         end
-        ref_update = ref_update + ((e_sign ^ minus_q) ? 5'sd1 : -5'sd1);
       end
     end
   end
 
+  // sign-sign updates
+  // Each slice 7 decision of the previous word gives one update. The
+  // pre-cursor neighbour of its last decision is bit 0 of the present word,
+  // which the locked state predicts as state[1] ^ state[0]. Polarity plus
+  // adapts on ones against a threshold at +ref, minus on
+  // zeros against -ref. Both runs start from the same taps and are averaged.
   always_ff @(posedge clk312_i or negedge rst_ni) begin
+    logic               d_now;
+    logic               e_sign;
+    logic [2:0]         neighbour;
+    logic signed [4:0]  update [3];
+    logic signed [4:0]  ref_update;
+    logic signed [11:0] ref_next;
     if (!rst_ni) begin
       mode_q        <= Idle;
       minus_q       <= 1'b0;
@@ -209,17 +186,29 @@ module sslms #(
 
         Run: begin
           if (locked_q && locked_prev_q) begin
-            clocks_q <= clocks_q + 16'd1;
+            for (int j = 0; j < 3; j++) begin
+              update[j] = '0;
+            end
+            ref_update = '0;
+            for (int k = 0; k < 4; k++) begin
+              d_now        = predicted_prev_q[8 * k + 7];
+              e_sign       = raw_prev_q[8 * k + 7];
+              neighbour[0] = (k == 3) ? state_q[1] ^ state_q[0] : predicted_prev_q[8 * k + 8];
+              neighbour[1] = predicted_prev_q[8 * k + 6];
+              neighbour[2] = predicted_prev_q[8 * k + 5];
+              if (d_now == !minus_q) begin
+                for (int j = 0; j < 3; j++) begin
+                  update[j] = update[j] + ((e_sign == neighbour[j]) ? -5'sd1 : 5'sd1);
+                end
+                ref_update = ref_update + ((e_sign ^ minus_q) ? 5'sd1 : -5'sd1);
+              end
+            end
             for (int j = 0; j < 3; j++) begin
               acc_q[j] <= clamp_acc(acc_q[j] + 18'(update[j]));
             end
-            if (ref_q + 12'(ref_update) < 12'sd0) begin
-              ref_q <= '0;
-            end else if (ref_q + 12'(ref_update) > 12'sd511) begin
-              ref_q <= 12'sd511;
-            end else begin
-              ref_q <= ref_q + 12'(ref_update);
-            end
+            ref_next = ref_q + 12'(ref_update);
+            ref_q    <= (ref_next < 0) ? 12'sd0 : ((ref_next > 12'sd511) ? 12'sd511 : ref_next);
+            clocks_q <= clocks_q + 16'd1;
           end
           if (clocks_q == 16'(RUN_CLOCKS - 1)) begin
             if (!minus_q) begin
@@ -251,8 +240,9 @@ module sslms #(
   assign offset = minus_q ? 8'($signed({2'b0, clk312_trim_i}) + (ref_q >>> RefExcess))
                           : 8'($signed({2'b0, clk312_trim_i}) - (ref_q >>> RefExcess));
 
+  // The lock state is the last seven predicted bits of the previous word.
   assign clk312_locked_o      = locked_q;
-  assign clk312_lock_state_o  = predicted[31:25];
+  assign clk312_lock_state_o  = state_q;
   assign clk312_active_o      = (mode_q != Idle);
   assign clk312_taps_o        = {tap_code(taps_now[2]), tap_code(taps_now[1]), tap_code(taps_now[0])};
   assign clk312_offset_o      = offset < 0 ? 6'd0 : (offset > 8'sd63 ? 6'd63 : 6'(offset));

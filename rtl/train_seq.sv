@@ -102,7 +102,6 @@ module train_seq #(
 
   logic [5:0]  trim_q     [8];
   logic [4:0]  ones_q     [8];
-  logic [4:0]  ones_word  [8];
   logic [1:0]  turns_q    [8];
   logic [7:0]  last_down_q;
   logic [7:0]  moved_q;
@@ -110,43 +109,19 @@ module train_seq #(
   logic [7:0]  railed_q;
   logic        judge_q;
 
-  always_comb begin
-    for (int k = 0; k < 8; k++) begin
-      ones_word[k] = ones_q[k] + 5'(clk312_raw_i[k]) + 5'(clk312_raw_i[k + 8]) +
-                     5'(clk312_raw_i[k + 16]) + 5'(clk312_raw_i[k + 24]);
-    end
-  end
-
   // ---------------------------------------------------------------------------
   // Marker and reference
   // ---------------------------------------------------------------------------
 
   // The marker's middle edge is a one-to-zero step with at least twelve ones
   // before it and twelve zeros after it, which neither PRBS7 nor a trimmed
-  // slice at rest can show. It is searched at 32 positions of a 64-bit window.
+  // slice at rest can show. It is searched at 32 positions of a 64-bit window
+  // made of the last two words.
 
   logic [31:0] raw_prev_q;
-  logic [63:0] window;
-  logic        marker_found;
-  logic [5:0]  marker_edge;
   logic [6:0]  reference_q;
   logic [6:0]  ref_index_q;
   logic [6:0]  ref_index_next;
-  logic [6:0]  ref_index_found;
-  logic [6:0]  reference_found;
-
-  assign window = {clk312_raw_i, raw_prev_q};
-
-  always_comb begin
-    marker_found = 1'b0;
-    marker_edge  = '0;
-    for (int e = 43; e >= 12; e--) begin
-      if (&window[e - 12 +: 12] && !(|window[e +: 12])) begin
-        marker_found = 1'b1;
-        marker_edge  = 6'(e);
-      end
-    end
-  end
 
   function automatic logic [6:0] mod127(input logic [7:0] value);
     return (value >= 8'd127) ? 7'(value - 8'd127) : 7'(value);
@@ -163,9 +138,7 @@ module train_seq #(
 
   // ref_index_q is the reference PRBS7 index of bit 0 of the word now in raw,
   // modulo 127; the PRBS starts 16 bits after the marker's middle edge.
-  assign ref_index_next  = mod127({1'b0, ref_index_q} + 8'd32);
-  assign ref_index_found = mod127(8'd127 + 8'd16 - 8'({2'b0, marker_edge}));
-  assign reference_found = 7'({clk312_slot_i - 2'd1, 5'd0} + 7'(marker_edge) + 7'd16);
+  assign ref_index_next = mod127({1'b0, ref_index_q} + 8'd32);
 
   // ---------------------------------------------------------------------------
   // Framing search
@@ -201,6 +174,10 @@ module train_seq #(
   // ---------------------------------------------------------------------------
 
   always_ff @(posedge clk312_i or negedge rst_ni) begin
+    logic [4:0]  ones_word [8];
+    logic [63:0] window;
+    logic        marker_found;
+    logic [5:0]  marker_edge;
     if (!rst_ni) begin
       state_q           <= Idle;
       timer_q           <= '0;
@@ -269,6 +246,10 @@ module train_seq #(
         // step 1
         Trim: begin
           for (int k = 0; k < 8; k++) begin
+            ones_word[k] = ones_q[k] + 5'(clk312_raw_i[k]) + 5'(clk312_raw_i[k + 8]) +
+                           5'(clk312_raw_i[k + 16]) + 5'(clk312_raw_i[k + 24]);
+          end
+          for (int k = 0; k < 8; k++) begin
             ones_q[k] <= (clk312_slot_i == 2'd3) ? 5'd0 : ones_word[k];
           end
           if (clk312_slot_i == 2'd3) begin
@@ -316,9 +297,18 @@ module train_seq #(
 
         // step 2
         Marker: begin
+          window       = {clk312_raw_i, raw_prev_q};
+          marker_found = 1'b0;
+          marker_edge  = '0;
+          for (int e = 43; e >= 12; e--) begin
+            if (&window[e - 12 +: 12] && !(|window[e +: 12])) begin
+              marker_found = 1'b1;
+              marker_edge  = 6'(e);
+            end
+          end
           if (marker_found) begin
-            reference_q    <= reference_found;
-            ref_index_q    <= mod127({1'b0, ref_index_found} + 8'd32);
+            reference_q    <= 7'({clk312_slot_i - 2'd1, 5'd0} + 7'(marker_edge) + 7'd16);
+            ref_index_q    <= mod127(8'(mod127(8'd127 + 8'd16 - 8'(marker_edge))) + 8'd32);
             state_q        <= Coarse;
             step_started_q <= 1'b1;
           end
@@ -373,7 +363,8 @@ module train_seq #(
         FrameLock: begin
           if (clk312_locked_i) begin
             locked_state_q <= clk312_lock_state_i;
-            locked_ref_q   <= mod127({1'b0, ref_index_q} + 8'd25);
+            // The lock state holds the seven bits just before this word's bit 0.
+            locked_ref_q   <= mod127({1'b0, ref_index_q} + 8'd120);
             search_state_q <= 7'h7F;
             search_index_q <= '0;
             state_q        <= FrameSearch;

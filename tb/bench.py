@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------------------
+# bench.py  cocotb drivers around rx_logic and the lane model
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
+
+from model.figures import SLICES, BlockFigures
+from tb.lane import (DATA_BITS, WORD_BITS, FarEnd, LaneModel, TurnCount, offset_codes, tap_values,
+                     word_value)
+
+CLOCK_PS    = 3200
+LOAD_CLOCKS = 4               # clk312 cycles between two loads of the feed
+
+# ------------------------------------------------------------------------------
+# Register map and the logic's time-outs, as built in rtl/
+# ------------------------------------------------------------------------------
+
+CONTROL, PRESET, STATUS, CODES_REG, TAPS_REG = 0x00, 0x01, 0x02, 0x03, 0x04
+OFFSETS_LOW, OFFSETS_HIGH, ERRORS, ERRORED_WORDS = 0x05, 0x06, 0x07, 0x08
+BITS_LOW, BITS_HIGH, WAKE, CLOCKS, CENTRE_MAP, MARGIN_MAP = 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x10
+
+TRAIN, SCAN, IDLE, PRBS31, CLEAR = 1, 2, 4, 8, 16
+
+TIMEOUTS = {1: 4096, 2: 16384, 3: 4096, 4: 32768, 5: 4096, 6: 2048}
+FAIL_TRIM_RANGE = 7
+
+QUIET_BITS = 1024 * WORD_BITS        # far end at differential zero for 1024 word clocks
+
+clock_task = None
+
+
+@dataclass
+class Scenario:
+    figures: BlockFigures
+    start_ps: float = 0.0
+    rotation_seed: int = 1
+    silent: bool = False
+    clock_limit: int = 160_000
+    stuck_zero: bool = False
+
+
+@dataclass
+class Outcome:
+    failure: int = -1
+    trained: bool = False
+    framed: bool = False
+    interp_code: int = 0
+    turns: int = 0
+    bench_turns: int = 0
+    taps_shared: list = field(default_factory=list)
+    taps_error: list = field(default_factory=list)
+    offsets: list = field(default_factory=list)
+    word_clocks: int = 0
+    step_violations: int = 0
+    clocks_run: int = 0
+
+    def codes(self) -> dict:
+        return {"interp_code": self.interp_code, "turns": self.turns, "taps_shared": self.taps_shared,
+                "taps_error": self.taps_error, "offsets": self.offsets, "status": self.failure,
+                "word_clocks": self.word_clocks}
+
+
+# ------------------------------------------------------------------------------
+# Lane loop
+# ------------------------------------------------------------------------------
+
+class Lane:
+    """Feeds 128 decisions every four clk312 cycles from the codes that the logic shows."""
+
+    def __init__(self, dut, scenario: Scenario):
+        self.dut = dut
+        self.scenario = scenario
+        rng = np.random.default_rng(scenario.rotation_seed)
+        # The demultiplexer wires slice k to q bits k, k+8, k+16 and k+24, so
+        # the dividers' start state rotates the word by whole slices.
+        self.rotation = SLICES * int(rng.integers(0, WORD_BITS // SLICES))
+        total = (scenario.clock_limit + 64) * WORD_BITS + DATA_BITS
+        self.far_end = FarEnd(QUIET_BITS, total, silent=scenario.silent)
+        self.model = LaneModel(scenario.figures, self.far_end, scenario.start_ps)
+        self.turns = TurnCount(0)
+        self.batch = 0
+        self.collecting = False
+        self.python_s = 0.0
+        self.stuck = False
+        self.data_words = []
+        self.running = True
+
+    async def run(self):
+        dut = self.dut
+        codes_handle = dut.lane_codes_o
+        words_handle = dut.lane_words_i
+        while self.running:
+            await RisingEdge(dut.lane_load_o)
+            started = time.perf_counter()
+            codes = codes_handle.value.to_unsigned()
+            code = codes & 0x3F
+            turns = self.turns.update(code, LOAD_CLOCKS)
+            first = DATA_BITS * self.batch + self.rotation
+            if self.stuck:
+                words_handle.value = 0
+            else:
+                bits = self.model.decisions(first, DATA_BITS, code, turns, tap_values((codes >> 6) & 0x7FFF),
+                                            tap_values((codes >> 21) & 0x7FFF), offset_codes(codes >> 36))
+                words_handle.value = word_value(bits)
+            self.batch += 1
+            self.python_s += time.perf_counter() - started
+
+    @property
+    def word(self) -> int:
+        return LOAD_CLOCKS * self.batch
+
+    async def collect(self):
+        dut = self.dut
+        while self.running:
+            await RisingEdge(dut.clk78_o)
+            if self.collecting and int(dut.clk78_data_valid_o.value):
+                self.data_words.append(dut.clk78_data_o.value.to_unsigned())
+
+
+# ------------------------------------------------------------------------------
+# Register port
+# ------------------------------------------------------------------------------
+
+async def write_register(dut, address: int, value: int):
+    await RisingEdge(dut.clk78_o)
+    dut.clk78_reg_addr_i.value = address
+    dut.clk78_reg_wdata_i.value = value
+    dut.clk78_reg_write_i.value = 1
+    await RisingEdge(dut.clk78_o)
+    dut.clk78_reg_write_i.value = 0
+
+
+async def read_register(dut, address: int) -> int:
+    await RisingEdge(dut.clk78_o)
+    dut.clk78_reg_addr_i.value = address
+    dut.clk78_reg_write_i.value = 0
+    await RisingEdge(dut.clk78_o)
+    await RisingEdge(dut.clk78_o)
+    return dut.clk78_reg_rdata_o.value.to_unsigned()
+
+
+def status_fields(status: int) -> dict:
+    return {"failure": status & 0xF, "step": (status >> 4) & 0x7, "busy": (status >> 7) & 1,
+            "trained": (status >> 8) & 1, "framed": (status >> 9) & 1, "scan_busy": (status >> 10) & 1,
+            "rounds": (status >> 11) & 3, "en_data": (status >> 13) & 1, "en_clk": (status >> 14) & 1}
+
+
+# ------------------------------------------------------------------------------
+# Reset and training
+# ------------------------------------------------------------------------------
+
+async def start(dut, scenario: Scenario) -> Lane:
+    """Clock, reset and the lane loop; training starts at reset release."""
+    global clock_task
+    if clock_task is None or clock_task.done():
+        clock_task = cocotb.start_soon(Clock(dut.clk312_i, CLOCK_PS, unit="ps").start())
+    dut.rst_ni.value = 0
+    dut.lane_words_i.value = 0
+    dut.clk78_reg_addr_i.value = 0
+    dut.clk78_reg_wdata_i.value = 0
+    dut.clk78_reg_write_i.value = 0
+    lane = Lane(dut, scenario)
+    await ClockCycles(dut.clk312_i, 4)
+    await Timer(CLOCK_PS // 4, unit="ps")
+    dut.rst_ni.value = 1
+    cocotb.start_soon(lane.run())
+    return lane
+
+
+async def wait_trained(dut, lane: Lane, poll_clocks: int = 256) -> Outcome:
+    """Polls the status register until training ends or the bench's limit."""
+    status = status_fields(0)
+    while lane.word < lane.scenario.clock_limit:
+        await Timer(poll_clocks * CLOCK_PS, unit="ps")
+        status = status_fields(await read_register(dut, STATUS))
+        if not status["busy"] and (status["trained"] or status["failure"]):
+            break
+    return await outcome(dut, lane, status)
+
+
+async def outcome(dut, lane: Lane, status: dict | None = None) -> Outcome:
+    if status is None:
+        status = status_fields(await read_register(dut, STATUS))
+    codes = await read_register(dut, CODES_REG)
+    taps = await read_register(dut, TAPS_REG)
+    low = await read_register(dut, OFFSETS_LOW)
+    high = await read_register(dut, OFFSETS_HIGH)
+    clocks = await read_register(dut, CLOCKS)
+    offsets = [((low >> (8 * k)) & 0x3F) for k in range(4)] + [((high >> (8 * k)) & 0x3F) for k in range(4)]
+    turns = (codes >> 8) & 0xFF
+    return Outcome(failure=status["failure"] if not status["busy"] else -1,
+                   trained=bool(status["trained"]), framed=bool(status["framed"]),
+                   interp_code=codes & 0x3F, turns=turns - 256 if turns > 127 else turns,
+                   bench_turns=lane.turns.turns, taps_shared=tap_values(taps & 0x7FFF),
+                   taps_error=tap_values((taps >> 16) & 0x7FFF), offsets=offsets, word_clocks=clocks,
+                   step_violations=lane.turns.violations, clocks_run=lane.word)
+
+
+# ------------------------------------------------------------------------------
+# Case records
+# ------------------------------------------------------------------------------
+
+def record(name: str, passed: bool, detail: str):
+    """Appends one case to the file that tb/run.py reads."""
+    path = os.environ.get("LOGIC_CASES")
+    line = {"case": name, "passed": bool(passed), "detail": detail.replace("=", ":")}
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps(line) + "\n")
+    cocotb.log.info("case %s: %s (%s)", name, "pass" if passed else "MISS", detail)

@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# test_rx_logic.py  cases of the logic bench
+# ------------------------------------------------------------------------------
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
+
+from model.figures import BlockFigures, UI_PS
+from model.link import Link
+from tb.bench import (CLEAR, CLOCK_PS, CONTROL, ERRORED_WORDS, FAIL_TRIM_RANGE, IDLE, MARGIN_MAP, PRESET, SCAN,
+                      STATUS, TIMEOUTS, Scenario, outcome, read_register, record, start, status_fields,
+                      wait_trained, write_register)
+from tb.lane import codes_agree, framed_words, sampling_code, trained_opening_v, unknown_bits, within_fraction
+
+OFFSET_SEED  = 7
+OFFSET_SIGMA = 15.0         # mV, untrimmed slice offsets at the latch input
+PRESET_TAPS  = (-1, -5, -2)
+START_STEP   = 12.5         # ps between start phases
+WORDS_CHECKED = 64
+
+# The equalised eye centre sits about 9 ps before the preset eye's, so this
+# start puts the trained code next to the 63 to 0 wrap.
+WRAP_SHIFT_PS = 9.4
+
+OUTPUTS = ["clk78_o", "clk78_data_o", "clk78_data_valid_o", "clk312_interp_code_o", "clk312_taps_shared_o",
+           "clk312_taps_error_o", "clk312_offsets_o", "en_data_o", "en_clk_o", "clk78_reg_rdata_o"]
+
+
+# ------------------------------------------------------------------------------
+# Figures and phases
+# ------------------------------------------------------------------------------
+
+def figures() -> BlockFigures:
+    rng = np.random.default_rng(OFFSET_SEED)
+    design = BlockFigures.design()
+    return design.with_offsets(np.round(rng.normal(0.0, OFFSET_SIGMA, 8), 2).tolist())
+
+
+def eye_centre_ps(figures: BlockFigures) -> float:
+    """Start phase that puts code 0 in the middle of the preset-tap eye, noise-free model."""
+    link = Link(figures)
+    phases = np.arange(0.0, UI_PS, UI_PS / 32)
+    open_ = [trained_opening_v(link, phase, PRESET_TAPS, PRESET_TAPS, [32] * 8) > 0 for phase in phases]
+    best, best_end, run = 0, 0, 0
+    for index in range(2 * len(phases)):
+        run = run + 1 if open_[index % len(phases)] else 0
+        if run > best:
+            best, best_end = min(run, len(phases)), index
+    middle = (best_end - (best - 1) / 2.0) % len(phases)
+    return float(middle * UI_PS / 32)
+
+
+async def train_once(dut, scenario: Scenario):
+    lane = await start(dut, scenario)
+    result = await wait_trained(dut, lane)
+    return lane, result
+
+
+def opening_mv(scenario: Scenario, result) -> float:
+    link = Link(scenario.figures)
+    phase = scenario.figures.phase_ps(result.interp_code, result.bench_turns) + scenario.start_ps
+    return 1e3 * trained_opening_v(link, phase, result.taps_shared, result.taps_error, result.offsets)
+
+
+async def data_check(dut, lane, words: int = WORDS_CHECKED) -> tuple:
+    """Collects words with data valid and matches them against the sent stream."""
+    lane.data_words = []
+    lane.collecting = True
+    task = cocotb.start_soon(lane.collect())
+    await Timer(4 * CLOCK_PS * (words + 8), unit="ps")
+    lane.collecting = False
+    task.cancel()
+    collected = lane.data_words[-words:]
+    matched, first = framed_words(collected, lane.far_end.bits, lane.far_end.prbs_start)
+    return len(collected), matched
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Every output of rx_logic known during and after reset."""
+    lane = await start(dut, Scenario(figures=figures(), clock_limit=2000))
+    unknown = 0
+    await ClockCycles(dut.clk312_i, 8)
+    values = {name: str(getattr(dut.u_dut, name).value) for name in OUTPUTS}
+    unknown += unknown_bits(values)
+    dut.rst_ni.value = 0
+    await Timer(CLOCK_PS, unit="ps")
+    values = {name: str(getattr(dut.u_dut, name).value) for name in OUTPUTS}
+    unknown += unknown_bits(values)
+    dut.rst_ni.value = 1
+    lane.running = False
+    await ClockCycles(dut.clk312_i, 4)
+    cocotb.log.info("unknown_outputs = %d", unknown)
+    record("reset_outputs_known", unknown == 0, f"{unknown} output bits x or z")
+    with open_figure("unknown_outputs") as handle:
+        handle.write(str(unknown))
+
+
+def open_figure(name: str):
+    import os
+    return open(os.path.join(os.environ.get("LOGIC_FIGURES_DIR", "."), f"{name}.txt"), "w")
+
+
+@cocotb.test()
+async def start_phases(dut):
+    """Training from start phases 12.5 ps apart over one UI against the centre-trained run."""
+    base = figures()
+    centre = eye_centre_ps(base)
+    reference = None
+    for step in range(int(UI_PS / START_STEP)):
+        scenario = Scenario(figures=base, start_ps=centre + START_STEP * step, rotation_seed=10 + step)
+        lane, result = await train_once(dut, scenario)
+        lane.running = False
+        ok = result.failure == 0 and result.framed and result.step_violations == 0
+        opening = opening_mv(scenario, result) if result.failure == 0 else float("nan")
+        # The start phase is a fixed delay of the clock path, so runs are
+        # compared on the sampling phase that they end on.
+        phase = scenario.start_ps + base.phase_ps(result.interp_code, result.bench_turns)
+        codes = {"sampling_code": sampling_code(phase), "taps_shared": result.taps_shared,
+                 "taps_error": result.taps_error}
+        if step == 0:
+            reference = (opening, codes)
+            passed = ok and opening > 0
+        else:
+            passed = ok and reference[0] > 0 and np.isfinite(opening) \
+                and within_fraction(opening, reference[0], 0.1) and codes_agree(codes, reference[1], 1)
+        record(f"start_phase_{START_STEP * step:g}ps", passed,
+               f"status {result.failure}, code {result.interp_code}, turns {result.turns}, "
+               f"sampling code {codes['sampling_code']} against {reference[1]['sampling_code']}, "
+               f"taps {result.taps_shared}, opening {opening:.1f} mV against {reference[0]:.1f} mV, "
+               f"word clocks {result.word_clocks}, step violations {result.step_violations}")
+        await reset_between(dut)
+
+
+async def reset_between(dut):
+    dut.rst_ni.value = 0
+    await ClockCycles(dut.clk312_i, 4)
+
+
+@cocotb.test()
+async def code_wrap(dut):
+    """Eye centred on the code wrap: words bit-exact and framed at the marker."""
+    base = figures()
+    scenario = Scenario(figures=base, start_ps=eye_centre_ps(base) - WRAP_SHIFT_PS, rotation_seed=3)
+    lane, result = await train_once(dut, scenario)
+    collected, matched = await data_check(dut, lane)
+    lane.running = False
+    passed = result.failure == 0 and result.turns == lane.turns.turns and lane.turns.wraps > 0 \
+        and collected > 0 and matched == collected
+    record("code_wrap_framed", passed,
+           f"status {result.failure}, code {result.interp_code}, turns {result.turns} (bench {lane.turns.turns}), "
+           f"{lane.turns.wraps} crossings of the wrap, {matched} of {collected} words bit-exact from the marker")
+    await reset_between(dut)
+
+
+@cocotb.test()
+async def calibration_failures(dut):
+    """A silent far end and an offset beyond the DAC's range each end in their own failure code."""
+    base = figures()
+    lane, result = await train_once(dut, Scenario(figures=base, silent=True, clock_limit=TIMEOUTS[1] + TIMEOUTS[2] + 512))
+    lane.running = False
+    limit = TIMEOUTS[1] + TIMEOUTS[2]
+    record("far_end_silent", result.failure == 2 and 0 < result.word_clocks <= limit,
+           f"status {result.failure}, word clocks {result.word_clocks} against {limit}")
+    await reset_between(dut)
+
+    offsets = list(base.offsets_mv)
+    offsets[3] = 250.0
+    lane, result = await train_once(dut, Scenario(figures=base.with_offsets(offsets), clock_limit=TIMEOUTS[1] + 512))
+    lane.running = False
+    record("offset_beyond_range", result.failure == FAIL_TRIM_RANGE and 0 < result.word_clocks <= TIMEOUTS[1],
+           f"status {result.failure}, word clocks {result.word_clocks} against {TIMEOUTS[1]}")
+    await reset_between(dut)
+
+
+@cocotb.test()
+async def after_training(dut):
+    """Margin scan and framing, a stuck lane, and writes to every control register."""
+    base = figures()
+    scenario = Scenario(figures=base, start_ps=eye_centre_ps(base) + 40.0, rotation_seed=5)
+    lane, before = await train_once(dut, scenario)
+
+    # margin scan, then framing
+    await write_register(dut, CONTROL, SCAN)
+    status = status_fields(0)
+    for _ in range(64):
+        await Timer(256 * CLOCK_PS, unit="ps")
+        status = status_fields(await read_register(dut, STATUS))
+        if not status["scan_busy"]:
+            break
+    after = await outcome(dut, lane, status)
+    rows = [await read_register(dut, MARGIN_MAP + level) for level in range(8)]
+    errored = sum(bin(row).count("1") for row in rows)
+    collected, matched = await data_check(dut, lane)
+    passed = before.failure == 0 and not status["scan_busy"] and after.framed \
+        and (after.interp_code, after.turns) == (before.interp_code, before.turns) \
+        and 0 < errored < 256 and collected > 0 and matched == collected
+    record("margin_scan_framing", passed,
+           f"code {before.interp_code}/{before.turns} to {after.interp_code}/{after.turns}, framed {int(after.framed)}, "
+           f"{errored} of 256 map points errored, {matched} of {collected} words bit-exact")
+
+    # stuck lane
+    await write_register(dut, CONTROL, CLEAR)
+    lane.stuck = True
+    await Timer(64 * 4 * CLOCK_PS, unit="ps")
+    errored_words = await read_register(dut, ERRORED_WORDS)
+    lane.stuck = False
+    record("stuck_at_zero_errored", before.failure == 0 and errored_words > 0,
+           f"{errored_words} errored words while the lane sat at zero")
+
+    # control writes
+    dropped = 0
+    stopped = 0
+    for address in range(0x20):
+        for value in (0xFFFF_FFFF, 0x0000_0000, IDLE | 0x8):
+            await write_register(dut, address, value)
+            edges = await clock_edges(dut)
+            dropped += int(dut.en_clk_o.value) == 0
+            stopped += edges == 0
+    await write_register(dut, PRESET, 0)
+    record("control_writes_keep_clock", dropped == 0 and stopped == 0,
+           f"{0x20 * 3} writes, en_clk dropped {dropped} times, clk312 stopped {stopped} times")
+    lane.running = False
+    await reset_between(dut)
+
+
+async def clock_edges(dut) -> int:
+    """clk312 edges in four periods, counted only while en_clk is high."""
+    edges = 0
+    for _ in range(4):
+        await RisingEdge(dut.clk312_i)
+        edges += int(dut.en_clk_o.value)
+    return edges
