@@ -97,6 +97,7 @@ class Lane:
         dut = self.dut
         codes_handle = dut.lane_codes_o
         words_handle = dut.lane_words_i
+        first_handle = dut.lane_first_i
         while self.running:
             await RisingEdge(dut.lane_load_o)
             started = time.perf_counter()
@@ -104,6 +105,7 @@ class Lane:
             code = codes & 0x3F
             turns = self.turns.update(code, LOAD_CLOCKS)
             first = DATA_BITS * self.batch + self.rotation
+            first_handle.value = first % (1 << 32)
             if self.stuck:
                 words_handle.value = 0
             else:
@@ -123,6 +125,19 @@ class Lane:
             await RisingEdge(dut.clk78_o)
             if self.collecting and int(dut.clk78_data_valid_o.value):
                 self.data_words.append(dut.clk78_data_o.value.to_unsigned())
+
+
+    async def word_start(self) -> int:
+        """Decision index, modulo 128, at which rx_logic starts its data words.
+
+        It reads the deserialiser's slot count, the only inner net the bench
+        reads, and the rotation from the register port."""
+        dut = self.dut
+        rotation = (await read_register(dut, CODES_REG) >> 16) & 0x7F
+        await RisingEdge(dut.clk312_i)
+        first = dut.lane_raw_first_o.value.to_unsigned()
+        slot = dut.u_dut.u_deser.slot_q.value.to_unsigned()
+        return (first - WORD_BITS * slot + rotation) % DATA_BITS
 
 
 # ------------------------------------------------------------------------------
@@ -164,6 +179,7 @@ async def start(dut, scenario: Scenario) -> Lane:
         clock_task = cocotb.start_soon(Clock(dut.clk312_i, CLOCK_PS, unit="ps").start())
     dut.rst_ni.value = 0
     dut.lane_words_i.value = 0
+    dut.lane_first_i.value = 0
     dut.clk78_reg_addr_i.value = 0
     dut.clk78_reg_wdata_i.value = 0
     dut.clk78_reg_write_i.value = 0

@@ -26,7 +26,7 @@ def simulate(test_module: str, build_dir: Path, extra_env: dict) -> Path:
     runner = get_runner("icarus")
     try:
         runner.build(sources=RTL, hdl_toplevel="rx_logic_tb", build_dir=build_dir, timescale=("1ps", "1ps"),
-                     log_file=build_dir / "build.log")
+                     always=True, log_file=build_dir / "build.log")
     except SystemExit as error:
         raise BuildError(f"Icarus build failed ({error}); see {build_dir / 'build.log'}") from None
     environment = {"PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path), **extra_env}

@@ -10,7 +10,9 @@ module rx_logic_tb (
   input  logic         clk312_i,
   input  logic         rst_ni,
   input  logic [127:0] lane_words_i,
+  input  logic [31:0]  lane_first_i,
   output logic         lane_load_o,
+  output logic [31:0]  lane_raw_first_o,
   output logic [83:0]  lane_codes_o,
   output logic         clk78_o,
   output logic [127:0] clk78_data_o,
@@ -27,6 +29,9 @@ module rx_logic_tb (
   logic [127:0] words_q;
   logic [31:0]  q_q;
   logic         load_q;
+  logic [31:0]  first_q;
+  logic [31:0]  q_first_q;
+  logic [31:0]  raw_first_q;
   logic [5:0]   interp_code;
   logic [14:0]  taps_shared;
   logic [14:0]  taps_error;
@@ -38,15 +43,24 @@ module rx_logic_tb (
       words_q <= '0;
       q_q     <= '0;
       load_q  <= 1'b0;
+      first_q     <= '0;
+      q_first_q   <= '0;
+      raw_first_q <= '0;
     end else begin
-      count_q <= count_q + 2'd1;
-      q_q     <= words_q[32 * count_q +: 32];
-      load_q  <= (count_q == 2'd3);
+      count_q     <= count_q + 2'd1;
+      q_q         <= words_q[32 * count_q +: 32];
+      q_first_q   <= first_q + 32'(32 * count_q);
+      raw_first_q <= q_first_q;
+      load_q      <= (count_q == 2'd3);
       if (count_q == 2'd3) begin
         words_q <= lane_words_i;
+        first_q <= lane_first_i;
       end
     end
   end
+
+  // decision index of bit 0 of the word that rx_logic holds as raw
+  assign lane_raw_first_o = raw_first_q;
 
   assign lane_load_o  = load_q;
   assign lane_codes_o = {offsets, taps_error, taps_shared, interp_code};

@@ -63,8 +63,12 @@ def opening_mv(scenario: Scenario, result) -> float:
     return 1e3 * trained_opening_v(link, phase, result.taps_shared, result.taps_error, result.offsets)
 
 
-async def data_check(dut, lane, words: int = WORDS_CHECKED) -> tuple:
-    """Collects words with data valid and matches them against the sent stream."""
+async def data_check(dut, lane, result, words: int = WORDS_CHECKED) -> tuple:
+    """Words with data valid that match the sent stream, and whether they start at the marker's end.
+
+    PRBS7 repeats every 127 bits, so a word one bit late matches the stream's
+    next word; the word start is therefore also checked against the decision
+    that sees the first PRBS bit."""
     lane.data_words = []
     lane.collecting = True
     task = cocotb.start_soon(lane.collect())
@@ -73,7 +77,10 @@ async def data_check(dut, lane, words: int = WORDS_CHECKED) -> tuple:
     task.cancel()
     collected = lane.data_words[-words:]
     matched, first = framed_words(collected, lane.far_end.bits, lane.far_end.prbs_start)
-    return len(collected), matched
+    phase = lane.model.phase_ps(result.interp_code, lane.turns.turns)
+    expected = (lane.far_end.prbs_start + lane.model.link.cursor_lag(phase)) % 128
+    start = await lane.word_start()
+    return len(collected), matched, start == expected
 
 
 # ------------------------------------------------------------------------------
@@ -148,13 +155,14 @@ async def code_wrap(dut):
     base = figures()
     scenario = Scenario(figures=base, start_ps=eye_centre_ps(base) - WRAP_SHIFT_PS, rotation_seed=3)
     lane, result = await train_once(dut, scenario)
-    collected, matched = await data_check(dut, lane)
+    collected, matched, at_marker = await data_check(dut, lane, result)
     lane.running = False
     passed = result.failure == 0 and result.turns == lane.turns.turns and lane.turns.wraps > 0 \
-        and collected > 0 and matched == collected
+        and collected > 0 and matched == collected and at_marker
     record("code_wrap_framed", passed,
            f"status {result.failure}, code {result.interp_code}, turns {result.turns} (bench {lane.turns.turns}), "
-           f"{lane.turns.wraps} crossings of the wrap, {matched} of {collected} words bit-exact from the marker")
+           f"{lane.turns.wraps} crossings of the wrap, {matched} of {collected} words bit-exact, "
+           f"word start {'at' if at_marker else 'not at'} the marker's end")
     await reset_between(dut)
 
 
@@ -196,13 +204,14 @@ async def after_training(dut):
     after = await outcome(dut, lane, status)
     rows = [await read_register(dut, MARGIN_MAP + level) for level in range(8)]
     errored = sum(bin(row).count("1") for row in rows)
-    collected, matched = await data_check(dut, lane)
+    collected, matched, at_marker = await data_check(dut, lane, after)
     passed = before.failure == 0 and not status["scan_busy"] and after.framed \
         and (after.interp_code, after.turns) == (before.interp_code, before.turns) \
-        and 0 < errored < 256 and collected > 0 and matched == collected
+        and 0 < errored < 256 and collected > 0 and matched == collected and at_marker
     record("margin_scan_framing", passed,
            f"code {before.interp_code}/{before.turns} to {after.interp_code}/{after.turns}, framed {int(after.framed)}, "
-           f"{errored} of 256 map points errored, {matched} of {collected} words bit-exact")
+           f"{errored} of 256 map points errored, {matched} of {collected} words bit-exact, "
+           f"word start {'at' if at_marker else 'not at'} the marker's end")
 
     # stuck lane
     await write_register(dut, CONTROL, CLEAR)
