@@ -132,7 +132,180 @@ PRBS31, and centring and the margin scan use that count, because a
 self-synchronising checker predicts zeros from zeros and would call a dead lane
 error-free.
 
-6 Design failures
+6 Logic
+=======
+
+The logic in ``rtl/`` runs on clk312, the demultiplexer's word clock, and
+trains the lane without help from software. It starts at reset release and on
+a write to CONTROL. Every block is one module, and every code it drives moves
+only on a clk312 edge.
+
+================  ==============================================================
+Module            Function
+================  ==============================================================
+``rx_logic``      top, reset synchroniser, code multiplexing
+``deser``         capture of q, two 1:2 stages, word rotation, clk78
+``train_seq``     training steps 1 to 6, offset trim, marker, framing, time-outs
+``phase_centre``  interpolator code and turn count, centring scans
+``sslms``         PRBS7 lock, sign-sign LMS on slice 7, averaged polarities
+``margin_scan``   slice 7 threshold against phase, with zero net turns
+``prbs_check``    self-synchronising PRBS7 and PRBS31, error and bit counters
+``regs``          register port and map
+``idle_ctl``      enables, capture gating, wake count
+================  ==============================================================
+
+6.1 Ports and clocks
+--------------------
+
+The ports of ``rx_logic`` are listed below. clk78 is bit 1 of the slot
+counter in ``deser``, so it is a divided clock of clk312 and not a second
+clock domain. The register port's inputs are taken two clk312 cycles after
+clk78 rises, and rdata, data and data_valid change on the clk312 edge where
+clk78 falls, so both paths have two clk312 cycles. The reset is asserted
+asynchronously and released after two clk312 edges.
+
+=======================  =====  ===  ============================================
+Port                     Width  Dir  Meaning
+=======================  =====  ===  ============================================
+``clk312_i``             1      in   word clock from the demultiplexer
+``rst_ni``               1      in   reset, active low
+``clk312_q_i``           32     in   demultiplexer word, q0 oldest
+``clk78_o``              1      out  clk312 divided by four
+``clk78_data_o``         128    out  received word, bit 0 oldest
+``clk78_data_valid_o``   1      out  trained, framed and not in idle
+``clk312_interp_code_o`` 6      out  interpolator code
+``clk312_taps_shared_o`` 15     out  pre, post1, post2 of slices 0 to 6
+``clk312_taps_error_o``  15     out  pre, post1, post2 of slice 7
+``clk312_offsets_o``     48     out  6-bit offset code of slice k at 6k
+``en_data_o``            1      out  bias enable of the data group
+``en_clk_o``             1      out  bias enable of the clock group
+``clk78_reg_addr_i``     8      in   register address
+``clk78_reg_wdata_i``    32     in   write data
+``clk78_reg_write_i``    1      in   write strobe
+``clk78_reg_rdata_o``    32     out  read data, one word clock after the address
+=======================  =====  ===  ============================================
+
+Each tap field holds three groups of five bits (pre lowest), each a sign bit
+above a 4-bit magnitude, with the sign set for a negative tap. Code 31.5 of
+an offset DAC is zero offset.
+
+en_clk_o follows rst_ni directly. clk312 runs only while the clock group is
+enabled, and the synchronous reset release needs clk312, so no register and no
+flop may sit in that path. No register can drop it, and the logic needs the
+forwarded clock to run.
+
+6.2 Training
+------------
+
+Training runs the steps below in order. Each step has a time-out counted in
+word clocks (clk312 cycles) and its own failure code in STATUS. A failed
+training holds its codes until CONTROL starts it again.
+
+====  ==========================================================  =========  =====
+Step  Action                                                      Time-out   Code
+====  ==========================================================  =========  =====
+1     offset trim, every slice walked one code per judged word    4096       1
+      to its second change of direction
+1     a slice that needs a code beyond 0 or 63                    none       7
+2     marker edge: twelve ones then twelve zeros                  16384      2
+3     coarse centring over 32 codes with the preset taps          4096       3
+4     PRBS7 lock and sign-sign LMS, 4096 locked clocks for each   32768      4
+      reference polarity
+5     fine centring over 32 codes around the present code         4096       5
+6     PRBS7 lock, index search against the marker's reference     2048       6
+====  ==========================================================  =========  =====
+
+Steps 4 and 5 repeat until fine centring moves the code by at most one step,
+three rounds at most. A centring scan measures six words at each code after
+three words of settling, and takes the middle of the longest circular
+error-free run of its 32 codes. The code moves one step at a time, at most once
+per 16 word clocks, and a signed turn count goes with it. The LMS keeps ten
+bits below each tap code and four below the threshold reference, which starts
+at 8 LSB. Slice 7 adapts its own taps against a threshold at plus and then
+minus the reference, and the two results are averaged into the shared taps.
+Slice 7 then returns to its trimmed threshold and takes the shared taps.
+
+Framing in step 6 locks a PRBS7 generator to slices 0 to 6, finds its index
+in the sequence from seed 7F, and adds the difference from the index that the
+marker predicts (within 63 bits) to the word rotation. The same search after a
+margin scan sets the framed bit in STATUS only when the difference is zero.
+
+6.3 Registers
+-------------
+
+The register map is below. Addresses are in 32-bit words, and a read of an
+unused address gives zero.
+
+=======  ===============  ======  ======================================================
+Address  Name             Access  Fields
+=======  ===============  ======  ======================================================
+0x00     CONTROL          rw      0 train (write 1), 1 margin scan (write 1), 2 idle,
+                                  3 PRBS31 checking, 4 clear counters (write 1)
+0x01     PRESET           rw      14:0 preset taps, reset value pre -1, post1 -5, post2 -2
+0x02     STATUS           ro      3:0 failure code, 6:4 step, 7 busy, 8 trained, 9 framed,
+                                  10 scan busy, 12:11 rounds, 13 en_data, 14 en_clk
+0x03     CODES            ro      5:0 interpolator code, 15:8 turns (signed), 22:16 rotation
+0x04     TAPS             ro      14:0 shared taps, 30:16 slice 7 taps
+0x05     OFFSETS_LOW      ro      offset code of slice k (0 to 3) at bits 8k+5:8k
+0x06     OFFSETS_HIGH     ro      offset code of slice k (4 to 7) at bits 8(k-4)+5:8(k-4)
+0x07     ERRORS           ro      bit errors since training or clear
+0x08     ERRORED_WORDS    ro      errored 128-bit words, all-zero words included
+0x09     BITS_LOW         ro      checked bits, 31:0
+0x0A     BITS_HIGH        ro      checked bits, 47:32
+0x0B     WAKE             ro      9:0 word clock of the last errored word after a wake,
+                                  10 wake window open
+0x0C     CLOCKS           ro      word clocks of the last training
+0x0D     CENTRE_MAP       ro      errored codes of the last centring scan, bit i at
+                                  scan position i
+0x10+l   MARGIN_MAP       ro      threshold level l (-14 + 4l LSB from trim), bit i at
+                                  code i - 16 from the trained code
+=======  ===============  ======  ======================================================
+
+The counters run only while the lane is trained and not in idle or a scan.
+The margin scan runs only on a trained lane, with the far end sending PRBS7.
+
+6.4 Bench
+---------
+
+``tb/run.py`` runs the self-checking cocotb bench on Icarus. Each clk312 cycle
+carries 32 decisions that the lane model (``model/link.py``) gives for the
+codes rx_logic shows, so every loop of the training closes around the model.
+A small wrapper (``tb/rx_logic_tb.sv``) takes 128 decisions every four cycles.
+The far end rests at differential zero for 1024 word clocks, then sends the
+32-bit marker and PRBS7 from seed 7F. The untrimmed offsets are drawn with
+seed 7 at 15 mV rms, the start rotation of the word is a whole number of
+slices drawn from each case's seed, and the model runs without noise or
+jitter. ``tb/train.py`` runs one training on the model built from a file of
+block figures and writes the codes it found.
+
+The cases and their results are below. They come from ``.venv/bin/python
+tb/run.py`` on commit f44b620 with the model's design-value figures (model,
+not schematic), in 2.4 CPU minutes.
+
+=========================  ===================================================  ========
+Case                       Check                                                Result
+=========================  ===================================================  ========
+reset_outputs_known        no output bit x or z after reset and on reassertion  0 bits
+start_phase_0 to 87.5ps    eight starts 12.5 ps apart: trained and framed,      8 of 8
+                           opening within 10 % of the 0 ps run's, same
+                           sampling code and taps within one step
+code_wrap_framed           eye next to the 63 to 0 wrap: 64 words bit-exact,    pass
+                           word start at the marker's end
+far_end_silent             failure code 2 within the step 1 and 2 time-outs     pass
+offset_beyond_range        250 mV offset on slice 3: failure code 7 in step 1   pass
+margin_scan_framing        scan returns with zero net turns, framed bit set,    pass
+                           64 words bit-exact
+stuck_at_zero_errored      q held at zero: errored words counted                pass
+control_writes_keep_clock  three values to each of 32 addresses, en_clk high    pass
+=========================  ===================================================  ========
+
+The eight starts ended on sampling codes 31 and 32 of the equalised eye with
+taps (-1, -7, 0) or (-1, -6, 0), apart from (-1, -7, 1) for the 0 ps run, with
+openings of 54.5 to 66.4 mV at the latch input. Training took 12360 to 22520
+word clocks, one or two rounds. With the LMS error sign inverted
+(``tests/faults/lms_error_sign.patch``) 11 of the 15 cases fail.
+
+7 Design failures
 =================
 
 Each note gives what failed, in which run, its cause and the fix. Figures are
@@ -298,3 +471,27 @@ slow_hot, at the same instants as by hand, and every rerun ran through, with 0
 errors at each corner. signoff takes no figure from a command whose output
 records a stall, so it took none from those three corners, and the bench no
 longer reruns.
+
+Logic
+-----
+
+Simulation speed. The first bench ran 480 word clocks a second, too slow for
+eight trainings in the bench's 5 CPU minutes. The checker, the PRBS7 lock and
+the marker search were combinational blocks that Icarus evaluated on every
+change of their inputs, several times a clock. They are now evaluated once a
+clock inside the clocked blocks, which raised Icarus alone from 1200 to 4200
+word clocks a second, and the bench feeds four words at once.
+
+Start-phase comparison. The first start-phase cases compared the interpolator
+codes, and seven of eight failed although every run found the same sampling
+phase. A start phase is a fixed delay of the clock path, so equal sampling
+phases lie on codes four apart for every 12.5 ps. The cases now compare the
+sampling phase, as a code of the equal-step table.
+
+Framing check. The first framing check compared the words with the sent
+stream alone. Its unit test showed that a word one bit late matched as well as
+a word on time, because PRBS7 repeats every 127 bits and a word is 128 bits
+long, so a slip of one bit looks like a delay of one word. The bench now also checks
+that the word starts on the decision that sees the first PRBS bit, from the
+deserialiser's slot count and the rotation register.
+

@@ -46,6 +46,16 @@ module prbs_check (
     logic        errored;
     logic        zero;
     if (!rst_ni) begin
+      // Temporaries are set under reset too, because yosys-slang wants a
+      // value for every variable of an asynchronously reset block.
+      stream        = '0;
+      miss          = '0;
+      checked       = '0;
+      miss_count    = '0;
+      checked_count = '0;
+      errored       = '0;
+      zero          = '0;
+
       history_q       <= '0;
       word_errored_q  <= 1'b0;
       word_zero_q     <= 1'b1;

@@ -105,6 +105,12 @@ module sslms #(
     logic [31:0] predicted;
     logic        mismatch;
     if (!rst_ni) begin
+      // Temporaries are set under reset too, because yosys-slang wants a
+      // value for every variable of an asynchronously reset block.
+      run       = '0;
+      predicted = '0;
+      mismatch  = '0;
+
       state_q          <= '0;
       clean_words_q    <= '0;
       locked_q         <= 1'b0;
@@ -143,8 +149,8 @@ module sslms #(
   // Each slice 7 decision of the previous word gives one update. The
   // pre-cursor neighbour of its last decision is bit 0 of the present word,
   // which the locked state predicts as state[1] ^ state[0]. Polarity plus
-  // adapts on ones against a threshold at +ref, minus on
-  // zeros against -ref. Both runs start from the same taps and are averaged.
+  // adapts on ones against a threshold at +ref, minus on zeros against -ref.
+  // Both runs start from the same taps and are averaged.
   always_ff @(posedge clk312_i or negedge rst_ni) begin
     logic               d_now;
     logic               e_sign;
@@ -153,6 +159,15 @@ module sslms #(
     logic signed [4:0]  ref_update;
     logic signed [11:0] ref_next;
     if (!rst_ni) begin
+      d_now      = '0;
+      e_sign     = '0;
+      neighbour  = '0;
+      ref_update = '0;
+      ref_next   = '0;
+      for (int j = 0; j < 3; j++) begin
+        update[j] = '0;
+      end
+
       mode_q        <= Idle;
       minus_q       <= 1'b0;
       clocks_q      <= '0;
@@ -190,6 +205,7 @@ module sslms #(
               update[j] = '0;
             end
             ref_update = '0;
+
             for (int k = 0; k < 4; k++) begin
               d_now        = predicted_prev_q[8 * k + 7];
               e_sign       = raw_prev_q[8 * k + 7];

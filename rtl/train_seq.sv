@@ -179,6 +179,15 @@ module train_seq #(
     logic        marker_found;
     logic [5:0]  marker_edge;
     if (!rst_ni) begin
+      // Temporaries are set under reset too, because yosys-slang wants a
+      // value for every variable of an asynchronously reset block.
+      window       = '0;
+      marker_found = '0;
+      marker_edge  = '0;
+      for (int k = 0; k < 8; k++) begin
+        ones_word[k] = '0;
+      end
+
       state_q           <= Idle;
       timer_q           <= '0;
       failure_q         <= '0;
@@ -259,7 +268,7 @@ module train_seq #(
                 if (turns_q[k] == 2'd2) begin
                   settled_q[k] <= 1'b1;
                 end else begin
-                  // ones_word >= 8 of 16: the slice reads high, so lower its code
+                  // a slice reading high takes a lower code
                   if (ones_word[k] >= 5'd8) begin
                     if (trim_q[k] == 6'd0) begin
                       railed_q[k] <= 1'b1;

@@ -4,7 +4,6 @@
 
 import json
 import os
-import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -44,7 +43,6 @@ class Scenario:
     rotation_seed: int = 1
     silent: bool = False
     clock_limit: int = 160_000
-    stuck_zero: bool = False
 
 
 @dataclass
@@ -88,7 +86,6 @@ class Lane:
         self.turns = TurnCount(0)
         self.batch = 0
         self.collecting = False
-        self.python_s = 0.0
         self.stuck = False
         self.data_words = []
         self.running = True
@@ -100,7 +97,6 @@ class Lane:
         first_handle = dut.lane_first_i
         while self.running:
             await RisingEdge(dut.lane_load_o)
-            started = time.perf_counter()
             codes = codes_handle.value.to_unsigned()
             code = codes & 0x3F
             turns = self.turns.update(code, LOAD_CLOCKS)
@@ -113,7 +109,6 @@ class Lane:
                                             tap_values((codes >> 21) & 0x7FFF), offset_codes(codes >> 36))
                 words_handle.value = word_value(bits)
             self.batch += 1
-            self.python_s += time.perf_counter() - started
 
     @property
     def word(self) -> int:

@@ -2,6 +2,8 @@
 # test_rx_logic.py  cases of the logic bench
 # ------------------------------------------------------------------------------
 
+import os
+
 import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
@@ -49,6 +51,10 @@ def eye_centre_ps(figures: BlockFigures) -> float:
             best, best_end = min(run, len(phases)), index
     middle = (best_end - (best - 1) / 2.0) % len(phases)
     return float(middle * UI_PS / 32)
+
+
+def open_figure(name: str):
+    return open(os.path.join(os.environ.get("LOGIC_FIGURES_DIR", "."), f"{name}.txt"), "w")
 
 
 async def train_once(dut, scenario: Scenario):
@@ -106,11 +112,6 @@ async def reset_outputs(dut):
     record("reset_outputs_known", unknown == 0, f"{unknown} output bits x or z")
     with open_figure("unknown_outputs") as handle:
         handle.write(str(unknown))
-
-
-def open_figure(name: str):
-    import os
-    return open(os.path.join(os.environ.get("LOGIC_FIGURES_DIR", "."), f"{name}.txt"), "w")
 
 
 @cocotb.test()

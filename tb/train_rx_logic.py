@@ -18,7 +18,6 @@ async def train(dut):
     lane = await start(dut, Scenario(figures=figures, rotation_seed=seed))
     result = await wait_trained(dut, lane)
     lane.running = False
-    cocotb.log.info('model fills %d, loads %d, python %.2f s', lane.model.calls, lane.batch, lane.python_s)
     codes = result.codes()
     codes["framed"] = int(result.framed)
     codes["step_violations"] = result.step_violations
