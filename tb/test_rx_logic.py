@@ -2,6 +2,7 @@
 # test_rx_logic.py  cases of the logic bench
 # ------------------------------------------------------------------------------
 
+import json
 import os
 
 import cocotb
@@ -11,7 +12,7 @@ from cocotb.triggers import ClockCycles, RisingEdge, Timer
 from model.figures import BlockFigures, UI_PS
 from model.link import Link
 from tb.bench import (CLEAR, CLOCK_PS, CONTROL, ERRORED_WORDS, FAIL_TRIM_RANGE, IDLE, MARGIN_MAP, PRESET, SCAN,
-                      STATUS, TIMEOUTS, Scenario, outcome, read_register, record, start, status_fields,
+                      STATUS, TIMEOUTS, WAKE, Scenario, outcome, read_register, record, start, status_fields,
                       wait_trained, write_register)
 from tb.lane import codes_agree, framed_words, sampling_code, trained_opening_v, unknown_bits, within_fraction
 
@@ -20,6 +21,9 @@ OFFSET_SIGMA = 15.0         # mV, untrimmed slice offsets at the latch input
 PRESET_TAPS  = (-1, -5, -2)
 START_STEP   = 12.5         # ps between start phases
 WORDS_CHECKED = 64
+IDLE_CLOCKS   = 256
+WAKE_WINDOW   = 1100        # word clocks, past the 1023 that the wake count covers
+WAKE_LIMIT    = 128
 
 # The equalised eye centre sits about 9 ps before the preset eye's, so this
 # start puts the trained code next to the 63 to 0 wrap.
@@ -53,8 +57,8 @@ def eye_centre_ps(figures: BlockFigures) -> float:
     return float(middle * UI_PS / 32)
 
 
-def open_figure(name: str):
-    return open(os.path.join(os.environ.get("LOGIC_FIGURES_DIR", "."), f"{name}.txt"), "w")
+def open_figure(name: str, suffix: str = "txt"):
+    return open(os.path.join(os.environ.get("LOGIC_FIGURES_DIR", "."), f"{name}.{suffix}"), "w")
 
 
 async def train_once(dut, scenario: Scenario):
@@ -205,6 +209,9 @@ async def after_training(dut):
     after = await outcome(dut, lane, status)
     rows = [await read_register(dut, MARGIN_MAP + level) for level in range(8)]
     errored = sum(bin(row).count("1") for row in rows)
+    with open_figure("margin_map", "json") as handle:
+        json.dump({"rows": rows, "lsb_mv": base.lsb_mv, "code_step_ps": 200.0 / 64,
+                   "levels_lsb": [-14 + 4 * level for level in range(8)]}, handle)
     collected, matched, at_marker = await data_check(dut, lane, after)
     passed = before.failure == 0 and not status["scan_busy"] and after.framed \
         and (after.interp_code, after.turns) == (before.interp_code, before.turns) \
@@ -222,6 +229,25 @@ async def after_training(dut):
     lane.stuck = False
     record("stuck_at_zero_errored", before.failure == 0 and errored_words > 0,
            f"{errored_words} errored words while the lane sat at zero")
+
+    # idle and wake
+    await write_register(dut, CONTROL, IDLE)
+    await ClockCycles(dut.clk312_i, 8)
+    gated = int(dut.en_data_o.value) == 0 and int(dut.en_clk_o.value) == 1
+    lane.stuck = True
+    await Timer(IDLE_CLOCKS * CLOCK_PS, unit="ps")
+    lane.stuck = False
+    await write_register(dut, CONTROL, 0)
+    await Timer(WAKE_WINDOW * CLOCK_PS, unit="ps")
+    wake = await read_register(dut, WAKE)
+    woken = await outcome(dut, lane)
+    collected, matched, at_marker = await data_check(dut, lane, woken)
+    kept = woken.codes() | {"word_clocks": 0} == after.codes() | {"word_clocks": 0}
+    wake_clocks = wake & 0x3FF
+    record("idle_wake", gated and kept and not wake >> 10 and wake_clocks <= WAKE_LIMIT
+           and collected > 0 and matched == collected and at_marker,
+           f"en_data low in idle {int(gated)}, codes kept {int(kept)}, last errored word {wake_clocks} word clocks "
+           f"after the wake (limit {WAKE_LIMIT}), {matched} of {collected} words bit-exact")
 
     # control writes
     dropped = 0

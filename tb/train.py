@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -30,19 +31,23 @@ def main() -> int:
         print(f"train.py: {error}", file=sys.stderr)
         return 2
 
-    with tempfile.TemporaryDirectory(prefix="train_", dir=ROOT / "build" if (ROOT / "build").is_dir() else None) as work:
-        raw = Path(work) / "codes.json"
-        try:
-            simulate("tb.train_rx_logic", ROOT / "build" / "logic" / "train",
-                     {"LOGIC_FIGURES": str(Path(args.figures).resolve()), "LOGIC_SEED": str(args.seed),
-                      "LOGIC_OUT": str(raw)})
-        except BuildError as error:
-            print(f"train.py: {error}", file=sys.stderr)
-            return 2
-        if not raw.is_file():
-            print("train.py: the simulation wrote no codes", file=sys.stderr)
-            return 2
-        codes = json.loads(raw.read_text())
+    # Each run builds in its own folder, because the lane bench may train at
+    # several corners at once. The folder stays when the run fails.
+    parent = ROOT / "build" / "logic"
+    parent.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix="train_", dir=parent))
+    raw = work / "codes.json"
+    try:
+        simulate("tb.train_rx_logic", work,
+                 {"LOGIC_FIGURES": str(Path(args.figures).resolve()), "LOGIC_SEED": str(args.seed),
+                  "LOGIC_OUT": str(raw)})
+    except BuildError as error:
+        print(f"train.py: {error}", file=sys.stderr)
+        return 2
+    if not raw.is_file():
+        print(f"train.py: the simulation wrote no codes; see {work}", file=sys.stderr)
+        return 2
+    codes = json.loads(raw.read_text())
 
     result = {name: codes[name] for name in FIELDS}
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
@@ -57,7 +62,11 @@ def main() -> int:
         print(f"offset_{slice_} = {value}")
     print(f"status = {result['status']}")
     print(f"word_clocks = {result['word_clocks']}")
-    return 0 if result["status"] == 0 and codes.get("framed") else 1
+    if result["status"] != 0 or not codes.get("framed"):
+        print(f"train.py: training failed with status {result['status']}; see {work}", file=sys.stderr)
+        return 1
+    shutil.rmtree(work)
+    return 0
 
 
 if __name__ == "__main__":

@@ -190,3 +190,32 @@ def test_far_end_stream():
     assert np.array_equal(far_end.bits[288:], prbs.prbs7(254))
     with pytest.raises(BenchError):
         FarEnd(100, 1000)
+
+
+# ------------------------------------------------------------------------------
+# Bench records
+# ------------------------------------------------------------------------------
+
+def test_read_cases(tmp_path):
+    from tb.run import BenchFailure, read_cases
+
+    path = tmp_path / "cases.jsonl"
+    path.write_text('{"case": "a", "passed": true, "detail": "x"}\n{"case": "b", "passed": false, "detail": "y"}\n')
+    assert read_cases(path) == {"a": (True, "x"), "b": (False, "y")}
+
+    path.write_text('{"case": "a", "passed": true, "detail": "x"}\n{"case": "b"\n')
+    with pytest.raises(BenchFailure):
+        read_cases(path)
+    with pytest.raises(BenchFailure):
+        read_cases(tmp_path / "absent.jsonl")
+
+
+def test_crashed_tests(tmp_path):
+    from tb.run import BenchFailure, crashed_tests
+
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite><testcase name="a"/><testcase name="b"><failure/></testcase>'
+                    '</testsuite></testsuites>')
+    assert crashed_tests(path) == ["b"]
+    with pytest.raises(BenchFailure):
+        crashed_tests(tmp_path / "absent.xml")
