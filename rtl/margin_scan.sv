@@ -4,7 +4,7 @@
 
 module margin_scan #(
   parameter int unsigned SETTLE_WORDS  = 2,
-  parameter int unsigned MEASURE_WORDS = 2
+  parameter int unsigned MEASURE_WORDS = 8
 ) (
   input  logic         clk312_i,
   input  logic         rst_ni,
@@ -31,7 +31,7 @@ module margin_scan #(
   logic [4:0]    remaining_q;
   logic [4:0]    code_index_q;
   logic [2:0]    level_q;
-  logic [1:0]    words_q;
+  logic [3:0]    words_q;
   logic          errored_q;
   logic [255:0]  map_q;
   logic          done_q;
@@ -71,11 +71,11 @@ module margin_scan #(
 
         Measure: begin
           if (clk312_word_done_i) begin
-            words_q <= words_q + 2'd1;
-            if (words_q >= 2'(SETTLE_WORDS)) begin
+            words_q <= words_q + 4'd1;
+            if (words_q >= 4'(SETTLE_WORDS)) begin
               errored_q <= errored_q | clk312_word_errored_i;
             end
-            if (words_q == 2'(SETTLE_WORDS + MEASURE_WORDS - 1)) begin
+            if (words_q == 4'(SETTLE_WORDS + MEASURE_WORDS - 1)) begin
               map_q[{level_q, code_index_q}] <= errored_q | clk312_word_errored_i;
               words_q   <= '0;
               errored_q <= 1'b0;

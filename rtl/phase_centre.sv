@@ -2,9 +2,11 @@
 // phase_centre.sv  interpolator code, turn count and centring scan
 // -----------------------------------------------------------------------------
 
+// Eight measured words give every slice 128 decisions, which cover all 127
+// positions of PRBS7.
 module phase_centre #(
   parameter int unsigned SETTLE_WORDS  = 3,
-  parameter int unsigned MEASURE_WORDS = 6
+  parameter int unsigned MEASURE_WORDS = 8
 ) (
   input  logic               clk312_i,
   input  logic               rst_ni,
