@@ -209,16 +209,16 @@ Step  Action                                                      Time-out   Cod
 1     a slice that needs a code beyond 0 or 63                    none       7
 2     marker edge: twelve ones then twelve zeros                  16384      2
 3     coarse centring over 32 codes with the preset taps          4096       3
-4     PRBS7 lock and sign-sign LMS, 4096 locked clocks for each   32768      4
+4     PRBS7 lock and sign-sign LMS, 8192 locked clocks for each   32768      4
       reference polarity
 5     fine centring over 32 codes around the present code         4096       5
 6     PRBS7 lock, index search against the marker's reference     2048       6
 ====  ==========================================================  =========  =====
 
 Steps 4 and 5 repeat until fine centring moves the code by at most one step,
-three rounds at most. A centring scan measures six words at each code after
-three words of settling, and takes the middle of the longest circular
-error-free run of its 32 codes. The code moves one step at a time, at most once
+three rounds at most. A centring scan measures eight words at each code after
+three words of settling, so that every slice sees all 127 positions of PRBS7,
+and takes the middle of the longest circular error-free run of its 32 codes. The code moves one step at a time, at most once
 per 16 word clocks, and a signed turn count goes with it. The LMS keeps ten
 bits below each tap code and four below the threshold reference, which starts
 at 8 LSB. Slice 7 adapts its own taps against a threshold at plus and then
@@ -263,6 +263,10 @@ Address  Name             Access  Fields
 
 The counters run only while the lane is trained and not in idle or a scan.
 The margin scan runs only on a trained lane, with the far end sending PRBS7.
+It walks 16 codes down, then measures 32 codes upwards at eight thresholds of
+slice 7 each (two words of settling, eight measured), and walks 15 codes back
+down, so it ends on the trained code with zero net turns. A word is errored
+when the self-synchronising checker finds an error or every bit is zero.
 
 6.4 Bench
 ---------
@@ -474,6 +478,19 @@ longer reruns.
 
 Logic
 -----
+
+Short scans. The first margin map showed error-free holes inside errored
+regions, because two measured words gave slice 7 only 32 decisions at each
+point, fewer than the 127 positions of PRBS7, and centring measured six words,
+96 decisions a slice. Both now measure eight words, 128 decisions a slice.
+
+Start-phase spread. With 4096 locked clocks for each LMS polarity, two of the
+eight start phases ended 11 and 12 % below the centre-trained opening (57.1
+and 56.6 mV against 64.3 mV), one two sampling codes away and one with a
+pre-cursor tap two steps away, on commit 18c60b0. The pre-cursor tap has a weak
+gradient, so its value after the run still depended on the start. With 8192
+clocks all eight runs met both rules, but the spread stays at one step in the
+taps and in the sampling code, so the margin against the 10 % rule is small.
 
 Simulation speed. The first bench ran 480 word clocks a second, too slow for
 eight trainings in the bench's 5 CPU minutes. The checker, the PRBS7 lock and

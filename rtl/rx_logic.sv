@@ -4,7 +4,7 @@
 
 module rx_logic #(
   parameter logic [14:0]  TAPS_PRESET = {5'b1_0010, 5'b1_0101, 5'b1_0010},
-  parameter int unsigned  LMS_CLOCKS  = 4096
+  parameter int unsigned  LMS_CLOCKS  = 8192
 ) (
   input  logic         clk312_i,
   input  logic         rst_ni,
