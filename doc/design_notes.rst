@@ -283,8 +283,8 @@ jitter. ``tb/train.py`` runs one training on the model built from a file of
 block figures and writes the codes it found.
 
 The cases and their results are below. They come from ``.venv/bin/python
-tb/run.py`` on commit f44b620 with the model's design-value figures (model,
-not schematic), in 2.4 CPU minutes.
+tb/run.py`` on commit a8a9eb6 with the model's design-value figures (model,
+not schematic), in 3.7 CPU minutes.
 
 =========================  ===================================================  ========
 Case                       Check                                                Result
@@ -298,16 +298,26 @@ code_wrap_framed           eye next to the 63 to 0 wrap: 64 words bit-exact,    
 far_end_silent             failure code 2 within the step 1 and 2 time-outs     pass
 offset_beyond_range        250 mV offset on slice 3: failure code 7 in step 1   pass
 margin_scan_framing        scan returns with zero net turns, framed bit set,    pass
-                           64 words bit-exact
+                           64 words bit-exact, word start at the marker's end
 stuck_at_zero_errored      q held at zero: errored words counted                pass
+idle_wake                  256 word clocks of idle: en_data low, codes kept,    pass
+                           last errored word at most 128 word clocks after
+                           the wake, 64 words bit-exact
 control_writes_keep_clock  three values to each of 32 addresses, en_clk high    pass
 =========================  ===================================================  ========
 
-The eight starts ended on sampling codes 31 and 32 of the equalised eye with
-taps (-1, -7, 0) or (-1, -6, 0), apart from (-1, -7, 1) for the 0 ps run, with
-openings of 54.5 to 66.4 mV at the latch input. Training took 12360 to 22520
-word clocks, one or two rounds. With the LMS error sign inverted
-(``tests/faults/lms_error_sign.patch``) 11 of the 15 cases fail.
+The eight starts ended on sampling codes 31 to 33 with taps (pre, post1,
+post2) of (-1, -6, 0), (-1, -7, 0), (-2, -7, 0) or (-2, -6, 0), and openings
+of 56.6 to 66.4 mV at the latch input against 59.2 mV for the 0 ps run. They
+took 20944 to 39449 word clocks, one or two rounds. The idle case saw its last
+errored word 8 word clocks after the wake. With the LMS error sign inverted
+(``tests/faults/lms_error_sign.patch``) 12 of the 16 cases fail.
+
+The margin map of the margin_scan_framing case (logic_margin_scan.png, drawn
+by ``tb/plot_margin.py`` from that run's record) shows errored points dark,
+against the phase from the trained code and the threshold of slice 7.
+
+.. image:: logic_margin_scan.png
 
 7 Design failures
 =================
@@ -479,10 +489,10 @@ longer reruns.
 Logic
 -----
 
-Short scans. The first margin map showed error-free holes inside errored
-regions, because two measured words gave slice 7 only 32 decisions at each
-point, fewer than the 127 positions of PRBS7, and centring measured six words,
-96 decisions a slice. Both now measure eight words, 128 decisions a slice.
+Short scans. Centring first measured six words a code, 96 decisions a slice,
+and the margin scan two words a point, 32 decisions of slice 7. Both are
+fewer than the 127 positions of PRBS7, so a pattern that closes the eye could
+go unseen. Both now measure eight words, 128 decisions a slice.
 
 Start-phase spread. With 4096 locked clocks for each LMS polarity, two of the
 eight start phases ended 11 and 12 % below the centre-trained opening (57.1

@@ -28,12 +28,13 @@ def main() -> int:
     parser = argparse.ArgumentParser(description="Draws the margin map that tb/run.py leaves.")
     parser.add_argument("--map", default=str(ROOT / "build" / "logic" / "bench" / "margin_map.json"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "logic_margin_scan.png"))
+    parser.add_argument("--commit", help="commit of the bench run, by default HEAD")
     args = parser.parse_args()
 
     record = json.loads(Path(args.map).read_text())
     errored = map_array(record)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "unknown"
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                           text=True, cwd=ROOT).stdout.strip() or "unknown"
 
     phases = (np.arange(32) - 16) * record["code_step_ps"]
     levels = np.array(record["levels_lsb"]) * record["lsb_mv"]
