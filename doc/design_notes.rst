@@ -218,8 +218,9 @@ Step  Action                                                      Time-out   Cod
 Steps 4 and 5 repeat until fine centring moves the code by at most one step,
 three rounds at most. A centring scan measures eight words at each code after
 three words of settling, so that every slice sees all 127 positions of PRBS7,
-and takes the middle of the longest circular error-free run of its 32 codes. The code moves one step at a time, at most once
-per 16 word clocks, and a signed turn count goes with it. The LMS keeps ten
+and takes the middle of the longest circular error-free run of its 32 codes.
+The code moves one step at a time, at most once per 16 word clocks, and a
+signed turn count goes with it. The LMS keeps ten
 bits below each tap code and four below the threshold reference, which starts
 at 8 LSB. Slice 7 adapts its own taps against a threshold at plus and then
 minus the reference, and the two results are averaged into the shared taps.
