@@ -132,7 +132,135 @@ PRBS31, and centring and the margin scan use that count, because a
 self-synchronising checker predicts zeros from zeros and would call a dead lane
 error-free.
 
-6 Logic
+6 Model
+=======
+
+The lane model (``model/link.py``) gives the latch input of every decision from
+the channel's pulse response and from block figures measured at the same
+corner. Decision m is taken by slice k = m mod 8, and its latch input is::
+
+    y_m  = G * sum over lag of g_lag * s_(m-lag) * w_lag * x(T_(m-lag)) + v_off,k
+    x(t) = sum over n of (b_n - 1/2) * p(t - n UI)
+    T_n  = floor(n / 8) * 800 ps + t_(n mod 8) + phase
+
+The lags are -1 (pre-cursor, sampler k+1), 0 (cursor), 1 and 2 (post-cursors,
+samplers k-1 and k-2), w_lag is the tap code with the cursor at 15, and
+v_off,k = (offset code - 31.5) * lsb plus the slice's untrimmed offset. p is
+the pad's response to one bit of the bench transmitter, edges included, kept
+to 64 UI after its peak, and bits outside the stream count as differential
+zero. Each tap of a slice reads its own sampler's instant, so spacing errors
+between the samplers enter the taps as well as the cursor. The pulse response
+comes from the channel's S21, which ``model/channel.py`` builds with
+scikit-rf, and the model works on that pulse alone.
+
+The model takes the figures below. The design values serve the logic bench
+and the tests. A corner's own figures come from the lane bench's sampling run
+and from ``benches/blocks.py``.
+
+=====================  ======  =====================================  ===============================
+Figure                 Symbol  Measured by                            Design value
+=====================  ======  =====================================  ===============================
+slice gain             G       sampling run, slice 0, cursor at 15    0.0231 per unit (sampler 0.9,
+                                                                      270 ohm, 50 uA over 0.53 V)
+tap gain, per unit     g_lag   latch deck, side tap at code 7 over    1.0
+                               the cursor at 15
+sampler gain           s_k     sampling run, over sampler 0           1.0
+offset DAC step        lsb     latch deck, codes 0 and 63             6 mV
+untrimmed offset       v_off   sampling run, slice 0                  0 mV
+latch sensitivity              latch deck, see below                  1 mV
+interpolator phase             interp deck, 64 settled codes          3.125 ps per code
+sampling instants      t_k     sampling run at code 32                clock pad crossing + 50 ps
+=====================  ======  =====================================  ===============================
+
+Statistical eye. The residual ISI of each slice is the convolution of the
+two-point distributions of every bit other than the cursor, over the whole
+64 UI. It is placed on a grid of 1/16 of the noise, and the variance that the
+grid adds is taken back from the noise. Gaussian noise of 5 mV rms, referred
+to the pad through each slice's cursor gain, is added in closed form, and a
+latch input within the latch sensitivity of zero counts as an error. Jitter of
+1 ps rms moves the four instants of a slice together and smears the error
+probability over phase. The timing margin is the width of the phase run about
+the trained phase in which every slice's estimated error probability is at
+most 1e-12. ``Link.latch_inputs`` draws the same noise per decision and the
+jitter per sampler instant.
+
+Agreement. ``margin_error_pct`` compares the sampling margin at the latch input
+(the lowest input of a sent one less the highest of a sent zero) of the
+transistor run against the model run without noise or jitter on exactly the
+same bits, codes, offsets and slices, in percent of the transistor figure.
+
+Latch figures. The latch deck reuses the latch bench's slice on ideal VIC
+rails. The threshold at offset code 32 is searched in 10 runs to 0.039 mV.
+Added to the summing node's level at zero input, it gives the level at which
+the latch flips, which the untrimmed offset takes in. The regeneration time
+from 0.2 mV and 1 mV beyond the threshold on either side gives the
+regeneration time constant. The sensitivity is the input that would resolve
+0.2 V within one UI on that time constant, held at the search bracket.
+
+The results below are estimates with 5 mV rms noise and 1 ps rms jitter unless
+a row says otherwise. They were made by ``.venv/bin/python -m model.eye --plot``
+(with ``--noise-mv 10`` or ``--jitter-ps 0`` for the second and third rows) at
+tt on commit 6306bcc, from the model with design-value figures, with the codes
+that give the largest worst-case opening in a search on the model
+(interpolator code 0, taps -1, -7 and 0, offset code 32), not with the logic's
+training.
+
+=============================================  ==========================
+Result, tt, design-value figures               Value
+=============================================  ==========================
+timing margin at an estimated 1e-12            0.578 UI
+same, 10 mV rms noise                          0.439 UI
+same, no jitter                                0.616 UI
+worst-case opening at the latch input          78.6 mV
+worst-case opening with 130 UI of pulse        76.2 mV
+=============================================  ==========================
+
+.. image:: bathtub.png
+
+The block figures at tt were measured on schematics outside signoff, with
+signoff's tt header (models, 27 C, vdd 1.2 V, vcc 2.5 V) and a netlist of the
+blocks in ``spice/``: the sampling run of the lane bench (``lane.sampling_run``
+at interpolator code 32) and the interp deck on commit cdfe1ba, and the latch
+deck of ``benches/blocks.py`` on commit 04f5fc7. The table below gives them
+with the CPU time of each run.
+
+=============================================  ==========================  ==========================
+Figure, tt, schematic                          Value                       Run, CPU time
+=============================================  ==========================  ==========================
+slice gain G                                   0.0228 per unit             sampling run, 290 s
+sampler gain                                   0.996
+untrimmed offset at the latch input            -2.97 mV
+skew after the clock pad crossing              190 ps
+offset DAC step                                4.53 mV                     latch deck, 48 to 50 s
+latch flip level at the summing node           -0.06 mV
+tap gain per unit at code 7, pre / posts       1.19 / 1.19 / 1.19
+regeneration from 1 mV                         50 to 57 ps
+latch sensitivity                              0.039 mV (search bracket)
+interpolator INL                               1.23 ps                     interp deck, 262 to 294 s
+interpolator steps                             1.56 to 4.45 ps
+=============================================  ==========================  ==========================
+
+With these figures the model gives the estimates below, with 5 mV rms noise
+and 1 ps rms jitter, by ``.venv/bin/python -m model.eye --figures FILE`` on
+the saved figures at commit 04f5fc7, and with ``--codes 19 -1 -7 0`` for the
+lane bench's own codes, which its transistor run takes.
+
+=============================================  ==========================
+Result, tt, schematic figures                  Value
+=============================================  ==========================
+codes by search on the model                   52, taps -1, -5 and -1
+timing margin at an estimated 1e-12            0.606 UI
+worst-case opening at the latch input          76.7 mV
+timing margin at the lane bench's codes        0.598 UI
+worst-case opening at the lane bench's codes   67.5 mV
+=============================================  ==========================
+
+The three runs together take about 10.5 CPU minutes at tt, against the model
+bench's aim of 8, and the interp deck is the larger half of that. The latch
+deck also ran at slow_cold, with signoff's slow_cold header, in 47 s: LSB
+4.83 mV, tap gains 1.28, 1.27 and 1.27 per unit, flip level 0.06 mV.
+
+7 Logic
 =======
 
 The logic in ``rtl/`` runs on clk312, the demultiplexer's word clock, and
@@ -154,7 +282,7 @@ Module            Function
 ``idle_ctl``      enables, capture gating, wake count
 ================  ==============================================================
 
-6.1 Ports and clocks
+7.1 Ports and clocks
 --------------------
 
 The ports of ``rx_logic`` are listed below. clk78 is bit 1 of the slot
@@ -194,7 +322,7 @@ enabled, and the synchronous reset release needs clk312, so no register and no
 flop may sit in that path. No register can drop it, and the logic needs the
 forwarded clock to run.
 
-6.2 Training
+7.2 Training
 ------------
 
 Training runs the steps below in order. Each step has a time-out counted in
@@ -231,7 +359,7 @@ in the sequence from seed 7F, and adds the difference from the index that the
 marker predicts (within 63 bits) to the word rotation. The same search after a
 margin scan sets the framed bit in STATUS only when the difference is zero.
 
-6.3 Registers
+7.3 Registers
 -------------
 
 The register map is below. Addresses are in 32-bit words, and a read of an
@@ -269,7 +397,7 @@ slice 7 each (two words of settling, eight measured), and walks 15 codes back
 down, so it ends on the trained code with zero net turns. A word is errored
 when the self-synchronising checker finds an error or every bit is zero.
 
-6.4 Bench
+7.4 Bench
 ---------
 
 ``tb/run.py`` runs the self-checking cocotb bench on Icarus. Each clk312 cycle
@@ -309,7 +437,7 @@ control_writes_keep_clock  three values to each of 32 addresses, en_clk high    
 
 The eight starts ended on sampling codes 31 to 33 with taps (pre, post1,
 post2) of (-1, -6, 0), (-1, -7, 0), (-2, -7, 0) or (-2, -6, 0), and openings
-of 56.6 to 66.4 mV at the latch input against 59.2 mV for the 0 ps run. They
+of 56.6 to 67.4 mV at the latch input against 59.2 mV for the 0 ps run. They
 took 20944 to 39449 word clocks, one or two rounds. The idle case saw its last
 errored word 8 word clocks after the wake. With the LMS error sign inverted
 (``tests/faults/lms_error_sign.patch``) 12 of the 16 cases fail.
@@ -320,7 +448,7 @@ against the phase from the trained code and the threshold of slice 7.
 
 .. image:: logic_margin_scan.png
 
-7 Design failures
+8 Design failures
 =================
 
 Each note gives what failed, in which run, its cause and the fix. Figures are
@@ -487,6 +615,31 @@ errors at each corner. signoff takes no figure from a command whose output
 records a stall, so it took none from those three corners, and the bench no
 longer reruns.
 
+Model
+-----
+
+Clock reference. The design-value instants first took the forwarded clock's
+edge as the 50 % point of the channel's step response. Its slow skin-effect
+tail put that point 6 ps after the pulse's peak, which placed the sample late.
+The clock's own rising zero crossing, from the pattern 1010 through the same
+pulse response, is now the reference, 57 ps before the peak at tt.
+
+Bathtub time. The first statistical eye took 36 s for one bathtub, because it
+convolved the ISI at every phase within one UI of the trained phase and shifted
+with array rolls. It now stops a side once the eye has stayed shut for the
+width of the jitter kernel and shifts in place, which takes 4 s at tt.
+
+Latch sensitivity. On the regeneration time constant measured at tt (4 to 9 ps
+between 0.2 mV and 1 mV), the input that resolves within one UI is a few uV,
+below what the threshold search can place. The figure is held at the search's
+bracket of 0.039 mV. The latch's memory of its previous decision and its
+kickback are not measured by the deck.
+
+Block-run CPU, still open. The block runs of the model take about 10.5 CPU
+minutes at tt against 8. The interp deck under an 8 ps step ceiling took 185 s
+instead of 262 to 294 s, but moved single codes by up to 2.45 ps against the
+4 ps ceiling's table, so the deck keeps its 4 ps ceiling.
+
 Logic
 -----
 
@@ -519,7 +672,9 @@ sampling phase, as a code of the equal-step table.
 Framing check. The first framing check compared the words with the sent
 stream alone. Its unit test showed that a word one bit late matched as well as
 a word on time, because PRBS7 repeats every 127 bits and a word is 128 bits
-long, so a slip of one bit looks like a delay of one word. The bench now also checks
-that the word starts on the decision that sees the first PRBS bit, from the
-deserialiser's slot count and the rotation register.
+long, so a slip of one bit looks like a delay of one word. The bench now also
+checks that the word starts on the decision that sees the first PRBS bit, from
+the deserialiser's slot count and the rotation register. With the rotation
+moved by one bit in a copy of the logic, both framing cases failed on that
+check while all 64 words still matched the stream.
 
