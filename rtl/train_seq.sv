@@ -81,12 +81,12 @@ module train_seq #(
 
   always_comb begin
     case (state_q)
-      Trim:                               begin timeout = 16'(TRIM_TIMEOUT);   timeout_code = FailTrim;   end
-      Marker:                             begin timeout = 16'(MARKER_TIMEOUT); timeout_code = FailMarker; end
-      Coarse:                             begin timeout = 16'(COARSE_TIMEOUT); timeout_code = FailCoarse; end
-      Lms:                                begin timeout = 16'(LMS_TIMEOUT);    timeout_code = FailLms;    end
-      Fine:                               begin timeout = 16'(FINE_TIMEOUT);   timeout_code = FailFine;   end
-      default:                            begin timeout = 16'(FRAME_TIMEOUT);  timeout_code = FailFrame;  end
+      Trim:    begin timeout = 16'(TRIM_TIMEOUT);   timeout_code = FailTrim;   end
+      Marker:  begin timeout = 16'(MARKER_TIMEOUT); timeout_code = FailMarker; end
+      Coarse:  begin timeout = 16'(COARSE_TIMEOUT); timeout_code = FailCoarse; end
+      Lms:     begin timeout = 16'(LMS_TIMEOUT);    timeout_code = FailLms;    end
+      Fine:    begin timeout = 16'(FINE_TIMEOUT);   timeout_code = FailFine;   end
+      default: begin timeout = 16'(FRAME_TIMEOUT);  timeout_code = FailFrame;  end
     endcase
   end
 
@@ -97,12 +97,12 @@ module train_seq #(
   // Offset trim
   // ---------------------------------------------------------------------------
 
-  // Every slice walks one code per word, judged on the word after next so that
-  // the new code is seen, and stops at its second change of direction.
+  // Every slice moves one code every second word, judged on a word taken
+  // wholly after its last move, and stops at its second change of direction.
 
-  logic [5:0]  trim_q     [8];
-  logic [4:0]  ones_q     [8];
-  logic [1:0]  turns_q    [8];
+  logic [5:0]  trim_q      [8];
+  logic [4:0]  ones_q      [8];
+  logic [1:0]  reversals_q [8];
   logic [7:0]  last_down_q;
   logic [7:0]  moved_q;
   logic [7:0]  settled_q;
@@ -216,7 +216,7 @@ module train_seq #(
       for (int k = 0; k < 8; k++) begin
         trim_q[k]  <= 6'd32;
         ones_q[k]  <= '0;
-        turns_q[k] <= '0;
+        reversals_q[k] <= '0;
       end
     end else begin
       raw_prev_q     <= clk312_raw_i;
@@ -247,7 +247,7 @@ module train_seq #(
             for (int k = 0; k < 8; k++) begin
               trim_q[k]  <= 6'd32;
               ones_q[k]  <= '0;
-              turns_q[k] <= '0;
+              reversals_q[k] <= '0;
             end
           end
         end
@@ -265,7 +265,7 @@ module train_seq #(
             judge_q <= !judge_q;
             if (judge_q) begin
               for (int k = 0; k < 8; k++) begin
-                if (turns_q[k] == 2'd2) begin
+                if (reversals_q[k] == 2'd2) begin
                   settled_q[k] <= 1'b1;
                 end else begin
                   // a slice reading high takes a lower code
@@ -276,7 +276,7 @@ module train_seq #(
                       trim_q[k] <= trim_q[k] - 6'd1;
                     end
                     if (moved_q[k] && !last_down_q[k]) begin
-                      turns_q[k] <= turns_q[k] + 2'd1;
+                      reversals_q[k] <= reversals_q[k] + 2'd1;
                     end
                     last_down_q[k] <= 1'b1;
                   end else begin
@@ -286,7 +286,7 @@ module train_seq #(
                       trim_q[k] <= trim_q[k] + 6'd1;
                     end
                     if (moved_q[k] && last_down_q[k]) begin
-                      turns_q[k] <= turns_q[k] + 2'd1;
+                      reversals_q[k] <= reversals_q[k] + 2'd1;
                     end
                     last_down_q[k] <= 1'b0;
                   end
