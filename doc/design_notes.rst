@@ -412,8 +412,9 @@ jitter. ``tb/train.py`` runs one training on the model built from a file of
 block figures and writes the codes it found.
 
 The cases and their results are below. They come from ``.venv/bin/python
-tb/run.py`` on commit a8a9eb6 with the model's design-value figures (model,
-not schematic), in 3.7 CPU minutes.
+tb/run.py`` on commit 28bb5d0 with the model's design-value figures (model,
+not schematic), in 4.3 CPU minutes on a shared machine (3.7 in an earlier run
+of the same cases).
 
 =========================  ===================================================  ========
 Case                       Check                                                Result
