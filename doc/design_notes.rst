@@ -328,8 +328,9 @@ forwarded clock to run.
 Training runs the steps below in order. Each step has a time-out counted in
 word clocks (clk312 cycles) and its own failure code in STATUS. A failed
 training holds its codes until CONTROL starts it again. The far end must rest
-at differential zero until the trim has ended (280 word clocks in the bench,
-at most 4096) and send the marker within the marker time-out after that.
+at differential zero until the trim has ended, at most its time-out, and
+send the marker within the marker time-out after that. The bench's far end
+rests for 1024 word clocks.
 
 ====  ==========================================================  =========  =====
 Step  Action                                                      Time-out   Code
