@@ -329,8 +329,7 @@ Training runs the steps below in order. Each step has a time-out counted in
 word clocks (clk312 cycles) and its own failure code in STATUS. A failed
 training holds its codes until CONTROL starts it again. The far end must rest
 at differential zero until the trim has ended, at most its time-out, and
-send the marker within the marker time-out after that. The bench's far end
-rests for 1024 word clocks.
+send the marker within the marker time-out after that.
 
 ====  ==========================================================  =========  =====
 Step  Action                                                      Time-out   Code
@@ -351,11 +350,11 @@ three rounds at most. A centring scan measures eight words at each code after
 three words of settling, so that every slice sees all 127 positions of PRBS7,
 and takes the middle of the longest circular error-free run of its 32 codes.
 The code moves one step at a time, at most once per 16 word clocks, and a
-signed turn count goes with it. The LMS keeps ten
-bits below each tap code and four below the threshold reference, which starts
-at 8 LSB. Slice 7 adapts its own taps against a threshold at plus and then
-minus the reference, and the two results are averaged into the shared taps.
-Slice 7 then returns to its trimmed threshold and takes the shared taps.
+signed turn count goes with it. The LMS keeps ten bits below each tap code and
+four below the threshold reference, which starts at 8 LSB. Slice 7 adapts its
+own taps against a threshold at plus and then minus the reference, and the two
+results are averaged into the shared taps. Slice 7 then returns to its trimmed
+threshold and takes the shared taps.
 
 Framing in step 6 locks a PRBS7 generator to slices 0 to 6, finds its index
 in the sequence from seed 7F, and adds the difference from the index that the
