@@ -292,26 +292,26 @@ clk78 rises, and rdata, data and data_valid change on the clk312 edge where
 clk78 falls, so both paths have two clk312 cycles. The reset is asserted
 asynchronously and released after two clk312 edges.
 
-=======================  =====  ===  ============================================
-Port                     Width  Dir  Meaning
-=======================  =====  ===  ============================================
-``clk312_i``             1      in   word clock from the demultiplexer
-``rst_ni``               1      in   reset, active low
-``clk312_q_i``           32     in   demultiplexer word, q0 oldest
-``clk78_o``              1      out  clk312 divided by four
-``clk78_data_o``         128    out  received word, bit 0 oldest
-``clk78_data_valid_o``   1      out  trained, framed and not in idle
-``clk312_interp_code_o`` 6      out  interpolator code
-``clk312_taps_shared_o`` 15     out  pre, post1, post2 of slices 0 to 6
-``clk312_taps_error_o``  15     out  pre, post1, post2 of slice 7
-``clk312_offsets_o``     48     out  6-bit offset code of slice k at 6k
-``en_data_o``            1      out  bias enable of the data group
-``en_clk_o``             1      out  bias enable of the clock group
-``clk78_reg_addr_i``     8      in   register address
-``clk78_reg_wdata_i``    32     in   write data
-``clk78_reg_write_i``    1      in   write strobe
-``clk78_reg_rdata_o``    32     out  read data, one word clock after the address
-=======================  =====  ===  ============================================
+========================  =====  ===  ============================================
+Port                      Width  Dir  Meaning
+========================  =====  ===  ============================================
+``clk312_i``              1      in   word clock from the demultiplexer
+``rst_ni``                1      in   reset, active low
+``clk312_q_i``            32     in   demultiplexer word, q0 oldest
+``clk78_o``               1      out  clk312 divided by four
+``clk78_data_o``          128    out  received word, bit 0 oldest
+``clk78_data_valid_o``    1      out  trained, framed and not in idle
+``clk312_interp_code_o``  6      out  interpolator code
+``clk312_taps_shared_o``  15     out  pre, post1, post2 of slices 0 to 6
+``clk312_taps_error_o``   15     out  pre, post1, post2 of slice 7
+``clk312_offsets_o``      48     out  6-bit offset code of slice k at 6k
+``en_data_o``             1      out  bias enable of the data group
+``en_clk_o``              1      out  bias enable of the clock group
+``clk78_reg_addr_i``      8      in   register address
+``clk78_reg_wdata_i``     32     in   write data
+``clk78_reg_write_i``     1      in   write strobe
+``clk78_reg_rdata_o``     32     out  read data, one word clock after the address
+========================  =====  ===  ============================================
 
 Each tap field holds three groups of five bits (pre lowest), each a sign bit
 above a 4-bit magnitude, with the sign set for a negative tap. Code 31.5 of
