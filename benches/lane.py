@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -18,13 +19,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import channel, measure, prbs, stimulus, waves     # noqa: E402
+from model.agreement import margin_error_pct                  # noqa: E402
+from model.eye import EyeError, bathtub, timing_margin_ui     # noqa: E402
+from model.figures import BlockFigures, FiguresError, figures_from  # noqa: E402
+from model.link import Link, LinkError                         # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks                                                  # noqa: E402
 
 UI          = 100e-12
-EDGE        = 25e-12
-CODE_STEP   = 200e-12 / 64
 SLICES      = 8
 UNITS       = 15            # cursor weight, tap weights are in fifteenths
-OFFSET_MID  = 31.5          # offset DAC code of zero offset, in LSB
 CAL_CODE    = 32            # interpolator code of the sampling-phase run
 LATE_EDGE   = 1.0e-9        # clock pads settle this long after the clock's onset, a whole number of UI
 DECISION    = 250e-12       # latch decides this long after its sampler holds
@@ -261,7 +265,6 @@ class Sampling:
     gain: float             # mean of gains
     slice_gain: float       # summing node over pad per tap unit
     offset_mv: float        # slice 0 summing-node offset at zero input
-    lsb_mv: float
     skew: float             # sampling instant of slice 0 after the clock pad's rising crossing, within a clock period
 
 
@@ -371,15 +374,14 @@ def sampling_figures(wave, ramp_start: float, corner: Corner) -> Sampling:
     offset = (sum_high + sum_low) / 2 - slice_gain * UNITS * (pad_high + pad_low) / 2
     return Sampling(instants=(instants + ramp_start) % (SLICES * UI), gains=np.array(gains),
                     gain=float(np.mean(gains)),
-                    slice_gain=float(slice_gain), offset_mv=1e3 * float(offset), lsb_mv=LSB_MV,
+                    slice_gain=float(slice_gain), offset_mv=1e3 * float(offset),
                     skew=float(skew))
 
 
-LSB_MV = 6.0                # offset DAC step at the latch input, design value
 
 
 # ------------------------------------------------------------------------------
-# Code choice
+# Codes
 # ------------------------------------------------------------------------------
 
 @dataclass
@@ -406,58 +408,6 @@ def far_end_lines(corner: Corner, stop: float, data: bool = True) -> list:
         return stimulus.clock_sources(corner.clock_start).splitlines()
     count = int(np.ceil((stop - corner.first_bit) / UI)) + 2
     return stimulus.lane_sources(count, corner.first_bit, corner.clock_start, idle=IDLE).splitlines()
-
-
-def pulse_samples(instant: float, first_bit: float) -> tuple:
-    """Symbol response at instant + m UI for m = -4 .. 12, and the cursor's bit index."""
-    times, pulse = channel.pulse_response(UI, EDGE, step=0.25e-12)
-    symbol = pulse / 2
-    peak = times[np.argmax(symbol)]
-    # bit n starts at first_bit + n UI, so its cursor lands near there plus the peak
-    bit = int(round((instant - first_bit - peak) / UI))
-    offsets = np.arange(-4, 13)
-    samples = np.interp(instant - first_bit - bit * UI + offsets * UI, times, symbol, left=0.0, right=0.0)
-    return offsets, samples, bit
-
-
-def zero_forcing(offsets: np.ndarray, samples: np.ndarray) -> tuple:
-    """Pre and two post taps, in fifteenths of the cursor, forcing h(-1), h(1), h(2) to zero."""
-    h = dict(zip(offsets.tolist(), samples.tolist()))
-    lags = (-1, 0, 1, 2)                    # tap on sampler k+1 is lag -1
-    matrix = np.array([[h.get(d - lag, 0.0) for lag in (-1, 1, 2)] for d in (-1, 1, 2)])
-    target = -UNITS * np.array([h.get(d, 0.0) for d in (-1, 1, 2)])
-    weights = np.linalg.solve(matrix, target)
-    taps = tuple(int(np.clip(round(w), -15, 15)) for w in weights)
-    return taps
-
-
-def equalised(offsets: np.ndarray, samples: np.ndarray, taps: tuple) -> dict:
-    h = dict(zip(offsets.tolist(), samples.tolist()))
-    weights = {-1: taps[0], 0: UNITS, 1: taps[1], 2: taps[2]}
-    return {d: sum(w * h.get(d - lag, 0.0) for lag, w in weights.items()) for d in range(-3, 11)}
-
-
-def choose_codes(sampling: Sampling, base: Codes, first_bit: float) -> tuple:
-    """Interpolator code and shared taps that open the equalised eye most, with offset trim."""
-    best = None
-    for code in range(64):
-        shift = (code - base.interp) * CODE_STEP
-        instants = sampling.instants + shift
-        per_slice = [pulse_samples(t, first_bit) for t in instants]
-        mean = np.mean([samples for _, samples, _ in per_slice], axis=0)
-        offsets = per_slice[0][0]
-        taps = zero_forcing(offsets, mean)
-        worst = min(opening(equalised(offsets, samples, taps)) for _, samples, _ in per_slice)
-        if best is None or worst > best[0]:
-            best = (worst, code, taps)
-    opening_units, code, taps = best
-    trim = int(round(OFFSET_MID - (sampling.offset_mv / sampling.lsb_mv - (base.offsets[0] - OFFSET_MID))))
-    trim = int(np.clip(trim, 0, 63))
-    return Codes(interp=code, taps_a=taps, taps_b=taps, offsets=[trim] * SLICES), opening_units
-
-
-def opening(response: dict) -> float:
-    return response[0] - sum(abs(v) for d, v in response.items() if d != 0)
 
 
 # ------------------------------------------------------------------------------
@@ -499,7 +449,7 @@ def lane_run(corner: Corner, codes: Codes):
 
 def decisions(wave, settle: float) -> tuple:
     """Summing-node differential voltage at every latch decision after settle, in time order."""
-    instants, volts = [], []
+    instants, volts, slices = [], [], []
     for slice_ in range(SLICES):
         clock = wave[f"v(xlane.latp{slice_})"] - wave[f"v(xlane.latn{slice_})"]
         summing = wave[f"v(xlane.sp{slice_})"] - wave[f"v(xlane.sn{slice_})"]
@@ -507,9 +457,10 @@ def decisions(wave, settle: float) -> tuple:
         edges = edges[edges > settle]
         instants.append(edges)
         volts.append(waves.values_at(wave.time, summing, edges))
-    instants, volts = np.concatenate(instants), np.concatenate(volts)
+        slices.append(np.full(edges.size, slice_))
+    instants, volts, slices = np.concatenate(instants), np.concatenate(volts), np.concatenate(slices)
     order = np.argsort(instants)
-    return instants[order], volts[order]
+    return instants[order], volts[order], slices[order]
 
 
 def lane_figures(wave, stop: float, corner: Corner) -> dict:
@@ -517,9 +468,9 @@ def lane_figures(wave, stop: float, corner: Corner) -> dict:
     arrival = measure.arrival_time(wave.time, wave["v(cip)"] - wave["v(cin)"])
 
     # latch decisions once the clock ran, each matched to a pattern bit
-    instants, volts = decisions(wave, arrival)
+    instants, volts, slices = decisions(wave, arrival)
     regular = measure.regular_start(instants, UI)
-    instants, volts = instants[regular:], volts[regular:]
+    instants, volts, slices = instants[regular:], volts[regular:], slices[regular:]
     ran = max(arrival + LATE_EDGE + UI, instants[0] - DECISION)
     signs = (volts > 0).astype(int)
     latch_match = measure.correlate_pattern(signs, pattern)
@@ -565,7 +516,112 @@ def lane_figures(wave, stop: float, corner: Corner) -> dict:
                "first_bit_ns": 1e9 * float(oldest),
                "points_per_ns": measure.points_per_ns(wave.time, corner.clock_start, end)}
     figures.update({f"i_{net}_ma": value for net, value in currents.items()})
+    first_decision = int(np.flatnonzero(span)[0])
+    compared_decisions = Compared(slices[span], 1e3 * volts[span], sent[span],
+                                  (first_decision + latch_match.offset) % pattern.size)
+    return figures, compared_decisions
+
+
+@dataclass
+class Compared:
+    """The transistor run's decisions in the compared span, for the model's run on the same bits."""
+    slices: np.ndarray
+    latch_mv: np.ndarray
+    sent: np.ndarray
+    pattern_offset: int
+
+
+# ------------------------------------------------------------------------------
+# Block figures, training by the logic and the model
+# ------------------------------------------------------------------------------
+
+TRAIN_SEED = 1              # start rotation of the dividers in the logic bench
+
+
+def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigures:
+    """The model's figures from this corner's sampling, interpolator and latch runs."""
+    if len(corner.netlist) != 1:
+        raise LaneError("the block runs take the signoff netlist, not stand-ins")
+    runs = blocks.Corner(corner.name, corner.vdd, corner.header, corner.netlist[0], corner.folder)
+    try:
+        table = blocks.interp_table(runs)
+        latch = blocks.latch_figures(runs)
+    finally:
+        corner.cpu += sum(runs.cpu.values())
+    show("interp_inl_ps", table.inl_ps)
+    show("latch_lsb_mv", latch.lsb_mv)
+    show("latch_sensitivity_mv", latch.sensitivity_mv)
+    for tap, gain in zip(blocks.TAPS, latch.tap_gains):
+        show(f"tap_gain_{tap}", gain)
+    figures = figures_from(sampling, table, latch, corner=corner.name, first_bit=corner.first_bit,
+                           reference_code=base.interp, offset_code=base.offsets[0])
+    figures.save(corner.folder / "figures.json")
     return figures
+
+
+@dataclass
+class Trained:
+    codes: Codes
+    turns: int
+    word_clocks: int
+
+
+def train(corner: Corner) -> Trained:
+    """Codes that rx_logic finds when trained on the model of this corner."""
+    out = corner.folder / "codes.json"
+    command = [sys.executable, str(ROOT / "tb" / "train.py"), "--figures", str(corner.folder / "figures.json"),
+               "--seed", str(TRAIN_SEED), "--out", str(out)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (corner.folder / "train.log").write_text(done.stdout)
+    if done.returncode != 0 or not out.is_file():
+        tail = done.stdout.strip().splitlines()[-3:]
+        raise LaneError(f"training on the model failed ({done.returncode}): {tail}")
+    found = json.loads(out.read_text())
+    try:
+        codes = Codes(interp=int(found["interp_code"]), taps_a=tuple(int(v) for v in found["taps_shared"]),
+                      taps_b=tuple(int(v) for v in found["taps_error"]),
+                      offsets=[int(v) for v in found["offsets"]])
+        trained = Trained(codes, int(found["turns"]), int(found["word_clocks"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise LaneError(f"the trained codes are garbled: {error}") from None
+    if len(codes.taps_a) != 3 or len(codes.taps_b) != 3 or len(codes.offsets) != SLICES:
+        raise LaneError(f"the trained codes have the wrong shape: {found}")
+    return trained
+
+
+def model_margin(figures: BlockFigures, trained: Trained) -> float:
+    """Timing margin at an estimated 1e-12, with the noise and jitter that the eye assumes."""
+    codes = trained.codes
+    link = Link(figures)
+    phase = figures.phase_ps(codes.interp, trained.turns)
+    tub = bathtub(link, phase, codes.taps_a, codes.taps_b, codes.offsets)
+    return timing_margin_ui(tub)
+
+
+def model_decisions(figures: BlockFigures, codes: Codes, slices: np.ndarray, pattern: np.ndarray,
+                    pattern_offset: int) -> np.ndarray:
+    """The model's noise-free latch inputs, in mV, for the transistor run's own decisions.
+
+    Decision i of the transistor run was made by slices[i] on the bit
+    pattern[(i + pattern_offset) % period]. Model decision m is made by slice
+    m % 8 on bit m - d of its stream, so decision i maps to m = i + start with
+    start = slices[0] modulo 8, placed late enough that every model decision
+    has the pulse response's whole span of earlier bits, all from the pattern.
+    """
+    link = Link(figures)
+    phase = figures.phase_ps(codes.interp)
+    lag = link.cursor_lag(phase)
+    count = slices.size
+    if np.any((slices - slices[0] - np.arange(count)) % SLICES):
+        raise LaneError("the transistor decisions do not take the slices in turn")
+    start = int(slices[0]) + SLICES * int(np.ceil((link.span_ui + 8 + max(lag, 0)) / SLICES))
+    bits = np.arange(count + start)
+    stream = pattern[(bits - start + lag + pattern_offset) % pattern.size]
+    volts = link.latch_inputs(stream, phase, codes.taps_a, codes.taps_b, codes.offsets)
+    return 1e3 * volts[start:]
 
 
 # ------------------------------------------------------------------------------
@@ -579,6 +635,8 @@ def show(name: str, value) -> None:
 def main() -> int:
     corner = None
     parser = argparse.ArgumentParser(description="Drole lane bench at the corner that signoff sets.")
+    parser.add_argument("--bench", choices=("model", "lane"), default="lane",
+                        help="model: block runs, training and the model's margin; lane: then the whole lane")
     parser.add_argument("--stand-in", default="",
                         help="comma-separated blocks (or all) taken from benches/behavioural, never for sign-off")
     arguments = parser.parse_args()
@@ -599,21 +657,33 @@ def main() -> int:
         for slice_, gain in enumerate(sampling.gains):
             show(f"sampler_gain_{slice_}", float(gain))
 
-        codes, opening_units = choose_codes(sampling, base, corner.first_bit)
+        figures = block_figures(corner, sampling, base)
+        trained = train(corner)
+        codes = trained.codes
         show("interp_code", codes.interp)
-        for name, weight in zip(("tap_pre", "tap_post1", "tap_post2"), codes.taps_a):
-            show(name, weight)
-        show("offset_code", codes.offsets[0])
-        show("predicted_opening", opening_units / UNITS)
+        show("turns", trained.turns)
+        for prefix, taps in (("tap", codes.taps_a), ("error_tap", codes.taps_b)):
+            for name, weight in zip(("pre", "post1", "post2"), taps):
+                show(f"{prefix}_{name}", weight)
+        for slice_, code in enumerate(codes.offsets):
+            show(f"offset_code_{slice_}", code)
+        show("training_word_clocks", trained.word_clocks)
+        show("margin_ui", model_margin(figures, trained))
+        if arguments.bench == "model":
+            show("cpu_s", corner.cpu)
+            return 0
 
-        show("sampling_cpu_s", corner.cpu)
-
+        show("model_cpu_s", corner.cpu)
         wave, stop = lane_run(corner, codes)
-        for name, value in lane_figures(wave, stop, corner).items():
+        transistor, compared = lane_figures(wave, stop, corner)
+        for name, value in transistor.items():
             show(name, value)
+        model_mv = model_decisions(figures, codes, compared.slices, prbs.prbs7_period(), compared.pattern_offset)
+        show("model_eye_mv", measure.eye_height_mv(1e-3 * model_mv, compared.sent))
+        show("margin_error_pct", margin_error_pct(compared.latch_mv, model_mv, compared.sent))
         show("cpu_s", corner.cpu)
-    except (LaneError, ValueError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
+    except (LaneError, blocks.BlockError, EyeError, FiguresError, LinkError, ValueError) as error:
+        print(f"{arguments.bench} bench failed: {error}", file=sys.stderr)
         if corner is not None:
             show("cpu_s", corner.cpu)
         return 1

@@ -90,7 +90,7 @@ def first_expected(arrival, decisions, word_phase):
 
 def test_clean_record_compares_from_the_first_word_after_the_clock_ran():
     wave, stop, corner, decisions, reads, phase = record()
-    figures = lane.lane_figures(wave, stop, corner)
+    figures, _ = lane.lane_figures(wave, stop, corner)
     assert figures["errors"] == 0
     # half the amplitude is reached 1/12 of a period after the sine starts
     assert figures["clock_arrival_ns"] == pytest.approx(54.5 + 1e9 / 12 / 5e9, abs=1e-4)
@@ -106,18 +106,18 @@ def test_clean_record_compares_from_the_first_word_after_the_clock_ran():
 def test_word_phase_and_pattern_offset_move_the_first_bit():
     for phase, offset in ((7, 40), (23, 90)):
         wave, stop, corner, decisions, _, _ = record(word_phase=phase, decision_offset=offset)
-        figures = lane.lane_figures(wave, stop, corner)
+        figures, _ = lane.lane_figures(wave, stop, corner)
         assert figures["errors"] == 0
         assert figures["first_bit_ns"] == pytest.approx(1e9 * first_expected(54.5e-9, decisions, phase), abs=1e-6)
 
 
 def test_errors_count_only_inside_the_compared_span():
     wave, stop, corner, decisions, _, phase = record()
-    first = 1e-9 * lane.lane_figures(wave, stop, corner)["first_bit_ns"]
+    first = 1e-9 * lane.lane_figures(wave, stop, corner)[0]["first_bit_ns"]
     index = int(np.argmin(np.abs(decisions - lane.DECISION - first)))
     # one wrong bit just before the compared span, two inside it
     wave, stop, corner, _, _, _ = record(flips=(index - 1, index + 5, index + 100))
-    figures = lane.lane_figures(wave, stop, corner)
+    figures, _ = lane.lane_figures(wave, stop, corner)
     assert figures["errors"] == 2
 
 
@@ -129,3 +129,54 @@ def test_missing_clock_or_unlocked_divider_fails():
     wave, stop, corner, _, _, _ = record(spacing=0.95 * UI)
     with pytest.raises(lane.LaneError):
         lane.lane_figures(wave, stop, corner)
+
+
+# ------------------------------------------------------------------------------
+# Model on the transistor run's own decisions
+# ------------------------------------------------------------------------------
+
+from model.figures import BlockFigures                  # noqa: E402
+from model.link import Link                             # noqa: E402
+
+# the open codes of the design figures, with slice 7's own taps and unequal trims
+CODES = lane.Codes(interp=0, taps_a=(-1, -7, 0), taps_b=(-1, -6, 0), offsets=[32, 31, 32, 33, 32, 32, 31, 33])
+
+
+def direct(figures, first_slice, pattern_offset, count):
+    """Model latch inputs of decisions whose slices start at first_slice, laid out by hand."""
+    link = Link(figures)
+    phase = figures.phase_ps(CODES.interp)
+    lag = link.cursor_lag(phase)
+    start = first_slice + 8 * 20
+    stream = PATTERN[(np.arange(start + count) - start + lag + pattern_offset) % PATTERN.size]
+    volts = link.latch_inputs(stream, phase, CODES.taps_a, CODES.taps_b, CODES.offsets)
+    return 1e3 * volts[start:]
+
+
+@pytest.mark.parametrize("first_slice, pattern_offset", [(0, 0), (5, 40), (7, 126)])
+def test_model_decisions_follow_slices_and_bits(first_slice, pattern_offset):
+    figures = BlockFigures.design()
+    count = 160
+    slices = (first_slice + np.arange(count)) % 8
+    found = lane.model_decisions(figures, CODES, slices, PATTERN, pattern_offset)
+    assert np.allclose(found, direct(figures, first_slice, pattern_offset, count), atol=1e-9)
+
+    # a decided bit follows its own sent bit
+    sent = PATTERN[(np.arange(count) + pattern_offset) % PATTERN.size]
+    assert np.all((found > 0) == (sent == 1))
+
+
+def test_model_decisions_one_bit_late_shows():
+    figures = BlockFigures.design()
+    slices = np.arange(160) % 8
+    found = lane.model_decisions(figures, CODES, slices, PATTERN, 1)
+    sent = PATTERN[np.arange(160) % PATTERN.size]
+    assert np.count_nonzero((found > 0) != (sent == 1)) > 20
+
+
+def test_model_decisions_refuse_slices_out_of_turn():
+    figures = BlockFigures.design()
+    slices = np.arange(40) % 8
+    slices[[10, 11]] = slices[[11, 10]]
+    with pytest.raises(lane.LaneError):
+        lane.model_decisions(figures, CODES, slices, PATTERN, 0)
