@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel lane sim test unit signoff clean
+.PHONY: all venv channel lane sim crossed test unit signoff clean
 
 all: test
 
@@ -39,6 +39,13 @@ lane: venv
 
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossed corners, outside CI
+# ------------------------------------------------------------------------------
+
+crossed: venv
+	$(PYTHON) benches/crossed.py
 
 # ------------------------------------------------------------------------------
 # Tests, then the whole sign-off
