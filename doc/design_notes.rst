@@ -298,3 +298,127 @@ slow_hot, at the same instants as by hand, and every rerun ran through, with 0
 errors at each corner. signoff takes no figure from a command whose output
 records a stall, so it took none from those three corners, and the bench no
 longer reruns.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at corners that the
+specification's ranges allow but the locked corners do not hold: fast and hot
+at the low end of both supplies, and the passives crossed against the
+transistors. slow_cold is the locked corner, run again as the reference. The
+HBT and diode sections follow the MOS process at every corner. Where the block
+has a bench in the sign-off configuration and the corner is a locked corner
+moved in supply and temperature, the run goes through signoff sim. The front
+end, bias and demultiplexer benches have no entry there, and signoff cannot
+cross the passives, so for those runs ``benches/crossed.py`` writes the deck's
+header from the kit's corner libraries. In a hand run with the script of
+commit 8668148, the written header gave the same latch figures at slow_cold as
+signoff sim, to every printed digit. ``make crossed`` leaves its table in
+build/crossed and exits non-zero while any run gives no figure.
+
+The corners are listed in the table below.
+
+===================  ===  ===  ===  ===  =====  ======  ======
+Corner               MOS  HBT  R    C    vdd    vcc     temp
+===================  ===  ===  ===  ===  =====  ======  ======
+slow_cold            ss   wcs  wcs  wcs  1.14   2.375   -40
+fast_hot_low_supply  ff   bcs  bcs  bcs  1.14   2.375   125
+slow_fast_rc         ss   wcs  bcs  bcs  1.20   2.500   27
+fast_slow_rc         ff   bcs  wcs  wcs  1.20   2.500   27
+===================  ===  ===  ===  ===  =====  ======  ======
+
+The results below come from schematic runs, ``make crossed`` on commit
+8668148, one ngspice run at a time. The latch figures are its nominal sample
+without mismatch, and the divider figures its nominal deck. The interpolator,
+divider and demultiplexer are being changed, so their figures hold for the
+circuits of that commit only. A miss is marked with an asterisk, and "stalled"
+means that the run stopped on "time step too small" and gave no figure. The
+script holds VCE to 1.6 V only and does not check that a VCE above 1.4 V has
+its base at low impedance.
+
+========  =================  =============  =========  ===================  ============  ============
+Block     Figure             Limit          slow_cold  fast_hot_low_supply  slow_fast_rc  fast_slow_rc
+========  =================  =============  =========  ===================  ============  ============
+frontend  vic_linearity_pct  at most 2      0.684      1.15                 1.18          0.842
+frontend  pad_cm_drop_mv     at most 50     42.8       52.5 *               44.8          53.3 *
+frontend  vic_tail           at least 0.15  0.122 *    0.413                0.344         0.316
+frontend  track_tau_ps       at most 20     14.7       11.1                 12.6          11.3
+frontend  vce_max            at most 1.6    1.47       1.53                 1.5           1.49
+frontend  vbe_reverse_max    at most 1      0.175      0.334                0.142         0.373
+frontend  lv_max             at most 1.32   0.635      0.892                0.808         0.83
+bias      restart_ns         at most 200    41.2       40.2                 36.8          41.7
+bias      vce_max            at most 1.6    0.871      0.75                 0.864         0.794
+bias      vbe_reverse_max    at most 1      0.011      9.83e-17             0.00633       0.00236
+bias      lv_max             at most 1.32   1.19       1.16                 1.26          1.22
+latch     offset_mv          at most 8      3.79       stalled              1.05          0.674
+latch     lsb_mv             at most 6      4.83       stalled              4.06          5.02
+latch     regen_ps           at most 100    62         stalled              66.3          56.7
+latch     vce_max            at most 1.6    1.28       stalled              1.25          1.11
+latch     vbe_reverse_max    at most 1      0          stalled              0             0
+latch     lv_max             at most 1.32   1.14       stalled              1.2           1.2
+interp    inl_ps             at most 8      12.8 *     0.651                4.51          1.03
+interp    backward_steps     at most 0      12 *       0                    5 *           0
+interp    vce_max            at most 1.6    1.28       1.18                 1.16          1.24
+interp    vbe_reverse_max    at most 1      0          0                    0             0
+interp    lv_max             at most 1.32   1.25       1.33 *               1.34 *        1.38 *
+divider   spacing_error_ps   at most 6      0.227      stalled              0.032         0.488
+divider   lat_delay_min_ps   at least 235   247        stalled              255           247
+divider   lat_delay_max_ps   at most 265    247        stalled              255           247
+divider   lat_crossings_min  at least 2     2          stalled              2             2
+divider   lat_crossings_max  at most 2      2          stalled              2             2
+divider   vce_max            at most 1.6    1.57       stalled              1.56          1.41
+divider   vbe_reverse_max    at most 1      -0.166     stalled              -0.146        0.00671
+divider   lv_max             at most 1.32   0.869      stalled              1.09          0.999
+demux     errors             at most 0      0          0                    0             0
+demux     bits               at least 128   128        128                  128           128
+demux     vce_max            at most 1.6    1.53       1.22                 1.38          1.34
+demux     vbe_reverse_max    at most 1      -0.471     -0.307               -0.422        -0.399
+demux     lv_max             at most 1.32   1.51 *     1.37 *               1.54 *        1.47 *
+========  =================  =============  =========  ===================  ============  ============
+
+Latch and divider at fast_hot_low_supply. Both benches stop on "time step too
+small" and give no figure. The latch stalls in 3 of its 13 transients, each at
+917.5 ps, during the second rising edge of the latch clock (900 to 925 ps),
+where the clock hands the summing nodes to the regenerating pair. In hand runs
+through signoff sim on the same circuits it also stalled at 125 C on the ff
+and bcs sections with only vcc low (2 transients, at 917.5 ps) and with only
+vdd low (1 transient, at 117.5 ps), and ran through at 125 C with both
+supplies high (offset 2.76 mV, LSB 4.23 mV). Under second-order gear a copy of
+the deck with the written header ran all 13 transients at fast_hot_low_supply,
+with an offset of 3.65 mV, an LSB of 4.18 mV and 56.3 ps of regeneration, so
+the trapezoidal rule at the clock edge is the likely cause.
+
+The divider stalls in the clock path 0.78 ns after the start, naming another
+HBT of clk_amp or the interpolator under each setting. Copies of the deck with
+the written header stalled in the same way under gear and with the deck's gmin
+and shunt removed. Through signoff sim it stalled at 125 C on the ff and bcs
+sections with both supplies high (at 0.32 ns), and ran through at -40 C with
+both supplies low (0.093 ps of spacing error). With self-heating turned off
+(``selft=0``) in every HBT of clk_amp, the interpolator, div8 and phase_buf, a
+copy of the deck ran through at fast_hot_low_supply with 0.037 ps of spacing
+error and 254 ps of latch clock delay. The stall therefore follows the kit's
+HBT self-heating at 125 C on the ff and bcs sections. Whether the model or the
+circuit is at fault is not settled, and neither bench was changed. These hand
+runs used the circuits of commit 8668148.
+
+Pad common mode. The drop is 52.5 mV at fast_hot_low_supply and 53.3 mV at
+fast_slow_rc against 50 mV, and 44.8 mV with bcs resistors at slow_fast_rc.
+The likely cause is the rsil termination, which is higher on the wcs section
+and at 125 C, as at slow_hot. This is the open front-end figure above, and an
+rppd termination is still the next attempt.
+
+Interpolator. At slow_fast_rc 5 codes step backwards, with steps from -2.38 to
+7.42 ps and an INL of 4.51 ps. Slow MOS alone, at 27 C and nominal supply,
+brings back the backward steps of the slow corners, so the retiming flops'
+clock gating on slow MOS is the likely cause, as at slow_cold. The largest
+sg13_lv terminal difference is 1.33 to 1.38 V at three of the four corners
+against 1.32 V.
+
+Demultiplexer. The TSPC nodes reach 1.37 to 1.54 V across an sg13_lv device at
+every corner of the run against 1.32 V, as at the locked corners. Every run
+compared 128 bits without error.
+
+The VIC tail at slow_cold (0.122 V against 0.15 V) and the interpolator at
+slow_cold (12.8 ps, 12 backward steps) repeat the locked corner's known
+misses. The bias block, the latch at the two crossed-passive corners and the
+divider at the three corners that ran met every figure.
