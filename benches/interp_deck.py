@@ -8,8 +8,7 @@
 import re
 import sys, os
 OUT = sys.argv[1] if len(sys.argv)>1 else 'benches/interp.spice'
-DEBUG = len(sys.argv)>2
-TH = 1.0e-9      # hold per code
+TH = 1.75e-9     # hold per code, also the ck period
 T0 = 1.0e-9      # first ck edge that holds code 0
 NCODE = 65       # 0..63 then 0
 SKEW = 30e-12    # bit b moves b*SKEW after c0
@@ -17,6 +16,7 @@ EDGE = float(os.environ.get('EDGE','80e-12'))
 CKEDGE = float(os.environ.get('CKEDGE','50e-12'))
 PER = 200e-12
 LEAD = 250e-12  # bits move this long after the previous ck edge
+READ = 1.5e-9    # each code is read from this long after its retiming edge
 
 def parse(path, name):
     ports = None; devs = []
@@ -52,18 +52,6 @@ for inst, ports, conn, devs in [('xai', pa, amp_i, da), ('xaq', pa, amp_q, da), 
 for k in range(4):
     for side in 'pn':
         npn.append((f"xl{k}{side}", 'lc', f'out{side}', f'le{k}'))
-
-def v(n):
-    return '0' if n in ('0', 'vss') else f"v({n})"
-
-pairs = {}
-for name, f in lv:
-    for i in range(4):
-        for j in range(i+1, 4):
-            a, b = sorted((f[i], f[j]))
-            if a == b: continue
-            if v(a) == '0' and v(b) == '0': continue
-            pairs.setdefault((a, b), name)
 
 L = []
 a = L.append
@@ -109,10 +97,11 @@ Xaq    rq_p rq_n aqp  aqn  ibb  vcc vss clk_amp
 a("""*-------------------------------------------------------------------------------
 * code and retiming clock
 *-------------------------------------------------------------------------------""")
-a("* The code counts up once per 1 ns hold, 0 to 63 and back to 0, as from logic")
-a("* clocked on ck: the bits move 250 ps after a rising edge, c0 first and c5")
-a("* 150 ps later, so that an unretimed DAC would pass through far codes on every")
-a("* carry and on the wrap. The next rising edge retimes them.")
+a(f"* The code counts up once per {TH*1e9:g} ns ck period, 0 to 63 and back to 0, as")
+a("* from logic clocked on ck: the bits move 250 ps after a rising edge, c0 first")
+a("* and c5 150 ps later, so that an unretimed DAC would pass through far codes")
+a("* on every carry and on the wrap. The next rising edge retimes them. ck runs")
+a("* faster than clk312, which the logic steps at most once per 16 words.")
 import os
 CODES = [int(x) for x in os.environ.get('CODES','').split(',')] if os.environ.get('CODES') else None
 if CODES:
@@ -136,7 +125,7 @@ if CODES:
                 prev = bit
         a(f"Vc{b}    sc{b}  0    pwl(" + " ".join(pts) + ")")
         a(f"Rc{b}    sc{b}  c{b}   1k")
-a(f"Vck    sck  0    pulse(0 {{vdd}} {ns(T0-TH)} {ns(CKEDGE)} {ns(CKEDGE)} {ns(TH/2-CKEDGE)} {ns(TH)})")
+a(f"Vck    sck  0    pulse(0 {{vdd}} {ns(T0)} {ns(CKEDGE)} {ns(CKEDGE)} {ns(TH/2-CKEDGE)} {ns(TH)})")
 a("Rck    sck  ck   200")
 a("""
 *-------------------------------------------------------------------------------
@@ -170,16 +159,24 @@ let dl1  = v(xi.l1p)-v(xi.l1n)
 let dl2  = v(xi.l2p)-v(xi.l2n)
 let per  = {PER*1e12:.0f}p
 """)
-a("* last rising and falling crossings of each hold")
+a(f"* Each code is read on the first crossings from {READ*1e9:g} ns after its retiming")
+a("* edge, once the flops and the weighting pairs have settled. The code itself")
+a("* moves far less often than here.")
 for i in range(NCODE):
-    td = T0 + (i+1)*TH - 250e-12
+    td = T0 + i*TH + READ
     a(f"meas tran r{i:02d} when dout=0 rise=1 td={ns(td)}")
     a(f"meas tran f{i:02d} when dout=0 fall=1 td={ns(td)}")
-a("let rise = vector(65)*0")
-a("let fall = vector(65)*0")
+a(f"let rise = vector({NCODE})*0")
+a(f"let fall = vector({NCODE})*0")
 for i in range(NCODE):
     a(f"let rise[{i}] = r{i:02d}")
     a(f"let fall[{i}] = f{i:02d}")
+a("")
+a("* read window after each retiming edge")
+a(f"let retime = {T0*1e9:g}n + vector({NCODE})*{TH*1e9:g}n")
+a("let read = (rise - retime)*1e9")
+a("let readstart = vecmin(read)")
+a("let readend = vecmax(read)")
 a("""
 * phase against the I source, steps, INL with the mean removed
 let phase = rise - per*floor(rise/per)
@@ -224,7 +221,6 @@ for x, y in [('tpad','tamp'),('tamp','tsum'),('tsum','tl1'),('tl1','tl2'),('tl2'
     a(f"let d = {y} - {x}")
     a("let lag = lag + d - per*floor(d/per)")
 a("let lag = lag*1e12")
-if DEBUG: a('echo dbg chain $&tpad $&tamp $&tsum $&tl1 $&tl2 $&tout')
 a("let lagsrc = (tpad - per*floor(tpad/per))*1e12")
 a("""
 * output level and edges at code 0 and at mid-quadrant code 8""")
@@ -242,22 +238,15 @@ a("let cm = (hia + loa)/2 - {vcc}") if False else None
 a("meas tran outcm avg v(outp) from=" + ns(T0+TH-400e-12) + " to=" + ns(T0+TH))
 a("let cm = outcm - v(vcc)[0]")
 a("let edge = (edgea + edgeb + abs(edgea - edgeb))/2*1e12")
+nodes = sorted({x for _, c, b, e in npn for x in (c, b, e)} | {x for _, f in lv for x in f} | {'ck'})
+nodes = [x for x in nodes if x != '0']
 a("""
-* device rules over the whole run""")
-a("let vce = 0")
-a("let vbr = 0")
-for name, c, b, e in npn:
-    a(f"let x = vecmax({v(c)}-{v(e)})")
-    a("let vce = (vce + x + abs(vce - x))/2")
-    if DEBUG: a(f"echo dbg vce {name} $&x")
-    a(f"let x = vecmax({v(e)}-{v(b)})")
-    a("let vbr = (vbr + x + abs(vbr - x))/2")
-    if DEBUG: a(f"echo dbg vbr {name} $&x")
-a("let lv = 0")
-for (p, q), name in sorted(pairs.items()):
-    a(f"let x = vecmax(abs({v(p)}-{v(q)}))")
-    a("let lv = (lv + x + abs(lv - x))/2")
-    if DEBUG: a(f"echo dbg lv {name} {p} {q} $&x")
+* Every device node goes to the waveform file, from which model.stress finds
+* the device maxima and the flops' settling after the run.""")
+a("set wr_singlescale")
+a("set wr_vecnames")
+a("set numdgt=7")
+a("wrdata interp_waves.txt " + " ".join(f"v({x})" for x in nodes))
 a("""
 echo "inl_ps = $&inl"
 echo "backward_steps = $&backward"
@@ -274,9 +263,8 @@ echo "phase_c40_ps = $&p40"
 echo "phase_c56_ps = $&p56"
 echo "delay_pad_ps = $&lag"
 echo "pad_lag_ps = $&lagsrc"
-echo "vce_max = $&vce"
-echo "vbe_reverse_max = $&vbr"
-echo "lv_max = $&lv"
+echo "read_start_ns = $&readstart"
+echo "read_end_ns = $&readend"
 * per-code table for the datasheet
 let rise_ps = rise*1e12
 let phase_ps = phase*1e12
@@ -285,4 +273,3 @@ print rise_ps phase_ps duty_pct > interp_codes.txt
 .endc
 .end""")
 open(OUT, 'w').write("\n".join(x for x in L if x is not None) + "\n")
-print(len(npn), len(lv), len(pairs))

@@ -194,3 +194,47 @@ def energy_per_bit_pj(time, supplies: dict, bit_rate, start, stop) -> float:
     if power <= 0:
         raise MeasureError(f"supplies deliver {power:.4g} W, check the sign of the currents")
     return 1e12 * power / bit_rate
+
+
+# ------------------------------------------------------------------------------
+# retiming flops
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Settling:
+    """Latest settling of a flop output after a rising clock edge."""
+
+    delay: float
+    output: str
+    edge: float
+
+
+def flop_settling(time, clock, clock_level, outputs: dict, low, high) -> Settling:
+    """Last crossing of low or high by any output after each rising clock edge, worst over edges.
+
+    An output is counted from every rising clock edge until the next one. The
+    last edge has no window, because the record may end inside it.
+    """
+    time = as_samples(time, "time")
+    if not outputs:
+        raise MeasureError("no flop outputs given")
+    if not low < high:
+        raise MeasureError(f"levels {low} and {high} are not in order")
+
+    edges = crossings(time, as_samples(clock, "clock"), clock_level, "rising")
+    if edges.size < 2:
+        raise MeasureError(f"clock has {edges.size} rising edges, at least 2 are needed")
+
+    worst = None
+    for name, values in outputs.items():
+        values = as_samples(values, name)
+        moves = np.sort(np.concatenate([crossings(time, values, level, edge)
+                                        for level in (low, high) for edge in ("rising", "falling")]))
+        for start, stop in zip(edges[:-1], edges[1:]):
+            inside = moves[(moves > start) & (moves < stop)]
+            if inside.size and (worst is None or inside[-1] - start > worst.delay):
+                worst = Settling(float(inside[-1] - start), name, float(start))
+
+    if worst is None:
+        raise MeasureError("no flop output moves after a clock edge")
+    return worst

@@ -89,7 +89,7 @@ a("""* The logic runs about 0.1 V below vdd with its n-wells on that rail, so th
 * every device.""")
 dev("Xrdl", ["vdd", "vdl", "vss", ""], "rppd", "w=2u l=1.7u", "250 ohm")
 dev("Xmdl", ["vdl", "ib", "vss", "vss"], N, "w=2u l=0.5u m=8", "400 uA, 0.1 V drop")
-dev("Xcdl", ["vdl", "vss", "", ""], "cap_cmim", "w=20u l=20u", "supplies the switching charge")
+dev("Xcdl", ["vdl", "vss", "", ""], "cap_cmim", "w=28u l=28u", "supplies the switching charge, 60 mV droop on the wrap")
 a("")
 rule("input buffers and code fold")
 a("""* Every input drives gates only. The fine bits are folded with c4 and the I sign
@@ -97,8 +97,8 @@ a("""* Every input drives gates only. The fine bits are folded with c4 and the I
 * fine code unchanged. A fold is an inverter supplied from c4n and c4p, which
 * passes the bit while c4 is low, and a pass gate for its complement while c4
 * is high.""")
-inv("c4n", "c4n", "c4", note="minimum logic throughout")
-inv("c4p", "c4p", "c4n")
+inv("c4n", "c4n", "c4", ("w=1u l=0.13u", "w=2u l=0.13u"), "supplies five fold inverters")
+inv("c4p", "c4p", "c4n", ("w=1u l=0.13u", "w=2u l=0.13u"))
 for bit, out in [("c0", "x0"), ("c1", "x1"), ("c2", "x2"), ("c3", "x3"), ("c5", "x5")]:
     cn = bit + "n"
     inv(cn, cn, bit)
@@ -124,39 +124,54 @@ gnor("d4", "x3", "x3n", "x2n")
 gnand("d6", "x3", "x3n", "x2n")
 a("")
 rule("retiming")
-a("""* Static pass-gate flops on the rising edge of ck, both outputs driving DAC
-* gates directly, so that every gate of a code step moves on the same edge.
+a("""* Static pass-gate flops on the rising edge of ck. Each slave takes both
+* master outputs into a weakly cross-coupled pair, and each side drives its own
+* output inverter, so that q and qb switch together and no strong feedback
+* fights the master when the slave opens.
 * While en is low (clock path off, and through the supplies' ramp) the master
 * and the slave are both open and the code flows through, so that the DAC holds
 * the code on its inputs from power-up, no latch rests at its balance point,
-* and the first ck edge after en rises changes nothing. With en high both
-* latches take ck.""")
-inv("ck1", "cki", "ck", big, "one inverter's load on ck, as before the gating")
-inv("ck2", "ckt", "cki", big)
-inv("en", "enb", "en")
-dev("Xgmp1", ["mb", "ckt", "vdl", "vdl"], P, big[0], "master clock: nand of ckt and en, to the masters of 9 flops")
-dev("Xgmp2", ["mb", "en", "vdl", "vdl"], P, big[0])
-dev("Xgmn1", ["mb", "ckt", "mx", "vss"], N, "w=4u l=0.13u", "series pair at twice the width")
-dev("Xgmn2", ["mx", "en", "vss", "vss"], N, "w=4u l=0.13u")
-inv("md", "md", "mb", big)
-dev("Xgsp1", ["sx", "ckt", "vdl", "vdl"], P, "w=8u l=0.13u", "slave clock: nor of ckt and enb, series pair at twice the width")
-dev("Xgsp2", ["sb", "enb", "sx", "vdl"], P, "w=8u l=0.13u")
-dev("Xgsn1", ["sb", "ckt", "vss", "vss"], N, big[0])
-dev("Xgsn2", ["sb", "enb", "vss", "vss"], N, big[0])
-inv("sd", "sd", "sb", big)
+* and the first ck edge after en rises changes nothing. The gating is merged
+* into the one gate that ck meets, so that the slave opens one gate after ck.""")
+inv("en", "enb", "en", ("w=1u l=0.13u", "w=2u l=0.13u"), "holds enb against the coupling of the slave clock")
+inv("enl", "enl", "enb", ("w=1u l=0.13u", "w=2u l=0.13u"))
 a("")
+a("* master clock, mb = nand(ck, en)")
+dev("Xgmp1", ["mb", "ck", "vdl", "vdl"], P, "w=2u l=0.13u", "drives the master gates of 9 flops")
+dev("Xgmp2", ["mb", "enl", "vdl", "vdl"], P, "w=2u l=0.13u", "en at the vdl level, as mb dips below vss")
+dev("Xgmn1", ["mb", "ck", "mx", "vss"], N, "w=3u l=0.13u", "series pair, ck nearest the output")
+dev("Xgmn2", ["mx", "enl", "vss", "vss"], N, "w=3u l=0.13u", "static input at the rail, so mx swings least")
+inv("md", "md", "mb", big)
+a("")
+a("* slave clock, sb = nor(ck, enb)")
+dev("Xgsp2", ["sx", "enb", "vdl", "vdl"], P, "w=6u l=0.13u", "static input at the rail, so enb sees little of sb")
+dev("Xgsp1", ["sb", "ck", "sx", "vdl"], P, "w=6u l=0.13u", "series pair at three times the width")
+dev("Xgsn1", ["sb", "ck", "vss", "vss"], N, "w=4u l=0.13u", "opens the slave one gate after ck")
+dev("Xgsn2", ["sb", "enb", "vss", "vss"], N, "w=1u l=0.13u")
+inv("sd", "sd", "sb", ("w=3u l=0.13u", "w=6u l=0.13u"))
+a("")
+mid = ("w=1u l=0.13u", "w=2u l=0.13u")
+keep = ("w=0.3u l=0.5u", "w=0.3u l=0.5u")
+wide = ("w=3u l=0.13u", "w=6u l=0.13u")
+slave = ("w=0.6u l=0.13u", "w=1.2u l=0.13u")
 flops = [("d0", "s0b", "s0"), ("x1", "s1", "s1b"), ("d2", "s2b", "s2"), ("d4", "r1b", "r1"),
          ("x3", "r2", "r2b"), ("d6", "r3b", "r3"), ("c4p", "q0", "q0b"), ("x5", "si", "sib"), ("c5n", "sqb", "sq")]
 for d, q, qb in flops:
     f = "f" + qb
+    first = d == "d0"
+    heavy = q.startswith(("r", "si", "sq"))
+    a(f"* {d} to {q} and {qb}")
     tg(f + "a", f + "m", d, "mb", "md")
-    inv(f + "a", f + "n", f + "m")
-    inv(f + "b", f + "f", f + "n")
+    inv(f + "a", f + "n", f + "m", big if heavy else mid, "drives a slave pass gate" if first else "")
+    inv(f + "b", f + "f", f + "n", big if heavy else mid)
     tg(f + "b", f + "m", f + "f", "md", "mb")
-    tg(f + "c", f + "s", f + "n", "sd", "sb")
-    inv(f + "c", q, f + "s", big, "drives up to 16 um of switch gate" if d == "d0" else "")
-    inv(f + "d", qb, q, big)
-    tg(f + "d", f + "s", qb, "sb", "sd")
+    tg(f + "c", f + "s", f + "n", "sd", "sb", mid if heavy else slave,
+       "slave pass gates, twice the master's" if first else "")
+    tg(f + "d", f + "t", f + "f", "sd", "sb", mid if heavy else slave)
+    inv(f + "e", f + "t", f + "s", keep, "long keeper, overridden by the master" if first else "")
+    inv(f + "f", f + "s", f + "t", keep)
+    inv(f + "c", q, f + "s", wide if heavy else big, "drives 8 um of switch gate" if first else "")
+    inv(f + "d", qb, f + "t", wide if heavy else big)
     a("")
 rule("weight DAC")
 a("""* Sixteen 50 uA units. Row node n(r) goes to the Q bus when the row code is at

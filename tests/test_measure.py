@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from model.measure import (MeasureError, correlate_pattern, count_errors, decision_margins_mv,
-                           energy_per_bit_pj, eye_height_mv, mean_currents_ma, opening_error_pct,
-                           sample_word_bus, window_mean)
+                           energy_per_bit_pj, eye_height_mv, flop_settling, mean_currents_ma,
+                           opening_error_pct, sample_word_bus, window_mean)
 from model.prbs import prbs7_period
 
 VDD = 1.2
@@ -318,3 +318,77 @@ def test_energy_rejects_ngspice_sign_and_bad_input():
         energy_per_bit_pj(TIME, {"vcc": (2.5, drawn)}, 0, 1e-9, 9e-9)
     with pytest.raises((MeasureError, ValueError)):
         energy_per_bit_pj(TIME, {"vcc": (2.5, drawn[:-1])}, 10e9, 1e-9, 9e-9)
+
+
+# ------------------------------------------------------------------------------
+# retiming flops
+# ------------------------------------------------------------------------------
+
+FLOP_STEP = 1e-12
+FLOP_TIME = np.arange(0, 4.5e-9, FLOP_STEP)
+
+
+def flop_clock(period=1e-9, first=0.5e-9, edge=20e-12):
+    """Square clock from 0 to 1 V, rising edges at first + k * period."""
+    phase = np.where(FLOP_TIME < first, -1.0, (FLOP_TIME - first) % period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return np.where(phase < 0, 0.0, rising - falling)
+
+
+def ramp(start, rise=100e-12, low=0.0, high=1.0):
+    """Step from low to high, linear over rise from start."""
+    return low + (high - low) * np.clip((FLOP_TIME - start) / rise, 0, 1)
+
+
+# The clock crosses 0.5 V 10 ps after each phase start, so edges sit at 0.51, 1.51, 2.51 and 3.51 ns.
+EDGE_1 = 1.51e-9
+
+
+def test_settling_is_the_last_level_crossing_after_the_edge():
+    # rises from 1.8 ns over 100 ps, so it crosses 0.9 V at 1.89 ns, 0.38 ns after the edge at 1.51 ns
+    late = ramp(1.8e-9)
+    early = ramp(2.7e-9, low=1.0, high=0.0)
+    result = flop_settling(FLOP_TIME, flop_clock(), 0.5, {"late": late, "early": early}, 0.1, 0.9)
+    assert result.output == "late"
+    assert result.delay == pytest.approx(0.38e-9, abs=2e-12)
+    assert result.edge == pytest.approx(EDGE_1, abs=2e-12)
+
+
+def test_worst_output_is_found_in_either_order():
+    slow = ramp(1.8e-9)
+    fast = ramp(2.6e-9, low=1.0, high=0.0)
+    for outputs in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        result = flop_settling(FLOP_TIME, flop_clock(), 0.5, outputs, 0.1, 0.9)
+        assert result.output == "slow"
+        assert result.delay == pytest.approx(0.38e-9, abs=2e-12)
+
+
+def test_settling_counts_from_the_rising_edge_not_the_falling_one():
+    # moves 100 ps after the falling edge at 2.01 ns, which is 0.6 ns after the rising edge at 1.51 ns
+    after_fall = ramp(2.1e-9, rise=20e-12)
+    result = flop_settling(FLOP_TIME, flop_clock(), 0.5, {"q": after_fall}, 0.1, 0.9)
+    assert result.delay == pytest.approx(0.608e-9, abs=2e-12)
+
+
+def test_a_late_return_to_the_middle_counts():
+    # settles at 1.6 ns, sags to 0.6 V at 2.1 ns and comes back through 0.9 V at 2.275 ns
+    sagging = ramp(1.55e-9, rise=50e-12) - ramp(2.0e-9, rise=100e-12, high=0.4) + ramp(2.2e-9, rise=100e-12,
+                                                                                         high=0.4)
+    result = flop_settling(FLOP_TIME, flop_clock(), 0.5, {"q": sagging}, 0.1, 0.9)
+    assert result.delay == pytest.approx(2.275e-9 - EDGE_1, abs=2e-12)
+
+
+def test_settling_rejects_broken_input():
+    clock = flop_clock()
+    good = ramp(1.8e-9)
+    with pytest.raises(MeasureError):
+        flop_settling(FLOP_TIME, clock, 0.5, {}, 0.1, 0.9)
+    with pytest.raises(MeasureError):
+        flop_settling(FLOP_TIME, clock, 0.5, {"q": good}, 0.9, 0.1)
+    with pytest.raises(MeasureError):
+        flop_settling(FLOP_TIME, np.zeros_like(FLOP_TIME), 0.5, {"q": good}, 0.1, 0.9)
+    with pytest.raises(MeasureError):
+        flop_settling(FLOP_TIME, clock, 0.5, {"q": np.where(FLOP_TIME > 3e-9, np.nan, good)}, 0.1, 0.9)
+    with pytest.raises(MeasureError):
+        flop_settling(FLOP_TIME, clock, 0.5, {"q": np.zeros_like(FLOP_TIME)}, 0.1, 0.9)
