@@ -89,7 +89,7 @@ a("""* The logic runs about 0.1 V below vdd with its n-wells on that rail, so th
 * every device.""")
 dev("Xrdl", ["vdd", "vdl", "vss", ""], "rppd", "w=2u l=1.7u", "250 ohm")
 dev("Xmdl", ["vdl", "ib", "vss", "vss"], N, "w=2u l=0.5u m=8", "400 uA, 0.1 V drop")
-dev("Xcdl", ["vdl", "vss", "", ""], "cap_cmim", "w=28u l=28u", "supplies the switching charge, 60 mV droop on the wrap")
+dev("Xcdl", ["vdl", "vss", "", ""], "cap_cmim", "w=28u l=28u", "supplies the switching charge of a wrap")
 a("")
 rule("input buffers and code fold")
 a("""* Every input drives gates only. The fine bits are folded with c4 and the I sign
@@ -101,7 +101,7 @@ inv("c4n", "c4n", "c4", ("w=1u l=0.13u", "w=2u l=0.13u"), "supplies five fold in
 inv("c4p", "c4p", "c4n", ("w=1u l=0.13u", "w=2u l=0.13u"))
 for bit, out in [("c0", "x0"), ("c1", "x1"), ("c2", "x2"), ("c3", "x3"), ("c5", "x5")]:
     cn = bit + "n"
-    inv(cn, cn, bit)
+    inv(cn, cn, bit, ("w=1u l=0.13u", "w=2u l=0.13u"), "holds its output near vss against the master's kick" if bit == "c0" else "")
     dev("Xip" + out, [out, cn, "c4n", "vdl"], P, lp)
     dev("Xin" + out, [out, cn, "c4p", "vss"], N, ln)
     tg(out, out, cn, "c4p", "c4n", note="pass gates small for low feedthrough" if out == "x0" else "")
@@ -132,7 +132,10 @@ a("""* Static pass-gate flops on the rising edge of ck. Each slave takes both
 * and the slave are both open and the code flows through, so that the DAC holds
 * the code on its inputs from power-up, no latch rests at its balance point,
 * and the first ck edge after en rises changes nothing. The gating is merged
-* into the one gate that ck meets, so that the slave opens one gate after ck.""")
+* into the one gate that ck meets, so that the slave opens one gate after ck.
+* mb and sb fall together on the rising edge, so both latches are open for a
+* few tens of ps, and the code inputs must stay still for 0.1 ns after ck
+* rises.""")
 inv("en", "enb", "en", ("w=1u l=0.13u", "w=2u l=0.13u"), "holds enb against the coupling of the slave clock")
 inv("enl", "enl", "enb", ("w=1u l=0.13u", "w=2u l=0.13u"))
 a("")
@@ -162,7 +165,8 @@ for d, q, qb in flops:
     heavy = q.startswith(("r", "si", "sq"))
     a(f"* {d} to {q} and {qb}")
     tg(f + "a", f + "m", d, "mb", "md")
-    inv(f + "a", f + "n", f + "m", big if heavy else mid, "drives a slave pass gate" if first else "")
+    note = {"d0": "drives a slave pass gate", "d4": "twice as wide for 16 um of switch gate"}
+    inv(f + "a", f + "n", f + "m", big if heavy else mid, note.get(d, ""))
     inv(f + "b", f + "f", f + "n", big if heavy else mid)
     tg(f + "b", f + "m", f + "f", "md", "mb")
     tg(f + "c", f + "s", f + "n", "sd", "sb", mid if heavy else slave,
@@ -170,7 +174,8 @@ for d, q, qb in flops:
     tg(f + "d", f + "t", f + "f", "sd", "sb", mid if heavy else slave)
     inv(f + "e", f + "t", f + "s", keep, "long keeper, overridden by the master" if first else "")
     inv(f + "f", f + "s", f + "t", keep)
-    inv(f + "c", q, f + "s", wide if heavy else big, "drives 8 um of switch gate" if first else "")
+    note = {"d0": "8 um of switch gate", "d4": "16 um of switch gate"}
+    inv(f + "c", q, f + "s", wide if heavy else big, note.get(d, ""))
     inv(f + "d", qb, f + "t", wide if heavy else big)
     a("")
 rule("weight DAC")
