@@ -241,8 +241,8 @@ a("let edge = (edgea + edgeb + abs(edgea - edgeb))/2*1e12")
 nodes = sorted({x for _, c, b, e in npn for x in (c, b, e)} | {x for _, f in lv for x in f} | {'ck'})
 nodes = [x for x in nodes if x != '0']
 a("""
-* Every device node goes to the waveform file, from which model.stress finds
-* the device maxima and the flops' settling after the run.""")
+* Every device node goes to the waveform file. After the run interp_post.py
+* finds the device maxima there with model.stress, and the flops' settling.""")
 a("set wr_singlescale")
 a("set wr_vecnames")
 a("set numdgt=7")

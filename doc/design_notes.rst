@@ -207,16 +207,67 @@ sampling run, run by hand on the circuit of commit 1b6bc5a under reltol 1e-3,
 a stall came 0.4 ns after that first edge. The flops now flow through while
 en_clk is low, both latches open, so that the DAC holds the code on its inputs
 from power-up and across idle, and the first edge changes nothing. This did
-not remove the lane bench's stalls (see Lane bench), and it costs accuracy at
-the slow corners: the gating puts four gates between ck and the pass gates,
-where two inverters stood, and in CI's sign-off run on commit 3f9a365 the
-interpolator's INL was 8.73 ps at slow_hot and 12.8 ps at slow_cold, with 10
-and 12 backward steps, against 3.06 and 7.25 ps and 0 and 8 steps without the
-gating (sign-off run on commit 74750a8); at tt and fast_cold it was 1.23 and
-1.41 ps, with no backward step. Gating at the old depth of two gates, run by
-hand through signoff, gave 4.59 and 8.0007 ps with 3 and 11 backward steps,
-still short at slow_cold. The row stays pending; a flop clock with the depth
-and edge of the old inverters is the next attempt.
+not remove the lane bench's stalls (see Lane bench). The first form of the
+gating made the flops too slow at the slow corners, as the next note records.
+
+Code flop settling. In CI's sign-off run on commit 3f9a365 the interpolator's
+INL was 8.73 ps at slow_hot and 12.8 ps at slow_cold, with 10 and 12 backward
+steps, against 3.06 and 7.25 ps and 0 and 8 steps before the gating (sign-off
+run on commit 74750a8). Held codes stepped 2.6 to 3.6 ps and were monotonic,
+but the flops settled 0.86 to 0.95 ns after ck while the bench read each code
+0.75 to 0.95 ns after its retiming edge. The old circuit, run by hand with the
+bench's deck at slow_cold over 13 codes on commit e034057, shows two causes.
+The slave clock passed four gates (two inverters, the gate with en and one
+more inverter) and reached its switching point 330 ps after ck. Each slave
+was held by its own 2u/4u output inverter through a pass gate, which the
+minimum master inverter had to overpower while the slave clock was still
+half switched, so a slave node could sit near mid-rail. The gating is now
+merged into the one gate that ck meets (a NAND with en for the master, a NOR
+with its complement for the slave), and the slave is a weakly cross-coupled
+pair (w=0.3u l=0.5u) that takes both master outputs, each side driving its
+own output inverter. The five flops that drive 16 um of switch gate have
+wider master inverters and slave pass gates. Buffering ck through an inverter
+ahead of the gating, as before, was tried by hand in the same way: the slave
+pass gates opened fully only 240 ps after ck and the flops settled at
+0.79 ns, against 45 ps and 0.53 ns with ck on the gates. ck therefore drives
+15 um of gate where it drove 6 um. The bench holds each code for 1.75 ns,
+with ck at that period (faster than clk312), and reads it from 1.5 ns after
+its retiming edge. The code moves at most once per 16 words, so that read is
+legitimate once the flops settle within 0.7 ns. The interp bench prints the
+last crossing of 10 % or 90 % of the logic supply by any flop output after a
+rising ck edge (flop_settle_ns) and the read window (read_start_ns,
+read_end_ns).
+
+The table below gives the interp bench's figures on the schematic, from
+``signoff sim signoff/drole.toml interp --corner tt,slow_hot,slow_cold,fast_cold -j 2``
+on commit d913233. Every corner read its codes 1.50 to 1.70 ns after the
+retiming edge.
+
+==========  ========  ==============  ==============  ==========
+Corner      INL (ps)  Backward steps  Flop settling   lv_max (V)
+==========  ========  ==============  ==============  ==========
+tt          1.05      0               0.30 ns         1.223
+slow_hot    0.92      0               0.42 ns         1.164
+slow_cold   1.54      0               0.46 ns         1.196
+fast_cold   1.46      0               0.22 ns         1.284
+==========  ========  ==============  ==============  ==========
+
+Interpolator device voltages. CI's sign-off run on commit 3f9a365 printed an
+sg13_lv terminal difference of 1.36 V at tt and 1.45 V at fast_cold in the
+interp bench, against 1.32 V. A hand run of the old circuit at fast_cold with
+a listing per device named the enable inverter's pmos: its gate sat on en at
+vdd while its output enb, a minimum inverter's output, was pulled to -0.19 V
+through the gate of the 8 um series pmos of the slave clock's NOR, which sat
+on the side of the stack that swings with sb. The next worst was the master
+clock's NAND, whose pmos took en at vdd while mb dipped to -0.06 V. Every
+static input of a series stack now sits on the rail side, the enable inverter
+is 1u/2u, the NAND takes en through a second inverter at the logic supply
+(enl), and the input inverters are 1u/2u, which holds their outputs near vss
+when the master pass gates switch. The bench takes its device maxima from
+model.stress over every device node of the deck rather than from pairs it
+lists itself. The largest difference is now 1.284 V at fast_cold, across the
+pmos of the c5 input inverter (c5 at vdd over its output 24 mV below vss), in
+the run of the table above.
 
 Divider bench stop. Run through signoff at tt on commit 1b6bc5a, all 21
 divider decks, nominal and mismatch, ended on "time step too small" at their
