@@ -236,7 +236,12 @@ its retiming edge. The code moves at most once per 16 words, so that read is
 legitimate once the flops settle within 0.7 ns. The interp bench prints the
 last crossing of 10 % or 90 % of the logic supply by any flop output after a
 rising ck edge (flop_settle_ns) and the read window (read_start_ns,
-read_end_ns).
+read_end_ns). The code inputs still need about 1 ns through the fold, the
+decode and the masters at slow_cold, so they must settle 1.35 ns before ck
+rises, as the bench gives its slowest bit. That leaves the logic 1.85 ns of
+the 3.2 ns clk312 period to launch them. With en_clk low the same path carried a code to the switch gates in
+1.35 ns, in a hand run of commit d913233 at slow_cold, so the flow-through
+still holds the DAC at the code on its inputs.
 
 The table below gives the interp bench's figures on the schematic, from
 ``signoff sim signoff/drole.toml interp --corner tt,slow_hot,slow_cold,fast_cold -j 2``

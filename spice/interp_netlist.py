@@ -135,7 +135,9 @@ a("""* Static pass-gate flops on the rising edge of ck. Each slave takes both
 * into the one gate that ck meets, so that the slave opens one gate after ck.
 * mb and sb fall together on the rising edge, so both latches are open for a
 * few tens of ps, and the code inputs must stay still for 0.1 ns after ck
-* rises.""")
+* rises. Through the fold and the decode they need about 1 ns to reach the
+* masters at slow_cold, so they must settle 1.35 ns before ck rises, as the
+* interp bench drives its slowest bit.""")
 inv("en", "enb", "en", ("w=1u l=0.13u", "w=2u l=0.13u"), "holds enb against the coupling of the slave clock")
 inv("enl", "enl", "enb", ("w=1u l=0.13u", "w=2u l=0.13u"))
 a("")
