@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------
 # interp_deck.py  writes the interpolator bench deck
 # ------------------------------------------------------------------------------
-# The deck unrolls one measurement per code and names every device node, read from
-# the block netlists, so it is generated. Run from the project root:
+# The deck unrolls one measurement per code and names every device node, read
+# from the block netlists, so it is generated. Run from the project root:
 # python3 benches/interp_deck.py
 import re
 import sys, os
