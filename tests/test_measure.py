@@ -364,6 +364,17 @@ def test_worst_output_is_found_in_either_order():
         assert result.delay == pytest.approx(0.38e-9, abs=2e-12)
 
 
+def test_worst_edge_is_found_in_either_order():
+    # the same two moves with the slow one after the later edge at 2.51 ns
+    slow = ramp(2.8e-9)
+    fast = ramp(1.6e-9, low=1.0, high=0.0)
+    for outputs in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        result = flop_settling(FLOP_TIME, flop_clock(), 0.5, outputs, 0.1, 0.9)
+        assert result.output == "slow"
+        assert result.delay == pytest.approx(0.38e-9, abs=2e-12)
+        assert result.edge == pytest.approx(EDGE_1 + 1e-9, abs=2e-12)
+
+
 def test_settling_counts_from_the_rising_edge_not_the_falling_one():
     # moves 100 ps after the falling edge at 2.01 ns, which is 0.6 ns after the rising edge at 1.51 ns
     after_fall = ramp(2.1e-9, rise=20e-12)
