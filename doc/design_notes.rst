@@ -245,8 +245,8 @@ still holds the DAC at the code on its inputs.
 
 The table below gives the interp bench's figures on the schematic, from
 ``signoff sim signoff/drole.toml interp --corner tt,slow_hot,slow_cold,fast_cold -j 2``
-on commit d913233. Every corner read its codes 1.50 to 1.70 ns after the
-retiming edge.
+on commit d913233, and again on commit 9824e5f with the same figures. Every
+corner read its codes 1.50 to 1.70 ns after the retiming edge.
 
 ==========  ========  ==============  ==============  ==========
 Corner      INL (ps)  Backward steps  Flop settling   lv_max (V)
