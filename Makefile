@@ -48,7 +48,7 @@ noclock: venv
 	mkdir -p build/noclock
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/noclock/
 	cd build/noclock && PDK=ihp-sg13g2 ngspice -b ../../benches/noclock.spice > noclock.log 2>&1
-	grep -E "^(clock_offset_mv|div8_mhz|clk312_equivalent_mhz) =|holds still" build/noclock/noclock.log
+	grep -E "^(clock_offset_mv|div8_mhz) =|holds still" build/noclock/noclock.log
 	$(PYTHON) -m model.stress benches/noclock.spice build/noclock/noclock.raw
 
 # ------------------------------------------------------------------------------

@@ -81,8 +81,7 @@ if swing > 0.2
   meas tran first when v(ph0)=v(ph4) rise=1 from=3n
   meas tran fifth when v(ph0)=v(ph4) rise=5 from=3n
   let div8_mhz = 4e-6/(fifth - first)
-  let clk312_equivalent_mhz = div8_mhz/4
-  print div8_mhz clk312_equivalent_mhz
+  print div8_mhz
 else
   echo "div8 holds still: ph0 moves less than 0.2 V from 3 to 8 ns"
 end
