@@ -244,25 +244,10 @@ Lane bench
 Operating point. The whole lane has no DC operating point at full supply: the
 self-heating HBTs give NaN, the divider ring has no unique state and the bias
 loop has two. The lane bench ramps vcc, then vdd, raises the clock path's
-enable at 3 ns, and starts the far end after 53 ns at tt (58, 63 and 103 ns
-at fast_cold, slow_cold and slow_hot).
-
-Time step. The lane stalled on "time step too small" under the trapezoidal
-rule with its default truncation error; at tt, in the sampling run under gear
-at 15.7 ns, in the lane run under the trapezoidal rule with a truncation error
-of 1 at 14.7 ns, and in the lane run under second-order gear with reltol 1e-3
-at 69 ns. A Newton iteration limit of 100 moved neither of two sampling-run
-stalls that it was tried on. Under reltol 1e-4 the tt lane run of CI's
-sign-off run on commit 74750a8 took about 77 CPU minutes, far beyond the CPU
-budget. In hand runs of the tt lane deck (schematic, codes of that run),
-reltol 1e-3 took half the time points of 1e-4 from 50 to 54 ns, and most of
-the time went into the far end: from 50 to 52 ns, with the lane quiet and only
-the transmitters and channels switching, the whole deck still took a time
-point every 1.1 ps, and the transmitters and channels alone took nearly as
-many; breakpoint-free tanh edges in place of the PWL corners cut that count
-by only 3 %. The sampling run now runs second-order gear with reltol 1e-3 and
-the lane run with reltol 5e-4, each with a 100 ps step ceiling, and a stall
-fails the bench.
+enable at 3 ns, and lets the bias block start. The far end's clock reaches the
+pads as that power-up ends, at 53 ns at tt (58, 63 and 103 ns at fast_cold,
+slow_cold and slow_hot), because its transmitters start one line delay
+earlier. The data follows 1.2 ns after the clock.
 
 Far-end start. The bench transmitters first rested at their low level and
 then started the clock and the data. The clock's mean stepped by 400 mV, and
@@ -270,31 +255,111 @@ the channel's slow skin-effect tail left -25 to -40 mV of that step at the
 clock pads 2 to 4 ns later, against a 200 mVppd clock. In the tt sampling run
 that duty error spaced the sampling instants 75 and 125 ps apart in turn. The
 transmitters now rest at differential zero, as a far end in electrical idle
-does, until their first edge.
+does. The clock starts from rest under a tanh envelope 50 ps wide, and through
+the channel alone its pads settle within 2 mV of zero mean about 0.5 ns after
+it arrives (hand run of the transmitter and channels), so the data waits 1 ns
+at rest after the clock's onset.
+
+Data held off zero in the power-up. The sampling runs at fast_cold and
+slow_hot stopped on "time step too small" at 16.7 and 37.4 ns. Slice 0's latch
+sat with a balanced clock while the data pad was held at the ramp's low level,
+and the rising bias pushed the held state to its tipping point. The data now
+rests at differential zero until the clock pads have settled, in both runs.
+On commit c2a0437 the fast_cold sampling run then ran through under reltol
+1e-3, and the slow_hot one stalled later (see Stalls).
+
+Time points. Under reltol 1e-4 the tt lane run of CI's sign-off run on commit
+74750a8 took about 77 CPU minutes. Once the far end runs, the lane takes about
+110 CPU s per simulated ns, and the transmitters and channels alone take
+nearly as many time points as the whole deck. Every PWL corner of the far end
+is a breakpoint at which ngspice restarts its step near 0.5 ps. The far-end
+clocks are now B-sources, 0.5 + 0.5 e(t) tanh(3 sin(2 pi 5e9 t)) / tanh(3),
+with 23.6 ps edges from 10 to 90 %, and the data and the sampling run's ramp
+are tanh steps and rounded corners, so no breakpoint falls in the far end's
+run. The data's tanh edges have the linear edges' 10 to 90 % time, and leave
+1.5e-4 of a step half a UI away.
+
+Compared span. A fixed warm-up after the clock could read words that held
+bits sampled before the divider ran. Bits are now compared from the first word
+whose oldest bit was sampled after the clock ran. The bench measures the
+clock's arrival at the pads (half its final amplitude), takes the clock as
+running 1 ns and one UI later or from the first latch decision after which
+they come one a UI, whichever is later, and places every received bit on its
+latch decision by the PRBS7 phase of both streams. The run stops 20.2 ns after
+the expected settling of the clock pads, which leaves four compared words
+whatever the word phase. The divider locks in any phase, so the code choice
+works on the set of sampling instants and the comparison finds its offset by
+correlation.
 
 Word clock during the ramp. The slow_cold lane run of CI's sign-off run on
 commit 74750a8 ended, but the bench read the word bus at every clk312 edge
 from time zero, and the divide-by-four gave an edge at 1.9 ns while vdd was
 still ramping and q0 sat at 0.56 V; the measurement rightly refused the level
-and the bench gave no figures. The bench now reads only words after the
-warm-up. Read again from that run's waveforms with the mended code, slow_cold
+and the bench gave no figures. The bench now reads only words once the clock
+ran. Read again from that run's waveforms with the mended code, slow_cold
 gave 14 errors in 160 bits with a 67 mV eye at the latch inputs and
 33.4 pJ/bit.
 
-Stalls, still open. Runs still stall with the step cut to 1e-22 s, at points
-that move with the settings, each naming another device. The slow_hot sampling
-run stalled at 37.4 ns in the power-up, with the bias still settling and no
-clock running, under gear with reltol 1e-3 and 1e-4, without the node shunt,
-with a gmin of 1 pS and with a kick into two divider latches, all with a
-100 ps ceiling, and under the trapezoidal rule at 35 ns; with a 50 ps ceiling
-it ran through. The tt lane run stalled at 55.68 ns, 0.6 ns after the clock
-reached the pads, under reltol 1e-3 with either ceiling, with an offset
-current in the divider and with the line's breakpoint threshold at 1e9;
-reltol 2e-3 stalled at 54.65 ns and trtol 5 at 56.58 ns, while reltol 5e-4
-and chgtol 1e-15 ran through 57 ns. The cause is not found. In CI's sign-off run
-on commit 3f9a365 the bench reran a stalled deck under other settings: the
-sampling runs stalled at fast_cold and slow_hot and the lane runs at tt and
-slow_hot, at the same instants as by hand, and every rerun ran through, with 0
-errors at each corner. signoff takes no figure from a command whose output
-records a stall, so it took none from those three corners, and the bench no
-longer reruns.
+Stalls. Runs stall with the step cut to 1e-22 s, each time naming another
+npn13G2. Under PWL far-end clocks the tt lane run stalled at 55.68 ns, 0.6 ns
+after the clock reached the pads, under reltol 1e-3, and 8 to 12 ps after a
+clock corner had restarted the step. With the far end reaching the pads as the
+power-up ends, the runs below stalled (schematic, hand runs of the bench's
+decks or ``signoff sim signoff/drole.toml lane --corner NAME -j 1``).
+
+The table below lists each stalled run with its setting.
+
+=========  ========  ========  ===========================================  ==========
+Corner     Run       Commit    Setting                                      Stall
+=========  ========  ========  ===========================================  ==========
+slow_hot   sampling  c2a0437   reltol 1e-3, PWL data                        101.76 ns
+slow_hot   sampling  c2a0437   reltol 1e-3, 50 ps step ceiling, by hand     102.41 ns
+tt         lane      4e7279e   reltol 1e-3, tanh clocks, PWL data           53.90 ns
+tt         lane      4e7279e   same, clocks resting 8 mV off zero, by hand  53.79 ns
+tt         lane      4e7279e   same, clocks without envelope, by hand       54.20 ns
+tt         sampling  35f950c   reltol 5e-4, PWL data step at 54.2 ns        54.20 ns
+=========  ========  ========  ===========================================  ==========
+
+The slow_hot sampling run stalled while the clock was still in its channels,
+so the clock path was not driven. It ran through under reltol 5e-4 by hand.
+The tt stalls came 0.6 to 1 ns after the clock's arrival and as the data's
+PWL corners started at the far end, and the tt sampling run under 5e-4 stalled
+at the corner of its data step. The bench now runs both decks under reltol
+5e-4 with no PWL corner in the far end. A stalled run fails the bench, because
+signoff takes no figure from a command whose output records a stall.
+
+CPU. The fast_cold lane run of ``signoff sim signoff/drole.toml lane --corner
+fast_cold -j 1`` on commit c2a0437 (schematic, reltol 1e-3 in both runs,
+tanh clocks, PWL data) ran through with the figures below. It took 303 time
+points per ns once the far end ran, and 302 in the 2 ns in which only the
+transmitters and channels switched, so the far end still sets the step. ngspice
+reported 3374 CPU s, 307 s of them in the sampling run, on a machine shared at
+a load near 10 on 8 cores, against a budget of 30 minutes a corner. In that run
+the youngest bit of a word reached clk312's rising edge 1.23 ns after its
+latch decision, so the run could stop 2.2 ns earlier and still read four
+compared words whatever the word phase.
+
+The table below gives the lane figures of that run.
+
+==================  ==============
+Figure              fast_cold
+==================  ==============
+errors, bits        0 of 160
+eye_mv              53.6
+energy_pj           48.5
+clock_arrival_ns    58.31
+first_bit_ns        60.68
+decisions_regular   from 58.42 ns
+cpu_s               3374
+==================  ==============
+
+A noiseless run of 160 bits shows that the lane carries data at this corner
+and proves no error rate. Runs at tt and slow_hot on commit 475fde8 under the
+bench's present setting were still running at the time of writing, and
+slow_cold was not run on these commits.
+
+Sampling spacing. With the sampling ramp 2.4 ns after the clock's arrival,
+where it had been about 4.9 ns, the spacing error of the sampling run is
+3.25 ps at tt (slice 7 early) and 2.71 ps at fast_cold, against 0.50 ps at tt
+in CI's sign-off run on commit 9416972. The clock path may still be settling
+2.4 ns after the clock arrives. This is not resolved.
