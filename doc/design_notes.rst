@@ -334,8 +334,9 @@ tanh clocks, PWL data) ran through with the figures below. It took 303 time
 points per ns once the far end ran, and 302 in the 2 ns in which only the
 transmitters and channels switched, so the far end still sets the step. ngspice
 reported 3374 CPU s, 307 s of them in the sampling run, on a machine shared at
-a load near 10 on 8 cores, against a budget of 30 minutes a corner. In that run
-the youngest bit of a word reached clk312's rising edge 1.23 ns after its
+a load near 10 on 8 cores, against a budget of 30 minutes a corner. Read by hand
+from that run's waveforms, the latch decisions came one a UI from 58.42 ns,
+and the youngest bit of a word reached clk312's rising edge 1.23 ns after its
 latch decision, so the run could stop 2.2 ns earlier and still read four
 compared words whatever the word phase.
 
@@ -349,17 +350,18 @@ eye_mv              53.6
 energy_pj           48.5
 clock_arrival_ns    58.31
 first_bit_ns        60.68
-decisions_regular   from 58.42 ns
+clock_ran_ns        59.41
 cpu_s               3374
 ==================  ==============
 
 A noiseless run of 160 bits shows that the lane carries data at this corner
-and proves no error rate. Runs at tt and slow_hot on commit 475fde8 under the
-bench's present setting were still running at the time of writing, and
-slow_cold was not run on these commits.
+and proves no error rate. The lane runs at tt (commit 42e5be4) and slow_hot
+(commit 475fde8) under the bench's present setting were still running at the
+time of writing, and slow_cold was not run on these commits.
 
 Sampling spacing. With the sampling ramp 2.4 ns after the clock's arrival,
 where it had been about 4.9 ns, the spacing error of the sampling run is
-3.25 ps at tt (slice 7 early) and 2.71 ps at fast_cold, against 0.50 ps at tt
-in CI's sign-off run on commit 9416972. The clock path may still be settling
+3.25 ps at tt (slice 7 early, commit 42e5be4), 3.51 ps at slow_hot (commit
+475fde8) and 2.71 ps at fast_cold (commit c2a0437), against 0.50 ps at tt in
+CI's sign-off run on commit 9416972. The clock path may still be settling
 2.4 ns after the clock arrives. This is not resolved.
