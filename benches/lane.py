@@ -146,8 +146,8 @@ def lane_ports() -> list:
 # as with PWL ones. A stalled run fails the bench, because signoff takes no
 # figure from a command whose output records a stall.
 OPTIONS         = ".option gmin=1e-9 rshunt=1e10 method=gear maxord=2 abstol=1e-10"
-SAMPLING_RELTOL = "1e-3"
-LANE_RELTOL     = "1e-3"
+SAMPLING_RELTOL = "5e-4"
+LANE_RELTOL     = "5e-4"
 TMAX            = "100p"
 
 
