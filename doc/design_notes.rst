@@ -328,36 +328,39 @@ at the corner of its data step. The bench now runs both decks under reltol
 5e-4 with no PWL corner in the far end. A stalled run fails the bench, because
 signoff takes no figure from a command whose output records a stall.
 
-CPU. The fast_cold lane run of ``signoff sim signoff/drole.toml lane --corner
-fast_cold -j 1`` on commit c2a0437 (schematic, reltol 1e-3 in both runs,
-tanh clocks, PWL data) ran through with the figures below. It took 303 time
-points per ns once the far end ran, and 302 in the 2 ns in which only the
-transmitters and channels switched, so the far end still sets the step. ngspice
-reported 3374 CPU s, 307 s of them in the sampling run, on a machine shared at
-a load near 10 on 8 cores, against a budget of 30 minutes a corner. Read by hand
-from that run's waveforms, the latch decisions came one a UI from 58.42 ns,
-and the youngest bit of a word reached clk312's rising edge 1.23 ns after its
-latch decision, so the run could stop 2.2 ns earlier and still read four
-compared words whatever the word phase.
+Lane runs. Every run below is ``signoff sim signoff/drole.toml lane --corner
+NAME -j 1`` on the schematic, and none stalled. The tt run (commit 42e5be4)
+and the slow_hot run (commit 475fde8) hold the bench's present setting,
+reltol 5e-4 in both runs and no PWL corner in the far end. The fast_cold run
+(commit c2a0437) took reltol 1e-3 in both runs, tanh clocks and PWL data.
 
-The table below gives the lane figures of that run.
+The table below gives the lane figures of those runs.
 
-==================  ==============
-Figure              fast_cold
-==================  ==============
-errors, bits        0 of 160
-eye_mv              53.6
-energy_pj           48.5
-clock_arrival_ns    58.31
-first_bit_ns        60.68
-clock_ran_ns        59.41
-cpu_s               3374
-==================  ==============
+==================  ==========  ==========  ==========
+Figure              tt          slow_hot    fast_cold
+==================  ==========  ==========  ==========
+errors, bits        0 of 160    0 of 160    0 of 160
+eye_mv              70.5        85.9        53.6
+energy_pj           40.6        33.7        48.5
+clock_arrival_ns    53.32       103.32      58.31
+clock_ran_ns        54.42       104.42      59.41
+first_bit_ns        56.07       106.28      60.68
+points_per_ns       332         295         303
+sampling_cpu_s      323         400         307
+cpu_s               2805        2621        3374
+==================  ==========  ==========  ==========
 
-A noiseless run of 160 bits shows that the lane carries data at this corner
-and proves no error rate. The lane runs at tt (commit 42e5be4) and slow_hot
-(commit 475fde8) under the bench's present setting were still running at the
-time of writing, and slow_cold was not run on these commits.
+A noiseless run of 160 bits shows that the lane carries data at its corner
+and proves no error rate. No run met the budget of 30 CPU minutes a corner.
+ngspice's CPU seconds were counted on a machine shared at a load of 8 to 11 on
+8 cores, which slows each time point. The transmitters and channels set the
+step: in the fast_cold run they took 302 time points per ns in the 2 ns in
+which only they switched. Read by hand from that run's waveforms, the latch
+decisions came one a UI from 58.42 ns, and the youngest bit of a word reached
+clk312's rising edge 1.23 ns after its latch decision, so the run could stop
+2.2 ns earlier and still read four compared words whatever the word phase.
+slow_cold was run only as a trial under reltol 1e-3 (see the pending CPU
+figures).
 
 Sampling spacing. With the sampling ramp 2.4 ns after the clock's arrival,
 where it had been about 4.9 ns, the spacing error of the sampling run is
