@@ -14,17 +14,19 @@ says so.
 =====  ========  ===============================  ===============================  ===============================================
 Id     Severity  Failing case                     Fix                              Covered by
 =====  ========  ===============================  ===============================  ===============================================
-R1     blocking  LMS adapted at the power-up      Coarse centring with preset      Nothing yet. The training logic is not built,
-                 phase converged to a bad pre-    taps, LMS, then fine centring,   and its start-phase cases stand in the pending
-                 cursor and a 0.2 UI window       repeated at most three rounds    list.
-R2     blocking  Framing taken once from an       32-bit marker, reference PRBS7,  Nothing yet. The logic is not built.
-                 unequalised marker slipped one   framing from the PRBS7 locked
-                 bit, centring could pick the     on decisions, centring on the
+R1     blocking  LMS adapted at the power-up      Coarse centring with preset      Logic bench (tb/run.py): eight start phases
+                 phase converged to a bad pre-    taps, LMS, then fine centring,   12.5 ps apart, each trained and framed, with
+                 cursor and a 0.2 UI window       repeated at most three rounds    its opening within 10 % of the 0 ps run and the
+                                                                                   same codes within one step.
+R2     blocking  Framing taken once from an       32-bit marker, reference PRBS7,  Logic bench cases code_wrap_framed and
+                 unequalised marker slipped one   framing from the PRBS7 locked    margin_scan_framing: 64 words bit-exact with
+                 bit, centring could pick the     on decisions, centring on the    the word start at the marker's end.
                  gap between the two eyes         longest circular run in one UI
-R3     blocking  The model had no clock-to-data   t_skew measured on transistors   The lane bench measures every slice's sampling
-                 delay, so it sampled about 50    at each corner, comparison       instant on transistors and prints t_skew, and
-                 ps late                          offset found by correlation      finds its comparison offset by correlation.
-                                                                                   The model that adds t_skew is not built.
+R3     blocking  The model had no clock-to-data   t_skew measured on transistors   The lane and model benches measure every
+                 delay, so it sampled about 50    at each corner, comparison       slice's sampling instant on transistors, t_skew
+                 ps late                          offset found by correlation      among them, and the model takes them. The lane
+                                                                                   bench prints model_eye_mv and margin_error_pct
+                                                                                   beside the transistor eye.
 R4     serious   A latch clock formed as the      phase_buf slows two phases,      Divider bench: lat rising against trk falling
                  plain mean of two sharp phases   sums them and sharpens the       and the count of lat crossings per period.
                  sits at zero for 80 ps           mid-phase
@@ -44,9 +46,12 @@ R8     blocking  Plain CML pairs blending square  Linear clock amplifier,       
                                                   limiter before the divider       ps at slow_hot and slow_cold, pending), divider
                                                                                    bench driven by the interpolator at codes 8,
                                                                                    24, 40 and 56.
-R9     serious   The agreement row compared a     The model runs noise-free on     The measurement test with a synthetic latch
-                 noiseless eye with a 1e-12       the transistor run's own bits    voltage (0 % for an equal waveform, 25 % for a
-                 figure                           and codes                        25 % gain error). The row waits for the model.
+R9     serious   The agreement row compared a     The model runs noise-free on     The lane bench runs the model noise-free on the
+                 noiseless eye with a 1e-12       the transistor run's own bits    transistor run's own decisions
+                 figure                           and codes                        (margin_error_pct). Tests: an equal waveform
+                                                                                   gives 0 %, a 25 % gain error 25 %, and the
+                                                                                   model follows the slices and bits that it is
+                                                                                   given.
 R10    serious   The current budget left out      Full budget of about 36 pJ/bit   The lane bench prints the supply current of
                  taps, buffers, converters and                                     every block beside energy_pj: 40.5 pJ/bit at
                  terminations                                                      tt on schematics, phase_buf the largest at
@@ -77,13 +82,95 @@ S2     serious   The wake row sees only the       Simulate bias, sampler, VIC,  
                  logic's latency, because the     tap and latch from idle to
                  model applies full gain as       settled at each corner and pass
                  soon as enable rises             the settling time to the model
-S3     serious   A margin scan can leave the      A signed turn count in the code  Not built. The logic is pending.
-                 word misframed by two bits       stepper, every scan returns
-                 with every code correct          with zero net turns, and the
+S3     serious   A margin scan can leave the      A signed turn count in the code  Logic bench case margin_scan_framing: the scan
+                 word misframed by two bits       stepper, every scan returns      returns with zero net turns and the words stay
+                 with every code correct          with zero net turns, and the     framed.
                                                   logic bench checks framing
                                                   after a scan
-S4     serious   The self-synchronising checker   Count every all-zero 128-bit     Not built. The logic is pending.
-                 reports a lane stuck at zero as  word as errored, for both
+S4     serious   The self-synchronising checker   Count every all-zero 128-bit     Logic bench case stuck_at_zero_errored: a word
+                 reports a lane stuck at zero as  word as errored, for both        bus held at zero counts errored words.
                  error-free, and the margin scan  patterns, and use that count in
                  maps a shut region as open       centring and the margin scan
+=====  ========  ===============================  ===============================  ===============================================
+
+3 Review of the first lane
+==========================
+
+The first transistor lane was reviewed from its netlists, its sign-off run's
+decks and logs, and hand runs of the stalled decks. The table below gives each
+finding with the run or test that covers it now.
+
+=====  ========  ===============================  ===============================  ===============================================
+Id     Severity  Failing case                     Fix                              Covered by
+=====  ========  ===============================  ===============================  ===============================================
+L1     blocking  The fast_cold and slow_hot       The far end rests at             Lane bench at all four corners in the sign-off
+                 sampling runs stalled in the     differential zero until the      run, with no stall (a stall fails the bench).
+                 power-up, with the latch of      clock pads settle, in every
+                 slice 0 tipping over slowly      lane run
+                 while the data pad sat off zero
+L2     blocking  About 114 CPU s per simulated    Far end reaching the pads as     The lane and model benches print cpu_s, and CI
+                 ns after the far end starts,     the power-up ends, far-end       prints its CPU time. The 30-minute lane budget
+                 about 40 CPU minutes a lane      clocks and data without PWL      is not met and stands in the pending list as
+                 corner                           corners, compared span from the  cpu_budget.
+                                                  first word sampled after the
+                                                  clock ran
+L3     blocking  Up to 16.7 ps of spacing error   AC coupling after clk_amp and    Divider bench, 20 mismatch samples at tt, with
+                 over 20 mismatch samples,        ahead of the limiter, a          duty_error_ps. The duty error meets 2 ps, and
+                 mostly a 5 GHz duty error from   duty-cycle corrector (dcc) with  phase_spacing is still pending with its
+                 rx_term, clk_amp and the         a large sg13_lv sensor           attempts.
+                 interpolator
+L4     serious   Interpolator INL 12.8 ps at      Flops with the enable merged     interp bench at all four corners, which prints
+                 slow_cold and 8.7 ps at          into the gate that ck meets and  flop_settle_ns and reads each code 1.5 to 1.7
+                 slow_hot, the retiming flops     a weakly cross-coupled slave     ns after its retiming edge.
+                 read before they settled
+L5     serious   An sg13_lv device in the         Static inputs on the rail side   interp bench lv_max at every corner, from
+                 interpolator at 1.36 V (tt) and  of each series stack, a larger   model/stress.py.
+                 1.45 V (fast_cold)               enable inverter
+L6     serious   Code choice summed residual ISI  The model keeps 64 UI of pulse   Model tests with a long-tailed pulse whose
+                 over -3 to +10 UI only           response                         worst-case opening is known, and the span check
+                                                                                   of the lane model.
+L7     minor     The stated trace gives 9.3 dB    The channel keeps 14 dB and      The channel test of the loss at 5 GHz.
+                 at 5 GHz with smooth copper,     states the roughness it implies
+                 not 14 dB
+L8     serious   TSPC capture nodes at 1.40 to    Static capture flops and output  Demux bench (make-run deck) lv_max at every
+                 1.56 V across an sg13_lv device  latches                          corner.
+L9     minor     phase_buf takes 38.8 mA at tt    None needed for the 50 pJ/bit    The lane bench prints the supply current of
+                                                  limit                            every block.
+L10    minor     Output latches dip when a bit    Output latches that hold a       Demux bench: word-bus dips below vdd/2 inside
+                 stays 1, inside the logic's      steady bit, with a registered    the setup and hold window, at every corner.
+                 setup window at slow corners     word load
+L11    serious   With no forwarded clock div8     div8 static without a clock, or  make noclock prints div8 at 8688 MHz with the
+                 free-runs near 8.6 GHz and       the logic holding its state      pads at rest (tt). Not fixed, and no
+                 clk312 near 540 MHz              until the clock is in range      logic-bench case removes the clock; on the
+                                                                                   pending list.
+=====  ========  ===============================  ===============================  ===============================================
+
+4 Review of the revised plan
+============================
+
+The revised plan was read again with the present circuits. The table below
+gives each finding with the run or test that covers it now.
+
+=====  ========  ===============================  ===============================  ===============================================
+Id     Severity  Failing case                     Fix                              Covered by
+=====  ========  ===============================  ===============================  ===============================================
+V1     blocking  clk312 came from a gated flop,   The word clock comes from the    Demux bench: clk312 keeps toggling with en low.
+                 so idle stopped the logic        demultiplexer's ungated
+                                                  divider, only the capture
+                                                  clocks are gated
+V2     serious   A register write of en_clk = 0   en_clk rises at reset release    Logic bench case control_writes_keep_clock:
+                 stops clk312 and can never be    and no register can drop it      every control address written three ways with
+                 undone                                                            en_clk high.
+V3     serious   A fixed warm-up could compare    Compare from the first word      The lane bench prints clock_arrival_ns,
+                 bits sampled before the divider  whose oldest bit was sampled     clock_ran_ns and first_bit_ns, with tests of
+                 ran                              after the clock ran              the compared span.
+V4     serious   The interp bench read codes      Retiming flops that settle       interp bench flop_settle_ns: 0.46 ns at
+                 0.75 to 0.95 ns after the        within 0.7 ns of ck at           slow_cold (schematic).
+                 retiming edge                    slow_cold
+V5     blocking  The whole CI came to 317 to 365  Budgets from the measured cost   CI prints its CPU time and the lane and model
+                 CPU minutes                      per ns, the block fault aimed    benches their cpu_s. Over budget, on the
+                                                  at the nominal divider row       pending list as cpu_budget.
+V6     minor     An npn13G2 sensing pair has      The dcc sensor is a large        Divider bench, 20 mismatch samples,
+                 about 3.5 mV sigma whatever its  sg13_lv pair                     duty_error_ps at most 1.66 ps (schematic, tt).
+                 size
 =====  ========  ===============================  ===============================  ===============================================
