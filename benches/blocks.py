@@ -249,7 +249,7 @@ def latch_control() -> list:
               'set lowx = "$&lowx"', 'set highx = "$&highx"', "set moved_low = 0", "set moved_high = 0"]
     for run in range(1, SEARCH_RUNS + 1):
         lines += ["let middle = ($lowx + $highx)/2", 'set middle = "$&middle"'] + rails("cursor", "$middle")
-        lines += ["tran 2p 1.3n 0 5p", "let vd = v(sump) - v(sumn)", f"meas tran decided_{run} find vd at=1280p",
+        lines += ["tran 1p 1.3n 0 2p", "let vd = v(sump) - v(sumn)", f"meas tran decided_{run} find vd at=1280p",
                   f"if decided_{run} gt 0", "  set highx = $middle", "  set moved_high = 1",
                   "else", "  set lowx = $middle", "  set moved_low = 1", "end",
                   f"write search_{run}.raw"]
