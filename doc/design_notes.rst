@@ -804,3 +804,25 @@ The VIC tail at slow_cold (0.122 V against 0.15 V) and the interpolator at
 slow_cold (12.8 ps, 12 backward steps) repeat the locked corner's known
 misses. The bias block, the latch at the two crossed-passive corners and the
 divider at the three corners that ran met every figure.
+
+Faults
+------
+
+The circuit fault of the model bench (``tests/faults/track_wire_load.patch``)
+puts an estimated wire load of 450 fF on each line of slice 3's track clock,
+as a slipped decimal in a 45 fF estimate would. The row timing_margin catches
+it. Applied to the circuits of commit a1df227 and run as ``signoff sim
+signoff/drole.toml model --corner tt -j 1`` on the schematic, it placed slice
+3's sample 37 ps late against its 100 ps spacing, training by the logic still ended, and the model's
+timing margin was 0.212 UI against at least 0.25 UI.
+
+Three other slips were run the same way at tt. The table below gives their
+figures.
+
+======================================  =================  ===================================================
+Slip in slice 3                         Sample of slice 3  Result
+======================================  =================  ===================================================
+250 fF of wire load on each track line  21 ps late         margin_ui 0.388, not caught
+600 fF of wire load on each track line  47 ps late         margin_ui 0, caught
+Phase buffer inputs A and B swapped     52 ps early        training failed (status 5, fine centring), no catch
+======================================  =================  ===================================================
