@@ -811,16 +811,26 @@ Faults
 The circuit fault of the model bench (``tests/faults/track_wire_load.patch``)
 puts an estimated wire load of 450 fF on each line of slice 3's track clock,
 as a slipped decimal in a 45 fF estimate would. The row timing_margin catches
-it. Applied to the circuits of commit a1df227 and run as ``signoff sim
-signoff/drole.toml model --corner tt -j 1`` on the schematic, it placed slice
-3's sample 37 ps late against its 100 ps spacing, training by the logic still ended, and the model's
-timing margin was 0.212 UI against at least 0.25 UI.
+it. The patch was applied to the circuits of commit a1df227 and run on the
+schematic as ``signoff sim signoff/drole.toml model --corner CORNER -j 1``.
+The table below gives the results, with slice 3's sample taken against 100 ps
+after slice 2's. Training by the logic ended at tt and slow_hot. At fast_cold
+the bench stopped in the latch block run, whose resolved_near_down measure
+found no crossing. That deck holds nothing from the patched file, and the
+clean design was not run at fast_cold.
 
-Three other slips were run the same way at tt. The table below gives their
-figures.
+=========  =================  ======================================
+Corner     Slice 3 sample     margin_ui (at least 0.25)
+=========  =================  ======================================
+tt         37 ps late         0.212
+slow_hot   39 ps late         0
+fast_cold  33 ps late         none, latch block run failed
+=========  =================  ======================================
+
+Three other slips were run the same way at tt, with the figures below.
 
 ======================================  =================  ===================================================
-Slip in slice 3                         Sample of slice 3  Result
+Slip in slice 3                         Slice 3 sample     Result
 ======================================  =================  ===================================================
 250 fF of wire load on each track line  21 ps late         margin_ui 0.388, not caught
 600 fF of wire load on each track line  47 ps late         margin_ui 0, caught
