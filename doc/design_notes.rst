@@ -814,16 +814,17 @@ as a slipped decimal in a 45 fF estimate would. The row timing_margin catches
 it. The patch was applied to the circuits of commit a1df227 and run on the
 schematic as ``signoff sim signoff/drole.toml model --corner CORNER -j 1``.
 The table below gives the results, with slice 3's sample taken against 100 ps
-after slice 2's. Training by the logic ended at tt and slow_hot. At fast_cold
-the bench stopped in the latch block run, whose resolved_near_down measure
-found no crossing. That deck holds nothing from the patched file, and the
-clean design was not run at fast_cold.
+after slice 2's. Training by the logic ended at tt, slow_hot and slow_cold. At
+fast_cold the bench stopped in the latch block run, whose resolved_near_down
+measure found no crossing. That deck holds nothing from the patched file, and
+the clean design was not run at fast_cold.
 
 =========  =================  ======================================
 Corner     Slice 3 sample     margin_ui (at least 0.25)
 =========  =================  ======================================
 tt         37 ps late         0.212
 slow_hot   39 ps late         0
+slow_cold  38 ps late         0
 fast_cold  33 ps late         none, latch block run failed
 =========  =================  ======================================
 
