@@ -54,7 +54,7 @@ EN_CLK      = 3e-9
 POWER_ON    = {"tt": 53e-9, "fast_cold": 58e-9, "slow_cold": 63e-9, "slow_hot": 103e-9}
 
 BLOCKS = ["rx_term", "sampler", "vic", "tap", "offset_dac", "latch", "cml2cmos",
-          "demux", "clk_amp", "interp", "dcc", "div8", "phase_buf", "bias"]
+          "demux", "clk_amp", "interp", "div8", "phase_buf", "bias"]
 
 SUPPLIES = {
     "vcc": ["vcc_term", "vcc_smp", "vcc_vic", "vcc_lat", "vcc_c2c", "vcc_amp", "vcc_int",
@@ -641,8 +641,7 @@ def main() -> int:
                         help="comma-separated blocks (or all) taken from benches/behavioural, never for sign-off")
     arguments = parser.parse_args()
     try:
-        stand_ins = [block for block in BLOCKS if (ROOT / "benches" / "behavioural" / f"{block}.spice").is_file()] \
-            if arguments.stand_in == "all" else [b for b in arguments.stand_in.split(",") if b]
+        stand_ins = BLOCKS if arguments.stand_in == "all" else [b for b in arguments.stand_in.split(",") if b]
         corner = corner_from_environment(stand_ins)
         base = Codes()
         sampling = sampling_run(corner, base)
