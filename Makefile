@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel lane sim crossed noclock test unit signoff clean
+.PHONY: all venv channel lane sim crossed test unit signoff clean
 
 all: test
 
@@ -46,17 +46,6 @@ sim: venv
 
 crossed: venv
 	$(PYTHON) benches/crossed.py
-
-# ------------------------------------------------------------------------------
-# Divider with no forwarded clock, tt, outside signoff
-# ------------------------------------------------------------------------------
-
-noclock: venv
-	mkdir -p build/noclock
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/noclock/
-	cd build/noclock && PDK=ihp-sg13g2 ngspice -b ../../benches/noclock.spice > noclock.log 2>&1
-	grep -E "^(clock_offset_mv|div8_mhz) =|holds still" build/noclock/noclock.log
-	$(PYTHON) -m model.stress benches/noclock.spice build/noclock/noclock.raw
 
 # ------------------------------------------------------------------------------
 # Tests, then the whole sign-off

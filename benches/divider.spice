@@ -1,4 +1,4 @@
-* divider bench: clock path, duty-cycle corrector, div8 and eight phase buffers
+* divider bench: interpolator, div8 and eight phase buffers
 *-------------------------------------------------------------------------------
 * divider.spice  sampling-phase spacing and latch clock timing
 *-------------------------------------------------------------------------------
@@ -67,8 +67,7 @@ Vck    sck  0    pwl(0 0 100p 0 130p {vdd} 2450p {vdd} 2480p 0 2700p 0 2730p {vd
 +                    7900p 0 7930p {vdd})
 Rck    sck  ck   200
 
-Xi     aip  ain  aqp  aqn  clkp clkn dcp dcn c0 c1 c2 c3 c4 c5 ck vdd ibi vcc vdd vss interp
-Xc     clkp clkn dcp  dcn  vcc  vss  dcc
+Xi     aip  ain  aqp  aqn  clkp clkn c0 c1 c2 c3 c4 c5 ck vdd ibi vcc vdd vss interp
 
 *-------------------------------------------------------------------------------
 * divider and phase buffers
@@ -163,7 +162,6 @@ let period = 800p
 set codes = ( 8 24 40 56 )
 let fails = 0
 let spacing_error = 0
-let duty_error = 0
 let lat_delay_min = 1
 let lat_delay_max = 0
 let lat_high_min = 1
@@ -216,29 +214,6 @@ foreach c 0 1 2 3
   let n = $c + 1
   set n = "$&n"
   let spacing_error_code$codes[$n]_ps = 1e12*worst
-
-  * duty at div8's input, high time less half the period over four periods
-  let high = 0
-  let low = 0
-  meas tran cr_{$c}_0 when v(clkp)=v(clkn) rise=1 from=$&w
-  foreach i 0 1 2 3
-    let r = cr_{$c}_{$i}
-    meas tran cf_{$c}_{$i} when v(clkp)=v(clkn) fall=1 from=$&r
-    let f = cf_{$c}_{$i}
-    let n = $i + 1
-    set n = "$&n"
-    meas tran cr_{$c}_$n when v(clkp)=v(clkn) rise=1 from=$&f
-    let ok = 0
-    let ok = cr_{$c}_{$i} + cf_{$c}_{$i} + cr_{$c}_$n gt 0
-    let fails = fails + 1 - ok
-    let high = high + f - r
-    let low = low + cr_{$c}_$n - f
-  end
-  let e = abs(high - low)/8
-  let duty_error = (duty_error + e + abs(duty_error - e))/2
-  let n = $c + 1
-  set n = "$&n"
-  let duty_error_code$codes[$n]_ps = 1e12*e
 end
 
 * clock input to ph0 and ph_k to the hold instant, last window
@@ -260,6 +235,207 @@ let ok = 0
 let ok = tc0 + td0 + tl0 gt 0
 let fails = fails + 1 - ok
 let lat_path_delay_ps = 1e12*(tl0 - (tc0 + td0)/2)
+
+*-------------------------------------------------------------------------------
+* device limits, div8 and phase_buf
+*-------------------------------------------------------------------------------
+let vce_max = 0
+let vbe_reverse_max = -10
+let lv_max = 0
+
+* div8 latches and followers
+foreach i 0 1 2 3
+  let m = $i + 3 - 4*floor(($i + 3)/4)
+  set m = "$&m"
+  let dp = v(xd.q{$m}p)
+  let dn = v(xd.q{$m}n)
+  let ed = v(xd.ed{$i})
+  let eh = v(xd.eh{$i})
+  let et = v(xd.et{$i})
+  let qp = v(xd.q{$i}p)
+  let qn = v(xd.q{$i}n)
+  let vce = vecmax(qn - ed)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(qp - ed)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(qn - eh)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(qp - eh)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(ed - et)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(eh - et)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vbr = vecmax(ed - dp)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(ed - dn)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(eh - qp)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(eh - qn)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(et - v(clkp))
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(et - v(clkn))
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let lv = vecmax(et)
+  let lv_max = (lv_max + lv + abs(lv_max - lv))/2
+end
+foreach j 0 1 2 3 4 5 6 7
+  let i = $j - 4*floor($j/4)
+  set i = "$&i"
+  if $j < 4
+    let q = v(xd.q{$i}p)
+  else
+    let q = v(xd.q{$i}n)
+  end
+  let vce = vecmax(v(vcd) - v(ph{$j}))
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vbr = vecmax(v(ph{$j}) - q)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+end
+let lv = vecmax(v(ibd))
+let lv_max = (lv_max + lv + abs(lv_max - lv))/2
+
+* phase buffers, the input phases looked up per slice
+foreach k 0 1 2 3 4 5 6 7
+  let n = $k + 1
+  set n = "$&n"
+  let a = v($phl[$n])
+  let n = $k + 5
+  set n = "$&n"
+  let an = v($phl[$n])
+  let n = $k + 2
+  set n = "$&n"
+  let b = v($phl[$n])
+  let n = $k + 6
+  set n = "$&n"
+  let bn = v($phl[$n])
+  let n = $k + 7
+  set n = "$&n"
+  let cp = v($phl[$n])
+  let n = $k + 3
+  set n = "$&n"
+  let cn = v($phl[$n])
+  let n = $k + 8
+  set n = "$&n"
+  let dp = v($phl[$n])
+  let n = $k + 4
+  set n = "$&n"
+  let dn = v($phl[$n])
+  let ap1 = v(xpb{$k}.ap1)
+  let an1 = v(xpb{$k}.an1)
+  let ea = v(xpb{$k}.ea)
+  let tp = v(xpb{$k}.tp)
+  let tn = v(xpb{$k}.tn)
+  let eu = v(xpb{$k}.eu)
+  let el = v(xpb{$k}.el)
+  let xp = v(xpb{$k}.xp)
+  let xn = v(xpb{$k}.xn)
+  let yp = v(xpb{$k}.yp)
+  let yn = v(xpb{$k}.yn)
+  let sp = v(xpb{$k}.sp)
+  let sn = v(xpb{$k}.sn)
+  let ec1 = v(xpb{$k}.ec1)
+  let ec2 = v(xpb{$k}.ec2)
+  let ed1 = v(xpb{$k}.ed1)
+  let ed2 = v(xpb{$k}.ed2)
+  let lp = v(xpb{$k}.lp)
+  let ln = v(xpb{$k}.ln)
+  let em = v(xpb{$k}.em)
+  let ce = v(xpb{$k}.ce)
+  let trkp = v(trkp{$k})
+  let trkn = v(trkn{$k})
+  let latp = v(latp{$k})
+  let latn = v(latn{$k})
+
+  * collector, base, emitter of every npn13G2
+  let vce = vecmax(an1 - ea)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(ap1 - ea)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(tp - xp)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(tn - xn)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(xn - eu)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(xp - eu)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(eu - el)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(xp - el)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(sn - ec1)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(sp - ec2)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(sn - ed1)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(sp - ed2)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(lp - yp)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(ln - yn)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(yn - em)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(yp - em)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(ce - trkp)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(ce - trkn)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(ce - latp)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+  let vce = vecmax(ce - latn)
+  let vce_max = (vce_max + vce + abs(vce_max - vce))/2
+
+  let vbr = vecmax(ea - a)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(ea - an)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(eu - ap1)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(eu - an1)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(el - b)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(el - bn)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  foreach node xp xn yp yn
+    let vbr = vecmax(v(xpb{$k}.{$node}) - v(xpb{$k}.cb))
+    let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  end
+  let vbr = vecmax(ec1 - cp)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(ec2 - cn)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(ed1 - dp)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(ed2 - dn)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(em - sp)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(em - sn)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(trkp - tp)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(trkn - tn)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(latp - lp)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+  let vbr = vecmax(latn - ln)
+  let vbe_reverse_max = (vbe_reverse_max + vbr + abs(vbe_reverse_max - vbr))/2
+
+  * sg13_lv tails, sources and bulks on vss, so the spread is max(d, g)
+  let lv = vecmax(v(ib{$k}))
+  let lv_max = (lv_max + lv + abs(lv_max - lv))/2
+  foreach node ea el ec1 ec2 ed1 ed2 em
+    let lv = vecmax(v(xpb{$k}.{$node}))
+    let lv_max = (lv_max + lv + abs(lv_max - lv))/2
+  end
+end
 
 * supply current, average over the last window
 meas tran i_div8 avg i(Vvcd) from=9400p to=10200p
@@ -283,16 +459,10 @@ else
   let lat_crossings_max = crossings_max
   print spacing_error_ps spacing_error_code8_ps spacing_error_code24_ps
   print spacing_error_code40_ps spacing_error_code56_ps
-  let duty_error_ps = 1e12*duty_error
-  print duty_error_ps duty_error_code8_ps duty_error_code24_ps
-  print duty_error_code40_ps duty_error_code56_ps
   print lat_delay_min_ps lat_delay_max_ps lat_crossings_min lat_crossings_max
   print lat_high_min_ps lat_high_max_ps div_delay_ps trk_delay_ps lat_path_delay_ps
+  print vce_max vbe_reverse_max lv_max
   print i_div8_ma i_phase_buf_ma
 end
-
-* every node for the device maxima, read by the bench's post script
-set filetype=ascii
-write stress.raw
 .endc
 .end

@@ -131,7 +131,7 @@ a("""
 *-------------------------------------------------------------------------------
 * interpolator and divider load
 *-------------------------------------------------------------------------------
-Xi     aip  ain  aqp  aqn  outp outn dcp dcn c0 c1 c2 c3 c4 c5 ck vdd ibi vcc vdd vss interp
+Xi     aip  ain  aqp  aqn  outp outn c0 c1 c2 c3 c4 c5 ck vdd ibi vcc vdd vss interp
 
 * Estimated div8 clock input: 30 fF of wire per side and the clock pairs of
 * four CML latches, 2 mA each, collectors held where the latch emitters sit.

@@ -270,7 +270,7 @@ class Sampling:
 
 def front_subckt(corner: Corner) -> Path:
     """The lane without the demultiplexer and slices 1 to 7's summing stages."""
-    keep = re.compile(r"^x(term[diq]|amp[iq]|interp|dcc|div|pb\d|smp\d|vic\d|bias|t(pre|cur|po1|po2)0|dac0|lat0|cd0)\s")
+    keep = re.compile(r"^x(term[diq]|amp[iq]|interp|div|pb\d|smp\d|vic\d|bias|t(pre|cur|po1|po2)0|dac0|lat0|cd0)\s")
     logical = []
     for line in (ROOT / "spice" / "lane.spice").read_text().splitlines():
         if line.startswith("+") and logical:

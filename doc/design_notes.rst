@@ -602,76 +602,8 @@ stops at 11.35 ns; rerun by hand, the nominal deck gave the same figures.
 Divider under mismatch. Over 10 mismatch samples at tt the eight phases
 departed from 100 ps spacing by up to 16.4 ps against 6 ps, and sample 6 found
 no operating point. The cause is the DC offset of clk_amp and the
-interpolator, which reaches div8 as a duty-cycle error. The clock is now
-AC-coupled at clk_amp's outputs and again ahead of the limiter, and dcc holds
-the limiter's duty through the limiter's bias. The table below lists the
-divider bench's figures on the schematic at commit d48eb3e, from ``signoff sim
-signoff/drole.toml divider --corner tt -j 2`` (nominal and 20 mismatch samples)
-and from the nominal deck at the other corners (``--samples 0``). The duty
-error at div8's input meets its 2 ps at every corner and over the samples, and
-the phase spacing misses 6 ps in two of the 20 samples.
-
-==============  ==============  ==============  ===============  =======  =======
-Run             Spacing error   Duty error      Latch delay      vce_max  lv_max
-                (ps)            (ps)            (ps)             (V)      (V)
-==============  ==============  ==============  ===============  =======  =======
-tt              1.24            0.88            249.4 to 251.2   1.440    1.353
-tt, 20 samples  6.90            1.66            244.3 to 256.0   1.474    1.363
-slow_hot        1.07            0.45            243.5 to 244.7   1.251    1.276
-slow_cold       0.80            0.39            246.4 to 247.4   1.586    1.247
-fast_cold       1.21            1.32            255.1 to 257.3   1.572    1.455
-==============  ==============  ==============  ===============  =======  =======
-
-Every lv_max above sits in the interpolator's retiming logic (xi.xvpen), the
-subject of the interpolator notes. Every vce_max above 1.4 V is on a phase
-buffer's input pair, whose base is a div8 phase and so held at low impedance.
-
-Duty sensor on the clock levels. The first dcc took the mean of clkp and clkn
-through resistive dividers into an NMOS pair on vdd. Over three mismatch
-samples at tt, run through signoff on the working tree before commit d98e8db,
-the duty error at div8's input reached 3.1 ps and was still growing at the
-end of the run. The mean of the clock levels carries the offset of the
-interpolator's followers as well as the duty, at about 0.33 ps per mV, and the
-sensor's drains sat only 0.11 V above its sources, so the loop gain was low.
-The clock now switches an npn13G2 pair completely, whose mean collector
-currents carry the duty alone, and a PMOS pair in a well at vcc reads them.
-
-Loop speed. With a 2 pF integrator and about 64 uA in the PMOS pair, a hand
-run of the nominal divider deck on the same working tree showed the duty error
-swinging from -4.8 to +0.9 ps over 11 ns. The start-up kicked the integrator,
-and the loop rang because its unity gain sat close to the pole of the mean
-nodes, about 2.4 ns by hand estimate. The pair now runs at 20 uA into 4 pF, which puts the unity gain
-near 15 MHz (hand estimate), so the loop keeps the operating point's
-correction through a bench run and settles over tens of ns in the lane, where
-the code moves at most once per 16 word clocks.
-
-Sensor well. The PMOS pair first had its well at vcc. At slow_hot the mirror
-below it sits 1.35 V under vcc, so the drain-to-well voltage reached 1.349 V
-against the 1.32 V rule (divider bench, slow_hot, nominal, circuit of commit
-d98e8db). The wells are now tied to the pair's
-sources.
-
-Still open. The phase spacing over 20 mismatch samples at tt reaches 6.90 ps,
-with two samples above 6 ps, while the duty error at div8's input stays at
-most 1.66 ps, so div8 and phase_buf carry most of what remains. The same 20
-samples gave 6.85 ps at commit d98e8db, with the sensor wells at vcc, and
-16.7 ps before the AC coupling and dcc (design review of the plan, Review of
-the first lane, L3). The track clock's falling edge follows the lifted A phase through an RC of about
-66 ps (hand estimate), which sets the delay that keeps the latch clock 250 ps
-after the hold edge, and an AND-pair offset of 3.5 mV then moves that edge by
-about 0.4 ps. Faster edges at the AND stage need that delay from elsewhere,
-which is the next attempt.
-
-Divider without a clock. With the pads at rest, div8 still runs as a ring:
-``make noclock`` (tt, commit d48eb3e, schematic) gives 8688 MHz at ph0
-against ph4, with the clock input balanced to 0.03 mV by dcc. A static
-offset ahead of the corrector's sensor is nulled by the loop, and one behind
-it costs duty error while the clock runs, about 0.05 ps per mV at the clock's
-edges (hand estimate). The offset that would stop the ring was not measured.
-A clock detector that forces the limiter to one side while no clock arrives,
-with the integrator held meanwhile so that the loop needs no recovery when the
-clock starts, is the next attempt. The lane's start-up must then be run
-again, because the far end starts after the clock path has powered up.
+interpolator, which reaches div8 as a duty-cycle error. AC coupling or offset
+cancellation ahead of div8 is the next attempt; the row stays pending.
 
 CMOS
 ----

@@ -12,25 +12,14 @@ Xmcb   cbe  cbe  vss  vss sg13_lv_nmos w=2u l=0.5u           $ one VGS, so the t
 Xccb   cb   vss           cap_cmim w=6u l=6u                 $ holds the cascode base at 5 GHz
 
 * degenerated pair
-Xq1    on   inp  e1   vss npn13G2 Nx=4                       $ 1.5 mA, 2.7 mA peak
-Xq2    op   inn  e2   vss npn13G2 Nx=4
+Xq1    outn inp  e1   vss npn13G2 Nx=4                       $ 1.5 mA, 2.7 mA peak
+Xq2    outp inn  e2   vss npn13G2 Nx=4
 Xre1   e1   tail vss      rppd w=4u l=0.5u                   $ 50 ohm keeps 80 mV peak input linear
 Xre2   e2   tail vss      rppd w=4u l=0.5u
 
 * loads
-Xrl1   vcc  op   vss      rppd w=4u l=1.65u                  $ 125 ohm, 250 mVppd out, common mode vcc - 0.19 V
-Xrl2   vcc  on   vss      rppd w=4u l=1.65u
-
-* AC coupling
-* The pair's offset stops at the coupling capacitors, so that the interpolator
-* blends two zero-mean sinusoids at every code. The outputs are biased from the
-* load common mode, which carries no differential offset.
-Xcouplep op outp         cap_cmim w=25.5u l=25.5u           $ 1 pF, about 5 % loss into the interpolator
-Xcouplen on outn         cap_cmim w=25.5u l=25.5u
-Xtapp  op   mid  vss      rppd w=1u l=69u                    $ 20 kohm, common mode tap
-Xtapn  on   mid  vss      rppd w=1u l=69u
-Xbiasp outp mid  vss      rppd w=1u l=34u                    $ 10 kohm, 10 ns with the coupling capacitor
-Xbiasn outn mid  vss      rppd w=1u l=34u
+Xrl1   vcc  outp vss      rppd w=4u l=1.65u                  $ 125 ohm, 250 mVppd out, common mode vcc - 0.19 V
+Xrl2   vcc  outn vss      rppd w=4u l=1.65u
 
 * tail
 Xqct   tail cb   ct   vss npn13G2 Nx=6                       $ cascode keeps the sink below 0.6 V

@@ -32,8 +32,7 @@ xtermq  cqp cqn cqpi cqni vcc_term vss rx_term
 *-------------------------------------------------------------------------------
 xampi   cipi cini aip ain ib_camp0 vcc_amp vss clk_amp
 xampq   cqpi cqni aqp aqn ib_camp1 vcc_amp vss clk_amp
-xinterp aip ain aqp aqn pip pin dcp dcn c0 c1 c2 c3 c4 c5 clk312 en_clk ib_int vcc_int vdd_int vss interp
-xdcc    pip pin dcp dcn vcc_int vss dcc
+xinterp aip ain aqp aqn pip pin c0 c1 c2 c3 c4 c5 clk312 en_clk ib_int vcc_int vdd_int vss interp
 xdiv    pip pin ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ib_div vcc_div vss div8
 
 * phase buffer k takes ph k, k+1 for its track clock and ph k+6, k+7 for its latch clock
