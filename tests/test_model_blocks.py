@@ -112,8 +112,9 @@ def test_latch_deck_reuses_the_bench_circuit():
     control = "\n".join(blocks.latch_control())
     for tap in blocks.TAPS:
         assert f"unit_{tap}" in control
-    assert control.count("tran 1p 1.3n") == 4
-    assert control.count("tran 2p 1.3n") == blocks.SEARCH_RUNS
+    # the search integrates as the regeneration runs do
+    assert control.count("tran 1p 1.3n 0 2p") == blocks.SEARCH_RUNS + 4
+    assert "tran 2p" not in control
     # a failed measure keeps its old value, so no name may come back
     names = [line.split()[2] for line in control.splitlines() if line.strip().startswith("meas ")]
     assert len(names) == len(set(names)) == blocks.SEARCH_RUNS + 8
