@@ -269,9 +269,10 @@ On commit c2a0437 the fast_cold sampling run then ran through under reltol
 1e-3, and the slow_hot one stalled later (see Stalls).
 
 Time points. Under reltol 1e-4 the tt lane run of CI's sign-off run on commit
-74750a8 took about 77 CPU minutes. Once the far end runs, the lane takes about
-110 CPU s per simulated ns, and the transmitters and channels alone take
-nearly as many time points as the whole deck. Every PWL corner of the far end
+74750a8 took about 77 CPU minutes. Under PWL far-end sources and reltol 5e-4
+the lane took about 110 CPU s per simulated ns once the far end ran, and the
+transmitters and channels alone took nearly as many time points as the whole
+deck. Every PWL corner of the far end
 is a breakpoint at which ngspice restarts its step near 0.5 ps. The far-end
 clocks are now B-sources, 0.5 + 0.5 e(t) tanh(3 sin(2 pi 5e9 t)) / tanh(3),
 with 23.6 ps edges from 10 to 90 %, and the data and the sampling run's ramp
@@ -359,8 +360,10 @@ which only they switched. Read by hand from that run's waveforms, the latch
 decisions came one a UI from 58.42 ns, and the youngest bit of a word reached
 clk312's rising edge 1.23 ns after its latch decision, so the run could stop
 2.2 ns earlier and still read four compared words whatever the word phase.
-slow_cold was run only as a trial under reltol 1e-3 (see the pending CPU
-figures).
+slow_cold was run only as a trial on commit 26e820d, under reltol 1e-3 in
+both runs with no PWL corner in the far end. Its sampling run ran through in
+357 CPU s, and its lane run was still running after 40 CPU minutes at the time
+of writing.
 
 Sampling spacing. With the sampling ramp 2.4 ns after the clock's arrival,
 where it had been about 4.9 ns, the spacing error of the sampling run is
