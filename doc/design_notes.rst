@@ -362,8 +362,8 @@ clk312's rising edge 1.23 ns after its latch decision, so the run could stop
 2.2 ns earlier and still read four compared words whatever the word phase.
 slow_cold was run only as a trial on commit 26e820d, under reltol 1e-3 in
 both runs with no PWL corner in the far end. Its sampling run ran through in
-357 CPU s, and its lane run was still running after 40 CPU minutes at the time
-of writing.
+357 CPU s, and its lane run was stopped unfinished after 47 CPU minutes, with
+no stall up to then.
 
 Sampling spacing. With the sampling ramp 2.4 ns after the clock's arrival,
 where it had been about 4.9 ns, the spacing error of the sampling run is
