@@ -602,8 +602,39 @@ stops at 11.35 ns; rerun by hand, the nominal deck gave the same figures.
 Divider under mismatch. Over 10 mismatch samples at tt the eight phases
 departed from 100 ps spacing by up to 16.4 ps against 6 ps, and sample 6 found
 no operating point. The cause is the DC offset of clk_amp and the
-interpolator, which reaches div8 as a duty-cycle error. AC coupling or offset
-cancellation ahead of div8 is the next attempt; the row stays pending.
+interpolator, which reaches div8 as a duty-cycle error.
+
+Duty-cycle corrector. A repair was built and then left out of the lane. It
+AC-coupled the clock at clk_amp's outputs (1 pF cmim, 10 kohm rppd bias) and
+again ahead of the limiter, and added a block dcc: the divider clock fully
+switched an npn13G2 pair, a large sg13_lv PMOS pair read the pair's mean
+collector currents into a 4 pF integrator, and an npn13G2 pair pulled the
+correction from the limiter's bias. In the divider bench (schematic, ``signoff
+sim signoff/drole.toml divider --corner tt -j 2`` on commit d48eb3e, and the
+nominal deck at the other corners) the duty error at div8's input was at most
+1.66 ps over 20 mismatch samples at tt and at most 1.32 ps nominal at every
+corner, within 2 ps. The spacing error over the 20 samples fell to 6.90 ps,
+with two samples above 6 ps (6.85 ps on commit d98e8db, with the sensor wells
+at vcc), so div8 and phase_buf now carry most of what remains. A first sensor
+that read the mean clock levels rather than switched currents reached 3.1 ps
+of duty error and was still drifting, and a 2 pF integrator at 64 uA rang
+for 11 ns, so the loop was slowed to about 15 MHz (hand estimate).
+
+The lane did not tolerate that loop. In the tt lane bench on the merged
+circuits (``signoff sim signoff/drole.toml lane --corner tt -j 1``, schematic,
+commit ad6e09f), 2.4 ns after the clock's arrival the sampling instants
+alternated 81 and 118 ps apart (19.8 ps of spacing error, against 3.25 ps
+without the corrector), because the AC coupling and the slow loop were still
+settling from a power-up in which no clock arrived. The same run stopped on
+an interpolator deck whose node list had been written for the new ports. The
+lane therefore keeps the clock path without AC coupling and dcc, and
+phase_spacing stays pending. A corrector whose integrator is held until the
+clock arrives, with the clock detector that L11 also needs, is the next
+attempt.
+
+Divider without a clock. With the pads at rest, div8 runs as a ring at
+8688 MHz (``make noclock`` with the corrector, tt, commit d48eb3e), so clk312
+would run far above 312.5 MHz. This is not mended.
 
 CMOS
 ----
