@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel lane sim test unit signoff clean
+.PHONY: all venv channel lane sim demux test unit signoff clean
 
 all: test
 
@@ -31,7 +31,7 @@ channel: venv
 	$(PYTHON) -m model.channel --plot
 
 # ------------------------------------------------------------------------------
-# Lane at one corner, and any bench while designing
+# Lane, demultiplexer and any bench at one corner
 # ------------------------------------------------------------------------------
 
 lane: venv
@@ -39,6 +39,11 @@ lane: venv
 
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The demultiplexer bench judges no row of the specification, so it runs here
+# and not under signoff.
+demux: venv
+	$(PYTHON) benches/demux_run.py --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests, then the whole sign-off

@@ -64,6 +64,113 @@ def sample_word_bus(time, q, clk312, vdd, undecided=0.2) -> np.ndarray:
     return (levels > vdd / 2).astype(np.int64).ravel()
 
 
+def as_lines(time, lines, name: str) -> np.ndarray:
+    """Checked (lines, samples) array on the given time axis."""
+    array = np.asarray(lines, dtype=float)
+    if array.ndim == 1:
+        array = array[np.newaxis, :]
+    if array.ndim != 2 or array.shape[0] == 0 or array.shape[1] != time.size:
+        raise MeasureError(f"{name} must be (lines, {time.size}) samples, got {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or inf")
+    return array
+
+
+def as_edges(edges, time) -> np.ndarray:
+    """Checked, increasing clock edges inside the record."""
+    edges = np.atleast_1d(np.asarray(edges, dtype=float))
+    if edges.ndim != 1 or edges.size == 0:
+        raise MeasureError("no clock edge")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("clock edges must be finite and increasing")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError(f"clock edges {edges[0]:.4e} to {edges[-1]:.4e} s leave the record")
+    return edges
+
+
+def line_crossings(time, line, threshold) -> np.ndarray:
+    """Every crossing of threshold on one line, either way, in time order."""
+    both = np.concatenate([crossings(time, line, threshold, "rising"),
+                           crossings(time, line, threshold, "falling")])
+    return np.sort(both)
+
+
+def window_crossings(time, lines, edges, threshold, before, after) -> int:
+    """Crossings of threshold on any line from before ahead of each edge to after it."""
+    time = as_samples(time, "time")
+    lines = as_lines(time, lines, "lines")
+    edges = as_edges(edges, time)
+    if before < 0 or after < 0:
+        raise MeasureError("the window must not be negative")
+    count = 0
+    for line in lines:
+        found = line_crossings(time, line, threshold)
+        for edge in edges:
+            count += int(np.count_nonzero((found >= edge - before) & (found <= edge + after)))
+    return count
+
+
+def edge_margins(time, lines, edges, threshold, span) -> tuple[float, float]:
+    """Smallest time from any line's crossing to the next edge, and from an edge to the next crossing.
+
+    Only crossings within span of an edge count, and a side without one gives span."""
+    time = as_samples(time, "time")
+    lines = as_lines(time, lines, "lines")
+    edges = as_edges(edges, time)
+    if span <= 0:
+        raise MeasureError("span must be positive")
+    found = np.concatenate([line_crossings(time, line, threshold) for line in lines])
+    setup, hold = span, span
+    for edge in edges:
+        ahead = found[(found > edge - span) & (found <= edge)]
+        behind = found[(found > edge) & (found < edge + span)]
+        if ahead.size:
+            setup = min(setup, float(edge - ahead.max()))
+        if behind.size:
+            hold = min(hold, float(behind.min() - edge))
+    return setup, hold
+
+
+def steady_extremes(time, lines, edges, threshold) -> tuple[float, float]:
+    """Lowest level of a line that is high at two consecutive edges, between them, and the highest
+    level of a line that is low at both. A bit that is not moved shows its dips here."""
+    time = as_samples(time, "time")
+    lines = as_lines(time, lines, "lines")
+    edges = as_edges(edges, time)
+    if edges.size < 2:
+        raise MeasureError("steady levels need two clock edges")
+    lowest_high, highest_low = np.inf, -np.inf
+    for line in lines:
+        levels = values_at(time, line, edges) > threshold
+        for first, second, high, high_again in zip(edges, edges[1:], levels, levels[1:]):
+            if high != high_again:
+                continue
+            inside = (time >= first) & (time <= second)
+            span = np.concatenate([[np.interp(first, time, line)], line[inside], [np.interp(second, time, line)]])
+            if high:
+                lowest_high = min(lowest_high, float(span.min()))
+            else:
+                highest_low = max(highest_low, float(span.max()))
+    if not np.isfinite(lowest_high) or not np.isfinite(highest_low):
+        raise MeasureError("no line stays high, or none stays low, across two edges")
+    return lowest_high, highest_low
+
+
+def clock_frequency(time, clock, threshold, start, stop) -> float:
+    """Mean frequency from the rising crossings between start and stop, at least three of them."""
+    time = as_samples(time, "time")
+    clock = as_samples(clock, "clock")
+    if clock.size != time.size:
+        raise MeasureError(f"clock has {clock.size} samples, time has {time.size}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s is not inside the record")
+    rising = crossings(time, clock, threshold, "rising")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 3:
+        raise MeasureError(f"{rising.size} rising edges between {start:.4e} and {stop:.4e} s, at least 3 needed")
+    return float((rising.size - 1) / (rising[-1] - rising[0]))
+
+
 # ------------------------------------------------------------------------------
 # pattern alignment and errors
 # ------------------------------------------------------------------------------

@@ -1,75 +1,91 @@
 * demux
 *-------------------------------------------------------------------------------
-* demux.spice  TSPC capture and 1:4 demultiplexer
+* demux.spice  static capture and 1:4 demultiplexer with word clock
 *-------------------------------------------------------------------------------
 
 *-------------------------------------------------------------------------------
-* TSPC flop, rising edge, inverted output
+* static flop, rising edge of clock
 *-------------------------------------------------------------------------------
-.subckt demux_ff d clk qb vdd vss
-xm1  a   d   vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; small data load
-xm2  x   clk a   vdd sg13_lv_pmos w=0.5u l=0.13u   ; small clock load
-xm3  x   d   vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm4  y   clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; precharge in 400 ps
-xm5  y   x   b   vss sg13_lv_nmos w=0.5u l=0.13u   ; evaluates well within 400 ps
-xm6  b   clk vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm7  qb  y   vdd vdd sg13_lv_pmos w=0.8u l=0.13u   ; fans out to two gates
-xm8  qb  clk c   vss sg13_lv_nmos w=0.5u l=0.13u   ; weak, limits the glitch when qb stays high
-xm9  c   y   vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends demux_ff
+* Every node is driven at every instant. Each latch node carries a weak keeper
+* that its pass gate overrides, so no keeper leaves a light node of its own.
+.subckt demux_flop d clock clockbar q vdd vss
+
+* master, open while clock is low
+xmasterpassn master     clockbar d         vss sg13_lv_nmos w=0.3u l=0.13u  ; small, its charge lands on master
+xmasterpassp master     clock    d         vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasterp     masterbar  master   vdd       vdd sg13_lv_pmos w=2u   l=0.13u  ; 5 fF on master against that charge
+xmastern     masterbar  master   vss       vss sg13_lv_nmos w=1u   l=0.13u
+xmasterkeepp master     masterbar vdd      vdd sg13_lv_pmos w=0.3u l=0.5u   ; a quarter of the pass gate
+xmasterkeepn master     masterbar vss      vss sg13_lv_nmos w=0.3u l=0.5u
+
+* slave, open while clock is high
+xslavepassn  slave      clock    masterbar vss sg13_lv_nmos w=0.3u l=0.13u
+xslavepassp  slave      clockbar masterbar vdd sg13_lv_pmos w=0.3u l=0.13u
+xslavekeepp  slave      q        vdd       vdd sg13_lv_pmos w=0.3u l=0.5u
+xslavekeepn  slave      q        vss       vss sg13_lv_nmos w=0.3u l=0.5u
+
+* output
+xoutputp     q          slave    vdd       vdd sg13_lv_pmos w=2u   l=0.13u  ; 5 fF on slave
+xoutputn     q          slave    vss       vss sg13_lv_nmos w=1u   l=0.13u
+.ends demux_flop
 
 *-------------------------------------------------------------------------------
-* TSPC latch, open while clk is low, drives an output pin
+* word flop, takes d on an edge with load high and keeps q otherwise
 *-------------------------------------------------------------------------------
-.subckt demux_latch d clk q vdd vss
-xm1  a   d   vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; small data load
-xm2  x   clk a   vdd sg13_lv_pmos w=0.5u l=0.13u   ; small clock load
-xm3  x   d   vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm4  b   x   vdd vdd sg13_lv_pmos w=1.5u l=0.13u   ; 25 fF output load
-xm5  q   clk b   vdd sg13_lv_pmos w=1.5u l=0.13u
-xm6  q   x   vss vss sg13_lv_nmos w=1u l=0.13u     ; 25 fF output load
-.ends demux_latch
+* The select drives the flop through an inverter. Straight into the flop's
+* pass gate, the light select node took the flop's clock charge and rose
+* 80 mV above vdd at fast_cold.
+.subckt demux_hold d load loadbar clock clockbar q vdd vss
+
+* input select
+xnewn        selected    load     d        vss sg13_lv_nmos w=0.3u l=0.13u
+xnewp        selected    loadbar  d        vdd sg13_lv_pmos w=0.3u l=0.13u
+xkeepn       selected    loadbar  q        vss sg13_lv_nmos w=0.3u l=0.13u
+xkeepp       selected    load     q        vdd sg13_lv_pmos w=0.3u l=0.13u
+xselectp     selectedbar selected vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+xselectn     selectedbar selected vss      vss sg13_lv_nmos w=0.5u l=0.13u
+
+xflop        selectedbar clock clockbar word vdd vss demux_flop
+
+* output
+xoutputp     q           word     vdd      vdd sg13_lv_pmos w=2u   l=0.13u  ; 25 fF pin and wire in 50 ps
+xoutputn     q           word     vss      vss sg13_lv_nmos w=1u   l=0.13u
+.ends demux_hold
 
 *-------------------------------------------------------------------------------
-* one slice: three capture flops at 1.25 GHz, four output latches
+* slice, three shift flops and a four-bit word
 *-------------------------------------------------------------------------------
-.subckt demux_slice d ck ckload sa sb q0 q1 q2 q3 ckb en vdd vss
+.subckt demux_slice d ck load q0 q1 q2 q3 capture capturebar en vdd vss
 
 * gated capture clock
-xpa  nck  ck   vdd vdd sg13_lv_pmos w=1u l=0.13u   ; light load on the converter
-xpb  nck  en   vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna  nck  ck   e1  vss sg13_lv_nmos w=1u l=0.13u
-xnb  e1   en   vss vss sg13_lv_nmos w=1u l=0.13u
-xpc  ckb  nck  vdd vdd sg13_lv_pmos w=2u l=0.13u   ; up to five flop clocks
-xnc  ckb  nck  vss vss sg13_lv_nmos w=1u l=0.13u
+* The gate passes ck's complement while en is high and pulls up otherwise. A
+* NAND's stack node floated with en low and put 1.43 V across its ck device.
+xckbarp      ckbar      ck      vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; light load on the converter
+xckbarn      ckbar      ck      vss   vss sg13_lv_nmos w=0.5u l=0.13u
+xenbarp      enbar      en      vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; holds the pass gate against its kick
+xenbarn      enbar      en      vss   vss sg13_lv_nmos w=1u   l=0.13u
+xgaten       gated      en      ckbar vss sg13_lv_nmos w=0.5u l=0.13u
+xgatep       gated      enbar   ckbar vdd sg13_lv_pmos w=1u   l=0.13u
+xidlep       gated      en      vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
+xcapturep    capture    gated   vdd   vdd sg13_lv_pmos w=2u   l=0.13u  ; seven or eight flops, 20 fF
+xcapturen    capture    gated   vss   vss sg13_lv_nmos w=1u   l=0.13u
+xcapturebarp capturebar capture vdd   vdd sg13_lv_pmos w=1.2u l=0.13u  ; fanout of three, to keep its overshoot small
+xcapturebarn capturebar capture vss   vss sg13_lv_nmos w=0.6u l=0.13u
 
-* capture and shift
-xc0  d    ckb  c0  vdd vss demux_ff
-xc1  c0   ckb  c1  vdd vss demux_ff
-xc2  c1   ckb  c2  vdd vss demux_ff
+* word select
+xloadbarp    loadbar    load    vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; four selects
+xloadbarn    loadbar    load    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 
-* output latch clock
-* The latches open while the complementary phase is high in the selected
-* period and close on its falling edge, one gate ahead of the shift, so they
-* take the four bits before the capture flops move on.
-xpd  lk   ckload vdd vdd sg13_lv_pmos w=3u l=0.13u   ; closes four latches fast
-xpe  lk   sa   vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; static while the latches are open
-xpf  lk   sb   vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpg  lk   en   vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnd  lk   ckload f1 vss sg13_lv_nmos w=2u l=0.13u  ; four high, opens in about 50 ps
-xne  f1   sa   f2  vss sg13_lv_nmos w=2u l=0.13u
-xnf  f2   sb   f3  vss sg13_lv_nmos w=2u l=0.13u
-xng  f3   en   vss vss sg13_lv_nmos w=2u l=0.13u
+* shift
+xshift0      d     capture capturebar bit0 vdd vss demux_flop
+xshift1      bit0  capture capturebar bit1 vdd vss demux_flop
+xshift2      bit1  capture capturebar bit2 vdd vss demux_flop
 
-* output latches, oldest bit in q0
-xl3  d    lk   q3  vdd vss demux_latch
-xl2  c0   lk   l2  vdd vss demux_latch
-xl1  c1   lk   q1  vdd vss demux_latch
-xl0  c2   lk   l0  vdd vss demux_latch
-xpq2 q2   l2   vdd vdd sg13_lv_pmos w=2u l=0.13u   ; c0 and c2 hold inverted bits
-xnq2 q2   l2   vss vss sg13_lv_nmos w=1u l=0.13u
-xpq0 q0   l0   vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnq0 q0   l0   vss vss sg13_lv_nmos w=1u l=0.13u
+* word, oldest bit in q0
+xword3       d     load loadbar capture capturebar q3 vdd vss demux_hold
+xword2       bit0  load loadbar capture capturebar q2 vdd vss demux_hold
+xword1       bit1  load loadbar capture capturebar q1 vdd vss demux_hold
+xword0       bit2  load loadbar capture capturebar q0 vdd vss demux_hold
 .ends demux_slice
 
 *-------------------------------------------------------------------------------
@@ -80,41 +96,52 @@ xnq0 q0   l0   vss vss sg13_lv_nmos w=1u l=0.13u
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + clk312 en vdd vss
 
-* divide by four on ck1, free running for the word clock
-xpj1 nckj ck1  vdd vdd sg13_lv_pmos w=1u l=0.13u   ; two stages, as the gated clocks
-xnj1 nckj ck1  vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpj2 ckj  nckj vdd vdd sg13_lv_pmos w=1u l=0.13u   ; two flop clocks
-xnj2 ckj  nckj vss vss sg13_lv_nmos w=0.5u l=0.13u
-xja  jy   ckj  jx  vdd vss demux_ff
-xpjx jxb  jx   vdd vdd sg13_lv_pmos w=1u l=0.13u   ; third inversion of the Johnson loop
-xnjx jxb  jx   vss vss sg13_lv_nmos w=0.5u l=0.13u
-xjb  jxb  ckj  jy  vdd vss demux_ff
+* divider clock
+* Neither en nor any other signal gates this clock, so the word clock keeps
+* running while the capture clocks are stopped in idle.
+xdividerinp  dividerin  ck1        vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; two stages, as the capture clocks
+xdividerinn  dividerin  ck1        vss vss sg13_lv_nmos w=0.2u l=0.13u
+xdividerp    divider    dividerin  vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; three flops at a fanout of three, slow edges
+xdividern    divider    dividerin  vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdividerbarp dividerbar divider    vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xdividerbarn dividerbar divider    vss vss sg13_lv_nmos w=0.2u l=0.13u
 
-* select copies, retimed 400 to 600 ps after their source
-* Each copy changes while the ck of its two slices is high, so the latch
-* clocks see a steady select. Slice 0 and 1 take theirs from the divider.
-xc5a jx   ckb5 s5a vdd vss demux_ff
-xc5b jy   ckb5 s5b vdd vss demux_ff
-xc7a jx   ckb7 s7a vdd vss demux_ff
-xc7b jy   ckb7 s7b vdd vss demux_ff
-xc3a s7a  ckb3 s3a vdd vss demux_ff
-xc3b s7b  ckb3 s3b vdd vss demux_ff
-xpi5 s5n  s5b  vdd vdd sg13_lv_pmos w=1u l=0.13u   ; select polarity
-xni5 s5n  s5b  vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpi7 s7n  s7b  vdd vdd sg13_lv_pmos w=1u l=0.13u
-xni7 s7n  s7b  vss vss sg13_lv_nmos w=0.5u l=0.13u
+* divide by four
+xjohnsonx    jybar divider dividerbar jx vdd vss demux_flop
+xjohnsony    jx    divider dividerbar jy vdd vss demux_flop
+xjybarp      jybar jy vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xjybarn      jybar jy vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* word load, one period in four
+* The decode is registered on the divider clock, so the load of slices 6, 7, 0
+* and 1 moves one flop delay after ck1. The first stage passes jx while jy is
+* low and pulls up otherwise, which leaves no stack node to float.
+xnextn       nextbar  jybar jx   vss sg13_lv_nmos w=0.5u l=0.13u
+xnextp       nextbar  jy    jx   vdd sg13_lv_pmos w=0.5u l=0.13u
+xnextup      nextbar  jybar vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
+xnextloadp   nextload nextbar vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnextloadn   nextload nextbar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xloadearly   nextload divider dividerbar loadearly vdd vss demux_flop
+
+* retimed load for slices 2 to 5
+* Slices 2 to 5 capture 100 to 400 ps after ck1, too soon after the early load
+* moves, so they take a copy retimed on slice 5's capture clock. Their loads
+* then follow slice 1's on consecutive edges and the eight slices fill one word.
+xloadlate    loadearly capture5 capturebar5 loadlate vdd vss demux_flop
 
 * slices
-xs0  d0 ck0 ck4 jxb  jy   q0 q8 q16 q24 ckb0 en vdd vss demux_slice
-xs1  d1 ck1 ck5 jxb  jy   q1 q9 q17 q25 ckb1 en vdd vss demux_slice
-xs2  d2 ck2 ck6 s3a  s3b  q2 q10 q18 q26 ckb2 en vdd vss demux_slice
-xs3  d3 ck3 ck7 s3a  s3b  q3 q11 q19 q27 ckb3 en vdd vss demux_slice
-xs4  d4 ck4 ck0 s5a  s5n  q4 q12 q20 q28 ckb4 en vdd vss demux_slice
-xs5  d5 ck5 ck1 s5a  s5n  q5 q13 q21 q29 ckb5 en vdd vss demux_slice
-xs6  d6 ck6 ck2 s7a  s7n  q6 q14 q22 q30 ckb6 en vdd vss demux_slice
-xs7  d7 ck7 ck3 s7a  s7n  q7 q15 q23 q31 ckb7 en vdd vss demux_slice
+xslice0      d0 ck0 loadearly q0 q8  q16 q24 capture0 capturebar0 en vdd vss demux_slice
+xslice1      d1 ck1 loadearly q1 q9  q17 q25 capture1 capturebar1 en vdd vss demux_slice
+xslice2      d2 ck2 loadlate  q2 q10 q18 q26 capture2 capturebar2 en vdd vss demux_slice
+xslice3      d3 ck3 loadlate  q3 q11 q19 q27 capture3 capturebar3 en vdd vss demux_slice
+xslice4      d4 ck4 loadlate  q4 q12 q20 q28 capture4 capturebar4 en vdd vss demux_slice
+xslice5      d5 ck5 loadlate  q5 q13 q21 q29 capture5 capturebar5 en vdd vss demux_slice
+xslice6      d6 ck6 loadearly q6 q14 q22 q30 capture6 capturebar6 en vdd vss demux_slice
+xslice7      d7 ck7 loadearly q7 q15 q23 q31 capture7 capturebar7 en vdd vss demux_slice
 
 * word clock
-xpw  clk312 s7a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; 25 fF, rises 1.6 ns after the last output moves
-xnw  clk312 s7a vss vss sg13_lv_nmos w=1u l=0.13u
+* clk312 rises as jy falls, 2.4 ns after the early load rises and about 1.2 ns
+* after the last slice has loaded, which centres the edge in the word.
+xwordp       clk312 jy vdd vdd sg13_lv_pmos w=2u l=0.13u  ; 25 fF of pin and wire, and the interpolator
+xwordn       clk312 jy vss vss sg13_lv_nmos w=1u l=0.13u
 .ends demux
