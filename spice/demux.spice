@@ -15,14 +15,14 @@ xmasterpassn master     clockbar d         vss sg13_lv_nmos w=0.3u l=0.13u  ; sm
 xmasterpassp master     clock    d         vdd sg13_lv_pmos w=0.3u l=0.13u
 xmasterp     masterbar  master   vdd       vdd sg13_lv_pmos w=2u   l=0.13u  ; 5 fF on master against that charge
 xmastern     masterbar  master   vss       vss sg13_lv_nmos w=1u   l=0.13u
-xmasterkeepp master     masterbar vdd      vdd sg13_lv_pmos w=0.3u l=0.5u   ; a quarter of the pass gate
-xmasterkeepn master     masterbar vss      vss sg13_lv_nmos w=0.3u l=0.5u
+xmasterkeepp master     masterbar vdd      vdd sg13_lv_pmos w=0.15u l=0.7u  ; a seventh of the pass gate and its driver
+xmasterkeepn master     masterbar vss      vss sg13_lv_nmos w=0.15u l=0.7u
 
 * slave, open while clock is high
 xslavepassn  slave      clock    masterbar vss sg13_lv_nmos w=0.3u l=0.13u
 xslavepassp  slave      clockbar masterbar vdd sg13_lv_pmos w=0.3u l=0.13u
-xslavekeepp  slave      q        vdd       vdd sg13_lv_pmos w=0.3u l=0.5u
-xslavekeepn  slave      q        vss       vss sg13_lv_nmos w=0.3u l=0.5u
+xslavekeepp  slave      q        vdd       vdd sg13_lv_pmos w=0.15u l=0.7u
+xslavekeepn  slave      q        vss       vss sg13_lv_nmos w=0.15u l=0.7u
 
 * output
 xoutputp     q          slave    vdd       vdd sg13_lv_pmos w=2u   l=0.13u  ; 5 fF on slave
@@ -55,22 +55,25 @@ xoutputn     q           word     vss      vss sg13_lv_nmos w=1u   l=0.13u
 *-------------------------------------------------------------------------------
 * slice, three shift flops and a four-bit word
 *-------------------------------------------------------------------------------
-.subckt demux_slice d ck load q0 q1 q2 q3 capture capturebar en vdd vss
+.subckt demux_slice d ck ckbar load q0 q1 q2 q3 capture capturebar en vdd vss
 
 * gated capture clock
-* The gate passes ck's complement while en is high and pulls up otherwise. A
-* NAND's stack node floated with en low and put 1.43 V across its ck device.
-xckbarp      ckbar      ck      vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; light load on the converter
-xckbarn      ckbar      ck      vss   vss sg13_lv_nmos w=0.5u l=0.13u
-xenbarp      enbar      en      vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; holds the pass gate against its kick
-xenbarn      enbar      en      vss   vss sg13_lv_nmos w=1u   l=0.13u
-xgaten       gated      en      ckbar vss sg13_lv_nmos w=0.5u l=0.13u
-xgatep       gated      enbar   ckbar vdd sg13_lv_pmos w=1u   l=0.13u
-xidlep       gated      en      vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
-xcapturep    capture    gated   vdd   vdd sg13_lv_pmos w=2u   l=0.13u  ; seven or eight flops, 20 fF
-xcapturen    capture    gated   vss   vss sg13_lv_nmos w=1u   l=0.13u
-xcapturebarp capturebar capture vdd   vdd sg13_lv_pmos w=1.2u l=0.13u  ; fanout of three, to keep its overshoot small
-xcapturebarn capturebar capture vss   vss sg13_lv_nmos w=0.6u l=0.13u
+* Each clock phase comes from its own converter through a pass gate, which
+* passes ck or ckbar while en is high and parks it otherwise. A NAND's stack
+* node floated with en low and put 1.43 V across its ck device, and an
+* inverter driven by the other inverter overshot by 65 mV at fast_cold.
+xenbarp      enbar      en         vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; holds the pass gates against their kick
+xenbarn      enbar      en         vss   vss sg13_lv_nmos w=1u   l=0.13u
+xgaten       gated      en         ck    vss sg13_lv_nmos w=1u   l=0.13u  ; light load on the converter
+xgatep       gated      enbar      ck    vdd sg13_lv_pmos w=1u   l=0.13u
+xidlen       gated      enbar      vss   vss sg13_lv_nmos w=0.5u l=0.13u
+xgatebarn    gatedbar   en         ckbar vss sg13_lv_nmos w=1u   l=0.13u
+xgatebarp    gatedbar   enbar      ckbar vdd sg13_lv_pmos w=1u   l=0.13u
+xidlebarp    gatedbar   en         vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
+xcapturebarp capturebar gated      vdd   vdd sg13_lv_pmos w=2u   l=0.13u  ; eight flops, fanout of two
+xcapturebarn capturebar gated      vss   vss sg13_lv_nmos w=1u   l=0.13u
+xcapturep    capture    gatedbar   vdd   vdd sg13_lv_pmos w=2u   l=0.13u
+xcapturen    capture    gatedbar   vss   vss sg13_lv_nmos w=1u   l=0.13u
 
 * word select
 xloadbarp    loadbar    load    vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; four selects
@@ -99,7 +102,7 @@ xword0       bit2  load loadbar capture capturebar q0 vdd vss demux_hold
 * divider clock
 * Neither en nor any other signal gates this clock, so the word clock keeps
 * running while the capture clocks are stopped in idle.
-xdividerinp  dividerin  ck1        vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; two stages, as the capture clocks
+xdividerinp  dividerin  ck1        vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; two stages behind ck1, as capture
 xdividerinn  dividerin  ck1        vss vss sg13_lv_nmos w=0.2u l=0.13u
 xdividerp    divider    dividerin  vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; three flops at a fanout of three, slow edges
 xdividern    divider    dividerin  vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -119,8 +122,8 @@ xjybarn      jybar jy vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnextn       nextbar  jybar jx   vss sg13_lv_nmos w=0.5u l=0.13u
 xnextp       nextbar  jy    jx   vdd sg13_lv_pmos w=0.5u l=0.13u
 xnextup      nextbar  jybar vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
-xnextloadp   nextload nextbar vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xnextloadn   nextload nextbar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnextloadp   nextload nextbar vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xnextloadn   nextload nextbar vss vss sg13_lv_nmos w=0.5u l=0.13u
 xloadearly   nextload divider dividerbar loadearly vdd vss demux_flop
 
 * retimed load for slices 2 to 5
@@ -130,14 +133,14 @@ xloadearly   nextload divider dividerbar loadearly vdd vss demux_flop
 xloadlate    loadearly capture5 capturebar5 loadlate vdd vss demux_flop
 
 * slices
-xslice0      d0 ck0 loadearly q0 q8  q16 q24 capture0 capturebar0 en vdd vss demux_slice
-xslice1      d1 ck1 loadearly q1 q9  q17 q25 capture1 capturebar1 en vdd vss demux_slice
-xslice2      d2 ck2 loadlate  q2 q10 q18 q26 capture2 capturebar2 en vdd vss demux_slice
-xslice3      d3 ck3 loadlate  q3 q11 q19 q27 capture3 capturebar3 en vdd vss demux_slice
-xslice4      d4 ck4 loadlate  q4 q12 q20 q28 capture4 capturebar4 en vdd vss demux_slice
-xslice5      d5 ck5 loadlate  q5 q13 q21 q29 capture5 capturebar5 en vdd vss demux_slice
-xslice6      d6 ck6 loadearly q6 q14 q22 q30 capture6 capturebar6 en vdd vss demux_slice
-xslice7      d7 ck7 loadearly q7 q15 q23 q31 capture7 capturebar7 en vdd vss demux_slice
+xslice0      d0 ck0 ck4 loadearly q0 q8  q16 q24 capture0 capturebar0 en vdd vss demux_slice
+xslice1      d1 ck1 ck5 loadearly q1 q9  q17 q25 capture1 capturebar1 en vdd vss demux_slice
+xslice2      d2 ck2 ck6 loadlate  q2 q10 q18 q26 capture2 capturebar2 en vdd vss demux_slice
+xslice3      d3 ck3 ck7 loadlate  q3 q11 q19 q27 capture3 capturebar3 en vdd vss demux_slice
+xslice4      d4 ck4 ck0 loadlate  q4 q12 q20 q28 capture4 capturebar4 en vdd vss demux_slice
+xslice5      d5 ck5 ck1 loadlate  q5 q13 q21 q29 capture5 capturebar5 en vdd vss demux_slice
+xslice6      d6 ck6 ck2 loadearly q6 q14 q22 q30 capture6 capturebar6 en vdd vss demux_slice
+xslice7      d7 ck7 ck3 loadearly q7 q15 q23 q31 capture7 capturebar7 en vdd vss demux_slice
 
 * word clock
 * clk312 rises as jy falls, 2.4 ns after the early load rises and about 1.2 ns
