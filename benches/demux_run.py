@@ -91,7 +91,7 @@ def simulate(folder: Path, settings: dict):
     devices = stress.deck_devices(folder / "run.spice")
     named = [f"q{index}" for index in range(32)] + ["clk312", "en"]
     named += [f"d{k}" for k in range(8)] + [f"xdmx.capture{k}" for k in range(8)]
-    named += ["xdmx.loadearly", "xdmx.loadlate"]
+    named += ["xdmx.loadearly", "xdmx.loadlate", "xdmx.loadlast"]
     nodes = list(dict.fromkeys(named + [node for device in devices for node in device.nodes.values()
                                         if node not in waves.GROUND]))
     (folder / "run.spice").write_text(run_deck(settings, nodes))
@@ -171,7 +171,7 @@ def figures(devices, wave, vdd: float) -> tuple[dict, list]:
         setup, hold = measure.edge_margins(time, wave[f"d{k}"], edges, half, 0.8e-9)
         capture_setup.append(setup)
         capture_hold.append(hold)
-        load = wave["xdmx.loadlate" if 2 <= k <= 5 else "xdmx.loadearly"]
+        load = wave["xdmx.loadearly" if k < 2 else "xdmx.loadlate" if k < 6 else "xdmx.loadlast"]
         setup, hold = measure.edge_margins(time, load, edges, half, 0.8e-9)
         load_setup.append(setup)
         load_hold.append(hold)

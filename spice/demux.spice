@@ -11,16 +11,16 @@
 .subckt demux_flop d clock clockbar q vdd vss
 
 * master, open while clock is low
-xmasterpassn master     clockbar d         vss sg13_lv_nmos w=0.3u l=0.13u  ; small, its charge lands on master
-xmasterpassp master     clock    d         vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasterp     masterbar  master   vdd       vdd sg13_lv_pmos w=2u   l=0.13u  ; 5 fF on master against that charge
-xmastern     masterbar  master   vss       vss sg13_lv_nmos w=1u   l=0.13u
+xmasterpassn master     clockbar d         vss sg13_lv_nmos w=0.5u l=0.13u  ; writes master within 100 ps
+xmasterpassp master     clock    d         vdd sg13_lv_pmos w=0.5u l=0.13u
+xmasterp     masterbar  master   vdd       vdd sg13_lv_pmos w=1.2u l=0.13u  ; 3 fF on master against the pass gate charge
+xmastern     masterbar  master   vss       vss sg13_lv_nmos w=0.6u l=0.13u
 xmasterkeepp master     masterbar vdd      vdd sg13_lv_pmos w=0.15u l=0.7u  ; a seventh of the pass gate and its driver
 xmasterkeepn master     masterbar vss      vss sg13_lv_nmos w=0.15u l=0.7u
 
 * slave, open while clock is high
-xslavepassn  slave      clock    masterbar vss sg13_lv_nmos w=0.3u l=0.13u
-xslavepassp  slave      clockbar masterbar vdd sg13_lv_pmos w=0.3u l=0.13u
+xslavepassn  slave      clock    masterbar vss sg13_lv_nmos w=0.5u l=0.13u
+xslavepassp  slave      clockbar masterbar vdd sg13_lv_pmos w=0.5u l=0.13u
 xslavekeepp  slave      q        vdd       vdd sg13_lv_pmos w=0.15u l=0.7u
 xslavekeepn  slave      q        vss       vss sg13_lv_nmos w=0.15u l=0.7u
 
@@ -64,16 +64,16 @@ xoutputn     q           word     vss      vss sg13_lv_nmos w=1u   l=0.13u
 * inverter driven by the other inverter overshot by 65 mV at fast_cold.
 xenbarp      enbar      en         vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; holds the pass gates against their kick
 xenbarn      enbar      en         vss   vss sg13_lv_nmos w=1u   l=0.13u
-xgaten       gated      en         ck    vss sg13_lv_nmos w=1u   l=0.13u  ; light load on the converter
-xgatep       gated      enbar      ck    vdd sg13_lv_pmos w=1u   l=0.13u
-xidlen       gated      enbar      vss   vss sg13_lv_nmos w=0.5u l=0.13u
-xgatebarn    gatedbar   en         ckbar vss sg13_lv_nmos w=1u   l=0.13u
-xgatebarp    gatedbar   enbar      ckbar vdd sg13_lv_pmos w=1u   l=0.13u
-xidlebarp    gatedbar   en         vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
-xcapturebarp capturebar gated      vdd   vdd sg13_lv_pmos w=2u   l=0.13u  ; eight flops, fanout of two
-xcapturebarn capturebar gated      vss   vss sg13_lv_nmos w=1u   l=0.13u
-xcapturep    capture    gatedbar   vdd   vdd sg13_lv_pmos w=2u   l=0.13u
-xcapturen    capture    gatedbar   vss   vss sg13_lv_nmos w=1u   l=0.13u
+xgaten       gated      en         ck    vss sg13_lv_nmos w=0.6u l=0.13u  ; light load on the converter
+xgatep       gated      enbar      ck    vdd sg13_lv_pmos w=0.6u l=0.13u
+xidlen       gated      enbar      vss   vss sg13_lv_nmos w=0.3u l=0.13u
+xgatebarn    gatedbar   en         ckbar vss sg13_lv_nmos w=0.6u l=0.13u
+xgatebarp    gatedbar   enbar      ckbar vdd sg13_lv_pmos w=0.6u l=0.13u
+xidlebarp    gatedbar   en         vdd   vdd sg13_lv_pmos w=0.3u l=0.13u
+xcapturebarp capturebar gated      vdd   vdd sg13_lv_pmos w=1.2u l=0.13u  ; eight flops, 60 ps edges to spare the latch nodes
+xcapturebarn capturebar gated      vss   vss sg13_lv_nmos w=0.6u l=0.13u
+xcapturep    capture    gatedbar   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u
+xcapturen    capture    gatedbar   vss   vss sg13_lv_nmos w=0.6u l=0.13u
 
 * word select
 xloadbarp    loadbar    load    vdd   vdd sg13_lv_pmos w=1u   l=0.13u  ; four selects
@@ -104,10 +104,10 @@ xword0       bit2  load loadbar capture capturebar q0 vdd vss demux_hold
 * running while the capture clocks are stopped in idle.
 xdividerinp  dividerin  ck1        vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; two stages behind ck1, as capture
 xdividerinn  dividerin  ck1        vss vss sg13_lv_nmos w=0.2u l=0.13u
-xdividerp    divider    dividerin  vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; three flops at a fanout of three, slow edges
-xdividern    divider    dividerin  vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdividerbarp dividerbar divider    vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xdividerbarn dividerbar divider    vss vss sg13_lv_nmos w=0.2u l=0.13u
+xdividerp    divider    dividerin  vdd vdd sg13_lv_pmos w=0.8u l=0.13u  ; five flops at a fanout of three, slow edges
+xdividern    divider    dividerin  vss vss sg13_lv_nmos w=0.4u l=0.13u
+xdividerbarp dividerbar divider    vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xdividerbarn dividerbar divider    vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * divide by four
 xjohnsonx    jybar divider dividerbar jx vdd vss demux_flop
@@ -116,9 +116,10 @@ xjybarp      jybar jy vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xjybarn      jybar jy vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * word load, one period in four
-* The decode is registered on the divider clock, so the load of slices 6, 7, 0
-* and 1 moves one flop delay after ck1. The first stage passes jx while jy is
-* low and pulls up otherwise, which leaves no stack node to float.
+* The eight slices must load in one period, in the order 0 to 7 from 700 to
+* 1400 ps after ck1, so that q0 to q31 hold consecutive bits. The decode is
+* registered on the divider clock and passes jx while jy is low, which leaves
+* no stack node to float. Slices 0 and 1 take it directly.
 xnextn       nextbar  jybar jx   vss sg13_lv_nmos w=0.5u l=0.13u
 xnextp       nextbar  jy    jx   vdd sg13_lv_pmos w=0.5u l=0.13u
 xnextup      nextbar  jybar vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -126,11 +127,11 @@ xnextloadp   nextload nextbar vdd vdd sg13_lv_pmos w=1u   l=0.13u
 xnextloadn   nextload nextbar vss vss sg13_lv_nmos w=0.5u l=0.13u
 xloadearly   nextload divider dividerbar loadearly vdd vss demux_flop
 
-* retimed load for slices 2 to 5
 * Slices 2 to 5 capture 100 to 400 ps after ck1, too soon after the early load
-* moves, so they take a copy retimed on slice 5's capture clock. Their loads
-* then follow slice 1's on consecutive edges and the eight slices fill one word.
+* moves, so they take a copy retimed on slice 5's capture clock. Slices 6 and 7
+* take the early load one divider period later.
 xloadlate    loadearly capture5 capturebar5 loadlate vdd vss demux_flop
+xloadlast    loadearly divider dividerbar loadlast vdd vss demux_flop
 
 * slices
 xslice0      d0 ck0 ck4 loadearly q0 q8  q16 q24 capture0 capturebar0 en vdd vss demux_slice
@@ -139,12 +140,15 @@ xslice2      d2 ck2 ck6 loadlate  q2 q10 q18 q26 capture2 capturebar2 en vdd vss
 xslice3      d3 ck3 ck7 loadlate  q3 q11 q19 q27 capture3 capturebar3 en vdd vss demux_slice
 xslice4      d4 ck4 ck0 loadlate  q4 q12 q20 q28 capture4 capturebar4 en vdd vss demux_slice
 xslice5      d5 ck5 ck1 loadlate  q5 q13 q21 q29 capture5 capturebar5 en vdd vss demux_slice
-xslice6      d6 ck6 ck2 loadearly q6 q14 q22 q30 capture6 capturebar6 en vdd vss demux_slice
-xslice7      d7 ck7 ck3 loadearly q7 q15 q23 q31 capture7 capturebar7 en vdd vss demux_slice
+xslice6      d6 ck6 ck2 loadlast  q6 q14 q22 q30 capture6 capturebar6 en vdd vss demux_slice
+xslice7      d7 ck7 ck3 loadlast  q7 q15 q23 q31 capture7 capturebar7 en vdd vss demux_slice
 
 * word clock
-* clk312 rises as jy falls, 2.4 ns after the early load rises and about 1.2 ns
-* after the last slice has loaded, which centres the edge in the word.
-xwordp       clk312 jy vdd vdd sg13_lv_pmos w=2u l=0.13u  ; 25 fF of pin and wire, and the interpolator
-xwordn       clk312 jy vss vss sg13_lv_nmos w=1u l=0.13u
+* The word changes from 0.8 to 1.6 ns after the early load rises. jy falls
+* 2.4 ns after it, and a flop on the falling divider clock delays that by
+* 0.4 ns, so clk312 rises about 1.4 ns after the last word bit moves and
+* 1.1 ns before the next.
+xwordflop    jy dividerbar divider wordbar vdd vss demux_flop
+xwordp       clk312 wordbar vdd vdd sg13_lv_pmos w=2u l=0.13u  ; 25 fF of pin and wire, and the interpolator
+xwordn       clk312 wordbar vss vss sg13_lv_nmos w=1u l=0.13u
 .ends demux
