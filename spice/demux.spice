@@ -16,13 +16,13 @@ xmasterpassp master     clock    d         vdd sg13_lv_pmos w=0.5u l=0.13u
 xmasterp     masterbar  master   vdd       vdd sg13_lv_pmos w=1.2u l=0.13u  ; 3 fF on master against the pass gate charge
 xmastern     masterbar  master   vss       vss sg13_lv_nmos w=0.6u l=0.13u
 xmasterkeepp master     masterbar vdd      vdd sg13_lv_pmos w=0.15u l=0.7u  ; a seventh of the pass gate and its driver
-xmasterkeepn master     masterbar vss      vss sg13_lv_nmos w=0.15u l=1.5u  ; as weak as the pmos keeper
+xmasterkeepn master     masterbar vss      vss sg13_lv_nmos w=0.15u l=0.7u
 
 * slave, open while clock is high
 xslavepassn  slave      clock    masterbar vss sg13_lv_nmos w=0.5u l=0.13u
 xslavepassp  slave      clockbar masterbar vdd sg13_lv_pmos w=0.5u l=0.13u
 xslavekeepp  slave      q        vdd       vdd sg13_lv_pmos w=0.15u l=0.7u
-xslavekeepn  slave      q        vss       vss sg13_lv_nmos w=0.15u l=1.5u
+xslavekeepn  slave      q        vss       vss sg13_lv_nmos w=0.15u l=0.7u
 
 * output
 xoutputp     q          slave    vdd       vdd sg13_lv_pmos w=2u   l=0.13u  ; 5 fF on slave
