@@ -233,10 +233,83 @@ cancellation ahead of div8 is the next attempt; the row stays pending.
 CMOS
 ----
 
-Demultiplexer levels. The TSPC capture flops pass their dynamic nodes above
-vdd when the clock edge couples in, 1.40 to 1.56 V over the corners, beyond
-the 1.32 V that an sg13_lv device may see. Static capture flops are the next
+Demultiplexer levels. The TSPC capture flops and output latches left nodes
+floating for part of every period, and clock edges coupled into them drove
+them past the rails, 1.40 to 1.56 V across an sg13_lv device over the
+corners. Static flops with clocked keepers came next (commit 8c3ec96, demux
+bench at tt). A keeper's stack node then floated in turn and was pumped to
+1.45 V, and the NAND that gated the capture clock left its own stack node
+floating with en low, 1.43 V across its ck device. Hand runs of a 9 ns cut of
+the bench at fast_cold, where vdd is 1.26 V and only 60 mV of overshoot is
+left below the rule, found the rest. Pass-gate charge took a master node
+0.12 V above vdd until the node was given about 3 fF, and a keeper inverter
+with only a pass gate behind it, or a clock inverter at a fanout near one,
+overshot by 60 to 100 mV.
+
+The demultiplexer now has no floating node. Each flop is a pass-gate master
+and slave whose latch nodes carry a long-channel keeper that the pass gate
+overrides. The word select drives its flop through an inverter, each capture
+phase comes from its own converter through a pass gate that en opens, and the
+clock inverters work at a fanout of two to four.
+
+Keeper strength. Keepers of 0.3u/0.5u held the divider's flops so hard at
+fast_cold that the divider never toggled. With 0.15u/0.7u keepers and 0.3u
+pass gates into 5 fF, a master node took 250 ps to switch at tt and the
+retimed load never rose (commit 107fbe9, 39 errors in 128 bits at tt). The
+pass gates are now 0.5u into 3 fF.
+
+Still open. An nmos keeper of the same size as the pmos keeper makes every
+flop output fall 100 ps later than it rises, so the load signals stay high
+for 915 ps of 800. At tt slice 6 then takes a changed select 213 ps before
+its edge, and the bench counts 2 errors in 128 bits and 5 dips. Doubling the
+nmos keepers' channel length left the bench without an operating point at tt
+and slow_hot (commit 4875b25, reverted). At fast_cold the master nodes of the
+divider's flops still take pass-gate charge to 1.344 V across a device. A
+faster master with keepers trimmed for equal rise and fall is the next
 attempt.
+
+Word order. The first static version loaded slices 6 and 7 one period before
+slices 0 to 5. That is not a rotation of the word, and the bench counted 13
+and 14 errors in 128 bits. The slices now load in the order 0 to 7 within one
+period, 0.7 to 1.4 ns after ck1, slices 0 and 1 on the registered decode of
+the divide-by-four, slices 2 to 5 on a copy retimed on slice 5's capture clock
+and slices 6 and 7 on a copy one divider period later.
+
+Word-bus dips. The TSPC output latches left q floating while closed, and in
+the tt lane run a bit that stayed 1 dipped to 0.25 V. The word is now held by
+static flops that take their slice's four bits once in four periods and keep
+q otherwise.
+
+Word clock in idle. clk312 came from a flop on ck7 gated by en, so it stopped
+in idle. It now comes from the divide-by-four on ck1, which no signal gates,
+through a flop on the falling divider clock that places its edge about 1.4 ns
+after the last word bit moves.
+
+Results. The demux bench (``make demux CORNER=...``, schematic) drops en at
+20.8 ns and runs to 32 ns. The logic is taken to sample the word bus from
+1.0 ns before to 1.0 ns after the rising edge of clk312 at the
+demultiplexer's pin, and a dip is a crossing of vdd/2 inside that window.
+The table below gives the bench's figures for the circuit of commit dae9396,
+which commit 2ae5ec5 restores.
+
+=========================================  ==========  ==========  ==========  ==========
+Figure                                     tt          slow_hot    slow_cold   fast_cold
+=========================================  ==========  ==========  ==========  ==========
+Largest sg13_lv terminal difference (V)    1.302       not run     not run     1.344
+Errors in the compared bits                2           not run     not run     0
+Bits compared                              128         not run     not run     128
+Dips inside the logic's window             5           not run     not run     0
+Last bus change before clk312 (ns)         0.60        not run     not run     1.42
+First bus change after clk312 (ns)         0.99        not run     not run     1.02
+Lowest steady 1 (V)                        1.164       not run     not run     1.219
+Highest steady 0 (V)                       0.046       not run     not run     0.054
+Data setup to capture (ns)                 0.205       not run     not run     0.186
+Data hold after capture (ns)               0.226       not run     not run     0.246
+Load setup to capture (ns)                 0.209       not run     not run     0.293
+Load hold after capture (ns)               0.140       not run     not run     0.101
+clk312 with en low (MHz)                   312.5       not run     not run     312.5
+Largest npn13G2 VCE in the converters (V)  1.374       not run     not run     1.432
+=========================================  ==========  ==========  ==========  ==========
 
 Lane bench
 ----------
