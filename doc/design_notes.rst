@@ -290,25 +290,27 @@ Results. The demux bench (``make demux CORNER=...``, schematic) drops en at
 1.0 ns before to 1.0 ns after the rising edge of clk312 at the
 demultiplexer's pin, and a dip is a crossing of vdd/2 inside that window.
 The table below gives the bench's figures for the circuit of commit dae9396,
-which commit 2ae5ec5 restores.
+which commit 2ae5ec5 restores. At slow_hot and slow_cold that circuit found no
+operating point under gmin and source stepping, with the node shunt in
+place, so those corners give no figure.
 
 =========================================  ==========  ==========  ==========  ==========
 Figure                                     tt          slow_hot    slow_cold   fast_cold
 =========================================  ==========  ==========  ==========  ==========
-Largest sg13_lv terminal difference (V)    1.302       not run     not run     1.344
-Errors in the compared bits                2           not run     not run     0
-Bits compared                              128         not run     not run     128
-Dips inside the logic's window             5           not run     not run     0
-Last bus change before clk312 (ns)         0.60        not run     not run     1.42
-First bus change after clk312 (ns)         0.99        not run     not run     1.02
-Lowest steady 1 (V)                        1.164       not run     not run     1.219
-Highest steady 0 (V)                       0.046       not run     not run     0.054
-Data setup to capture (ns)                 0.205       not run     not run     0.186
-Data hold after capture (ns)               0.226       not run     not run     0.246
-Load setup to capture (ns)                 0.209       not run     not run     0.293
-Load hold after capture (ns)               0.140       not run     not run     0.101
-clk312 with en low (MHz)                   312.5       not run     not run     312.5
-Largest npn13G2 VCE in the converters (V)  1.374       not run     not run     1.432
+Largest sg13_lv terminal difference (V)    1.302       none        none        1.344
+Errors in the compared bits                2           none        none        0
+Bits compared                              128         none        none        128
+Dips inside the logic's window             5           none        none        0
+Last bus change before clk312 (ns)         0.60        none        none        1.42
+First bus change after clk312 (ns)         0.99        none        none        1.02
+Lowest steady 1 (V)                        1.164       none        none        1.219
+Highest steady 0 (V)                       0.046       none        none        0.054
+Data setup to capture (ns)                 0.205       none        none        0.186
+Data hold after capture (ns)               0.226       none        none        0.246
+Load setup to capture (ns)                 0.209       none        none        0.293
+Load hold after capture (ns)               0.140       none        none        0.101
+clk312 with en low (MHz)                   312.5       none        none        312.5
+Largest npn13G2 VCE in the converters (V)  1.374       none        none        1.432
 =========================================  ==========  ==========  ==========  ==========
 
 Lane bench
