@@ -641,8 +641,21 @@ CMOS
 
 Demultiplexer levels. The TSPC capture flops pass their dynamic nodes above
 vdd when the clock edge couples in, 1.40 to 1.56 V over the corners, beyond
-the 1.32 V that an sg13_lv device may see. Static capture flops are the next
-attempt.
+the 1.32 V that an sg13_lv device may see.
+
+Static demultiplexer, not taken. A demultiplexer of static pass-gate flops
+with long-channel keepers, capture clocks gated by pass gates, a registered
+word load and clk312 from the ungated divide-by-four was built and run in its
+own bench (schematic, ``benches/demux_run.py`` on commit dae9396, 128 bits).
+It kept clk312 at 312.5 MHz with en low at tt and fast_cold, and its largest
+sg13_lv terminal difference was 1.302 V at tt but 1.344 V at fast_cold. At tt
+it gave 2 errors and 5 word-bus dips inside the logic's setup window, because
+every flop output fell about 100 ps later than it rose (the nmos keeper was
+stronger than the pmos one), so the word load stayed high 915 ps where 800 ps
+was meant. Weaker nmos keepers left no operating point at tt and slow_hot, and
+the slow corners found no operating point in the last run either. The lane
+keeps the TSPC demultiplexer. A faster master stage with keepers of equal
+strength is the next attempt, and L8, L10 and V1 stay pending.
 
 Lane bench
 ----------
