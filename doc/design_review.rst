@@ -41,11 +41,12 @@ R6     serious   A 63-to-0 code step could pass   Code bits retimed at the DAC  
 R7     serious   vdd-domain DACs drove nodes      npn13G2 cascodes between every   Every block deck prints its largest sg13_lv
                  near 2.3 V through sg13_lv       vdd-domain DAC and its vcc-      terminal difference and npn13G2 VCE.
                  devices                          domain node                      make stress is not written yet.
-R8     blocking  Plain CML pairs blending square  Linear clock amplifier,          Interpolator bench driven by the real clk_amp
-                 currents gave 11 to 14 ps INL    degenerated interpolator pairs,  (INL 1.23 ps at tt, schematic; 8.73 and 12.8
-                                                  limiter before the divider       ps at slow_hot and slow_cold, pending), divider
-                                                                                   bench driven by the interpolator at codes 8,
-                                                                                   24, 40 and 56.
+R8     blocking  Plain CML pairs blending square  Linear clock amplifier,          interp bench driven by the real clk_amp at
+                 currents gave 11 to 14 ps INL    degenerated interpolator pairs,  every corner: INL 1.05, 0.92, 1.54 and 1.46 ps
+                                                  limiter before the divider       at tt, slow_hot, slow_cold and fast_cold with
+                                                                                   no backward step (schematic, interp bench on
+                                                                                   commit d913233). Divider bench driven by the
+                                                                                   interpolator at codes 8, 24, 40 and 56.
 R9     serious   The agreement row compared a     The model runs noise-free on     The lane bench runs the model noise-free on the
                  noiseless eye with a 1e-12       the transistor run's own bits    transistor run's own decisions
                  figure                           and codes                        (margin_error_pct). Tests: an equal waveform
@@ -114,11 +115,12 @@ L2     blocking  About 114 CPU s per simulated    Far end reaching the pads as  
                  corner                           corners, compared span from the  cpu_budget.
                                                   first word sampled after the
                                                   clock ran
-L3     blocking  Up to 16.7 ps of spacing error   AC coupling after clk_amp and    Divider bench, 20 mismatch samples at tt, with
-                 over 20 mismatch samples,        ahead of the limiter, a          duty_error_ps. The duty error meets 2 ps, and
-                 mostly a 5 GHz duty error from   duty-cycle corrector (dcc) with  phase_spacing is still pending with its
-                 rx_term, clk_amp and the         a large sg13_lv sensor           attempts.
-                 interpolator
+L3     blocking  Up to 16.7 ps of spacing error   AC coupling after clk_amp and    Divider bench, 20 mismatch samples at tt. With
+                 over 20 mismatch samples,        ahead of the limiter, a          the corrector the duty error met 2 ps and the
+                 mostly a 5 GHz duty error from   duty-cycle corrector (dcc) with  spacing reached 6.90 ps, but the lane could not
+                 rx_term, clk_amp and the         a large sg13_lv sensor           wait for its loop to settle, so the lane keeps
+                 interpolator                                                      the old path and phase_spacing stays pending
+                                                                                   with its attempts.
 L4     serious   Interpolator INL 12.8 ps at      Flops with the enable merged     interp bench at all four corners, which prints
                  slow_cold and 8.7 ps at          into the gate that ck meets and  flop_settle_ns and reads each code 1.5 to 1.7
                  slow_hot, the retiming flops     a weakly cross-coupled slave     ns after its retiming edge.
@@ -132,13 +134,15 @@ L6     serious   Code choice summed residual ISI  The model keeps 64 UI of pulse
 L7     minor     The stated trace gives 9.3 dB    The channel keeps 14 dB and      The channel test of the loss at 5 GHz.
                  at 5 GHz with smooth copper,     states the roughness it implies
                  not 14 dB
-L8     serious   TSPC capture nodes at 1.40 to    Static capture flops and output  Demux bench (make-run deck) lv_max at every
-                 1.56 V across an sg13_lv device  latches                          corner.
+L8     serious   TSPC capture nodes at 1.40 to    Static capture flops and output  Not mended. A static demultiplexer reached
+                 1.56 V across an sg13_lv device  latches                          1.302 V at tt and 1.344 V at fast_cold in its
+                                                                                   own bench and gave errors at tt, so the lane
+                                                                                   keeps TSPC. Pending as demux_lv_max.
 L9     minor     phase_buf takes 38.8 mA at tt    None needed for the 50 pJ/bit    The lane bench prints the supply current of
                                                   limit                            every block.
-L10    minor     Output latches dip when a bit    Output latches that hold a       Demux bench: word-bus dips below vdd/2 inside
-                 stays 1, inside the logic's      steady bit, with a registered    the setup and hold window, at every corner.
-                 setup window at slow corners     word load
+L10    minor     Output latches dip when a bit    Output latches that hold a       Not mended: the static demultiplexer that was
+                 stays 1, inside the logic's      steady bit, with a registered    to fix it gave 5 dips and 2 errors at tt in its
+                 setup window at slow corners     word load                        own bench. Pending as review_L10.
 L11    serious   With no forwarded clock div8     div8 static without a clock, or  make noclock prints div8 at 8688 MHz with the
                  free-runs near 8.6 GHz and       the logic holding its state      pads at rest (tt). Not fixed, and no
                  clk312 near 540 MHz              until the clock is in range      logic-bench case removes the clock; on the
@@ -154,9 +158,9 @@ gives each finding with the run or test that covers it now.
 =====  ========  ===============================  ===============================  ===============================================
 Id     Severity  Failing case                     Fix                              Covered by
 =====  ========  ===============================  ===============================  ===============================================
-V1     blocking  clk312 came from a gated flop,   The word clock comes from the    Demux bench: clk312 keeps toggling with en low.
-                 so idle stopped the logic        demultiplexer's ungated
-                                                  divider, only the capture
+V1     blocking  clk312 came from a gated flop,   The word clock comes from the    Not in the lane. The static demultiplexer kept
+                 so idle stopped the logic        demultiplexer's ungated          clk312 at 312.5 MHz with en low in its own
+                                                  divider, only the capture        bench, but was not taken. Pending as review_V1.
                                                   clocks are gated
 V2     serious   A register write of en_clk = 0   en_clk rises at reset release    Logic bench case control_writes_keep_clock:
                  stops clk312 and can never be    and no register can drop it      every control address written three ways with
@@ -170,7 +174,7 @@ V4     serious   The interp bench read codes      Retiming flops that settle    
 V5     blocking  The whole CI came to 317 to 365  Budgets from the measured cost   CI prints its CPU time and the lane and model
                  CPU minutes                      per ns, the block fault aimed    benches their cpu_s. Over budget, on the
                                                   at the nominal divider row       pending list as cpu_budget.
-V6     minor     An npn13G2 sensing pair has      The dcc sensor is a large        Divider bench, 20 mismatch samples,
-                 about 3.5 mV sigma whatever its  sg13_lv pair                     duty_error_ps at most 1.66 ps (schematic, tt).
-                 size
+V6     minor     An npn13G2 sensing pair has      The dcc sensor is a large        Divider bench with the corrector, 20 mismatch
+                 about 3.5 mV sigma whatever its  sg13_lv pair                     samples: duty error at most 1.66 ps (schematic,
+                 size                                                              tt). The corrector is not in the lane, see L3.
 =====  ========  ===============================  ===============================  ===============================================
