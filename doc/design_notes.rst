@@ -122,15 +122,10 @@ at every corner, and the measured settling time of gain and offset is an input
 of the model's wake run, so that the wake row sees the analog restart and not
 only the logic's latency.
 
-Margin scan. The code stepper keeps a signed count of interpolator turns, and
-every scan returns to the trained code with zero net turns, because one turn
-moves every slice by two bits. The logic bench checks the word framing after a
-scan.
-
-PRBS checker. Every all-zero 128-bit word counts as errored, for PRBS7 and
-PRBS31, and centring and the margin scan use that count, because a
-self-synchronising checker predicts zeros from zeros and would call a dead lane
-error-free.
+Divider without a clock. With no forwarded clock div8 runs as a ring near
+8.6 GHz, so clk312 would run near 540 MHz, beyond what the logic is timed
+for. div8 must stay static while no clock arrives, or the logic must hold its
+state until the clock is in range.
 
 6 Model
 =======
