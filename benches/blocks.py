@@ -111,17 +111,19 @@ class InterpTable:
     phase_ps: list          # each code's phase from code 0, unwrapped over one turn
     inl_ps: float
     backward_steps: int
-    lv_max: float
 
 
 def interp_table(corner: Corner) -> InterpTable:
-    """The interp bench's deck, driven by clk_amp, with every code's settled output phase."""
-    text = INTERP_DECK.read_text().splitlines()
+    """The interp bench's deck, driven by clk_amp, with every code's settled output phase.
+
+    The deck's record of every node serves the interp bench's device maxima
+    only, so it is left out here.
+    """
+    text = [line for line in INTERP_DECK.read_text().splitlines() if not line.startswith("wrdata interp_waves.txt")]
     deck = [text[0], f".include {corner.header}", f".include {corner.netlist}"] + text[1:]
     log = run_ngspice(corner, "interp", "\n".join(deck) + "\n")
     phases = read_code_phases(corner.folder / "interp_codes.txt")
-    return InterpTable(corner.name, unwrap(phases), echoed(log, "inl_ps"), int(echoed(log, "backward_steps")),
-                       echoed(log, "lv_max"))
+    return InterpTable(corner.name, unwrap(phases), echoed(log, "inl_ps"), int(echoed(log, "backward_steps")))
 
 
 def read_code_phases(path: Path) -> np.ndarray:
@@ -359,7 +361,6 @@ def main() -> int:
         table = interp_table(corner)
         show("interp_inl_ps", table.inl_ps)
         show("interp_backward_steps", table.backward_steps)
-        show("interp_lv_max", table.lv_max)
         for code in (8, 24, 40, 56, 63):
             show(f"interp_phase_c{code}_ps", table.phase_ps[code])
         for name, seconds in corner.cpu.items():
