@@ -33,42 +33,54 @@ its cause and fix; the design review there lists the review findings and what co
 
 ## Results
 
-All figures below come from schematic simulations of the blocks in `spice/` with the kit's models. None comes
-from the model (not built yet) or from an extracted layout (none drawn yet). They come from two sign-off runs of
-CI (`make test` on a clean clone with an empty HOME, on 8 cores):
+The figures below come from one run of `.ci/run` (`make test`, which ends in `signoff run
+signoff/drole.toml`) on a clean clone of commit 3a18d5d with an empty HOME on 8 cores, called run C here. Its
+circuits, benches, logic and model are those of this release, which changes only the lane bench's time limit,
+the faults listed and the documents. Transistor figures come from schematic
+simulations of the blocks in `spice/` with the kit's models. No layout is drawn yet, so no figure is extracted.
+Model figures come from the Python model with the block figures that the same bench measured at the same
+corner, and an error rate from the model is an estimate.
 
-- Run A, on commit 9416972: every row that signoff judged. Its lane bench runs each deck under one integration
-  setting, and the sampling runs at fast_cold and slow_hot stall under it, so those two corners give no lane
-  figures in this run. It ended SIGNOFF OPEN after 42 minutes and 136 CPU minutes.
-- Run B, on commit 3f9a365, whose lane bench reran a stalled deck under other settings: the lane at fast_cold and
-  slow_hot, from such reruns. signoff takes no figure from a command whose output records a stall, so these
-  figures stand here only, as the bench printed them.
+Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
+whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
+proves no error rate.
 
-Each lane run is a noiseless transient with a fixed PRBS7 stimulus: 128 bits were compared at each corner, which
-shows that the lane carries data there and proves no error rate.
+The lane's codes come from the logic. At each corner the lane bench measured the sampling instants, sampler
+and slice gains, the interpolator's step table and the latch, trained rx_logic on the model built from those
+figures in Icarus, and ran the transistor lane with the codes it found.
 
-| Figure | Corner | Value | Limit | Run, bench |
-|---|---|---|---|---|
-| PRBS7 errors | tt | 0 of 128 bits, correlation 1.0 | 0 | A, lane |
-| Eye height at the latch inputs | tt | 71.2 mV | 50 mV at the slow corners | A, lane |
-| Energy per bit, both supplies | tt | 40.5 pJ/bit | 50 pJ/bit | A, lane |
-| Largest block current | tt | phase_buf, 38.8 mA from vcc | | A, lane |
-| Sampling-instant spacing error | tt | 0.50 ps | 6 ps for the divider's phases | A, lane's sampling run |
-| PRBS7 errors, eye, energy | slow_cold | 0 of 128 bits, 67.4 mV, 33.3 pJ/bit | 0, 50 mV | A, lane |
-| PRBS7 errors, eye, energy | fast_cold | 0 of 128 bits, 53.6 mV, 48.5 pJ/bit | 0 | B, lane rerun (not taken by signoff) |
-| PRBS7 errors, eye, energy | slow_hot | 0 of 128 bits, 87.1 mV, 33.6 pJ/bit | 0, 50 mV | B, lane rerun (not taken by signoff) |
-| Latch offset after trim, 20 mismatch samples | tt | 4.14 mV at most | 8 mV | A, latch |
-| Interpolator INL over 64 codes | tt / slow_hot / slow_cold / fast_cold | 1.23 / 8.73 / 12.8 / 1.41 ps | 8 ps | A, interp (slow_hot, slow_cold unmet) |
-| Interpolator backward steps | tt / slow_hot / slow_cold / fast_cold | 0 / 10 / 12 / 0 | 0 | A, interp (slow_hot, slow_cold unmet) |
-| Phase spacing error, nominal | tt / slow_hot / slow_cold / fast_cold | 0.11 / 0.14 / 0.23 / 0.08 ps | 6 ps | A, divider |
-| Phase spacing error, mismatch | tt, 20 samples | 16.7 ps at most | 6 ps | A, divider (unmet) |
-| Latch clock after the hold edge | tt / slow_hot / slow_cold / fast_cold | 250 / 244 / 247 / 256 ps | 250 +- 15 ps | A, divider |
+The table below gives the lane bench's figures of run C. At fast_cold the lane bench was stopped at its limit
+of 90 minutes with the lane run at 70 CPU minutes, after the block runs and the training had given the figures
+of the model, so that corner has no transistor lane figure in run C. The limit is now 110 minutes.
 
-The lane's codes come from the bench's own zero-forcing choice on the channel model's pulse response: at tt
-interpolator code 19, taps -1, -7 and 0 fifteenths of the cursor, offset code 32. The interpolator's INL at the
-slow corners worsened when its retiming flops gained a flow-through mode for power-up; the design notes give the
-cause. The rows that are not met, and every part of the specification not built yet, are listed in
-`signoff/pending`, which CI prints. The design notes record each design failure with its cause and fix.
+| Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors in the bits compared | 0 of 160 | 0 of 160 | 0 of 160 | – of – | 0 errors, 127 bits at least | schematic |
+| Eye height at the latch inputs (mV) | 72.7 | 85.0 | 75.7 | – | 50 at the slow corners | schematic |
+| Model eye on the same decisions (mV) | 83.6 | 82.6 | 93.6 | – |  | model, noise-free |
+| Model against transistors (%) | 15.0 | 2.9 | 23.6 | – | 20 | model and schematic |
+| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | – | 50 at tt | schematic |
+| First compared bit (ns) | 55.87 | 106.08 | 66.27 | – |  | schematic |
+| Timing margin at an estimated 1e-12 (UI) | 0.565 | 0.563 | 0.589 | 0.591 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
+| Interpolator code, taps (pre, post1, post2) | 19, (-1, -5, 0) | 11, (-1, -6, 0) | 15, (-1, -5, 0) | 25, (-1, -5, 0) |  | trained by the logic on the model |
+| Sampling-instant spacing error (ps) | 2.90 | 3.46 | 2.53 | 0.78 |  | schematic, sampling run |
+| Lane bench CPU (s) | 3604 | 3261 | 4594 | – | 1800 (budget) | ngspice and Icarus |
+
+The table below gives the block and logic figures.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source, run |
+|---|---|---|---|---|---|---|
+| Interpolator INL (ps) | 1.05 | 0.92 | 1.54 | 1.46 | 8 | schematic, interp bench |
+| Interpolator backward steps | 0 | 0 | 0 | 0 | 0 | schematic, interp bench |
+| Phase spacing error, nominal (ps) | 0.11 | 0.17 | 0.20 | 0.10 | 6 | schematic, divider bench |
+| Phase spacing error, 20 mismatch samples (ps) | 16.09 at most | | | | 6 | schematic, divider bench (pending) |
+| Latch offset after trim, 20 mismatch samples (mV) | 4.14 at most | | | | 8 | schematic, latch bench |
+| Interpolator flop settling after ck (ns) | 0.30 | 0.42 | 0.46 | 0.22 | 0.7 at slow_cold | schematic, interp bench |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 | | | | 0, 6 at least, 0 | model at design values, Icarus, logic bench |
+
+The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
+which CI prints. The design notes record each design failure with its cause and fix, and the design review
+lists every review finding with what covers it.
 
 ## Use
 
