@@ -22,8 +22,9 @@ from model.figures import CODES, TURN_PS, UI_PS, UNITS  # noqa: E402
 from model.figures import figures_from                  # noqa: E402,F401
 from model.waves import read_waves                      # noqa: E402
 
-INTERP_DECK = ROOT / "benches" / "interp.spice"
-LATCH_DECK  = ROOT / "benches" / "latch.spice"
+INTERP_DECK   = ROOT / "benches" / "interp.spice"
+LATCH_DECK    = ROOT / "benches" / "latch.spice"
+FRONTEND_DECK = ROOT / "benches" / "frontend.spice"
 
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|[Tt]ime ?step too small|"
                    r"no such command|Unable to open|is not a valid .* line|Undefined parameter|measure .* failed")
@@ -320,6 +321,24 @@ def latch_figures(corner: Corner) -> LatchFigures:
     return LatchFigures(corner.name, echoed(log, "lsb_mv"), max(sensitivities), gains,
                         echoed(log, "rail_gain_mv"), threshold, echoed(log, "zero_mv") + threshold, max(taus),
                         max(echoed(log, "t_far_up_ps"), echoed(log, "t_far_down_ps")), figures)
+
+
+# ------------------------------------------------------------------------------
+# Samplers' track time constant
+# ------------------------------------------------------------------------------
+
+def track_tau_ps(corner: Corner) -> float:
+    """Sampler 0's track time constant from the front-end bench at the corner.
+
+    The bench steps the pad by 50 mV while the sampler tracks, and takes the
+    time constant from the 10-90 % times of the hold node and the pad.
+    """
+    lines = FRONTEND_DECK.read_text().splitlines()
+    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}"] + lines[1:]) + "\n"
+    tau = echoed(run_ngspice(corner, "frontend", text), "track_tau_ps")
+    if not 0 < tau < UI_PS:
+        raise BlockError(f"track time constant {tau} ps is not within one UI")
+    return tau
 
 
 def worst_stress(corner: Corner, text: str) -> dict:

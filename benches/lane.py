@@ -257,6 +257,14 @@ RAMP_SPAN  = 0.3            # fraction of the transmitter's full swing, each way
 FLAT       = 1.2e-9
 RAMP       = 1.6e-9
 
+# The bench transmitter steers TX_TAIL between its two pads, each with TX_OHM
+# to its supply (benches/tx.spice). Straight onto the pads, its flat levels
+# are TX_TAIL (1 - 2 level) (TX_OHM || R) apart from zero, with R the
+# receiver's load from each pad: its termination, its clamps and eight
+# sampler inputs.
+TX_TAIL    = 16e-3
+TX_OHM     = 50.0
+
 
 @dataclass
 class Sampling:
@@ -266,6 +274,7 @@ class Sampling:
     slice_gain: float       # summing node over pad per tap unit
     offset_mv: float        # slice 0 summing-node offset at zero input
     skew: float             # sampling instant of slice 0 after the clock pad's rising crossing, within a clock period
+    termination_ohm: float  # receiver's load from each data pad, from the flat levels
 
 
 def front_subckt(corner: Corner) -> Path:
@@ -375,7 +384,16 @@ def sampling_figures(wave, ramp_start: float, corner: Corner) -> Sampling:
     return Sampling(instants=(instants + ramp_start) % (SLICES * UI), gains=np.array(gains),
                     gain=float(np.mean(gains)),
                     slice_gain=float(slice_gain), offset_mv=1e3 * float(offset),
-                    skew=float(skew))
+                    skew=float(skew), termination_ohm=termination_ohm(pad_high - pad_low))
+
+
+def termination_ohm(span: float) -> float:
+    """The receiver's load from each pad, from the pads' span between the two flat levels."""
+    parallel = span / (TX_TAIL * 2 * (2 * RAMP_SPAN))
+    if not (np.isfinite(parallel) and 0 < parallel < TX_OHM):
+        raise LaneError(f"flat levels {1e3 * span:.1f} mV apart give no receiver load behind the "
+                        f"transmitter's {TX_OHM:g} ohm")
+    return float(1 / (1 / parallel - 1 / TX_OHM))
 
 
 
@@ -420,11 +438,16 @@ def far_end_lines(corner: Corner, stop: float, data: bool = True) -> list:
 # data's bit 0 reaches the pads about LATE_EDGE after that arrival, and the
 # extra UI keeps an idle bit sampled late out of the count. A free-running
 # divider decides about every 58 ps, which the regularity test rejects.
-# The run stops once four such words are read whatever the word phase: one
-# word of alignment, four compared, and one word and 1 ns for the delay from
-# sampler to word bus.
+# The run stops once four such words are read whatever the word phase: the
+# clock runs about RAN_AFTER after the expected settling, then up to one word
+# of alignment, four compared words, and WORD_DELAY from a word's youngest
+# sample to the clk312 edge that reads it (1.61 to 1.81 ns at tt, slow_hot
+# and slow_cold in run C of the README, and 0.3 ns more for the record to
+# pass that edge).
 WORDS_COMPARED = 4
-RUN_AFTER      = (WORDS_COMPARED + 2) * 32 * UI + 1e-9
+RAN_AFTER      = 0.25e-9
+WORD_DELAY     = 2.1e-9
+RUN_AFTER      = RAN_AFTER + (WORDS_COMPARED + 1) * 32 * UI + WORD_DELAY
 
 
 def lane_run(corner: Corner, codes: Codes):
@@ -546,15 +569,18 @@ def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigur
     try:
         table = blocks.interp_table(runs)
         latch = blocks.latch_figures(runs)
+        track_tau_ps = blocks.track_tau_ps(runs)
     finally:
         corner.cpu += sum(runs.cpu.values())
+    show("termination_ohm", sampling.termination_ohm)
+    show("track_tau_ps", track_tau_ps)
     show("interp_inl_ps", table.inl_ps)
     show("latch_lsb_mv", latch.lsb_mv)
     show("latch_sensitivity_mv", latch.sensitivity_mv)
     for tap, gain in zip(blocks.TAPS, latch.tap_gains):
         show(f"tap_gain_{tap}", gain)
     figures = figures_from(sampling, table, latch, corner=corner.name, first_bit=corner.first_bit,
-                           reference_code=base.interp, offset_code=base.offsets[0])
+                           reference_code=base.interp, offset_code=base.offsets[0], track_tau_ps=track_tau_ps)
     figures.save(corner.folder / "figures.json")
     return figures
 

@@ -141,12 +141,22 @@ corner. Decision m is taken by slice k = m mod 8, and its latch input is::
 The lags are -1 (pre-cursor, sampler k+1), 0 (cursor), 1 and 2 (post-cursors,
 samplers k-1 and k-2), w_lag is the tap code with the cursor at 15, and
 v_off,k = (offset code - 31.5) * lsb plus the slice's untrimmed offset. p is
-the pad's response to one bit of the bench transmitter, edges included, kept
-to 64 UI after its peak, and bits outside the stream count as differential
-zero. Each tap of a slice reads its own sampler's instant, so spacing errors
-between the samplers enter the taps as well as the cursor. The pulse response
-comes from the channel's S21, which ``model/channel.py`` builds with
-scikit-rf, and the model works on that pulse alone.
+the response at the pads to one bit of the bench transmitter, edges included,
+as the samplers hold it, kept to 64 UI after its peak, and bits outside the
+stream count as differential zero. Each tap of a slice reads its own sampler's
+instant, so spacing errors between the samplers enter the taps as well as the
+cursor. The pulse response comes from the channel's S21, which
+``model/channel.py`` builds with scikit-rf, with two figures of the corner::
+
+    P(f) = S21 * (1 + gamma) / (1 - S22 * gamma) * exp(j w tau) / (1 + j w tau)
+    gamma = (R - 50 ohm) / (R + 50 ohm)
+
+R is the receiver's load from each data pad (the termination, its clamps and
+eight sampler inputs), and tau the samplers' track time constant. The
+sampling run maps every held value back to the instant at which the pad's
+ramp had that value, and a first-order track stage delays a ramp by exactly
+tau, so the instants already hold that delay: the stage enters with the
+advance exp(j w tau), as smoothing alone.
 
 The model takes the figures below. The design values serve the logic bench
 and the tests. A corner's own figures come from the lane bench's sampling run
@@ -165,6 +175,9 @@ untrimmed offset       v_off   sampling run, slice 0                  0 mV
 latch sensitivity              latch deck, see below                  1 mV
 interpolator phase             interp deck, 64 settled codes          3.125 ps per code
 sampling instants      t_k     sampling run at code 32                clock pad crossing + 50 ps
+receiver load          R       sampling run, the pads' two flat       50 ohm
+                               levels behind the transmitter's 50 ohm
+track time constant    tau     front-end bench, 50 mV step in track   0 (an ideal sampler)
 =====================  ======  =====================================  ===============================
 
 Statistical eye. The residual ISI of each slice is the convolution of the

@@ -177,6 +177,38 @@ def fft_s21() -> tuple[np.ndarray, np.ndarray]:
     return freq, s21(freq)
 
 
+@functools.cache
+def fft_s22() -> np.ndarray:
+    freq, _ = fft_s21()
+    return cascade(frequency(freq), skin_coefficient()).s[:, 1, 1]
+
+
+def load_transfer(load: float) -> np.ndarray:
+    """Pad voltage into load against that into 50 ohm, on the FFT grid.
+
+    With the source matched, b2 = S21 a1 / (1 - S22 gamma) and v2 = b2 (1 + gamma),
+    gamma = (load - 50) / (load + 50).
+    """
+    if not (math.isfinite(load) and load > 0):
+        raise ValueError(f"load {load} ohm must be positive")
+    gamma = (load - Z0) / (load + Z0)
+    return (1 + gamma) / (1 - fft_s22() * gamma)
+
+
+def track_transfer(freq, track: float) -> np.ndarray:
+    """A sampler's track stage, 1 / (1 + j w tau), advanced by tau.
+
+    The sampling run maps every held value back to the instant at which a ramp
+    at the pads had that value, and a first-order stage delays a ramp by
+    exactly tau, so that instant already holds the delay: only the stage's
+    smoothing is left to add, with zero group delay at DC.
+    """
+    if not (math.isfinite(track) and track >= 0):
+        raise ValueError(f"track time constant {track} s must be zero or positive")
+    w = 2 * np.pi * np.asarray(freq, dtype=float)
+    return np.exp(1j * w * track) / (1 + 1j * w * track)
+
+
 def nominal_delay() -> float:
     return LENGTH * math.sqrt(EPS_R) / LIGHT
 
@@ -191,12 +223,15 @@ def window_start() -> float:
 
 
 def pulse_response(ui: float = 100e-12, edge: float = 25e-12, step: float = 1e-12,
-                   duration: float = 6e-9, amplitude: float = SWING):
+                   duration: float = 6e-9, amplitude: float = SWING, load: float = Z0, track: float = 0.0):
     """Differential volts at the receiver pads for one bit of the bench transmitter.
 
     Time starts at the 50 % point of the bit's first edge, and samples are step
     apart up to duration. The level before the bit is zero, and a long run of
-    ones settles at dc_level(amplitude).
+    ones settles at dc_level(amplitude) into 50 ohm loads. load is the
+    receiver's resistance from each pad, in place of the 50 ohm port, and
+    track a sampler's first-order track time constant, which the result then
+    carries as the volts that the sampler holds (track_transfer).
     """
     check_pulse(ui, edge)
     if not (step > 0 and duration > step):
@@ -204,6 +239,10 @@ def pulse_response(ui: float = 100e-12, edge: float = 25e-12, step: float = 1e-1
     if duration > FFT_WINDOW / 2:
         raise ValueError(f"duration {duration} is beyond half the FFT window")
     freq, transfer = fft_s21()
+    if load != Z0:
+        transfer = transfer * load_transfer(load)
+    if track != 0.0:
+        transfer = transfer * track_transfer(freq, track)
     fine_times, fine = response(freq, transfer, ui, edge, amplitude, window_start())
     times = np.arange(int(math.floor(duration / step)) + 1) * step
     return times, np.interp(times, fine_times, fine, left=0.0)

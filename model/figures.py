@@ -42,6 +42,11 @@ DESIGN_REFERENCE_CODE = 32
 # path put the sample this long after the clock's pad crossing.
 DESIGN_SKEW_PS = 50.0
 
+# The termination is 50 ohm by design. The design figures carry no sampler
+# bandwidth: the logic bench trains on them as on an ideal sampler.
+DESIGN_TERMINATION_OHM = 50.0
+DESIGN_TRACK_TAU_PS    = 0.0
+
 
 class FiguresError(ValueError):
     """Block figures that are missing, garbled or out of range."""
@@ -64,6 +69,8 @@ class BlockFigures:
     reference_code: int
     skew_ps: float                      # sample after the clock pad's rising crossing
     sampler_gains: list = field(default_factory=lambda: [1.0] * SLICES)    # over sampler 0's
+    termination_ohm: float = DESIGN_TERMINATION_OHM     # receiver's load from each data pad
+    track_tau_ps: float = DESIGN_TRACK_TAU_PS           # samplers' track time constant
     source: str = "design"              # design or schematic
 
     def __post_init__(self):
@@ -87,6 +94,10 @@ class BlockFigures:
                                f"got {self.latch_sensitivity_mv!r}")
         if not number(self.skew_ps):
             raise FiguresError(f"skew_ps must be a number, got {self.skew_ps!r}")
+        if not number(self.termination_ohm) or self.termination_ohm <= 0:
+            raise FiguresError(f"termination_ohm must be a positive number, got {self.termination_ohm!r}")
+        if not number(self.track_tau_ps) or not 0 <= self.track_tau_ps < UI_PS:
+            raise FiguresError(f"track_tau_ps must be a number from 0 to below one UI, got {self.track_tau_ps!r}")
 
         gains = numbers("tap_gains", self.tap_gains, 4)
         if np.any(gains <= 0):
@@ -208,16 +219,19 @@ def clock_crossing_ps() -> float:
 # ------------------------------------------------------------------------------
 
 def figures_from(sampling, interp_table, latch, corner: str | None = None, first_bit: float = 0.0,
-                 reference_code: int = 32, offset_code: int = 32) -> BlockFigures:
+                 reference_code: int = 32, offset_code: int = 32,
+                 track_tau_ps: float = DESIGN_TRACK_TAU_PS) -> BlockFigures:
     """Block figures from the sampling run, the interpolator's step table and the latch run.
 
     sampling carries instants (s, one period), slice_gain, offset_mv (slice 0's
-    summing node at zero input and offset_code), skew (s) and, where present,
-    per-slice gains, all taken at interpolator reference_code. Its instants
-    count from first_bit, the far end's first 50 % edge in that run.
-    interp_table is the 64 codes' phases in ps, or an object holding them as
-    phase_ps. latch carries lsb_mv, sensitivity_mv, tap_gains and flip_mv, the
-    summing-node level at which the latch flips, which the offset takes in.
+    summing node at zero input and offset_code), skew (s), termination_ohm
+    (the receiver's load from each data pad) and, where present, per-slice
+    gains, all taken at interpolator reference_code. Its instants count from
+    first_bit, the far end's first 50 % edge in that run. interp_table is the
+    64 codes' phases in ps, or an object holding them as phase_ps. latch
+    carries lsb_mv, sensitivity_mv, tap_gains and flip_mv, the summing-node
+    level at which the latch flips, which the offset takes in. track_tau_ps
+    comes from the front-end bench.
     """
     try:
         instants = np.asarray(sampling.instants, dtype=float)
@@ -234,6 +248,8 @@ def figures_from(sampling, interp_table, latch, corner: str | None = None, first
             interp_phase_ps=[value - phases[0] for value in phases],
             instants_ps=[float(value) for value in (1e12 * (instants - first_bit)) % PERIOD_PS],
             reference_code=reference,
-            skew_ps=1e12 * float(sampling.skew), sampler_gains=sampler, source="schematic")
+            skew_ps=1e12 * float(sampling.skew), sampler_gains=sampler,
+            termination_ohm=float(sampling.termination_ohm), track_tau_ps=float(track_tau_ps),
+            source="schematic")
     except (AttributeError, TypeError, IndexError) as error:
         raise FiguresError(f"block figures incomplete: {error}") from None

@@ -30,10 +30,11 @@ class LinkError(ValueError):
 #   y_m = G sum_lag g_lag s_(m-lag) w_lag x(T_(m-lag)) + v_off,k
 #   x(t) = sum_n (b_n - 1/2) p(t - n UI)
 #
-# where p is the pad's pulse response to one bit of the full swing, g_lag the
-# per-tap gain, s the sampler's own gain, w the tap code with the cursor at 15
-# and v_off = (code - 31.5) lsb + the untrimmed offset. Bits outside the
-# stream count as the far end's idle level, differential zero.
+# where p is the pulse response to one bit of the full swing at the pads,
+# loaded by the corner's termination and smoothed by the samplers' track
+# stage, g_lag the per-tap gain, s the sampler's own gain, w the tap code with
+# the cursor at 15 and v_off = (code - 31.5) lsb + the untrimmed offset. Bits
+# outside the stream count as the far end's idle level, differential zero.
 
 class Link:
     def __init__(self, figures: BlockFigures, span_ui: int = 64, pulse=None):
@@ -46,7 +47,9 @@ class Link:
         # pulse response, cut span_ui after its peak
         if pulse is None:
             times, volts = channel.pulse_response(UI_PS * 1e-12, EDGE_S, step=STEP_S,
-                                                  duration=channel.FFT_WINDOW / 2)
+                                                  duration=channel.FFT_WINDOW / 2,
+                                                  load=figures.termination_ohm,
+                                                  track=1e-12 * figures.track_tau_ps)
         else:
             times, volts = (np.asarray(values, dtype=float) for values in pulse)
         times_ps = 1e12 * times

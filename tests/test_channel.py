@@ -58,8 +58,51 @@ def test_cursors():
     assert 0 < samples[0] < samples[2]
 
 
+@pytest.mark.parametrize("load", [75.0, 40.0])
+def test_a_run_of_ones_settles_at_the_divider_into_the_load(load):
+    # 1.6 V behind 50 ohm gives the 0.8 V swing into 50 ohm; the line adds its DC resistance
+    line = channel.R_DC * channel.LENGTH
+    settled = channel.dc_level(0.8) * channel.load_transfer(load)[0]
+    assert settled.real == pytest.approx(2 * 0.8 * load / (50 + line + load), rel=1e-3)
+    # the pulse carries the same DC gain: its area grows or shrinks with the divider
+    _, matched = channel.pulse_response(step=1e-12, duration=16e-9)
+    _, loaded = channel.pulse_response(step=1e-12, duration=16e-9, load=load)
+    ratio = (load / (50 + line + load)) / (50 / (100 + line))
+    assert loaded.sum() / matched.sum() == pytest.approx(ratio, rel=0.02)
+
+
+def test_matched_load_and_no_track_stage_leave_the_pulse():
+    times, plain = channel.pulse_response(step=1e-12)
+    _, same = channel.pulse_response(step=1e-12, load=50.0, track=0.0)
+    assert np.array_equal(plain, same)
+
+
+def test_track_stage_smooths_without_moving_the_pulse():
+    times, plain = channel.pulse_response(step=0.25e-12, duration=12e-9)
+    _, short = channel.pulse_response(step=0.25e-12, duration=12e-9, track=10e-12)
+    _, long = channel.pulse_response(step=0.25e-12, duration=12e-9, track=20e-12)
+    # area and centroid are kept, the peak falls further for the longer time constant
+    assert short.sum() == pytest.approx(plain.sum(), rel=1e-3)
+    centroid = [np.sum(times * wave) / np.sum(wave) for wave in (plain, short, long)]
+    assert centroid[1] == pytest.approx(centroid[0], abs=0.1e-12)
+    assert centroid[2] == pytest.approx(centroid[0], abs=0.1e-12)
+    assert plain.max() > short.max() > long.max()
+
+
+def test_track_transfer_is_first_order():
+    tau = 12e-12
+    corner = 1 / (2 * np.pi * tau)
+    h = channel.track_transfer([0.0, corner], tau)
+    assert h[0] == pytest.approx(1.0)
+    assert abs(h[1]) ** 2 == pytest.approx(0.5)
+    # the advance cancels the stage's delay: no phase at low frequency
+    low = channel.track_transfer([corner / 1000], tau)[0]
+    assert abs(np.angle(low)) < 1e-6
+
+
 @pytest.mark.parametrize("arguments", [dict(ui=0.0), dict(edge=-1e-12), dict(edge=90e-12),
-                                       dict(step=0.0), dict(duration=20e-9)])
+                                       dict(step=0.0), dict(duration=20e-9), dict(load=0.0),
+                                       dict(load=float("nan")), dict(track=-1e-12)])
 def test_pulse_response_rejects_bad_input(arguments):
     with pytest.raises(ValueError):
         channel.pulse_response(**arguments)

@@ -20,10 +20,11 @@ UI       = 100e-12
 STEP     = 2e-12
 VDD      = 1.2
 VCC      = 2.5
-LATENCY  = 2.0e-9     # youngest bit's decision to the clk312 edge that reads its word
+LATENCY  = 1.6e-9     # youngest bit's decision to the clk312 edge that reads its word
+ARRIVAL  = 53.32e-9   # the clock at the pads at tt, 0.88 ns before the expected settling
 
 
-def record(arrival=54.5e-9, decision_zero=50.05e-9, decision_offset=40, word_phase=7, flips=(),
+def record(arrival=ARRIVAL, decision_zero=50.05e-9, decision_offset=40, word_phase=7, flips=(),
            spacing=UI, clock=True):
     """A lane record whose bits and instants are known.
 
@@ -93,8 +94,8 @@ def test_clean_record_compares_from_the_first_word_after_the_clock_ran():
     figures, _ = lane.lane_figures(wave, stop, corner)
     assert figures["errors"] == 0
     # half the amplitude is reached 1/12 of a period after the sine starts
-    assert figures["clock_arrival_ns"] == pytest.approx(54.5 + 1e9 / 12 / 5e9, abs=1e-4)
-    expected = first_expected(54.5e-9, decisions, phase)
+    assert figures["clock_arrival_ns"] == pytest.approx(1e9 * ARRIVAL + 1e9 / 12 / 5e9, abs=1e-4)
+    expected = first_expected(ARRIVAL, decisions, phase)
     assert figures["first_bit_ns"] == pytest.approx(1e9 * expected, abs=1e-6)
     oldest = reads - LATENCY - 31 * UI - lane.DECISION
     words_after = np.count_nonzero((oldest >= expected - 1e-15) & (reads < stop))
@@ -108,7 +109,13 @@ def test_word_phase_and_pattern_offset_move_the_first_bit():
         wave, stop, corner, decisions, _, _ = record(word_phase=phase, decision_offset=offset)
         figures, _ = lane.lane_figures(wave, stop, corner)
         assert figures["errors"] == 0
-        assert figures["first_bit_ns"] == pytest.approx(1e9 * first_expected(54.5e-9, decisions, phase), abs=1e-6)
+        assert figures["first_bit_ns"] == pytest.approx(1e9 * first_expected(ARRIVAL, decisions, phase), abs=1e-6)
+
+
+def test_four_words_are_compared_whatever_the_word_phase():
+    for phase in range(32):
+        wave, stop, corner, _, _, _ = record(word_phase=phase)
+        assert lane.lane_figures(wave, stop, corner)[0]["bits"] >= 128, phase
 
 
 def test_errors_count_only_inside_the_compared_span():
@@ -180,3 +187,22 @@ def test_model_decisions_refuse_slices_out_of_turn():
     slices[[10, 11]] = slices[[11, 10]]
     with pytest.raises(lane.LaneError):
         lane.model_decisions(figures, CODES, slices, PATTERN, 0)
+
+
+# ------------------------------------------------------------------------------
+# receiver load from the sampling run's flat levels
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("load", [45.0, 74.0])
+def test_termination_from_the_flat_levels(load):
+    # 16 mA steered from 0.2 to 0.8 of full swing into 50 ohm || load on each pad
+    parallel = 50.0 * load / (50.0 + load)
+    span = 16e-3 * 1.2 * parallel
+    assert lane.termination_ohm(span) == pytest.approx(load, rel=1e-9)
+
+
+@pytest.mark.parametrize("span", [0.0, -0.48, 0.96, float("nan")])
+def test_termination_from_levels_out_of_reach_fails(span):
+    # 0.96 V would need the transmitter's 50 ohm with nothing across it
+    with pytest.raises(lane.LaneError):
+        lane.termination_ohm(span)

@@ -124,3 +124,24 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BlockError):
         blocks.corner_from_environment()
+
+
+def test_track_time_constant_from_the_front_end_bench(monkeypatch, tmp_path):
+    corner = blocks.Corner("tt", 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    texts = []
+
+    def fake(corner_, name, text):
+        texts.append(text)
+        return logs.pop(0)
+    monkeypatch.setattr(blocks, "run_ngspice", fake)
+    logs = ["sampler_tail = 0.2\ntrack_tau_ps = 1.470928e+01\n", "track_tau_ps = 2.1e+02\n",
+            "sampler_tail = 0.2\n"]
+    assert blocks.track_tau_ps(corner) == pytest.approx(14.70928)
+    # the corner's models and cells follow the deck's title line
+    lines = texts[0].splitlines()
+    assert lines[1] == f".include {corner.header}" and lines[2] == f".include {corner.netlist}"
+    assert "track_tau_ps" in texts[0]
+    with pytest.raises(BlockError):
+        blocks.track_tau_ps(corner)
+    with pytest.raises(BlockError):
+        blocks.track_tau_ps(corner)

@@ -73,6 +73,10 @@ def test_round_trip(design, tmp_path):
     ("reference_code", 64),
     ("reference_code", 32.0),
     ("skew_ps", "fifty"),
+    ("termination_ohm", 0.0),
+    ("termination_ohm", "50"),
+    ("track_tau_ps", -1.0),
+    ("track_tau_ps", 100.0),
     ("corner", ""),
 ])
 def test_garbled_field_fails(design, tmp_path, field, value):
@@ -110,7 +114,7 @@ def test_unreadable_file_fails(name):
 
 def sampling(**changes):
     values = dict(instants=(np.arange(8) * 100e-12 + 53.1e-9 + 37e-12) % 800e-12, gain=0.88,
-                  slice_gain=0.021, offset_mv=7.0, lsb_mv=6.0, skew=48e-12)
+                  slice_gain=0.021, offset_mv=7.0, lsb_mv=6.0, skew=48e-12, termination_ohm=45.0)
     values.update(changes)
     return SimpleNamespace(**values)
 
@@ -122,7 +126,7 @@ LATCH = SimpleNamespace(corner="slow_cold", lsb_mv=5.0, sensitivity_mv=0.6, tap_
 def test_figures_from_runs():
     table = [2.0 + 3.1 * code for code in range(64)]
     figures = figures_from(sampling(gains=[0.88, 0.9, 0.86, 0.88, 0.88, 0.88, 0.88, 0.88]), table, LATCH,
-                           first_bit=53.1e-9)
+                           first_bit=53.1e-9, track_tau_ps=14.0)
     assert figures.corner == "slow_cold" and figures.source == "schematic"
     assert figures.interp_phase_ps[0] == 0.0 and figures.interp_phase_ps[10] == pytest.approx(31.0)
     assert figures.instants_ps[0] == pytest.approx(37.0) and figures.instants_ps[7] == pytest.approx(737.0)
@@ -130,6 +134,11 @@ def test_figures_from_runs():
     assert figures.offsets_mv == pytest.approx([3.0] * 8)
     assert figures.sampler_gains[1] == pytest.approx(0.9 / 0.88)
     assert figures.skew_ps == pytest.approx(48.0) and figures.tap_gains == (0.8, 1.0, 0.9, 0.7)
+    assert figures.termination_ohm == 45.0 and figures.track_tau_ps == 14.0
+
+
+def test_design_figures_take_a_matched_ideal_sampler(design):
+    assert design.termination_ohm == 50.0 and design.track_tau_ps == 0.0
 
 
 def test_figures_from_garbled_runs():
@@ -139,6 +148,12 @@ def test_figures_from_garbled_runs():
         figures_from(sampling(), [3.125 * code for code in range(60)], LATCH)
     with pytest.raises(FiguresError):
         figures_from(SimpleNamespace(instants=np.zeros(8)), [3.125 * code for code in range(64)], LATCH)
+    with pytest.raises(FiguresError):
+        figures_from(sampling(termination_ohm=-45.0), [3.125 * code for code in range(64)], LATCH)
+    bare = sampling()
+    del bare.termination_ohm
+    with pytest.raises(FiguresError):
+        figures_from(bare, [3.125 * code for code in range(64)], LATCH)
     with pytest.raises(FiguresError):
         figures_from(sampling(), [3.125 * code for code in range(64)],
                      SimpleNamespace(corner="tt", lsb_mv=5.0, sensitivity_mv=0.6, tap_gains=(1.0,) * 4))

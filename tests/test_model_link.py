@@ -133,3 +133,19 @@ def test_bad_offsets_and_short_span_fail():
         Link(figures(), span_ui=40, pulse=triangle())
     with pytest.raises(LinkError):
         link.latch_inputs(BITS, 0.0, (0, 0, 0), (0, 0, 0), ZERO, noise_mv=5.0)
+
+
+def test_termination_and_track_stage_reach_the_latch_inputs():
+    # the channel's own pulse: a 74 ohm load lifts the cursor, a track stage lowers it
+    design = BlockFigures.design()
+    cursor = {}
+    for name, changes in (("matched", {}), ("high", dict(termination_ohm=74.0)),
+                          ("low", dict(termination_ohm=45.0)), ("tracked", dict(track_tau_ps=20.0))):
+        link = Link(replace(design, **changes))
+        phase = design.phase_ps(design.reference_code)
+        lags, coefficients = link.responses(phase, (0, 0, 0), (0, 0, 0))
+        cursor[name] = coefficients[0].max()
+    line = 8.1 * 0.3
+    assert cursor["high"] / cursor["matched"] == pytest.approx((74 / (50 + line + 74)) / (50 / (100 + line)), rel=0.1)
+    assert cursor["low"] < cursor["matched"] < cursor["high"]
+    assert 0.8 * cursor["matched"] < cursor["tracked"] < 0.99 * cursor["matched"]
