@@ -481,7 +481,12 @@ one VBE at the hold edge and its VBC at 0.35 V in hold.
 
 Still open. The pad common mode drops 57 mV at slow_hot against a 50 mV budget,
 because the rsil termination rises with temperature; an rppd termination is
-the next attempt. The track time constant is 20.6 ps at slow_hot against 20 ps.
+the next attempt. The receiver's load from each data pad, the termination
+with its clamps and eight sampler inputs, is 49.95 ohm at tt, 73.8 ohm at
+slow_hot, 45.1 ohm at slow_cold and 34.2 ohm at fast_cold, from the lane
+bench's sampling run (run C of the README, and a hand run of the lane bench
+at fast_cold on commit 331468f); the model takes it since that commit, and a
+trimmed termination is not built. The track time constant is 20.6 ps at slow_hot against 20 ps.
 At slow_cold the VIC tail falls to 0.123 V for a moment when tracking starts,
 below its 0.15 V floor. These figures come from the front-end bench; none of
 them has a row of its own yet.
@@ -713,9 +718,13 @@ whose oldest bit was sampled after the clock ran. The bench measures the
 clock's arrival at the pads (half its final amplitude), takes the clock as
 running 1 ns and one UI later or from the first latch decision after which
 they come one a UI, whichever is later, and places every received bit on its
-latch decision by the PRBS7 phase of both streams. The run stops 20.2 ns after
-the expected settling of the clock pads, which leaves four compared words
-whatever the word phase. The divider locks in any phase, so the code choice
+latch decision by the PRBS7 phase of both streams. The run stops 18.35 ns
+after the expected settling of the clock pads (20.2 ns up to commit 5313694):
+0.25 ns until the clock runs, one word of alignment, four compared words and
+2.1 ns from a word's youngest sample to the clk312 edge that reads it, which
+was 1.61 to 1.81 ns at tt, slow_hot and slow_cold in run C of the README. That
+leaves four compared words, 128 bits, whatever the word phase, as a test over
+all 32 word phases of a synthetic record shows. The divider locks in any phase, so the code choice
 works on the set of sampling instants and the comparison finds its offset by
 correlation.
 
@@ -818,6 +827,42 @@ between 0.2 mV and 1 mV), the input that resolves within one UI is a few uV,
 below what the threshold search can place. The figure is held at the search's
 bracket of 0.039 mV. The latch's memory of its previous decision and its
 kickback are not measured by the deck.
+
+Agreement with the transistors, three attempts. The specification holds the
+model's sampling margin within 20 % of the transistor lane's on the same
+decisions.
+
+1. The model took the channel's pulse between 50 ohm ports and an ideal
+   sampler. In run C of the README (commit 3a18d5d) it missed by 15.0 %,
+   2.9 % and 23.6 % at tt, slow_hot and slow_cold, and in CI's sign-off run
+   on commit 5313694 by 27.8 % at fast_cold. A straight-line fit of the
+   transistor decisions on the model's, made outside signoff on run C's
+   saved records, left 1.7 to 4.7 mV rms about slopes of 0.925, 1.042 and
+   0.877: the error was mostly one gain per corner. Fitted the same way, the
+   transistor run's data pads swung 0.987, 1.172 and 0.936 times the model's
+   pads. The cause is the receiver's load from each pad, which the sampling
+   run's flat levels behind the transmitter's 50 ohm give as 49.95, 73.8 and
+   45.1 ohm at tt, slow_hot and slow_cold: the rsil termination moves with
+   temperature and its corner, and eight sampler inputs hang on it.
+2. The pulse now takes that load at the pads. On the same saved records the
+   errors became 15.0 %, 15.6 % and 17.4 %, with slopes near 0.93 and 0.88
+   left at tt and slow_hot.
+3. The pulse now also passes the samplers' track stage, a first order stage
+   whose time constant the front-end bench measures at the corner (12.0,
+   20.6 and 14.7 ps), advanced by that time constant because the sampling
+   run's instants already hold its delay. On the same saved records the
+   errors became 11.4 %, 8.6 % and 12.4 %. These figures were computed
+   outside signoff with the bench's own functions on run C's records; the
+   lane bench of this release gives its own.
+
+At fast_cold, where the first model missed by 27.8 %, the lane bench of
+commit 331468f (``signoff sim signoff/drole.toml lane --corner fast_cold
+-j 1``, schematic, alone on 8 cores) measured a receiver load of 34.2 ohm and
+a track time constant of 8.6 ps, and the model then missed by 16.7 %: a model
+eye of 71.6 mV against 61.3 mV over 128 decisions, with 0 errors in the
+128 bits compared. The row is met there; the other corners' figures of this
+release come from the README's run. The model still takes no latch memory
+and no dynamic load of the sampler inputs on the pads.
 
 Block-run CPU, still open. The block runs of the model take about 10.5 CPU
 minutes at tt against 8. The interp deck under an 8 ps step ceiling took 185 s
