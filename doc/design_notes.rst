@@ -484,7 +484,7 @@ because the rsil termination rises with temperature; an rppd termination is
 the next attempt. The receiver's load from each data pad, the termination
 with its clamps and eight sampler inputs, is 49.95 ohm at tt, 73.8 ohm at
 slow_hot, 45.1 ohm at slow_cold and 34.2 ohm at fast_cold, from the lane
-bench's sampling run (run C of the README, and a hand run of the lane bench
+bench's sampling run (run D of the README, and a hand run of the lane bench
 at fast_cold on commit 331468f); the model takes it since that commit, and a
 trimmed termination is not built. The track time constant is 20.6 ps at slow_hot against 20 ps.
 At slow_cold the VIC tail falls to 0.123 V for a moment when tracking starts,
@@ -722,7 +722,8 @@ latch decision by the PRBS7 phase of both streams. The run stops 18.35 ns
 after the expected settling of the clock pads (20.2 ns up to commit 5313694):
 0.25 ns until the clock runs, one word of alignment, four compared words and
 2.1 ns from a word's youngest sample to the clk312 edge that reads it, which
-was 1.61 to 1.81 ns at tt, slow_hot and slow_cold in run C of the README. That
+was 1.61 to 1.81 ns at tt, slow_hot and slow_cold in run C (``.ci/run`` on a clean
+clone of commit 3a18d5d). That
 leaves four compared words, 128 bits, whatever the word phase, as a test over
 all 32 word phases of a synthetic record shows. The divider locks in any phase, so the code choice
 works on the set of sampling instants and the comparison finds its offset by
@@ -833,7 +834,7 @@ model's sampling margin within 20 % of the transistor lane's on the same
 decisions.
 
 1. The model took the channel's pulse between 50 ohm ports and an ideal
-   sampler. In run C of the README (commit 3a18d5d) it missed by 15.0 %,
+   sampler. In run C (``.ci/run`` on a clean clone of commit 3a18d5d) it missed by 15.0 %,
    2.9 % and 23.6 % at tt, slow_hot and slow_cold, and in CI's sign-off run
    on commit 5313694 by 27.8 % at fast_cold. A straight-line fit of the
    transistor decisions on the model's, made outside signoff on run C's
@@ -860,9 +861,17 @@ commit 331468f (``signoff sim signoff/drole.toml lane --corner fast_cold
 -j 1``, schematic, alone on 8 cores) measured a receiver load of 34.2 ohm and
 a track time constant of 8.6 ps, and the model then missed by 16.7 %: a model
 eye of 71.6 mV against 61.3 mV over 128 decisions, with 0 errors in the
-128 bits compared. The row is met there; the other corners' figures of this
-release come from the README's run. The model still takes no latch memory
-and no dynamic load of the sampler inputs on the pads.
+128 bits compared. In run D of the README the lane bench gave 9.1 % at tt and
+12.4 % at slow_cold, but 20.2 % at slow_hot against 20 %. There the logic,
+trained on the new model, chose a second post-cursor tap of +1 where it had
+chosen 0, and the transistor eye fell from 85.0 mV in run C to 68.5 mV,
+while the model gave 82.3 mV on the same decisions. A straight-line fit of that run's decisions on the model's
+leaves 2.7 mV rms about a slope of 0.958, so the model follows the decisions
+but misses the extremes that the worst-case margin takes. The row stays
+pending after these three attempts, with 20.2 % as its best figure. The model
+still takes one gain per tap, measured at code 7 (see tap_linearity on the
+pending list), no latch memory and no dynamic load of the sampler inputs on
+the pads.
 
 Block-run CPU, still open. The block runs of the model take about 10.5 CPU
 minutes at tt against 8. The interp deck under an 8 ps step ceiling took 185 s

@@ -34,37 +34,37 @@ its cause and fix; the design review there lists the review findings and what co
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`, which ends in `signoff run
-signoff/drole.toml`) on a clean clone of commit 3a18d5d with an empty HOME on 8 cores, called run C here. Its
-circuits, benches, logic and model are those of this release, which changes only the lane bench's time limit,
-the faults listed and the documents. Transistor figures come from schematic
-simulations of the blocks in `spice/` with the kit's models. No layout is drawn yet, so no figure is extracted.
-Model figures come from the Python model with the block figures that the same bench measured at the same
-corner, and an error rate from the model is an estimate.
+signoff/drole.toml`) on a clean clone of commit 8681fc6 with an empty HOME on 8 cores, called run D here. Its
+circuits, benches, logic and model are those of this release, which changes only the pending list and the
+documents. Transistor figures come from schematic simulations of the blocks in `spice/` with the kit's models.
+No layout is drawn yet, so no figure is extracted. Model figures come from the Python model with the block
+figures that the same bench measured at the same corner, and an error rate from the model is an estimate.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
 proves no error rate.
 
 The lane's codes come from the logic. At each corner the lane bench measured the sampling instants, sampler
-and slice gains, the interpolator's step table and the latch, trained rx_logic on the model built from those
-figures in Icarus, and ran the transistor lane with the codes it found.
+and slice gains, the receiver's load on the data pads, the samplers' track time constant, the interpolator's
+step table and the latch, trained rx_logic on the model built from those figures in Icarus, and ran the
+transistor lane with the codes it found.
 
-The table below gives the lane bench's figures of run C. At fast_cold the lane bench was stopped at its limit
-of 90 minutes with the lane run at 70 CPU minutes, after the block runs and the training had given the figures
-of the model, so that corner has no transistor lane figure in run C. The limit is now 110 minutes.
+The table below gives the lane bench's figures of run D.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in the bits compared | 0 of 160 | 0 of 160 | 0 of 160 | – of – | 0 errors, 127 bits at least | schematic |
-| Eye height at the latch inputs (mV) | 72.7 | 85.0 | 75.7 | – | 50 at the slow corners | schematic |
-| Model eye on the same decisions (mV) | 83.6 | 82.6 | 93.6 | – |  | model, noise-free |
-| Model against transistors (%) | 15.0 | 2.9 | 23.6 | – | 20 | model and schematic |
-| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | – | 50 at tt | schematic |
-| First compared bit (ns) | 55.87 | 106.08 | 66.27 | – |  | schematic |
-| Timing margin at an estimated 1e-12 (UI) | 0.565 | 0.563 | 0.589 | 0.591 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
-| Interpolator code, taps (pre, post1, post2) | 19, (-1, -5, 0) | 11, (-1, -6, 0) | 15, (-1, -5, 0) | 25, (-1, -5, 0) |  | trained by the logic on the model |
+| PRBS7 errors in the bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, 127 bits at least | schematic |
+| Eye height at the latch inputs (mV) | 76.4 | 68.5 | 75.7 | 61.3 | 50 at the slow corners | schematic |
+| Model eye on the same decisions (mV) | 83.4 | 82.3 | 85.1 | 71.6 |  | model, noise-free |
+| Model against transistors (%) | 9.1 | 20.2 | 12.4 | 16.7 | 20 | model and schematic |
+| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | 48.5 | 50 at tt | schematic |
+| First compared bit (ns) | 55.87 | 106.08 | 66.27 | 60.27 |  | schematic |
+| Timing margin at an estimated 1e-12 (UI) | 0.552 | 0.450 | 0.567 | 0.579 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
+| Interpolator code, taps (pre, post1, post2) | 19, (-1, -5, 0) | 11, (-1, -6, 1) | 15, (-1, -5, 0) | 24, (-1, -6, 0) |  | trained by the logic on the model |
 | Sampling-instant spacing error (ps) | 2.90 | 3.46 | 2.53 | 0.78 |  | schematic, sampling run |
-| Lane bench CPU (s) | 3604 | 3261 | 4594 | – | 1800 (budget) | ngspice and Icarus |
+| Receiver load on each data pad (ohm) | 50.0 | 73.8 | 45.1 | 34.2 |  | schematic, sampling run |
+| Samplers' track time constant (ps) | 12.0 | 20.6 | 14.7 | 8.6 |  | schematic, front-end bench |
+| Lane bench CPU (s) | 3428 | 3172 | 4406 | 4857 | 1800 (budget) | ngspice and Icarus |
 
 The table below gives the block and logic figures.
 
