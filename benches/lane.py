@@ -442,8 +442,8 @@ def far_end_lines(corner: Corner, stop: float, data: bool = True) -> list:
 # clock runs about RAN_AFTER after the expected settling, then up to one word
 # of alignment, four compared words, and WORD_DELAY from a word's youngest
 # sample to the clk312 edge that reads it (1.61 to 1.81 ns at tt, slow_hot
-# and slow_cold in run C of the README, and 0.3 ns more for the record to
-# pass that edge).
+# and slow_cold in .ci/run on commit 3a18d5d, and 0.3 ns more for the record
+# to pass that edge).
 WORDS_COMPARED = 4
 RAN_AFTER      = 0.25e-9
 WORD_DELAY     = 2.1e-9
