@@ -66,7 +66,7 @@ The table below gives the lane bench's figures of run D.
 | Samplers' track time constant (ps) | 12.0 | 20.6 | 14.7 | 8.6 |  | schematic, front-end bench |
 | Lane bench CPU (s) | 3428 | 3172 | 4406 | 4857 | 1800 (budget) | ngspice and Icarus |
 
-The table below gives the block and logic figures.
+The table below gives the block and logic figures of run D.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source, run |
 |---|---|---|---|---|---|---|
