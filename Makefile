@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel lane sim crossed test unit signoff clean
+.PHONY: all venv channel layout extracted plots lane sim crossed test unit signoff clean
 
 all: test
 
@@ -29,6 +29,36 @@ $(VENV)/.installed: requirements.txt
 
 channel: venv
 	$(PYTHON) -m model.channel --plot
+
+# ------------------------------------------------------------------------------
+# Drawn blocks
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN        := div8 phase_buf
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+
+# Magic writes each finger of a MOS device as its own instance, which made the
+# tt lane run 31 % longer. The netlists that every bench simulates have the
+# parallel fingers merged into one device of m fingers, with their areas kept.
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds layout/merge_fingers.py layout/net_caps.py
+	signoff extract signoff/divider.toml -D merged= $*
+	$(PYTHON_BASE) -m layout.merge_fingers build/extracted/$*.spice $@
+
+# the layout pictures in doc/, drawn with the kit's layer colours
+PYTHON_EXE ?= python3
+
+plots: layout
+	for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Lane at one corner, and any bench while designing
@@ -54,10 +84,18 @@ crossed: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# The divider's configuration runs beside the lane's on two cores, and its
+# report follows the lane's, so that the two logs do not interleave.
+signoff: venv layout extracted
 	@echo "pending rows:"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@mkdir -p build
+	signoff run signoff/divider.toml -j 2 > build/divider.log 2>&1 & divider=$$!; \
+	signoff run $(CONFIG); lane=$$?; \
+	wait $$divider; drawn=$$?; \
+	cat build/divider.log; \
+	echo "signoff/drole.toml exit $$lane, signoff/divider.toml exit $$drawn"; \
+	test $$lane -eq 0 && test $$drawn -eq 0
 
 test: unit signoff
 

@@ -88,15 +88,16 @@ Xpb7   ph7 ph3 ph0 ph4 ph5 ph1 ph6 ph2 trkp7 trkn7 latp7 latn7 ib7 vcp vss phase
 *-------------------------------------------------------------------------------
 * estimated loads
 *-------------------------------------------------------------------------------
-* Each phase also drives two cml2cmos inputs (about 5 fF each) and 40 fF of wire.
-Cph0   ph0  0    50f
-Cph1   ph1  0    50f
-Cph2   ph2  0    50f
-Cph3   ph3  0    50f
-Cph4   ph4  0    50f
-Cph5   ph5  0    50f
-Cph6   ph6  0    50f
-Cph7   ph7  0    50f
+* Each phase also drives two cml2cmos inputs (about 5 fF each). Its wire is the
+* phase bus drawn in div8, so it comes with the extracted layout.
+Cph0   ph0  0    10f
+Cph1   ph1  0    10f
+Cph2   ph2  0    10f
+Cph3   ph3  0    10f
+Cph4   ph4  0    10f
+Cph5   ph5  0    10f
+Cph6   ph6  0    10f
+Cph7   ph7  0    10f
 
 * track clock: four sampler switch bases (about 20 fF) and 30 fF of wire per side
 * latch clock: the latch clock pair (about 10 fF) and 30 fF of wire per side

@@ -71,6 +71,15 @@ capture of d_k    rising edge of ck_k              ph_k through cml2cmos
 Slice k takes its pre-cursor from VIC k+1, its cursor from VIC k and its two
 post-cursors from VICs k-1 and k-2, indices modulo 8.
 
+div8 and phase_buf are drawn (``layout/div8.py`` and ``layout/phase_buf.py``,
+described in the div8 layout datasheet and the phase_buf layout datasheet),
+and every bench simulates them extracted, with capacitance only. div8 carries
+the phases to the eight buffers and sixteen cml2cmos inputs on a shielded
+300 um bus of equal lines, so the divider bench loads each phase with the two
+cml2cmos inputs alone. The track and latch clocks keep their estimated wire
+to the slices, which lies outside the drawn blocks. The rest of the clock path
+is still simulated from its schematics.
+
 4 Block interfaces
 ==================
 
@@ -484,7 +493,7 @@ because the rsil termination rises with temperature; an rppd termination is
 the next attempt. The receiver's load from each data pad, the termination
 with its clamps and eight sampler inputs, is 49.95 ohm at tt, 73.8 ohm at
 slow_hot, 45.1 ohm at slow_cold and 34.2 ohm at fast_cold, from the lane
-bench's sampling run (run D of the README, and a hand run of the lane bench
+bench's sampling run (.ci/run on commit 8681fc6, and a hand run of the lane bench
 at fast_cold on commit 331468f); the model takes it since that commit, and a
 trimmed termination is not built. The track time constant is 20.6 ps at slow_hot against 20 ps.
 At slow_cold the VIC tail falls to 0.123 V for a moment when tracking starts,
@@ -809,6 +818,18 @@ where it had been about 4.9 ns, the spacing error of the sampling run is
 CI's sign-off run on commit 9416972. The clock path may still be settling
 2.4 ns after the clock arrives. This is not resolved.
 
+Power-up word. With the extracted divider, the slow_hot lane bench of
+``.ci/run`` on a state that the history does not keep stopped on "q0 is 0.793 V at the clk312 edge
+at 1.0525e-07 s, neither 0 nor 1". That edge was the first after the clock
+ran (104.42 ns), and the word bus still held the demultiplexer's power-up
+levels, q0 and q1 to q7 near 0.79 V since 2 ns, just inside the band of
+0.2 vdd about vdd/2 that the bench takes as a hand-off fault. The word was
+never compared, because its oldest bit was sampled before the clock ran. A
+word read within one word of the clock's start is now read by the threshold
+alone, and every later word is still judged. Read again from that run's
+record, the lane gave 0 errors in 128 bits, an eye of 87.0 mV and 6.2 %
+between model and transistors at slow_hot.
+
 Model
 -----
 
@@ -861,14 +882,18 @@ commit 331468f (``signoff sim signoff/drole.toml lane --corner fast_cold
 -j 1``, schematic, alone on 8 cores) measured a receiver load of 34.2 ohm and
 a track time constant of 8.6 ps, and the model then missed by 16.7 %: a model
 eye of 71.6 mV against 61.3 mV over 128 decisions, with 0 errors in the
-128 bits compared. In run D of the README the lane bench gave 9.1 % at tt and
+128 bits compared. In .ci/run on commit 8681fc6 the lane bench gave 9.1 % at tt and
 12.4 % at slow_cold, but 20.2 % at slow_hot against 20 %. There the logic,
 trained on the new model, chose a second post-cursor tap of +1 where it had
 chosen 0, and the transistor eye fell from 85.0 mV in run C to 68.5 mV,
 while the model gave 82.3 mV on the same decisions. A straight-line fit of that run's decisions on the model's
 leaves 2.7 mV rms about a slope of 0.958, so the model follows the decisions
-but misses the extremes that the worst-case margin takes. The row stays
-pending after these three attempts, with 20.2 % as its best figure. The model
+but misses the extremes that the worst-case margin takes. With div8 and
+phase_buf extracted (run F of the README) the lane bench gave 7.1 % at tt,
+6.2 % at slow_hot and 4.9 % at fast_cold, but 22.1 % at slow_cold, where the
+logic again chose a second post-cursor of +1 and the transistor eye was
+55.1 mV against the model's 67.3 mV. The row stays pending after these three
+attempts, with 20.2 % as its best figure. The model
 still takes one gain per tap, measured at code 7 (see tap_linearity on the
 pending list), no latch memory and no dynamic load of the sampler inputs on
 the pads.
@@ -1072,3 +1097,92 @@ Slip in slice 3                         Slice 3 sample     Result
 600 fF of wire load on each track line  47 ps late         margin_ui 0, caught
 Phase buffer inputs A and B swapped     52 ps early        training failed (status 5, fine centring), no catch
 ======================================  =================  ===================================================
+
+The circuit fault on the nominal divider row first lengthened one load of
+div8's latch 2 in its schematic. Once div8 was drawn, every bench simulated
+its extracted layout, so a slip in its schematic no longer reached any run.
+The fault moved to the interpolator, which is still simulated from its
+schematic. ``tests/faults/interp_sum_load.patch`` draws the n-side summing
+load 1.35 um long against 1.65 um on the p side, and the summed clock's
+offset becomes a duty error at div8's input, so the phases alternate 87 and
+113 ps apart. The divider bench at tt on the schematic (``signoff sim
+signoff/drole.toml divider --corner tt --schematic --samples 0 -j 1``, on a
+copy of a state that the history does not keep) gave 14.1 ps against the row's 6 ps. Smaller slips
+of the same stage gave less: 1.56 um on the same load 4.4 ps, the second
+limiter's n-side load at 1.71 um 2.3 ps, at 2.17 um 4.2 ps and at half its
+width 5.4 ps, and half the n-side follower tail 1.9 ps. At 3.17 um the run
+stopped on a time step too small, which counts as no catch.
+
+Drawn divider
+-------------
+
+Extracted fingers. Magic writes each finger of a drawn MOS device as its own
+instance, so the eight phase buffers and div8 reached the lane with 364 more
+sg13_lv transistors than their schematics, where each tail is one device of m
+units. The tt lane bench on the extracted blocks (``signoff sim
+signoff/drole.toml lane --corner tt -j 1``, a merge of the two layouts on
+a state that the history does not keep) took 4501 CPU s against 3428 s in .ci/run on commit 8681fc6, with 0
+errors in 128 bits, an eye of 80.5 mV and 7.6 % between model and
+transistors. That would have taken the fast_cold lane bench past its
+110 minutes. ``make extracted`` now merges the parallel fingers of Magic's
+netlist into one device of m fingers, keeping each terminal's junction area
+(``layout/merge_fingers.py``), and both configurations simulate that netlist.
+By hand at tt, with ngspice on the divider deck and phase_buf extracted, the
+merge cut the run from 302 to 220 CPU s, with the spacing error at 0.303 and
+0.301 ps and the latch-clock delay 0.5 ps apart.
+
+div8
+~~~~
+
+Follower pull-downs beside the follower. The 0.5 um rppd pull-down was first
+placed 0.6 um from its follower's npn13G2, and its implant came 0.22 um from
+the transistor's pSD ring, against 0.31 um for pSD space and for EXTBlock to
+pSD. Moving the resistor 0.5 um towards the cell's axis cleared both rules.
+
+Substrate ties between two HBTs. A ptap1 set between the two clock-pair
+transistors, and between the two data-pair transistors, left its own pSD
+0.23 um from each npn13G2 implant. A pSD bridge across the three merges them
+into one region, which the pSD space rule then does not see.
+
+Two via landings on a narrow track. The ed track took a Via1 and a Via2 0.5 um
+apart, and their 0.4 um landings on a 0.3 um Metal2 track left a 0.1 um notch
+between them. The track is now as wide as the landings.
+
+Layout fault. A wire slip on one phase line does not move the spacing far
+enough for drawn_phase_spacing to catch it. The detour of
+``tests/faults/div8_phase_detour.patch`` (ph3 joined to its line at the far
+end through about 190 um of Metal3) adds 13.7 fF to ph3 and gives a
+spacing_error_ps of 2.75 at tt, against 0.57 without it. The same detour on
+Metal1 2 um wide adds 29.7 fF and gives 5.59 ps. Both ran as
+``signoff sim signoff/drole.toml divider --corner tt -j 1 --samples 0`` on the
+extracted div8 of a state that the history does not keep, patched, in a copy whose configuration gave
+div8 alone its layout. About 55 fF more on one line would be needed for 10 ps,
+which no plausible routing slip of this bus adds, so the divider's fault is
+``tests/faults/div8_phase_swap.patch`` (the far-end labels of ph3 and ph4
+swapped), which LVS catches. The detour patch stays as a listed miss and is
+not a ``[[fault]]``.
+
+phase_buf
+~~~~~~~~~
+
+Unmirrored tails. Mc2 and Md2 were first placed as copies of Mc1 and Md1. A
+three-finger tail has a source strip at one end and a drain at the other, so
+the right tails' drains did not face the left tails' drains, and the wire
+from Md2 to ed2 was 1.27 um long against 0.39 um from Md1 to ed1. DRC and LVS
+pass either way. The right tail of each pair is now drawn mirrored.
+
+Silent spacing check. The layout script checks that no two nets come closer
+than their metal's spacing before it writes the GDS. It first stopped with
+SystemExit, which KLayout in batch mode ends with status 0 and no message, so
+make reported success without writing a GDS. It now raises an error, which
+ends KLayout with status 1 and lists the nets. Its first finding was the
+emitter line of the A pair, drawn across all four columns onto the emitters
+of the C pair.
+
+Coupled load node. The extracted netlist of an earlier layout (a state that the history does
+not keep) put 9.44 fF of
+wiring on lp against 4.85 fF on ln, and 6.94 fF on dp against 8.26 fF on dn.
+The cascode-base column ran 0.3 um beside lp for about 33 um, and dn ran
+beside ec2 from row 2 to row 1, with no like neighbour on the other side. The
+cascode bases now come down the left edge and the D inputs sit 0.6 um further
+left, which leaves 0.70 fF between lp and ln and 0.17 fF between dp and dn.

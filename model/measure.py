@@ -49,8 +49,12 @@ def word_edges(time, clk312, vdd) -> np.ndarray:
     return edges
 
 
-def sample_word_bus(time, q, clk312, vdd, undecided=0.2) -> np.ndarray:
-    """Bits on q0..q31 at every rising clk312 edge, word by word with q0 first."""
+def sample_word_bus(time, q, clk312, vdd, undecided=0.2, judged_after=None) -> np.ndarray:
+    """Bits on q0..q31 at every rising clk312 edge, word by word with q0 first.
+
+    Edges at or before judged_after give bits by the threshold alone, because
+    they read the register's power-up state rather than a hand-off.
+    """
     time = as_samples(time, "time")
     clk312 = as_samples(clk312, "clk312")
     q = np.asarray(q, dtype=float)
@@ -64,6 +68,8 @@ def sample_word_bus(time, q, clk312, vdd, undecided=0.2) -> np.ndarray:
 
     # Raise on a level near vdd/2 at the edge, because that is a hand-off timing fault and not a bit.
     middle = np.abs(levels - vdd / 2) < undecided * vdd
+    if judged_after is not None:
+        middle[edges <= judged_after] = False
     if np.any(middle):
         word, bit = np.argwhere(middle)[0]
         raise MeasureError(f"q{bit} is {levels[word, bit]:.3f} V at the clk312 edge "

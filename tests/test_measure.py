@@ -527,3 +527,25 @@ def test_settling_rejects_broken_input():
         flop_settling(FLOP_TIME, clock, 0.5, {"q": np.where(FLOP_TIME > 3e-9, np.nan, good)}, 0.1, 0.9)
     with pytest.raises(MeasureError):
         flop_settling(FLOP_TIME, clock, 0.5, {"q": np.zeros_like(FLOP_TIME)}, 0.1, 0.9)
+
+
+def test_word_bus_judges_levels_only_after_the_given_instant():
+    # q0 held at 0.6 vdd until just after the second edge, then a clean 1
+    words = np.ones((3, 32), dtype=int)
+    time, q, clock = bus_waves(words)
+    edges = word_edges(time, clock, VDD)
+    q[0] = np.where(time < edges[1] + 100e-12, 0.6 * VDD, q[0])
+
+    with pytest.raises(MeasureError):
+        sample_word_bus(time, q, clock, VDD)
+    with pytest.raises(MeasureError):
+        sample_word_bus(time, q, clock, VDD, judged_after=edges[0])
+    bits = sample_word_bus(time, q, clock, VDD, judged_after=edges[1])
+    assert bits.size == 128 and bits[32] == 1 and bits[64] == 1
+
+    # a hand-off fault after the instant still raises
+    late = q.copy()
+    late[5] = np.where((time > edges[2] - 50e-12) & (time < edges[2] + 50e-12), 0.5 * VDD, late[5])
+    with pytest.raises(MeasureError):
+        sample_word_bus(time, late, clock, VDD, judged_after=edges[1])
+

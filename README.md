@@ -34,11 +34,18 @@ its cause and fix; the design review there lists the review findings and what co
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`, which ends in `signoff run
-signoff/drole.toml`) on a clean clone of commit 8681fc6 with an empty HOME on 8 cores, called run D here. Its
-circuits, benches, logic and model are those of this release, which changes only the pending list and the
-documents. Transistor figures come from schematic simulations of the blocks in `spice/` with the kit's models.
-No layout is drawn yet, so no figure is extracted. Model figures come from the Python model with the block
-figures that the same bench measured at the same corner, and an error rate from the model is an estimate.
+signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit 063c69a with an empty
+HOME on 8 cores, called run F here. Its circuits, layouts, benches, logic and model are those of this release,
+which changes only the pending list and the documents. Transistor figures come from simulations with the kit's
+models, in which div8 and phase_buf are their extracted layouts (Magic, capacitance only, parallel fingers
+merged) and every other block is its schematic in `spice/`. Such figures are marked "extracted divider" below.
+Model figures come from the Python model with the block figures that the same bench measured at the same
+corner, and an error rate from the model is an estimate.
+
+Run F took 5358 s and 534 CPU minutes. Its divider configuration ended `SIGNOFF PASS`, and both planted faults
+of the lane's configuration were caught. The lane's configuration ended `SIGNOFF FAIL` on one item that was not
+on the pending list, model_agreement at slow_cold, whose row had been taken off before the run and stands
+there again. Every other failure of run F stood on the pending list.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
@@ -49,34 +56,47 @@ and slice gains, the receiver's load on the data pads, the samplers' track time 
 step table and the latch, trained rx_logic on the model built from those figures in Icarus, and ran the
 transistor lane with the codes it found.
 
-The table below gives the lane bench's figures of run D.
+The table below gives the lane bench's figures of run F.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in the bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, 127 bits at least | schematic |
-| Eye height at the latch inputs (mV) | 76.4 | 68.5 | 75.7 | 61.3 | 50 at the slow corners | schematic |
-| Model eye on the same decisions (mV) | 83.4 | 82.3 | 85.1 | 71.6 |  | model, noise-free |
-| Model against transistors (%) | 9.1 | 20.2 | 12.4 | 16.7 | 20 | model and schematic |
-| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | 48.5 | 50 at tt | schematic |
-| First compared bit (ns) | 55.87 | 106.08 | 66.27 | 60.27 |  | schematic |
-| Timing margin at an estimated 1e-12 (UI) | 0.552 | 0.450 | 0.567 | 0.579 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
-| Interpolator code, taps (pre, post1, post2) | 19, (-1, -5, 0) | 11, (-1, -6, 1) | 15, (-1, -5, 0) | 24, (-1, -6, 0) |  | trained by the logic on the model |
-| Sampling-instant spacing error (ps) | 2.90 | 3.46 | 2.53 | 0.78 |  | schematic, sampling run |
-| Receiver load on each data pad (ohm) | 50.0 | 73.8 | 45.1 | 34.2 |  | schematic, sampling run |
+| PRBS7 errors in the bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, 127 bits at least | schematic, extracted divider |
+| Eye height at the latch inputs (mV) | 78.7 | 87.0 | 55.1 | 66.5 | 50 at the slow corners | schematic, extracted divider |
+| Model eye on the same decisions (mV) | 84.2 | 92.4 | 67.3 | 69.7 |  | model, noise-free |
+| Model against transistors (%) | 7.1 | 6.2 | 22.1 | 4.9 | 20 | model and schematic, extracted divider |
+| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | 48.5 | 50 at tt | schematic, extracted divider |
+| First compared bit (ns) | 55.47 | 106.78 | 65.27 | 60.27 |  | schematic, extracted divider |
+| Timing margin at an estimated 1e-12 (UI) | 0.537 | 0.560 | 0.430 | 0.516 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
+| Interpolator code, taps (pre, post1, post2) | 6, (-1, -5, 0) | 29, (-1, -6, 0) | 0, (-1, -5, 1) | 13, (-1, -5, 0) |  | trained by the logic on the model |
+| Sampling-instant spacing error (ps) | 3.91 | 3.27 | 2.77 | 2.31 |  | schematic, extracted divider, sampling run |
+| Receiver load on each data pad (ohm) | 50.0 | 74.5 | 45.1 | 34.1 |  | schematic, extracted divider, sampling run |
 | Samplers' track time constant (ps) | 12.0 | 20.6 | 14.7 | 8.6 |  | schematic, front-end bench |
-| Lane bench CPU (s) | 3428 | 3172 | 4406 | 4857 | 1800 (budget) | ngspice and Icarus |
+| Lane bench CPU (s) | 3581 | 3346 | 4719 | 4572 | 1800 (budget) | ngspice and Icarus |
 
-The table below gives the block and logic figures of run D.
+The table below gives the block and logic figures of run F.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source, run |
 |---|---|---|---|---|---|---|
 | Interpolator INL (ps) | 1.05 | 0.92 | 1.54 | 1.46 | 8 | schematic, interp bench |
 | Interpolator backward steps | 0 | 0 | 0 | 0 | 0 | schematic, interp bench |
-| Phase spacing error, nominal (ps) | 0.11 | 0.17 | 0.20 | 0.10 | 6 | schematic, divider bench |
-| Phase spacing error, 20 mismatch samples (ps) | 16.09 at most | | | | 6 | schematic, divider bench (pending) |
-| Latch offset after trim, 20 mismatch samples (mV) | 4.14 at most | | | | 8 | schematic, latch bench |
+| Phase spacing error, nominal (ps) | 1.98 | 1.94 | 2.42 | 0.86 | 6 | schematic, extracted divider, divider bench |
+| Phase spacing error, 20 mismatch samples (ps) | 22.46 at most |  |  |  | 6 | schematic, extracted divider, divider bench (pending) |
+| Latch offset after trim, 20 mismatch samples (mV) | 4.14 at most |  |  |  | 8 | schematic, latch bench |
 | Interpolator flop settling after ck (ns) | 0.30 | 0.42 | 0.46 | 0.22 | 0.7 at slow_cold | schematic, interp bench |
-| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 | | | | 0, 6 at least, 0 | model at design values, Icarus, logic bench |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus, logic bench |
+
+The table below gives the drawn divider's figures of run F, from `signoff run signoff/divider.toml`. DRC found
+no violation in div8 or phase_buf, LVS matched 53 devices and 13 ports in div8 and 50 devices and 15 ports
+in phase_buf, and the extraction gave 483.1 fF and 180.8 fF of wiring on areas of 23960 and 1953 um2.
+Mismatch is not simulated in this configuration.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Phase spacing error (ps) | 1.98 | 1.94 | 2.42 | 0.86 | 6 | extracted div8 and phase_buf, divider bench |
+| Latch clock after the hold edge (ps) | 245.7 to 247.6 | 241.0 to 244.3 | 242.2 to 245.7 | 249.6 to 251.2 |  | extracted, divider bench |
+| div8 supply current (mA) | 8.28 | 7.69 | 7.18 | 9.11 |  | extracted, divider bench |
+| phase_buf supply current, each (mA) | 4.86 | 4.42 | 4.11 | 5.45 |  | extracted, divider bench |
+| Largest npn13G2 VCE (V) | 1.431 | 1.241 | 1.538 | 1.569 | 1.6, over 1.4 only with a held base | extracted, divider bench |
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints. The design notes record each design failure with its cause and fix, and the design review
@@ -91,18 +111,21 @@ make lane     # block runs, training by the logic on the model, and the whole tr
 make test     # unit tests, then the sign-off run
 ```
 
-`make test` ends with `signoff run signoff/drole.toml`. The `signoff` command is a tool that this project
-needs and does not contain: it judges every bench against the specification at every corner. Only a last line
-of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+`make test` draws the layouts and ends with `signoff run signoff/drole.toml` for the lane and `signoff run
+signoff/divider.toml` for the drawn divider, side by side. The `signoff` command is a tool that this project
+needs and does not contain: it judges every bench against the specification at every corner, and checks the
+drawn blocks with DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands on the pending list.
 
 `make sim BENCH=latch CORNER=slow_cold` runs one bench at one corner while designing (benches: lane, model,
 latch, interp, divider, logic). `.venv/bin/python tb/run.py` runs the logic bench alone, `make crossed` runs
 each block's shortest bench at the crossed corners outside CI, and `make channel` regenerates the channel ladder
-and its plot.
+and its plot. `make layout` draws div8 and phase_buf into `build/gds/`, and `make plots` redraws their
+pictures in `doc/`.
 
 ## Tools
 
-ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, installed by CI from
+ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, KLayout 0.30 with the kit's PCells, Icarus Verilog 13 (`iverilog`, installed by CI from
 Debian where it is missing), GNU make, Python 3 with the packages in `requirements.txt` (numpy, scikit-rf,
 matplotlib, scipy, pytest and cocotb, installed into `.venv` by make), and `signoff`. Yosys with `read_slang`
 checks that the logic synthesises.
@@ -117,6 +140,7 @@ checks that the logic synthesises.
 | benches/ | block decks, the lane and model bench, the block runs for the model, the crossed corners, the bench transmitter and the generated channel |
 | benches/behavioural/ | stand-in blocks used to develop the lane bench, never by a sign-off row |
 | model/ | channel model, lane model, statistical eye, PRBS, stimulus and measurement code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | the layout scripts of div8 and phase_buf, their picture and a reader of pair balance in an extracted netlist |
+| signoff/ | sign-off configurations of the lane and the drawn divider, the locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design notes, design review and plots |
+| doc/ | design notes, design review, the layout datasheets of div8 and phase_buf, and plots |
