@@ -889,7 +889,7 @@ chosen 0, and the transistor eye fell from 85.0 mV in run C to 68.5 mV,
 while the model gave 82.3 mV on the same decisions. A straight-line fit of that run's decisions on the model's
 leaves 2.7 mV rms about a slope of 0.958, so the model follows the decisions
 but misses the extremes that the worst-case margin takes. With div8 and
-phase_buf extracted (run F of the README) the lane bench gave 7.1 % at tt,
+phase_buf extracted (run G of the README) the lane bench gave 7.1 % at tt,
 6.2 % at slow_hot and 4.9 % at fast_cold, but 22.1 % at slow_cold, where the
 logic again chose a second post-cursor of +1 and the transistor eye was
 55.1 mV against the model's 67.3 mV. The row stays pending after these three

@@ -34,18 +34,17 @@ its cause and fix; the design review there lists the review findings and what co
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`, which ends in `signoff run
-signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit 063c69a with an empty
-HOME on 8 cores, called run F here. Its circuits, layouts, benches, logic and model are those of this release,
+signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit df69310 with an empty
+HOME on 8 cores, called run G here. Its circuits, layouts, benches, logic and model are those of this release,
 which changes only the pending list and the documents. Transistor figures come from simulations with the kit's
 models, in which div8 and phase_buf are their extracted layouts (Magic, capacitance only, parallel fingers
 merged) and every other block is its schematic in `spice/`. Such figures are marked "extracted divider" below.
 Model figures come from the Python model with the block figures that the same bench measured at the same
 corner, and an error rate from the model is an estimate.
 
-Run F took 5358 s and 534 CPU minutes. Its divider configuration ended `SIGNOFF PASS`, and both planted faults
-of the lane's configuration were caught. The lane's configuration ended `SIGNOFF FAIL` on one item that was not
-on the pending list, model_agreement at slow_cold, whose row had been taken off before the run and stands
-there again. Every other failure of run F stood on the pending list.
+Run G took 5116 s and 495 CPU minutes, on a machine that other work shared at the same time. Its divider configuration ended `SIGNOFF PASS`, and both planted faults
+of the lane's configuration were caught. The lane's configuration ended `SIGNOFF OPEN`, and every one of its
+failures stood on the pending list.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
@@ -56,7 +55,7 @@ and slice gains, the receiver's load on the data pads, the samplers' track time 
 step table and the latch, trained rx_logic on the model built from those figures in Icarus, and ran the
 transistor lane with the codes it found.
 
-The table below gives the lane bench's figures of run F.
+The table below gives the lane bench's figures of run G.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -71,9 +70,9 @@ The table below gives the lane bench's figures of run F.
 | Sampling-instant spacing error (ps) | 3.91 | 3.27 | 2.77 | 2.31 |  | schematic, extracted divider, sampling run |
 | Receiver load on each data pad (ohm) | 50.0 | 74.5 | 45.1 | 34.1 |  | schematic, extracted divider, sampling run |
 | Samplers' track time constant (ps) | 12.0 | 20.6 | 14.7 | 8.6 |  | schematic, front-end bench |
-| Lane bench CPU (s) | 3581 | 3346 | 4719 | 4572 | 1800 (budget) | ngspice and Icarus |
+| Lane bench CPU (s) | 3473 | 3169 | 4345 | 4288 | 1800 (budget) | ngspice and Icarus |
 
-The table below gives the block and logic figures of run F.
+The table below gives the block and logic figures of run G.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source, run |
 |---|---|---|---|---|---|---|
@@ -85,7 +84,7 @@ The table below gives the block and logic figures of run F.
 | Interpolator flop settling after ck (ns) | 0.30 | 0.42 | 0.46 | 0.22 | 0.7 at slow_cold | schematic, interp bench |
 | Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus, logic bench |
 
-The table below gives the drawn divider's figures of run F, from `signoff run signoff/divider.toml`. DRC found
+The table below gives the drawn divider's figures of run G, from `signoff run signoff/divider.toml`. DRC found
 no violation in div8 or phase_buf, LVS matched 53 devices and 13 ports in div8 and 50 devices and 15 ports
 in phase_buf, and the extraction gave 483.1 fF and 180.8 fF of wiring on areas of 23960 and 1953 um2.
 Mismatch is not simulated in this configuration.
