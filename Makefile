@@ -8,7 +8,8 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel layout extracted plots lane sim crossed test unit signoff clean
+.PHONY: all venv channel layout extracted plots margin_plot training_plot lane sim crossed test unit \
+        signoff clean
 
 all: test
 
@@ -59,6 +60,20 @@ plots: layout
 	for cell in $(DRAWN); do \
 	    $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Margin scan and training trace of a model bench run
+# ------------------------------------------------------------------------------
+
+# MODEL_RUN is the corner folder that a model bench run wrote, the one holding
+# run.json, margin_map.json, bathtub.json and training_trace.json.
+margin_plot: venv
+	@test -n "$(MODEL_RUN)" || { echo "set MODEL_RUN to a model bench's corner folder"; exit 1; }
+	$(PYTHON) tb/plot_margin.py --run $(MODEL_RUN)
+
+training_plot: venv
+	@test -n "$(MODEL_RUN)" || { echo "set MODEL_RUN to a model bench's corner folder"; exit 1; }
+	$(PYTHON) tb/plot_training.py --run $(MODEL_RUN)
 
 # ------------------------------------------------------------------------------
 # Lane at one corner, and any bench while designing

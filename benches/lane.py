@@ -574,19 +574,39 @@ def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigur
         table = blocks.interp_table(runs)
         latch = blocks.latch_figures(runs)
         track_tau_ps = blocks.track_tau_ps(runs)
+        settle_ns = wake_settle_ns(runs)
     finally:
         corner.cpu += sum(runs.cpu.values())
     show("termination_ohm", sampling.termination_ohm)
     show("track_tau_ps", track_tau_ps)
+    show("wake_settle_ns", settle_ns)
     show("interp_inl_ps", table.inl_ps)
     show("latch_lsb_mv", latch.lsb_mv)
     show("latch_sensitivity_mv", latch.sensitivity_mv)
     for tap, gain in zip(blocks.TAPS, latch.tap_gains):
         show(f"tap_gain_{tap}", gain)
     figures = figures_from(sampling, table, latch, corner=corner.name, first_bit=corner.first_bit,
-                           reference_code=base.interp, offset_code=base.offsets[0], track_tau_ps=track_tau_ps)
+                           reference_code=base.interp, offset_code=base.offsets[0], track_tau_ps=track_tau_ps,
+                           wake_settle_ns=settle_ns)
     figures.save(corner.folder / "figures.json")
     return figures
+
+
+def wake_settle_ns(runs: "blocks.Corner") -> float:
+    """Time from en_data rising to settled gain and offset, from the idle-and-wake deck at the corner."""
+    deck = getattr(blocks, "wake_figures", None)
+    if deck is None:
+        raise LaneError("benches/blocks.py has no wake_figures, so the wake run has no settling time")
+    settle = getattr(deck(runs), "settle_ns", None)
+    if not isinstance(settle, (int, float, np.floating)) or isinstance(settle, bool) \
+            or not np.isfinite(settle) or settle < 0:
+        raise LaneError(f"the idle-and-wake deck gave a settling time of {settle!r} ns")
+    return float(settle)
+
+
+# figures of the margin scan and the wake that tb/train.py writes beside the codes
+AFTER_TRAINING = ("margin_scan_net_turns", "margin_scan_open_points", "margin_scan_framed",
+                  "margin_scan_code_changes", "wake_words", "wake_code_changes")
 
 
 @dataclass
@@ -594,13 +614,14 @@ class Trained:
     codes: Codes
     turns: int
     word_clocks: int
+    after: dict = field(default_factory=dict)
 
 
 def train(corner: Corner) -> Trained:
     """Codes that rx_logic finds when trained on the model of this corner."""
     out = corner.folder / "codes.json"
     command = [sys.executable, str(ROOT / "tb" / "train.py"), "--figures", str(corner.folder / "figures.json"),
-               "--seed", str(TRAIN_SEED), "--out", str(out)]
+               "--seed", str(TRAIN_SEED), "--out", str(out), "--records", str(corner.folder)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -609,12 +630,23 @@ def train(corner: Corner) -> Trained:
     if done.returncode != 0 or not out.is_file():
         tail = done.stdout.strip().splitlines()[-3:]
         raise LaneError(f"training on the model failed ({done.returncode}): {tail}")
-    found = json.loads(out.read_text())
+    try:
+        found = json.loads(out.read_text())
+    except ValueError as error:
+        raise LaneError(f"{out} is unreadable: {error}") from None
+    return read_trained(found)
+
+
+def read_trained(found: dict) -> Trained:
+    """Codes, turns and the figures after training from tb/train.py's output."""
     try:
         codes = Codes(interp=int(found["interp_code"]), taps_a=tuple(int(v) for v in found["taps_shared"]),
                       taps_b=tuple(int(v) for v in found["taps_error"]),
                       offsets=[int(v) for v in found["offsets"]])
-        trained = Trained(codes, int(found["turns"]), int(found["word_clocks"]))
+        after = {name: found[name] for name in AFTER_TRAINING}
+        if not all(isinstance(value, int) and not isinstance(value, bool) for value in after.values()):
+            raise ValueError(f"a figure after training is not an integer: {after}")
+        trained = Trained(codes, int(found["turns"]), int(found["word_clocks"]), after)
     except (KeyError, TypeError, ValueError) as error:
         raise LaneError(f"the trained codes are garbled: {error}") from None
     if len(codes.taps_a) != 3 or len(codes.taps_b) != 3 or len(codes.offsets) != SLICES:
@@ -622,13 +654,33 @@ def train(corner: Corner) -> Trained:
     return trained
 
 
-def model_margin(figures: BlockFigures, trained: Trained) -> float:
-    """Timing margin at an estimated 1e-12, with the noise and jitter that the eye assumes."""
+def model_margin(figures: BlockFigures, trained: Trained, folder: Path | None = None) -> float:
+    """Timing margin at an estimated 1e-12, with the noise and jitter that the eye assumes.
+
+    With a folder, the bathtub is written there beside the margin scan's map."""
     codes = trained.codes
     link = Link(figures)
     phase = figures.phase_ps(codes.interp, trained.turns)
     tub = bathtub(link, phase, codes.taps_a, codes.taps_b, codes.offsets)
-    return timing_margin_ui(tub)
+    margin = timing_margin_ui(tub)
+    if folder is not None:
+        record = {"corner": figures.corner, "phases_ps": (tub.phases_ps - tub.trained_ps).tolist(),
+                  "worst": tub.worst.tolist(), "slice_7": tub.error[SLICES - 1].tolist(), "margin_ui": margin,
+                  "noise_mv": tub.noise_mv, "jitter_ps": tub.jitter_ps}
+        (folder / "bathtub.json").write_text(json.dumps(record) + "\n")
+    return margin
+
+
+def source_commit() -> str:
+    """The commit that the bench runs on, marked when tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+" if dirty else "")
 
 
 def model_decisions(figures: BlockFigures, codes: Codes, slices: np.ndarray, pattern: np.ndarray,
@@ -673,6 +725,9 @@ def main() -> int:
     try:
         stand_ins = BLOCKS if arguments.stand_in == "all" else [b for b in arguments.stand_in.split(",") if b]
         corner = corner_from_environment(stand_ins)
+        run = {"bench": arguments.bench, "corner": corner.name, "commit": source_commit(), "stand_ins": stand_ins}
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        (corner.folder / "run.json").write_text(json.dumps(run) + "\n")
         base = Codes()
         sampling = sampling_run(corner, base)
         show("sampler_gain", sampling.gain)
@@ -698,7 +753,9 @@ def main() -> int:
         for slice_, code in enumerate(codes.offsets):
             show(f"offset_code_{slice_}", code)
         show("training_word_clocks", trained.word_clocks)
-        show("margin_ui", model_margin(figures, trained))
+        for name, value in trained.after.items():
+            show(name, value)
+        show("margin_ui", model_margin(figures, trained, corner.folder))
         if arguments.bench == "model":
             show("cpu_s", corner.cpu)
             return 0

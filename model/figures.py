@@ -47,6 +47,11 @@ DESIGN_SKEW_PS = 50.0
 DESIGN_TERMINATION_OHM = 50.0
 DESIGN_TRACK_TAU_PS    = 0.0
 
+# The bias block's data group slews its gate line within 30 ns by design, and
+# nb's 2.4 pF takes about 7 ns more at 200 uA. The idle-and-wake deck replaces
+# this at each corner.
+DESIGN_WAKE_SETTLE_NS = 40.0
+
 
 class FiguresError(ValueError):
     """Block figures that are missing, garbled or out of range."""
@@ -68,6 +73,7 @@ class BlockFigures:
     instants_ps: list                   # sampling instants in one period, at reference_code, from bit 0's edge
     reference_code: int
     skew_ps: float                      # sample after the clock pad's rising crossing
+    wake_settle_ns: float               # en_data rising to settled gain and offset
     sampler_gains: list = field(default_factory=lambda: [1.0] * SLICES)    # over sampler 0's
     termination_ohm: float = DESIGN_TERMINATION_OHM     # receiver's load from each data pad
     track_tau_ps: float = DESIGN_TRACK_TAU_PS           # samplers' track time constant
@@ -94,6 +100,8 @@ class BlockFigures:
                                f"got {self.latch_sensitivity_mv!r}")
         if not number(self.skew_ps):
             raise FiguresError(f"skew_ps must be a number, got {self.skew_ps!r}")
+        if not number(self.wake_settle_ns) or self.wake_settle_ns < 0:
+            raise FiguresError(f"wake_settle_ns must be a number at or above 0, got {self.wake_settle_ns!r}")
         if not number(self.termination_ohm) or self.termination_ohm <= 0:
             raise FiguresError(f"termination_ohm must be a positive number, got {self.termination_ohm!r}")
         if not number(self.track_tau_ps) or not 0 <= self.track_tau_ps < UI_PS:
@@ -172,7 +180,8 @@ class BlockFigures:
                    lsb_mv=DESIGN_LSB_MV, offsets_mv=[0.0] * SLICES,
                    latch_sensitivity_mv=DESIGN_SENSITIVITY_MV,
                    interp_phase_ps=[DESIGN_CODE_STEP_PS * code for code in range(CODES)],
-                   instants_ps=instants, reference_code=DESIGN_REFERENCE_CODE, skew_ps=DESIGN_SKEW_PS)
+                   instants_ps=instants, reference_code=DESIGN_REFERENCE_CODE, skew_ps=DESIGN_SKEW_PS,
+                   wake_settle_ns=DESIGN_WAKE_SETTLE_NS)
 
     def with_offsets(self, offsets_mv) -> "BlockFigures":
         return replace(self, offsets_mv=[float(value) for value in offsets_mv])
@@ -218,8 +227,8 @@ def clock_crossing_ps() -> float:
 # Figures from the lane's sampling run and the block runs
 # ------------------------------------------------------------------------------
 
-def figures_from(sampling, interp_table, latch, corner: str | None = None, first_bit: float = 0.0,
-                 reference_code: int = 32, offset_code: int = 32,
+def figures_from(sampling, interp_table, latch, *, wake_settle_ns: float, corner: str | None = None,
+                 first_bit: float = 0.0, reference_code: int = 32, offset_code: int = 32,
                  track_tau_ps: float = DESIGN_TRACK_TAU_PS) -> BlockFigures:
     """Block figures from the sampling run, the interpolator's step table and the latch run.
 
@@ -231,7 +240,8 @@ def figures_from(sampling, interp_table, latch, corner: str | None = None, first
     64 codes' phases in ps, or an object holding them as phase_ps. latch
     carries lsb_mv, sensitivity_mv, tap_gains and flip_mv, the summing-node
     level at which the latch flips, which the offset takes in. track_tau_ps
-    comes from the front-end bench.
+    comes from the front-end bench and wake_settle_ns from the idle-and-wake
+    deck.
     """
     try:
         instants = np.asarray(sampling.instants, dtype=float)
@@ -248,7 +258,7 @@ def figures_from(sampling, interp_table, latch, corner: str | None = None, first
             interp_phase_ps=[value - phases[0] for value in phases],
             instants_ps=[float(value) for value in (1e12 * (instants - first_bit)) % PERIOD_PS],
             reference_code=reference,
-            skew_ps=1e12 * float(sampling.skew), sampler_gains=sampler,
+            skew_ps=1e12 * float(sampling.skew), wake_settle_ns=wake_settle_ns, sampler_gains=sampler,
             termination_ohm=float(sampling.termination_ohm), track_tau_ps=float(track_tau_ps),
             source="schematic")
     except (AttributeError, TypeError, IndexError) as error:

@@ -10,13 +10,23 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from model.figures import SLICES, BlockFigures
-from tb.lane import (DATA_BITS, WORD_BITS, FarEnd, LaneModel, TurnCount, offset_codes, tap_values,
-                     word_value)
+from model.figures import SLICES, UI_PS, BlockFigures
+from tb.lane import (DATA_BITS, WORD_BITS, BenchError, FarEnd, LaneModel, TurnCount, code_changes,
+                     framed_words, map_levels_lsb, map_phases_ps, margin_map, offset_codes, open_points,
+                     tap_values, unsettled, word_value)
 
 CLOCK_PS    = 3200
 LOAD_CLOCKS = 4               # clk312 cycles between two loads of the feed
+WAKE_SEED   = 11              # decisions of the unsettled slices after en_data rises
+
+# Word w of a feed set at a lane_load_o edge reaches rx_logic 5 + w clk312
+# cycles later. Its oldest decision is taken as sampled two word clocks before
+# that, which is longer than on the circuit (a word spans 3.1 ns, and the
+# demultiplexer takes 1.6 to 1.8 ns from its youngest bit), so the settling
+# window never ends sooner in the bench.
+SAMPLED_AFTER_PS = 3 * CLOCK_PS
 
 # ------------------------------------------------------------------------------
 # Register map and the logic's time-outs, as built in rtl/
@@ -89,26 +99,49 @@ class Lane:
         self.stuck = False
         self.data_words = []
         self.running = True
+        self.codes_seen = (0, [0, 0, 0], [0, 0, 0], [32] * SLICES)
+        self.rises_ps = []
+        self.held = 0
+        self.unsettled_decisions = 0
+        self.random = np.random.default_rng(WAKE_SEED)
 
     async def run(self):
         dut = self.dut
         codes_handle = dut.lane_codes_o
         words_handle = dut.lane_words_i
         first_handle = dut.lane_first_i
+        cocotb.start_soon(self.watch_enable())
         while self.running:
             await RisingEdge(dut.lane_load_o)
             codes = codes_handle.value.to_unsigned()
             code = codes & 0x3F
             turns = self.turns.update(code, LOAD_CLOCKS)
+            shared, error = tap_values((codes >> 6) & 0x7FFF), tap_values((codes >> 21) & 0x7FFF)
+            offsets = offset_codes(codes >> 36)
+            self.codes_seen = (code, shared, error, offsets)
             first = DATA_BITS * self.batch + self.rotation
             first_handle.value = first % (1 << 32)
             if self.stuck:
                 words_handle.value = 0
+            elif not int(dut.en_data_o.value):
+                words_handle.value = self.held * ((1 << 96) + (1 << 64) + (1 << 32) + 1)
             else:
-                bits = self.model.decisions(first, DATA_BITS, code, turns, tap_values((codes >> 6) & 0x7FFF),
-                                            tap_values((codes >> 21) & 0x7FFF), offset_codes(codes >> 36))
-                words_handle.value = word_value(bits)
+                bits = self.model.decisions(first, DATA_BITS, code, turns, shared, error, offsets)
+                instants = get_sim_time(unit="ps") + SAMPLED_AFTER_PS + UI_PS * np.arange(DATA_BITS)
+                restart = unsettled(instants, self.rises_ps, 1e3 * self.scenario.figures.wake_settle_ns)
+                if restart.any():
+                    bits = np.where(restart, self.random.integers(0, 2, DATA_BITS), bits)
+                    self.unsettled_decisions += int(restart.sum())
+                value = word_value(bits)
+                words_handle.value = value
+                self.held = value >> 96
             self.batch += 1
+
+    async def watch_enable(self):
+        """Instants at which en_data rises, from which the data group's bias restarts."""
+        while self.running:
+            await RisingEdge(self.dut.en_data_o)
+            self.rises_ps.append(get_sim_time(unit="ps"))
 
     @property
     def word(self) -> int:
@@ -186,12 +219,20 @@ async def start(dut, scenario: Scenario) -> Lane:
     return lane
 
 
-async def wait_trained(dut, lane: Lane, poll_clocks: int = 256) -> Outcome:
-    """Polls the status register until training ends or the bench's limit."""
+async def wait_trained(dut, lane: Lane, poll_clocks: int = 256, trace: list | None = None) -> Outcome:
+    """Polls the status register until training ends or the bench's limit.
+
+    With a trace list, each poll appends the codes that the lane sees and the
+    training step."""
     status = status_fields(0)
     while lane.word < lane.scenario.clock_limit:
         await Timer(poll_clocks * CLOCK_PS, unit="ps")
         status = status_fields(await read_register(dut, STATUS))
+        if trace is not None:
+            code, shared, error, _ = lane.codes_seen
+            trace.append({"word_clock": lane.word, "step": status["step"], "rounds": status["rounds"],
+                          "interp_code": code, "turns": lane.turns.turns, "taps_shared": list(shared),
+                          "taps_error": list(error)})
         if not status["busy"] and (status["trained"] or status["failure"]):
             break
     return await outcome(dut, lane, status)
@@ -213,6 +254,88 @@ async def outcome(dut, lane: Lane, status: dict | None = None) -> Outcome:
                    bench_turns=lane.turns.turns, taps_shared=tap_values(taps & 0x7FFF),
                    taps_error=tap_values((taps >> 16) & 0x7FFF), offsets=offsets, word_clocks=clocks,
                    step_violations=lane.turns.violations, clocks_run=lane.word)
+
+
+# ------------------------------------------------------------------------------
+# Data, margin scan, idle and wake
+# ------------------------------------------------------------------------------
+
+WORDS_CHECKED = 64
+SCAN_POLLS    = 64            # of 256 word clocks each, past the scan's 11 000
+IDLE_CLOCKS   = 256
+WAKE_WINDOW   = 1100          # word clocks, past the 1023 that the wake count covers
+
+
+async def data_check(dut, lane: Lane, result: Outcome, words: int = WORDS_CHECKED) -> tuple:
+    """Words with data valid that match the sent stream, and whether they start at the marker's end.
+
+    PRBS7 repeats every 127 bits, so a word one bit late matches the stream's
+    next word; the word start is therefore also checked against the decision
+    that sees the first PRBS bit."""
+    lane.data_words = []
+    lane.collecting = True
+    task = cocotb.start_soon(lane.collect())
+    await Timer(4 * CLOCK_PS * (words + 8), unit="ps")
+    lane.collecting = False
+    task.cancel()
+    collected = lane.data_words[-words:]
+    matched, first = framed_words(collected, lane.far_end.bits, lane.far_end.prbs_start)
+    phase = lane.model.phase_ps(result.interp_code, lane.turns.turns)
+    expected = (lane.far_end.prbs_start + lane.model.link.cursor_lag(phase)) % 128
+    start = await lane.word_start()
+    return len(collected), matched, start == expected
+
+
+async def margin_scan(dut, lane: Lane) -> dict:
+    """One margin scan on a trained lane, its map, and the codes and framing it leaves."""
+    before = await outcome(dut, lane)
+    bench_turns = lane.turns.turns
+    await write_register(dut, CONTROL, SCAN)
+    status = status_fields(0)
+    for _ in range(SCAN_POLLS):
+        await Timer(256 * CLOCK_PS, unit="ps")
+        status = status_fields(await read_register(dut, STATUS))
+        if not status["scan_busy"]:
+            break
+    if status["scan_busy"]:
+        raise BenchError(f"the margin scan was still busy after {256 * SCAN_POLLS} word clocks")
+    after = await outcome(dut, lane, status)
+    rows = [await read_register(dut, MARGIN_MAP + level) for level in range(8)]
+    margin_map(rows)
+    collected, matched, at_marker = await data_check(dut, lane, after)
+    figures = lane.scenario.figures
+    return {"rows": rows, "open_points": open_points(rows),
+            "net_turns": lane.turns.turns - bench_turns, "register_net_turns": after.turns - before.turns,
+            "code_changes": code_changes(before.codes(), after.codes()),
+            "framed": int(after.framed and collected > 0 and matched == collected and at_marker),
+            "status_framed": int(after.framed), "words_checked": collected, "words_exact": matched,
+            "at_marker": int(at_marker), "interp_code": before.interp_code, "turns": before.turns,
+            "lsb_mv": figures.lsb_mv, "levels_lsb": map_levels_lsb(),
+            "phases_ps": map_phases_ps(figures, before.interp_code, before.bench_turns),
+            "before": before.codes(), "after": after.codes()}
+
+
+async def idle_wake(dut, lane: Lane, idle_clocks: int = IDLE_CLOCKS) -> dict:
+    """Idle through CONTROL, the wake, the last errored word after it, and the codes on either side."""
+    before = await outcome(dut, lane)
+    await write_register(dut, CONTROL, IDLE)
+    await ClockCycles(dut.clk312_i, 8)
+    gated = int(dut.en_data_o.value) == 0 and int(dut.en_clk_o.value) == 1
+    await Timer(idle_clocks * CLOCK_PS, unit="ps")
+    rises = len(lane.rises_ps)
+    await write_register(dut, CONTROL, 0)
+    await Timer(WAKE_WINDOW * CLOCK_PS, unit="ps")
+    wake = await read_register(dut, WAKE)
+    if wake >> 10 & 1:
+        raise BenchError(f"the wake window is still open {WAKE_WINDOW} word clocks after the wake")
+    if len(lane.rises_ps) != rises + 1:
+        raise BenchError(f"en_data rose {len(lane.rises_ps) - rises} times at the wake, not once")
+    after = await outcome(dut, lane)
+    collected, matched, at_marker = await data_check(dut, lane, after)
+    return {"wake_words": wake & 0x3FF, "code_changes": code_changes(before.codes(), after.codes()),
+            "gated": int(gated), "idle_clocks": idle_clocks, "settle_ns": lane.scenario.figures.wake_settle_ns,
+            "words_checked": collected, "words_exact": matched, "at_marker": int(at_marker),
+            "before": before.codes(), "after": after.codes()}
 
 
 # ------------------------------------------------------------------------------

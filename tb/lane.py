@@ -271,3 +271,82 @@ def framed_words(words, stream, start: int) -> tuple:
         if matched > best[0]:
             best = (matched, first)
     return best
+
+
+# ------------------------------------------------------------------------------
+# Wake
+# ------------------------------------------------------------------------------
+
+def unsettled(instants_ps, rises_ps, settle_ps: float) -> np.ndarray:
+    """Decisions whose instant falls within settle_ps after the latest en_data rise before it."""
+    instants = np.asarray(instants_ps, dtype=float)
+    rises = np.asarray(rises_ps, dtype=float)
+    if instants.ndim != 1 or rises.ndim != 1 or not (np.all(np.isfinite(instants)) and np.all(np.isfinite(rises))):
+        raise BenchError("decision instants and en_data rises must be finite lists of ps")
+    if not (np.isfinite(settle_ps) and settle_ps >= 0):
+        raise BenchError(f"settling time {settle_ps!r} ps is not a number at or above 0")
+    if np.any(np.diff(rises) < 0):
+        raise BenchError("en_data rises are not in time order")
+    if rises.size == 0:
+        return np.zeros(instants.size, dtype=bool)
+    latest = np.searchsorted(rises, instants, side="right") - 1
+    since = instants - rises[np.maximum(latest, 0)]
+    return (latest >= 0) & (since < settle_ps)
+
+
+CODE_FIELDS = {"interp_code": 1, "turns": 1, "taps_shared": 3, "taps_error": 3, "offsets": SLICES}
+
+
+def code_changes(before: dict, after: dict) -> int:
+    """Codes that differ between two readings: interpolator code, turns, six taps and eight offsets."""
+    changed = 0
+    for name, size in CODE_FIELDS.items():
+        try:
+            first, second = before[name], after[name]
+        except (KeyError, TypeError):
+            raise BenchError(f"a code reading lacks {name}") from None
+        first, second = (value if size > 1 else [value] for value in (first, second))
+        for values in (first, second):
+            if isinstance(values, (str, bytes)) or not hasattr(values, "__len__") or len(values) != size \
+                    or not all(isinstance(value, (int, np.integer)) and not isinstance(value, bool)
+                               for value in values):
+                raise BenchError(f"{name} must be {size} integer codes, got {values!r}")
+        changed += sum(a != b for a, b in zip(first, second))
+    return int(changed)
+
+
+# ------------------------------------------------------------------------------
+# Margin map
+# ------------------------------------------------------------------------------
+
+MAP_LEVELS = 8
+MAP_CODES  = 32
+
+
+def margin_map(rows) -> np.ndarray:
+    """Errored flags (level, code) from the eight MARGIN_MAP rows, bit i at code i - 16 from the trained code."""
+    if isinstance(rows, (str, bytes)) or not hasattr(rows, "__len__") or len(rows) != MAP_LEVELS \
+            or not all(isinstance(row, (int, np.integer)) and not isinstance(row, bool)
+                       and 0 <= row < 1 << MAP_CODES for row in rows):
+        raise BenchError(f"a margin map holds {MAP_LEVELS} rows of {MAP_CODES} bits, got {rows!r}")
+    return np.array([[(int(row) >> code) & 1 for code in range(MAP_CODES)] for row in rows], dtype=np.uint8)
+
+
+def open_points(rows) -> int:
+    """Map points without an errored word, out of 256."""
+    return int(MAP_LEVELS * MAP_CODES - margin_map(rows).sum())
+
+
+def map_levels_lsb() -> list:
+    """Slice 7's threshold at each map level, in offset LSB from its trim."""
+    return [-14 + 4 * level for level in range(MAP_LEVELS)]
+
+
+def map_phases_ps(figures: BlockFigures, code: int, turns: int) -> list:
+    """Phase of each map column from the trained code's, on the corner's own step table."""
+    centre = figures.phase_ps(code, turns)
+    phases = []
+    for column in range(MAP_CODES):
+        moved = code + column - MAP_CODES // 2
+        phases.append(figures.phase_ps(moved % CODES, turns + moved // CODES) - centre)
+    return phases

@@ -11,19 +11,16 @@ from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
 from model.figures import BlockFigures, UI_PS
 from model.link import Link
-from tb.bench import (CLEAR, CLOCK_PS, CONTROL, ERRORED_WORDS, FAIL_TRIM_RANGE, IDLE, MARGIN_MAP, PRESET, SCAN,
-                      STATUS, TIMEOUTS, WAKE, Scenario, outcome, read_register, record, start, status_fields,
-                      wait_trained, write_register)
-from tb.lane import codes_agree, framed_words, sampling_code, trained_opening_v, unknown_bits, within_fraction
+from tb.bench import (CLEAR, CLOCK_PS, CONTROL, ERRORED_WORDS, FAIL_TRIM_RANGE, IDLE, PRESET, TIMEOUTS, Scenario,
+                      data_check, idle_wake, margin_scan, read_register, record, start, wait_trained,
+                      write_register)
+from tb.lane import codes_agree, sampling_code, trained_opening_v, unknown_bits, within_fraction
 
 OFFSET_SEED  = 7
 OFFSET_SIGMA = 15.0         # mV, untrimmed slice offsets at the latch input
 PRESET_TAPS  = (-1, -5, -2)
 START_STEP   = 12.5         # ps between start phases
-WORDS_CHECKED = 64
-IDLE_CLOCKS   = 256
-WAKE_WINDOW   = 1100        # word clocks, past the 1023 that the wake count covers
-WAKE_LIMIT    = 128
+WAKE_LIMIT   = 128
 
 # The equalised eye centre sits about 9 ps before the preset eye's, so this
 # start puts the trained code next to the 63 to 0 wrap.
@@ -71,26 +68,6 @@ def opening_mv(scenario: Scenario, result) -> float:
     link = Link(scenario.figures)
     phase = scenario.figures.phase_ps(result.interp_code, result.bench_turns) + scenario.start_ps
     return 1e3 * trained_opening_v(link, phase, result.taps_shared, result.taps_error, result.offsets)
-
-
-async def data_check(dut, lane, result, words: int = WORDS_CHECKED) -> tuple:
-    """Words with data valid that match the sent stream, and whether they start at the marker's end.
-
-    PRBS7 repeats every 127 bits, so a word one bit late matches the stream's
-    next word; the word start is therefore also checked against the decision
-    that sees the first PRBS bit."""
-    lane.data_words = []
-    lane.collecting = True
-    task = cocotb.start_soon(lane.collect())
-    await Timer(4 * CLOCK_PS * (words + 8), unit="ps")
-    lane.collecting = False
-    task.cancel()
-    collected = lane.data_words[-words:]
-    matched, first = framed_words(collected, lane.far_end.bits, lane.far_end.prbs_start)
-    phase = lane.model.phase_ps(result.interp_code, lane.turns.turns)
-    expected = (lane.far_end.prbs_start + lane.model.link.cursor_lag(phase)) % 128
-    start = await lane.word_start()
-    return len(collected), matched, start == expected
 
 
 # ------------------------------------------------------------------------------
@@ -193,33 +170,22 @@ async def calibration_failures(dut):
 
 @cocotb.test()
 async def after_training(dut):
-    """Margin scan and framing, a stuck lane, and writes to every control register."""
+    """Margin scan and framing, a stuck lane, idle and wake, and writes to every control register."""
     base = figures()
     scenario = Scenario(figures=base, start_ps=eye_centre_ps(base) + 40.0, rotation_seed=5)
     lane, before = await train_once(dut, scenario)
 
     # margin scan, then framing
-    await write_register(dut, CONTROL, SCAN)
-    status = status_fields(0)
-    for _ in range(64):
-        await Timer(256 * CLOCK_PS, unit="ps")
-        status = status_fields(await read_register(dut, STATUS))
-        if not status["scan_busy"]:
-            break
-    after = await outcome(dut, lane, status)
-    rows = [await read_register(dut, MARGIN_MAP + level) for level in range(8)]
-    errored = sum(bin(row).count("1") for row in rows)
+    scan = await margin_scan(dut, lane)
     with open_figure("margin_map", "json") as handle:
-        json.dump({"rows": rows, "lsb_mv": base.lsb_mv, "code_step_ps": 200.0 / 64,
-                   "levels_lsb": [-14 + 4 * level for level in range(8)]}, handle)
-    collected, matched, at_marker = await data_check(dut, lane, after)
-    passed = before.failure == 0 and not status["scan_busy"] and after.framed \
-        and (after.interp_code, after.turns) == (before.interp_code, before.turns) \
-        and 0 < errored < 256 and collected > 0 and matched == collected and at_marker
+        json.dump(scan, handle)
+    errored = 256 - scan["open_points"]
+    passed = before.failure == 0 and scan["framed"] and scan["net_turns"] == 0 and scan["code_changes"] == 0 \
+        and 0 < errored < 256
     record("margin_scan_framing", passed,
-           f"code {before.interp_code}/{before.turns} to {after.interp_code}/{after.turns}, framed {int(after.framed)}, "
-           f"{errored} of 256 map points errored, {matched} of {collected} words bit-exact, "
-           f"word start {'at' if at_marker else 'not at'} the marker's end")
+           f"code changes {scan['code_changes']}, net turns {scan['net_turns']}, framed {scan['status_framed']}, "
+           f"{errored} of 256 map points errored, {scan['words_exact']} of {scan['words_checked']} words bit-exact, "
+           f"word start {'at' if scan['at_marker'] else 'not at'} the marker's end")
 
     # stuck lane
     await write_register(dut, CONTROL, CLEAR)
@@ -230,24 +196,13 @@ async def after_training(dut):
     record("stuck_at_zero_errored", before.failure == 0 and errored_words > 0,
            f"{errored_words} errored words while the lane sat at zero")
 
-    # idle and wake
-    await write_register(dut, CONTROL, IDLE)
-    await ClockCycles(dut.clk312_i, 8)
-    gated = int(dut.en_data_o.value) == 0 and int(dut.en_clk_o.value) == 1
-    lane.stuck = True
-    await Timer(IDLE_CLOCKS * CLOCK_PS, unit="ps")
-    lane.stuck = False
-    await write_register(dut, CONTROL, 0)
-    await Timer(WAKE_WINDOW * CLOCK_PS, unit="ps")
-    wake = await read_register(dut, WAKE)
-    woken = await outcome(dut, lane)
-    collected, matched, at_marker = await data_check(dut, lane, woken)
-    kept = woken.codes() | {"word_clocks": 0} == after.codes() | {"word_clocks": 0}
-    wake_clocks = wake & 0x3FF
-    record("idle_wake", gated and kept and not wake >> 10 and wake_clocks <= WAKE_LIMIT
-           and collected > 0 and matched == collected and at_marker,
-           f"en_data low in idle {int(gated)}, codes kept {int(kept)}, last errored word {wake_clocks} word clocks "
-           f"after the wake (limit {WAKE_LIMIT}), {matched} of {collected} words bit-exact")
+    # idle and wake, with the design value of the bias restart
+    wake = await idle_wake(dut, lane)
+    record("idle_wake", wake["gated"] and wake["code_changes"] == 0 and wake["wake_words"] <= WAKE_LIMIT
+           and wake["words_checked"] > 0 and wake["words_exact"] == wake["words_checked"] and wake["at_marker"],
+           f"en_data low in idle {wake['gated']}, codes changed {wake['code_changes']}, last errored word "
+           f"{wake['wake_words']} word clocks after the wake (limit {WAKE_LIMIT}, {wake['settle_ns']:g} ns "
+           f"settling), {wake['words_exact']} of {wake['words_checked']} words bit-exact")
 
     # control writes
     dropped = 0

@@ -25,7 +25,7 @@ def figures(**changes):
                   offsets_mv=[-3.0] * 8, latch_sensitivity_mv=1.0,
                   interp_phase_ps=[3.125 * code for code in range(64)],
                   instants_ps=[(PEAK * 1e12 + 100 * k + 100) % 800 for k in range(8)],
-                  reference_code=32, skew_ps=0.0)
+                  reference_code=32, skew_ps=0.0, wake_settle_ns=40.0)
     values.update(changes)
     return BlockFigures(**values)
 

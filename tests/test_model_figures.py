@@ -77,6 +77,10 @@ def test_round_trip(design, tmp_path):
     ("termination_ohm", "50"),
     ("track_tau_ps", -1.0),
     ("track_tau_ps", 100.0),
+    ("wake_settle_ns", -1.0),
+    ("wake_settle_ns", "40"),
+    ("wake_settle_ns", None),
+    ("wake_settle_ns", float("nan")),
     ("corner", ""),
 ])
 def test_garbled_field_fails(design, tmp_path, field, value):
@@ -87,7 +91,8 @@ def test_garbled_field_fails(design, tmp_path, field, value):
 
 
 @pytest.mark.parametrize("field", ["slice_gain", "tap_gains", "offsets_mv", "latch_sensitivity_mv",
-                                   "interp_phase_ps", "instants_ps", "reference_code", "skew_ps", "lsb_mv"])
+                                   "interp_phase_ps", "instants_ps", "reference_code", "skew_ps", "lsb_mv",
+                                   "wake_settle_ns"])
 def test_missing_field_fails(design, tmp_path, field):
     values = record(design)
     del values[field]
@@ -126,7 +131,7 @@ LATCH = SimpleNamespace(corner="slow_cold", lsb_mv=5.0, sensitivity_mv=0.6, tap_
 def test_figures_from_runs():
     table = [2.0 + 3.1 * code for code in range(64)]
     figures = figures_from(sampling(gains=[0.88, 0.9, 0.86, 0.88, 0.88, 0.88, 0.88, 0.88]), table, LATCH,
-                           first_bit=53.1e-9, track_tau_ps=14.0)
+                           first_bit=53.1e-9, track_tau_ps=14.0, wake_settle_ns=61.5)
     assert figures.corner == "slow_cold" and figures.source == "schematic"
     assert figures.interp_phase_ps[0] == 0.0 and figures.interp_phase_ps[10] == pytest.approx(31.0)
     assert figures.instants_ps[0] == pytest.approx(37.0) and figures.instants_ps[7] == pytest.approx(737.0)
@@ -135,25 +140,38 @@ def test_figures_from_runs():
     assert figures.sampler_gains[1] == pytest.approx(0.9 / 0.88)
     assert figures.skew_ps == pytest.approx(48.0) and figures.tap_gains == (0.8, 1.0, 0.9, 0.7)
     assert figures.termination_ohm == 45.0 and figures.track_tau_ps == 14.0
+    assert figures.wake_settle_ns == 61.5
 
 
 def test_design_figures_take_a_matched_ideal_sampler(design):
     assert design.termination_ohm == 50.0 and design.track_tau_ps == 0.0
 
 
+def test_design_wake_settling(design):
+    assert design.wake_settle_ns == 40.0
+
+
+def test_figures_from_needs_the_wake_settling():
+    with pytest.raises(TypeError):
+        figures_from(sampling(), [3.125 * code for code in range(64)], LATCH)
+    with pytest.raises(FiguresError):
+        figures_from(sampling(), [3.125 * code for code in range(64)], LATCH, wake_settle_ns=None)
+
+
 def test_figures_from_garbled_runs():
+    table = [3.125 * code for code in range(64)]
     with pytest.raises(FiguresError):
-        figures_from(sampling(slice_gain=float("nan")), [3.125 * code for code in range(64)], LATCH)
+        figures_from(sampling(slice_gain=float("nan")), table, LATCH, wake_settle_ns=40.0)
     with pytest.raises(FiguresError):
-        figures_from(sampling(), [3.125 * code for code in range(60)], LATCH)
+        figures_from(sampling(), table[:60], LATCH, wake_settle_ns=40.0)
     with pytest.raises(FiguresError):
-        figures_from(SimpleNamespace(instants=np.zeros(8)), [3.125 * code for code in range(64)], LATCH)
+        figures_from(SimpleNamespace(instants=np.zeros(8)), table, LATCH, wake_settle_ns=40.0)
     with pytest.raises(FiguresError):
-        figures_from(sampling(termination_ohm=-45.0), [3.125 * code for code in range(64)], LATCH)
+        figures_from(sampling(termination_ohm=-45.0), table, LATCH, wake_settle_ns=40.0)
     bare = sampling()
     del bare.termination_ohm
     with pytest.raises(FiguresError):
-        figures_from(bare, [3.125 * code for code in range(64)], LATCH)
+        figures_from(bare, table, LATCH, wake_settle_ns=40.0)
     with pytest.raises(FiguresError):
-        figures_from(sampling(), [3.125 * code for code in range(64)],
-                     SimpleNamespace(corner="tt", lsb_mv=5.0, sensitivity_mv=0.6, tap_gains=(1.0,) * 4))
+        figures_from(sampling(), table, SimpleNamespace(corner="tt", lsb_mv=5.0, sensitivity_mv=0.6,
+                                                        tap_gains=(1.0,) * 4), wake_settle_ns=40.0)
