@@ -3,6 +3,7 @@
 # blocks.py  block runs that the lane model takes
 # ------------------------------------------------------------------------------
 
+import json
 import math
 import os
 import re
@@ -339,6 +340,32 @@ def track_tau_ps(corner: Corner) -> float:
     if not 0 < tau < UI_PS:
         raise BlockError(f"track time constant {tau} ps is not within one UI")
     return tau
+
+
+# ------------------------------------------------------------------------------
+# Idle and wake, hand-set
+# ------------------------------------------------------------------------------
+
+# No idle-and-wake deck is built yet. Its settling time is read from a
+# hand-set figure file, the same at every corner, which the deck's own run
+# replaces.
+WAKE_FIGURES = ROOT / "benches" / "wake_figures.json"
+
+
+@dataclass
+class WakeFigures:
+    settle_ns: float
+
+
+def wake_figures(corner: Corner, path: Path = WAKE_FIGURES) -> WakeFigures:
+    try:
+        record = json.loads(path.read_text())
+        settle = record["settle_ns"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BlockError(f"no settling time in {path}: {error}") from None
+    if not isinstance(settle, (int, float)) or isinstance(settle, bool) or not math.isfinite(settle) or settle < 0:
+        raise BlockError(f"{path} gives a settling time of {settle!r} ns")
+    return WakeFigures(float(settle))
 
 
 def worst_stress(corner: Corner, text: str) -> dict:
