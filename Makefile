@@ -66,7 +66,8 @@ plots: layout
 # ------------------------------------------------------------------------------
 
 # MODEL_RUN is the corner folder that a model bench run wrote, the one holding
-# run.json, margin_map.json, bathtub.json and training_trace.json.
+# run.json, margin_map.json, bathtub.json and training_trace.json (for example
+# build/model_tt/spec/model/tt after signoff sim ... model --out build/model_tt).
 margin_plot: venv
 	@test -n "$(MODEL_RUN)" || { echo "set MODEL_RUN to a model bench's corner folder"; exit 1; }
 	$(PYTHON) tb/plot_margin.py --run $(MODEL_RUN)

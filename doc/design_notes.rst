@@ -187,6 +187,8 @@ sampling instants      t_k     sampling run at code 32                clock pad 
 receiver load          R       sampling run, the pads' two flat       50 ohm
                                levels behind the transmitter's 50 ohm
 track time constant    tau     front-end bench, 50 mV step in track   0 (an ideal sampler)
+wake settling time             idle-and-wake deck, from en_data       40 ns (30 ns slew of the bias
+                               rising to settled gain and offset      data group, 7 ns more for nb)
 =====================  ======  =====================================  ===============================
 
 Statistical eye. The residual ISI of each slice is the convolution of the
@@ -276,6 +278,107 @@ The three runs together take about 10.5 CPU minutes at tt, against the model
 bench's aim of 8, and the interp deck is the larger half of that. The latch
 deck also ran at slow_cold, with signoff's slow_cold header, in 47 s: LSB
 4.83 mV, tap gains 1.28, 1.27 and 1.27 per unit, flip level 0.06 mV.
+
+6.1 Margin scan, idle and wake
+------------------------------
+
+After training, the model bench and the lane bench go on in the same Icarus
+run of ``tb/train.py``, and the scan and the wake run at every corner on that
+corner's model. The run writes CONTROL's scan bit, waits for scan busy to
+clear, reads the eight MARGIN_MAP rows and then reads the codes and checks 64
+words against the sent stream. It then sets CONTROL's idle bit for 256 word
+clocks, clears it, reads WAKE 1100 word clocks later and compares the codes
+read before the idle with those read after the wake. This adds about 13 500
+word clocks to the 21 000 of a training. The figures below are printed by
+``tb/train.py`` and by both benches. Only the last two have rows.
+
+============================  ==================================================================
+Figure                        Meaning
+============================  ==================================================================
+margin_scan_net_turns         interpolator turns over the scan, signed, as the bench counts
+                              them from the code steps it sees
+margin_scan_open_points       map points with no errored word, of 256
+margin_scan_framed            1 when STATUS shows framed and 64 words match the stream from
+                              the marker's end
+margin_scan_code_changes      codes that differ before and after the scan
+wake_words                    WAKE 9:0, the word clock of the last errored word after the wake
+wake_code_changes             codes that differ before the idle and after the wake
+============================  ==================================================================
+
+A code comparison covers 16 codes: the interpolator code, the turns, the three
+shared taps, slice 7's three taps and the eight offset codes. The run also
+writes its records into the corner folder: ``margin_map.json`` (the map with
+each column's phase from the corner's own step table), ``wake.json``,
+``training_trace.json`` (the interpolator code with turns, the shared taps,
+slice 7's taps and the training step at every status poll, about 76 word
+clocks apart). ``benches/lane.py`` adds ``bathtub.json`` (the model's bathtub
+at the trained codes) and ``run.json`` (the bench, the corner and the commit).
+
+Idle. The logic drops en_data, which gates the capture clocks, and the word
+bus carries no new decisions. With the capture clocks stopped, the
+demultiplexer's flops and output latches keep the last bits they took, so the
+bench repeats the last 32-bit word it delivered before en_data fell. The
+checker is off in idle, and a repeated word is errored when checking resumes,
+as a word of zeros would be.
+
+Wake. When en_data rises, the bias restarts the data group, and gain and offset
+are not valid until the settling time wake_settle_ns has passed. Within that
+time the bench gives decisions from a seeded random generator (seed 11) in
+place of the model's. The deck gives one settling time and no curve of gain
+and offset against time, and random decisions assume nothing about the
+restart, and no word in the window can pass as clean. Each decision is taken
+as sampled two word clocks before it reaches rx_logic. The circuit takes less
+than that (a word spans 3.1 ns and the demultiplexer adds 1.6 to 1.8 ns), and
+the window never ends sooner in the bench than on the circuit. The same window
+follows the rise of en_data after reset, because the data group starts there
+in the same way. It falls within the offset trim, which 40 ns left unchanged
+and longer settling disturbs (see Logic in section 8).
+
+wake_settle_ns is a required block figure, and a figure file without it fails
+to load. The benches take it from ``wake_figures`` in ``benches/blocks.py``.
+No idle-and-wake deck is built yet, so that function reads a hand-set 60 ns
+from ``benches/wake_figures.json`` at every corner, and wake_words shows the
+logic and the bench with that assumed restart, not a measured one.
+
+The model bench at tt gave the results below (``signoff sim
+signoff/drole.toml model --corner tt -j 1 --out build/model_tt`` after ``make
+layout extracted``, on commit d178e75, with div8 and phase_buf extracted and
+the other blocks from their schematics). They come from the model with the
+block figures that the same run measured at tt, and from the logic in Icarus.
+The wake figures rest on the hand-set 60 ns of settling. The run took 1044 CPU
+seconds on a machine shared with a full CI run.
+
+=============================================  ==========================
+Result, tt, model bench                        Value
+=============================================  ==========================
+trained codes, taps (pre, post1, post2)        6, (-1, -5, 0)
+training                                       21397 word clocks
+margin_scan_net_turns                          0
+margin_scan_open_points                        68 of 256
+margin_scan_framed                             1
+margin_scan_code_changes                       0
+wake_words, 60 ns of settling                  24 word clocks
+wake_code_changes                              0
+timing margin at an estimated 1e-12            0.537 UI
+=============================================  ==========================
+
+The margin map of that run is drawn below beside the model's bathtub at the
+same codes, against the phase from the trained code. The map is noise-free
+and takes slice 7 alone, while the bathtub holds 5 mV rms noise and 1 ps rms
+jitter and every slice. Errored map points are dark, and the red cross marks
+the trained code at the trimmed threshold. ``make margin_plot`` draws it with
+``tb/plot_margin.py``.
+
+.. image:: margin_scan.png
+
+The training trace of the same run is below, drawn by ``make training_plot``
+with ``tb/plot_training.py``. Coarse centring walks 32 codes up with the
+preset taps and returns to the middle of the open run. Slice 7's taps then
+move through both LMS polarities while the shared taps hold, LMS ends by
+giving the averaged taps to the shared slices, and fine centring walks 32
+codes about the present code. The run needed one round.
+
+.. image:: training_trace.png
 
 7 Logic
 =======
@@ -427,13 +530,15 @@ The far end rests at differential zero for 1024 word clocks, then sends the
 32-bit marker and PRBS7 from seed 7F. The untrimmed offsets are drawn with
 seed 7 at 15 mV rms, the start rotation of the word is a whole number of
 slices drawn from each case's seed, and the model runs without noise or
-jitter. ``tb/train.py`` runs one training on the model built from a file of
-block figures and writes the codes it found.
+jitter. In idle the bench repeats the last word, and after every rise of
+en_data it gives random decisions for the design value of 40 ns, as section
+6.1 describes. ``tb/train.py`` runs one training on the model built from a
+file of block figures, then the scan, idle and wake of section 6.1, and writes
+the codes and figures it found.
 
 The cases and their results are below. They come from ``.venv/bin/python
-tb/run.py`` on commit 28bb5d0 with the model's design-value figures (model,
-not schematic), in 4.3 CPU minutes on a shared machine (3.7 in an earlier run
-of the same cases).
+tb/run.py`` on commit d178e75 with the model's design-value figures (model,
+not schematic), in 319 s on a machine shared with a full CI run.
 
 =========================  ===================================================  ========
 Case                       Check                                                Result
@@ -446,27 +551,29 @@ code_wrap_framed           eye next to the 63 to 0 wrap: 64 words bit-exact,    
                            word start at the marker's end
 far_end_silent             failure code 2 within the step 1 and 2 time-outs     pass
 offset_beyond_range        250 mV offset on slice 3: failure code 7 in step 1   pass
-margin_scan_framing        scan returns with zero net turns, framed bit set,    pass
-                           64 words bit-exact, word start at the marker's end
+margin_scan_framing        scan returns with zero net turns and every code      pass
+                           kept, framed bit set, 64 words bit-exact, word
+                           start at the marker's end
 stuck_at_zero_errored      q held at zero: errored words counted                pass
 idle_wake                  256 word clocks of idle: en_data low, codes kept,    pass
                            last errored word at most 128 word clocks after
-                           the wake, 64 words bit-exact
+                           the wake with 40 ns of settling, 64 words
+                           bit-exact
 control_writes_keep_clock  three values to each of 32 addresses, en_clk high    pass
 =========================  ===================================================  ========
 
 The eight starts ended on sampling codes 31 to 33 with taps (pre, post1,
 post2) of (-1, -6, 0), (-1, -7, 0), (-2, -7, 0) or (-2, -6, 0), and openings
-of 56.6 to 67.4 mV at the latch input against 59.2 mV for the 0 ps run. They
-took 20944 to 39449 word clocks, one or two rounds. The idle case saw its last
-errored word 8 word clocks after the wake. With the LMS error sign inverted
-(``tests/faults/lms_error_sign.patch``) 12 of the 16 cases fail.
+of 56.6 to 66.4 mV at the latch input against 59.2 mV for the 0 ps run. They
+took 20944 to 39449 word clocks, one or two rounds. The scan found 198 of the
+256 map points errored. The idle case saw its last errored word 20 word
+clocks after the wake, against 8 on commit 28bb5d0, when the bench sent zeros
+in idle and no settling time. With the LMS error sign inverted
+(``tests/faults/lms_error_sign.patch``) 12 of the 16 cases failed on commit
+28bb5d0.
 
-The margin map of the margin_scan_framing case (logic_margin_scan.png, drawn
-by ``tb/plot_margin.py`` from that run's record) shows errored points dark,
-against the phase from the trained code and the threshold of slice 7.
-
-.. image:: logic_margin_scan.png
+The bench leaves its scan's map in ``build/logic/bench/margin_map.json``. The
+map of the model bench at tt is drawn in section 6.1.
 
 8 Design failures
 =================
@@ -940,6 +1047,18 @@ checks that the word starts on the decision that sees the first PRBS bit, from
 the deserialiser's slot count and the rotation register. With the rotation
 moved by one bit in a copy of the logic, both framing cases failed on that
 check while all 64 words still matched the stream.
+
+Trim during the bias restart, still open. The offset trim starts at reset
+release, when en_data first rises and the data group's bias starts. With the
+settling window of section 6.1 on the design-value figures (``tb/train.py
+--seed 1``, commit d178e75), 0 and 40 ns of settling gave the same codes in
+21512 word clocks and wake_words of 12 and 20. 100 ns moved five trimmed
+offsets by one or two codes, and 200 ns and 360 ns ended training with
+failure code 2 (marker not found), because the trim had stopped on random
+decisions with offsets up to eight codes from their trimmed values. The trim must wait until the data
+group has settled, for example by a fixed count of word clocks after en_data
+rises that covers the longest settling time of the idle-and-wake deck, within
+the far end's 1024 word clocks at rest.
 
 Crossed corners
 ---------------

@@ -79,15 +79,17 @@ S1     serious   In idle the sampler and VIC      Keep the follower bases pulled
                  passes 1.32 V                    point from an idle-and-wake      (schematic, a scratch deck). The rule is in
                                                   deck                             the idle description of the design notes, and
                                                                                    the case is on the pending list.
-S2     serious   The wake row sees only the       Simulate bias, sampler, VIC,     Not built. The model and idle are pending.
-                 logic's latency, because the     tap and latch from idle to
-                 model applies full gain as       settled at each corner and pass
-                 soon as enable rises             the settling time to the model
+S2     serious   The wake row sees only the       Simulate bias, sampler, VIC,     Partly built. The model's wake run gives random
+                 logic's latency, because the     tap and latch from idle to       decisions until wake_settle_ns after en_data
+                 model applies full gain as       settled at each corner and pass  rises, a required block figure. The idle-and-
+                 soon as enable rises             the settling time to the model   wake deck that measures it is not built, so a
+                                                                                   hand-set 60 ns stands in, and the case is on
+                                                                                   the pending list.
 S3     serious   A margin scan can leave the      A signed turn count in the code  Logic bench case margin_scan_framing: the scan
                  word misframed by two bits       stepper, every scan returns      returns with zero net turns and the words stay
-                 with every code correct          with zero net turns, and the     framed.
-                                                  logic bench checks framing
-                                                  after a scan
+                 with every code correct          with zero net turns, and the     framed. The model and lane benches scan once
+                                                  logic bench checks framing       after training at every corner and print
+                                                  after a scan                     margin_scan_net_turns and margin_scan_framed.
 S4     serious   The self-synchronising checker   Count every all-zero 128-bit     Logic bench case stuck_at_zero_errored: a word
                  reports a lane stuck at zero as  word as errored, for both        bus held at zero counts errored words.
                  error-free, and the margin scan  patterns, and use that count in
