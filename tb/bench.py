@@ -102,7 +102,6 @@ class Lane:
         self.codes_seen = (0, [0, 0, 0], [0, 0, 0], [32] * SLICES)
         self.rises_ps = []
         self.held = 0
-        self.unsettled_decisions = 0
         self.random = np.random.default_rng(WAKE_SEED)
 
     async def run(self):
@@ -131,7 +130,6 @@ class Lane:
                 restart = unsettled(instants, self.rises_ps, 1e3 * self.scenario.figures.wake_settle_ns)
                 if restart.any():
                     bits = np.where(restart, self.random.integers(0, 2, DATA_BITS), bits)
-                    self.unsettled_decisions += int(restart.sum())
                 value = word_value(bits)
                 words_handle.value = value
                 self.held = value >> 96
