@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel layout extracted plots lane sim crossed test unit signoff clean
+.PHONY: all venv channel layout extracted plots diagram eye lane sim crossed test unit signoff clean
 
 all: test
 
@@ -59,6 +59,20 @@ plots: layout
 	for cell in $(DRAWN); do \
 	    $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+
+diagram: venv
+	$(PYTHON) doc/plot_block_diagram.py --out doc/block_diagram.png
+
+# the eye at the latch inputs, from a finished lane bench's corner folder
+EYE_RECORD  ?= build/signoff/drole/spec/lane/tt
+EYE_CAPTION ?= Lane bench, schematic with extracted divider
+
+eye: venv
+	$(PYTHON) benches/plot_eye.py --record $(EYE_RECORD) --caption "$(EYE_CAPTION)" --out doc/eye_latch.png
 
 # ------------------------------------------------------------------------------
 # Lane at one corner, and any bench while designing

@@ -559,6 +559,58 @@ class Compared:
 
 
 # ------------------------------------------------------------------------------
+# Decision record
+# ------------------------------------------------------------------------------
+
+DECISIONS_FILE = "decisions.json"
+DECISION_KEYS  = ("slice", "sent", "latch_mv", "model_mv")
+
+
+def write_decisions(path: Path, corner: str, compared: Compared, model_mv) -> Path:
+    """The compared decisions with the model's noise-free inputs for the same bits."""
+    record = {"corner": corner, "pattern_offset": int(compared.pattern_offset),
+              "slice": [int(value) for value in compared.slices], "sent": [int(value) for value in compared.sent],
+              "latch_mv": [float(value) for value in compared.latch_mv],
+              "model_mv": [float(value) for value in np.asarray(model_mv)]}
+    check_decisions(record, path)
+    path = Path(path)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def read_decisions(path: Path) -> tuple:
+    """Corner, Compared and model inputs in mV from a record that write_decisions left."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise LaneError(f"cannot read the decision record {path}: {error}") from None
+    check_decisions(record, path)
+    compared = Compared(np.array(record["slice"], dtype=int), np.array(record["latch_mv"], dtype=float),
+                        np.array(record["sent"], dtype=np.uint8), int(record["pattern_offset"]))
+    return record["corner"], compared, np.array(record["model_mv"], dtype=float)
+
+
+def check_decisions(record, path) -> None:
+    if not isinstance(record, dict) or not isinstance(record.get("corner"), str):
+        raise LaneError(f"{path} holds no decision record")
+    if type(record.get("pattern_offset")) is not int:
+        raise LaneError(f"{path}: pattern_offset is not an integer")
+    columns = [record.get(key) for key in DECISION_KEYS]
+    if not all(isinstance(column, list) and column for column in columns):
+        raise LaneError(f"{path}: every one of {DECISION_KEYS} must be a list of decisions")
+    if len({len(column) for column in columns}) != 1:
+        raise LaneError(f"{path}: columns of {[len(column) for column in columns]} decisions")
+    slices, sent, latch_mv, model_mv = columns
+    if not all(type(value) is int and 0 <= value < SLICES for value in slices):
+        raise LaneError(f"{path}: a slice is not 0 to {SLICES - 1}")
+    if not all(type(value) is int and value in (0, 1) for value in sent):
+        raise LaneError(f"{path}: a sent bit is not 0 or 1")
+    for name, column in (("latch_mv", latch_mv), ("model_mv", model_mv)):
+        if not all(type(value) in (int, float) and np.isfinite(value) for value in column):
+            raise LaneError(f"{path}: {name} holds a value that is not a finite number")
+
+
+# ------------------------------------------------------------------------------
 # Block figures, training by the logic and the model
 # ------------------------------------------------------------------------------
 
@@ -609,12 +661,19 @@ def train(corner: Corner) -> Trained:
     if done.returncode != 0 or not out.is_file():
         tail = done.stdout.strip().splitlines()[-3:]
         raise LaneError(f"training on the model failed ({done.returncode}): {tail}")
-    found = json.loads(out.read_text())
+    return trained_from(out)
+
+
+def trained_from(path: Path) -> Trained:
+    """Codes, turns and word clocks from the record that tb/train.py writes."""
     try:
+        found = json.loads(Path(path).read_text())
         codes = Codes(interp=int(found["interp_code"]), taps_a=tuple(int(v) for v in found["taps_shared"]),
                       taps_b=tuple(int(v) for v in found["taps_error"]),
                       offsets=[int(v) for v in found["offsets"]])
         trained = Trained(codes, int(found["turns"]), int(found["word_clocks"]))
+    except (OSError, json.JSONDecodeError) as error:
+        raise LaneError(f"cannot read the trained codes {path}: {error}") from None
     except (KeyError, TypeError, ValueError) as error:
         raise LaneError(f"the trained codes are garbled: {error}") from None
     if len(codes.taps_a) != 3 or len(codes.taps_b) != 3 or len(codes.offsets) != SLICES:
@@ -709,6 +768,7 @@ def main() -> int:
         for name, value in transistor.items():
             show(name, value)
         model_mv = model_decisions(figures, codes, compared.slices, prbs.prbs7_period(), compared.pattern_offset)
+        write_decisions(corner.folder / DECISIONS_FILE, corner.name, compared, model_mv)
         show("model_eye_mv", measure.eye_height_mv(1e-3 * model_mv, compared.sent))
         show("margin_error_pct", margin_error_pct(compared.latch_mv, model_mv, compared.sent))
         show("cpu_s", corner.cpu)

@@ -2,6 +2,7 @@
 # test_lane.py  lane figures from a synthetic lane record
 # ------------------------------------------------------------------------------
 
+import json
 import sys
 from pathlib import Path
 
@@ -206,3 +207,71 @@ def test_termination_from_levels_out_of_reach_fails(span):
     # 0.96 V would need the transmitter's 50 ohm with nothing across it
     with pytest.raises(lane.LaneError):
         lane.termination_ohm(span)
+
+
+# ------------------------------------------------------------------------------
+# decision record
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_decision_record_keeps_each_decision_with_its_bit(tmp_path):
+    wave, stop, corner, _, _, _ = record()
+    _, compared = lane.lane_figures(wave, stop, corner)
+    model_mv = compared.latch_mv * 0.9 + 1.0
+    path = lane.write_decisions(tmp_path / lane.DECISIONS_FILE, "tt", compared, model_mv)
+    name, read, model = lane.read_decisions(path)
+    assert name == "tt"
+    assert np.array_equal(read.slices, compared.slices)
+    assert np.array_equal(read.sent, compared.sent)
+    assert read.pattern_offset == compared.pattern_offset
+    assert np.allclose(model, model_mv)
+    # the synthetic summing nodes sit at +50 mV for a sent one and -50 mV for a zero
+    assert np.allclose(read.latch_mv, np.where(read.sent == 1, 50.0, -50.0))
+    assert np.array_equal((read.slices - read.slices[0]) % 8, np.arange(read.slices.size) % 8)
+
+
+def test_decision_record_refuses_model_of_another_length(tmp_path):
+    wave, stop, corner, _, _, _ = record()
+    _, compared = lane.lane_figures(wave, stop, corner)
+    with pytest.raises(lane.LaneError):
+        lane.write_decisions(tmp_path / lane.DECISIONS_FILE, "tt", compared, compared.latch_mv[:-1])
+
+
+@pytest.mark.parametrize("name", ["decisions_bad_bit.json", "decisions_short_column.json",
+                                  "decisions_truncated.json", "figures_not_record.json", "no_such_record.json"])
+def test_garbled_or_missing_decision_record_fails(name):
+    with pytest.raises(lane.LaneError):
+        lane.read_decisions(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# trained codes
+# ------------------------------------------------------------------------------
+
+TRAINED = {"interp_code": 13, "turns": -1, "taps_shared": [-1, -5, 0], "taps_error": [-2, -6, 1],
+           "offsets": [30, 31, 32, 33, 34, 35, 36, 37], "word_clocks": 27500}
+
+
+def test_trained_codes_are_read_field_by_field(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(TRAINED))
+    trained = lane.trained_from(path)
+    assert trained.codes.interp == 13 and trained.turns == -1 and trained.word_clocks == 27500
+    assert trained.codes.taps_a == (-1, -5, 0) and trained.codes.taps_b == (-2, -6, 1)
+    assert trained.codes.offsets == [30, 31, 32, 33, 34, 35, 36, 37]
+
+
+@pytest.mark.parametrize("text", ["", '{"interp_code": 13', json.dumps({**TRAINED, "taps_error": [-2, -6]}),
+                                  json.dumps({key: value for key, value in TRAINED.items() if key != "turns"})])
+def test_garbled_trained_codes_fail(tmp_path, text):
+    path = tmp_path / "codes.json"
+    path.write_text(text)
+    with pytest.raises(lane.LaneError):
+        lane.trained_from(path)
+
+
+def test_missing_trained_codes_fail(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.trained_from(tmp_path / "codes.json")

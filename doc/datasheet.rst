@@ -1,0 +1,532 @@
+=====================================
+Drole receive lane: datasheet
+=====================================
+
+1 Description
+=============
+
+Drole is receive-side PHY IP for a board-level chip-to-chip port on IHP
+SG13G2. It receives one 10 Gb/s NRZ data lane with a forwarded 5 GHz
+quadrature clock, equalises it with an eight-way interleaved, discrete-time,
+linear four-tap FIR, and delivers the data as a 128-bit word at 78.125 MHz.
+npn13G2 current-mode circuits on vcc (2.5 V) carry the fast path, and sg13_lv
+CMOS on vdd (1.2 V) carries bias, DACs, the demultiplexer and the logic.
+
+Eight track-and-hold samplers take the data pad in turn, each tracking for
+3 UI and holding for 5 UI. Each held sample drives a V-to-I converter whose
+current is mirrored into the taps of four slices. A tap is a translinear cell
+with a 4-bit binary tail and a sign set by crossing the pair, and the four taps
+of a slice sum into a regenerative HBT latch with a 6-bit offset DAC. The
+forwarded clock passes a CML amplifier per pair and a phase interpolator with a
+6-bit weight DAC, and div8 divides it into eight phases at 1.25 GHz, 100 ps
+apart, from which eight phase buffers form the track and latch clocks. TSPC
+capture flops deliver 32 bits at 312.5 MHz.
+
+The SystemVerilog logic (rx_logic) trims the latch offsets, frames the word on
+a 32-bit marker, centres the sampling phase on the error-free window of
+interpolator codes and adapts the taps by sign-sign LMS, with slice 7 as the
+error slicer. It also holds a PRBS7 and PRBS31 checker, an offset-against-phase
+margin scan and the registers. The IP is delivered as hand-written SPICE
+subcircuits, the SystemVerilog logic, a Python model of the lane and the
+layout scripts of div8 and phase_buf.
+
+2 Block diagram
+===============
+
+The diagram shows the data path above the clock path, with the supply domain
+of each block. Slice k takes its pre-cursor from VIC k+1, its cursor from
+VIC k and its post-cursors from VICs k-1 and k-2, indices modulo 8. Slices 0 to
+6 share one set of tap codes (taps a), and slice 7 has its own (taps b).
+
+.. image:: block_diagram.png
+
+The figure is drawn by ``doc/plot_block_diagram.py`` (``make diagram``).
+
+3 Ports
+=======
+
+3.1 Lane
+--------
+
+The lane's top-level subcircuit (``lane`` in ``spice/lane.spice``) has the
+ports below. A tap is a 4-bit magnitude (bit 0 lowest) and a sign bit, high for
+a negative tap, in fifteenths of the cursor. Offset code 31.5 is zero offset.
+
+========================  ======  ============  ================  =================================================
+Port                      Dir     Domain        Level             Function
+========================  ======  ============  ================  =================================================
+dp, dn                    in      analog        CML, common mode  data pads, rsil 50 ohm per side to vcc
+                                                vcc - 0.2 V
+cip, cin                  in      analog        CML, common mode  forwarded clock, I pair
+                                                vcc - 0.2 V
+cqp, cqn                  in      analog        CML, common mode  forwarded clock, Q pair
+                                                vcc - 0.2 V
+c0 to c5                  in      clk312        1.2 V CMOS        interpolator code, c0 lowest
+tapre0 to tapre3, tapres  in      clk312        1.2 V CMOS        pre-cursor tap of slices 0 to 6, bit 0 lowest
+tapo10 to tapo13, tapo1s  in      clk312        1.2 V CMOS        first post-cursor tap of slices 0 to 6
+tapo20 to tapo23, tapo2s  in      clk312        1.2 V CMOS        second post-cursor tap of slices 0 to 6
+tbpre0 to tbpo2s          in      clk312        1.2 V CMOS        the same fifteen bits for slice 7
+o00 to o75                in      clk312        1.2 V CMOS        offset codes, okb is bit b of slice k's code
+en_data                   in      clk312        1.2 V CMOS        bias enable of the data group
+en_clk                    in      asynchronous  1.2 V CMOS        bias enable of the clock group
+q0 to q31                 out     clk312        1.2 V CMOS        demultiplexer word, q0 oldest
+clk312                    out     clk312        1.2 V CMOS        word clock, 312.5 MHz
+vcc_term                  supply  vcc           2.5 V             terminations
+vcc_smp                   supply  vcc           2.5 V             samplers
+vcc_vic                   supply  vcc           2.5 V             V-to-I converters and mirror rails
+vcc_lat                   supply  vcc           2.5 V             latch loads, which carry the taps and offset DACs
+vcc_c2c                   supply  vcc           2.5 V             CML-to-CMOS converters
+vcc_amp                   supply  vcc           2.5 V             clock amplifiers
+vcc_int                   supply  vcc           2.5 V             interpolator
+vcc_div                   supply  vcc           2.5 V             div8
+vcc_pb                    supply  vcc           2.5 V             phase buffers
+vcc_bias                  supply  vcc           2.5 V             bias
+vdd_dac                   supply  vdd           1.2 V             cursor code level and offset DACs
+vdd_c2c                   supply  vdd           1.2 V             CML-to-CMOS converters
+vdd_dmx                   supply  vdd           1.2 V             demultiplexer
+vdd_int                   supply  vdd           1.2 V             interpolator flops and weight DAC
+vdd_bias                  supply  vdd           1.2 V             bias
+vss_tap, vss_dac          supply  ground        0 V               returns of the tap and offset DAC tails
+vss                       supply  ground        0 V               every other return
+========================  ======  ============  ================  =================================================
+
+The supply nets are kept apart so that each block group's current can be
+measured. The benches join every vcc net to vcc, every vdd net to vdd, and
+vss_tap and vss_dac to vss, each through its own ammeter.
+
+3.2 Logic
+---------
+
+The ports of ``rx_logic`` are listed below, with the lane port each one drives
+or reads. Each tap field holds three groups of five bits (pre-cursor lowest),
+each a sign bit above a 4-bit magnitude. clk78 is bit 1 of a counter on
+clk312, so the clk78 ports are timed against clk312. The register port's inputs
+are taken two clk312 cycles after clk78 rises. Read data, data and data_valid
+change on the clk312 edge where clk78 falls, which leaves two clk312 cycles
+for each path.
+
+====================  =====  ===  ============  ==========  ===========================================
+Port                  Width  Dir  Domain        Level       Lane port or function
+====================  =====  ===  ============  ==========  ===========================================
+clk312_i              1      in   clk312        1.2 V CMOS  clk312
+rst_ni                1      in   asynchronous  1.2 V CMOS  reset, active low, released on clk312
+clk312_q_i            32     in   clk312        1.2 V CMOS  q0 to q31
+clk78_o               1      out  clk78         1.2 V CMOS  clk312 divided by four
+clk78_data_o          128    out  clk78         1.2 V CMOS  received word, bit 0 oldest
+clk78_data_valid_o    1      out  clk78         1.2 V CMOS  trained, framed and not in idle
+clk312_interp_code_o  6      out  clk312        1.2 V CMOS  c0 to c5
+clk312_taps_shared_o  15     out  clk312        1.2 V CMOS  tapre0 to tapo2s, bit 0 to 14 in port order
+clk312_taps_error_o   15     out  clk312        1.2 V CMOS  tbpre0 to tbpo2s, bit 0 to 14 in port order
+clk312_offsets_o      48     out  clk312        1.2 V CMOS  o00 to o75, okb at bit 6k+b
+en_data_o             1      out  clk312        1.2 V CMOS  en_data
+en_clk_o              1      out  asynchronous  1.2 V CMOS  en_clk, follows rst_ni
+clk78_reg_addr_i      8      in   clk78         1.2 V CMOS  register address
+clk78_reg_wdata_i     32     in   clk78         1.2 V CMOS  write data
+clk78_reg_write_i     1      in   clk78         1.2 V CMOS  write strobe
+clk78_reg_rdata_o     32     out  clk78         1.2 V CMOS  read data, one word clock after the address
+====================  =====  ===  ============  ==========  ===========================================
+
+en_clk_o follows rst_ni with no flop in between, because clk312 runs only
+while the clock group is enabled. The reset is asserted asynchronously and
+released after two clk312 edges.
+
+4 Registers
+===========
+
+The register map is given below. Addresses are in 32-bit words, and a read of
+an unused address gives zero. Tap fields use the format of section 3.2.
+
+=======  =============  ======  ==========================================================
+Address  Name           Access  Fields
+=======  =============  ======  ==========================================================
+0x00     CONTROL        rw      0 train (write 1), 1 margin scan (write 1), 2 idle,
+                                3 PRBS31 checking, 4 clear counters (write 1)
+0x01     PRESET         rw      14:0 preset taps, reset value pre -2, post1 -5, post2 -2
+0x02     STATUS         ro      3:0 failure code, 6:4 step, 7 busy, 8 trained, 9 framed,
+                                10 scan busy, 12:11 rounds, 13 en_data, 14 en_clk
+0x03     CODES          ro      5:0 interpolator code, 15:8 turns (signed), 22:16 rotation
+0x04     TAPS           ro      14:0 shared taps, 30:16 slice 7 taps
+0x05     OFFSETS_LOW    ro      offset code of slice k (0 to 3) at bits 8k+5:8k
+0x06     OFFSETS_HIGH   ro      offset code of slice k (4 to 7) at bits 8(k-4)+5:8(k-4)
+0x07     ERRORS         ro      bit errors since training or clear
+0x08     ERRORED_WORDS  ro      errored 128-bit words, all-zero words included
+0x09     BITS_LOW       ro      checked bits, 31:0
+0x0A     BITS_HIGH      ro      checked bits, 47:32
+0x0B     WAKE           ro      9:0 word clock of the last errored word after a wake,
+                                10 wake window open
+0x0C     CLOCKS         ro      word clocks of the last training
+0x0D     CENTRE_MAP     ro      errored codes of the last centring scan, bit i at scan
+                                position i
+0x10+l   MARGIN_MAP     ro      threshold level l (-14 + 4l LSB from trim), bit i at
+                                code i - 16 from the trained code
+=======  =============  ======  ==========================================================
+
+The counters run only while the lane is trained and not in idle or a margin
+scan. A word is errored when the self-synchronising checker finds an error or
+every bit of the word is zero. The margin scan runs only on a trained lane. It
+walks 16 codes down, measures 32 codes upwards at eight thresholds of slice 7,
+and walks back to the trained code with zero net turns.
+
+5 Operating conditions
+======================
+
+5.1 Supplies and temperature
+----------------------------
+
+The IP is designed for the conditions below.
+
+========================  =======  =======  =======  ====
+Condition                 Minimum  Typical  Maximum  Unit
+========================  =======  =======  =======  ====
+vcc, HBT supply           2.375    2.5      2.625    V
+vdd, CMOS supply          1.14     1.2      1.26     V
+Temperature               -40      27       125      C
+Data rate, one NRZ lane            10                Gb/s
+Forwarded clock, I and Q           5                 GHz
+Word clock clk312                  312.5             MHz
+Word clock clk78                   78.125            MHz
+========================  =======  =======  =======  ====
+
+The results of section 7 were simulated at the four corners below. The kit's
+MOS, HBT, resistor and capacitor corner sections are named as in its model
+libraries.
+
+=========  ===  =========  =======  =======  ===============
+Corner     MOS  HBT, R, C  vdd (V)  vcc (V)  Temperature (C)
+=========  ===  =========  =======  =======  ===============
+tt         tt   typical    1.2      2.5      27
+slow_hot   ss   wcs        1.14     2.375    125
+slow_cold  ss   wcs        1.14     2.375    -40
+fast_cold  ff   bcs        1.26     2.625    -40
+=========  ===  =========  =======  =======  ===============
+
+Runs at crossed corners (fast and hot at low supplies, and passives crossed
+against the transistors) were made outside sign-off and are recorded in the
+design notes (Drole receive lane: design notes, section 8, Crossed corners).
+At fast and hot with low supplies the latch and divider benches stopped on a
+time step too small and gave no figure, so that point is not covered.
+
+5.2 Far end and channel
+-----------------------
+
+Every result assumes the far end and channel below, which are the project's
+own models. No compliance with any standard is claimed.
+
+===============  ================================================================
+Item             Assumed in every result
+===============  ================================================================
+Transmitter      current-mode differential driver, 16 mA tail, 50 ohm per side to
+                 its own supply at vcc, 800 mVppd, 25 ps edges
+Channel          30 cm of FR4 stripline with two vias, RLGC ladder with skin and
+                 dielectric loss, 14 dB at 5 GHz including vias and pads
+Pads             200 fF of pad and ESD per side at each end
+Forwarded clock  I and Q pairs from the same driver through matched copies of
+                 the channel, nearly sinusoidal at about 160 mVppd at the pads
+Pattern          the training sequence of section 5.3, then PRBS7
+===============  ================================================================
+
+5.3 What the user must provide
+------------------------------
+
+The forwarded clock must run for the logic to run. clk312 is derived from the
+forwarded clock in the lane, and en_clk rises when rst_ni is released, so the
+forwarded clock must be present at the clock pads before rst_ni is released
+and must keep running, idle included. With the clock pads at rest div8
+oscillates near 8.6 GHz (8688 MHz in a tt run recorded in the design notes,
+section 8), so clk312 would run near 540 MHz, beyond what the logic is timed
+for. No clock detector or hold is built.
+
+During training the far end must send the sequence below.
+
+1. Differential zero from the start of training until the offset trim has
+   ended, which is at most the trim's time-out (section 6).
+2. The 32-bit marker, 16 ones then 16 zeros, within the marker's time-out
+   after the end of the trim. A marker that starts between 4096 and 16384
+   word clocks after training starts meets both bounds.
+3. PRBS7 (x^7 + x^6 + 1) from seed 7F, starting with the bit after the marker
+   and repeated without a break until training has ended.
+
+A margin scan also needs the far end to send PRBS7. Training starts on the
+release of rst_ni and on a write to CONTROL.
+
+6 Training
+==========
+
+Training runs the steps below in order. Each step has a time-out in word
+clocks (clk312 cycles, 3.2 ns) and its own failure code in STATUS. A failed
+training holds its codes until CONTROL starts it again.
+
+====  =========================================================  ========  ====
+Step  Action                                                     Time-out  Code
+====  =========================================================  ========  ====
+1     offset trim, every slice walked one code per judged word   4096      1
+      to its second change of direction
+1     a slice that needs a code beyond 0 or 63                   none      7
+2     marker edge, at least twelve ones then twelve zeros        16384     2
+3     coarse centring over 32 codes with the preset taps         4096      3
+4     PRBS7 lock and sign-sign LMS, 8192 locked clocks for each  32768     4
+      reference polarity
+5     fine centring over 32 codes around the present code        4096      5
+6     PRBS7 lock, index search against the marker's reference    2048      6
+====  =========================================================  ========  ====
+
+Steps 4 and 5 repeat until fine centring moves the code by at most one step,
+three rounds at most. A centring scan measures eight words at each code after
+three words of settling and takes the middle of the longest circular
+error-free run of its 32 codes. The code moves one step at a time, at most once
+per 16 word clocks. The LMS keeps ten bits below each tap code and averages the
+taps found at each reference polarity. At the end slice 7 returns to its
+trimmed threshold and takes the shared taps.
+
+In the logic bench (``.venv/bin/python tb/run.py`` on commit 28bb5d0, the
+model at design values, recorded in the design notes, section 7.4) training
+from eight start phases took 20944 to 39449 word clocks (67 to 126 us), in one
+or two rounds. The table below gives the codes that the logic found on the
+model of each corner in run F (section 7), which the transistor lane then ran
+with. The training time per corner is printed by the model bench as
+training_word_clocks and is not yet recorded for run F.
+
+=========  ===========================  =================  ========================
+Corner     Training time (word clocks)  Interpolator code  Taps (pre, post1, post2)
+=========  ===========================  =================  ========================
+tt         not yet measured             6                  -1, -5, 0
+slow_hot   not yet measured             29                 -1, -6, 0
+slow_cold  not yet measured             0                  -1, -5, +1
+fast_cold  not yet measured             13                 -1, -5, 0
+=========  ===========================  =================  ========================
+
+The trace below shows a training of rx_logic on the model at tt.
+
+.. image:: training_trace.png
+
+The trace is drawn by ``tb/plot_training.py`` from the model bench's training
+record at tt (model).
+
+7 Results
+=========
+
+7.1 Runs
+--------
+
+Every figure in this section comes from run F, one run of ``.ci/run``
+(``make test``, which ends in ``signoff run signoff/drole.toml`` and
+``signoff run signoff/divider.toml``) on a clean clone of commit 063c69a with
+an empty HOME on 8 cores, at the four corners of section 5.1, unless a row
+names another run. Transistor figures come from ngspice with the kit's models,
+in which div8 and phase_buf are their extracted layouts (Magic, capacitance
+only, parallel fingers merged) and every other block is its schematic. Model
+figures come from the Python model with the block figures that the same bench
+measured at the same corner, and an error rate from the model is an estimate.
+
+Each lane run is a noiseless transient with a fixed PRBS7 stimulus, in which
+the transistor lane runs with the codes that the logic found on the model. It
+compares 128 bits from the first word whose oldest bit was sampled after the
+clock ran. It shows that the lane carries data at that corner and proves no
+error rate. ngspice's devices add no noise in a transient.
+
+In the tables, the typical figure is the tt corner's, and the minimum and
+maximum are taken over the four corners, with the corner of each. Limits are
+the specification's (Drole receiver: specification) unless marked as a design
+budget.
+
+7.2 Lane
+--------
+
+The lane bench's figures of run F are given below.
+
+============================  ===============  =======  ==============  ====================  ======================
+Figure                        Minimum          Typical  Maximum         Limit                 Source
+============================  ===============  =======  ==============  ====================  ======================
+PRBS7 errors (bits compared)  0 (128)          0 (128)  0 (128)         0 errors in 127 bits  schematic, extracted
+                                                                        at least              divider
+Eye height at the latch       55.1 slow_cold   78.7     87.0 slow_hot   at least 50 at the    schematic, extracted
+inputs (mVppd)                                                          slow corners          divider
+                                                                        (stretch 80)
+Energy per bit, both          33.4 slow_cold   40.6     48.5 fast_cold  at most 50 at tt      schematic, extracted
+supplies (pJ)                                                                                 divider
+Timing margin at an           0.430 slow_cold  0.537    0.560 slow_hot  at least 0.25         model, 5 mV rms noise,
+estimated 1e-12 (UI)                                                    (stretch 0.35)        1 ps rms jitter
+Model against transistors     4.9 fast_cold    7.1      22.1 slow_cold  at most 20,           model and schematic,
+(%)                                                                     not met               extracted divider
+Model eye on the same         67.3 slow_cold   84.2     92.4 slow_hot                         model, noise-free
+decisions (mVppd)
+Sampling-instant spacing      2.31 fast_cold   3.91     3.91 tt                               schematic, extracted
+error (ps)                                                                                    divider, sampling run
+Receiver load on each data    34.1 fast_cold   50.0     74.5 slow_hot   50 (design),          schematic, extracted
+pad (ohm)                                                               not met               divider, sampling run
+Samplers' track time          8.6 fast_cold    12.0     20.6 slow_hot   at most 20 (design),  schematic, front-end
+constant (ps)                                                           not met               bench
+============================  ===============  =======  ==============  ====================  ======================
+
+Energy per bit counts both supplies from the first compared bit to the end
+of the run, the clock path included. The model against transistors compares
+the opening at the latch inputs (the lowest input for a sent one less the
+highest for a sent zero) of the model without noise or jitter and of the
+transistor run, on exactly the same bits, codes, offsets and slices.
+
+7.3 Blocks and logic
+--------------------
+
+The block and logic figures of run F are given below. The mismatch rows take
+20 fixed-seed samples at tt.
+
+===========================  ==============  =============  ==============  ==============  ========================
+Figure                       Minimum         Typical        Maximum         Limit           Source
+===========================  ==============  =============  ==============  ==============  ========================
+Interpolator INL (ps)        0.92 slow_hot   1.05           1.54 slow_cold  at most 8       schematic, interp bench
+Interpolator backward steps  0               0              0               0               schematic, interp bench
+Interpolator flop settling   0.22 fast_cold  0.30           0.46 slow_cold                  schematic, interp bench
+after ck (ns)
+Phase spacing error,         0.86 fast_cold  1.98           2.42 slow_cold  at most 6       extracted div8 and
+nominal (ps)                                                                                phase_buf, divider bench
+Phase spacing error, 20                      22.46 largest                  at most 6,      extracted div8 and
+mismatch samples (ps)                                                       not met         phase_buf, divider bench
+Latch offset after trim, 20                  4.14 largest                   at most 8       schematic, latch bench
+mismatch samples (mV)
+Logic bench, failed cases                    0 (16)                         0 (at least 6)  model at design values,
+(cases run)                                                                                 Icarus, logic bench
+Logic outputs unknown after                  0                              0               Icarus, logic bench
+reset (bits)
+===========================  ==============  =============  ==============  ==============  ========================
+
+Both sign-off configurations ran the divider bench with div8 and phase_buf
+extracted and the clock path ahead of div8 from its schematics, and gave the
+same nominal phase spacing errors.
+
+7.4 Drawn divider
+-----------------
+
+The divider bench of the drawn divider's configuration (``signoff run
+signoff/divider.toml`` in run F) gave the figures below, with div8 and
+phase_buf extracted and no mismatch.
+
+====================================  ==============  ==============  ===============
+Figure                                Minimum         Typical         Maximum
+====================================  ==============  ==============  ===============
+Latch clock after the hold edge (ps)  241.0 slow_hot  245.7 to 247.6  251.2 fast_cold
+div8 supply current (mA)              7.18 slow_cold  8.28            9.11 fast_cold
+phase_buf supply current, each (mA)   4.11 slow_cold  4.86            5.45 fast_cold
+Largest npn13G2 VCE (V)               1.241 slow_hot  1.431           1.569 fast_cold
+====================================  ==============  ==============  ===============
+
+The first row gives the delay from each sampler's hold edge to its latch
+clock, and its typical entry is the range over the eight slices at tt.
+
+7.5 Rows not met
+----------------
+
+The specification rows below are not met, and each stays on the project's
+pending list with the best figure given here.
+
+=================  ==================  ===========================  =======================
+Row                Limit               Best figure                  State
+=================  ==================  ===========================  =======================
+Phase spacing, 20  at most 6 ps        6.85 ps with a duty-cycle    pending, the lane keeps
+mismatch samples                       corrector ahead of div8,     its clock path without
+                                       schematic                    the corrector
+Model against      at most 20 %        20.2 % at the worst corner,  pending after three
+transistors                            schematic                    recorded attempts
+Wake from idle     128 word clocks,    not yet measured             idle and wake not built
+                   codes unchanged
+Logic flow         no negative slack,  not yet measured             flow not built
+                   0 violations
+=================  ==================  ===========================  =======================
+
+The phase spacing with mismatch was 16.09 ps on the schematics of div8 and
+phase_buf (``.ci/run`` on commit 8681fc6). The best figure came from a
+duty-cycle corrector (divider bench on commit d98e8db), which was left out of
+the lane because the lane could not wait for its loop to settle. The model's
+best figure came at slow_hot in ``.ci/run`` on commit 8681fc6. Both of its
+misses came with a trained second post-cursor of +1, where the model takes the
+tap gain measured at code 7. The stretch rows gate nothing. The eye height
+misses its stretch at slow_cold, and the timing margin meets its stretch at
+every corner.
+
+The design figures below, which have no row of their own in the
+specification, are not met either.
+
+==============================  ================  =======================  ==========================
+Design figure                   Budget            Figure                   Source
+==============================  ================  =======================  ==========================
+sg13_lv terminal difference in  at most 1.32 V    1.40 to 1.56 V           schematic, every corner
+the TSPC demultiplexer
+npn13G2 VCE above 1.4 V in the  base held at low  above 1.4 V at tt,       extracted, divider bench
+divider bench                   impedance         slow_cold and fast_cold
+Pad common-mode drop            at most 50 mV     57 mV at slow_hot        schematic, front-end bench
+VIC tail headroom at slow_cold  at least 0.15 V   0.123 V at track start   schematic, front-end bench
+==============================  ================  =======================  ==========================
+
+The demultiplexer and front-end figures come from schematic runs recorded in
+the design notes, section 8. The device behind the divider bench's largest VCE
+(section 7.4) was not identified in the fully extracted run, so whether its
+base is held at low impedance is not shown.
+
+8 Layout
+========
+
+div8 and phase_buf are drawn by ``layout/div8.py`` and ``layout/phase_buf.py``
+with klayout.db from the kit's PCells, and every bench simulates their
+extracted netlists. div8 places the four CML latches of its ring in a row at a
+32 um pitch and carries the eight phases on a 300 um bus of Metal4 lines
+between two vss shields. The eight phase buffers are tapped along that bus.
+Each phase buffer is 30.8 um wide and 63.4 um tall, so the eight take 246 um of
+the bus.
+
+The drawn divider's configuration in run F checked both cells with the
+results below.
+
+=====================================  ==========================  ==========================
+Figure                                 div8                        phase_buf
+=====================================  ==========================  ==========================
+DRC, the kit's KLayout deck            no violation                no violation
+LVS against the schematic              53 devices, 13 ports match  50 devices, 15 ports match
+Wiring capacitance (capacitance only)  483.1 fF                    180.8 fF
+Area (um2)                             23960                       1953
+=====================================  ==========================  ==========================
+
+The area of div8 is that of its bounding box, which the phase bus sets.
+Antenna and density rules were not run on phase_buf, as its layout datasheet
+records. The layout datasheets (div8 layout: datasheet, and phase_buf: drawn
+layout) give the ports, the extracted capacitance of each net and the balance
+of each differential pair.
+
+.. image:: div8_layout.png
+
+.. image:: phase_buf_layout.png
+
+Both pictures are drawn by ``layout/plot.py`` (``make plots``) with the kit's
+layer colours, from the layouts of commit df69310.
+
+9 Plots
+=======
+
+The loss of the channel model is shown below. It was drawn by
+``model.channel --plot`` (``make channel``) and committed with commit 52b6fdc,
+from the RLGC model and from ngspice's AC analysis of the SPICE ladder that
+the benches simulate.
+
+.. image:: channel_loss.png
+
+The eye at the latch inputs at tt is shown below. Each point is the
+differential summing-node voltage of one slice at one compared decision,
+filled for the transistor run and open for the model without noise or jitter
+on the same bits and codes. It was drawn by ``make eye`` from the tt lane
+bench's record of ``.ci/run`` on commit df69310 (schematic, div8 and phase_buf
+extracted).
+
+.. image:: eye_latch.png
+
+The bathtub below is the model's estimated error probability against the
+sampling phase at tt, with 5 mV rms noise and 1 ps rms jitter. It was drawn by
+``.venv/bin/python -m model.eye --plot`` on commit 6306bcc from the model with
+design-value figures, at codes found by a search on the model rather than by
+the logic.
+
+.. image:: bathtub.png
+
+The margin map below comes from the logic bench's margin scan case
+(``.venv/bin/python tb/run.py`` on commit 28bb5d0, model at design values),
+drawn by ``tb/plot_margin.py``. Errored points are dark, against the phase
+from the trained code and the threshold of slice 7.
+
+.. image:: logic_margin_scan.png
