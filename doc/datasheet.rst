@@ -375,8 +375,8 @@ Figure                       Minimum         Typical        Maximum         Limi
 ===========================  ==============  =============  ==============  ==============  ========================
 Interpolator INL (ps)        0.92 slow_hot   1.05           1.54 slow_cold  at most 8       schematic, interp bench
 Interpolator backward steps  0               0              0               0               schematic, interp bench
-Interpolator flop settling   0.22 fast_cold  0.30           0.46 slow_cold                  schematic, interp bench
-after ck (ns)
+Interpolator flop settling   0.22 fast_cold  0.30           0.46 slow_cold  at most 0.7     schematic, interp bench
+after ck (ns)                                                               (design)
 Phase spacing error,         0.86 fast_cold  1.98           2.42 slow_cold  at most 6       extracted div8 and
 nominal (ps)                                                                                phase_buf, divider bench
 Phase spacing error, 20                      22.46 largest                  at most 6,      extracted div8 and
@@ -400,14 +400,14 @@ The divider bench of the drawn divider's configuration (``signoff run
 signoff/divider.toml`` in run F) gave the figures below, with div8 and
 phase_buf extracted and no mismatch.
 
-====================================  ==============  ==============  ===============
-Figure                                Minimum         Typical         Maximum
-====================================  ==============  ==============  ===============
+====================================  ==============  ==============  ===============  ====================
+Figure                                Minimum         Typical         Maximum          Limit
+====================================  ==============  ==============  ===============  ====================
 Latch clock after the hold edge (ps)  241.0 slow_hot  245.7 to 247.6  251.2 fast_cold
 div8 supply current (mA)              7.18 slow_cold  8.28            9.11 fast_cold
 phase_buf supply current, each (mA)   4.11 slow_cold  4.86            5.45 fast_cold
-Largest npn13G2 VCE (V)               1.241 slow_hot  1.431           1.569 fast_cold
-====================================  ==============  ==============  ===============
+Largest npn13G2 VCE (V)               1.241 slow_hot  1.431           1.569 fast_cold  at most 1.6 (design)
+====================================  ==============  ==============  ===============  ====================
 
 The first row gives the delay from each sampler's hold edge to its latch
 clock, and its typical entry is the range over the eight slices at tt.
