@@ -48,8 +48,8 @@ The figure is drawn by ``doc/plot_block_diagram.py`` (``make diagram``).
 3.1 Lane
 --------
 
-The lane's top-level subcircuit (``lane`` in ``spice/lane.spice``) has the
-ports below. A tap is a 4-bit magnitude (bit 0 lowest) and a sign bit, high for
+The top-level subcircuit of the lane (``lane`` in ``spice/lane.spice``) has
+the ports below. A tap is a 4-bit magnitude (bit 0 lowest) and a sign bit, high for
 a negative tap, in fifteenths of the cursor. Offset code 31.5 is zero offset.
 
 ========================  ======  ============  ================  =================================================
@@ -90,9 +90,9 @@ vss_tap, vss_dac          supply  ground        0 V               returns of the
 vss                       supply  ground        0 V               every other return
 ========================  ======  ============  ================  =================================================
 
-The supply nets are kept apart so that each block group's current can be
-measured. The benches join every vcc net to vcc, every vdd net to vdd, and
-vss_tap and vss_dac to vss, each through its own ammeter.
+The supply nets are kept apart so that the current of each block group can be
+measured. The benches join each vcc net to vcc, each vdd net to vdd, and
+vss_tap and vss_dac to vss, through an ammeter apiece.
 
 3.2 Logic
 ---------
@@ -100,8 +100,8 @@ vss_tap and vss_dac to vss, each through its own ammeter.
 The ports of ``rx_logic`` are listed below, with the lane port each one drives
 or reads. Each tap field holds three groups of five bits (pre-cursor lowest),
 each a sign bit above a 4-bit magnitude. clk78 is bit 1 of a counter on
-clk312, so the clk78 ports are timed against clk312. The register port's inputs
-are taken two clk312 cycles after clk78 rises. Read data, data and data_valid
+clk312, so the clk78 ports are timed against clk312. The inputs of the register
+port are taken two clk312 cycles after clk78 rises. Read data, data and data_valid
 change on the clk312 edge where clk78 falls, which leaves two clk312 cycles
 for each path.
 
@@ -187,9 +187,9 @@ Word clock clk312                  312.5             MHz
 Word clock clk78                   78.125            MHz
 ========================  =======  =======  =======  ====
 
-The results of section 7 were simulated at the four corners below. The kit's
-MOS, HBT, resistor and capacitor corner sections are named as in its model
-libraries.
+The results of section 7 were simulated at the four corners below. The MOS,
+HBT, resistor and capacitor sections are named as in the model libraries of
+the PDK.
 
 =========  ===  =========  =======  =======  ===============
 Corner     MOS  HBT, R, C  vdd (V)  vcc (V)  Temperature (C)
@@ -209,8 +209,8 @@ time step too small and gave no figure, so that point is not covered.
 5.2 Far end and channel
 -----------------------
 
-Every result assumes the far end and channel below, which are the project's
-own models. No compliance with any standard is claimed.
+Every result assumes the far end and channel below, which are models of the
+project. No compliance with any standard is claimed.
 
 ===============  ================================================================
 Item             Assumed in every result
@@ -239,8 +239,8 @@ for. No clock detector or hold is built.
 During training the far end must send the sequence below.
 
 1. Differential zero from the start of training until the offset trim has
-   ended, which is at most the trim's time-out (section 6).
-2. The 32-bit marker, 16 ones then 16 zeros, within the marker's time-out
+   ended, which is at most the time-out of the trim (section 6).
+2. The 32-bit marker, 16 ones then 16 zeros, within the marker time-out
    after the end of the trim. A marker that starts between 4096 and 16384
    word clocks after training starts meets both bounds.
 3. PRBS7 (x^7 + x^6 + 1) from seed 7F, starting with the bit after the marker
@@ -283,24 +283,28 @@ model at design values, recorded in the design notes, section 7.4) training
 from eight start phases took 20944 to 39449 word clocks (67 to 126 us), in one
 or two rounds. The table below gives the codes that the logic found on the
 model of each corner in run F (section 7), which the transistor lane then ran
-with. The training time per corner is printed by the model bench as
-training_word_clocks and is not yet recorded for run F.
+with. The training time, which the model and lane benches print as
+training_word_clocks, is not among the figures kept from run F.
 
 =========  ===========================  =================  ========================
 Corner     Training time (word clocks)  Interpolator code  Taps (pre, post1, post2)
 =========  ===========================  =================  ========================
-tt         not yet measured             6                  -1, -5, 0
+tt         21397 *                      6                  -1, -5, 0
 slow_hot   not yet measured             29                 -1, -6, 0
 slow_cold  not yet measured             0                  -1, -5, +1
 fast_cold  not yet measured             13                 -1, -5, 0
 =========  ===========================  =================  ========================
 
+\* From the lane bench at tt in ``.ci/run`` on commit df69310 (model), which
+found the same codes at tt as run F. The other corners of that run are not yet
+recorded here.
+
 The trace below shows a training of rx_logic on the model at tt.
 
 .. image:: training_trace.png
 
-The trace is drawn by ``tb/plot_training.py`` from the model bench's training
-record at tt (model).
+The trace is drawn by ``tb/plot_training.py`` from the training record of the
+model bench at tt (model).
 
 7 Results
 =========
@@ -322,9 +326,9 @@ Each lane run is a noiseless transient with a fixed PRBS7 stimulus, in which
 the transistor lane runs with the codes that the logic found on the model. It
 compares 128 bits from the first word whose oldest bit was sampled after the
 clock ran. It shows that the lane carries data at that corner and proves no
-error rate. ngspice's devices add no noise in a transient.
+error rate. ngspice adds no device noise in a transient.
 
-In the tables, the typical figure is the tt corner's, and the minimum and
+In the tables, the typical figure is that of tt, and the minimum and
 maximum are taken over the four corners, with the corner of each. Limits are
 the specification's (Drole receiver: specification) unless marked as a design
 budget.
@@ -332,7 +336,7 @@ budget.
 7.2 Lane
 --------
 
-The lane bench's figures of run F are given below.
+The figures of the lane bench in run F are given below.
 
 ============================  ===============  =======  ==============  ====================  ======================
 Figure                        Minimum          Typical  Maximum         Limit                 Source
@@ -396,7 +400,7 @@ same nominal phase spacing errors.
 7.4 Drawn divider
 -----------------
 
-The divider bench of the drawn divider's configuration (``signoff run
+The divider bench in the configuration of the drawn divider (``signoff run
 signoff/divider.toml`` in run F) gave the figures below, with div8 and
 phase_buf extracted and no mismatch.
 
@@ -435,8 +439,8 @@ Logic flow         no negative slack,  not yet measured             flow not bui
 The phase spacing with mismatch was 16.09 ps on the schematics of div8 and
 phase_buf (``.ci/run`` on commit 8681fc6). The best figure came from a
 duty-cycle corrector (divider bench on commit d98e8db), which was left out of
-the lane because the lane could not wait for its loop to settle. The model's
-best figure came at slow_hot in ``.ci/run`` on commit 8681fc6. Both of its
+the lane because the lane could not wait for its loop to settle. The best figure
+of the model agreement came at slow_hot in ``.ci/run`` on commit 8681fc6. Both of its
 misses came with a trained second post-cursor of +1, where the model takes the
 tap gain measured at code 7. The stretch rows gate nothing. The eye height
 misses its stretch at slow_cold, and the timing margin meets its stretch at
@@ -457,8 +461,8 @@ VIC tail headroom at slow_cold  at least 0.15 V   0.123 V at track start   schem
 ==============================  ================  =======================  ==========================
 
 The demultiplexer and front-end figures come from schematic runs recorded in
-the design notes, section 8. The device behind the divider bench's largest VCE
-(section 7.4) was not identified in the fully extracted run, so whether its
+the design notes, section 8. The device with the largest VCE in the divider
+bench (section 7.4) was not identified in the fully extracted run, so whether its
 base is held at low impedance is not shown.
 
 8 Layout
@@ -472,7 +476,7 @@ between two vss shields. The eight phase buffers are tapped along that bus.
 Each phase buffer is 30.8 um wide and 63.4 um tall, so the eight take 246 um of
 the bus.
 
-The drawn divider's configuration in run F checked both cells with the
+The configuration of the drawn divider checked both cells in run F with the
 results below.
 
 =====================================  ==========================  ==========================
@@ -502,7 +506,7 @@ layer colours, from the layouts of commit df69310.
 
 The loss of the channel model is shown below. It was drawn by
 ``model.channel --plot`` (``make channel``) and committed with commit 52b6fdc,
-from the RLGC model and from ngspice's AC analysis of the SPICE ladder that
+from the RLGC model and from an ngspice AC analysis of the SPICE ladder that
 the benches simulate.
 
 .. image:: channel_loss.png
@@ -510,8 +514,8 @@ the benches simulate.
 The eye at the latch inputs at tt is shown below. Each point is the
 differential summing-node voltage of one slice at one compared decision,
 filled for the transistor run and open for the model without noise or jitter
-on the same bits and codes. It was drawn by ``make eye`` from the tt lane
-bench's record of ``.ci/run`` on commit df69310 (schematic, div8 and phase_buf
+on the same bits and codes. It was drawn by ``make eye`` from the record of
+the tt lane bench in ``.ci/run`` on commit df69310 (schematic, div8 and phase_buf
 extracted).
 
 .. image:: eye_latch.png
@@ -524,7 +528,7 @@ the logic.
 
 .. image:: bathtub.png
 
-The margin map below comes from the logic bench's margin scan case
+The margin map below comes from the margin scan case of the logic bench
 (``.venv/bin/python tb/run.py`` on commit 28bb5d0, model at design values),
 drawn by ``tb/plot_margin.py``. Errored points are dark, against the phase
 from the trained code and the threshold of slice 7.
