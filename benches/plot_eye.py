@@ -126,7 +126,7 @@ def draw(eye: Eye, out: Path, caption: str) -> Path:
         axes.axhline(level, color="black", linewidth=0.6, linestyle="--")
     axes.axhline(0.0, color="grey", linewidth=0.4)
     axes.annotate(f"eye {eye.height_mv:.1f} mV (model {eye.model_height_mv:.1f} mV)",
-                  (7.6, (lowest_one + highest_zero) / 2), ha="right", va="center", fontsize=8,
+                  (3.5, (lowest_one + highest_zero) / 2), ha="center", va="center", fontsize=8,
                   bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8})
 
     axes.set_xticks(range(lane.SLICES))

@@ -515,8 +515,10 @@ The eye at the latch inputs at tt is shown below. Each point is the
 differential summing-node voltage of one slice at one compared decision,
 filled for the transistor run and open for the model without noise or jitter
 on the same bits and codes. It was drawn by ``make eye`` from the record of
-the tt lane bench in ``.ci/run`` on commit df69310 (schematic, div8 and phase_buf
-extracted).
+the lane bench at tt in ``.ci/run`` on commit df69310 (schematic, div8 and
+phase_buf extracted). That bench left no decision record, so the plot reads
+its waveform again with the bench's own functions, and it gives the same eye
+and model eye as section 7.2 gives for tt.
 
 .. image:: eye_latch.png
 
