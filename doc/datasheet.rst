@@ -49,8 +49,9 @@ The figure is drawn by ``doc/plot_block_diagram.py`` (``make diagram``).
 --------
 
 The top-level subcircuit of the lane (``lane`` in ``spice/lane.spice``) has
-the ports below. A tap is a 4-bit magnitude (bit 0 lowest) and a sign bit, high for
-a negative tap, in fifteenths of the cursor. Offset code 31.5 is zero offset.
+the ports below. A tap is a 4-bit magnitude (bit 0 lowest) and a sign bit,
+high for a negative tap, in fifteenths of the cursor. Offset code 31.5 is zero
+offset.
 
 ========================  ======  ============  ================  =================================================
 Port                      Dir     Domain        Level             Function
@@ -100,10 +101,10 @@ vss_tap and vss_dac to vss, through an ammeter apiece.
 The ports of ``rx_logic`` are listed below, with the lane port each one drives
 or reads. Each tap field holds three groups of five bits (pre-cursor lowest),
 each a sign bit above a 4-bit magnitude. clk78 is bit 1 of a counter on
-clk312, so the clk78 ports are timed against clk312. The inputs of the register
-port are taken two clk312 cycles after clk78 rises. Read data, data and data_valid
-change on the clk312 edge where clk78 falls, which leaves two clk312 cycles
-for each path.
+clk312, so the clk78 ports are timed against clk312. The inputs of the
+register port are taken two clk312 cycles after clk78 rises. Read data, data
+and data_valid change on the clk312 edge where clk78 falls, which leaves two
+clk312 cycles for each path.
 
 ====================  =====  ===  ============  ==========  ===========================================
 Port                  Width  Dir  Domain        Level       Lane port or function
