@@ -440,12 +440,12 @@ Logic flow         no negative slack,  not yet measured             flow not bui
 The phase spacing with mismatch was 16.09 ps on the schematics of div8 and
 phase_buf (``.ci/run`` on commit 8681fc6). The best figure came from a
 duty-cycle corrector (divider bench on commit d98e8db), which was left out of
-the lane because the lane could not wait for its loop to settle. The best figure
-of the model agreement came at slow_hot in ``.ci/run`` on commit 8681fc6. Both of its
-misses came with a trained second post-cursor of +1, where the model takes the
-tap gain measured at code 7. The stretch rows gate nothing. The eye height
-misses its stretch at slow_cold, and the timing margin meets its stretch at
-every corner.
+the lane because the lane could not wait for its loop to settle. The best
+figure of the model agreement came at slow_hot in ``.ci/run`` on commit
+8681fc6. Both of its misses came with a trained second post-cursor of +1,
+where the model takes the tap gain measured at code 7. The stretch rows gate
+nothing. The eye height misses its stretch at slow_cold, and the timing margin
+meets its stretch at every corner.
 
 The design figures below, which have no row of their own in the
 specification, are not met either.
@@ -463,8 +463,8 @@ VIC tail headroom at slow_cold  at least 0.15 V   0.123 V at track start   schem
 
 The demultiplexer and front-end figures come from schematic runs recorded in
 the design notes, section 8. The device with the largest VCE in the divider
-bench (section 7.4) was not identified in the fully extracted run, so whether its
-base is held at low impedance is not shown.
+bench (section 7.4) was not identified in the fully extracted run, so whether
+its base is held at low impedance is not shown.
 
 8 Layout
 ========
