@@ -8,8 +8,8 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel layout extracted plots margin_plot training_plot lane sim crossed test unit \
-        signoff clean
+.PHONY: all venv channel layout extracted plots margin_plot training_plot diagram eye lane sim crossed \
+        test unit signoff clean
 
 all: test
 
@@ -75,6 +75,20 @@ margin_plot: venv
 training_plot: venv
 	@test -n "$(MODEL_RUN)" || { echo "set MODEL_RUN to a model bench's corner folder"; exit 1; }
 	$(PYTHON) tb/plot_training.py --run $(MODEL_RUN)
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+
+diagram: venv
+	$(PYTHON) doc/plot_block_diagram.py --out doc/block_diagram.png
+
+# the eye at the latch inputs, from a finished lane bench's corner folder
+EYE_RECORD  ?= build/signoff/drole/spec/lane/tt
+EYE_CAPTION ?= Lane bench, schematic with extracted divider
+
+eye: venv
+	$(PYTHON) benches/plot_eye.py --record $(EYE_RECORD) --caption "$(EYE_CAPTION)" --out doc/eye_latch.png
 
 # ------------------------------------------------------------------------------
 # Lane at one corner, and any bench while designing
