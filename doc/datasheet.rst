@@ -283,29 +283,26 @@ In the logic bench (``.venv/bin/python tb/run.py`` on commit 28bb5d0, the
 model at design values, recorded in the design notes, section 7.4) training
 from eight start phases took 20944 to 39449 word clocks (67 to 126 us), in one
 or two rounds. The table below gives the codes that the logic found on the
-model of each corner in run F (section 7), which the transistor lane then ran
-with. The training time, which the model and lane benches print as
-training_word_clocks, is not among the figures kept from run F.
+model of each corner in run G (section 7), which the transistor lane then ran
+with, and the training time that the lane bench printed as
+training_word_clocks (model).
 
 =========  ===========================  =================  ========================
 Corner     Training time (word clocks)  Interpolator code  Taps (pre, post1, post2)
 =========  ===========================  =================  ========================
-tt         21397 *                      6                  -1, -5, 0
-slow_hot   not yet measured             29                 -1, -6, 0
-slow_cold  not yet measured             0                  -1, -5, +1
-fast_cold  not yet measured             13                 -1, -5, 0
+tt         21397                        6                  -1, -5, 0
+slow_hot   20936                        29                 -1, -6, 0
+slow_cold  21513                        0                  -1, -5, +1
+fast_cold  21255                        13                 -1, -5, 0
 =========  ===========================  =================  ========================
-
-\* From the lane bench at tt in ``.ci/run`` on commit df69310 (model), which
-found the same codes at tt as run F. The other corners of that run are not yet
-recorded here.
 
 The trace below shows a training of rx_logic on the model at tt.
 
 .. image:: training_trace.png
 
-The trace is drawn by ``tb/plot_training.py`` from the training record of the
-model bench at tt (model).
+The trace is drawn by ``make training_plot`` (``tb/plot_training.py``) from
+the training record of the model bench at tt (``signoff sim signoff/drole.toml
+model --corner tt -j 1`` on commit d178e75, model).
 
 7 Results
 =========
@@ -313,9 +310,9 @@ model bench at tt (model).
 7.1 Runs
 --------
 
-Every figure in this section comes from run F, one run of ``.ci/run``
+Every figure in this section comes from run G, one run of ``.ci/run``
 (``make test``, which ends in ``signoff run signoff/drole.toml`` and
-``signoff run signoff/divider.toml``) on a clean clone of commit 063c69a with
+``signoff run signoff/divider.toml``) on a clean clone of commit df69310 with
 an empty HOME on 8 cores, at the four corners of section 5.1, unless a row
 names another run. Transistor figures come from ngspice with the kit's models,
 in which div8 and phase_buf are their extracted layouts (Magic, capacitance
@@ -337,7 +334,7 @@ budget.
 7.2 Lane
 --------
 
-The figures of the lane bench in run F are given below.
+The figures of the lane bench in run G are given below.
 
 ============================  ===============  =======  ==============  ====================  ======================
 Figure                        Minimum          Typical  Maximum         Limit                 Source
@@ -372,7 +369,7 @@ transistor run, on exactly the same bits, codes, offsets and slices.
 7.3 Blocks and logic
 --------------------
 
-The block and logic figures of run F are given below. The mismatch rows take
+The block and logic figures of run G are given below. The mismatch rows take
 20 fixed-seed samples at tt.
 
 ===========================  ==============  =============  ==============  ==============  ========================
@@ -402,7 +399,7 @@ same nominal phase spacing errors.
 -----------------
 
 The divider bench in the configuration of the drawn divider (``signoff run
-signoff/divider.toml`` in run F) gave the figures below, with div8 and
+signoff/divider.toml`` in run G) gave the figures below, with div8 and
 phase_buf extracted and no mismatch.
 
 ====================================  ==============  ==============  ===============  ====================
@@ -477,7 +474,7 @@ between two vss shields. The eight phase buffers are tapped along that bus.
 Each phase buffer is 30.8 um wide and 63.4 um tall, so the eight take 246 um of
 the bus.
 
-The configuration of the drawn divider checked both cells in run F with the
+The configuration of the drawn divider checked both cells in run G with the
 results below.
 
 =====================================  ==========================  ==========================
@@ -523,17 +520,14 @@ and model eye as section 7.2 gives for tt.
 
 .. image:: eye_latch.png
 
-The bathtub below is the model's estimated error probability against the
-sampling phase at tt, with 5 mV rms noise and 1 ps rms jitter. It was drawn by
-``.venv/bin/python -m model.eye --plot`` on commit 6306bcc from the model with
-design-value figures, at codes found by a search on the model rather than by
-the logic.
+The margin map at tt is shown below above the model's bathtub at the same
+codes, both against the phase from the trained code. The map comes from the
+logic's margin scan on the model, read from the MARGIN_MAP registers. It is
+noise-free and takes slice 7 alone, with errored points dark. The bathtub is
+the model's estimated error probability with 5 mV rms noise and 1 ps rms
+jitter over every slice. Both come from the model bench at tt (``signoff sim
+signoff/drole.toml model --corner tt -j 1`` on commit d178e75, model with the
+block figures that the same run measured) and were drawn by ``make
+margin_plot``.
 
-.. image:: bathtub.png
-
-The margin map below comes from the margin scan case of the logic bench
-(``.venv/bin/python tb/run.py`` on commit 28bb5d0, model at design values),
-drawn by ``tb/plot_margin.py``. Errored points are dark, against the phase
-from the trained code and the threshold of slice 7.
-
-.. image:: logic_margin_scan.png
+.. image:: margin_scan.png

@@ -492,7 +492,7 @@ Address  Name             Access  Fields
 =======  ===============  ======  ======================================================
 0x00     CONTROL          rw      0 train (write 1), 1 margin scan (write 1), 2 idle,
                                   3 PRBS31 checking, 4 clear counters (write 1)
-0x01     PRESET           rw      14:0 preset taps, reset value pre -1, post1 -5, post2 -2
+0x01     PRESET           rw      14:0 preset taps, reset value pre -2, post1 -5, post2 -2
 0x02     STATUS           ro      3:0 failure code, 6:4 step, 7 busy, 8 trained, 9 framed,
                                   10 scan busy, 12:11 rounds, 13 en_data, 14 en_clk
 0x03     CODES            ro      5:0 interpolator code, 15:8 turns (signed), 22:16 rotation
@@ -1055,10 +1055,15 @@ settling window of section 6.1 on the design-value figures (``tb/train.py
 21512 word clocks and wake_words of 12 and 20. 100 ns moved five trimmed
 offsets by one or two codes, and 200 ns and 360 ns ended training with
 failure code 2 (marker not found), because the trim had stopped on random
-decisions with offsets up to eight codes from their trimmed values. The trim must wait until the data
-group has settled, for example by a fixed count of word clocks after en_data
-rises that covers the longest settling time of the idle-and-wake deck, within
-the far end's 1024 word clocks at rest.
+decisions with offsets up to eight codes from their trimmed values. A trim
+that judged no word in its first 64 word clocks (204.8 ns) trained through
+200 ns of settling on the design-value figures (``tb/train.py --seed 1``,
+status 0, wake_words 68), but the logic bench then missed the start-phase
+cases of design review R1 at 12.5, 37.5, 62.5 and 75 ps, because the 0 ps
+run ended on sampling code 30 with a 48.7 mV opening where the others ended on
+code 32 with 59.2 mV (``.venv/bin/python tb/run.py`` with the change, on
+commit fb1fbc6). It was not taken. The settling time that the idle-and-wake
+deck measures must therefore stay well under 100 ns.
 
 Crossed corners
 ---------------

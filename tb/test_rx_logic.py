@@ -18,7 +18,7 @@ from tb.lane import codes_agree, sampling_code, trained_opening_v, unknown_bits,
 
 OFFSET_SEED  = 7
 OFFSET_SIGMA = 15.0         # mV, untrimmed slice offsets at the latch input
-PRESET_TAPS  = (-1, -5, -2)
+PRESET_TAPS  = (-1, -5, -2)  # places the start phases; the logic resets PRESET to (-2, -5, -2)
 START_STEP   = 12.5         # ps between start phases
 WAKE_LIMIT   = 128
 
