@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel layout extracted plots lane sim crossed test unit signoff clean
+.PHONY: all venv channel layout extracted plots lane sim crossed stress signoff-time test unit signoff clean
 
 all: test
 
@@ -76,6 +76,20 @@ sim: venv
 
 crossed: venv
 	$(PYTHON) benches/crossed.py
+
+# device voltages at the fast-hot point, every block bench, failures recorded
+stress: venv
+	$(PYTHON) benches/crossed.py --stress
+
+# The whole sign-off pinned to two cores, each configuration in turn, with its
+# wall time and both exit codes kept in build/time whether it passes or not.
+signoff-time: venv layout extracted
+	@mkdir -p build/time
+	start=$$(date +%s); \
+	taskset -c 0,1 signoff run $(CONFIG) -j 2 > build/time/drole.log 2>&1; lane=$$?; \
+	taskset -c 0,1 signoff run signoff/divider.toml -j 2 > build/time/divider.log 2>&1; drawn=$$?; \
+	echo "two cores: $$(( $$(date +%s) - start )) s, signoff/drole.toml exit $$lane, signoff/divider.toml exit $$drawn" \
+	    | tee build/time/summary.txt
 
 # ------------------------------------------------------------------------------
 # Tests, then the whole sign-off

@@ -49,6 +49,11 @@ CORNERS = (
     Corner("fast_slow_rc",        "ff", "bcs", "wcs", "wcs", 1.20, 2.500,  27, ""),
 )
 
+# fast-hot stress point, both supplies at their maximum
+STRESS = (
+    Corner("fast_hot",            "ff", "bcs", "bcs", "bcs", 1.26, 2.625, 125, "fast_cold"),
+)
+
 # ------------------------------------------------------------------------------
 # Blocks and the figures they are held to
 # ------------------------------------------------------------------------------
@@ -398,10 +403,10 @@ def commit() -> str:
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def markdown(rows, runs, revision: str) -> str:
-    lines = [f"Crossed corners, schematic, `make crossed` on commit {revision}.", "",
+def markdown(rows, runs, revision: str, corners=CORNERS, target: str = "crossed") -> str:
+    lines = [f"Block benches, schematic, `make {target}` on commit {revision}.", "",
              "| Corner | MOS | HBT | R | C | vdd | vcc | temp |", "|---|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
+    for corner in corners:
         lines.append(f"| {corner.name} | {corner.mos} | {corner.hbt} | {corner.res} | {corner.cap} "
                      f"| {corner.vdd:g} | {corner.vcc:g} | {corner.temp:g} |")
     lines += ["", "| Block | Corner | Figure | Value | Limit | Source | Verdict |",
@@ -444,17 +449,19 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Each block's shortest bench at the crossed corners.")
     parser.add_argument("--block", action="append", help="this block only (repeatable)")
     parser.add_argument("--corner", action="append", help="this corner only (repeatable)")
-    parser.add_argument("--out", default=str(ROOT / "build" / "crossed"))
+    parser.add_argument("--stress", action="store_true", help="the fast-hot stress point in place of the crossed corners")
+    parser.add_argument("--out", default="")
     arguments = parser.parse_args(argv)
 
-    build = Path(arguments.out).resolve()
+    corners, target = (STRESS, "stress") if arguments.stress else (CORNERS, "crossed")
+    build = Path(arguments.out or ROOT / "build" / target).resolve()
     build.mkdir(parents=True, exist_ok=True)
     locked = locked_corners(ROOT / "signoff" / "drole.limits.toml")
     revision = commit()
 
     runs, rows = [], []
     for block in pick(BLOCKS, arguments.block, "block"):
-        for corner in pick(CORNERS, arguments.corner, "corner"):
+        for corner in pick(corners, arguments.corner, "corner"):
             print(f"{block.name} at {corner.name}", flush=True)
             run = simulate(block, corner, build, locked)
             runs.append(run)
@@ -463,7 +470,7 @@ def main(argv=None) -> int:
                 value = "-" if row.value is None else f"{row.value:.4g}"
                 print(f"  {row.figure:<20} {value:>10}  {row.limit:<14} {row.verdict}", flush=True)
 
-    (build / "table.md").write_text(markdown(rows, runs, revision))
+    (build / "table.md").write_text(markdown(rows, runs, revision, corners, target))
     write_csv(build / "values.csv", rows)
 
     broken = [row for row in rows if row.verdict not in ("pass", "miss")]

@@ -154,6 +154,12 @@ def test_fast_hot_moves_fast_cold_in_supply_and_temperature():
     assert options == ["--corner", "fast_cold", "--at", "vdd=1.14", "--at", "temp=125", "--at", "vcc=2.375"]
 
 
+def test_stress_point_moves_fast_cold_to_the_supplies_maximum():
+    stress = next(item for item in crossed.STRESS if item.name == "fast_hot")
+    options = crossed.signoff_options(stress, LOCKED)
+    assert options == ["--corner", "fast_cold", "--at", "temp=125"]
+
+
 def test_slow_cold_is_the_locked_corner():
     assert crossed.signoff_options(corner("slow_cold"), LOCKED) == ["--corner", "slow_cold"]
 
