@@ -309,6 +309,7 @@ class Run:
     log: Path
     cpu_s: float = 0.0
     failure: str = ""
+    post: Path | None = None     # the post script's output beside the deck's
 
 
 def child_cpu() -> float:
@@ -330,6 +331,8 @@ def run_signoff(block: Block, corner: Corner, folder: Path, locked: dict) -> Run
         run.failure = f"signoff sim left {len(logs)} run logs, exit {done.returncode}"
         return run
     run.log = logs[0]
+    if (run.log.parent / "post.log").is_file():
+        run.post = run.log.parent / "post.log"
     if "SIGNOFF ERROR" in done.stdout:
         run.failure = "signoff sim: " + done.stdout.strip().splitlines()[-1]
     return run
@@ -373,6 +376,8 @@ class Row:
 def rows_of(run: Run) -> list:
     """One row per limit of the block; a failed run gives its reason on every row."""
     text = run.log.read_text() if run.log.is_file() else ""
+    if text and run.post is not None:
+        text += "\n" + run.post.read_text()
     failure = run.failure or "; ".join(fatal_lines(text)[:2])
     values = {}
     if not failure:

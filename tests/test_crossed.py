@@ -140,6 +140,16 @@ def test_clean_run_judges_every_limit(tmp_path):
     assert set(verdicts.values()) == {"pass"}
 
 
+def test_post_script_figures_are_read_beside_the_deck(tmp_path):
+    run = run_of(tmp_path, "interp", "inl_ps = 1.5\nbackward_steps = 0\n")
+    run.post = tmp_path / "post.log"
+    run.post.write_text("vce_max = 1.2\nvbe_reverse_max = 0.1\nlv_max = 1.4\n")
+    verdicts = {row.figure: (row.value, row.verdict) for row in crossed.rows_of(run)}
+    assert verdicts["lv_max"] == (1.4, "miss")
+    assert verdicts["vce_max"] == (1.2, "pass")
+    assert verdicts["inl_ps"] == (1.5, "pass")
+
+
 def test_missing_log_fails(tmp_path):
     run = crossed.Run(block("bias"), corner("slow_cold"), "test", tmp_path / "absent.log")
     assert all(row.verdict.startswith("run failed") for row in crossed.rows_of(run))
