@@ -1189,6 +1189,53 @@ slow_cold (12.8 ps, 12 backward steps) repeat the locked corner's known
 misses. The bias block, the latch at the two crossed-passive corners and the
 divider at the three corners that ran met every figure.
 
+Stress point
+------------
+
+``make stress`` runs the same benches once at the fast-hot point, with ff
+transistors, bcs HBTs and passives, vdd at 1.26 V, vcc at 2.625 V and 125 C,
+and leaves its table in build/stress. The point is fast_cold moved to 125 C
+through signoff sim where the block has a bench there, and a written header
+otherwise. The results below come from ``make stress`` on commit 38a3a5c
+(schematic, div8 and phase_buf extracted in the divider bench), with the
+interpolator rerun by ``benches/crossed.py --stress --block interp`` on commit
+cb95ed8, because the script had read only the deck's log and not the
+interpolator's post script, which prints its device maxima. A miss is marked
+with an asterisk.
+
+========  =================  =============  ========
+Block     Figure             Limit          fast_hot
+========  =================  =============  ========
+frontend  vic_linearity_pct  at most 2      1.06
+frontend  pad_cm_drop_mv     at most 50     55.8 *
+frontend  vic_tail           at least 0.15  0.636
+frontend  track_tau_ps       at most 20     10.5
+frontend  vce_max            at most 1.6    1.53
+frontend  lv_max             at most 1.32   1.13
+bias      restart_ns         at most 200    40.3
+bias      lv_max             at most 1.32   1.27
+latch     offset_mv          at most 8      2.76
+latch     lsb_mv             at most 6      4.23
+latch     regen_ps           at most 100    55.9
+latch     vce_max            at most 1.6    1.24
+latch     lv_max             at most 1.32   1.31
+interp    inl_ps             at most 8      0.595
+interp    backward_steps     at most 0      0
+interp    vce_max            at most 1.6    1.39
+interp    lv_max             at most 1.32   1.29
+divider   spacing_error_ps   at most 6      1.01
+divider   vce_max            at most 1.6    1.28
+divider   lv_max             at most 1.32   1.28
+demux     errors             at most 0      0
+demux     lv_max             at most 1.32   1.51 *
+========  =================  =============  ========
+
+The reverse VBE stayed below 0.37 V in every block. The two misses are the
+open pad common mode and the demultiplexer's TSPC nodes, both on the pending
+list. The latch and the divider, which stall at ff, bcs and 125 C with the
+supplies low, ran through at the high supplies. The stress point covers the
+active lane only. Idle is not in it yet.
+
 Faults
 ------
 
