@@ -355,6 +355,7 @@ WAKE_FIGURES = ROOT / "benches" / "wake_figures.json"
 @dataclass
 class WakeFigures:
     settle_ns: float
+    measured: bool          # False while the settling time is hand-set
 
 
 def wake_figures(corner: Corner, path: Path = WAKE_FIGURES) -> WakeFigures:
@@ -365,7 +366,7 @@ def wake_figures(corner: Corner, path: Path = WAKE_FIGURES) -> WakeFigures:
         raise BlockError(f"no settling time in {path}: {error}") from None
     if not isinstance(settle, (int, float)) or isinstance(settle, bool) or not math.isfinite(settle) or settle < 0:
         raise BlockError(f"{path} gives a settling time of {settle!r} ns")
-    return WakeFigures(float(settle))
+    return WakeFigures(float(settle), measured=False)
 
 
 def worst_stress(corner: Corner, text: str) -> dict:

@@ -83,6 +83,7 @@ class Corner:
     stand_ins: list = field(default_factory=list)
     cpu: float = 0.0
     figures: dict = field(default_factory=dict)
+    wake_measured: bool = False
 
     @property
     def power_on(self) -> float:
@@ -626,12 +627,13 @@ def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigur
         table = blocks.interp_table(runs)
         latch = blocks.latch_figures(runs)
         track_tau_ps = blocks.track_tau_ps(runs)
-        settle_ns = wake_settle_ns(runs)
+        settle_ns, measured = wake_settle_ns(runs)
     finally:
         corner.cpu += sum(runs.cpu.values())
     show("termination_ohm", sampling.termination_ohm)
     show("track_tau_ps", track_tau_ps)
-    show("wake_settle_ns", settle_ns)
+    show("wake_settle_ns" if measured else "wake_settle_assumed_ns", settle_ns)
+    corner.wake_measured = measured
     show("interp_inl_ps", table.inl_ps)
     show("latch_lsb_mv", latch.lsb_mv)
     show("latch_sensitivity_mv", latch.sensitivity_mv)
@@ -644,16 +646,29 @@ def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigur
     return figures
 
 
-def wake_settle_ns(runs: "blocks.Corner") -> float:
-    """Time from en_data rising to settled gain and offset, from the idle-and-wake deck at the corner."""
+def wake_settle_ns(runs: "blocks.Corner") -> tuple:
+    """Time from en_data rising to settled gain and offset, and whether a deck at the corner measured it."""
     deck = getattr(blocks, "wake_figures", None)
     if deck is None:
         raise LaneError("benches/blocks.py has no wake_figures, so the wake run has no settling time")
-    settle = getattr(deck(runs), "settle_ns", None)
+    wake = deck(runs)
+    settle = getattr(wake, "settle_ns", None)
+    measured = getattr(wake, "measured", None)
     if not isinstance(settle, (int, float, np.floating)) or isinstance(settle, bool) \
             or not np.isfinite(settle) or settle < 0:
         raise LaneError(f"the idle-and-wake deck gave a settling time of {settle!r} ns")
-    return float(settle)
+    if not isinstance(measured, bool):
+        raise LaneError(f"the wake figures do not say whether the settling time was measured: {measured!r}")
+    return float(settle), measured
+
+
+# While the settling time is hand-set, the wake figures are printed under
+# names of their own, so that no specification row takes them as measured.
+WAKE_NAMES = ("wake_words", "wake_code_changes")
+
+
+def after_name(name: str, measured: bool) -> str:
+    return name if measured or name not in WAKE_NAMES else f"{name}_assumed"
 
 
 # figures of the margin scan and the wake that tb/train.py writes beside the codes
@@ -811,7 +826,7 @@ def main() -> int:
             show(f"offset_code_{slice_}", code)
         show("training_word_clocks", trained.word_clocks)
         for name, value in trained.after.items():
-            show(name, value)
+            show(after_name(name, corner.wake_measured), value)
         show("margin_ui", model_margin(figures, trained, corner.folder))
         if arguments.bench == "model":
             show("cpu_s", corner.cpu)

@@ -337,8 +337,11 @@ and longer settling disturbs (see Logic in section 8).
 wake_settle_ns is a required block figure, and a figure file without it fails
 to load. The benches take it from ``wake_figures`` in ``benches/blocks.py``.
 No idle-and-wake deck is built yet, so that function reads a hand-set 60 ns
-from ``benches/wake_figures.json`` at every corner, and wake_words shows the
-logic and the bench with that assumed restart, not a measured one.
+from ``benches/wake_figures.json`` at every corner. The wake figures then show
+the logic and the bench with that assumed restart, not a measured one, so the
+benches print them as wake_settle_assumed_ns, wake_words_assumed and
+wake_code_changes_assumed, and the specification's wake rows see no figure
+until the deck measures the settling time.
 
 The model bench at tt gave the results below (``signoff sim
 signoff/drole.toml model --corner tt -j 1 --out build/model_tt`` after ``make

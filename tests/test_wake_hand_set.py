@@ -14,7 +14,8 @@ import blocks       # noqa: E402
 
 
 def test_hand_set_file():
-    assert blocks.wake_figures(None).settle_ns == 60.0
+    figures = blocks.wake_figures(None)
+    assert figures.settle_ns == 60.0 and figures.measured is False
 
 
 @pytest.mark.parametrize("text", ['{"settle_ns": -1}', '{"settle_ns": "60"}', '{"settle": 60}', "{", "[]",
