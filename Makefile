@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel layout extracted plots lane sim crossed test unit signoff clean
+.PHONY: all venv channel layout extracted plots lane sim crossed flow test unit signoff clean
 
 all: test
 
@@ -76,6 +76,13 @@ sim: venv
 
 crossed: venv
 	$(PYTHON) benches/crossed.py
+
+# ------------------------------------------------------------------------------
+# Logic through the stock flow, timed at slow and fast
+# ------------------------------------------------------------------------------
+
+flow: venv
+	$(PYTHON) flow/run.py
 
 # ------------------------------------------------------------------------------
 # Tests, then the whole sign-off

@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# test_flow_reports.py  figures read from the flow's and the timer's reports
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from flow import run
+from flow.reports import (ReportError, derate_pct, design_size, route_violations, unannotated_drivers,
+                          worst, worst_slack)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name: str) -> str:
+    return (CASES / name).read_text()
+
+# ------------------------------------------------------------------------------
+# Slack
+# ------------------------------------------------------------------------------
+
+
+def test_known_report_gives_its_slacks():
+    text = case("flow_timing_slow.log")
+    assert worst_slack(text, "max") == pytest.approx(-0.4312)
+    assert worst_slack(text, "min") == pytest.approx(0.0871)
+
+
+def test_setup_and_hold_are_not_swapped():
+    text = "worst slack max 1.2500\nworst slack min -0.0300\n"
+    assert worst_slack(text, "max") == pytest.approx(1.25)
+    assert worst_slack(text, "min") == pytest.approx(-0.03)
+
+
+@pytest.mark.parametrize("first, second", [("0.2140", "-0.1070"), ("-0.1070", "0.2140")])
+def test_worst_of_two_reports_in_either_order(first, second):
+    text = f"worst slack max {first}\nworst slack min 0.5\nworst slack max {second}\n"
+    assert worst_slack(text, "max") == pytest.approx(-0.107)
+    assert worst([float(first), float(second)]) == pytest.approx(-0.107)
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(ReportError):
+        worst([])
+    with pytest.raises(ReportError):
+        worst([0.1, float("nan")])
+
+
+def test_missing_report_fails():
+    with pytest.raises(ReportError):
+        worst_slack("", "max")
+    with pytest.raises(ReportError):
+        worst_slack(case("flow_timing_truncated.log"), "min")
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(ReportError):
+        worst_slack(case("flow_timing_garbled.log"), "max")
+    with pytest.raises(ReportError):
+        worst_slack("worst slack max INF\nworst slack min 0.1\n", "max")
+
+# ------------------------------------------------------------------------------
+# Derate, parasitics and size
+# ------------------------------------------------------------------------------
+
+
+def test_known_report_gives_its_derate():
+    assert derate_pct(case("flow_timing_slow.log")) == pytest.approx(5.0)
+
+
+def test_smaller_derate_of_late_and_early_in_either_order():
+    late_first = "derate_arrival late 2.1000 2.0000\nderate_arrival early 0.9800 1.0000\n"
+    early_first = "derate_arrival early 0.9800 1.0000\nderate_arrival late 2.1000 2.0000\n"
+    assert derate_pct(late_first) == pytest.approx(2.0)
+    assert derate_pct(early_first) == pytest.approx(2.0)
+
+
+def test_removed_derate_reads_zero():
+    text = "derate_arrival late 2.0000 2.0000\nderate_arrival early 1.0000 1.0000\n"
+    assert derate_pct(text) == pytest.approx(0.0)
+
+
+def test_missing_or_garbled_derate_fails():
+    with pytest.raises(ReportError):
+        derate_pct("derate_arrival late 2.1000 2.0000\n")
+    with pytest.raises(ReportError):
+        derate_pct(case("flow_timing_garbled.log"))
+    with pytest.raises(ReportError):
+        derate_pct("derate_arrival late 0.0000 0.0000\nderate_arrival early 1.0 1.0\n")
+
+
+def test_parasitics_and_size_of_known_report():
+    text = case("flow_timing_slow.log")
+    assert unannotated_drivers(text) == 0
+    assert design_size(text) == (16233, pytest.approx(251847.3))
+
+
+def test_unannotated_drivers_are_counted():
+    text = "Found 12 unannotated drivers.\nFound 3 partially unannotated drivers.\n"
+    assert unannotated_drivers(text) == 15
+    with pytest.raises(ReportError):
+        unannotated_drivers("")
+
+
+def test_missing_size_fails():
+    with pytest.raises(ReportError):
+        design_size(case("flow_timing_truncated.log"))
+
+# ------------------------------------------------------------------------------
+# Router
+# ------------------------------------------------------------------------------
+
+
+def test_clean_route_reads_zero():
+    assert route_violations(case("flow_route.log"), case("flow_route_drc.rpt")) == 0
+
+
+def test_final_count_not_the_first_or_the_largest():
+    assert route_violations(case("flow_route_left.log"), case("flow_route_left_drc.rpt")) == 3
+
+
+def test_log_and_report_that_disagree_fail():
+    with pytest.raises(ReportError):
+        route_violations(case("flow_route.log"), case("flow_route_left_drc.rpt"))
+    with pytest.raises(ReportError):
+        route_violations(case("flow_route_left.log"), case("flow_route_drc.rpt"))
+
+
+def test_stopped_or_missing_router_log_fails():
+    with pytest.raises(ReportError):
+        route_violations(case("flow_route_stopped.log"), case("flow_route_drc.rpt"))
+    with pytest.raises(ReportError):
+        route_violations("", "")
+
+# ------------------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------------------
+
+
+def test_missing_tool_fails(monkeypatch):
+    monkeypatch.setenv("PATH", str(CASES))
+    with pytest.raises(run.FlowError, match="missing tool"):
+        run.environment()
+
+
+def test_missing_result_fails(tmp_path):
+    with pytest.raises(run.FlowError):
+        run.existing(tmp_path / "6_final.odb")
+    empty = tmp_path / "6_final.spef"
+    empty.write_text("")
+    with pytest.raises(run.FlowError):
+        run.existing(empty)
