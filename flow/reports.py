@@ -11,6 +11,7 @@ WORST_SLACK = re.compile(rf"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 ARRIVAL = re.compile(rf"^derate_arrival (late|early) (\S+) (\S+)\s*$", re.MULTILINE)
 DESIGN = re.compile(rf"^design (cells|area_um2) (\S+)\s*$", re.MULTILINE)
 UNANNOTATED = re.compile(r"^Found (\d+) (?:partially )?unannotated drivers\.\s*$", re.MULTILINE)
+UNANNOTATED_DRIVER = re.compile(r"^unannotated_driver (\S+) (\S+)\s*$", re.MULTILINE)
 ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.")
 MARKER = re.compile(r"^\s*violation type:", re.MULTILINE)
 
@@ -76,11 +77,20 @@ def derate_pct(text: str) -> float:
 
 
 def unannotated_drivers(text: str) -> int:
-    """Drivers without parasitics, from report_parasitic_annotation."""
+    """Drivers without parasitics that have loads.
+
+    A driver with no load, such as an unused input or a dummy load of the
+    clock tree, has no wire to extract and is not counted.
+    """
     found = UNANNOTATED.findall(text)
     if len(found) != 2:
         raise ReportError("no parasitic annotation report in the timing report")
-    return sum(int(value) for value in found)
+    listed = UNANNOTATED_DRIVER.findall(text)
+    if len(listed) != sum(int(value) for value in found):
+        raise ReportError(f"{sum(int(value) for value in found)} drivers without parasitics, "
+                          f"{len(listed)} listed with their loads")
+    loaded = [name for name, loads in listed if number(loads, f"loads of {name}") > 0]
+    return len(loaded)
 
 
 def design_size(text: str) -> tuple:

@@ -4,6 +4,7 @@
 
 read_liberty $::env(TIMING_LIBERTY)
 read_db      $::env(TIMING_ODB)
+set ::clock_tree_built 1
 read_sdc     $::env(TIMING_SDC)
 set_propagated_clock [all_clocks]
 read_spef    $::env(TIMING_SPEF)
@@ -12,7 +13,6 @@ read_spef    $::env(TIMING_SPEF)
 # Slack
 # ------------------------------------------------------------------------------
 
-report_parasitic_annotation
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
@@ -21,6 +21,35 @@ report_checks -path_delay min -group_path_count 3 -format end
 report_checks -path_delay max -fields {slew cap fanout} -format full_clock_expanded
 report_checks -path_delay min -fields {slew cap fanout} -format full_clock_expanded
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# ------------------------------------------------------------------------------
+# Parasitics
+# ------------------------------------------------------------------------------
+
+# Unused inputs and the tree's dummy loads drive no wire, so each driver that
+# has no parasitics is listed with its count of loads.
+with_output_to_variable annotation {
+  report_parasitic_annotation -report_unannotated
+}
+puts $annotation
+foreach line [split $annotation "\n"] {
+  if {![regexp {^\s+(\S+)\s*$} $line - name]} {
+    continue
+  }
+  # an input port's net carries the port's name
+  set pins [get_pins -quiet $name]
+  if {[llength $pins]} {
+    set nets [get_nets -quiet -of_objects $pins]
+  } else {
+    set nets [get_nets -quiet $name]
+  }
+  set loads 0
+  foreach net $nets {
+    incr loads [llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
+    incr loads [llength [get_ports -quiet -of_objects $net -filter "direction == output"]]
+  }
+  puts "unannotated_driver $name $loads"
+}
 
 # ------------------------------------------------------------------------------
 # Derate read back

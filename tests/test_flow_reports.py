@@ -96,9 +96,18 @@ def test_parasitics_and_size_of_known_report():
     assert design_size(text) == (16233, pytest.approx(251847.3))
 
 
-def test_unannotated_drivers_are_counted():
-    text = "Found 12 unannotated drivers.\nFound 3 partially unannotated drivers.\n"
-    assert unannotated_drivers(text) == 15
+def test_unannotated_drivers_with_loads_are_counted():
+    text = ("Found 3 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
+            "unannotated_driver clk78_reg_wdata_i[31] 0\nunannotated_driver clkload4/X 0\n"
+            "unannotated_driver _0412_/Y 2\n")
+    assert unannotated_drivers(text) == 1
+
+
+def test_unannotated_list_that_misses_a_driver_fails():
+    text = ("Found 2 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
+            "unannotated_driver clkload4/X 0\n")
+    with pytest.raises(ReportError):
+        unannotated_drivers(text)
     with pytest.raises(ReportError):
         unannotated_drivers("")
 
