@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
-.PHONY: all venv channel layout extracted plots lane sim crossed flow test unit signoff clean
+.PHONY: all venv channel layout extracted plots lane sim crossed flow logic_plot test unit signoff clean
 
 all: test
 
@@ -83,6 +83,12 @@ crossed: venv
 
 flow: venv
 	$(PYTHON) flow/run.py
+
+# The routed logic's picture, from the last flow's GDS. It is stored with a
+# palette, which keeps its few layer colours and a third of the size.
+logic_plot: venv
+	$(PYTHON_EXE) layout/plot.py build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds build/logic_layout.png
+	$(PYTHON) -c "from PIL import Image; Image.open('build/logic_layout.png').convert('RGB').quantize(64).save('doc/logic_layout.png', optimize=True)"
 
 # ------------------------------------------------------------------------------
 # Tests, then the whole sign-off

@@ -468,6 +468,100 @@ against the phase from the trained code and the threshold of slice 7.
 
 .. image:: logic_margin_scan.png
 
+7.5 Flow
+--------
+
+``flow/run.py`` takes rx_logic through the kit's stock OpenROAD-flow-scripts
+(platform ihp-sg13g2) in ``build/flow/``. Yosys reads the SystemVerilog with
+its built-in read_slang, which the flow selects with SYNTH_HDL_FRONTEND. The
+script then times the routed design with OpenROAD, one Liberty a session, on
+the flow's extracted parasitics (6_final.spef) and with ``flow/rx_logic.sdc``.
+The derate is read back from the timer as the ratio of one register path's
+arrival with and without it. ``make flow`` runs the same script.
+
+The constraints are listed below. The word bus window was measured with the
+demultiplexer bench on the schematic (``benches/demux.spice`` with a written
+header, hand runs on commit df69310), where the word settled 1.17, 1.20 and
+1.03 ns before the clk312 edge and held 1.21, 1.21 and 1.24 ns after it at
+slow_cold, slow_hot and fast_cold.
+
+=========================  ==========================================================
+Constraint                 Value
+=========================  ==========================================================
+clk312_i                   3.2 ns, uncertainty 0.10 ns for setup and 0.05 ns for hold
+clk78_o                    clk312 divided by four, generated on the port once the
+                           tree is built and a virtual clock of 12.8 ns before
+Derate                     0.95 early and 1.05 late, cells and nets
+``clk312_q_i``             input delay 2.2 ns max and 1.0 ns min against clk312
+Codes and enables          output delay 1.35 ns max and -0.1 ns min against clk312
+Register port              1 clk312 period of input and output delay against clk78,
+                           setup over two clk312 cycles, hold two cycles back
+``rst_ni``                 false path, released through the reset synchroniser
+=========================  ==========================================================
+
+The 1.35 ns output delay is the interpolator's settling need from section 8
+(Clock path, code flop settling), and it is applied to every code output and
+enable. The register port's hold is checked against the clk78 edge two clk312
+cycles before the change, because the strobe decode moves the port's words
+only on the edge where clk78 falls and takes its inputs only two cycles after
+clk78 rises.
+
+The flow settings that differ from the platform's are listed below.
+
+=========================  ==========================================================
+Setting                    Value
+=========================  ==========================================================
+CORNERS                    slow fast, the kit's sg13g2_stdcell_slow_1p08V_125C and
+                           sg13g2_stdcell_fast_1p32V_m40C Liberty
+CORE_UTILIZATION           45 %, PLACE_DENSITY 0.60
+CTS_CLUSTER_SIZE           8, CTS_BUF_DISTANCE 100 um
+MAKE_TRACKS                0.48 um in x and 0.42 um in y on Metal1 to Metal5
+FASTROUTE_TCL              layer adjustment 0.3 on Metal2 to Metal5
+SKIP_CTS_REPAIR_TIMING     1, with POST_CTS_TCL reading the SDC again on the built
+                           tree before repair_timing and detailed placement
+HOLD_SLACK_MARGIN          0.05 ns
+TNS_END_PERCENT            5, with SKIP_LAST_GASP
+FILL_CELLS                 sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+OR_SEED, NUM_CORES         7, 2
+=========================  ==========================================================
+
+The figures of the routed logic are below. The flow ran as
+``.venv/bin/python flow/run.py`` with the flow settings of commit 327e19d, and
+the routed design was timed again with ``.venv/bin/python flow/run.py --keep``
+on commit 101bc99, whose timing script forwards clk78 from its port. Both
+timing sessions read the flow's 6_final.odb and 6_final.spef.
+
+=========================  ==========  ==========  ==========
+Figure                     slow        fast        Limit
+=========================  ==========  ==========  ==========
+Setup slack (ns)           -4.0244     -0.4750     at least 0
+Hold slack (ns)            0.1581      0.0657      at least 0
+Total negative slack (ns)  -1051.7     -2.79
+Router violations          0                       0
+Derate (%)                 5                       at least 5
+=========================  ==========  ==========  ==========
+
+The routed logic holds 15374 cells in 239573 um2 of cell area, fillers left
+out, with 1569 registers, the clock tree, 20 hold buffers (17 from the repair
+after the tree, 3 after global routing) and one antenna diode. The flow took 6874 CPU s (6677 s user
+and 197 s system, 59.9 minutes on two threads, with another CI run on the
+machine for part of it), and the two timing sessions 47 CPU s, against a goal
+of 20 CPU minutes for the bench.
+
+Setup is not met at either corner. At slow the worst path runs 7.78 ns from
+train_seq's state through the LMS activity flag, the skipped-slice mask, the
+ones count of the PRBS checker and its 32-bit error counter. At fast the worst
+endpoints are slice 7's offset outputs (``clk312_offsets_o[47:42]``), which
+arrive 2.22 ns after the edge through sslms's offset arithmetic and the
+multiplexer in rx_logic, against the 1.75 ns that the interpolator's budget
+leaves.
+
+The routed logic is pictured below (logic_layout.png, drawn by
+``layout/plot.py`` from that run's 6_final.gds and stored with a palette, as
+``make logic_plot`` does).
+
+.. image:: logic_layout.png
+
 8 Design failures
 =================
 
@@ -940,6 +1034,51 @@ checks that the word starts on the decision that sees the first PRBS bit, from
 the deserialiser's slot count and the rotation register. With the rotation
 moved by one bit in a copy of the logic, both framing cases failed on that
 check while all 64 words still matched the stream.
+
+Flow
+----
+
+Placer stop on the forwarded clock. With clk78 generated on the clk78_o port
+from the start, timing-driven global placement stopped on an assertion in the
+timer's required-time pass (out-of-range index in RequiredCmp::requiredsSave,
+called from the resizer's rebuffering). With clk78 as a virtual clock of the
+same period the same step ran through (hand runs of the flow on a state that
+the history does not keep). The SDC therefore creates the virtual clock until
+the tree is built, and the flow's POST_CTS_TCL reads the SDC again on the
+built tree, where clk78 becomes the generated clock on its port, before the
+tree's timing repair. An ideal
+generated clock has no latency, so the placer times the same relations.
+
+Hold on the register port. With the port's hold checked on the launching
+edge (multicycle -hold 1), in a run of the flow on a state that the history
+does not keep, the repair after the tree found 202 hold misses down to
+-1.45 ns on ``clk78_data_o`` and ``clk78_reg_rdata_o``, inserted 515 hold
+buffers and still left -0.91 ns. The check compared the word with
+clk78's own path through the slot counter, with the slow and fast corners
+loaded together. The words move only on the edge where clk78 falls, two clk312
+cycles from either rising edge, so hold is now checked two cycles back
+(multicycle -hold 3), and the repair after the tree inserted 17 hold buffers,
+none on the port. They sit on the word bus's capture, where the tree's latency
+takes most of the bus's 1.0 ns hold window.
+
+Setup, still open. The logic was written for 3.2 ns at design values and
+misses at the kit's slow Liberty (1.08 V, 125 C) by about 4 ns. Before
+repair, a placed design of an earlier constraint set (hand run with placement
+parasitics) had 818 failing endpoints, the worst in the PRBS checker's error
+and errored-word counters (-4.15 ns), the LMS accumulator (-3.30 ns),
+train_seq's reference index and clock count (-3.1 ns) and the code outputs
+(-2.6 ns). repair_timing left the worst slack unchanged over 1300 moves on the
+same design, so the flow repairs only the worst 5 % of endpoints to bound its
+time. The paths need pipelining in the RTL, which is not done: the ones
+count and the counter adds of prbs_check, the LMS update in sslms, and a
+register stage on the code outputs, whose muxes in rx_logic follow the
+registers.
+
+Run time, still open. The flow takes about 115 CPU minutes against a goal of
+20, on two threads. Detailed routing takes 85 of them: its first pass with
+pin access, 60 minutes down to no violation, and a second complete pass with
+pin access again after the antenna check placed one diode. Pin access alone
+takes 8 to 9 CPU minutes each time, and global routing runs it once more.
 
 Crossed corners
 ---------------

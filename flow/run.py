@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# run.py  rx_logic through the stock flow, then timed at slow and fast
+# run.py  stock flow of rx_logic, timed at slow and fast
 # ------------------------------------------------------------------------------
 
 import argparse
