@@ -1079,6 +1079,10 @@ Run time, still open. The flow takes about 115 CPU minutes against a goal of
 pin access, 60 minutes down to no violation, and a second complete pass with
 pin access again after the antenna check placed one diode. Pin access alone
 takes 8 to 9 CPU minutes each time, and global routing runs it once more.
+Through ``signoff sim signoff/drole.toml flow -j 1`` on commit 101bc99, with a
+CI run loading the machine, the bench was still in the first pass of detailed
+routing after 60 minutes and was stopped, so the bench's 100 minutes may not
+hold beside a full sign-off run.
 
 Crossed corners
 ---------------
