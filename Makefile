@@ -9,7 +9,7 @@ CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
 .PHONY: all venv channel layout extracted plots margin_plot training_plot diagram eye lane sim crossed \
-        stress signoff-time test unit signoff clean
+        stress signoff-time flow logic_plot test unit signoff clean
 
 all: test
 
@@ -120,6 +120,19 @@ signoff-time: venv layout extracted
 	taskset -c 0,1 signoff run signoff/divider.toml -j 2 > build/time/divider.log 2>&1; drawn=$$?; \
 	echo "two cores: $$(( $$(date +%s) - start )) s, signoff/drole.toml exit $$lane, signoff/divider.toml exit $$drawn" \
 	    | tee build/time/summary.txt
+
+# ------------------------------------------------------------------------------
+# Logic through the stock flow, timed at slow and fast
+# ------------------------------------------------------------------------------
+
+flow: venv
+	$(PYTHON) flow/run.py
+
+# The routed logic's picture, from the last flow's GDS. It is stored with a
+# palette, which keeps its few layer colours and a third of the size.
+logic_plot: venv
+	$(PYTHON_EXE) layout/plot.py build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds build/logic_layout.png
+	$(PYTHON) -c "from PIL import Image; Image.open('build/logic_layout.png').convert('RGB').quantize(64).save('doc/logic_layout.png', optimize=True)"
 
 # ------------------------------------------------------------------------------
 # Tests, then the whole sign-off
