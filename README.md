@@ -47,7 +47,9 @@ corner, and an error rate from the model is an estimate.
 
 Run G took 5116 s and 495 CPU minutes, on a machine that other work shared at the same time. Its divider configuration ended `SIGNOFF PASS`, and both planted faults
 of the lane's configuration were caught. The lane's configuration ended `SIGNOFF OPEN`, and every one of its
-failures stood on the pending list.
+failures stood on the pending list. Run H, `.ci/run` on a clean clone of commit e1b9283 with the model bench's
+margin scan and wake run added, gave the same lane, block and divider figures in 5212 s and 480 CPU minutes, and
+ended the same way.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
