@@ -185,8 +185,10 @@ vrmon    rmon      vss  1
 save all @q.xbias.xq1.qnpn13g2[ic]
 tran 0.5n 3u 0 2n
 
-set data  = ( smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 vic0 vic1 vic2 vic3 vic4 vic5 vic6 vic7 lat0 lat1 lat2 lat3 lat4 lat5 lat6 lat7 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 )
-set clock = ( pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 camp0 camp1 int div )
+set gated = ( dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 )
+set halved = ( smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 lat0 lat1 lat2 lat3 lat4 lat5 lat6 lat7 )
+set data  = ( $gated $halved )
+set clock = ( vic0 vic1 vic2 vic3 vic4 vic5 vic6 vic7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 camp0 camp1 int div )
 
 * sample instants
 let n_end  = length(time) - 1
@@ -219,7 +221,7 @@ let ib_min_ua = 1e3
 let ib_max_ua = -1e3
 let idle_max_ua = -1e3
 let drift_pct = 0
-let nb_idle_v = abs(v(nb)[n_idle])
+let nb_idle_v = v(nb)[n_idle]
 let final_leg = i(vleg)[n_end]
 let env_data = abs(i(vleg) - final_leg) / abs(final_leg)
 let final_leg_on = i(vleg)[n_on]
@@ -242,9 +244,21 @@ foreach out $data
   let f = i(vs_{$out})[n_end]
   let e = abs(i(vs_{$out}) - f) / f
   let env_data = (env_data + e + abs(env_data - e)) / 2
+end
+foreach out $gated
   let g = 1e6 * abs(i(vs_{$out})[n_idle])
   let idle_max_ua = (idle_max_ua + g + abs(idle_max_ua - g)) / 2
 end
+
+* idle legs: sampler and latch references at half, the taps' nb at a fifth
+let half_idle_min_ua = 1e3
+let half_idle_max_ua = -1e3
+foreach out $halved
+  let g = 1e6 * i(vs_{$out})[n_idle]
+  let half_idle_min_ua = (half_idle_min_ua + g - abs(half_idle_min_ua - g)) / 2
+  let half_idle_max_ua = (half_idle_max_ua + g + abs(half_idle_max_ua - g)) / 2
+end
+let nb_leg_idle_ua = -1e6 * i(vleg)[n_idle] / 500
 foreach out $clock
   let f = i(vs_{$out})[n_end]
   let e = abs(i(vs_{$out}) - f) / f
@@ -273,7 +287,7 @@ meas tran vbe_reverse_max max vbr
 * every net that carries an sg13_lv terminal, vss included
 let hi = 0 * time
 let lo = 0 * time
-foreach net vdd en_data en_clk nb vref leg steer xbias.x xbias.z xbias.pg xbias.s xbias.enb xbias.dd xbias.gd xbias.dc xbias.gc xbias.vr
+foreach net vdd en_data en_clk nb vref leg steer xbias.x xbias.z xbias.pg xbias.s xbias.enb xbias.dd xbias.gd xbias.di xbias.gi xbias.dc xbias.gc xbias.vr
   let hi = (hi + v({$net}) + abs(hi - v({$net}))) / 2
   let lo = (lo + v({$net}) - abs(lo - v({$net}))) / 2
 end
@@ -286,6 +300,7 @@ meas tran lv_max max spread
 
 print iref_ua iref_rppd_v ib_min_ua ib_max_ua nb_v vref_v nb_leg_ua
 print restart_ns startup_ns drift_pct clock_bump_pct idle_max_ua nb_idle_v
+print half_idle_min_ua half_idle_max_ua nb_leg_idle_ua
 print i_vdd_ma i_vdd_idle_ma i_vcc_ua
 .endc
 .end

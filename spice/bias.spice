@@ -37,7 +37,8 @@ xms     pg   s    vss vss sg13_lv_nmos w=0.5u l=0.5u
 * gated groups
 *-------------------------------------------------------------------------------
 * Each group has its own diode fed from x, so waking the data group leaves the
-* core and the clock group undisturbed (below 1 %).
+* core and the clock group undisturbed (below 1 %). The idle group runs while
+* en_data is low and the data group while it is high.
 xinv_p  enb  en_data vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinv_n  enb  en_data vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -46,6 +47,12 @@ xmd     dd   x    vss vss sg13_lv_nmos w=2u l=0.5u m=4   $ 200 uA slews gd withi
 xsd     gd   en_data dd vss sg13_lv_nmos w=8u l=0.13u    $ switch in the drain keeps VGS of xmd equal to xm3
 xpd     gd   gd   vdd vdd sg13_lv_pmos w=16u l=1u m=4
 xud     gd   en_data vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* idle group
+xmi     di   x    vss vss sg13_lv_nmos w=2u l=0.5u m=2   $ 100 uA, as the clock group
+xsi     gi   enb  di  vss sg13_lv_nmos w=8u l=0.13u
+xpi     gi   gi   vdd vdd sg13_lv_pmos w=16u l=1u m=2
+xui     gi   enb  vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * clock group, also vref
 xmc     dc   x    vss vss sg13_lv_nmos w=2u l=0.5u m=2
@@ -58,7 +65,6 @@ xuc     gc   en_clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 *-------------------------------------------------------------------------------
 xpnb    nb   gd   vdd vdd sg13_lv_pmos w=16u l=1u m=4    $ 200 uA, four times lower impedance
 xnnb    nb   nb   vss vss sg13_lv_nmos w=2u l=0.5u m=4   $ unit density
-xoff    nb   enb  vss vss sg13_lv_nmos w=4u l=0.5u       $ its 20 fF on enb damps the edge kick
 xcnb    nb   vss          cap_cmim w=40u l=40u           $ 2.4 pF against drain coupling of the legs
 
 * vref is the unit VGS plus about 0.4 V across an rppd. The product I*R is fixed
@@ -71,9 +77,38 @@ xnvr    vr   vr   vss vss sg13_lv_nmos w=2u l=0.5u m=3   $ unit density
 xcvr    vref vss          cap_cmim w=40u l=40u
 
 *-------------------------------------------------------------------------------
+* idle legs
+*-------------------------------------------------------------------------------
+* In idle the samplers and the latches keep half their reference and the taps
+* a fifth of nb. The stack from vcc through the rails, the tap pairs and the
+* latch hangs its nodes a VBE apart, and these currents hold the hold nodes,
+* neu and the summing nodes near their active levels at the fast-hot point.
+xidle_smp0   ib_smp0  gi   vdd vdd sg13_lv_pmos w=8u l=1u    $ 25 uA, half an output
+xidle_smp1   ib_smp1  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_smp2   ib_smp2  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_smp3   ib_smp3  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_smp4   ib_smp4  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_smp5   ib_smp5  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_smp6   ib_smp6  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_smp7   ib_smp7  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat0   ib_lat0  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat1   ib_lat1  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat2   ib_lat2  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat3   ib_lat3  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat4   ib_lat4  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat5   ib_lat5  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat6   ib_lat6  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_lat7   ib_lat7  gi   vdd vdd sg13_lv_pmos w=8u l=1u
+xidle_nb     nb       gi   vdd vdd sg13_lv_pmos w=12.8u l=1u $ 40 uA, a fifth of xpnb
+
+*-------------------------------------------------------------------------------
 * outputs
 *-------------------------------------------------------------------------------
-* w=16u l=1u stays saturated with the load diode at 0.75 V and vdd at 1.14 V
+* w=16u l=1u stays saturated with the load diode at 0.75 V and vdd at 1.14 V.
+* The VICs hang from the clock group and run in idle too: their collector
+* current is what holds the mirror rails, and with it the emitters of every
+* tap pair, a VBE below vcc. A VIC at a fifth of its current lifted an idle
+* tap pair's emitters from 1.31 V to 1.36 V at the fast-hot point.
 xo_smp0   ib_smp0   gd   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_smp1   ib_smp1   gd   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_smp2   ib_smp2   gd   vdd vdd sg13_lv_pmos w=16u l=1u
@@ -82,14 +117,14 @@ xo_smp4   ib_smp4   gd   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_smp5   ib_smp5   gd   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_smp6   ib_smp6   gd   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_smp7   ib_smp7   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic0   ib_vic0   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic1   ib_vic1   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic2   ib_vic2   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic3   ib_vic3   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic4   ib_vic4   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic5   ib_vic5   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic6   ib_vic6   gd   vdd vdd sg13_lv_pmos w=16u l=1u
-xo_vic7   ib_vic7   gd   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic0   ib_vic0   gc   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic1   ib_vic1   gc   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic2   ib_vic2   gc   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic3   ib_vic3   gc   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic4   ib_vic4   gc   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic5   ib_vic5   gc   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic6   ib_vic6   gc   vdd vdd sg13_lv_pmos w=16u l=1u
+xo_vic7   ib_vic7   gc   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_lat0   ib_lat0   gd   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_lat1   ib_lat1   gd   vdd vdd sg13_lv_pmos w=16u l=1u
 xo_lat2   ib_lat2   gd   vdd vdd sg13_lv_pmos w=16u l=1u
