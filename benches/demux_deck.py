@@ -278,13 +278,13 @@ w('  end')
 w('  if ii = 4')
 w('    set p = xdmx.xc7a')
 w('    set d = xdmx.jx')
-w('    set c = xdmx.ckb7')
+w('    set c = xdmx.ckw')
 w('    set q = xdmx.s7a')
 w('  end')
 w('  if ii = 5')
 w('    set p = xdmx.xc7b')
 w('    set d = xdmx.jy')
-w('    set c = xdmx.ckb7')
+w('    set c = xdmx.ckw')
 w('    set q = xdmx.s7b')
 w('  end')
 w('  if ii = 6')
@@ -304,7 +304,9 @@ w('end')
 lv('',[('xdmx.nckj','ck1','vdd','vdd'),('xdmx.nckj','ck1','0','0'),('xdmx.ckj','xdmx.nckj','vdd','vdd'),
         ('xdmx.ckj','xdmx.nckj','0','0'),('xdmx.jxb','xdmx.jx','vdd','vdd'),('xdmx.jxb','xdmx.jx','0','0'),
         ('xdmx.s5n','xdmx.s5b','vdd','vdd'),('xdmx.s5n','xdmx.s5b','0','0'),('xdmx.s7n','xdmx.s7b','vdd','vdd'),
-        ('xdmx.s7n','xdmx.s7b','0','0'),('clk312','xdmx.s7a','vdd','vdd'),('clk312','xdmx.s7a','0','0')])
+        ('xdmx.s7n','xdmx.s7b','0','0'),('xdmx.nckw','ck7','vdd','vdd'),('xdmx.nckw','ck7','0','0'),
+        ('xdmx.ckw','xdmx.nckw','vdd','vdd'),('xdmx.ckw','xdmx.nckw','0','0'),('clk312','xdmx.s7a','vdd','vdd'),
+        ('clk312','xdmx.s7a','0','0')])
 w()
 w('* four word clock edges after the capture flops have filled')
 w('let tword1 = -1')

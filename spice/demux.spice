@@ -93,10 +93,18 @@ xjb  jxb  ckj  jy  vdd vss demux_ff
 * select copies, retimed 400 to 600 ps after their source
 * Each copy changes while the ck of its two slices is high, so the latch
 * clocks see a steady select. Slice 0 and 1 take theirs from the divider.
+* s7a and s7b are retimed on ck7 without the enable, because clk312 comes from
+* s7a and must keep running in idle while every capture clock is held low.
+* The two inverters stand in for slice 7's NAND and inverter, which keeps
+* clk312 where it was against the word bus.
+xwordinvp nckw ck7  vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwordinvn nckw ck7  vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as the NAND's series pair
+xwordbufp ckw  nckw vdd vdd sg13_lv_pmos w=2u l=0.13u
+xwordbufn ckw  nckw vss vss sg13_lv_nmos w=1u l=0.13u
 xc5a jx   ckb5 s5a vdd vss demux_ff
 xc5b jy   ckb5 s5b vdd vss demux_ff
-xc7a jx   ckb7 s7a vdd vss demux_ff
-xc7b jy   ckb7 s7b vdd vss demux_ff
+xc7a jx   ckw  s7a vdd vss demux_ff
+xc7b jy   ckw  s7b vdd vss demux_ff
 xc3a s7a  ckb3 s3a vdd vss demux_ff
 xc3b s7b  ckb3 s3b vdd vss demux_ff
 xpi5 s5n  s5b  vdd vdd sg13_lv_pmos w=1u l=0.13u   ; select polarity
