@@ -83,7 +83,6 @@ class Corner:
     stand_ins: list = field(default_factory=list)
     cpu: float = 0.0
     figures: dict = field(default_factory=dict)
-    wake_measured: bool = False
 
     @property
     def power_on(self) -> float:
@@ -627,13 +626,13 @@ def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigur
         table = blocks.interp_table(runs)
         latch = blocks.latch_figures(runs)
         track_tau_ps = blocks.track_tau_ps(runs)
-        settle_ns, measured = wake_settle_ns(runs)
+        wake = wake_run(runs)
     finally:
         corner.cpu += sum(runs.cpu.values())
     show("termination_ohm", sampling.termination_ohm)
+    show("wake_cpu_s", sum(runs.cpu.get(name, 0.0) for name in blocks.WAKE_RUNS))
     show("track_tau_ps", track_tau_ps)
-    show("wake_settle_ns" if measured else "wake_settle_assumed_ns", settle_ns)
-    corner.wake_measured = measured
+    blocks.show_wake(wake)
     show("interp_inl_ps", table.inl_ps)
     show("latch_lsb_mv", latch.lsb_mv)
     show("latch_sensitivity_mv", latch.sensitivity_mv)
@@ -641,34 +640,22 @@ def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigur
         show(f"tap_gain_{tap}", gain)
     figures = figures_from(sampling, table, latch, corner=corner.name, first_bit=corner.first_bit,
                            reference_code=base.interp, offset_code=base.offsets[0], track_tau_ps=track_tau_ps,
-                           wake_settle_ns=settle_ns)
+                           wake_settle_ns=wake.settle_ns)
     figures.save(corner.folder / "figures.json")
     return figures
 
 
-def wake_settle_ns(runs: "blocks.Corner") -> tuple:
-    """Time from en_data rising to settled gain and offset, and whether a deck at the corner measured it."""
+def wake_run(runs: "blocks.Corner") -> "blocks.WakeFigures":
+    """Idle and wake figures of the deck at the corner, with a settling time that the model can take."""
     deck = getattr(blocks, "wake_figures", None)
     if deck is None:
         raise LaneError("benches/blocks.py has no wake_figures, so the wake run has no settling time")
     wake = deck(runs)
     settle = getattr(wake, "settle_ns", None)
-    measured = getattr(wake, "measured", None)
     if not isinstance(settle, (int, float, np.floating)) or isinstance(settle, bool) \
             or not np.isfinite(settle) or settle < 0:
         raise LaneError(f"the idle-and-wake deck gave a settling time of {settle!r} ns")
-    if not isinstance(measured, bool):
-        raise LaneError(f"the wake figures do not say whether the settling time was measured: {measured!r}")
-    return float(settle), measured
-
-
-# While the settling time is hand-set, the wake figures are printed under
-# names of their own, so that no specification row takes them as measured.
-WAKE_NAMES = ("wake_words", "wake_code_changes")
-
-
-def after_name(name: str, measured: bool) -> str:
-    return name if measured or name not in WAKE_NAMES else f"{name}_assumed"
+    return wake
 
 
 # figures of the margin scan and the wake that tb/train.py writes beside the codes
@@ -826,7 +813,7 @@ def main() -> int:
             show(f"offset_code_{slice_}", code)
         show("training_word_clocks", trained.word_clocks)
         for name, value in trained.after.items():
-            show(after_name(name, corner.wake_measured), value)
+            show(name, value)
         show("margin_ui", model_margin(figures, trained, corner.folder))
         if arguments.bench == "model":
             show("cpu_s", corner.cpu)

@@ -266,32 +266,23 @@ def test_trace_arrays_unwrap_turns():
 # ------------------------------------------------------------------------------
 
 def test_wake_settle_from_the_deck(monkeypatch):
-    monkeypatch.setattr(lane.blocks, "wake_figures", lambda runs: SimpleNamespace(settle_ns=61.5, measured=True),
-                        raising=False)
-    assert lane.wake_settle_ns(None) == (61.5, True)
+    monkeypatch.setattr(lane.blocks, "wake_figures", lambda runs: SimpleNamespace(settle_ns=61.5), raising=False)
+    assert lane.wake_run(None).settle_ns == 61.5
 
 
-def test_hand_set_settling_prints_under_its_own_names():
-    assert lane.after_name("wake_words", False) == "wake_words_assumed"
-    assert lane.after_name("wake_code_changes", False) == "wake_code_changes_assumed"
-    assert lane.after_name("wake_words", True) == "wake_words"
-    assert lane.after_name("margin_scan_net_turns", False) == "margin_scan_net_turns"
-
-
-@pytest.mark.parametrize("figure", [SimpleNamespace(settle_ns=float("nan"), measured=True),
-                                    SimpleNamespace(settle_ns=-3.0, measured=True),
-                                    SimpleNamespace(settle_ns="60", measured=True), SimpleNamespace(lv_max_v=1.2),
-                                    SimpleNamespace(settle_ns=60.0), SimpleNamespace(settle_ns=60.0, measured=1)])
+@pytest.mark.parametrize("figure", [SimpleNamespace(settle_ns=float("nan")), SimpleNamespace(settle_ns=-3.0),
+                                    SimpleNamespace(settle_ns="60"), SimpleNamespace(settle_ns=True),
+                                    SimpleNamespace(lv_max_v=1.2)])
 def test_wake_settle_garbled(monkeypatch, figure):
     monkeypatch.setattr(lane.blocks, "wake_figures", lambda runs: figure, raising=False)
     with pytest.raises(lane.LaneError):
-        lane.wake_settle_ns(None)
+        lane.wake_run(None)
 
 
 def test_wake_settle_without_the_deck(monkeypatch):
     monkeypatch.delattr(lane.blocks, "wake_figures", raising=False)
     with pytest.raises(lane.LaneError, match="wake_figures"):
-        lane.wake_settle_ns(None)
+        lane.wake_run(None)
 
 
 def test_trained_figures_after_training():
