@@ -93,20 +93,29 @@ xjb  jxb  ckj  jy  vdd vss demux_ff
 * select copies, retimed 400 to 600 ps after their source
 * Each copy changes while the ck of its two slices is high, so the latch
 * clocks see a steady select. Slice 0 and 1 take theirs from the divider.
-* s7a and s7b are retimed on ck7 without the enable, because clk312 comes from
-* s7a and must keep running in idle while every capture clock is held low.
-* The two inverters stand in for slice 7's NAND and inverter, which keeps
-* clk312 where it was against the word bus.
-xwordinvp nckw ck7  vdd vdd sg13_lv_pmos w=1u l=0.13u
-xwordinvn nckw ck7  vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as the NAND's series pair
-xwordbufp ckw  nckw vdd vdd sg13_lv_pmos w=2u l=0.13u
-xwordbufn ckw  nckw vss vss sg13_lv_nmos w=1u l=0.13u
-xc5a jx   ckb5 s5a vdd vss demux_ff
-xc5b jy   ckb5 s5b vdd vss demux_ff
-xc7a jx   ckw  s7a vdd vss demux_ff
-xc7b jy   ckw  s7b vdd vss demux_ff
-xc3a s7a  ckb3 s3a vdd vss demux_ff
-xc3b s7b  ckb3 s3b vdd vss demux_ff
+* The copies are retimed on ck3, ck5 and ck7 without the enable, because
+* clk312 comes from s7a and must keep running in idle, and a select held in a
+* gated flop floats and is pumped above vdd by the latch clock gates it feeds
+* (1.63 V at the fast-hot point). Each pair of inverters stands in for its
+* slice's NAND and inverter, which keeps the edges where they were.
+xwordinvp3 nckw3 ck3  vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwordinvn3 nckw3 ck3  vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as the NAND's series pair
+xwordbufp3 ckw3 nckw3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xwordbufn3 ckw3 nckw3 vss vss sg13_lv_nmos w=1u l=0.13u
+xwordinvp5 nckw5 ck5  vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwordinvn5 nckw5 ck5  vss vss sg13_lv_nmos w=0.5u l=0.13u
+xwordbufp5 ckw5 nckw5 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xwordbufn5 ckw5 nckw5 vss vss sg13_lv_nmos w=1u l=0.13u
+xwordinvp7 nckw7 ck7  vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwordinvn7 nckw7 ck7  vss vss sg13_lv_nmos w=0.5u l=0.13u
+xwordbufp7 ckw7 nckw7 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xwordbufn7 ckw7 nckw7 vss vss sg13_lv_nmos w=1u l=0.13u
+xc5a jx   ckw5 s5a vdd vss demux_ff
+xc5b jy   ckw5 s5b vdd vss demux_ff
+xc7a jx   ckw7 s7a vdd vss demux_ff
+xc7b jy   ckw7 s7b vdd vss demux_ff
+xc3a s7a  ckw3 s3a vdd vss demux_ff
+xc3b s7b  ckw3 s3b vdd vss demux_ff
 xpi5 s5n  s5b  vdd vdd sg13_lv_pmos w=1u l=0.13u   ; select polarity
 xni5 s5n  s5b  vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpi7 s7n  s7b  vdd vdd sg13_lv_pmos w=1u l=0.13u
