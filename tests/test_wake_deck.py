@@ -114,11 +114,17 @@ def test_a_later_excursion_moves_the_settling_time():
     assert settle_ns(gain, constant(OFFSET)) == pytest.approx(1e9 * (first_after(62e-9) - WAKE), abs=1e-6)
 
 
+def away_until(normal, away, until=70e-9):
+    """normal, except from the wake until a time, where it is away."""
+    def values(times):
+        times = np.asarray(times)
+        return np.where((times > WAKE) & (times < until), away, normal)
+    return values
+
+
 @pytest.mark.parametrize("share, settles", [(0.9, True), (1.5, False)])
 def test_gain_tolerance_is_neither_halved_nor_doubled(share, settles):
-    dipped = lambda instants: np.where((np.asarray(instants) > WAKE) & (np.asarray(instants) < 70e-9),
-                                       GAIN * (1 - share * blocks.GAIN_TOLERANCE), GAIN)
-    result = settle_ns(dipped, constant(OFFSET))
+    result = settle_ns(away_until(GAIN, GAIN * (1 - share * blocks.GAIN_TOLERANCE)), constant(OFFSET))
     if settles:
         assert result < 1e9 * PERIOD
     else:
@@ -127,9 +133,7 @@ def test_gain_tolerance_is_neither_halved_nor_doubled(share, settles):
 
 @pytest.mark.parametrize("share, settles", [(0.9, True), (1.5, False)])
 def test_offset_tolerance_is_neither_halved_nor_doubled(share, settles):
-    dipped = lambda instants: np.where((np.asarray(instants) > WAKE) & (np.asarray(instants) < 70e-9),
-                                       OFFSET - share * 1e-3 * blocks.OFFSET_TOLERANCE_MV, OFFSET)
-    result = settle_ns(constant(GAIN), dipped)
+    result = settle_ns(constant(GAIN), away_until(OFFSET, OFFSET - share * 1e-3 * blocks.OFFSET_TOLERANCE_MV))
     if settles:
         assert result < 1e9 * PERIOD
     else:
