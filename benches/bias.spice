@@ -250,7 +250,7 @@ foreach out $gated
   let idle_max_ua = (idle_max_ua + g + abs(idle_max_ua - g)) / 2
 end
 
-* idle legs: sampler and latch references at half, the taps' nb at a fifth
+* idle legs: sampler and latch references and the taps' nb at half
 let half_idle_min_ua = 1e3
 let half_idle_max_ua = -1e3
 foreach out $halved

@@ -97,39 +97,145 @@ Block        Count  Ports                                               Budget
 rx_term      3      padp padn outp outn vcc vss                         rsil 50 ohm per side to vcc, 200 fF
                                                                         of pad and ESD per side
 sampler      8      inp inn trkp trkn outp outn ib vcc vss              0.8 mA track, 0.4 mA hold per side
-vic          8      inp inn railp railn ib vcc vss                      0.6 mA per side, rails are diodes
-                                                                        from vcc
+vic          8      inp inn railp railn ib vcc vss                      0.6 mA per side in both modes, rails
+                                                                        are diodes from vcc
 tap          32     railp railn sump sumn neu b0 b1 b2 b3 sgn nb vref   50 uA unit, legs of 1, 2, 4 and 8
                     vss                                                 units
 offset_dac   8      sump sumn o0 o1 o2 o3 o4 o5 ib vcc vdd vss          offset binary, LSB at most 6 mV
 latch        8      sump sumn neu latp latn ib vcc vss                  load resistors, neutral pair,
                                                                         1.5 mA
 cml2cmos     16     inp inn out vcc vdd vss                             0.5 mA
-demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four
+demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four,
+                                                                        clk312 not gated by en
 clk_amp      2      inp inn outp outn ib vcc vss                        3 mA, linear
 interp       1      ip in qp qn outp outn c0..c5 ck en ib vcc vdd vss   5 mA, limiter to div8
 div8         1      clkp clkn ph0..ph7 ib vcc vss                       four CML latches, 8 mA
 phase_buf    8      ap an bp bn cp cn dp dn trkp trkn latp latn ib      track clock and mid-phase latch
                     vcc vss                                             clock
-bias         1      en_data en_clk ... vcc vdd vss                      reference, nb and vref, gated groups
+bias         1      en_data en_clk ... nb vref vcc vdd vss              reference, nb and vref, gated groups,
+                                                                        idle legs
 ===========  =====  ==================================================  ====================================
+
+4.1 Idle
+--------
+
+en_data from the logic sets the mode of the data path, and en_clk stays high
+in both modes, so the clock path, the clock converters and the demultiplexer's
+divider run through idle. The table below gives each block's currents in the
+two modes.
+
+===========  ======================================  ======================================
+Block        Active (en_data high)                   Idle (en_data low)
+===========  ======================================  ======================================
+sampler      0.8 mA track, 0.4 mA hold per side      half of each
+vic          0.6 mA per side                         the same, from the clock group
+tap          50 uA unit                              25 uA unit
+latch        1.5 mA tail, 0.2 mA into neu            half of each
+offset_dac   8.3 uA unit                             off
+cml2cmos     0.5 mA from its own reference           the same
+demux        capture, output latch and word clocks   capture and output latch clocks held,
+                                                     clk312 running
+===========  ======================================  ======================================
+
+The path from the pads through the samplers, the VICs, the mirror rails, the
+tap pairs and the latch hangs its nodes a VBE apart, and at the fast-hot point
+(ff, bcs, vdd 1.26 V, vcc 2.625 V, 125 C) those VBEs are small. Each of these
+currents is what holds a node down, so idle lowers them rather than stopping
+them. With the sampler tails stopped nothing holds the follower bases below
+the pad, and the VIC emitters, which are the drains of the VIC's sg13_lv
+tails, float up towards it. At half current the hold nodes sit a VBE below the
+pad in both modes.
+
+The VICs run at full current from the clock group's mirror, because their
+collector current sets the rails, and the rails set the emitters of every tap
+pair. A tap pair with only its bleed sits 1.30 V above vss at the fast-hot
+point in both modes, which its sign switch sees, and a VIC at a fifth of its
+current lifted that to 1.36 V. The taps and the latches keep half their
+current, which holds neu and both summing nodes near their active levels. The offset DACs stop, and the summing nodes that the latch and the taps
+hold below vcc keep their cascodes within 1.6 V. The idle legs hang from a
+third group of the bias block with its own diode fed from x, which runs while
+en_data is low, so neither mode change disturbs the clock group.
+
+In the demultiplexer en gates the capture clocks and the output latch clocks
+only. The select copies of the ungated divide-by-four are retimed on ck3, ck5
+and ck7 through two inverters each, in place of the NAND and inverter that
+gate each slice's capture clock, so s7a, and clk312 from it, keep running in
+idle and the logic can count the wake. A select held in a gated flop would
+float, and the latch clock gates that it feeds pump it above vdd.
+
+4.2 Idle and wake runs
+----------------------
+
+``wake_figures`` in ``benches/blocks.py`` runs two slices, eight samplers and
+VICs, the pads and the bias block on transistors through idle and wake. Slice 0
+reads the pads through samplers fed straight and slice 4 through samplers fed
+crossed, so one fixed level of +100 mV at the pads gives +A at one latch input
+and -A at the other, and the half difference and half sum of the two
+decisions in each period are the gain and the offset. The bench transmitter
+drives the pads through its 50 ohm with its 200 fF, and the track and latch
+clocks are bench sources through 100 ohm with 25 ps edges. Each run ramps the
+supplies with the clocks at rest, starts the clocks once the bias block has
+started, runs active for 4 ns, drops en_data with the far end turned off for
+20 ns of idle, brings the far end back 2 ns before en_data rises, and runs
+80 ns from the wake.
+
+The settling time runs from en_data crossing vdd/2 to the first decision
+pair after which the gain stays within 5 % and the offset within 2 mV of their
+active values. A 5 % gain error scales the whole eye and costs 5 % of the
+half-opening, about 1.4 mV of the 27 mV half-eye at the slow corners, and
+2 mV is under half an offset-DAC step, the trim's own residue. The active
+values are the means over the last 10 ns of the run, which must move by a
+quarter of the tolerance at most. They stand for the active values before
+idle, because the slices return to the same periodic steady state, which the
+4 ns of active run before idle do not reach. At tt the gain read 13.2 to
+13.8 mV in those 4 ns against 11.85 mV at the end. After the wake it dips
+while the idle legs have stopped and the data group has not yet started,
+rises past its final value to 12.45 mV about 25 ns after the wake, and falls
+by 5 % over the next 50 ns, after nb and gd have settled. The cause of that
+last tail was not found.
+
+A second run stops at the end of idle and saves every node over its last
+1.6 ns, with the far end still off, and ``model.stress`` gives the device
+maxima over it. A third run holds the demultiplexer with its sixteen
+converters in idle for 10 ns, counts clk312's rising edges and gives its
+device maxima. The model bench can call ``wake_figures`` at its own corner,
+and its ``settle_ns`` is the analog part of the wake.
+
+The table below gives the figures of the three runs. They come from hand runs
+of ``wake_figures`` on the circuits of commit 2295c87 (schematic), called from
+a short script with the schematics of ``spice/`` as the netlist and a header
+written by ``header_lines`` of ``benches/crossed.py``, one ngspice run at a
+time on a machine shared with a sign-off run. The fast-hot point is ff with
+bcs HBTs and passives, vdd 1.26 V, vcc 2.625 V and 125 C. The deck's currents
+are those of its two slices, eight samplers and VICs, pads and bias block,
+with the far end sending in both spans.
+
+==============================================  ==============  ==============  ==============
+Figure                                          tt              fast-hot        slow_cold
+==============================================  ==============  ==============  ==============
+wake_settle_ns                                  25.8            FH_SETTLE       SC_SETTLE
+gain at the latch input, +100 mV at the pads    11.85 mV        FH_GAIN         SC_GAIN
+offset at the latch input                       -1.02 mV        FH_OFFSET       SC_OFFSET
+largest sg13_lv difference in idle, slices      1.272 V         FH_SLICE_LV     SC_SLICE_LV
+largest sg13_lv difference in idle, demux       1.581 V         FH_DEMUX_LV     SC_DEMUX_LV
+largest npn13G2 VCE in idle                     1.471 V         FH_VCE          SC_VCE
+VIC emitters in idle, highest                   0.877 V         FH_EMP          SC_EMP
+clk312 rising edges in 9.2 ns of idle           3               FH_EDGES        SC_EDGES
+clk312 in idle                                  312.9 MHz       FH_MHZ          SC_MHZ
+deck's vcc current, active and idle             45.4, 31.2 mA   FH_IVCC         SC_IVCC
+CPU of the wake, idle and word runs             741, 159, 74 s  FH_CPU          SC_CPU
+==============================================  ==============  ==============  ==============
+
+FH_TEXT
 
 5 Parts not yet built
 =====================
 
 The rules below bind the parts that are still on the pending list.
 
-Idle. In idle the sampler, VIC, tap and latch currents stop. The sampler's
-follower bases must then stay pulled down and a small VIC current must keep
-flowing, so that neither the hold node nor the VIC emitters float up to the
-pad. Otherwise the VIC tail drains reach about 1.5 V at tt and 1.9 V at the
-fast-hot point, beyond the 1.32 V that an sg13_lv device may see. An idle and
-wake transistor deck checks the device voltages at the fast-hot point.
-
-Wake. The bias, sampler, VIC, tap and latch are simulated from idle to settled
-at every corner, and the measured settling time of gain and offset is an input
-of the model's wake run, so that the wake row sees the analog restart and not
-only the logic's latency.
+Wake in the model. The model's wake run takes ``settle_ns`` from
+``wake_figures`` at the same corner, so that the wake row sees the analog
+restart and not only the logic's latency.
 
 Divider without a clock. With no forwarded clock div8 runs as a ring near
 8.6 GHz, so clk312 would run near 540 MHz, beyond what the logic is timed
@@ -883,7 +989,80 @@ stronger than the pmos one), so the word load stayed high 915 ps where 800 ps
 was meant. Weaker nmos keepers left no operating point at tt and slow_hot, and
 the slow corners found no operating point in the last run either. The lane
 keeps the TSPC demultiplexer. A faster master stage with keepers of equal
-strength is the next attempt, and L8, L10 and V1 stay pending.
+strength is the next attempt, and L8 and L10 stay pending. V1 is met in the
+TSPC demultiplexer, as section 4.1 describes.
+
+Idle and wake
+-------------
+
+The notes below come from hand runs of the idle-and-wake runs of
+``benches/blocks.py`` and of its first forms, on the schematic, with a header
+written as ``benches/crossed.py`` writes it, one ngspice run at a time.
+
+1. Reduced references alone. With the data group of the bias block stopped and
+   both data pads at vcc (the far end off), the VIC emitters, which are the
+   drains of the VIC's sg13_lv tails, stood at 1.28 V at tt and 1.61 V at the
+   fast-hot point 80 ns after the power-up and were still rising (rx_term,
+   eight samplers and VICs and the bias block, powered up with en_data low,
+   in an early form of the idle runs). Ideal
+   currents of a tenth to a quarter of a unit into the sampler references,
+   with a tenth to a half into the VIC references, left them at 1.26 to
+   1.36 V at the fast-hot point, because every track phase charges the hold
+   node to a VBE below the pad, and two VBEs at small currents and 125 C
+   leave little below 2.625 V.
+
+2. Idle sink through the cascode, not taken. A sink on each side of every
+   sampler, on two new ports, drew 0.2 mA through the hold pull-down's
+   cascode in idle and held the VIC emitters at 0.96 V at the fast-hot point.
+   With a
+   diode-connected npn13G2 above the sink, the sink's drain floated to 1.35 V
+   in active mode at that point. With the npn13G2's base on vdd instead, the
+   front-end bench at tt gave a track time constant of 12.7 ps against
+   12.0 ps and a VIC tail of 0.320 V against 0.330 V, from the capacitance
+   that the device adds at the cascode emitter. Both figures already miss at
+   a slow corner, so the samplers keep half their current in idle instead,
+   which holds the VIC emitters at 1.20 V with no device added.
+
+3. Idle beyond the front end. With only the samplers and VICs held, the
+   first idle runs at the fast-hot point found 1.355 V at the tap sign
+   switches, 1.334 V across the latch's keep device and the taps' clear-leg
+   PMOS, and a VCE of 1.632 V in the offset DACs' cascodes. A VIC at a fifth
+   of its current let the rails rise, the tap pairs carried their bleed alone,
+   neu followed the neutral pair's base, and the summing nodes rose to vcc.
+   The VICs now keep their whole current, and the latches half their
+   reference. The taps kept a fifth of nb at first, which left the summing
+   nodes 128 mV below vcc in idle at slow_cold and a tap pair at 1.62 V of
+   VCE, so they keep half.
+
+4. Idle legs on the clock group's mirror. The first idle legs mirrored gc and
+   were switched in their drains. The bias bench at tt showed the clock group's
+   outputs stepping 12.8 % as en_data fell, against 0.57 % before the change,
+   because a leg's gate charge changes as it leaves the triode region. The
+   legs now hang from an idle group with its own diode fed from x, and the
+   step is 0.20 %.
+
+5. Word clock from a flop of its own. clk312 first came from a new flop on
+   ck7 behind two small inverters. It ran through idle but rose 99 ps earlier
+   against the word bus (setup 0.979 ns against 1.078 ns, hold 1.321 ns
+   against 1.222 ns, demux bench at tt), because that flop's clock and output
+   carried a fifth and a third of the gated path's loads. clk312 comes from
+   s7a again, and s7a and s7b are retimed on an ungated copy of slice 7's
+   clock, which gave a setup of 1.063 ns.
+
+6. Selects held in idle. With only s7a and s7b ungated, the idle run of the
+   demultiplexer at the fast-hot point found s3a and s3b at 1.63 V and s5a at
+   1.54 V. A gated TSPC flop leaves its output floating while its clock is
+   held, and the NAND of each output latch clock that the select feeds, whose
+   series nodes follow the ungated ck of the next slice, pumps that output up
+   each period. Every select copy is now retimed on an ungated clock, and
+   only the capture flops and the output latch clocks stop in idle.
+
+7. Operating point. ngspice finds no operating point with en_data low, where
+   the samplers' dump diodes carry no current, nor at the fast-hot point in
+   active mode, so every run ramps the supplies with the clocks at rest. Under
+   reltol 1e-3 the first fast-hot run stopped on a time step too small at a
+   sampler's dump diode 3 ns after the clocks started, and the runs take
+   5e-4, as the lane bench does.
 
 Lane bench
 ----------

@@ -79,10 +79,11 @@ xcvr    vref vss          cap_cmim w=40u l=40u
 *-------------------------------------------------------------------------------
 * idle legs
 *-------------------------------------------------------------------------------
-* In idle the samplers and the latches keep half their reference and the taps
-* a fifth of nb. The stack from vcc through the rails, the tap pairs and the
-* latch hangs its nodes a VBE apart, and these currents hold the hold nodes,
-* neu and the summing nodes near their active levels at the fast-hot point.
+* In idle the samplers, the latches and the taps keep half their current. The
+* path from the pads through the rails, the tap pairs and the latch hangs its
+* nodes a VBE apart, and these currents hold the hold nodes, neu and the
+* summing nodes near their active levels. With a fifth of nb the summing nodes
+* rose to 128 mV below vcc at slow_cold and a tap pair saw 1.62 V of VCE.
 xidle_smp0   ib_smp0  gi   vdd vdd sg13_lv_pmos w=8u l=1u    $ 25 uA, half an output
 xidle_smp1   ib_smp1  gi   vdd vdd sg13_lv_pmos w=8u l=1u
 xidle_smp2   ib_smp2  gi   vdd vdd sg13_lv_pmos w=8u l=1u
@@ -99,7 +100,7 @@ xidle_lat4   ib_lat4  gi   vdd vdd sg13_lv_pmos w=8u l=1u
 xidle_lat5   ib_lat5  gi   vdd vdd sg13_lv_pmos w=8u l=1u
 xidle_lat6   ib_lat6  gi   vdd vdd sg13_lv_pmos w=8u l=1u
 xidle_lat7   ib_lat7  gi   vdd vdd sg13_lv_pmos w=8u l=1u
-xidle_nb     nb       gi   vdd vdd sg13_lv_pmos w=12.8u l=1u $ 40 uA, a fifth of xpnb
+xidle_nb     nb       gi   vdd vdd sg13_lv_pmos w=32u l=1u   $ 100 uA, half of xpnb
 
 *-------------------------------------------------------------------------------
 * outputs
