@@ -100,7 +100,9 @@ xidle_lat4   ib_lat4  gi   vdd vdd sg13_lv_pmos w=8u l=1u
 xidle_lat5   ib_lat5  gi   vdd vdd sg13_lv_pmos w=8u l=1u
 xidle_lat6   ib_lat6  gi   vdd vdd sg13_lv_pmos w=8u l=1u
 xidle_lat7   ib_lat7  gi   vdd vdd sg13_lv_pmos w=8u l=1u
-xidle_nb     nb       gi   vdd vdd sg13_lv_pmos w=32u l=1u   $ 100 uA, half of xpnb
+* xidle_nb takes the 16u fingers of xpnb. A single 32u finger gave 37 uA at tt
+* in the kit's model, a fifth of xpnb where half was meant.
+xidle_nb     nb       gi   vdd vdd sg13_lv_pmos w=16u l=1u m=2   $ 100 uA, half of xpnb
 
 *-------------------------------------------------------------------------------
 * outputs
