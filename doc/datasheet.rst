@@ -428,8 +428,9 @@ mismatch samples                       corrector ahead of div8,     its clock pa
                                        schematic                    the corrector
 Model against      at most 20 %        20.2 % at the worst corner,  pending after three
 transistors                            schematic                    recorded attempts
-Wake from idle     128 word clocks,    not yet measured             idle and wake not built
-                   codes unchanged
+Wake from idle     128 word clocks,    16 word clocks and 0 codes   pending until a full
+                   codes unchanged     changed at tt, model with    sign-off run gives all
+                                       logic                        four corners
 Logic flow         no negative slack,  not yet measured             flow not built
                    0 violations
 =================  ==================  ===========================  =======================
@@ -440,9 +441,11 @@ duty-cycle corrector (divider bench on commit d98e8db), which was left out of
 the lane because the lane could not wait for its loop to settle. The best
 figure of the model agreement came at slow_hot in ``.ci/run`` on commit
 8681fc6. Both of its misses came with a trained second post-cursor of +1,
-where the model takes the tap gain measured at code 7. The stretch rows gate
-nothing. The eye height misses its stretch at slow_cold, and the timing margin
-meets its stretch at every corner.
+where the model takes the tap gain measured at code 7. The wake figure comes
+from the model bench at tt on commit d164e13, with the 27.4 ns of settling
+that the idle-and-wake deck measured at tt on the schematic. The stretch rows
+gate nothing. The eye height misses its stretch at slow_cold, and the timing
+margin meets its stretch at every corner.
 
 The design figures below, which have no row of their own in the
 specification, are not met either.

@@ -124,37 +124,72 @@ in both modes, so the clock path, the clock converters and the demultiplexer's
 divider run through idle. The table below gives each block's currents in the
 two modes.
 
-===========  ======================================  ======================================
-Block        Active (en_data high)                   Idle (en_data low)
-===========  ======================================  ======================================
-sampler      0.8 mA track, 0.4 mA hold per side      half of each
-vic          0.6 mA per side                         the same, from the clock group
-tap          50 uA unit                              25 uA unit
-latch        1.5 mA tail, 0.2 mA into neu            half of each
-offset_dac   8.3 uA unit                             off
-cml2cmos     0.5 mA from its own reference           the same
-demux        capture, output latch and word clocks   capture and output latch clocks held,
-                                                     clk312 running
-===========  ======================================  ======================================
+================  ======================================  ======================================
+Block             Active (en_data high)                   Idle (en_data low)
+================  ======================================  ======================================
+sampler           0.8 mA track, 0.4 mA hold per side      half of each
+vic               0.6 mA per side                         the same, from the clock group
+tap               50 uA unit                              25 uA unit
+latch             1.5 mA tail, 0.2 mA into neu            half of each
+offset_dac        8.3 uA unit                             off
+cml2cmos          0.5 mA from its own reference           the same
+demux             capture, output latch and word clocks   capture and output latch clocks held,
+                                                          clk312 running
+clk_amp, interp,  as in the table above                   the same
+div8, phase_buf
+bias              reference, clock group, data group      reference, clock group, idle group
+================  ======================================  ======================================
+
+The specification gates the samplers, taps and latches in idle. Here they
+keep half their current, and the VICs keep all of theirs, because stopping
+them lets nodes of the data path float past the device rules at the fast-hot
+point (ff, bcs, vdd 1.26 V, vcc 2.625 V, 125 C). The failures behind this
+choice are notes 1 to 4 of Idle and wake in section 8, and the figure row
+idle_currents of the pending list records it.
 
 The path from the pads through the samplers, the VICs, the mirror rails, the
 tap pairs and the latch hangs its nodes a VBE apart, and at the fast-hot point
-(ff, bcs, vdd 1.26 V, vcc 2.625 V, 125 C) those VBEs are small. Each of these
-currents is what holds a node down, so idle lowers them rather than stopping
-them. With the sampler tails stopped nothing holds the follower bases below
-the pad, and the VIC emitters, which are the drains of the VIC's sg13_lv
-tails, float up towards it. At half current the hold nodes sit a VBE below the
-pad in both modes.
+those VBEs are small. Each of these currents is what holds a node down, so
+idle lowers them rather than stopping them. With the sampler tails stopped
+nothing holds the follower bases below the pad, and the VIC emitters, which
+are the drains of the VIC's sg13_lv tails, float up towards it. At half
+current the hold nodes sit a VBE below the pad in both modes.
 
 The VICs run at full current from the clock group's mirror, because their
 collector current sets the rails, and the rails set the emitters of every tap
 pair. A tap pair with only its bleed sits 1.30 V above vss at the fast-hot
 point in both modes, which its sign switch sees, and a VIC at a fifth of its
 current lifted that to 1.36 V. The taps and the latches keep half their
-current, which holds neu and both summing nodes near their active levels. The offset DACs stop, and the summing nodes that the latch and the taps
-hold below vcc keep their cascodes within 1.6 V. The idle legs hang from a
-third group of the bias block with its own diode fed from x, which runs while
-en_data is low, so neither mode change disturbs the clock group.
+current, which holds neu and both summing nodes near their active levels. The
+offset DACs stop, and the summing nodes that the latch and the taps hold below
+vcc keep their cascodes within 1.6 V. The idle legs hang from a third group of
+the bias block with its own diode fed from x, which runs while en_data is low,
+so neither mode change disturbs the clock group.
+
+Idle therefore saves the offset DACs and half of the samplers, taps and
+latches. It does not stop the VICs, the sixteen converters, the clock path,
+the demultiplexer's divider and clk312, the bias core and its clock group, or
+the termination current of the far end. The table below gives the supply
+currents of the idle-and-wake deck of section 4.2 (two slices with their
+converters, eight samplers and VICs, the pads and the bias block with loads
+for its other outputs, far end sending) over the last 1.6 ns of idle and of
+the run, and the vdd current of the bias bench.
+
+=========================================  ==============  ==============  ==============
+Current                                    tt              fast-hot        slow_cold
+=========================================  ==============  ==============  ==============
+deck's vcc current, active                 45.4 mA         51.0 mA         40.0 mA
+deck's vcc current, idle                   32.3 mA         36.3 mA         28.6 mA
+deck's vdd current, active                 3.69 mA         4.48 mA         3.10 mA
+deck's vdd current, idle                   2.73 mA         3.45 mA         2.23 mA
+bias block's vdd current, active and idle  2.92, 1.98 mA
+=========================================  ==============  ==============  ==============
+
+Idle takes about 29 % off the deck's vcc current and 23 to 28 % off its vdd
+current. In the lane the six other slices add their taps', latch's and
+offset DAC's share, while the clock path, which the deck leaves out, runs on
+unchanged. The deck's figures come from the runs of section 4.2 and the bias
+block's from the bias bench at tt on commit d164e13 (schematic).
 
 In the demultiplexer en gates the capture clocks and the output latch clocks
 only. The select copies of the ungated divide-by-four are retimed on ck3, ck5
@@ -190,7 +225,7 @@ idle, because the slices return to the same periodic steady state, which the
 4 ns of active run before idle do not reach. At tt the gain read 13.2 to
 13.8 mV in those 4 ns against 11.85 mV at the end. After the wake it dips
 while the idle legs have stopped and the data group has not yet started,
-rises past its final value to 12.45 mV about 25 ns after the wake, and falls
+rises past its final value to 12.51 mV about 25 ns after the wake, and falls
 by 5 % over the next 50 ns, after nb and gd have settled. The cause of that
 last tail was not found.
 
@@ -198,44 +233,54 @@ A second run stops at the end of idle and saves every node over its last
 1.6 ns, with the far end still off, and ``model.stress`` gives the device
 maxima over it. A third run holds the demultiplexer with its sixteen
 converters in idle for 10 ns, counts clk312's rising edges and gives its
-device maxima. The model bench can call ``wake_figures`` at its own corner,
-and its ``settle_ns`` is the analog part of the wake.
+device maxima. The model and lane benches call ``wake_figures`` at their own
+corner, and its ``settle_ns`` is the analog part of the wake.
 
-The table below gives the figures of the three runs. They come from hand runs
-of ``wake_figures`` on the circuits of commit 2295c87 (schematic), called from
-a short script with the schematics of ``spice/`` as the netlist and a header
-written by ``header_lines`` of ``benches/crossed.py``, one ngspice run at a
-time on a machine shared with a sign-off run. The fast-hot point is ff with
-bcs HBTs and passives, vdd 1.26 V, vcc 2.625 V and 125 C. The deck's currents
-are those of its two slices, eight samplers and VICs, pads and bias block,
-with the far end sending in both spans.
+The table below gives the figures of the three runs on the circuits of commit
+d164e13 (schematic). The tt column comes from the model bench through
+``signoff sim signoff/drole.toml model --corner tt -j 1``, and the lane bench
+at tt printed the same figures in 413 CPU s. The other two come from hand runs of
+``wake_figures``, called from a short script with the schematics of ``spice/``
+as the netlist and a header written by ``header_lines`` of
+``benches/crossed.py``, one ngspice run at a time on a machine shared with
+other work. The fast-hot point is ff with bcs HBTs and passives, vdd 1.26 V,
+vcc 2.625 V and 125 C. The deck's currents are those of its two slices with
+their converters, eight samplers and VICs, pads and bias block, with the far
+end sending in both spans.
 
 ==============================================  ==============  ==============  ==============
 Figure                                          tt              fast-hot        slow_cold
 ==============================================  ==============  ==============  ==============
-wake_settle_ns                                  25.8            FH_SETTLE       SC_SETTLE
-gain at the latch input, +100 mV at the pads    11.85 mV        FH_GAIN         SC_GAIN
-offset at the latch input                       -1.02 mV        FH_OFFSET       SC_OFFSET
-largest sg13_lv difference in idle, slices      1.272 V         FH_SLICE_LV     SC_SLICE_LV
-largest sg13_lv difference in idle, demux       1.581 V         FH_DEMUX_LV     SC_DEMUX_LV
-largest npn13G2 VCE in idle                     1.471 V         FH_VCE          SC_VCE
-VIC emitters in idle, highest                   0.877 V         FH_EMP          SC_EMP
-clk312 rising edges in 9.2 ns of idle           3               FH_EDGES        SC_EDGES
-clk312 in idle                                  312.9 MHz       FH_MHZ          SC_MHZ
-deck's vcc current, active and idle             45.4, 31.2 mA   FH_IVCC         SC_IVCC
-CPU of the wake, idle and word runs             741, 159, 74 s  FH_CPU          SC_CPU
+wake_settle_ns                                  27.4            30.6            26.6
+gain at the latch input, +100 mV at the pads    11.85 mV        11.93 mV        11.66 mV
+offset at the latch input                       -1.02 mV        0.84 mV         -4.04 mV
+largest sg13_lv difference in idle, slices      1.217 V         1.301 V         1.142 V
+largest sg13_lv difference in idle, demux       1.475 V         1.476 V         1.521 V
+largest npn13G2 VCE in idle                     1.460 V         1.496 V         1.549 V
+VIC emitters in idle, highest                   0.877 V         1.197 V         0.630 V
+clk312 rising edges in 9.2 ns of idle           3               3               3
+clk312 in idle                                  313.0 MHz       312.7 MHz       313.1 MHz
+deck's vcc current, active and idle             45.4, 32.3 mA   51.0, 36.3 mA   40.0, 28.6 mA
+deck's vdd current, active and idle             3.69, 2.73 mA   4.48, 3.45 mA   3.10, 2.23 mA
+CPU of the wake, idle and word runs             425 s           332, 58, 31 s   389, 65, 27 s
 ==============================================  ==============  ==============  ==============
 
-FH_TEXT
+At the fast-hot point the slices' largest sg13_lv difference in idle is
+1.301 V, from drain to gate of the crossed sign switch of slice 0's second
+post-cursor tap, which sees the tap pair's emitters. That is 19 mV inside the
+1.32 V rule. The VIC emitters stay at 1.20 V, where an operating point with
+the bias stopped put them at 1.83 V. The demultiplexer's TSPC nodes reach
+1.48 V in idle, as they do in active mode (demux_lv_max on the pending list).
+The largest VCE in idle is on a sampler's hold switch at tt and at the
+fast-hot point, whose base is the track clock, and on a cursor tap pair at
+slow_cold (1.55 V), whose base is a VIC rail. Both bases are held at low
+impedance, so VCE may exceed 1.4 V there. At slow_cold the summing nodes sit
+at least 209 mV below vcc in idle.
 
 5 Parts not yet built
 =====================
 
 The rules below bind the parts that are still on the pending list.
-
-Wake in the model. The model's wake run takes ``settle_ns`` from
-``wake_figures`` at the same corner, so that the wake row sees the analog
-restart and not only the logic's latency.
 
 Divider without a clock. With no forwarded clock div8 runs as a ring near
 8.6 GHz, so clk312 would run near 540 MHz, beyond what the logic is timed
@@ -291,7 +336,8 @@ latch sensitivity              latch deck, see below                  1 mV
 interpolator phase             interp deck, 64 settled codes          3.125 ps per code
 sampling instants      t_k     sampling run at code 32                clock pad crossing + 50 ps
 receiver load          R       sampling run, the pads' two flat       50 ohm
-                               levels behind the transmitter's 50 ohm
+                               levels behind the transmitter's
+                               50 ohm
 track time constant    tau     front-end bench, 50 mV step in track   0 (an ideal sampler)
 wake settling time             idle-and-wake deck, from en_data       40 ns (30 ns slew of the bias
                                rising to settled gain and offset      data group, 7 ns more for nb)
@@ -441,13 +487,11 @@ in the same way. It falls within the offset trim, which 40 ns left unchanged
 and longer settling disturbs (see Logic in section 8).
 
 wake_settle_ns is a required block figure, and a figure file without it fails
-to load. The benches take it from ``wake_figures`` in ``benches/blocks.py``.
-No idle-and-wake deck is built yet, so that function reads a hand-set 60 ns
-from ``benches/wake_figures.json`` at every corner. The wake figures then show
-the logic and the bench with that assumed restart, not a measured one, so the
-benches print them as wake_settle_assumed_ns, wake_words_assumed and
-wake_code_changes_assumed, and the specification's wake rows see no figure
-until the deck measures the settling time.
+to load. The benches take it from ``wake_figures`` in ``benches/blocks.py``,
+which runs the idle-and-wake deck of section 4.2 at the bench's own corner,
+and they print the deck's figures (wake_settle_ns, the device maxima in idle,
+clk312 in idle and the deck's supply currents) beside the other block
+figures, with wake_cpu_s for its three runs.
 
 The model bench at tt gave the results below (``signoff sim
 signoff/drole.toml model --corner tt -j 1 --out build/model_tt`` after ``make
@@ -471,12 +515,31 @@ wake_code_changes                              0
 timing margin at an estimated 1e-12            0.537 UI
 =============================================  ==========================
 
-The margin map of that run is drawn below beside the model's bathtub at the
-same codes, against the phase from the trained code. The map is noise-free
-and takes slice 7 alone, while the bathtub holds 5 mV rms noise and 1 ps rms
-jitter and every slice. Errored map points are dark, and the red cross marks
-the trained code at the trimmed threshold. ``make margin_plot`` draws it with
-``tb/plot_margin.py``.
+With the settling time that the idle-and-wake deck measures, the same command
+on commit d164e13 gave the results below at tt. The deck measured 27.4 ns of
+settling, and the run took 743 CPU seconds, 425 of them in the deck's three
+runs, on a machine shared with other work.
+
+=============================================  ==========================
+Result, tt, model bench, measured settling     Value
+=============================================  ==========================
+trained codes, taps (pre, post1, post2)        5, (-1, -6, 0)
+training                                       21411 word clocks
+margin_scan_net_turns                          0
+margin_scan_open_points                        67 of 256
+margin_scan_framed                             1
+margin_scan_code_changes                       0
+wake_words, 27.4 ns of settling                16 word clocks
+wake_code_changes                              0
+timing margin at an estimated 1e-12            0.547 UI
+=============================================  ==========================
+
+The margin map of the run on commit d178e75 is drawn below beside the model's
+bathtub at the same codes, against the phase from the trained code. The map
+is noise-free and takes slice 7 alone, while the bathtub holds 5 mV rms noise
+and 1 ps rms jitter and every slice. Errored map points are dark, and the red
+cross marks the trained code at the trimmed threshold. ``make margin_plot``
+draws it with ``tb/plot_margin.py``.
 
 .. image:: margin_scan.png
 
@@ -1064,6 +1127,13 @@ written as ``benches/crossed.py`` writes it, one ngspice run at a time.
    sampler's dump diode 3 ns after the clocks started, and the runs take
    5e-4, as the lane bench does.
 
+8. Idle nb leg of one finger. The idle leg of nb was one sg13_lv_pmos finger
+   of 32 um, meant as half of xpnb's four 16 um fingers. The bias bench at tt
+   showed 36.5 uA into nb in idle against 195.5 uA active, and 8.6 uA a tap
+   unit against 44.3 uA, so the taps kept about a fifth in idle, and the first
+   idle-and-wake runs (commit 2295c87) had that fifth. The leg now takes two
+   16 um fingers and gives 22.8 uA a unit, half of active.
+
 Lane bench
 ----------
 
@@ -1561,7 +1631,8 @@ The reverse VBE stayed below 0.37 V in every block. The two misses are the
 open pad common mode and the demultiplexer's TSPC nodes, both on the pending
 list. The latch and the divider, which stall at ff, bcs and 125 C with the
 supplies low, ran through at the high supplies. The stress point covers the
-active lane only. Idle is not in it yet.
+active lane. Idle at the same point is covered by the idle-and-wake runs of
+section 4.2.
 
 Faults
 ------

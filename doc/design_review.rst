@@ -72,19 +72,19 @@ by hand. The table below keeps each case that holds for this design.
 =====  ========  ===============================  ===============================  ===============================================
 Id     Severity  Failing case                     Fix                              Covered by
 =====  ========  ===============================  ===============================  ===============================================
-S1     serious   In idle the sampler and VIC      Keep the follower bases pulled   Not built. An operating point of rx_term,
-                 currents stop, the hold node     down and a small VIC current     sampler and VIC with their bias stopped and
-                 and the VIC emitter float up,    flowing in idle, and check       one pad at vcc put the VIC tail drain at
-                 and the sg13_lv tail drain       device voltages at the fast-hot  1.57 V at tt and 1.83 V at the fast-hot point
-                 passes 1.32 V                    point from an idle-and-wake      (schematic, a scratch deck). The rule is in
-                                                  deck                             the idle description of the design notes, and
-                                                                                   the case is on the pending list.
-S2     serious   The wake row sees only the       Simulate bias, sampler, VIC,     Partly built. The model's wake run gives random
-                 logic's latency, because the     tap and latch from idle to       decisions until wake_settle_ns after en_data
-                 model applies full gain as       settled at each corner and pass  rises, a required block figure. The idle-and-
-                 soon as enable rises             the settling time to the model   wake deck that measures it is not built, so a
-                                                                                   hand-set 60 ns stands in, and the case is on
-                                                                                   the pending list.
+S1     serious   In idle the sampler and VIC      Keep the follower bases pulled   The idle-and-wake deck (wake_figures in
+                 currents stop, the hold node     down and a small VIC current     benches/blocks.py, section 4.2 of the design
+                 and the VIC emitter float up,    flowing in idle, and check       notes) keeps the samplers at half and the
+                 and the sg13_lv tail drain       device voltages at the fast-hot  VICs at full current in idle. At the fast-hot
+                 passes 1.32 V                    point from an idle-and-wake      point the VIC emitters stayed at 1.20 V and
+                                                  deck                             the slices' largest sg13_lv difference was
+                                                                                   1.30 V (schematic). The currents that were
+                                                                                   to stop are halved, a design-notes row.
+S2     serious   The wake row sees only the       Simulate bias, sampler, VIC,     The model's wake run gives random decisions
+                 logic's latency, because the     tap and latch from idle to       until wake_settle_ns after en_data rises, and
+                 model applies full gain as       settled at each corner and pass  the model and lane benches measure it with the
+                 soon as enable rises             the settling time to the model   idle-and-wake deck at their own corner
+                                                                                   (27.4 ns at tt).
 S3     serious   A margin scan can leave the      A signed turn count in the code  Logic bench case margin_scan_framing: the scan
                  word misframed by two bits       stepper, every scan returns      returns with zero net turns and the words stay
                  with every code correct          with zero net turns, and the     framed. The model and lane benches scan once
@@ -160,10 +160,11 @@ gives each finding with the run or test that covers it now.
 =====  ========  ===============================  ===============================  ===============================================
 Id     Severity  Failing case                     Fix                              Covered by
 =====  ========  ===============================  ===============================  ===============================================
-V1     blocking  clk312 came from a gated flop,   The word clock comes from the    Not in the lane. The static demultiplexer kept
-                 so idle stopped the logic        demultiplexer's ungated          clk312 at 312.5 MHz with en low in its own
-                                                  divider, only the capture        bench, but was not taken. Pending as review_V1.
-                                                  clocks are gated
+V1     blocking  clk312 came from a gated flop,   The word clock comes from the    The TSPC demultiplexer retimes its select
+                 so idle stopped the logic        demultiplexer's ungated          copies on ungated clocks and gates only the
+                                                  divider, only the capture        capture and output latch clocks. The idle-and-
+                                                  clocks are gated                 wake deck counts clk312 in idle: 3 rising
+                                                                                   edges in 9.2 ns, 313.0 MHz at tt.
 V2     serious   A register write of en_clk = 0   en_clk rises at reset release    Logic bench case control_writes_keep_clock:
                  stops clk312 and can never be    and no register can drop it      every control address written three ways with
                  undone                                                            en_clk high.
