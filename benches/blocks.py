@@ -379,7 +379,11 @@ PERIOD        = 800e-12
 CLOCK_HIGH    = -1.15               # clock levels from vcc
 CLOCK_LOW     = -1.55
 EN_CLK        = 3e-9
-VDD_UP        = 2e-9
+VCC_RAMP      = 1e-9
+VDD_UP        = VCC_RAMP + 1e-9
+# At slow_hot the word run stopped on a time step too small in a converter's
+# reference at 1.57 V of vcc in a 1 ns ramp, so that run ramps vcc over 2 ns.
+WORD_RAMP     = 2e-9
 
 # Each run ramps the supplies with the clocks at rest, which costs little, and
 # starts the clocks once the bias block has started. The start-up after vdd in
@@ -449,16 +453,19 @@ def pwl(points) -> str:
     return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 
 
-def enable_lines(idle: float, wake: float) -> list:
-    """Supplies ramped from zero, en_clk at EN_CLK, en_data from vdd logic through 1 kohm and 50 fF."""
+def enable_lines(idle: float, wake: float, ramp: float = VCC_RAMP) -> list:
+    """vcc ramped from zero, then vdd over 1 ns, en_clk at EN_CLK at the earliest, and en_data from vdd logic
+    through 1 kohm and 50 fF."""
     edge = 50e-12
-    data = [(0, 0), (1e-9, 0), (VDD_UP, "{vdd}")]
+    vdd_up = ramp + 1e-9
+    en_clk = max(EN_CLK, vdd_up)
+    data = [(0, 0), (ramp, 0), (vdd_up, "{vdd}")]
     if idle is not None:
         data += [(idle, "{vdd}"), (idle + edge, 0)]
     if wake is not None:
         data += [(wake, 0), (wake + edge, "{vdd}")]
-    return ["vvcc vcc 0 pwl(0 0 1e-9 {vcc})", "vvdd vdd 0 pwl(0 0 1e-9 0 2e-9 {vdd})",
-            f"ven_clk en_clk 0 pwl(0 0 {EN_CLK:.6e} 0 {EN_CLK + 100e-12:.6e} {{vdd}})",
+    return [f"vvcc vcc 0 pwl(0 0 {ramp:.6e} {{vcc}})", f"vvdd vdd 0 pwl(0 0 {ramp:.6e} 0 {vdd_up:.6e} {{vdd}})",
+            f"ven_clk en_clk 0 pwl(0 0 {en_clk:.6e} 0 {en_clk + 100e-12:.6e} {{vdd}})",
             f"ven_data en_data_drive 0 {pwl(data)}", "ren_data en_data_drive en_data 1k",
             "cen_data en_data 0 50f"]
 
@@ -561,10 +568,10 @@ def wake_deck(corner: Corner, run: str) -> str:
     head = [f"* idle and wake, {run} run at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
             WAKE_OPTIONS]
     if run == "word":
-        start = VDD_UP + 1e-9
+        start = WORD_RAMP + 2e-9
         idle = start + 3 * PERIOD
         stop = idle + WORD_IDLE
-        lines = head + enable_lines(idle, None) + word_lines(start)
+        lines = head + enable_lines(idle, None, WORD_RAMP) + word_lines(start)
         # The dynamic nodes hold charge while their clocks are gated, and the
         # 1 Tohm shunt of the demultiplexer bench keeps them defined.
         lines.append(".option rshunt=1e12")

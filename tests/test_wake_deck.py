@@ -334,3 +334,20 @@ def test_slice_four_reads_the_pads_crossed(corner):
 def test_unknown_run_fails(corner):
     with pytest.raises(BlockError):
         blocks.wake_deck(corner, "sleep")
+
+
+def pwl_points(line):
+    values = [float(token) for token in line.split("pwl(", 1)[1].rstrip(")").replace("{vcc}", "nan")
+              .replace("{vdd}", "nan").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+@pytest.mark.parametrize("run, ramp", [("wake", 1e-9), ("idle", 1e-9), ("word", 2e-9)])
+def test_supplies_ramp_before_the_clocks(corner, run, ramp):
+    lines = blocks.wake_deck(corner, run).splitlines()
+    vcc = pwl_points(next(line for line in lines if line.startswith("vvcc ")))
+    vdd = pwl_points(next(line for line in lines if line.startswith("vvdd ")))
+    assert vcc[1][0] == pytest.approx(ramp)
+    assert vdd[-1][0] == pytest.approx(ramp + 1e-9)
+    clocks = [float(line.split("pulse(", 1)[1].split()[2]) for line in lines if "pulse(" in line]
+    assert clocks and min(clocks) > ramp + 1e-9
