@@ -428,9 +428,9 @@ mismatch samples                       corrector ahead of div8,     its clock pa
                                        schematic                    the corrector
 Model against      at most 20 %        20.2 % at the worst corner,  pending after three
 transistors                            schematic                    recorded attempts
-Wake from idle     128 word clocks,    16 word clocks and 0 codes   pending until a full
-                   codes unchanged     changed at tt, model with    sign-off run gives all
-                                       logic                        four corners
+Wake from idle     128 word clocks,    12 to 20 word clocks and 0   pending until a full
+                   codes unchanged     codes changed at each        sign-off run gives all
+                                       corner, model with logic     four corners
 Logic flow         no negative slack,  not yet measured             flow not built
                    0 violations
 =================  ==================  ===========================  =======================
@@ -441,11 +441,12 @@ duty-cycle corrector (divider bench on commit d98e8db), which was left out of
 the lane because the lane could not wait for its loop to settle. The best
 figure of the model agreement came at slow_hot in ``.ci/run`` on commit
 8681fc6. Both of its misses came with a trained second post-cursor of +1,
-where the model takes the tap gain measured at code 7. The wake figure comes
-from the model bench at tt on commit d164e13, with the 27.4 ns of settling
-that the idle-and-wake deck measured at tt on the schematic. The stretch rows
-gate nothing. The eye height misses its stretch at slow_cold, and the timing
-margin meets its stretch at every corner.
+where the model takes the tap gain measured at code 7. The wake figures come
+from the model bench at each corner (commit eea0a83 at slow_hot and d164e13
+at the others), with 23.4 to 37.8 ns of settling that the idle-and-wake deck
+measured at the same corner on the schematic. The stretch rows gate nothing.
+The eye height misses its stretch at slow_cold, and the timing margin meets
+its stretch at every corner.
 
 The design figures below, which have no row of their own in the
 specification, are not met either.
@@ -459,10 +460,15 @@ npn13G2 VCE above 1.4 V in the  base held at low  above 1.4 V at tt,       extra
 divider bench                   impedance         slow_cold and fast_cold
 Pad common-mode drop            at most 50 mV     57 mV at slow_hot        schematic, front-end bench
 VIC tail headroom at slow_cold  at least 0.15 V   0.123 V at track start   schematic, front-end bench
+sg13_lv terminal difference at  at most 1.32 V    1.385 V active, 1.350 V  schematic, idle-and-wake
+a set tap leg's steering node                     in idle, fast_cold       deck
+Currents in idle                samplers, taps    halved, VICs at full     schematic, idle-and-wake
+                                and latches off   current                  deck
 ==============================  ================  =======================  ==========================
 
 The demultiplexer and front-end figures come from schematic runs recorded in
-the design notes, section 8. The device with the largest VCE in the divider
+the design notes, section 8, and the idle figures from the model bench's
+idle-and-wake deck (design notes, sections 4.1 and 4.2). The device with the largest VCE in the divider
 bench (section 7.4) was not identified in the fully extracted run, so whether
 its base is held at low impedance is not shown.
 

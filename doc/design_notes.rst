@@ -185,10 +185,10 @@ deck's vdd current, idle                   2.73 mA         3.45 mA         2.23 
 bias block's vdd current, active and idle  2.92, 1.98 mA
 =========================================  ==============  ==============  ==============
 
-Idle takes about 29 % off the deck's vcc current and 23 to 28 % off its vdd
-current. In the lane the six other slices add their taps', latch's and
-offset DAC's share, while the clock path, which the deck leaves out, runs on
-unchanged. The deck's figures come from the runs of section 4.2 and the bias
+Idle takes 28 to 29 % off the deck's vcc current at the five points of
+section 4.2 and 23 to 28 % off its vdd current. In the lane the six other
+slices add their taps', latch's and offset DAC's share, while the clock path,
+which the deck leaves out, runs on unchanged. The deck's figures come from the runs of section 4.2 and the bias
 block's from the bias bench at tt on commit d164e13 (schematic).
 
 In the demultiplexer en gates the capture clocks and the output latch clocks
@@ -276,6 +276,46 @@ fast-hot point, whose base is the track clock, and on a cursor tap pair at
 slow_cold (1.55 V), whose base is a VIC rail. Both bases are held at low
 impedance, so VCE may exceed 1.4 V there. At slow_cold the summing nodes sit
 at least 209 mV below vcc in idle.
+
+The model bench also ran the deck at slow_hot and fast_cold, and printed the
+figures below (signoff sim at each corner, commit d164e13 at fast_cold and
+eea0a83 at slow_hot, whose word run ramps vcc over 2 ns, failure 9 of Idle
+and wake in section 8). The model bench at slow_cold printed the figures of
+the slow_cold column above, with 16 word clocks after the wake and no changed
+code.
+
+==============================================  ==============  ==============
+Figure                                          slow_hot        fast_cold
+==============================================  ==============  ==============
+wake_settle_ns                                  23.4            37.8
+largest sg13_lv difference in idle, slices      1.143 V         1.350 V
+largest sg13_lv difference in idle, demux       1.437 V         1.542 V
+largest npn13G2 VCE in idle                     1.474 V         1.517 V
+clk312 in idle                                  313.3 MHz       312.7 MHz
+deck's vcc current, active and idle             39.2, 27.7 mA   52.4, 37.6 mA
+deck's vdd current, active and idle             3.40, 2.54 mA   4.06, 2.99 mA
+wake_words, model with logic                    12              20
+wake_code_changes                               0               0
+CPU of the deck's three runs                    387 s           476 s
+==============================================  ==============  ==============
+
+At fast_cold the slices' largest sg13_lv difference in idle, 1.350 V, misses
+the 1.32 V rule. It is the drain-to-bulk voltage of xhold0 in slice 0's
+pre-cursor tap, whose bit 0 is set at code -1. Its drain lies between the
+leg's PMOS to neu and the device at vref, and with the bit set neither of them
+holds it. A rerun of the same deck that saved every node over the last 1.6 ns
+before en_data fell found that node at 1.385 V, so the miss is not idle's
+own. It stands on the pending list as tap_set_leg_node.
+
+The deck adds 425, 387, 411 and 476 CPU s to the model bench at tt,
+slow_hot, slow_cold and fast_cold, about half of that bench's 689 to 804 CPU s
+on a machine shared with other work, and 413 s to the lane bench at tt. The
+wake run takes four fifths of it, most of it in the 80 ns after the wake,
+which the last 5 % of the gain needs before the settled values are taken. The
+lane bench needs only the settling time, so it could leave the idle and word
+runs to the model bench and save about 90 s a corner. The idle run repeats
+the wake run up to the end of idle, so that only its last 1.6 ns are saved
+with every node.
 
 5 Parts not yet built
 =====================
@@ -493,13 +533,14 @@ and they print the deck's figures (wake_settle_ns, the device maxima in idle,
 clk312 in idle and the deck's supply currents) beside the other block
 figures, with wake_cpu_s for its three runs.
 
-The model bench at tt gave the results below (``signoff sim
-signoff/drole.toml model --corner tt -j 1 --out build/model_tt`` after ``make
-layout extracted``, on commit d178e75, with div8 and phase_buf extracted and
-the other blocks from their schematics). They come from the model with the
-block figures that the same run measured at tt, and from the logic in Icarus.
-The wake figures rest on the hand-set 60 ns of settling. The run took 1044 CPU
-seconds on a machine shared with a full CI run.
+Before the deck was built, the model bench at tt gave the results below
+(``signoff sim signoff/drole.toml model --corner tt -j 1 --out
+build/model_tt`` after ``make layout extracted``, on commit d178e75, with div8
+and phase_buf extracted and the other blocks from their schematics). They
+come from the model with the block figures that the same run measured at tt,
+and from the logic in Icarus. Their wake figures rest on a hand-set 60 ns of
+settling that stood in for the deck. The run took 1044 CPU seconds on a
+machine shared with a full CI run.
 
 =============================================  ==========================
 Result, tt, model bench                        Value
@@ -1133,6 +1174,14 @@ written as ``benches/crossed.py`` writes it, one ngspice run at a time.
    unit against 44.3 uA, so the taps kept about a fifth in idle, and the first
    idle-and-wake runs (commit 2295c87) had that fifth. The leg now takes two
    16 um fingers and gives 22.8 uA a unit, half of active.
+
+9. Word run at slow_hot. The model bench at slow_hot on commit d164e13
+   stopped in the word run on a time step too small at 0.66 ns, in a
+   converter's reference, while vcc passed 1.57 V in its 1 ns ramp. The word
+   run now ramps vcc over 2 ns and starts its clocks 1 ns after vdd is up. At
+   tt, the fast-hot point and slow_cold it then gave clk312's rate within
+   0.02 MHz and the demultiplexer's maxima within 0.5 mV of the figures in
+   section 4.2, and 313.3 MHz and 1.437 V at slow_hot.
 
 Lane bench
 ----------

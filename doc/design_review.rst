@@ -84,7 +84,7 @@ S2     serious   The wake row sees only the       Simulate bias, sampler, VIC,  
                  logic's latency, because the     tap and latch from idle to       until wake_settle_ns after en_data rises, and
                  model applies full gain as       settled at each corner and pass  the model and lane benches measure it with the
                  soon as enable rises             the settling time to the model   idle-and-wake deck at their own corner
-                                                                                   (27.4 ns at tt).
+                                                                                   (23.4 to 37.8 ns over the four corners).
 S3     serious   A margin scan can leave the      A signed turn count in the code  Logic bench case margin_scan_framing: the scan
                  word misframed by two bits       stepper, every scan returns      returns with zero net turns and the words stay
                  with every code correct          with zero net turns, and the     framed. The model and lane benches scan once

@@ -38,10 +38,11 @@ its cause and fix; the design review there lists the review findings and what co
 
 The figures below come from one run of `.ci/run` (`make test`, which ends in `signoff run
 signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit df69310 with an empty
-HOME on 8 cores, called run G here. Its circuits, layouts, benches, logic and model are those of this release,
-which changes only the pending list and the documents. Transistor figures come from simulations with the kit's
-models, in which div8 and phase_buf are their extracted layouts (Magic, capacitance only, parallel fingers
-merged) and every other block is its schematic in `spice/`. Such figures are marked "extracted divider" below.
+HOME on 8 cores, called run G here. Its layouts, logic and model are those of this release, and its circuits and
+benches are those of this release before idle entered them (see below). Transistor figures come from simulations
+with the kit's models, in which div8 and phase_buf are their extracted layouts (Magic, capacitance only, parallel
+fingers merged) and every other block is its schematic in `spice/`. Such figures are marked "extracted divider"
+below.
 Model figures come from the Python model with the block figures that the same bench measured at the same
 corner, and an error rate from the model is an estimate.
 
@@ -50,6 +51,15 @@ of the lane's configuration were caught. The lane's configuration ended `SIGNOFF
 failures stood on the pending list. Run H, `.ci/run` on a clean clone of commit e1b9283 with the model bench's
 margin scan and wake run added, gave the same lane, block and divider figures in 5212 s and 480 CPU minutes, and
 ended the same way.
+
+Idle has since entered the lane's circuits: the bias block's idle legs, the demultiplexer's select copies retimed
+on ungated clocks, and the idle-and-wake deck in the block runs of the model and lane benches (commit d164e13). No
+full run has been made on them yet. The lane bench at tt on that commit (`signoff sim signoff/drole.toml lane
+--corner tt -j 1`, extracted divider) gave 0 errors in 128 bits, a 79.7 mV eye, 6.6 % model against transistors,
+40.6 pJ per bit and 21411 word clocks of training, against 78.7 mV, 7.1 %, 40.6 pJ and 21397 in run G. The model
+bench at each corner (commit eea0a83 at slow_hot) gave 12 to 20 word clocks to the last errored word after the wake
+and no changed code, with the 23.4 to 37.8 ns of settling that the deck measured at the same corner. The design
+notes give the idle figures.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
