@@ -97,39 +97,230 @@ Block        Count  Ports                                               Budget
 rx_term      3      padp padn outp outn vcc vss                         rsil 50 ohm per side to vcc, 200 fF
                                                                         of pad and ESD per side
 sampler      8      inp inn trkp trkn outp outn ib vcc vss              0.8 mA track, 0.4 mA hold per side
-vic          8      inp inn railp railn ib vcc vss                      0.6 mA per side, rails are diodes
-                                                                        from vcc
+vic          8      inp inn railp railn ib vcc vss                      0.6 mA per side in both modes, rails
+                                                                        are diodes from vcc
 tap          32     railp railn sump sumn neu b0 b1 b2 b3 sgn nb vref   50 uA unit, legs of 1, 2, 4 and 8
                     vss                                                 units
 offset_dac   8      sump sumn o0 o1 o2 o3 o4 o5 ib vcc vdd vss          offset binary, LSB at most 6 mV
 latch        8      sump sumn neu latp latn ib vcc vss                  load resistors, neutral pair,
                                                                         1.5 mA
 cml2cmos     16     inp inn out vcc vdd vss                             0.5 mA
-demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four
+demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four,
+                                                                        clk312 not gated by en
 clk_amp      2      inp inn outp outn ib vcc vss                        3 mA, linear
 interp       1      ip in qp qn outp outn c0..c5 ck en ib vcc vdd vss   5 mA, limiter to div8
 div8         1      clkp clkn ph0..ph7 ib vcc vss                       four CML latches, 8 mA
 phase_buf    8      ap an bp bn cp cn dp dn trkp trkn latp latn ib      track clock and mid-phase latch
                     vcc vss                                             clock
-bias         1      en_data en_clk ... vcc vdd vss                      reference, nb and vref, gated groups
+bias         1      en_data en_clk ... nb vref vcc vdd vss              reference, nb and vref, gated groups,
+                                                                        idle legs
 ===========  =====  ==================================================  ====================================
+
+4.1 Idle
+--------
+
+en_data from the logic sets the mode of the data path, and en_clk stays high
+in both modes, so the clock path, the clock converters and the demultiplexer's
+divider run through idle. The table below gives each block's currents in the
+two modes.
+
+================  ======================================  ======================================
+Block             Active (en_data high)                   Idle (en_data low)
+================  ======================================  ======================================
+sampler           0.8 mA track, 0.4 mA hold per side      half of each
+vic               0.6 mA per side                         the same, from the clock group
+tap               50 uA unit                              25 uA unit
+latch             1.5 mA tail, 0.2 mA into neu            half of each
+offset_dac        8.3 uA unit                             off
+cml2cmos          0.5 mA from its own reference           the same
+demux             capture, output latch and word clocks   capture and output latch clocks held,
+                                                          clk312 running
+clk_amp, interp,  as in the table above                   the same
+div8, phase_buf
+bias              reference, clock group, data group      reference, clock group, idle group
+================  ======================================  ======================================
+
+The specification gates the samplers, taps and latches in idle. Here they
+keep half their current, and the VICs keep all of theirs, because stopping
+them lets nodes of the data path float past the device rules at the fast-hot
+point (ff, bcs, vdd 1.26 V, vcc 2.625 V, 125 C). The failures behind this
+choice are notes 1 to 4 of Idle and wake in section 8, and the figure row
+idle_currents of the pending list records it.
+
+The path from the pads through the samplers, the VICs, the mirror rails, the
+tap pairs and the latch hangs its nodes a VBE apart, and at the fast-hot point
+those VBEs are small. Each of these currents is what holds a node down, so
+idle lowers them rather than stopping them. With the sampler tails stopped
+nothing holds the follower bases below the pad, and the VIC emitters, which
+are the drains of the VIC's sg13_lv tails, float up towards it. At half
+current the hold nodes sit a VBE below the pad in both modes.
+
+The VICs run at full current from the clock group's mirror, because their
+collector current sets the rails, and the rails set the emitters of every tap
+pair. A tap pair with only its bleed sits 1.30 V above vss at the fast-hot
+point in both modes, which its sign switch sees, and a VIC at a fifth of its
+current lifted that to 1.36 V. The taps and the latches keep half their
+current, which holds neu and both summing nodes near their active levels. The
+offset DACs stop, and the summing nodes that the latch and the taps hold below
+vcc keep their cascodes within 1.6 V. The idle legs hang from a third group of
+the bias block with its own diode fed from x, which runs while en_data is low,
+so neither mode change disturbs the clock group.
+
+Idle therefore saves the offset DACs and half of the samplers, taps and
+latches. It does not stop the VICs, the sixteen converters, the clock path,
+the demultiplexer's divider and clk312, the bias core and its clock group, or
+the termination current of the far end. The table below gives the supply
+currents of the idle-and-wake deck of section 4.2 (two slices with their
+converters, eight samplers and VICs, the pads and the bias block with loads
+for its other outputs, far end sending) over the last 1.6 ns of idle and of
+the run, and the vdd current of the bias bench.
+
+=========================================  ==============  ==============  ==============
+Current                                    tt              fast-hot        slow_cold
+=========================================  ==============  ==============  ==============
+deck's vcc current, active                 45.4 mA         51.0 mA         40.0 mA
+deck's vcc current, idle                   32.3 mA         36.3 mA         28.6 mA
+deck's vdd current, active                 3.69 mA         4.48 mA         3.10 mA
+deck's vdd current, idle                   2.73 mA         3.45 mA         2.23 mA
+bias block's vdd current, active and idle  2.92, 1.98 mA
+=========================================  ==============  ==============  ==============
+
+Idle takes 28 to 29 % off the deck's vcc current at the five points of
+section 4.2 and 23 to 28 % off its vdd current. In the lane the six other
+slices add their taps', latch's and offset DAC's share, while the clock path,
+which the deck leaves out, runs on unchanged. The deck's figures come from the runs of section 4.2 and the bias
+block's from the bias bench at tt on commit d164e13 (schematic).
+
+In the demultiplexer en gates the capture clocks and the output latch clocks
+only. The select copies of the ungated divide-by-four are retimed on ck3, ck5
+and ck7 through two inverters each, in place of the NAND and inverter that
+gate each slice's capture clock, so s7a, and clk312 from it, keep running in
+idle and the logic can count the wake. A select held in a gated flop would
+float, and the latch clock gates that it feeds pump it above vdd.
+
+4.2 Idle and wake runs
+----------------------
+
+``wake_figures`` in ``benches/blocks.py`` runs two slices, eight samplers and
+VICs, the pads and the bias block on transistors through idle and wake. Slice 0
+reads the pads through samplers fed straight and slice 4 through samplers fed
+crossed, so one fixed level of +100 mV at the pads gives +A at one latch input
+and -A at the other, and the half difference and half sum of the two
+decisions in each period are the gain and the offset. The bench transmitter
+drives the pads through its 50 ohm with its 200 fF, and the track and latch
+clocks are bench sources through 100 ohm with 25 ps edges. Each run ramps the
+supplies with the clocks at rest, starts the clocks once the bias block has
+started, runs active for 4 ns, drops en_data with the far end turned off for
+20 ns of idle, brings the far end back 2 ns before en_data rises, and runs
+80 ns from the wake.
+
+The settling time runs from en_data crossing vdd/2 to the first decision
+pair after which the gain stays within 5 % and the offset within 2 mV of their
+active values. A 5 % gain error scales the whole eye and costs 5 % of the
+half-opening, about 1.4 mV of the 27 mV half-eye at the slow corners, and
+2 mV is under half an offset-DAC step, the trim's own residue. The active
+values are the means over the last 10 ns of the run, which must move by a
+quarter of the tolerance at most. They stand for the active values before
+idle, because the slices return to the same periodic steady state, which the
+4 ns of active run before idle do not reach. At tt the gain read 13.2 to
+13.8 mV in those 4 ns against 11.85 mV at the end. After the wake it dips
+while the idle legs have stopped and the data group has not yet started,
+rises past its final value to 12.51 mV about 25 ns after the wake, and falls
+by 5 % over the next 50 ns, after nb and gd have settled. The cause of that
+last tail was not found.
+
+A second run stops at the end of idle and saves every node over its last
+1.6 ns, with the far end still off, and ``model.stress`` gives the device
+maxima over it. A third run holds the demultiplexer with its sixteen
+converters in idle for 10 ns, counts clk312's rising edges and gives its
+device maxima. The model and lane benches call ``wake_figures`` at their own
+corner, and its ``settle_ns`` is the analog part of the wake.
+
+The table below gives the figures of the three runs on the circuits of commit
+d164e13 (schematic). The tt column comes from the model bench through
+``signoff sim signoff/drole.toml model --corner tt -j 1``, and the lane bench
+at tt printed the same figures in 413 CPU s. The other two come from hand runs of
+``wake_figures``, called from a short script with the schematics of ``spice/``
+as the netlist and a header written by ``header_lines`` of
+``benches/crossed.py``, one ngspice run at a time on a machine shared with
+other work. The fast-hot point is ff with bcs HBTs and passives, vdd 1.26 V,
+vcc 2.625 V and 125 C. The deck's currents are those of its two slices with
+their converters, eight samplers and VICs, pads and bias block, with the far
+end sending in both spans.
+
+==============================================  ==============  ==============  ==============
+Figure                                          tt              fast-hot        slow_cold
+==============================================  ==============  ==============  ==============
+wake_settle_ns                                  27.4            30.6            26.6
+gain at the latch input, +100 mV at the pads    11.85 mV        11.93 mV        11.66 mV
+offset at the latch input                       -1.02 mV        0.84 mV         -4.04 mV
+largest sg13_lv difference in idle, slices      1.217 V         1.301 V         1.142 V
+largest sg13_lv difference in idle, demux       1.475 V         1.476 V         1.521 V
+largest npn13G2 VCE in idle                     1.460 V         1.496 V         1.549 V
+VIC emitters in idle, highest                   0.877 V         1.197 V         0.630 V
+clk312 rising edges in 9.2 ns of idle           3               3               3
+clk312 in idle                                  313.0 MHz       312.7 MHz       313.1 MHz
+deck's vcc current, active and idle             45.4, 32.3 mA   51.0, 36.3 mA   40.0, 28.6 mA
+deck's vdd current, active and idle             3.69, 2.73 mA   4.48, 3.45 mA   3.10, 2.23 mA
+CPU of the wake, idle and word runs             425 s           332, 58, 31 s   389, 65, 27 s
+==============================================  ==============  ==============  ==============
+
+At the fast-hot point the slices' largest sg13_lv difference in idle is
+1.301 V, from drain to gate of the crossed sign switch of slice 0's second
+post-cursor tap, which sees the tap pair's emitters. That is 19 mV inside the
+1.32 V rule. The VIC emitters stay at 1.20 V, where an operating point with
+the bias stopped put them at 1.83 V. The demultiplexer's TSPC nodes reach
+1.48 V in idle, as they do in active mode (demux_lv_max on the pending list).
+The largest VCE in idle is on a sampler's hold switch at tt and at the
+fast-hot point, whose base is the track clock, and on a cursor tap pair at
+slow_cold (1.55 V), whose base is a VIC rail. Both bases are held at low
+impedance, so VCE may exceed 1.4 V there. At slow_cold the summing nodes sit
+at least 209 mV below vcc in idle.
+
+The model bench also ran the deck at slow_hot and fast_cold, and printed the
+figures below (signoff sim at each corner, commit d164e13 at fast_cold and
+eea0a83 at slow_hot, whose word run ramps vcc over 2 ns, failure 9 of Idle
+and wake in section 8). The model bench at slow_cold printed the figures of
+the slow_cold column above, with 16 word clocks after the wake and no changed
+code.
+
+==============================================  ==============  ==============
+Figure                                          slow_hot        fast_cold
+==============================================  ==============  ==============
+wake_settle_ns                                  23.4            37.8
+largest sg13_lv difference in idle, slices      1.143 V         1.350 V
+largest sg13_lv difference in idle, demux       1.437 V         1.542 V
+largest npn13G2 VCE in idle                     1.474 V         1.517 V
+clk312 in idle                                  313.3 MHz       312.7 MHz
+deck's vcc current, active and idle             39.2, 27.7 mA   52.4, 37.6 mA
+deck's vdd current, active and idle             3.40, 2.54 mA   4.06, 2.99 mA
+wake_words, model with logic                    12              20
+wake_code_changes                               0               0
+CPU of the deck's three runs                    387 s           476 s
+==============================================  ==============  ==============
+
+At fast_cold the slices' largest sg13_lv difference in idle, 1.350 V, misses
+the 1.32 V rule. It is the drain-to-bulk voltage of xhold0 in slice 0's
+pre-cursor tap, whose bit 0 is set at code -1. Its drain lies between the
+leg's PMOS to neu and the device at vref, and with the bit set neither of them
+holds it. A rerun of the same deck that saved every node over the last 1.6 ns
+before en_data fell found that node at 1.385 V, so the miss is not idle's
+own. It stands on the pending list as tap_set_leg_node.
+
+The deck adds 425, 387, 411 and 476 CPU s to the model bench at tt,
+slow_hot, slow_cold and fast_cold, about half of that bench's 689 to 804 CPU s
+on a machine shared with other work, and 413 s to the lane bench at tt. The
+wake run takes four fifths of it, most of it in the 80 ns after the wake,
+which the last 5 % of the gain needs before the settled values are taken. The
+lane bench needs only the settling time, so it could leave the idle and word
+runs to the model bench and save about 90 s a corner. The idle run repeats
+the wake run up to the end of idle, so that only its last 1.6 ns are saved
+with every node.
 
 5 Parts not yet built
 =====================
 
 The rules below bind the parts that are still on the pending list.
-
-Idle. In idle the sampler, VIC, tap and latch currents stop. The sampler's
-follower bases must then stay pulled down and a small VIC current must keep
-flowing, so that neither the hold node nor the VIC emitters float up to the
-pad. Otherwise the VIC tail drains reach about 1.5 V at tt and 1.9 V at the
-fast-hot point, beyond the 1.32 V that an sg13_lv device may see. An idle and
-wake transistor deck checks the device voltages at the fast-hot point.
-
-Wake. The bias, sampler, VIC, tap and latch are simulated from idle to settled
-at every corner, and the measured settling time of gain and offset is an input
-of the model's wake run, so that the wake row sees the analog restart and not
-only the logic's latency.
 
 Divider without a clock. With no forwarded clock div8 runs as a ring near
 8.6 GHz, so clk312 would run near 540 MHz, beyond what the logic is timed
@@ -185,7 +376,8 @@ latch sensitivity              latch deck, see below                  1 mV
 interpolator phase             interp deck, 64 settled codes          3.125 ps per code
 sampling instants      t_k     sampling run at code 32                clock pad crossing + 50 ps
 receiver load          R       sampling run, the pads' two flat       50 ohm
-                               levels behind the transmitter's 50 ohm
+                               levels behind the transmitter's
+                               50 ohm
 track time constant    tau     front-end bench, 50 mV step in track   0 (an ideal sampler)
 wake settling time             idle-and-wake deck, from en_data       40 ns (30 ns slew of the bias
                                rising to settled gain and offset      data group, 7 ns more for nb)
@@ -335,21 +527,20 @@ in the same way. It falls within the offset trim, which 40 ns left unchanged
 and longer settling disturbs (see Logic in section 8).
 
 wake_settle_ns is a required block figure, and a figure file without it fails
-to load. The benches take it from ``wake_figures`` in ``benches/blocks.py``.
-No idle-and-wake deck is built yet, so that function reads a hand-set 60 ns
-from ``benches/wake_figures.json`` at every corner. The wake figures then show
-the logic and the bench with that assumed restart, not a measured one, so the
-benches print them as wake_settle_assumed_ns, wake_words_assumed and
-wake_code_changes_assumed, and the specification's wake rows see no figure
-until the deck measures the settling time.
+to load. The benches take it from ``wake_figures`` in ``benches/blocks.py``,
+which runs the idle-and-wake deck of section 4.2 at the bench's own corner,
+and they print the deck's figures (wake_settle_ns, the device maxima in idle,
+clk312 in idle and the deck's supply currents) beside the other block
+figures, with wake_cpu_s for its three runs.
 
-The model bench at tt gave the results below (``signoff sim
-signoff/drole.toml model --corner tt -j 1 --out build/model_tt`` after ``make
-layout extracted``, on commit d178e75, with div8 and phase_buf extracted and
-the other blocks from their schematics). They come from the model with the
-block figures that the same run measured at tt, and from the logic in Icarus.
-The wake figures rest on the hand-set 60 ns of settling. The run took 1044 CPU
-seconds on a machine shared with a full CI run.
+Before the deck was built, the model bench at tt gave the results below
+(``signoff sim signoff/drole.toml model --corner tt -j 1 --out
+build/model_tt`` after ``make layout extracted``, on commit d178e75, with div8
+and phase_buf extracted and the other blocks from their schematics). They
+come from the model with the block figures that the same run measured at tt,
+and from the logic in Icarus. Their wake figures rest on a hand-set 60 ns of
+settling that stood in for the deck. The run took 1044 CPU seconds on a
+machine shared with a full CI run.
 
 =============================================  ==========================
 Result, tt, model bench                        Value
@@ -365,12 +556,31 @@ wake_code_changes                              0
 timing margin at an estimated 1e-12            0.537 UI
 =============================================  ==========================
 
-The margin map of that run is drawn below beside the model's bathtub at the
-same codes, against the phase from the trained code. The map is noise-free
-and takes slice 7 alone, while the bathtub holds 5 mV rms noise and 1 ps rms
-jitter and every slice. Errored map points are dark, and the red cross marks
-the trained code at the trimmed threshold. ``make margin_plot`` draws it with
-``tb/plot_margin.py``.
+With the settling time that the idle-and-wake deck measures, the same command
+on commit d164e13 gave the results below at tt. The deck measured 27.4 ns of
+settling, and the run took 743 CPU seconds, 425 of them in the deck's three
+runs, on a machine shared with other work.
+
+=============================================  ==========================
+Result, tt, model bench, measured settling     Value
+=============================================  ==========================
+trained codes, taps (pre, post1, post2)        5, (-1, -6, 0)
+training                                       21411 word clocks
+margin_scan_net_turns                          0
+margin_scan_open_points                        67 of 256
+margin_scan_framed                             1
+margin_scan_code_changes                       0
+wake_words, 27.4 ns of settling                16 word clocks
+wake_code_changes                              0
+timing margin at an estimated 1e-12            0.547 UI
+=============================================  ==========================
+
+The margin map of the run on commit d178e75 is drawn below beside the model's
+bathtub at the same codes, against the phase from the trained code. The map
+is noise-free and takes slice 7 alone, while the bathtub holds 5 mV rms noise
+and 1 ps rms jitter and every slice. Errored map points are dark, and the red
+cross marks the trained code at the trimmed threshold. ``make margin_plot``
+draws it with ``tb/plot_margin.py``.
 
 .. image:: margin_scan.png
 
@@ -883,7 +1093,95 @@ stronger than the pmos one), so the word load stayed high 915 ps where 800 ps
 was meant. Weaker nmos keepers left no operating point at tt and slow_hot, and
 the slow corners found no operating point in the last run either. The lane
 keeps the TSPC demultiplexer. A faster master stage with keepers of equal
-strength is the next attempt, and L8, L10 and V1 stay pending.
+strength is the next attempt, and L8 and L10 stay pending. V1 is met in the
+TSPC demultiplexer, as section 4.1 describes.
+
+Idle and wake
+-------------
+
+The notes below come from hand runs of the idle-and-wake runs of
+``benches/blocks.py`` and of its first forms, on the schematic, with a header
+written as ``benches/crossed.py`` writes it, one ngspice run at a time.
+
+1. Reduced references alone. With the data group of the bias block stopped and
+   both data pads at vcc (the far end off), the VIC emitters, which are the
+   drains of the VIC's sg13_lv tails, stood at 1.28 V at tt and 1.61 V at the
+   fast-hot point 80 ns after the power-up and were still rising (rx_term,
+   eight samplers and VICs and the bias block, powered up with en_data low,
+   in an early form of the idle runs). Ideal
+   currents of a tenth to a quarter of a unit into the sampler references,
+   with a tenth to a half into the VIC references, left them at 1.26 to
+   1.36 V at the fast-hot point, because every track phase charges the hold
+   node to a VBE below the pad, and two VBEs at small currents and 125 C
+   leave little below 2.625 V.
+
+2. Idle sink through the cascode, not taken. A sink on each side of every
+   sampler, on two new ports, drew 0.2 mA through the hold pull-down's
+   cascode in idle and held the VIC emitters at 0.96 V at the fast-hot point.
+   With a
+   diode-connected npn13G2 above the sink, the sink's drain floated to 1.35 V
+   in active mode at that point. With the npn13G2's base on vdd instead, the
+   front-end bench at tt gave a track time constant of 12.7 ps against
+   12.0 ps and a VIC tail of 0.320 V against 0.330 V, from the capacitance
+   that the device adds at the cascode emitter. Both figures already miss at
+   a slow corner, so the samplers keep half their current in idle instead,
+   which holds the VIC emitters at 1.20 V with no device added.
+
+3. Idle beyond the front end. With only the samplers and VICs held, the
+   first idle runs at the fast-hot point found 1.355 V at the tap sign
+   switches, 1.334 V across the latch's keep device and the taps' clear-leg
+   PMOS, and a VCE of 1.632 V in the offset DACs' cascodes. A VIC at a fifth
+   of its current let the rails rise, the tap pairs carried their bleed alone,
+   neu followed the neutral pair's base, and the summing nodes rose to vcc.
+   The VICs now keep their whole current, and the latches half their
+   reference. The taps kept a fifth of nb at first, which left the summing
+   nodes 128 mV below vcc in idle at slow_cold and a tap pair at 1.62 V of
+   VCE, so they keep half.
+
+4. Idle legs on the clock group's mirror. The first idle legs mirrored gc and
+   were switched in their drains. The bias bench at tt showed the clock group's
+   outputs stepping 12.8 % as en_data fell, against 0.57 % before the change,
+   because a leg's gate charge changes as it leaves the triode region. The
+   legs now hang from an idle group with its own diode fed from x, and the
+   step is 0.20 %.
+
+5. Word clock from a flop of its own. clk312 first came from a new flop on
+   ck7 behind two small inverters. It ran through idle but rose 99 ps earlier
+   against the word bus (setup 0.979 ns against 1.078 ns, hold 1.321 ns
+   against 1.222 ns, demux bench at tt), because that flop's clock and output
+   carried a fifth and a third of the gated path's loads. clk312 comes from
+   s7a again, and s7a and s7b are retimed on an ungated copy of slice 7's
+   clock, which gave a setup of 1.063 ns.
+
+6. Selects held in idle. With only s7a and s7b ungated, the idle run of the
+   demultiplexer at the fast-hot point found s3a and s3b at 1.63 V and s5a at
+   1.54 V. A gated TSPC flop leaves its output floating while its clock is
+   held, and the NAND of each output latch clock that the select feeds, whose
+   series nodes follow the ungated ck of the next slice, pumps that output up
+   each period. Every select copy is now retimed on an ungated clock, and
+   only the capture flops and the output latch clocks stop in idle.
+
+7. Operating point. ngspice finds no operating point with en_data low, where
+   the samplers' dump diodes carry no current, nor at the fast-hot point in
+   active mode, so every run ramps the supplies with the clocks at rest. Under
+   reltol 1e-3 the first fast-hot run stopped on a time step too small at a
+   sampler's dump diode 3 ns after the clocks started, and the runs take
+   5e-4, as the lane bench does.
+
+8. Idle nb leg of one finger. The idle leg of nb was one sg13_lv_pmos finger
+   of 32 um, meant as half of xpnb's four 16 um fingers. The bias bench at tt
+   showed 36.5 uA into nb in idle against 195.5 uA active, and 8.6 uA a tap
+   unit against 44.3 uA, so the taps kept about a fifth in idle, and the first
+   idle-and-wake runs (commit 2295c87) had that fifth. The leg now takes two
+   16 um fingers and gives 22.8 uA a unit, half of active.
+
+9. Word run at slow_hot. The model bench at slow_hot on commit d164e13
+   stopped in the word run on a time step too small at 0.66 ns, in a
+   converter's reference, while vcc passed 1.57 V in its 1 ns ramp. The word
+   run now ramps vcc over 2 ns and starts its clocks 1 ns after vdd is up. At
+   tt, the fast-hot point and slow_cold it then gave clk312's rate within
+   0.02 MHz and the demultiplexer's maxima within 0.5 mV of the figures in
+   section 4.2, and 313.3 MHz and 1.437 V at slow_hot.
 
 Lane bench
 ----------
@@ -1382,7 +1680,8 @@ The reverse VBE stayed below 0.37 V in every block. The two misses are the
 open pad common mode and the demultiplexer's TSPC nodes, both on the pending
 list. The latch and the divider, which stall at ff, bcs and 125 C with the
 supplies low, ran through at the high supplies. The stress point covers the
-active lane only. Idle is not in it yet.
+active lane. Idle at the same point is covered by the idle-and-wake runs of
+section 4.2.
 
 Faults
 ------
