@@ -9,7 +9,7 @@ CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
 .PHONY: all venv channel layout extracted plots margin_plot training_plot diagram eye lane sim crossed \
-        stress signoff-time flow logic_plot test unit signoff clean
+        stress skew signoff-time flow logic_plot test unit signoff clean
 
 all: test
 
@@ -120,6 +120,15 @@ signoff-time: venv layout extracted
 	taskset -c 0,1 signoff run signoff/divider.toml -j 2 > build/time/divider.log 2>&1; drawn=$$?; \
 	echo "two cores: $$(( $$(date +%s) - start )) s, signoff/drole.toml exit $$lane, signoff/divider.toml exit $$drawn" \
 	    | tee build/time/summary.txt
+
+# ------------------------------------------------------------------------------
+# Divider behind the interpolator, outside CI
+# ------------------------------------------------------------------------------
+
+# Every carry and the wrap under 150 ps of code-bit skew, with div8 and the
+# phase buffers extracted. One corner takes about N CPU minutes.
+skew: venv layout extracted
+	$(PYTHON) benches/skew.py --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic through the stock flow, timed at slow and fast
