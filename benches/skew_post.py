@@ -97,7 +97,8 @@ class Count:
     counted: int
     expected: float
     step: float         # phase moved over the window, whole periods taken out
-    move: float         # largest one-period move, signed
+    back: float         # largest one-period move backwards, zero or negative
+    ahead: float        # largest one-period move forwards, zero or positive
 
 
 def count(edges, start, stop, period, shift) -> Count | None:
@@ -112,9 +113,8 @@ def count(edges, start, stop, period, shift) -> Count | None:
         return None
     span = float(edges[last] - edges[first])
     counted = last - first
-    moves = np.diff(edges[first:last + 1]) - period
-    move = float(moves[np.argmax(np.abs(moves))]) if moves.size else 0.0
-    return Count(counted, (span - shift) / period, span - counted * period, move)
+    moves = np.concatenate([[0.0], np.diff(edges[first:last + 1]) - period])
+    return Count(counted, (span - shift) / period, span - counted * period, float(moves.min()), float(moves.max()))
 
 
 def kind(code_from: int, code_to: int) -> str:
@@ -150,7 +150,7 @@ class Change:
             reasons.append("backward step")
         if self.step_max() > self.limit:
             reasons.append("step above limit")
-        if abs(self.move()) > self.limit:
+        if max(-self.back(), self.ahead()) > self.limit:
             reasons.append("move above limit")
         return reasons
 
@@ -166,8 +166,11 @@ class Change:
     def step_max(self) -> float:
         return max(item.step for item in self.divider)
 
-    def move(self) -> float:
-        return max((item.move for item in self.divider), key=abs)
+    def back(self) -> float:
+        return min(item.back for item in self.divider)
+
+    def ahead(self) -> float:
+        return max(item.ahead for item in self.divider)
 
 
 @dataclass(frozen=True)
@@ -228,16 +231,16 @@ def measure(time, vectors: dict, inl: float) -> Result:
 
 def report(result: Result) -> str:
     lines = ["# change      kind   clock edges  expected  divider edges  expected  step min  step max  "
-             "move (ps)  verdict"]
+             "move back  move ahead  verdict"]
     for change in result.changes:
         failures = change.failures()
         clock = change.clock
         clock_text = f"{clock.counted:>11d}  {clock.expected:8.3f}" if clock else f"{'-':>11}  {'-':>8}"
         if any(item is None for item in change.divider):
-            steps = f"{'-':>8}  {'-':>8}  {'-':>9}"
+            steps = f"{'-':>8}  {'-':>8}  {'-':>9}  {'-':>10}"
         else:
             steps = (f"{change.step_min() * 1e12:8.3f}  {change.step_max() * 1e12:8.3f}  "
-                     f"{change.move() * 1e12:9.3f}")
+                     f"{change.back() * 1e12:9.3f}  {change.ahead() * 1e12:10.3f}")
         lines.append(f"# {change.code_from:2d} -> {change.code_to:2d}  {change.kind:<5}  {clock_text}  "
                      f"{change.divider_counted():>13d}  {change.divider_expected():8.3f}  {steps}  "
                      f"{'pass' if not failures else 'FAIL ' + ', '.join(failures)}")
@@ -267,7 +270,8 @@ def report(result: Result) -> str:
         lines += [
             f"step_min_ps = {min(change.step_min() for change in judged) * 1e12:.3f}",
             f"step_max_ps = {max(change.step_max() for change in judged) * 1e12:.3f}",
-            f"move_max_ps = {max(abs(change.move()) for change in judged) * 1e12:.3f}",
+            f"move_back_ps = {min(change.back() for change in judged) * 1e12:.3f}",
+            f"move_ahead_ps = {max(change.ahead() for change in judged) * 1e12:.3f}",
         ]
     lines.append(f"skew: {'pass' if result.passed() else 'FAIL'}")
     return "\n".join(lines)

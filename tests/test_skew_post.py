@@ -35,14 +35,17 @@ def code_after(edge: int) -> int:
     return 0 if edge < 2 else (edge - 1) % 64
 
 
-def record(steps=None, clock_slip_at=None, divider_slip_at=None, stop=STOP, step_time=1e-12):
+def record(steps=None, clock_slip_at=None, divider_slip_at=None, glitches=None, stop=STOP, step_time=1e-12):
     """The deck's waveforms from an ideal interpolator and divider.
 
     steps maps a code change (from code) to its phase step; the others take
     one LSB. A slip adds half an input cycle from that code change on, to the
-    interpolator's output or to the divider alone.
+    interpolator's output or to the divider alone. glitches maps a code change
+    to a delay held for 600 ps from 100 ps after its retiming edge, which
+    is over before the next code's edges are read.
     """
     steps = steps or {}
+    glitches = glitches or {}
     time = np.arange(0.0, stop, step_time)
     edges = FIRST + HOLD * np.arange(int((stop - FIRST) / HOLD) + 1)
     vectors = {"vdd": np.full_like(time, VDD)}
@@ -73,6 +76,10 @@ def record(steps=None, clock_slip_at=None, divider_slip_at=None, stop=STOP, step
             delay += PERIOD / 2 * later
         if before == divider_slip_at:
             divider_shift += 0.5 * later
+        if before in glitches:
+            held = np.clip((time - edges[index] - 100e-12) / 150e-12, 0.0, 1.0)
+            held -= np.clip((time - edges[index] - 700e-12) / 150e-12, 0.0, 1.0)
+            delay += glitches[before] * held
 
     cycles = (time - delay) / PERIOD
     vectors["clkp"] = 1.5 + 0.15 * np.tanh(4 * np.sin(2 * np.pi * cycles))
@@ -159,6 +166,18 @@ def test_step_above_limit_fails():
     assert change(result, 15).failures() == ["step above limit", "move above limit"]
     assert change(result, 14).failures() == []
 
+@pytest.mark.parametrize("glitch", [-25e-12, 25e-12])
+def test_passing_glitch_above_limit_fails(glitch):
+    # The phase leaves and returns within the window, so the net step is one
+    # LSB, and an edge inside the glitch moves its period both ways.
+    result = skew_post.measure(*record(glitches={20: glitch}), INL)
+    glitched = change(result, 20)
+    assert glitched.failures() == ["move above limit"]
+    assert glitched.step_max() == pytest.approx(LSB, abs=0.02e-12)
+    assert glitched.ahead() == pytest.approx(25e-12, abs=LSB)
+    assert glitched.back() == pytest.approx(-25e-12, abs=LSB)
+    assert change(result, 19).failures() == [] and change(result, 21).failures() == []
+
 # ------------------------------------------------------------------------------
 # Worst of unequal values, both orders
 # ------------------------------------------------------------------------------
@@ -169,31 +188,35 @@ def test_largest_step_in_either_order(large, small):
     result = skew_post.measure(*record(steps={large: 9e-12, small: 6e-12}), INL)
     values = figures(skew_post.report(result))
     assert values["step_max_ps"] == pytest.approx(9.0, abs=0.02)
-    assert values["move_max_ps"] == pytest.approx(9.0, abs=0.02)
+    assert values["move_ahead_ps"] == pytest.approx(9.0, abs=0.02)
+    assert values["move_back_ps"] == pytest.approx(0.0, abs=0.02)
     assert change(result, large).step_max() == pytest.approx(9e-12, abs=0.02e-12)
     assert change(result, small).step_max() == pytest.approx(6e-12, abs=0.02e-12)
     assert result.passed()
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_largest_move_keeps_its_sign(order):
+def test_largest_moves_either_way(order):
     period = 800e-12
-    periods = [period + 5e-12, period - 12e-12][::order]
+    periods = [period + 5e-12, period - 12e-12, period + 3e-12, period - 2e-12][::order]
     edges = np.cumsum([1e-9, *periods, period, period])
     found = skew_post.count(edges, 0.9e-9, edges[-2] - 1e-12, period, 0.0)
-    assert found.move == pytest.approx(-12e-12)
-    assert found.counted == 3
-    assert found.step == pytest.approx(-7e-12)
+    assert found.back == pytest.approx(-12e-12)
+    assert found.ahead == pytest.approx(5e-12)
+    assert found.counted == 5
+    assert found.step == pytest.approx(-6e-12)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_step_range_over_the_phase_streams(order):
-    counts = [skew_post.Count(2, 2.0, 2e-12, 2e-12), skew_post.Count(2, 2.0, 4.5e-12, 4.5e-12)][::order]
-    item = skew_post.Change(5, 6, 0.0, "step", skew_post.Count(8, 8.0, 3e-12, 3e-12), tuple(counts),
+    counts = [skew_post.Count(2, 2.0, 2e-12, -1e-12, 2e-12),
+              skew_post.Count(2, 2.0, 4.5e-12, -3e-12, 4.5e-12)][::order]
+    item = skew_post.Change(5, 6, 0.0, "step", skew_post.Count(8, 8.0, 3e-12, 0.0, 3e-12), tuple(counts),
                             19.125e-12, PERIOD)
     assert item.step_min() == pytest.approx(2e-12)
     assert item.step_max() == pytest.approx(4.5e-12)
-    assert item.move() == pytest.approx(4.5e-12)
+    assert item.back() == pytest.approx(-3e-12)
+    assert item.ahead() == pytest.approx(4.5e-12)
     assert item.failures() == []
 
 # ------------------------------------------------------------------------------
