@@ -126,7 +126,7 @@ signoff-time: venv layout extracted
 # ------------------------------------------------------------------------------
 
 # Every carry and the wrap under 150 ps of code-bit skew, with div8 and the
-# phase buffers extracted. One corner takes about N CPU minutes.
+# phase buffers extracted. One corner takes 8 to 11 CPU minutes.
 skew: venv layout extracted
 	$(PYTHON) benches/skew.py --corner $(CORNER)
 

@@ -804,6 +804,56 @@ slow_cold   1.54      0               0.46 ns         1.196
 fast_cold   1.46      0               0.22 ns         1.284
 ==========  ========  ==============  ==============  ==========
 
+Code-bit skew with the divider. Review finding R6 asked whether code bits
+that arrive skewed could pass the DAC through a far code, such as code 32 on
+the wrap from 63 to 0, so that div8 takes an extra half cycle and the word
+slips one bit unseen. The skew deck (``benches/skew.spice``, ``make skew``)
+places div8 and the eight phase buffers, both extracted, with the divider
+bench's loads behind clk_amp and the interpolator, and steps the code from 0
+through 63 and back to 0 with the interp bench's timing, so c5 moves 150 ps
+after c0. ``benches/skew_post.py`` reads each code's phase edges (both
+crossings of the four phase pairs, eight edges a divider period) from 0.9 ns
+after its retiming edge for one divider period, which ends before the next
+retiming edge. Across each code change it counts those edges and the divider
+clock's rising edges, and compares each count with what the forwarded clock
+gives over the same span less the delay of one code step (1/64 of its
+period). A half-cycle slip moves every phase by 100 ps, so it shows as one
+edge in eight gained or lost. Each phase's net step across the change must
+be forward, and both that step and the largest move within any single divider
+period must stay within 19.125 ps, which is one 3.125 ps step with each of the
+two codes off by the 8 ps of the interp_inl row.
+
+The table below gives the figures over the 64 code changes, among them 31
+carries and the wrap, from ``benches/skew.py --corner NAME`` (``make skew`` at
+tt) with div8 and phase_buf extracted and every other block on its schematic.
+slow_cold was simulated on commit f462eaf and the other corners on commit
+dd80017, which hold the same deck, and every run was measured on dd80017. The
+CPU time is ngspice's, on one thread. Every change passed at every corner, and
+no divider edge was gained or lost.
+
+==========  ===============  =================  ============  ================  =======
+Corner      Divider edges    Divider clock      Net step      Largest move in   CPU (s)
+            (expected)       edges (expected)   (ps)          one period (ps)
+==========  ===============  =================  ============  ================  =======
+tt          1118 (1118.00)   559 (559.00)       2.47 to 3.75  -8.38, +11.56     608
+slow_hot    1118 (1118.00)   559 (559.00)       2.59 to 3.62  -5.23, +8.42      462
+slow_cold   1118 (1118.00)   559 (559.00)       2.27 to 4.17  -5.91, +9.22      651
+fast_cold   1118 (1118.00)   559 (559.00)       2.40 to 4.04  -12.04, +15.68    571
+==========  ===============  =================  ============  ================  =======
+
+The larger moves come in the periods just after the retiming edge of a
+carry. The phase first moves back and then ahead, and settles one step on.
+They are largest where c4 or c5 changes, at 31 to 32 and the wrap at tt,
+slow_hot and slow_cold, and at 15 to 16 and 47 to 48 at fast_cold, where
+-12.04 and +15.68 ps leave 3.4 ps to the bound. The bits of each carry move
+1.5 ns before its retiming edge, inside the window of the single step before
+it, and those windows moved by at most 0.98 ps back and 4.34 ps ahead at any
+corner, so the skewed bits do not reach the DAC.
+
+Not run: mismatch samples, the crossed corners and the fast-hot point, the
+opposite skew order (c5 first), and codes counting down. The deck is not in
+the sign-off configuration, because CI's time is tight.
+
 Interpolator device voltages. CI's sign-off run on commit 3f9a365 printed an
 sg13_lv terminal difference of 1.36 V at tt and 1.45 V at fast_cold in the
 interp bench, against 1.32 V. A hand run of the old circuit at fast_cold with

@@ -36,8 +36,13 @@ R5     blocking  Hold pull-down from the pad      Pull-down for at most 50 mV of
 R6     serious   A 63-to-0 code step could pass   Code bits retimed at the DAC     Interpolator bench: the code bits move 150 ps
                  through code 32 and slip a bit   and decoded per quadrant         apart through every carry and the wrap, and it
                                                                                    counts backward steps over all 64 codes (none
-                                                                                   at tt). No deck puts the divider behind it and
-                                                                                   counts its edges yet; that is pending.
+                                                                                   at tt). The skew deck (make skew) puts div8 and
+                                                                                   the phase buffers, extracted, behind it under
+                                                                                   the same skew and counts their edges and steps
+                                                                                   through every carry and the wrap. No edge was
+                                                                                   gained or lost at tt, slow_hot, slow_cold or
+                                                                                   fast_cold (commit dd80017). Mismatch and the
+                                                                                   crossed corners were not run.
 R7     serious   vdd-domain DACs drove nodes      npn13G2 cascodes between every   Every block deck prints its largest sg13_lv
                  near 2.3 V through sg13_lv       vdd-domain DAC and its vcc-      terminal difference and npn13G2 VCE.
                  devices                          domain node                      make stress is not written yet.
