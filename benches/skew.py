@@ -17,9 +17,11 @@ from benches.crossed import (Corner, CrossedError, cell_files, fatal_lines, head
                              locked_corners, needed_files, spiceinit)
 from benches.skew_post import measure_folder                                                  # noqa: E402
 
-DECK = ROOT / "benches" / "skew.spice"
-DRAWN = {"div8": ROOT / "build" / "extracted" / "div8.merged.spice",
-         "phase_buf": ROOT / "build" / "extracted" / "phase_buf.merged.spice"}
+DECK          = ROOT / "benches" / "skew.spice"
+SKEW_LINE     = ".param bitskew=30p"
+REVERSED_LINE = ".param bitskew=-30p"
+DRAWN         = {"div8": ROOT / "build" / "extracted" / "div8.merged.spice",
+                 "phase_buf": ROOT / "build" / "extracted" / "phase_buf.merged.spice"}
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -51,9 +53,13 @@ def cell_sources(text: str, schematic: bool) -> list:
     return sources
 
 
-def written_deck(corner: Corner, sources: list) -> str:
+def written_deck(corner: Corner, sources: list, reverse: bool = False) -> str:
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     title, _, body = DECK.read_text().partition("\n")
+    if reverse:
+        if body.count(SKEW_LINE) != 1:
+            raise CrossedError(f"{DECK.relative_to(ROOT)} does not hold '{SKEW_LINE}' once")
+        body = body.replace(SKEW_LINE, REVERSED_LINE)
     includes = [f".include {path}" for _, _, path in sources]
     return "\n".join([title, *header_lines(corner, str(models)), *includes, body])
 
@@ -67,12 +73,12 @@ def child_cpu() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(folder: Path, corner: Corner, sources: list) -> float:
+def simulate(folder: Path, corner: Corner, sources: list, reverse: bool) -> float:
     """ngspice on one thread in folder; its CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     (folder / ".spiceinit").write_text(spiceinit(kit_init.read_text()))
-    (folder / "run.sp").write_text(written_deck(corner, sources))
+    (folder / "run.sp").write_text(written_deck(corner, sources, reverse))
     (folder / "skew_waves.txt").unlink(missing_ok=True)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -92,18 +98,20 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Divider behind the interpolator through every carry and the wrap.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--schematic", action="store_true", help="div8 and phase_buf from spice/, not extracted")
+    parser.add_argument("--reverse", action="store_true", help="c5 moves first and c0 150 ps later")
     parser.add_argument("--out", default="", help="run folder, build/skew/CORNER by default")
     parser.add_argument("--post", action="store_true", help="measure a finished run's folder again")
     arguments = parser.parse_args(argv)
 
-    folder = Path(arguments.out or ROOT / "build" / "skew" / arguments.corner).resolve()
+    name = arguments.corner + ("_reverse" if arguments.reverse else "")
+    folder = Path(arguments.out or ROOT / "build" / "skew" / name).resolve()
     try:
         if not arguments.post:
             corner = locked_corner(arguments.corner)
             sources = cell_sources(DECK.read_text(), arguments.schematic)
             for cell, kind, path in sources:
                 print(f"# {cell:<10} {kind:<10} {path.relative_to(ROOT)}")
-            cpu = simulate(folder, corner, sources)
+            cpu = simulate(folder, corner, sources, arguments.reverse)
             print(f"cpu_s = {cpu:.1f}")
         print(f"# corner {arguments.corner}, run folder {folder}", flush=True)
     except (CrossedError, OSError, KeyError) as error:

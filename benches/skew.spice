@@ -48,17 +48,20 @@ Xaq    rq_p rq_n aqp  aqn  ibb  vcc vss clk_amp
 * the interp bench's timing: the bits move 250 ps after a rising edge, c0 first
 * and c5 150 ps later, and the next rising edge retimes them. Code 0 is held
 * one period longer than there, so the ring has settled before the first step.
-Vc0    sc0  0    pulse(0 {vdd} 3000p 80p 80p 1670p 3500p)
+* Bit b moves (b - 2.5) x bitskew after the bits' mid-point, so a bitskew of
+* -30p keeps the 150 ps but moves c5 first.
+.param bitskew=30p
+Vc0    sc0  0    pulse(0 {vdd} {3075p - 2.5*bitskew} 80p 80p 1670p 3500p)
 Rc0    sc0  c0   1k
-Vc1    sc1  0    pulse(0 {vdd} 4780p 80p 80p 3420p 7000p)
+Vc1    sc1  0    pulse(0 {vdd} {4825p - 1.5*bitskew} 80p 80p 3420p 7000p)
 Rc1    sc1  c1   1k
-Vc2    sc2  0    pulse(0 {vdd} 8310p 80p 80p 6920p 14000p)
+Vc2    sc2  0    pulse(0 {vdd} {8325p - 0.5*bitskew} 80p 80p 6920p 14000p)
 Rc2    sc2  c2   1k
-Vc3    sc3  0    pulse(0 {vdd} 15340p 80p 80p 13920p 28000p)
+Vc3    sc3  0    pulse(0 {vdd} {15325p + 0.5*bitskew} 80p 80p 13920p 28000p)
 Rc3    sc3  c3   1k
-Vc4    sc4  0    pulse(0 {vdd} 29370p 80p 80p 27920p 56000p)
+Vc4    sc4  0    pulse(0 {vdd} {29325p + 1.5*bitskew} 80p 80p 27920p 56000p)
 Rc4    sc4  c4   1k
-Vc5    sc5  0    pulse(0 {vdd} 57400p 80p 80p 55920p 112000p)
+Vc5    sc5  0    pulse(0 {vdd} {57325p + 2.5*bitskew} 80p 80p 55920p 112000p)
 Rc5    sc5  c5   1k
 Vck    sck  0    pulse(0 {vdd} 1000p 50p 50p 825p 1750p)
 Rck    sck  ck   200
