@@ -132,7 +132,6 @@ class Change:
     clock: Count | None
     divider: tuple          # one Count or None per phase stream
     limit: float
-    period: float
 
     def failures(self) -> list:
         """Reasons this change fails, empty when it passes."""
@@ -219,7 +218,7 @@ def measure(time, vectors: dict, inl: float) -> Result:
         changes.append(Change(code_from, code_to, float(edges[index]), kind(code_from, code_to),
                               count(clock, start, stop, period, shift),
                               tuple(count(values, start, stop, 4 * period, shift) for values in streams.values()),
-                              limit, period))
+                              limit))
 
     seen = {change.code_from for change in changes}
     return Result(changes, [code for code in range(CODES) if code not in seen], unmeasured, period, limit)
@@ -230,7 +229,7 @@ def measure(time, vectors: dict, inl: float) -> Result:
 
 
 def report(result: Result) -> str:
-    lines = ["# change      kind   clock edges  expected  divider edges  expected  step min  step max  "
+    lines = ["# change      kind   edge (ns)  clock edges  expected  divider edges  expected  step min  step max  "
              "move back  move ahead  verdict"]
     for change in result.changes:
         failures = change.failures()
@@ -241,7 +240,8 @@ def report(result: Result) -> str:
         else:
             steps = (f"{change.step_min() * 1e12:8.3f}  {change.step_max() * 1e12:8.3f}  "
                      f"{change.back() * 1e12:9.3f}  {change.ahead() * 1e12:10.3f}")
-        lines.append(f"# {change.code_from:2d} -> {change.code_to:2d}  {change.kind:<5}  {clock_text}  "
+        lines.append(f"# {change.code_from:2d} -> {change.code_to:2d}  {change.kind:<5}  {change.edge * 1e9:9.2f}  "
+                     f"{clock_text}  "
                      f"{change.divider_counted():>13d}  {change.divider_expected():8.3f}  {steps}  "
                      f"{'pass' if not failures else 'FAIL ' + ', '.join(failures)}")
 

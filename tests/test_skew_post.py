@@ -212,7 +212,7 @@ def test_step_range_over_the_phase_streams(order):
     counts = [skew_post.Count(2, 2.0, 2e-12, -1e-12, 2e-12),
               skew_post.Count(2, 2.0, 4.5e-12, -3e-12, 4.5e-12)][::order]
     item = skew_post.Change(5, 6, 0.0, "step", skew_post.Count(8, 8.0, 3e-12, 0.0, 3e-12), tuple(counts),
-                            19.125e-12, PERIOD)
+                            19.125e-12)
     assert item.step_min() == pytest.approx(2e-12)
     assert item.step_max() == pytest.approx(4.5e-12)
     assert item.back() == pytest.approx(-3e-12)
