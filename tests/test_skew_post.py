@@ -283,3 +283,30 @@ def test_wrong_columns_fail(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0 and "sip" in result.stderr
     assert "divider_edges" not in result.stdout
+
+# ------------------------------------------------------------------------------
+# Written deck
+# ------------------------------------------------------------------------------
+
+runner_spec = importlib.util.spec_from_file_location("skew_run", ROOT / "benches" / "skew.py")
+skew_run = importlib.util.module_from_spec(runner_spec)
+runner_spec.loader.exec_module(skew_run)
+
+
+@pytest.mark.parametrize("reverse, line", [(False, ".param bitskew=30p"), (True, ".param bitskew=-30p")])
+def test_written_deck_order_and_cells(monkeypatch, reverse, line):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    sources = skew_run.cell_sources(skew_run.DECK.read_text(), schematic=True)
+    assert [cell for cell, _, _ in sources] == ["rx_term", "clk_amp", "interp", "div8", "phase_buf"]
+    assert all(kind == "schematic" for _, kind, _ in sources)
+    text = skew_run.written_deck(skew_run.locked_corner("slow_cold"), sources, reverse)
+    lines = text.splitlines()
+    assert lines[0].startswith("* skew bench")
+    assert ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs" in lines
+    assert ".temp -40" in lines and ".param vcc=2.375" in lines
+    assert line in lines and sum(item.startswith(".param bitskew") for item in lines) == 1
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(skew_run.CrossedError, match="no locked corner"):
+        skew_run.locked_corner("typical")
