@@ -826,20 +826,23 @@ two codes off by the 8 ps of the interp_inl row.
 The table below gives the figures over the 64 code changes, among them 31
 carries and the wrap, from ``benches/skew.py --corner NAME`` (``make skew`` at
 tt) with div8 and phase_buf extracted and every other block on its schematic.
-slow_cold was simulated on commit f462eaf and the other corners on commit
-dd80017, which hold the same deck, and every run was measured on dd80017. The
-CPU time is ngspice's, on one thread. Every change passed at every corner, and
-no divider edge was gained or lost.
+slow_cold was simulated on commit f462eaf and slow_hot and fast_cold on commit
+dd80017, which hold the same deck. tt and the run with c5 moving first
+(``--reverse``) were simulated on commit e259bee, where the skew became a
+parameter of the deck, and tt gave the same figures there as on dd80017. Every
+run was measured on commit f80ab61. The CPU time is ngspice's, on one thread.
+Every change passed in every run, and no divider edge was gained or lost.
 
-==========  ===============  =================  ============  ================  =======
-Corner      Divider edges    Divider clock      Net step      Largest move in   CPU (s)
-            (expected)       edges (expected)   (ps)          one period (ps)
-==========  ===============  =================  ============  ================  =======
-tt          1118 (1118.00)   559 (559.00)       2.47 to 3.75  -8.38, +11.56     608
-slow_hot    1118 (1118.00)   559 (559.00)       2.59 to 3.62  -5.23, +8.42      462
-slow_cold   1118 (1118.00)   559 (559.00)       2.27 to 4.17  -5.91, +9.22      651
-fast_cold   1118 (1118.00)   559 (559.00)       2.40 to 4.04  -12.04, +15.68    571
-==========  ===============  =================  ============  ================  =======
+============  ===============  =================  ============  ================  =======
+Corner        Divider edges    Divider clock      Net step      Largest move in   CPU (s)
+              (expected)       edges (expected)   (ps)          one period (ps)
+============  ===============  =================  ============  ================  =======
+tt            1118 (1118.00)   559 (559.00)       2.47 to 3.75  -8.38, +11.56     555
+tt, c5 first  1118 (1118.00)   559 (559.00)       2.46 to 3.75  -8.39, +11.56     569
+slow_hot      1118 (1118.00)   559 (559.00)       2.59 to 3.62  -5.23, +8.42      462
+slow_cold     1118 (1118.00)   559 (559.00)       2.27 to 4.17  -5.91, +9.22      651
+fast_cold     1118 (1118.00)   559 (559.00)       2.40 to 4.04  -12.04, +15.68    571
+============  ===============  =================  ============  ================  =======
 
 The larger moves come in the periods just after the retiming edge of a
 carry. The phase first moves back and then ahead, and settles one step on.
@@ -847,12 +850,13 @@ They are largest where c4 or c5 changes, at 31 to 32 and the wrap at tt,
 slow_hot and slow_cold, and at 15 to 16 and 47 to 48 at fast_cold, where
 -12.04 and +15.68 ps leave 3.4 ps to the bound. The bits of each carry move
 1.5 ns before its retiming edge, inside the window of the single step before
-it, and those windows moved by at most 0.98 ps back and 4.34 ps ahead at any
-corner, so the skewed bits do not reach the DAC.
+it, and those windows moved by at most 0.98 ps back and 4.34 ps ahead in any
+run, so the skewed bits do not reach the DAC. Moving c5 first changed the
+moves by less than 0.01 ps.
 
-Not run: mismatch samples, the crossed corners and the fast-hot point, the
-opposite skew order (c5 first), and codes counting down. The deck is not in
-the sign-off configuration, because CI's time is tight.
+Not run: mismatch samples, the crossed corners and the fast-hot point, c5
+moving first at any corner but tt, and codes counting down. The deck is not
+in the sign-off configuration, because CI's time is tight.
 
 Interpolator device voltages. CI's sign-off run on commit 3f9a365 printed an
 sg13_lv terminal difference of 1.36 V at tt and 1.45 V at fast_cold in the

@@ -40,9 +40,10 @@ R6     serious   A 63-to-0 code step could pass   Code bits retimed at the DAC  
                                                                                    the phase buffers, extracted, behind it under
                                                                                    the same skew and counts their edges and steps
                                                                                    through every carry and the wrap. No edge was
-                                                                                   gained or lost at tt, slow_hot, slow_cold or
-                                                                                   fast_cold (commit dd80017). Mismatch and the
-                                                                                   crossed corners were not run.
+                                                                                   gained or lost at tt with either bit first, or
+                                                                                   at slow_hot, slow_cold and fast_cold (design
+                                                                                   notes 8, Clock path). Mismatch and the crossed
+                                                                                   corners were not run.
 R7     serious   vdd-domain DACs drove nodes      npn13G2 cascodes between every   Every block deck prints its largest sg13_lv
                  near 2.3 V through sg13_lv       vdd-domain DAC and its vcc-      terminal difference and npn13G2 VCE.
                  devices                          domain node                      make stress is not written yet.
