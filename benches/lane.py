@@ -617,22 +617,29 @@ def check_decisions(record, path) -> None:
 TRAIN_SEED = 1              # start rotation of the dividers in the logic bench
 
 
-def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigures:
-    """The model's figures from this corner's sampling, interpolator and latch runs."""
+def block_figures(corner: Corner, sampling: Sampling, base: Codes, wake: bool) -> BlockFigures:
+    """The model's figures from this corner's sampling, interpolator and latch runs.
+
+    With wake, the idle-and-wake deck runs too and gives the settling time.
+    Without it the figures carry none, and the wake after training is refused."""
     if len(corner.netlist) != 1:
         raise LaneError("the block runs take the signoff netlist, not stand-ins")
     runs = blocks.Corner(corner.name, corner.vdd, corner.header, corner.netlist[0], corner.folder)
+    deck = None
     try:
         table = blocks.interp_table(runs)
         latch = blocks.latch_figures(runs)
         track_tau_ps = blocks.track_tau_ps(runs)
-        wake = wake_run(runs)
+        if wake:
+            deck = wake_run(runs)
     finally:
         corner.cpu += sum(runs.cpu.values())
     show("termination_ohm", sampling.termination_ohm)
-    show("wake_cpu_s", sum(runs.cpu.get(name, 0.0) for name in blocks.WAKE_RUNS))
+    if deck is not None:
+        show("wake_cpu_s", sum(runs.cpu.get(name, 0.0) for name in blocks.WAKE_RUNS))
     show("track_tau_ps", track_tau_ps)
-    blocks.show_wake(wake)
+    if deck is not None:
+        blocks.show_wake(deck)
     show("interp_inl_ps", table.inl_ps)
     show("latch_lsb_mv", latch.lsb_mv)
     show("latch_sensitivity_mv", latch.sensitivity_mv)
@@ -640,7 +647,7 @@ def block_figures(corner: Corner, sampling: Sampling, base: Codes) -> BlockFigur
         show(f"tap_gain_{tap}", gain)
     figures = figures_from(sampling, table, latch, corner=corner.name, first_bit=corner.first_bit,
                            reference_code=base.interp, offset_code=base.offsets[0], track_tau_ps=track_tau_ps,
-                           wake_settle_ns=wake.settle_ns)
+                           wake_settle_ns=None if deck is None else deck.settle_ns)
     figures.save(corner.folder / "figures.json")
     return figures
 
@@ -659,8 +666,9 @@ def wake_run(runs: "blocks.Corner") -> "blocks.WakeFigures":
 
 
 # figures of the margin scan and the wake that tb/train.py writes beside the codes
-AFTER_TRAINING = ("margin_scan_net_turns", "margin_scan_open_points", "margin_scan_framed",
-                  "margin_scan_code_changes", "wake_words", "wake_code_changes")
+SCAN_FIGURES = ("margin_scan_net_turns", "margin_scan_open_points", "margin_scan_framed",
+                "margin_scan_code_changes")
+WAKE_FIGURES = ("wake_words", "wake_code_changes")
 
 
 @dataclass
@@ -671,11 +679,13 @@ class Trained:
     after: dict = field(default_factory=dict)
 
 
-def train(corner: Corner) -> Trained:
-    """Codes that rx_logic finds when trained on the model of this corner."""
+def train(corner: Corner, wake: bool) -> Trained:
+    """Codes that rx_logic finds when trained on the model of this corner, then scanned and, with wake, woken."""
     out = corner.folder / "codes.json"
     command = [sys.executable, str(ROOT / "tb" / "train.py"), "--figures", str(corner.folder / "figures.json"),
                "--seed", str(TRAIN_SEED), "--out", str(out), "--records", str(corner.folder)]
+    if not wake:
+        command.append("--no-wake")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -684,25 +694,31 @@ def train(corner: Corner) -> Trained:
     if done.returncode != 0 or not out.is_file():
         tail = done.stdout.strip().splitlines()[-3:]
         raise LaneError(f"training on the model failed ({done.returncode}): {tail}")
-    return trained_from(out)
+    return trained_from(out, wake=wake)
 
 
-def trained_from(path: Path, after: bool = True) -> Trained:
+def trained_from(path: Path, after: bool = True, wake: bool = True) -> Trained:
     """Codes, turns, word clocks and, with after, the figures after training from tb/train.py's record."""
     try:
         found = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise LaneError(f"cannot read the trained codes {path}: {error}") from None
-    return read_trained(found, after)
+    return read_trained(found, after, wake)
 
 
-def read_trained(found: dict, after: bool = True) -> Trained:
-    """Codes, turns and the figures after training from tb/train.py's output."""
+def read_trained(found: dict, after: bool = True, wake: bool = True) -> Trained:
+    """Codes, turns and the figures after training from tb/train.py's output.
+
+    With after, the scan's figures are read and, with wake, the wake's, and a
+    record that holds the wake's figures when none were asked for is refused."""
     try:
         codes = Codes(interp=int(found["interp_code"]), taps_a=tuple(int(v) for v in found["taps_shared"]),
                       taps_b=tuple(int(v) for v in found["taps_error"]),
                       offsets=[int(v) for v in found["offsets"]])
-        figures = {name: found[name] for name in AFTER_TRAINING} if after else {}
+        names = SCAN_FIGURES + WAKE_FIGURES if wake else SCAN_FIGURES
+        figures = {name: found[name] for name in names} if after else {}
+        if after and not wake and any(name in found for name in WAKE_FIGURES):
+            raise ValueError("the record holds wake figures, but no wake was run")
         if not all(isinstance(value, int) and not isinstance(value, bool) for value in figures.values()):
             raise ValueError(f"a figure after training is not an integer: {figures}")
         trained = Trained(codes, int(found["turns"]), int(found["word_clocks"]), figures)
@@ -801,8 +817,11 @@ def main() -> int:
         for slice_, gain in enumerate(sampling.gains):
             show(f"sampler_gain_{slice_}", float(gain))
 
-        figures = block_figures(corner, sampling, base)
-        trained = train(corner)
+        # The lane's codes come from training alone, so the lane bench leaves
+        # the idle-and-wake deck and the wake to the model bench.
+        wake = arguments.bench == "model"
+        figures = block_figures(corner, sampling, base, wake)
+        trained = train(corner, wake)
         codes = trained.codes
         show("interp_code", codes.interp)
         show("turns", trained.turns)

@@ -73,7 +73,7 @@ class BlockFigures:
     instants_ps: list                   # sampling instants in one period, at reference_code, from bit 0's edge
     reference_code: int
     skew_ps: float                      # sample after the clock pad's rising crossing
-    wake_settle_ns: float               # en_data rising to settled gain and offset
+    wake_settle_ns: float | None        # en_data rising to settled gain and offset, None where not measured
     sampler_gains: list = field(default_factory=lambda: [1.0] * SLICES)    # over sampler 0's
     termination_ohm: float = DESIGN_TERMINATION_OHM     # receiver's load from each data pad
     track_tau_ps: float = DESIGN_TRACK_TAU_PS           # samplers' track time constant
@@ -100,8 +100,8 @@ class BlockFigures:
                                f"got {self.latch_sensitivity_mv!r}")
         if not number(self.skew_ps):
             raise FiguresError(f"skew_ps must be a number, got {self.skew_ps!r}")
-        if not number(self.wake_settle_ns) or self.wake_settle_ns < 0:
-            raise FiguresError(f"wake_settle_ns must be a number at or above 0, got {self.wake_settle_ns!r}")
+        if self.wake_settle_ns is not None and (not number(self.wake_settle_ns) or self.wake_settle_ns < 0):
+            raise FiguresError(f"wake_settle_ns must be a number at or above 0 or null, got {self.wake_settle_ns!r}")
         if not number(self.termination_ohm) or self.termination_ohm <= 0:
             raise FiguresError(f"termination_ohm must be a positive number, got {self.termination_ohm!r}")
         if not number(self.track_tau_ps) or not 0 <= self.track_tau_ps < UI_PS:
@@ -227,7 +227,7 @@ def clock_crossing_ps() -> float:
 # Figures from the lane's sampling run and the block runs
 # ------------------------------------------------------------------------------
 
-def figures_from(sampling, interp_table, latch, *, wake_settle_ns: float, corner: str | None = None,
+def figures_from(sampling, interp_table, latch, *, wake_settle_ns: float | None, corner: str | None = None,
                  first_bit: float = 0.0, reference_code: int = 32, offset_code: int = 32,
                  track_tau_ps: float = DESIGN_TRACK_TAU_PS) -> BlockFigures:
     """Block figures from the sampling run, the interpolator's step table and the latch run.
@@ -241,7 +241,7 @@ def figures_from(sampling, interp_table, latch, *, wake_settle_ns: float, corner
     carries lsb_mv, sensitivity_mv, tap_gains and flip_mv, the summing-node
     level at which the latch flips, which the offset takes in. track_tau_ps
     comes from the front-end bench and wake_settle_ns from the idle-and-wake
-    deck.
+    deck, or None where that deck was not run.
     """
     try:
         instants = np.asarray(sampling.instants, dtype=float)

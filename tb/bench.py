@@ -104,6 +104,10 @@ class Lane:
         self.held = 0
         self.random = np.random.default_rng(WAKE_SEED)
 
+        # Figures without a measured settling time take every decision as
+        # settled from en_data's rise, and idle_wake refuses them.
+        self.settle_ns = scenario.figures.wake_settle_ns
+
     async def run(self):
         dut = self.dut
         codes_handle = dut.lane_codes_o
@@ -126,10 +130,11 @@ class Lane:
                 words_handle.value = self.held * ((1 << 96) + (1 << 64) + (1 << 32) + 1)
             else:
                 bits = self.model.decisions(first, DATA_BITS, code, turns, shared, error, offsets)
-                instants = get_sim_time(unit="ps") + SAMPLED_AFTER_PS + UI_PS * np.arange(DATA_BITS)
-                restart = unsettled(instants, self.rises_ps, 1e3 * self.scenario.figures.wake_settle_ns)
-                if restart.any():
-                    bits = np.where(restart, self.random.integers(0, 2, DATA_BITS), bits)
+                if self.settle_ns is not None:
+                    instants = get_sim_time(unit="ps") + SAMPLED_AFTER_PS + UI_PS * np.arange(DATA_BITS)
+                    restart = unsettled(instants, self.rises_ps, 1e3 * self.settle_ns)
+                    if restart.any():
+                        bits = np.where(restart, self.random.integers(0, 2, DATA_BITS), bits)
                 value = word_value(bits)
                 words_handle.value = value
                 self.held = value >> 96
@@ -315,6 +320,9 @@ async def margin_scan(dut, lane: Lane) -> dict:
 
 async def idle_wake(dut, lane: Lane, idle_clocks: int = IDLE_CLOCKS) -> dict:
     """Idle through CONTROL, the wake, the last errored word after it, and the codes on either side."""
+    settle = lane.scenario.figures.wake_settle_ns
+    if settle is None:
+        raise BenchError("the block figures carry no settling time, so the lane cannot be woken")
     before = await outcome(dut, lane)
     await write_register(dut, CONTROL, IDLE)
     await ClockCycles(dut.clk312_i, 8)
@@ -331,7 +339,7 @@ async def idle_wake(dut, lane: Lane, idle_clocks: int = IDLE_CLOCKS) -> dict:
     after = await outcome(dut, lane)
     collected, matched, at_marker = await data_check(dut, lane, after)
     return {"wake_words": wake & 0x3FF, "code_changes": code_changes(before.codes(), after.codes()),
-            "gated": int(gated), "idle_clocks": idle_clocks, "settle_ns": lane.scenario.figures.wake_settle_ns,
+            "gated": int(gated), "idle_clocks": idle_clocks, "settle_ns": settle,
             "words_checked": collected, "words_exact": matched, "at_marker": int(at_marker),
             "before": before.codes(), "after": after.codes()}
 

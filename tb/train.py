@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# train.py  trains rx_logic on the model, then scans, idles and wakes it
+# train.py  trains rx_logic on the model, then scans and wakes it
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -77,8 +77,8 @@ def trace_entries(trace) -> list:
     return trace
 
 
-def read_record(path: Path) -> dict:
-    """The cocotb run's record, with the scan's and the wake's figures; a garbled record raises."""
+def read_record(path: Path, wake: bool = True) -> dict:
+    """The cocotb run's record, with the scan's figures and, with wake, the wake's; a garbled record raises."""
     try:
         record = json.loads(path.read_text())
         codes = record["codes"]
@@ -92,9 +92,15 @@ def read_record(path: Path) -> dict:
         return record
     if "error" in record:
         raise RecordError(f"after training: {record['error']}")
-    if "scan" not in record or "wake" not in record:
-        raise RecordError(f"{path}: a trained lane's record lacks its margin scan or its wake")
-    record["figures"] = scan_figures(record["scan"]) | wake_figures(record["wake"])
+    if "scan" not in record:
+        raise RecordError(f"{path}: a trained lane's record lacks its margin scan")
+    if wake and "wake" not in record:
+        raise RecordError(f"{path}: a trained lane's record lacks its wake")
+    if not wake and "wake" in record:
+        raise RecordError(f"{path}: the record holds a wake that was not asked for")
+    record["figures"] = scan_figures(record["scan"])
+    if wake:
+        record["figures"] |= wake_figures(record["wake"])
     return record
 
 
@@ -108,12 +114,17 @@ def main() -> int:
     parser.add_argument("--seed", type=int, required=True, help="seed of the dividers' start rotation")
     parser.add_argument("--out", required=True, help="codes found, scan and wake figures, JSON")
     parser.add_argument("--records", required=True, help="folder for the margin map and the training trace")
+    parser.add_argument("--no-wake", dest="wake", action="store_false",
+                        help="train and scan only, for figures without a settling time")
     args = parser.parse_args()
 
     try:
-        BlockFigures.load(args.figures)
+        figures = BlockFigures.load(args.figures)
     except FiguresError as error:
         print(f"train.py: {error}", file=sys.stderr)
+        return 2
+    if args.wake and figures.wake_settle_ns is None:
+        print(f"train.py: {args.figures} carries no settling time for the wake", file=sys.stderr)
         return 2
 
     # Each run builds in its own folder, because the lane bench may train at
@@ -125,7 +136,7 @@ def main() -> int:
     try:
         simulate("tb.train_rx_logic", work,
                  {"LOGIC_FIGURES": str(Path(args.figures).resolve()), "LOGIC_SEED": str(args.seed),
-                  "LOGIC_OUT": str(raw)})
+                  "LOGIC_OUT": str(raw), "LOGIC_WAKE": str(int(args.wake))})
     except BuildError as error:
         print(f"train.py: {error}", file=sys.stderr)
         return 2
@@ -133,7 +144,7 @@ def main() -> int:
         print(f"train.py: the simulation wrote no codes; see {work}", file=sys.stderr)
         return 2
     try:
-        record = read_record(raw)
+        record = read_record(raw, args.wake)
     except RecordError as error:
         print(f"train.py: {error}; see {work}", file=sys.stderr)
         return 2
@@ -146,7 +157,8 @@ def main() -> int:
     if "figures" in record:
         result.update(record["figures"])
         (records / "margin_map.json").write_text(json.dumps(record["scan"], indent=1) + "\n")
-        (records / "wake.json").write_text(json.dumps(record["wake"], indent=1) + "\n")
+        if args.wake:
+            (records / "wake.json").write_text(json.dumps(record["wake"], indent=1) + "\n")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps(result, indent=1) + "\n")
 

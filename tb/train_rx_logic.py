@@ -18,6 +18,7 @@ TRACE_CLOCKS = 64
 async def train(dut):
     figures = BlockFigures.load(os.environ["LOGIC_FIGURES"])
     seed = int(os.environ["LOGIC_SEED"])
+    wake = {"0": False, "1": True}[os.environ["LOGIC_WAKE"]]
     lane = await start(dut, Scenario(figures=figures, rotation_seed=seed))
     trace = []
     result = await wait_trained(dut, lane, poll_clocks=TRACE_CLOCKS, trace=trace)
@@ -31,7 +32,8 @@ async def train(dut):
     if result.failure == 0 and result.framed:
         try:
             record["scan"] = await margin_scan(dut, lane)
-            record["wake"] = await idle_wake(dut, lane)
+            if wake:
+                record["wake"] = await idle_wake(dut, lane)
         except BenchError as error:
             record["error"] = str(error)
     record["step_violations"] = lane.turns.violations

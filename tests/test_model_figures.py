@@ -79,8 +79,8 @@ def test_round_trip(design, tmp_path):
     ("track_tau_ps", 100.0),
     ("wake_settle_ns", -1.0),
     ("wake_settle_ns", "40"),
-    ("wake_settle_ns", None),
     ("wake_settle_ns", float("nan")),
+    ("wake_settle_ns", True),
     ("corner", ""),
 ])
 def test_garbled_field_fails(design, tmp_path, field, value):
@@ -155,7 +155,14 @@ def test_figures_from_needs_the_wake_settling():
     with pytest.raises(TypeError):
         figures_from(sampling(), [3.125 * code for code in range(64)], LATCH)
     with pytest.raises(FiguresError):
-        figures_from(sampling(), [3.125 * code for code in range(64)], LATCH, wake_settle_ns=None)
+        figures_from(sampling(), [3.125 * code for code in range(64)], LATCH, wake_settle_ns=-2.0)
+
+
+def test_figures_without_a_settling_time_keep_it_null(tmp_path):
+    figures = figures_from(sampling(), [3.125 * code for code in range(64)], LATCH, wake_settle_ns=None)
+    path = figures.save(tmp_path / "figures.json")
+    assert json.loads(path.read_text())["wake_settle_ns"] is None
+    assert BlockFigures.load(path).wake_settle_ns is None
 
 
 def test_figures_from_garbled_runs():

@@ -4,6 +4,7 @@
 
 import copy
 import json
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -174,6 +175,18 @@ def test_read_record_failed_training_has_no_figures(tmp_path):
     assert "figures" not in read_record(write(tmp_path / "failed.json", record))
 
 
+def test_read_record_without_the_wake(tmp_path):
+    record = json.loads(RECORD.read_text())
+    with pytest.raises(RecordError, match="not asked for"):
+        read_record(RECORD, wake=False)
+    del record["wake"]
+    figures = read_record(write(tmp_path / "scan_only.json", record), wake=False)["figures"]
+    assert figures == {"margin_scan_net_turns": 0, "margin_scan_open_points": 60,
+                       "margin_scan_framed": 1, "margin_scan_code_changes": 0}
+    with pytest.raises(RecordError, match="wake"):
+        read_record(tmp_path / "scan_only.json")
+
+
 def edit(record, path, value):
     node = record
     for key in path[:-1]:
@@ -285,6 +298,99 @@ def test_wake_settle_without_the_deck(monkeypatch):
         lane.wake_run(None)
 
 
+# ------------------------------------------------------------------------------
+# Block runs of the lane and model benches
+# ------------------------------------------------------------------------------
+
+SAMPLING = lane.Sampling(instants=(np.arange(8) * 100e-12 + 37e-12), gains=np.full(8, 0.9), gain=0.9,
+                         slice_gain=0.021, offset_mv=7.0, skew=48e-12, termination_ohm=45.0)
+
+
+@pytest.fixture
+def block_runs(monkeypatch, tmp_path):
+    """Block runs that stand in for ngspice, with a log of the decks that ran."""
+    ran = []
+
+    def deck(name, result):
+        def run(runs):
+            ran.append(name)
+            runs.cpu[name] = 1.0
+            return result
+        return run
+
+    table = SimpleNamespace(phase_ps=[3.125 * code for code in range(64)], inl_ps=0.4)
+    latch = SimpleNamespace(corner="tt", lsb_mv=5.0, sensitivity_mv=0.6, tap_gains=(0.8, 1.0, 0.9, 0.7),
+                            flip_mv=1.5)
+    monkeypatch.setattr(lane.blocks, "interp_table", deck("interp", table))
+    monkeypatch.setattr(lane.blocks, "latch_figures", deck("latch", latch))
+    monkeypatch.setattr(lane.blocks, "track_tau_ps", deck("frontend", 12.0))
+    monkeypatch.setattr(lane.blocks, "wake_figures", deck("wake", SimpleNamespace(settle_ns=27.4)))
+    monkeypatch.setattr(lane.blocks, "show_wake", lambda figures: print(f"wake_settle_ns = {figures.settle_ns}"))
+    corner = lane.Corner("tt", 2.5, 1.2, tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path)
+    return corner, ran
+
+
+def test_lane_bench_leaves_out_the_wake_deck(block_runs, capsys):
+    corner, ran = block_runs
+    figures = lane.block_figures(corner, SAMPLING, lane.Codes(), wake=False)
+    assert ran == ["interp", "latch", "frontend"] and corner.cpu == 3.0
+    assert "wake" not in capsys.readouterr().out
+    assert figures.wake_settle_ns is None
+    assert json.loads((corner.folder / "figures.json").read_text())["wake_settle_ns"] is None
+
+
+def test_model_bench_keeps_the_wake_deck(block_runs, capsys):
+    corner, ran = block_runs
+    figures = lane.block_figures(corner, SAMPLING, lane.Codes(), wake=True)
+    assert ran == ["interp", "latch", "frontend", "wake"] and corner.cpu == 4.0
+    out = capsys.readouterr().out
+    assert "wake_cpu_s = 1" in out and "wake_settle_ns = 27.4" in out
+    assert figures.wake_settle_ns == 27.4
+    assert BlockFigures.load(corner.folder / "figures.json").wake_settle_ns == 27.4
+
+
+@pytest.mark.parametrize("figure", [SimpleNamespace(settle_ns=None), SimpleNamespace(settle_ns="27.4"),
+                                    SimpleNamespace(gain_mv=11.9)])
+def test_model_bench_refuses_a_missing_or_garbled_settling(block_runs, monkeypatch, figure):
+    corner, _ = block_runs
+    monkeypatch.setattr(lane.blocks, "wake_figures", lambda runs: figure)
+    with pytest.raises(lane.LaneError, match="settling"):
+        lane.block_figures(corner, SAMPLING, lane.Codes(), wake=True)
+    assert not (corner.folder / "figures.json").exists()
+
+
+@pytest.mark.parametrize("wake", [False, True])
+def test_training_asks_for_the_wake_only_with_it(monkeypatch, tmp_path, wake):
+    commands = []
+    found = {"interp_code": 6, "turns": 0, "taps_shared": [-1, -5, 0], "taps_error": [-1, -5, 0],
+             "offsets": [32] * 8, "status": 0, "word_clocks": 21000, "margin_scan_net_turns": 0,
+             "margin_scan_open_points": 60, "margin_scan_framed": 1, "margin_scan_code_changes": 0}
+    if wake:
+        found.update(wake_words=16, wake_code_changes=0)
+
+    def run(command, **options):
+        commands.append(command)
+        write(tmp_path / "codes.json", found)
+        return SimpleNamespace(returncode=0, stdout="")
+
+    monkeypatch.setattr(lane.subprocess, "run", run)
+    corner = lane.Corner("tt", 2.5, 1.2, tmp_path / "header.spice", [tmp_path / "cells.spice"], tmp_path)
+    trained = lane.train(corner, wake)
+    assert ("--no-wake" in commands[0]) is not wake
+    assert ("wake_words" in trained.after) is wake
+
+
+def test_train_refuses_the_wake_without_a_settling_time(tmp_path):
+    figures = tmp_path / "figures.json"
+    record = json.loads(BlockFigures.design().save(figures).read_text())
+    write(figures, dict(record, wake_settle_ns=None))
+    command = [sys.executable, str(ROOT / "tb" / "train.py"), "--figures", str(figures), "--seed", "1",
+               "--out", str(tmp_path / "codes.json"), "--records", str(tmp_path)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and "no settling time" in done.stderr
+    assert not (tmp_path / "codes.json").exists()
+
+
 def test_trained_figures_after_training():
     found = {"interp_code": 6, "turns": 0, "taps_shared": [-1, -5, 0], "taps_error": [-1, -5, 0],
              "offsets": [32] * 8, "status": 0, "word_clocks": 21000, "margin_scan_net_turns": 0,
@@ -299,3 +405,7 @@ def test_trained_figures_after_training():
             lane.read_trained(broken)
     with pytest.raises(lane.LaneError):
         lane.read_trained(dict(found, wake_code_changes=0.5))
+    scan_only = {name: value for name, value in found.items() if not name.startswith("wake_")}
+    assert lane.read_trained(scan_only, wake=False).after == {name: found[name] for name in lane.SCAN_FIGURES}
+    with pytest.raises(lane.LaneError, match="wake"):
+        lane.read_trained(found, wake=False)
