@@ -233,8 +233,9 @@ A second run stops at the end of idle and saves every node over its last
 1.6 ns, with the far end still off, and ``model.stress`` gives the device
 maxima over it. A third run holds the demultiplexer with its sixteen
 converters in idle for 10 ns, counts clk312's rising edges and gives its
-device maxima. The model and lane benches call ``wake_figures`` at their own
-corner, and its ``settle_ns`` is the analog part of the wake.
+device maxima. The model bench calls ``wake_figures`` at its own corner, and
+its ``settle_ns`` is the analog part of the wake. The lane bench does not run
+the deck (see below).
 
 The table below gives the figures of the three runs on the circuits of commit
 d164e13 (schematic). The tt column comes from the model bench through
@@ -309,13 +310,41 @@ own. It stands on the pending list as tap_set_leg_node.
 
 The deck adds 425, 387, 411 and 476 CPU s to the model bench at tt,
 slow_hot, slow_cold and fast_cold, about half of that bench's 689 to 804 CPU s
-on a machine shared with other work, and 413 s to the lane bench at tt. The
-wake run takes four fifths of it, most of it in the 80 ns after the wake,
-which the last 5 % of the gain needs before the settled values are taken. The
-lane bench needs only the settling time, so it could leave the idle and word
-runs to the model bench and save about 90 s a corner. The idle run repeats
-the wake run up to the end of idle, so that only its last 1.6 ns are saved
-with every node.
+on a machine shared with other work. The wake run takes four fifths of it,
+most of it in the 80 ns after the wake, which the last 5 % of the gain needs
+before the settled values are taken. The idle run repeats the wake run up to
+the end of idle, so that only its last 1.6 ns are saved with every node.
+
+The lane bench leaves the deck and the wake after training to the model
+bench. No row takes a wake figure from the lane bench, and the lane's codes
+come from training, which does not depend on the settling time at present
+(section 6.1). On commit d164e13 the deck added 413 CPU s to the lane bench's
+1335 s at tt, on the longest path of CI. The table below compares that run
+with the lane bench without the deck on commit 81c63ae (``signoff sim
+signoff/drole.toml lane --corner tt -j 1 --samples 0``, schematic with div8
+and phase_buf extracted, 128 bits compared), both on a machine shared with
+other work.
+
+==============================================  ==============  ==============
+Lane bench, tt                                  d164e13         81c63ae
+==============================================  ==============  ==============
+cpu_s, whole bench                              1335 s          862 s
+model_cpu_s, up to the end of training          727 s           289 s
+wake_cpu_s, the deck's three runs               413 s           not run
+errors in the bits compared                     0 of 128        0 of 128
+eye height at the latch inputs                  79.7 mV         79.7 mV
+model eye on the same decisions                 85.0 mV         85.0 mV
+model against transistors                       6.6 %           6.6 %
+energy                                          40.6 pJ/bit     40.6 pJ/bit
+training, word clocks                           21411           21411
+timing margin at an estimated 1e-12             0.547 UI        0.547 UI
+==============================================  ==============  ==============
+
+Every other figure that both runs print, from the sampling run to the lane
+run's supply currents, is the same in every digit. The bench took 473 CPU s
+less, 35 % of its time at tt, of which 413 s were the deck's. The other corners
+were not rerun, and the deck took 387 to 476 CPU s at each of them in the
+model bench.
 
 5 Parts not yet built
 =====================
@@ -474,15 +503,24 @@ deck also ran at slow_cold, with signoff's slow_cold header, in 47 s: LSB
 6.1 Margin scan, idle and wake
 ------------------------------
 
-After training, the model bench and the lane bench go on in the same Icarus
-run of ``tb/train.py``, and the scan and the wake run at every corner on that
-corner's model. The run writes CONTROL's scan bit, waits for scan busy to
+After training, the model bench goes on in the same Icarus run of
+``tb/train.py`` with a margin scan and a wake, and the lane bench with the
+margin scan alone (``--no-wake``), at every corner on that corner's model. The
+run writes CONTROL's scan bit, waits for scan busy to
 clear, reads the eight MARGIN_MAP rows and then reads the codes and checks 64
 words against the sent stream. It then sets CONTROL's idle bit for 256 word
 clocks, clears it, reads WAKE 1100 word clocks later and compares the codes
 read before the idle with those read after the wake. This adds about 13 500
 word clocks to the 21 000 of a training. The figures below are printed by
-``tb/train.py`` and by both benches. Only the last two have rows.
+``tb/train.py`` and by the model bench, and the lane bench prints the first
+four. Only the last two have rows.
+
+The whole Icarus run is short beside the block runs. In hand runs of
+``tb/train.py`` on the tt figures of commit d164e13, training alone (the scan
+taken out of a scratch copy) took 27.8 and 34.5 CPU s, training and the scan
+28.3 to 35.1 s and training, scan and wake 34.1 to 38.0 s, on a machine shared
+with other work. The scan costs a few seconds at most, so both benches
+keep it.
 
 ============================  ==================================================================
 Figure                        Meaning
@@ -526,12 +564,25 @@ follows the rise of en_data after reset, because the data group starts there
 in the same way. It falls within the offset trim, which 40 ns left unchanged
 and longer settling disturbs (see Logic in section 8).
 
-wake_settle_ns is a required block figure, and a figure file without it fails
-to load. The benches take it from ``wake_figures`` in ``benches/blocks.py``,
-which runs the idle-and-wake deck of section 4.2 at the bench's own corner,
-and they print the deck's figures (wake_settle_ns, the device maxima in idle,
-clk312 in idle and the deck's supply currents) beside the other block
-figures, with wake_cpu_s for its three runs.
+wake_settle_ns is a required field of the block figures, and a figure file
+without it fails to load. It is null where the deck was not run. The model
+bench takes it from ``wake_figures`` in ``benches/blocks.py``, which runs the
+idle-and-wake deck of section 4.2 at the bench's own corner, and prints the
+deck's figures (wake_settle_ns, the device maxima in idle, clk312 in idle and
+the deck's supply currents) beside the other block figures, with wake_cpu_s
+for its three runs. The lane bench writes null and prints none of them.
+``tb/train.py`` refuses a wake on figures with a null settling time, and so
+does the bench's ``idle_wake``.
+
+With a null settling time the bench takes every decision as settled from the
+rise of en_data after reset, so the lane bench trains without that window.
+On the present circuits this changes no code. ``tb/train.py`` on the block
+figures of the model bench runs of section 4.2, with the settling time set to
+0 in place of the measured 27.4, 23.4, 26.6 and 37.8 ns at tt, slow_hot,
+slow_cold and fast_cold, found the same codes in the same word clocks, with
+the same scan figures, as with the measured settling. A circuit change that lengthens the settling can
+change that, and the model bench, which keeps the window, would then train to
+other codes than the lane bench.
 
 Before the deck was built, the model bench at tt gave the results below
 (``signoff sim signoff/drole.toml model --corner tt -j 1 --out
