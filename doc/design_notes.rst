@@ -346,6 +346,13 @@ less, 35 % of its time at tt, of which 413 s were the deck's. The other corners
 were not rerun, and the deck took 387 to 476 CPU s at each of them in the
 model bench.
 
+The model bench keeps the deck. On commit 81c63ae at tt (``signoff sim
+signoff/drole.toml model --corner tt -j 1 --samples 0``) it printed the figures
+of its run on commit d164e13, with 27.4 ns of settling, 16 word clocks after
+the wake and no changed code, in 696 CPU s. Only the demultiplexer's largest
+sg13_lv difference in idle moved, from 1.4753 to 1.4756 V, with the word run's
+vcc ramp of commit eea0a83.
+
 5 Parts not yet built
 =====================
 
