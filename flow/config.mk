@@ -45,11 +45,6 @@ export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 export HOLD_SLACK_MARGIN  = 0.05
 
-# Setup at the slow corner misses by more than repair recovers, so only the
-# worst 5 % of the failing endpoints are repaired, which bounds the run time.
-export TNS_END_PERCENT    = 5
-export SKIP_LAST_GASP     = 1
-
 # The tree's repair runs after the SDC is read again with clk78 forwarded
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
@@ -58,6 +53,10 @@ export RX_LOGIC_SDC       = $(FLOW_DIR)/rx_logic.sdc
 # ------------------------------------------------------------------------------
 # Routing and finish
 # ------------------------------------------------------------------------------
+
+# Antennas are repaired again after global routing with a margin, so that
+# the check after detailed routing finds none and routing runs only once.
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 
 # fillers without decap cells
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

@@ -14,6 +14,7 @@ UNANNOTATED = re.compile(r"^Found (\d+) (?:partially )?unannotated drivers\.\s*$
 UNANNOTATED_DRIVER = re.compile(r"^unannotated_driver (\S+) (\S+)\s*$", re.MULTILINE)
 ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.")
 MARKER = re.compile(r"^\s*violation type:", re.MULTILINE)
+ANTENNA = re.compile(r"Found (\d+) net violations\.")
 
 
 class ReportError(RuntimeError):
@@ -124,3 +125,14 @@ def route_violations(log_text: str, drc_text: str) -> int:
     if markers != final:
         raise ReportError(f"the router's log ends on {final} violations, its DRC report holds {markers}")
     return final
+
+
+def antenna_violations(log_text: str) -> int:
+    """Nets that break the antenna rule in the last check after detailed routing."""
+    if "Complete detail routing" not in log_text:
+        raise ReportError("the detailed router's log does not end its routing")
+    after = log_text[log_text.rindex("Complete detail routing"):]
+    counts = ANTENNA.findall(after)
+    if not counts:
+        raise ReportError("no antenna check after detailed routing in the router's log")
+    return int(counts[-1])

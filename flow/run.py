@@ -14,8 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flow.reports import (ReportError, derate_pct, design_size, route_violations,    # noqa: E402
-                          unannotated_drivers, worst_slack)
+from flow.reports import (ReportError, antenna_violations, derate_pct, design_size,    # noqa: E402
+                          route_violations, unannotated_drivers, worst_slack)
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "rx_logic.sdc"
@@ -124,6 +124,7 @@ def main(argv=None) -> int:
         if not drc.is_file():
             raise FlowError(f"the flow left no {drc}")
         violations = route_violations(route_log, drc.read_text(errors="replace"))
+        antennas = antenna_violations(route_log)
     except (FlowError, ReportError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -132,6 +133,7 @@ def main(argv=None) -> int:
         print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
     print(f"route_violations = {violations}")
+    print(f"antenna_violations = {antennas}")
     print(f"derate_pct = {figures['derate_pct']:g}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")

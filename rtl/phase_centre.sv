@@ -45,6 +45,7 @@ module phase_centre #(
   logic [5:0]         best_end_q;
   logic               done_q;
   logic               fail_q;
+  logic               step_done_q;
 
   logic               can_step;
   logic               step_up;
@@ -63,6 +64,16 @@ module phase_centre #(
   assign step_down = can_step && !step_up &&
                      (((state_q == WalkToStart || state_q == WalkToCentre) && remaining_q != 6'd0) ||
                       (state_q == Idle && clk312_step_down_i));
+
+  // A step asked from outside is reported one clock after it is taken. The
+  // pace holds the request's next step off for far longer.
+  always_ff @(posedge clk312_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      step_done_q <= 1'b0;
+    end else begin
+      step_done_q <= (step_up || step_down) && state_q == Idle;
+    end
+  end
 
   always_ff @(posedge clk312_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -87,7 +98,9 @@ module phase_centre #(
   end
 
   // longest circular error-free run
-  assign clean      = !map_q[search_q[4:0]];
+  // The search turns the map one place a clock, so code search_q is always
+  // at bit 0, and its 64 turns leave the map as it was.
+  assign clean      = !map_q[0];
   assign run_next   = clean ? ((run_q == 6'd32) ? 6'd32 : run_q + 6'd1) : 6'd0;
   assign best_start = best_end_q - best_len_q + 6'd1;
   assign centre     = (best_len_q == 6'd32) ? 5'd16
@@ -161,6 +174,7 @@ module phase_centre #(
         end
 
         Search: begin
+          map_q    <= {map_q[0], map_q[31:1]};
           run_q    <= run_next;
           search_q <= search_q + 6'd1;
           if (run_next > best_len_q) begin
@@ -196,7 +210,7 @@ module phase_centre #(
     end
   end
 
-  assign clk312_step_done_o = (step_up || step_down) && state_q == Idle;
+  assign clk312_step_done_o = step_done_q;
   assign clk312_code_o      = code_q;
   assign clk312_turns_o     = turns_q;
   assign clk312_position_o  = {turns_q, code_q};

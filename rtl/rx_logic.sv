@@ -108,6 +108,10 @@ module rx_logic #(
   logic         waking;
   logic         trained_prev_q;
   logic         valid_q;
+  logic [5:0]   code_q;
+  logic [14:0]  taps_shared_q;
+  logic [14:0]  taps_error_q;
+  logic [47:0]  offsets_q;
 
   // ---------------------------------------------------------------------------
   // Blocks
@@ -289,13 +293,29 @@ module rx_logic #(
   // ---------------------------------------------------------------------------
 
   // Slice 7 takes its threshold and taps from the LMS while it is the error
-  // slicer, and its threshold from the margin scan while that runs.
-  assign clk312_interp_code_o = code;
-  assign clk312_taps_shared_o = taps_shared;
-  assign clk312_taps_error_o  = lms_active ? lms_taps : taps_shared;
-  assign clk312_offsets_o     = {lms_active  ? lms_offset :
-                                 scan_active ? scan_offset : trim[47:42],
-                                 trim[41:0]};
+  // slicer, and its threshold from the margin scan while that runs. Every
+  // code leaves from a flop, so that it reaches the lane within the
+  // interpolator's settling budget.
+  always_ff @(posedge clk312_i or negedge rst_n) begin
+    if (!rst_n) begin
+      code_q        <= '0;
+      taps_shared_q <= '0;
+      taps_error_q  <= '0;
+      offsets_q     <= {8{6'd32}};
+    end else begin
+      code_q        <= code;
+      taps_shared_q <= taps_shared;
+      taps_error_q  <= lms_active ? lms_taps : taps_shared;
+      offsets_q     <= {lms_active  ? lms_offset :
+                        scan_active ? scan_offset : trim[47:42],
+                        trim[41:0]};
+    end
+  end
+
+  assign clk312_interp_code_o = code_q;
+  assign clk312_taps_shared_o = taps_shared_q;
+  assign clk312_taps_error_o  = taps_error_q;
+  assign clk312_offsets_o     = offsets_q;
 
   // data valid
   always_ff @(posedge clk312_i or negedge rst_n) begin

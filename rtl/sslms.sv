@@ -27,7 +27,7 @@ module sslms #(
   localparam int unsigned RefExcess = 4;
   localparam int signed   AccLimit = 15 <<< Excess;
 
-  typedef enum logic [2:0] {Idle, Wait, Run, Average} state_e;
+  typedef enum logic [2:0] {Idle, Wait, Run, Average, AverageHigh, Result} state_e;
 
   // ---------------------------------------------------------------------------
   // Lock and updates
@@ -40,21 +40,28 @@ module sslms #(
   state_e              mode_q;
   logic                minus_q;
   logic [15:0]         clocks_q;
-  logic [6:0]          state_q;
   logic [2:0]          clean_words_q;
   logic                locked_q;
-  logic                locked_prev_q;
+  logic                lock_prev_q;
   logic [31:0]         predicted_prev_q;
   logic [31:0]         raw_prev_q;
-  logic signed [17:0]  acc_q     [3];
-  logic signed [17:0]  acc_plus_q[3];
-  logic signed [17:0]  start_acc [3];
-  logic signed [11:0]  ref_q;
+  logic [6:0]          state;
+  logic                word_clean;
+  logic                step_q;
+  logic signed [4:0]   update_q  [3];
+  logic signed [4:0]   ref_update_q;
+  logic [14:0]         taps_q;
+  logic                average_carry_q [3];
+  logic signed [15:0]  acc_q     [3];
+  logic signed [15:0]  acc_plus_q[3];
+  logic signed [15:0]  start_acc [3];
+  logic [8:0]          ref_q;
   logic signed [4:0]   taps_now  [3];
-  logic signed [4:0]   taps_avg  [3];
   logic [14:0]         taps_result_q;
   logic                done_q;
   logic signed [7:0]   offset;
+  logic signed [6:0]   ref_step_q;
+  logic [5:0]          offset_q;
 
   function automatic logic [38:0] prbs7_run(input logic [6:0] start);
     logic [38:0] bits;
@@ -73,74 +80,115 @@ module sslms #(
     return value < 0 ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
   endfunction
 
-  function automatic logic signed [4:0] tap_round(input logic signed [17:0] acc);
-    logic signed [17:0] rounded;
-    rounded = (acc + 18'sd512) >>> Excess;
-    if (rounded > 18'sd15) begin
-      return 5'sd15;
-    end else if (rounded < -18'sd15) begin
-      return -5'sd15;
-    end
-    return 5'(rounded);
+  // The accumulator's clamp keeps the rounded tap within -15 to 15.
+  function automatic logic signed [4:0] tap_round(input logic signed [15:0] acc);
+    return 5'(acc[15:Excess] + 6'(acc[Excess - 1]));
   endfunction
 
-  function automatic logic signed [17:0] clamp_acc(input logic signed [17:0] acc);
-    if (acc > 18'(AccLimit)) begin
-      return 18'(AccLimit);
-    end else if (acc < -18'(AccLimit)) begin
-      return -18'(AccLimit);
+  // An update moves the accumulator by at most four, so the clamp compares
+  // the accumulator itself with the limit less the update, and the add
+  // carries into the upper bits by a choice of their sums with one and minus
+  // one, all beside the add of the low bits.
+  function automatic logic signed [15:0] clamp_step(input logic signed [15:0] acc,
+                                                     input logic signed [4:0]  update);
+    logic        over;
+    logic        under;
+    logic signed [5:0] low;
+    logic [11:0] upper;
+    over  = 1'b0;
+    under = 1'b0;
+    for (int step = 1; step <= 4; step++) begin
+      if (update == 5'(step) && acc > 16'(AccLimit - step)) begin
+        over = 1'b1;
+      end
+      if (update == -5'(step) && acc < 16'(-AccLimit + step)) begin
+        under = 1'b1;
+      end
     end
-    return acc;
+    low = $signed({2'b0, acc[3:0]}) + 6'(update);
+    if (low > 6'sd15) begin
+      upper = acc[15:4] + 12'd1;
+    end else if (low < 6'sd0) begin
+      upper = acc[15:4] - 12'd1;
+    end else begin
+      upper = acc[15:4];
+    end
+    if (over) begin
+      return 16'(AccLimit);
+    end else if (under) begin
+      return 16'(-AccLimit);
+    end
+    return {upper, low[3:0]};
+  endfunction
+
+  // the reference within 0 to 511, by the same scheme
+  function automatic logic [8:0] ref_step(input logic [8:0] value, input logic signed [4:0] update);
+    logic over;
+    logic under;
+    over  = 1'b0;
+    under = 1'b0;
+    for (int step = 1; step <= 4; step++) begin
+      if (update == 5'(step) && value > 9'(511 - step)) begin
+        over = 1'b1;
+      end
+      if (update == -5'(step) && value < 9'(step)) begin
+        under = 1'b1;
+      end
+    end
+    if (over) begin
+      return 9'd511;
+    end else if (under) begin
+      return 9'd0;
+    end
+    return value + 9'(update);
   endfunction
 
   for (genvar j = 0; j < 3; j++) begin : g_taps
-    assign start_acc[j] = 18'(tap_value(clk312_taps_start_i[5 * j +: 5])) <<< Excess;
+    assign start_acc[j] = 16'(tap_value(clk312_taps_start_i[5 * j +: 5])) <<< Excess;
     assign taps_now[j]  = tap_round(acc_q[j]);
-    assign taps_avg[j]  = tap_round((acc_q[j] + acc_plus_q[j]) >>> 1);
   end
 
   // lock
+  // A word's prediction is checked one clock after it is made, so the next
+  // word is predicted from the locked state only when the word before it
+  // matched (word_clean). state holds the seven predicted bits just before
+  // bit 0 of the word now in raw.
+  assign state      = predicted_prev_q[31:25];
+  assign word_clean = lock_prev_q && ((predicted_prev_q ^ raw_prev_q) & 32'h7F7F_7F7F) == 32'd0;
+
   always_ff @(posedge clk312_i or negedge rst_ni) begin
     logic [38:0] run;
     logic [31:0] predicted;
-    logic        mismatch;
     if (!rst_ni) begin
       // Temporaries are set under reset too, because yosys-slang wants a
       // value for every variable of an asynchronously reset block.
       run       = '0;
       predicted = '0;
-      mismatch  = '0;
 
-      state_q          <= '0;
       clean_words_q    <= '0;
       locked_q         <= 1'b0;
-      locked_prev_q    <= 1'b0;
+      lock_prev_q      <= 1'b0;
       predicted_prev_q <= '0;
       raw_prev_q       <= '0;
     end else begin
-      if (locked_q || clean_words_q != 3'd0) begin
-        run       = prbs7_run(state_q);
+      if (word_clean) begin
+        run       = prbs7_run(state);
         predicted = run[38:7];
       end else begin
         run       = prbs7_run(clk312_raw_i[6:0]);
         predicted = run[31:0];
       end
-      mismatch = ((predicted ^ clk312_raw_i) & 32'h7F7F_7F7F) != 32'd0;
 
-      locked_prev_q    <= locked_q;
+      lock_prev_q      <= clk312_lock_i;
       predicted_prev_q <= predicted;
       raw_prev_q       <= clk312_raw_i;
-      if (!clk312_lock_i || mismatch) begin
-        state_q       <= '0;
+      if (!word_clean) begin
         clean_words_q <= '0;
         locked_q      <= 1'b0;
+      end else if (clean_words_q == 3'(LOCK_WORDS - 1)) begin
+        locked_q <= 1'b1;
       end else begin
-        state_q <= predicted[31:25];
-        if (clean_words_q == 3'(LOCK_WORDS - 1)) begin
-          locked_q <= 1'b1;
-        end else begin
-          clean_words_q <= clean_words_q + 3'd1;
-        end
+        clean_words_q <= clean_words_q + 3'd1;
       end
     end
   end
@@ -150,36 +198,78 @@ module sslms #(
   // pre-cursor neighbour of its last decision is bit 0 of the present word,
   // which the locked state predicts as state[1] ^ state[0]. Polarity plus
   // adapts on ones against a threshold at +ref, minus on zeros against -ref.
-  // Both runs start from the same taps and are averaged.
+  // Both runs start from the same taps and are averaged. The updates are
+  // summed one clock ahead of the accumulators.
   always_ff @(posedge clk312_i or negedge rst_ni) begin
     logic               d_now;
     logic               e_sign;
     logic [2:0]         neighbour;
     logic signed [4:0]  update [3];
     logic signed [4:0]  ref_update;
-    logic signed [11:0] ref_next;
     if (!rst_ni) begin
       d_now      = '0;
       e_sign     = '0;
       neighbour  = '0;
       ref_update = '0;
-      ref_next   = '0;
       for (int j = 0; j < 3; j++) begin
         update[j] = '0;
       end
 
+      step_q       <= 1'b0;
+      ref_update_q <= '0;
+      for (int j = 0; j < 3; j++) begin
+        update_q[j] <= '0;
+      end
+    end else begin
+      for (int j = 0; j < 3; j++) begin
+        update[j] = '0;
+      end
+      ref_update = '0;
+
+      for (int k = 0; k < 4; k++) begin
+        d_now        = predicted_prev_q[8 * k + 7];
+        e_sign       = raw_prev_q[8 * k + 7];
+        neighbour[0] = (k == 3) ? state[1] ^ state[0] : predicted_prev_q[8 * k + 8];
+        neighbour[1] = predicted_prev_q[8 * k + 6];
+        neighbour[2] = predicted_prev_q[8 * k + 5];
+        if (d_now == !minus_q) begin
+          for (int j = 0; j < 3; j++) begin
+            update[j] = update[j] + ((e_sign == neighbour[j]) ? -5'sd1 : 5'sd1);
+          end
+          ref_update = ref_update + ((e_sign ^ minus_q) ? 5'sd1 : -5'sd1);
+        end
+      end
+
+      step_q       <= (mode_q == Run) && locked_q && word_clean;
+      ref_update_q <= ref_update;
+      for (int j = 0; j < 3; j++) begin
+        update_q[j] <= update[j];
+      end
+    end
+  end
+
+  // accumulators and runs
+  always_ff @(posedge clk312_i or negedge rst_ni) begin
+    if (!rst_ni) begin
       mode_q        <= Idle;
       minus_q       <= 1'b0;
       clocks_q      <= '0;
       ref_q         <= '0;
+      taps_q        <= '0;
+      offset_q      <= '0;
+      ref_step_q    <= '0;
       taps_result_q <= '0;
       done_q        <= 1'b0;
       for (int j = 0; j < 3; j++) begin
-        acc_q[j]      <= '0;
-        acc_plus_q[j] <= '0;
+        acc_q[j]           <= '0;
+        acc_plus_q[j]      <= '0;
+        average_carry_q[j] <= 1'b0;
       end
     end else begin
       done_q <= 1'b0;
+      taps_q   <= {tap_code(taps_now[2]), tap_code(taps_now[1]), tap_code(taps_now[0])};
+      ref_step_q <= minus_q ? 7'(ref_q >> RefExcess) : -7'(ref_q >> RefExcess);
+      offset_q   <= offset < 0 ? 6'd0 : (offset > 8'sd63 ? 6'd63 : 6'(offset));
       case (mode_q)
         Idle: begin
           if (clk312_start_i) begin
@@ -188,42 +278,23 @@ module sslms #(
             for (int j = 0; j < 3; j++) begin
               acc_q[j] <= start_acc[j];
             end
-            ref_q <= 12'(REF_START <<< RefExcess);
+            ref_q <= 9'(REF_START << RefExcess);
           end
         end
 
         Wait: begin
           clocks_q <= '0;
-          if (locked_q && locked_prev_q) begin
+          if (locked_q && word_clean) begin
             mode_q <= Run;
           end
         end
 
         Run: begin
-          if (locked_q && locked_prev_q) begin
+          if (step_q) begin
             for (int j = 0; j < 3; j++) begin
-              update[j] = '0;
+              acc_q[j] <= clamp_step(acc_q[j], update_q[j]);
             end
-            ref_update = '0;
-
-            for (int k = 0; k < 4; k++) begin
-              d_now        = predicted_prev_q[8 * k + 7];
-              e_sign       = raw_prev_q[8 * k + 7];
-              neighbour[0] = (k == 3) ? state_q[1] ^ state_q[0] : predicted_prev_q[8 * k + 8];
-              neighbour[1] = predicted_prev_q[8 * k + 6];
-              neighbour[2] = predicted_prev_q[8 * k + 5];
-              if (d_now == !minus_q) begin
-                for (int j = 0; j < 3; j++) begin
-                  update[j] = update[j] + ((e_sign == neighbour[j]) ? -5'sd1 : 5'sd1);
-                end
-                ref_update = ref_update + ((e_sign ^ minus_q) ? 5'sd1 : -5'sd1);
-              end
-            end
-            for (int j = 0; j < 3; j++) begin
-              acc_q[j] <= clamp_acc(acc_q[j] + 18'(update[j]));
-            end
-            ref_next = ref_q + 12'(ref_update);
-            ref_q    <= (ref_next < 0) ? 12'sd0 : ((ref_next > 12'sd511) ? 12'sd511 : ref_next);
+            ref_q <= ref_step(ref_q, ref_update_q);
             clocks_q <= clocks_q + 16'd1;
           end
           if (clocks_q == 16'(RUN_CLOCKS - 1)) begin
@@ -234,15 +305,31 @@ module sslms #(
                 acc_plus_q[j] <= acc_q[j];
                 acc_q[j]      <= start_acc[j];
               end
-              ref_q <= 12'(REF_START <<< RefExcess);
+              ref_q <= 9'(REF_START << RefExcess);
             end else begin
               mode_q <= Average;
             end
           end
         end
 
+        // the sum of both runs, a byte a clock, then the codes of its half
         Average: begin
-          taps_result_q <= {tap_code(taps_avg[2]), tap_code(taps_avg[1]), tap_code(taps_avg[0])};
+          for (int j = 0; j < 3; j++) begin
+            {average_carry_q[j], acc_plus_q[j][7:0]} <= {1'b0, acc_q[j][7:0]} + {1'b0, acc_plus_q[j][7:0]};
+          end
+          mode_q <= AverageHigh;
+        end
+
+        AverageHigh: begin
+          for (int j = 0; j < 3; j++) begin
+            acc_plus_q[j][15:8] <= acc_q[j][15:8] + acc_plus_q[j][15:8] + 8'(average_carry_q[j]);
+          end
+          mode_q <= Result;
+        end
+
+        Result: begin
+          taps_result_q <= {tap_code(tap_round(acc_plus_q[2] >>> 1)), tap_code(tap_round(acc_plus_q[1] >>> 1)),
+                            tap_code(tap_round(acc_plus_q[0] >>> 1))};
           done_q        <= 1'b1;
           mode_q        <= Idle;
         end
@@ -253,15 +340,15 @@ module sslms #(
   end
 
   // error slicer threshold
-  assign offset = minus_q ? 8'($signed({2'b0, clk312_trim_i}) + (ref_q >>> RefExcess))
-                          : 8'($signed({2'b0, clk312_trim_i}) - (ref_q >>> RefExcess));
+  // The reference's step is registered with its sign, a clock ahead of the sum.
+  assign offset = 8'($signed({2'b0, clk312_trim_i}) + 8'(ref_step_q));
 
   // The lock state is the last seven predicted bits of the previous word.
   assign clk312_locked_o      = locked_q;
-  assign clk312_lock_state_o  = state_q;
+  assign clk312_lock_state_o  = state;
   assign clk312_active_o      = (mode_q != Idle);
-  assign clk312_taps_o        = {tap_code(taps_now[2]), tap_code(taps_now[1]), tap_code(taps_now[0])};
-  assign clk312_offset_o      = offset < 0 ? 6'd0 : (offset > 8'sd63 ? 6'd63 : 6'(offset));
+  assign clk312_taps_o        = taps_q;
+  assign clk312_offset_o      = offset_q;
   assign clk312_taps_result_o = taps_result_q;
   assign clk312_done_o        = done_q;
 

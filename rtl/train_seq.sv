@@ -62,16 +62,18 @@ module train_seq #(
 
   typedef enum logic [3:0] {
     Idle, Trim, Marker, Coarse, Lms, Fine, FrameSettle, FrameLock, FrameSearch,
-    Done, Failed, ScanRun
+    FrameApply, Done, Failed, ScanRun
   } state_e;
 
   state_e      state_q;
   logic [15:0] timer_q;
   logic [15:0] timeout;
+  logic [15:0] limit_q;
   logic [3:0]  timeout_code;
   logic        timed_out;
   logic [3:0]  failure_q;
-  logic [31:0] clocks_q;
+  logic [31:0] clocks;
+  logic        counting_q;
   logic        trained_q;
   logic        framed_q;
   logic        checking_q;
@@ -90,7 +92,9 @@ module train_seq #(
     endcase
   end
 
-  assign timed_out = (timer_q == timeout - 16'd1) &&
+  // The limit is registered. Every change of time-out starts a step, which
+  // clears the timer first.
+  assign timed_out = (timer_q == limit_q) &&
                      state_q != Idle && state_q != Done && state_q != Failed && state_q != ScanRun;
 
   // ---------------------------------------------------------------------------
@@ -108,6 +112,8 @@ module train_seq #(
   logic [7:0]  settled_q;
   logic [7:0]  railed_q;
   logic        judge_q;
+  logic        judge_now_q;
+  logic [4:0]  total_q     [8];
 
   // ---------------------------------------------------------------------------
   // Marker and reference
@@ -122,67 +128,109 @@ module train_seq #(
   logic [6:0]  reference_q;
   logic [6:0]  ref_index_q;
   logic [6:0]  ref_index_next;
+  logic [31:0] marker_hits_q;
+  logic [1:0]  marker_hit_slot_q;
+  logic        marker_found_q;
+  logic [5:0]  marker_edge_q;
+  logic [1:0]  marker_slot_q;
 
-  function automatic logic [6:0] mod127(input logic [7:0] value);
-    return (value >= 8'd127) ? 7'(value - 8'd127) : 7'(value);
-  endfunction
-
-  function automatic logic [6:0] wrap127(input logic signed [9:0] value);
-    if (value < 0) begin
-      return 7'(value + 10'sd127);
-    end else if (value >= 10'sd127) begin
-      return 7'(value - 10'sd127);
-    end
-    return 7'(value);
+  // The sum less 127 is formed beside the sum, and its carry picks one.
+  function automatic logic [6:0] add127(input logic [6:0] index, input logic [6:0] step);
+    logic [7:0] sum;
+    logic [8:0] wrapped;
+    sum     = {1'b0, index} + {1'b0, step};
+    wrapped = {2'b0, index} + {2'b0, step} + 9'd129;
+    return wrapped[8] ? wrapped[6:0] : sum[6:0];
   endfunction
 
   // ref_index_q is the reference PRBS7 index of bit 0 of the word now in raw,
   // modulo 127; the PRBS starts 16 bits after the marker's middle edge.
-  assign ref_index_next = mod127({1'b0, ref_index_q} + 8'd32);
+  assign ref_index_next = (ref_index_q >= 7'd95) ? ref_index_q - 7'd95 : ref_index_q + 7'd32;
 
   // ---------------------------------------------------------------------------
   // Framing search
   // ---------------------------------------------------------------------------
 
   // The locked state is found in the PRBS7 sequence from seed 7F by stepping a
-  // generator, at most 127 steps, and compared with the reference index.
+  // generator, at most 127 steps, and compared with the reference index. The
+  // difference of the two indices, modulo 127, steps down with the search.
+  // advance is 32 less the shift, modulo 127, the step of ref_index_q once
+  // the shift is taken.
 
   logic [6:0]  locked_state_q;
-  logic [6:0]  locked_ref_q;
   logic [6:0]  search_state_q;
   logic [6:0]  search_index_q;
-  logic [6:0]  difference;
+  logic [6:0]  difference_q;
   logic signed [7:0] shift;
+  logic signed [7:0] shift_q;
+  logic [6:0]  advance;
+  logic [6:0]  advance_q;
   logic [6:0]  rotation_q;
   logic [6:0]  settle_q;
 
-  assign difference = mod127({1'b0, locked_ref_q} + 8'd127 - {1'b0, search_index_q});
-  assign shift      = (difference > 7'd63) ? $signed({1'b0, difference}) - 8'sd127
-                                           : $signed({1'b0, difference});
+  assign shift   = (difference_q > 7'd63) ? $signed({1'b0, difference_q}) - 8'sd127
+                                          : $signed({1'b0, difference_q});
+  assign advance = (difference_q > 7'd32) ? 7'(8'd159 - {1'b0, difference_q}) : 7'd32 - difference_q;
 
   // ---------------------------------------------------------------------------
   // Rounds of LMS and fine centring
   // ---------------------------------------------------------------------------
 
   logic signed [13:0] position_before_q;
-  logic signed [13:0] moved;
-
-  assign moved = clk312_position_i - position_before_q;
+  logic signed [13:0] position_up_q;
+  logic signed [13:0] position_down_q;
+  logic               moved_small_q;
 
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
+  // clock count
+  // It trails the state by one clock at both ends.
+  wide_count #(
+    .WIDTH      (32),
+    .WORD_MAX   (4),
+    .SATURATE   (1'b0)
+  ) u_clocks (
+    .clk312_i        (clk312_i),
+    .rst_ni          (rst_ni),
+    .clk312_clear_i  (state_q == Idle && clk312_start_i),
+    .clk312_slot_i   (clk312_slot_i),
+    .clk312_enable_i (counting_q),
+    .clk312_amount_i (6'd1),
+    .clk312_count_o  (clocks)
+  );
+
+  // figures taken one clock ahead of their use
+  always_ff @(posedge clk312_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      limit_q       <= '0;
+      counting_q    <= 1'b0;
+      shift_q       <= '0;
+      advance_q     <= '0;
+      moved_small_q <= 1'b0;
+    end else begin
+      limit_q       <= timeout - 16'd1;
+      counting_q    <= state_q == Trim || state_q == Marker || state_q == Coarse || state_q == Lms ||
+                       state_q == Fine || state_q == FrameSettle || state_q == FrameLock ||
+                       state_q == FrameSearch || state_q == FrameApply;
+      shift_q       <= shift;
+      advance_q     <= advance;
+      moved_small_q <= clk312_position_i == position_before_q || clk312_position_i == position_up_q ||
+                       clk312_position_i == position_down_q;
+    end
+  end
+
   always_ff @(posedge clk312_i or negedge rst_ni) begin
     logic [4:0]  ones_word [8];
     logic [63:0] window;
-    logic        marker_found;
+    logic [31:0] marker_hits;
     logic [5:0]  marker_edge;
     if (!rst_ni) begin
       // Temporaries are set under reset too, because yosys-slang wants a
       // value for every variable of an asynchronously reset block.
       window       = '0;
-      marker_found = '0;
+      marker_hits  = '0;
       marker_edge  = '0;
       for (int k = 0; k < 8; k++) begin
         ones_word[k] = '0;
@@ -191,7 +239,6 @@ module train_seq #(
       state_q           <= Idle;
       timer_q           <= '0;
       failure_q         <= '0;
-      clocks_q          <= '0;
       trained_q         <= 1'b0;
       framed_q          <= 1'b0;
       checking_q        <= 1'b0;
@@ -203,30 +250,37 @@ module train_seq #(
       settled_q         <= '0;
       railed_q          <= '0;
       judge_q           <= 1'b0;
+      judge_now_q       <= 1'b0;
+      marker_hits_q     <= '0;
+      marker_hit_slot_q <= '0;
+      marker_found_q    <= 1'b0;
+      marker_edge_q     <= '0;
+      marker_slot_q     <= '0;
       raw_prev_q        <= '0;
       reference_q       <= '0;
       ref_index_q       <= '0;
       locked_state_q    <= '0;
-      locked_ref_q      <= '0;
+      difference_q      <= '0;
       search_state_q    <= '0;
       search_index_q    <= '0;
       rotation_q        <= '0;
       settle_q          <= '0;
       position_before_q <= '0;
+      position_up_q     <= '0;
+      position_down_q   <= '0;
       for (int k = 0; k < 8; k++) begin
         trim_q[k]  <= 6'd32;
         ones_q[k]  <= '0;
+        total_q[k] <= '0;
         reversals_q[k] <= '0;
       end
     end else begin
       raw_prev_q     <= clk312_raw_i;
       ref_index_q    <= ref_index_next;
       step_started_q <= 1'b0;
-
-      if (state_q == Trim || state_q == Marker || state_q == Coarse || state_q == Lms ||
-          state_q == Fine || state_q == FrameSettle || state_q == FrameLock || state_q == FrameSearch) begin
-        clocks_q <= clocks_q + 32'd1;
-      end
+      judge_now_q    <= 1'b0;
+      marker_hits_q  <= '0;
+      marker_found_q <= 1'b0;
 
       case (state_q)
         Idle: begin
@@ -234,7 +288,6 @@ module train_seq #(
             state_q        <= Trim;
             step_started_q <= 1'b1;
             failure_q      <= '0;
-            clocks_q       <= '0;
             trained_q      <= 1'b0;
             framed_q       <= 1'b0;
             rounds_q       <= '0;
@@ -253,6 +306,7 @@ module train_seq #(
         end
 
         // step 1
+        // A word's ones are judged on the clock after its last quarter.
         Trim: begin
           for (int k = 0; k < 8; k++) begin
             ones_word[k] = ones_q[k] + 5'(clk312_raw_i[k]) + 5'(clk312_raw_i[k + 8]) +
@@ -262,36 +316,40 @@ module train_seq #(
             ones_q[k] <= (clk312_slot_i == 2'd3) ? 5'd0 : ones_word[k];
           end
           if (clk312_slot_i == 2'd3) begin
-            judge_q <= !judge_q;
-            if (judge_q) begin
-              for (int k = 0; k < 8; k++) begin
-                if (reversals_q[k] == 2'd2) begin
-                  settled_q[k] <= 1'b1;
-                end else begin
-                  // a slice reading high takes a lower code
-                  if (ones_word[k] >= 5'd8) begin
-                    if (trim_q[k] == 6'd0) begin
-                      railed_q[k] <= 1'b1;
-                    end else begin
-                      trim_q[k] <= trim_q[k] - 6'd1;
-                    end
-                    if (moved_q[k] && !last_down_q[k]) begin
-                      reversals_q[k] <= reversals_q[k] + 2'd1;
-                    end
-                    last_down_q[k] <= 1'b1;
+            judge_q     <= !judge_q;
+            judge_now_q <= judge_q;
+            for (int k = 0; k < 8; k++) begin
+              total_q[k] <= ones_word[k];
+            end
+          end
+          if (judge_now_q) begin
+            for (int k = 0; k < 8; k++) begin
+              if (reversals_q[k] == 2'd2) begin
+                settled_q[k] <= 1'b1;
+              end else begin
+                // a slice reading high takes a lower code
+                if (total_q[k] >= 5'd8) begin
+                  if (trim_q[k] == 6'd0) begin
+                    railed_q[k] <= 1'b1;
                   end else begin
-                    if (trim_q[k] == 6'd63) begin
-                      railed_q[k] <= 1'b1;
-                    end else begin
-                      trim_q[k] <= trim_q[k] + 6'd1;
-                    end
-                    if (moved_q[k] && last_down_q[k]) begin
-                      reversals_q[k] <= reversals_q[k] + 2'd1;
-                    end
-                    last_down_q[k] <= 1'b0;
+                    trim_q[k] <= trim_q[k] - 6'd1;
                   end
-                  moved_q[k] <= 1'b1;
+                  if (moved_q[k] && !last_down_q[k]) begin
+                    reversals_q[k] <= reversals_q[k] + 2'd1;
+                  end
+                  last_down_q[k] <= 1'b1;
+                end else begin
+                  if (trim_q[k] == 6'd63) begin
+                    railed_q[k] <= 1'b1;
+                  end else begin
+                    trim_q[k] <= trim_q[k] + 6'd1;
+                  end
+                  if (moved_q[k] && last_down_q[k]) begin
+                    reversals_q[k] <= reversals_q[k] + 2'd1;
+                  end
+                  last_down_q[k] <= 1'b0;
                 end
+                moved_q[k] <= 1'b1;
               end
             end
           end
@@ -305,19 +363,29 @@ module train_seq #(
         end
 
         // step 2
+        // The window's hits, the edge and its use take a clock each, two
+        // words further on at the end.
         Marker: begin
-          window       = {clk312_raw_i, raw_prev_q};
-          marker_found = 1'b0;
-          marker_edge  = '0;
+          window = {clk312_raw_i, raw_prev_q};
           for (int e = 43; e >= 12; e--) begin
-            if (&window[e - 12 +: 12] && !(|window[e +: 12])) begin
-              marker_found = 1'b1;
-              marker_edge  = 6'(e);
+            marker_hits[e - 12] = &window[e - 12 +: 12] && !(|window[e +: 12]);
+          end
+          marker_hits_q     <= marker_hits;
+          marker_hit_slot_q <= clk312_slot_i;
+
+          marker_edge = '0;
+          for (int e = 43; e >= 12; e--) begin
+            if (marker_hits_q[e - 12]) begin
+              marker_edge = 6'(e);
             end
           end
-          if (marker_found) begin
-            reference_q    <= 7'({clk312_slot_i - 2'd1, 5'd0} + 7'(marker_edge) + 7'd16);
-            ref_index_q    <= mod127(8'(mod127(8'd127 + 8'd16 - 8'(marker_edge))) + 8'd32);
+          marker_found_q <= (marker_hits_q != 32'd0) && !marker_found_q;
+          marker_edge_q  <= marker_edge;
+          marker_slot_q  <= marker_hit_slot_q;
+
+          if (marker_found_q) begin
+            reference_q    <= 7'({marker_slot_q - 2'd1, 5'd0} + 7'(marker_edge_q) + 7'd16);
+            ref_index_q    <= 7'd112 - 7'(marker_edge_q);
             state_q        <= Coarse;
             step_started_q <= 1'b1;
           end
@@ -339,6 +407,8 @@ module train_seq #(
           if (clk312_lms_done_i) begin
             taps_q            <= clk312_lms_taps_i;
             position_before_q <= clk312_position_i;
+            position_up_q     <= clk312_position_i + 14'sd1;
+            position_down_q   <= clk312_position_i - 14'sd1;
             rounds_q          <= rounds_q + 2'd1;
             state_q           <= Fine;
             step_started_q    <= 1'b1;
@@ -352,7 +422,7 @@ module train_seq #(
             state_q   <= Failed;
           end else if (clk312_centre_done_i) begin
             step_started_q <= 1'b1;
-            if (moved >= -14'sd1 && moved <= 14'sd1 || rounds_q == 2'(ROUNDS)) begin
+            if (moved_small_q || rounds_q == 2'(ROUNDS)) begin
               settle_q <= '0;
               state_q  <= FrameSettle;
             end else begin
@@ -373,7 +443,7 @@ module train_seq #(
           if (clk312_locked_i) begin
             locked_state_q <= clk312_lock_state_i;
             // The lock state holds the seven bits just before this word's bit 0.
-            locked_ref_q   <= mod127({1'b0, ref_index_q} + 8'd120);
+            difference_q   <= add127(ref_index_q, 7'd120);
             search_state_q <= 7'h7F;
             search_index_q <= '0;
             state_q        <= FrameSearch;
@@ -382,18 +452,7 @@ module train_seq #(
 
         FrameSearch: begin
           if (search_state_q == locked_state_q) begin
-            if (checking_q) begin
-              framed_q <= (shift == 8'sd0);
-              state_q  <= Done;
-            end else begin
-              rotation_q  <= 7'($signed({1'b0, reference_q}) + shift);
-              reference_q <= 7'($signed({1'b0, reference_q}) + shift);
-              ref_index_q <= wrap127($signed({3'b0, ref_index_next}) - 10'(shift));
-              trained_q   <= 1'b1;
-              framed_q    <= 1'b1;
-              state_q     <= Done;
-            end
-            checking_q <= 1'b0;
+            state_q <= FrameApply;
           end else if (search_index_q == 7'd126) begin
             failure_q  <= FailFrame;
             checking_q <= 1'b0;
@@ -401,7 +460,23 @@ module train_seq #(
           end else begin
             search_state_q <= {search_state_q[1] ^ search_state_q[0], search_state_q[6:1]};
             search_index_q <= search_index_q + 7'd1;
+            difference_q   <= (difference_q == 7'd0) ? 7'd126 : difference_q - 7'd1;
           end
+        end
+
+        // The shift of the found index is registered, and the index holds.
+        FrameApply: begin
+          if (checking_q) begin
+            framed_q <= (shift_q == 8'sd0);
+          end else begin
+            rotation_q  <= 7'($signed({1'b0, reference_q}) + shift_q);
+            reference_q <= 7'($signed({1'b0, reference_q}) + shift_q);
+            ref_index_q <= add127(ref_index_q, advance_q);
+            trained_q   <= 1'b1;
+            framed_q    <= 1'b1;
+          end
+          checking_q <= 1'b0;
+          state_q    <= Done;
         end
 
         Done: begin
@@ -467,7 +542,7 @@ module train_seq #(
   assign clk312_scan_busy_o    = (state_q == ScanRun) || checking_q;
   assign clk312_failure_o      = failure_q;
   assign clk312_rounds_o       = rounds_q;
-  assign clk312_clocks_o       = clocks_q;
+  assign clk312_clocks_o       = clocks;
 
   always_comb begin
     case (state_q)
@@ -476,7 +551,8 @@ module train_seq #(
       Coarse:                                clk312_step_o = 3'd3;
       Lms:                                   clk312_step_o = 3'd4;
       Fine:                                  clk312_step_o = 3'd5;
-      FrameSettle, FrameLock, FrameSearch:   clk312_step_o = 3'd6;
+      FrameSettle, FrameLock, FrameSearch,
+      FrameApply:                            clk312_step_o = 3'd6;
       default:                               clk312_step_o = 3'd0;
     endcase
   end

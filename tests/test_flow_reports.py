@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from flow import run
-from flow.reports import (ReportError, derate_pct, design_size, route_violations, unannotated_drivers,
-                          worst, worst_slack)
+from flow.reports import (ReportError, antenna_violations, derate_pct, design_size, route_violations,
+                          unannotated_drivers, worst, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -141,6 +141,35 @@ def test_stopped_or_missing_router_log_fails():
         route_violations(case("flow_route_stopped.log"), case("flow_route_drc.rpt"))
     with pytest.raises(ReportError):
         route_violations("", "")
+
+# ------------------------------------------------------------------------------
+# Antenna check after routing
+# ------------------------------------------------------------------------------
+
+ROUTED = "[INFO DRT-0198] Complete detail routing.\n"
+
+
+def antenna_check(nets: int) -> str:
+    return f"[INFO ANT-0002] Found {nets} net violations.\n[INFO ANT-0001] Found {2 * nets} pin violations.\n"
+
+
+def test_clean_antenna_check_reads_zero():
+    assert antenna_violations(case("flow_route.log") + antenna_check(0)) == 0
+
+
+@pytest.mark.parametrize("first, last", [(1, 0), (0, 3)])
+def test_antenna_count_is_the_last_after_routing(first, last):
+    text = antenna_check(7) + ROUTED + antenna_check(first) + ROUTED + antenna_check(last)
+    assert antenna_violations(text) == last
+
+
+def test_missing_antenna_check_fails():
+    with pytest.raises(ReportError):
+        antenna_violations(case("flow_route.log"))
+    with pytest.raises(ReportError):
+        antenna_violations(antenna_check(0) + ROUTED)
+    with pytest.raises(ReportError):
+        antenna_violations(case("flow_route_stopped.log") + antenna_check(0))
 
 # ------------------------------------------------------------------------------
 # Runner
