@@ -35,6 +35,9 @@ module margin_scan #(
   logic          errored_q;
   logic [255:0]  map_q;
   logic          done_q;
+  logic          map_write_q;
+  logic [7:0]    map_index_q;
+  logic          map_bit_q;
   logic signed [7:0] offset;
 
   always_ff @(posedge clk312_i or negedge rst_ni) begin
@@ -47,8 +50,18 @@ module margin_scan #(
       errored_q    <= 1'b0;
       map_q        <= '0;
       done_q       <= 1'b0;
+      map_write_q  <= 1'b0;
+      map_index_q  <= '0;
+      map_bit_q    <= 1'b0;
     end else begin
-      done_q <= 1'b0;
+      done_q      <= 1'b0;
+      map_write_q <= 1'b0;
+
+      // A map point is written on the clock after its last word.
+      if (map_write_q) begin
+        map_q[map_index_q] <= map_bit_q;
+      end
+
       case (state_q)
         Idle: begin
           if (clk312_start_i) begin
@@ -76,7 +89,9 @@ module margin_scan #(
               errored_q <= errored_q | clk312_word_errored_i;
             end
             if (words_q == 4'(SETTLE_WORDS + MEASURE_WORDS - 1)) begin
-              map_q[{level_q, code_index_q}] <= errored_q | clk312_word_errored_i;
+              map_write_q <= 1'b1;
+              map_index_q <= {level_q, code_index_q};
+              map_bit_q   <= errored_q | clk312_word_errored_i;
               words_q   <= '0;
               errored_q <= 1'b0;
               level_q   <= level_q + 3'd1;

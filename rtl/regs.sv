@@ -72,15 +72,45 @@ module regs #(
   logic        prbs31_q;
   logic [14:0] preset_q;
   logic [31:0] rdata_q;
-  logic [31:0] read_value;
+  logic [7:0]  address_q;
+  logic [31:0] wdata_q;
+  logic        write_q;
+  logic        taken_q;
+
+  localparam int unsigned Words  = 22;
+  localparam int unsigned Groups = 3;
+
+  logic [31:0] sources   [Words];
+  logic [7:0]  addresses [Words];
+  logic [31:0] group_q   [Groups];
   logic        write;
 
+  // port
   // The port's inputs are launched by clk78's rising edge and taken on the
-  // strobe edge two clk312 cycles later, which also launches rdata.
-  assign write = clk312_strobe_i && clk78_reg_write_i;
+  // strobe edge two clk312 cycles later, which also launches rdata. A read
+  // returns its word on the strobe edge of the next word clock, because clk78
+  // leaves the port late and the address arrives with little of a clk312
+  // cycle left before the strobe edge.
+  always_ff @(posedge clk312_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      address_q <= '0;
+      wdata_q   <= '0;
+      write_q   <= 1'b0;
+      taken_q   <= 1'b0;
+    end else begin
+      taken_q <= clk312_strobe_i;
+      if (clk312_strobe_i) begin
+        address_q <= clk78_reg_addr_i;
+        wdata_q   <= clk78_reg_wdata_i;
+        write_q   <= clk78_reg_write_i;
+      end
+    end
+  end
+
+  assign write = taken_q && write_q;
 
   // control writes
-  // Training starts on the first strobe after reset as well as on request.
+  // Training starts on the first word clock after reset as well as on request.
   always_ff @(posedge clk312_i or negedge rst_ni) begin
     if (!rst_ni) begin
       train_q  <= 1'b1;
@@ -89,16 +119,16 @@ module regs #(
       idle_q   <= 1'b0;
       prbs31_q <= 1'b0;
       preset_q <= TAPS_PRESET;
-    end else if (clk312_strobe_i) begin
-      train_q <= write && clk78_reg_addr_i == AddrControl && clk78_reg_wdata_i[0];
-      scan_q  <= write && clk78_reg_addr_i == AddrControl && clk78_reg_wdata_i[1];
-      clear_q <= write && clk78_reg_addr_i == AddrControl && clk78_reg_wdata_i[4];
-      if (write && clk78_reg_addr_i == AddrControl) begin
-        idle_q   <= clk78_reg_wdata_i[2];
-        prbs31_q <= clk78_reg_wdata_i[3];
+    end else if (taken_q) begin
+      train_q <= write && address_q == AddrControl && wdata_q[0];
+      scan_q  <= write && address_q == AddrControl && wdata_q[1];
+      clear_q <= write && address_q == AddrControl && wdata_q[4];
+      if (write && address_q == AddrControl) begin
+        idle_q   <= wdata_q[2];
+        prbs31_q <= wdata_q[3];
       end
-      if (write && clk78_reg_addr_i == AddrPreset) begin
-        preset_q <= clk78_reg_wdata_i[14:0];
+      if (write && address_q == AddrPreset) begin
+        preset_q <= wdata_q[14:0];
       end
     end else begin
       train_q <= 1'b0;
@@ -108,40 +138,73 @@ module regs #(
   end
 
   // read map
+  // The address is decoded to one select a word, each bit is an OR of its
+  // selected sources in three groups, and the groups are ORed on the strobe
+  // edge.
   always_comb begin
-    read_value = '0;
-    case (clk78_reg_addr_i)
-      AddrControl:      read_value = {28'd0, prbs31_q, idle_q, 2'd0};
-      AddrPreset:       read_value = {17'd0, preset_q};
-      AddrStatus:       read_value = {17'd0, en_clk_i, en_data_i, clk312_rounds_i, clk312_scan_busy_i,
-                                      clk312_framed_i, clk312_trained_i, clk312_busy_i,
-                                      clk312_step_i, clk312_failure_i};
-      AddrCodes:        read_value = {9'd0, clk312_rotation_i, clk312_turns_i, 2'd0, clk312_code_i};
-      AddrTaps:         read_value = {1'b0, clk312_taps_error_i, 1'b0, clk312_taps_shared_i};
-      AddrOffsetsLow:   read_value = {2'd0, clk312_offsets_i[23:18], 2'd0, clk312_offsets_i[17:12],
-                                      2'd0, clk312_offsets_i[11:6], 2'd0, clk312_offsets_i[5:0]};
-      AddrOffsetsHigh:  read_value = {2'd0, clk312_offsets_i[47:42], 2'd0, clk312_offsets_i[41:36],
-                                      2'd0, clk312_offsets_i[35:30], 2'd0, clk312_offsets_i[29:24]};
-      AddrErrors:       read_value = clk312_errors_i;
-      AddrErroredWords: read_value = clk312_errored_words_i;
-      AddrBitsLow:      read_value = clk312_bits_i[31:0];
-      AddrBitsHigh:     read_value = {16'd0, clk312_bits_i[47:32]};
-      AddrWake:         read_value = {21'd0, clk312_waking_i, clk312_wake_last_i};
-      AddrClocks:       read_value = clk312_clocks_i;
-      AddrCentreMap:    read_value = clk312_centre_map_i;
-      default: begin
-        if (clk78_reg_addr_i[7:3] == AddrMarginMap[7:3]) begin
-          read_value = clk312_margin_map_i[32 * clk78_reg_addr_i[2:0] +: 32];
-        end
-      end
-    endcase
+    for (int word = 0; word < Words; word++) begin
+      sources[word]   = '0;
+      addresses[word] = '0;
+    end
+    addresses[0]  = AddrControl;
+    sources[0]    = {28'd0, prbs31_q, idle_q, 2'd0};
+    addresses[1]  = AddrPreset;
+    sources[1]    = {17'd0, preset_q};
+    addresses[2]  = AddrStatus;
+    sources[2]    = {17'd0, en_clk_i, en_data_i, clk312_rounds_i, clk312_scan_busy_i, clk312_framed_i,
+                     clk312_trained_i, clk312_busy_i, clk312_step_i, clk312_failure_i};
+    addresses[3]  = AddrCodes;
+    sources[3]    = {9'd0, clk312_rotation_i, clk312_turns_i, 2'd0, clk312_code_i};
+    addresses[4]  = AddrTaps;
+    sources[4]    = {1'b0, clk312_taps_error_i, 1'b0, clk312_taps_shared_i};
+    addresses[5]  = AddrOffsetsLow;
+    sources[5]    = {2'd0, clk312_offsets_i[23:18], 2'd0, clk312_offsets_i[17:12],
+                     2'd0, clk312_offsets_i[11:6], 2'd0, clk312_offsets_i[5:0]};
+    addresses[6]  = AddrOffsetsHigh;
+    sources[6]    = {2'd0, clk312_offsets_i[47:42], 2'd0, clk312_offsets_i[41:36],
+                     2'd0, clk312_offsets_i[35:30], 2'd0, clk312_offsets_i[29:24]};
+    addresses[7]  = AddrErrors;
+    sources[7]    = clk312_errors_i;
+    addresses[8]  = AddrErroredWords;
+    sources[8]    = clk312_errored_words_i;
+    addresses[9]  = AddrBitsLow;
+    sources[9]    = clk312_bits_i[31:0];
+    addresses[10] = AddrBitsHigh;
+    sources[10]   = {16'd0, clk312_bits_i[47:32]};
+    addresses[11] = AddrWake;
+    sources[11]   = {21'd0, clk312_waking_i, clk312_wake_last_i};
+    addresses[12] = AddrClocks;
+    sources[12]   = clk312_clocks_i;
+    addresses[13] = AddrCentreMap;
+    sources[13]   = clk312_centre_map_i;
+    for (int level = 0; level < 8; level++) begin
+      addresses[14 + level] = AddrMarginMap + 8'(level);
+      sources[14 + level]   = clk312_margin_map_i[32 * level +: 32];
+    end
   end
 
   always_ff @(posedge clk312_i or negedge rst_ni) begin
+    logic [31:0] value [Groups];
     if (!rst_ni) begin
+      for (int group = 0; group < Groups; group++) begin
+        value[group]   = '0;
+        group_q[group] <= '0;
+      end
       rdata_q <= '0;
-    end else if (clk312_strobe_i) begin
-      rdata_q <= read_value;
+    end else begin
+      for (int group = 0; group < Groups; group++) begin
+        value[group] = '0;
+      end
+      for (int word = 0; word < Words; word++) begin
+        value[word * Groups / Words] = value[word * Groups / Words] |
+                                       ({32{address_q == addresses[word]}} & sources[word]);
+      end
+      for (int group = 0; group < Groups; group++) begin
+        group_q[group] <= value[group];
+      end
+      if (clk312_strobe_i) begin
+        rdata_q <= group_q[0] | group_q[1] | group_q[2];
+      end
     end
   end
 

@@ -108,6 +108,8 @@ module rx_logic #(
   logic         waking;
   logic         trained_prev_q;
   logic         valid_q;
+  logic [14:0]  taps_error;
+  logic [47:0]  offsets;
   logic [5:0]   code_q;
   logic [14:0]  taps_shared_q;
   logic [14:0]  taps_error_q;
@@ -275,9 +277,9 @@ module rx_logic #(
     .clk312_code_i          (code),
     .clk312_turns_i         (turns),
     .clk312_rotation_i      (rotation),
-    .clk312_taps_shared_i   (clk312_taps_shared_o),
-    .clk312_taps_error_i    (clk312_taps_error_o),
-    .clk312_offsets_i       (clk312_offsets_o),
+    .clk312_taps_shared_i   (taps_shared),
+    .clk312_taps_error_i    (taps_error),
+    .clk312_offsets_i       (offsets),
     .clk312_errors_i        (errors),
     .clk312_errored_words_i (errored_words),
     .clk312_bits_i          (bits),
@@ -294,8 +296,14 @@ module rx_logic #(
 
   // Slice 7 takes its threshold and taps from the LMS while it is the error
   // slicer, and its threshold from the margin scan while that runs. Every
-  // code leaves from a flop, so that it reaches the lane within the
-  // interpolator's settling budget.
+  // code leaves from a flop that drives only its port, so that it reaches the
+  // lane within the interpolator's settling budget. The register map reads
+  // the codes ahead of these flops.
+  assign taps_error = lms_active ? lms_taps : taps_shared;
+  assign offsets    = {lms_active  ? lms_offset :
+                       scan_active ? scan_offset : trim[47:42],
+                       trim[41:0]};
+
   always_ff @(posedge clk312_i or negedge rst_n) begin
     if (!rst_n) begin
       code_q        <= '0;
@@ -305,10 +313,8 @@ module rx_logic #(
     end else begin
       code_q        <= code;
       taps_shared_q <= taps_shared;
-      taps_error_q  <= lms_active ? lms_taps : taps_shared;
-      offsets_q     <= {lms_active  ? lms_offset :
-                        scan_active ? scan_offset : trim[47:42],
-                        trim[41:0]};
+      taps_error_q  <= taps_error;
+      offsets_q     <= offsets;
     end
   end
 
