@@ -33,6 +33,10 @@ export LIB_FILES          = $(SLOW_LIB_FILES)
 
 export CORE_UTILIZATION   = 45
 export PLACE_DENSITY      = 0.60
+
+# Only the inputs are buffered. The code outputs leave their flops straight
+# for the pins, because the tree's latency takes most of their budget.
+export BUFFER_PORTS_ARGS  = -inputs
 export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 
@@ -42,7 +46,7 @@ export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 
 # Liberty's fanout limit of 8 binds the tree's leaves as well
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 200
 export HOLD_SLACK_MARGIN  = 0.05
 
 # The tree's repair runs after the SDC is read again with clk78 forwarded
