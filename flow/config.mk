@@ -49,6 +49,10 @@ export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 200
 export HOLD_SLACK_MARGIN  = 0.05
 
+# Repair aims 0.1 ns past zero, because the routed parasitics differ from the
+# estimates that it repairs on.
+export SETUP_SLACK_MARGIN = 0.1
+
 # The tree's repair runs after the SDC is read again with clk78 forwarded
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl

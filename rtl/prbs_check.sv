@@ -22,6 +22,10 @@ module prbs_check (
   logic        prbs31_q;
   logic        skip_q;
   logic        count_q;
+  logic [31:0] miss_q;
+  logic        raw_zero_q;
+  logic        last_q;
+  logic        count_miss_q;
   logic [3:0]  byte_misses_q [4];
   logic        count_stage_q;
   logic [5:0]  errors_add_q;
@@ -60,8 +64,9 @@ module prbs_check (
     end
   end
 
-  // The word's verdict is registered, so word_done_o follows the word's last
-  // quarter by one clock. The error count trails it by two more clocks.
+  // The misses are registered first, and the word's verdict on the next
+  // clock, so word_done_o follows the word's last quarter by two clocks. The
+  // error count trails it by two more clocks.
   always_ff @(posedge clk312_i or negedge rst_ni) begin
     logic [62:0] stream;
     logic [31:0] miss;
@@ -76,6 +81,10 @@ module prbs_check (
       zero    = '0;
 
       history_q       <= '0;
+      miss_q          <= '0;
+      raw_zero_q      <= 1'b0;
+      last_q          <= 1'b0;
+      count_miss_q    <= 1'b0;
       for (int k = 0; k < 4; k++) begin
         byte_misses_q[k] <= '0;
       end
@@ -95,14 +104,19 @@ module prbs_check (
       end
       miss = miss & checked_bits(skip_q, prbs31_q);
 
+      history_q    <= clk312_raw_i[31:1];
+      miss_q       <= miss;
+      raw_zero_q   <= (clk312_raw_i == 32'd0);
+      last_q       <= (clk312_slot_i == 2'd3);
+      count_miss_q <= count_q;
+
       // A self-synchronising checker predicts zeros from zeros, so an
       // all-zero 128-bit word is errored whatever the prediction says.
-      errored = word_errored_q || miss != 32'd0;
-      zero    = word_zero_q && clk312_raw_i == 32'd0;
+      errored = word_errored_q || miss_q != 32'd0;
+      zero    = word_zero_q && raw_zero_q;
 
-      history_q   <= clk312_raw_i[31:1];
-      word_done_q <= (clk312_slot_i == 2'd3);
-      if (clk312_slot_i == 2'd3) begin
+      word_done_q <= last_q;
+      if (last_q) begin
         word_result_q  <= errored || zero;
         word_errored_q <= 1'b0;
         word_zero_q    <= 1'b1;
@@ -113,9 +127,9 @@ module prbs_check (
 
       // ones count, one stage each
       for (int k = 0; k < 4; k++) begin
-        byte_misses_q[k] <= 4'($countones(miss[8 * k +: 8]));
+        byte_misses_q[k] <= 4'($countones(miss_q[8 * k +: 8]));
       end
-      count_stage_q   <= count_q;
+      count_stage_q  <= count_miss_q;
       errors_add_q   <= 6'(byte_misses_q[0]) + 6'(byte_misses_q[1]) +
                         6'(byte_misses_q[2]) + 6'(byte_misses_q[3]);
       errors_count_q <= count_stage_q;
