@@ -389,7 +389,9 @@ codes about the present code. The run needed one round.
 The logic in ``rtl/`` runs on clk312, the demultiplexer's word clock, and
 trains the lane without help from software. It starts at reset release and on
 a write to CONTROL. Every block is one module, and every code it drives moves
-only on a clk312 edge.
+only on a clk312 edge. The codes and en_data leave rx_logic from flops, one
+clock after the blocks set them, so that they reach the lane within the
+interpolator's settling budget of section 7.5.
 
 ================  ==============================================================
 Module            Function
@@ -401,6 +403,7 @@ Module            Function
 ``sslms``         PRBS7 lock, sign-sign LMS on slice 7, averaged polarities
 ``margin_scan``   slice 7 threshold against phase, with zero net turns
 ``prbs_check``    self-synchronising PRBS7 and PRBS31, error and bit counters
+``wide_count``    word-paced counter with registered segment carries
 ``regs``          register port and map
 ``idle_ctl``      enables, capture gating, wake count
 ================  ==============================================================
@@ -412,8 +415,10 @@ The ports of ``rx_logic`` are listed below. clk78 is bit 1 of the slot
 counter in ``deser``, so it is a divided clock of clk312 and not a second
 clock domain. The register port's inputs are taken two clk312 cycles after
 clk78 rises, and rdata, data and data_valid change on the clk312 edge where
-clk78 falls, so both paths have two clk312 cycles. The reset is asserted
-asynchronously and released after two clk312 edges.
+clk78 falls, so both paths have two clk312 cycles. A write takes effect one
+clk312 cycle after the edge that takes it, and a read returns its word on the
+same edge of the next word clock. The reset is asserted asynchronously and
+released after two clk312 edges.
 
 ========================  =====  ===  ============================================
 Port                      Width  Dir  Meaning
@@ -433,7 +438,7 @@ Port                      Width  Dir  Meaning
 ``clk78_reg_addr_i``      8      in   register address
 ``clk78_reg_wdata_i``     32     in   write data
 ``clk78_reg_write_i``     1      in   write strobe
-``clk78_reg_rdata_o``     32     out  read data, one word clock after the address
+``clk78_reg_rdata_o``     32     out  read data, two word clocks after the address
 ========================  =====  ===  ============================================
 
 Each tap field holds three groups of five bits (pre lowest), each a sign bit
@@ -516,6 +521,10 @@ Address  Name             Access  Fields
 =======  ===============  ======  ======================================================
 
 The counters run only while the lane is trained and not in idle or a scan.
+Each counter takes the sum of a word's four clocks in slot 3, and its carries
+move one segment a clock, so they have settled by the next slot 3, where the
+register port samples it. A read therefore never sees a carry in flight.
+ERRORS stops within 128 of its top and ERRORED_WORDS at its top.
 The margin scan runs only on a trained lane, with the far end sending PRBS7.
 It walks 16 codes down, then measures 32 codes upwards at eight thresholds of
 slice 7 each (two words of settling, eight measured), and walks 15 codes back
@@ -540,8 +549,8 @@ file of block figures, then the scan, idle and wake of section 6.1, and writes
 the codes and figures it found.
 
 The cases and their results are below. They come from ``.venv/bin/python
-tb/run.py`` on commit d178e75 with the model's design-value figures (model,
-not schematic), in 319 s on a machine shared with a full CI run.
+tb/run.py`` on commit e0c820a with the model's design-value figures (model,
+not schematic), in about 330 s beside a run of the flow.
 
 =========================  ===================================================  ========
 Case                       Check                                                Result
@@ -565,13 +574,13 @@ idle_wake                  256 word clocks of idle: en_data low, codes kept,    
 control_writes_keep_clock  three values to each of 32 addresses, en_clk high    pass
 =========================  ===================================================  ========
 
-The eight starts ended on sampling codes 31 to 33 with taps (pre, post1,
-post2) of (-1, -6, 0), (-1, -7, 0), (-2, -7, 0) or (-2, -6, 0), and openings
-of 56.6 to 66.4 mV at the latch input against 59.2 mV for the 0 ps run. They
-took 20944 to 39449 word clocks, one or two rounds. The scan found 198 of the
-256 map points errored. The idle case saw its last errored word 20 word
-clocks after the wake, against 8 on commit 28bb5d0, when the bench sent zeros
-in idle and no settling time. With the LMS error sign inverted
+The eight starts ended on sampling codes 31 and 32 with taps (pre, post1,
+post2) of (-1, -6, 0), (0, -7, 0) or (-1, -7, 0), and openings of 59.2 to
+66.4 mV at the latch input against 59.2 mV for the 0 ps run. They took 21021
+to 39724 word clocks, one or two rounds. The scan found 215 of the 256 map
+points errored. The idle case saw its last errored word 20 word clocks after
+the wake, against 8 on commit 28bb5d0, when the bench sent zeros in idle and
+no settling time. With the LMS error sign inverted
 (``tests/faults/lms_error_sign.patch``) 12 of the 16 cases failed on commit
 28bb5d0.
 
@@ -624,13 +633,15 @@ Setting                    Value
 CORNERS                    slow fast, the kit's sg13g2_stdcell_slow_1p08V_125C and
                            sg13g2_stdcell_fast_1p32V_m40C Liberty
 CORE_UTILIZATION           45 %, PLACE_DENSITY 0.60
-CTS_CLUSTER_SIZE           8, CTS_BUF_DISTANCE 100 um
+BUFFER_PORTS_ARGS          -inputs, so that the outputs leave their flops unbuffered
+CTS_CLUSTER_SIZE           8, CTS_BUF_DISTANCE 200 um
 MAKE_TRACKS                0.48 um in x and 0.42 um in y on Metal1 to Metal5
 FASTROUTE_TCL              layer adjustment 0.3 on Metal2 to Metal5
 SKIP_CTS_REPAIR_TIMING     1, with POST_CTS_TCL reading the SDC again on the built
                            tree before repair_timing and detailed placement
+SETUP_SLACK_MARGIN         0.1 ns
 HOLD_SLACK_MARGIN          0.05 ns
-TNS_END_PERCENT            5, with SKIP_LAST_GASP
+POST_GLOBAL_ROUTE_TCL      antenna repair again with a ratio margin of 30 %
 FILL_CELLS                 sg13g2_fill_1 and sg13g2_fill_2, no decap cells
 OR_SEED, NUM_CORES         7, 2
 =========================  ==========================================================
@@ -1190,18 +1201,70 @@ cycles from either rising edge, so hold is now checked two cycles back
 none on the port. They sit on the word bus's capture, where the tree's latency
 takes most of the bus's 1.0 ns hold window.
 
-Setup, still open. The logic was written for 3.2 ns at design values and
-misses at the kit's slow Liberty (1.08 V, 125 C) by about 4 ns. Before
-repair, a placed design of an earlier constraint set (hand run with placement
-parasitics) had 818 failing endpoints, the worst in the PRBS checker's error
-and errored-word counters (-4.15 ns), the LMS accumulator (-3.30 ns),
-train_seq's reference index and clock count (-3.1 ns) and the code outputs
-(-2.6 ns). repair_timing left the worst slack unchanged over 1300 moves on the
-same design, so the flow repairs only the worst 5 % of endpoints to bound its
-time. The paths need pipelining in the RTL, which is not done: the ones
-count and the counter adds of prbs_check, the LMS update in sslms, and a
-register stage on the code outputs, whose muxes in rx_logic follow the
-registers.
+Setup at the slow corner. The logic was written for 3.2 ns at design values
+and missed at the kit's slow Liberty (1.08 V, 125 C) by 4.02 ns on the routed
+design of commit 327e19d. Before repair, a placed design of an earlier
+constraint set (hand run with placement parasitics) had 818 failing
+endpoints, the worst in the PRBS checker's error and errored-word counters
+(-4.15 ns), the LMS accumulator (-3.30 ns), train_seq's reference index and
+clock count (-3.1 ns) and the code outputs (-2.6 ns), and repair_timing left
+the worst slack unchanged over 1300 moves. The synthesised netlist of commit
+38e5300, timed without wires (OpenSTA with the slow Liberty and
+``flow/rx_logic.sdc``, hand run), missed by 3.73 ns. The fixes were these.
+
+1. Pipelining (commit 56b62ce). The codes and en_data leave rx_logic from
+   flops. prbs_check retimes its pattern, skipped slice and count enable, and
+   counts misses per byte and per clock in two more stages. sslms checks a
+   word's prediction one clock after it is made, sums the sign-sign updates a
+   clock ahead of the accumulators, registers its tap codes and the
+   threshold's step, and forms the mean of both runs a byte a clock. train_seq
+   judges a trim word on the clock after its last quarter, finds the marker
+   edge in three steps, steps the framing difference down with the search and
+   takes the registered shift on the clock after the match, and compares the
+   centring move with registered neighbours of the start position.
+   phase_centre turns its map during the search instead of selecting a bit,
+   and reports a step that the margin scan asked for one clock later. Every
+   move of a step by a clock is covered by a time-out or a pace of far more
+   clocks.
+2. Carries (same commit). Synthesis mapped every wide add and increment as a
+   ripple chain, even one written as a prefix tree: the 48-bit bit count ran
+   through 25 AND stages, 6.6 ns from its enable. The counters of prbs_check
+   and train_seq's clock count are now word-paced (``wide_count``) with
+   registered segment carries, and the LMS accumulator and the reference
+   clamp by a choice of sums beside a short add. The synthesised netlist then
+   met the clock with 0.13 ns to spare, without wires.
+3. Placed paths (commit c0f7ebe). With placement parasitics the word
+   rotation (-0.62 ns, 128 endpoints), the margin map's write decode and the
+   register port (below) still missed. The rotation now turns the words by
+   whole bytes in slot 1 and by the bits left in slot 3, and a margin map
+   point is written on the clock after its last word.
+4. Routed estimates (commit e0c820a). After global routing the repair left
+   seven endpoints at -0.135 ns, the ones count of prbs_check, whose XOR of
+   three stream bits sits behind the heavily loaded word register. The misses
+   are now registered before they are counted and judged, and the flow's
+   repair aims 0.1 ns past zero (SETUP_SLACK_MARGIN), so that the routed
+   parasitics keep positive slack.
+
+The flow again repairs every failing endpoint, with TNS_END_PERCENT and
+SKIP_LAST_GASP at the platform's defaults.
+
+Register port on the routed tree. clk78 leaves its port 2.29 ns after clk312
+reaches the logic (tree, slot flop and pin), and the host's 3.2 ns of input
+delay counts from there, so the address reached the strobe edge with 1.5 ns
+left for a read decode of 3.8 ns (-0.95 ns after the tree was built, run of
+commit 56b62ce that was stopped in global routing). The port's inputs are now
+taken on the strobe edge, a write acts one clk312 cycle later, the read map
+is ORed in three registered groups, and a read returns its word one word
+clock later than before (section 7.1).
+
+Code outputs and the tree's latency. The code flops sat behind 1.21 ns of
+clock tree (eight buffers, CTS_BUF_DISTANCE 100 um) and drove an output buffer,
+so a code left its pin 1.85 ns after the edge against the 1.75 ns that the
+interpolator's budget leaves (-0.10 ns after the tree, run of commit c0f7ebe
+that was stopped in global routing). The output ports are no longer buffered
+(BUFFER_PORTS_ARGS -inputs), each code flop drives only its pin, and the tree
+buffers are 200 um apart, which left five or six buffers on every clock path.
+After the tree's repair no endpoint failed (commit 149c243).
 
 Run time, still open. The flow takes about 115 CPU minutes against a goal of
 20, on two threads. Detailed routing takes 85 of them: its first pass with
