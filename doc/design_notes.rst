@@ -646,42 +646,42 @@ FILL_CELLS                 sg13g2_fill_1 and sg13g2_fill_2, no decap cells
 OR_SEED, NUM_CORES         7, 2
 =========================  ==========================================================
 
-The figures of the routed logic are below. The flow ran as
-``.venv/bin/python flow/run.py`` with the flow settings of commit 327e19d, and
-the routed design was timed again with ``.venv/bin/python flow/run.py --keep``
-on commit 101bc99, whose timing script forwards clk78 from its port. Both
-timing sessions read the flow's 6_final.odb and 6_final.spef.
+The last run of the flow, ``.venv/bin/python flow/run.py`` on commit e0c820a
+(two threads), was stopped in detailed routing, so its figures below are
+those of the global-routing estimates. They come from OpenSTA on the flow's 5_1_grt.odb
+with ``estimate_parasitics -global_routing`` and the platform's layer RC, one
+Liberty a session and the SDC with the forwarded clock (hand runs). They are
+not figures of the routed design, and they stand on no row.
 
 =========================  ==========  ==========  ==========
 Figure                     slow        fast        Limit
 =========================  ==========  ==========  ==========
-Setup slack (ns)           -4.0244     -0.4750     at least 0
-Hold slack (ns)            0.1581      0.0657      at least 0
-Total negative slack (ns)  -1051.7     -2.79
-Router violations          0                       0
+Setup slack (ns)           -0.149      0.964       at least 0
+Hold slack (ns)            0.092       0.072       at least 0
+Total negative slack (ns)  -0.735      0
 Derate (%)                 5                       at least 5
 =========================  ==========  ==========  ==========
 
-The routed logic holds 15374 cells in 239573 um2 of cell area, fillers left
-out, with 1569 registers, the clock tree, 20 hold buffers (17 from the repair
-after the tree, 3 after global routing) and one antenna diode. The flow took 6874 CPU s (6677 s user
-and 197 s system, 59.9 minutes on two threads, with another CI run on the
-machine for part of it), and the two timing sessions 47 CPU s, against a goal
-of 20 CPU minutes for the bench. For that time, and because setup is not met,
-the flow is not yet a bench of the sign-off configuration, and its six rows
-stand on the pending list with the figures above.
+The design held 13590 cells after synthesis, 2216 of them registers, against
+1569 registers before the pipelining. After global routing the antenna check
+found no violation, with 3 jumpers and no diode placed. The stages up to
+global routing took 1340 CPU s, 956 s of them in global routing, whose pin
+access alone ran 265 s on two threads. The first pass of detailed routing
+took 35 minutes on two threads, from 4375 violations after its first
+iteration to none after its fifth. The antenna check after it placed one
+diode, and the second complete pass that followed had not ended when the run
+was stopped. The remaining misses at the slow corner are the LMS accumulators of
+sslms: the mean's byte add (-0.149 ns), its carry (-0.11 ns) and the clamped
+update (-0.08 ns).
 
-Setup is not met at either corner. At slow the worst path runs 7.78 ns from
-train_seq's state through the LMS activity flag, the skipped-slice mask, the
-ones count of the PRBS checker and its 32-bit error counter. At fast the worst
-endpoints are slice 7's offset outputs (``clk312_offsets_o[47:42]``), which
-arrive 2.22 ns after the edge through sslms's offset arithmetic and the
-multiplexer in rx_logic, against the 1.75 ns that the interpolator's budget
-leaves.
+The last routed figures are those of commit 327e19d (setup -4.024 ns slow and
+-0.475 ns fast, hold +0.158 and +0.066 ns, no router violation, 15374 cells,
+6874 CPU s), on the logic before the fixes of section 8 (Flow).
 
-The routed logic is pictured below (logic_layout.png, drawn by
-``layout/plot.py`` from that run's 6_final.gds and stored with a palette, as
-``make logic_plot`` does).
+The routed logic of commit 327e19d is pictured below (logic_layout.png, drawn
+by ``layout/plot.py`` from that run's 6_final.gds and stored with a palette,
+as ``make logic_plot`` does). It is not redrawn until a run of the present
+logic is routed.
 
 .. image:: logic_layout.png
 
@@ -1266,15 +1266,20 @@ that was stopped in global routing). The output ports are no longer buffered
 buffers are 200 um apart, which left five or six buffers on every clock path.
 After the tree's repair no endpoint failed (commit 149c243).
 
-Run time, still open. The flow takes about 115 CPU minutes against a goal of
-20, on two threads. Detailed routing takes 85 of them: its first pass with
-pin access, 60 minutes down to no violation, and a second complete pass with
-pin access again after the antenna check placed one diode. Pin access alone
-takes 8 to 9 CPU minutes each time, and global routing runs it once more.
-Through ``signoff sim signoff/drole.toml flow -j 1`` on commit 101bc99, with a
-CI run loading the machine, the bench was still in the first pass of detailed
-routing after 60 minutes and was stopped, so the bench's 100 minutes may not
-hold beside a full sign-off run.
+Run time, still open. The flow of commit 327e19d took about 115 CPU minutes
+against a goal of 20, on two threads. Detailed routing took 85 of them: its
+first pass with pin access, 60 minutes down to no violation, and a second
+complete pass with pin access again after the antenna check placed one
+diode. Pin access alone takes 8 to 9 CPU minutes each time, and global
+routing runs it once more. The antenna check after global routing now
+repairs again with a 30 % ratio margin (POST_GLOBAL_ROUTE_TCL), but on
+commit e0c820a that repair found nothing, and the check after detailed
+routing still placed one diode, so routing ran twice again. The pipelining
+added 650 registers, and the first pass of detailed routing took 35 minutes
+on two threads, about 9 minutes for each of its first three iterations, so
+the logic's size now sets the run time. Through ``signoff sim signoff/drole.toml flow -j 1`` on commit
+101bc99, with a CI run loading the machine, the bench was still in the first
+pass of detailed routing after 60 minutes and was stopped.
 
 Crossed corners
 ---------------
