@@ -646,42 +646,42 @@ FILL_CELLS                 sg13g2_fill_1 and sg13g2_fill_2, no decap cells
 OR_SEED, NUM_CORES         7, 2
 =========================  ==========================================================
 
-The last run of the flow, ``.venv/bin/python flow/run.py`` on commit e0c820a
-(two threads), was stopped in detailed routing, so its figures below are
-those of the global-routing estimates. They come from OpenSTA on the flow's 5_1_grt.odb
-with ``estimate_parasitics -global_routing`` and the platform's layer RC, one
-Liberty a session and the SDC with the forwarded clock (hand runs). They are
-not figures of the routed design, and they stand on no row.
+The figures of the routed logic are below. The flow ran as
+``.venv/bin/python flow/run.py`` on commit e0c820a, two threads, and its
+timing sessions read the flow's 6_final.odb and 6_final.spef.
 
 =========================  ==========  ==========  ==========
 Figure                     slow        fast        Limit
 =========================  ==========  ==========  ==========
-Setup slack (ns)           -0.149      0.964       at least 0
-Hold slack (ns)            0.092       0.072       at least 0
-Total negative slack (ns)  -0.735      0
+Setup slack (ns)           0.1023      1.0942      at least 0
+Hold slack (ns)            0.2365      0.0703      at least 0
+Total negative slack (ns)  0           0
+Router violations          0                       0
+Antenna violations         0
 Derate (%)                 5                       at least 5
 =========================  ==========  ==========  ==========
 
-The design held 13590 cells after synthesis, 2216 of them registers, against
-1569 registers before the pipelining. After global routing the antenna check
-found no violation, with 3 jumpers and no diode placed. The stages up to
-global routing took 1340 CPU s, 956 s of them in global routing, whose pin
-access alone ran 265 s on two threads. The first pass of detailed routing
-took 35 minutes on two threads, from 4375 violations after its first
-iteration to none after its fifth. The antenna check after it placed one
-diode, and the second complete pass that followed had not ended when the run
-was stopped. The remaining misses at the slow corner are the LMS accumulators of
-sslms: the mean's byte add (-0.149 ns), its carry (-0.11 ns) and the clamped
-update (-0.08 ns).
+The worst setup path at slow ends in the LMS accumulator of sslms, and the
+worst hold path at fast on the flop of slice 5's offset code. The routed
+logic holds 14521 cells in 253639 um2 of cell area, fillers left out, with
+2216 registers (1569 before the pipelining), the clock tree and one hold
+buffer.
+The flow took 6821 CPU s (114 CPU minutes, 61 minutes on two threads),
+against a goal of 20 CPU minutes. Global routing took 956 CPU s, 265 s of it
+in pin access on two threads, and detailed routing 5265 CPU s. Its first pass
+took 35 minutes, from 4375 violations after its first iteration to none after
+its fifth, and the antenna check after it placed one diode, so a second
+complete pass of about 8 minutes followed. The global-routing estimates of
+the same run (OpenSTA on 5_1_grt.odb, hand run) had given -0.149 ns at slow,
+so the routed parasitics came out lighter than the estimates there.
 
-The last routed figures are those of commit 327e19d (setup -4.024 ns slow and
--0.475 ns fast, hold +0.158 and +0.066 ns, no router violation, 15374 cells,
-6874 CPU s), on the logic before the fixes of section 8 (Flow).
+The last routed figures before the fixes of section 8 (Flow) were those of
+commit 327e19d: setup -4.024 ns slow and -0.475 ns fast, hold +0.158 and
++0.066 ns, no router violation, 15374 cells and 6874 CPU s.
 
-The routed logic of commit 327e19d is pictured below (logic_layout.png, drawn
-by ``layout/plot.py`` from that run's 6_final.gds and stored with a palette,
-as ``make logic_plot`` does). It is not redrawn until a run of the present
-logic is routed.
+The routed logic is pictured below (logic_layout.png, drawn by
+``layout/plot.py`` from that run's 6_final.gds with ``make logic_plot`` and
+stored with a palette).
 
 .. image:: logic_layout.png
 
@@ -1243,7 +1243,10 @@ the worst slack unchanged over 1300 moves. The synthesised netlist of commit
    three stream bits sits behind the heavily loaded word register. The misses
    are now registered before they are counted and judged, and the flow's
    repair aims 0.1 ns past zero (SETUP_SLACK_MARGIN), so that the routed
-   parasitics keep positive slack.
+   parasitics keep positive slack. The routed design of this commit met
+   setup with 0.10 ns at slow and 1.09 ns at fast (section 7.5), although its
+   global-routing estimates still gave -0.149 ns at slow, in sslms's LMS
+   accumulators.
 
 The flow again repairs every failing endpoint, with TNS_END_PERCENT and
 SKIP_LAST_GASP at the platform's defaults.
@@ -1266,20 +1269,21 @@ that was stopped in global routing). The output ports are no longer buffered
 buffers are 200 um apart, which left five or six buffers on every clock path.
 After the tree's repair no endpoint failed (commit 149c243).
 
-Run time, still open. The flow of commit 327e19d took about 115 CPU minutes
-against a goal of 20, on two threads. Detailed routing took 85 of them: its
-first pass with pin access, 60 minutes down to no violation, and a second
-complete pass with pin access again after the antenna check placed one
-diode. Pin access alone takes 8 to 9 CPU minutes each time, and global
-routing runs it once more. The antenna check after global routing now
-repairs again with a 30 % ratio margin (POST_GLOBAL_ROUTE_TCL), but on
-commit e0c820a that repair found nothing, and the check after detailed
-routing still placed one diode, so routing ran twice again. The pipelining
-added 650 registers, and the first pass of detailed routing took 35 minutes
-on two threads, about 9 minutes for each of its first three iterations, so
-the logic's size now sets the run time. Through ``signoff sim signoff/drole.toml flow -j 1`` on commit
-101bc99, with a CI run loading the machine, the bench was still in the first
-pass of detailed routing after 60 minutes and was stopped.
+Run time, still open. The flow takes about 114 CPU minutes against a goal of
+20, on two threads, both on commit 327e19d (6874 CPU s) and on commit e0c820a
+(6821 CPU s, section 7.5). Detailed routing takes most of it: on commit
+e0c820a a first pass of 35 minutes to no violation, about 9 minutes for each
+of its first three iterations, and a second complete pass after the antenna
+check placed one diode. Global routing's pin access adds 265 s on two
+threads. The antenna repair after global routing now runs again with a 30 %
+ratio margin (POST_GLOBAL_ROUTE_TCL), but on commit e0c820a it found nothing
+to repair, and the check after routing still placed a diode, so it does not
+yet save the second pass. The pipelining added 650 registers, and the
+utilisation, the density and the number of routing iterations were left as
+they were, so the logic's size still sets the run time. Through ``signoff sim
+signoff/drole.toml flow -j 1`` on commit 101bc99, with a CI run loading the
+machine, the bench was still in the first pass of detailed routing after 60
+minutes and was stopped.
 
 Crossed corners
 ---------------
