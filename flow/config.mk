@@ -33,6 +33,10 @@ export LIB_FILES          = $(SLOW_LIB_FILES)
 
 export CORE_UTILIZATION   = 45
 export PLACE_DENSITY      = 0.60
+
+# Only the inputs are buffered. The code outputs leave their flops straight
+# for the pins, because the tree's latency takes most of their budget.
+export BUFFER_PORTS_ARGS  = -inputs
 export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 
@@ -42,13 +46,12 @@ export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 
 # Liberty's fanout limit of 8 binds the tree's leaves as well
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 200
 export HOLD_SLACK_MARGIN  = 0.05
 
-# Setup at the slow corner misses by more than repair recovers, so only the
-# worst 5 % of the failing endpoints are repaired, which bounds the run time.
-export TNS_END_PERCENT    = 5
-export SKIP_LAST_GASP     = 1
+# Repair aims 0.1 ns past zero, because the routed parasitics differ from the
+# estimates that it repairs on.
+export SETUP_SLACK_MARGIN = 0.1
 
 # The tree's repair runs after the SDC is read again with clk78 forwarded
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -58,6 +61,10 @@ export RX_LOGIC_SDC       = $(FLOW_DIR)/rx_logic.sdc
 # ------------------------------------------------------------------------------
 # Routing and finish
 # ------------------------------------------------------------------------------
+
+# Antennas are repaired again after global routing with a margin, so that
+# the check after detailed routing finds none and routing runs only once.
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 
 # fillers without decap cells
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

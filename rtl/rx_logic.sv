@@ -108,6 +108,12 @@ module rx_logic #(
   logic         waking;
   logic         trained_prev_q;
   logic         valid_q;
+  logic [14:0]  taps_error;
+  logic [47:0]  offsets;
+  logic [5:0]   code_q;
+  logic [14:0]  taps_shared_q;
+  logic [14:0]  taps_error_q;
+  logic [47:0]  offsets_q;
 
   // ---------------------------------------------------------------------------
   // Blocks
@@ -271,9 +277,9 @@ module rx_logic #(
     .clk312_code_i          (code),
     .clk312_turns_i         (turns),
     .clk312_rotation_i      (rotation),
-    .clk312_taps_shared_i   (clk312_taps_shared_o),
-    .clk312_taps_error_i    (clk312_taps_error_o),
-    .clk312_offsets_i       (clk312_offsets_o),
+    .clk312_taps_shared_i   (taps_shared),
+    .clk312_taps_error_i    (taps_error),
+    .clk312_offsets_i       (offsets),
     .clk312_errors_i        (errors),
     .clk312_errored_words_i (errored_words),
     .clk312_bits_i          (bits),
@@ -289,13 +295,33 @@ module rx_logic #(
   // ---------------------------------------------------------------------------
 
   // Slice 7 takes its threshold and taps from the LMS while it is the error
-  // slicer, and its threshold from the margin scan while that runs.
-  assign clk312_interp_code_o = code;
-  assign clk312_taps_shared_o = taps_shared;
-  assign clk312_taps_error_o  = lms_active ? lms_taps : taps_shared;
-  assign clk312_offsets_o     = {lms_active  ? lms_offset :
-                                 scan_active ? scan_offset : trim[47:42],
-                                 trim[41:0]};
+  // slicer, and its threshold from the margin scan while that runs. Every
+  // code leaves from a flop that drives only its port, so that it reaches the
+  // lane within the interpolator's settling budget. The register map reads
+  // the codes ahead of these flops.
+  assign taps_error = lms_active ? lms_taps : taps_shared;
+  assign offsets    = {lms_active  ? lms_offset :
+                       scan_active ? scan_offset : trim[47:42],
+                       trim[41:0]};
+
+  always_ff @(posedge clk312_i or negedge rst_n) begin
+    if (!rst_n) begin
+      code_q        <= '0;
+      taps_shared_q <= '0;
+      taps_error_q  <= '0;
+      offsets_q     <= {8{6'd32}};
+    end else begin
+      code_q        <= code;
+      taps_shared_q <= taps_shared;
+      taps_error_q  <= taps_error;
+      offsets_q     <= offsets;
+    end
+  end
+
+  assign clk312_interp_code_o = code_q;
+  assign clk312_taps_shared_o = taps_shared_q;
+  assign clk312_taps_error_o  = taps_error_q;
+  assign clk312_offsets_o     = offsets_q;
 
   // data valid
   always_ff @(posedge clk312_i or negedge rst_n) begin
