@@ -795,7 +795,7 @@ register port samples it. A read therefore never sees a carry in flight.
 ERRORS stops within 128 of its top and ERRORED_WORDS at its top.
 The margin scan runs only on a trained lane, with the far end sending PRBS7.
 It walks 16 codes down, then measures 32 codes upwards at eight thresholds of
-slice 7 each (two words of settling, eight measured), and walks 15 codes back
+slice 7 each (four words of settling, eight measured), and walks 15 codes back
 down, so it ends on the trained code with zero net turns. A word is errored
 when the self-synchronising checker finds an error or every bit is zero.
 
@@ -1537,6 +1537,20 @@ Short scans. Centring first measured six words a code, 96 decisions a slice,
 and the margin scan two words a point, 32 decisions of slice 7. Both are
 fewer than the 127 positions of PRBS7, so a pattern that closes the eye could
 go unseen. Both now measure eight words, 128 decisions a slice.
+
+Margin scan settling after the pipelining. With the code outputs registered
+and the checker's verdict two clocks after its word, the margin scan's two
+words of settling no longer covered the code's way to the judged word, and the
+scan's open points fell from 65, 71, 67 and 60 to 52, 46, 47 and 49 at tt,
+slow_hot, slow_cold and fast_cold (``tb/train.py`` with seed 1 on the model
+bench's figures of commit b0c0bc3 at each corner, trained by the RTL before
+and after the pipelining). Three words gave 70, 65, 65 and 66 open points, and
+four, five and six words all gave 76, 66, 70 and 71, so the scan now settles
+four words at each point and measures eight. The same runs with the centring
+scan's settling raised from three words to five changed the trained taps at
+every corner by one step either way with no steady gain, so the centring scan
+keeps three. The logic bench passed its 16 cases with the change
+(``tb/run.py``, 210 CPU s).
 
 Start-phase spread. With 4096 locked clocks for each LMS polarity, two of the
 eight start phases ended 11 and 12 % below the centre-trained opening (57.1

@@ -2,8 +2,11 @@
 // margin_scan.sv  offset against phase map on slice 7
 // -----------------------------------------------------------------------------
 
+// Four words of settling cover the registered code outputs and the checker's
+// two clocks of verdict latency; with two, a quarter of the open points read
+// as errored on the model.
 module margin_scan #(
-  parameter int unsigned SETTLE_WORDS  = 2,
+  parameter int unsigned SETTLE_WORDS  = 4,
   parameter int unsigned MEASURE_WORDS = 8
 ) (
   input  logic         clk312_i,
