@@ -104,7 +104,9 @@ each a sign bit above a 4-bit magnitude. clk78 is bit 1 of a counter on
 clk312, so the clk78 ports are timed against clk312. The inputs of the
 register port are taken two clk312 cycles after clk78 rises. Read data, data
 and data_valid change on the clk312 edge where clk78 falls, which leaves two
-clk312 cycles for each path.
+clk312 cycles for each path. A write takes effect one clk312 cycle after the
+edge that takes it, and a read returns its word two word clocks after the
+address is presented.
 
 ====================  =====  ===  ============  ==========  ===========================================
 Port                  Width  Dir  Domain        Level       Lane port or function
@@ -124,7 +126,7 @@ en_clk_o              1      out  asynchronous  1.2 V CMOS  en_clk, follows rst_
 clk78_reg_addr_i      8      in   clk78         1.2 V CMOS  register address
 clk78_reg_wdata_i     32     in   clk78         1.2 V CMOS  write data
 clk78_reg_write_i     1      in   clk78         1.2 V CMOS  write strobe
-clk78_reg_rdata_o     32     out  clk78         1.2 V CMOS  read data, one word clock after the address
+clk78_reg_rdata_o     32     out  clk78         1.2 V CMOS  read data, two word clocks after the address
 ====================  =====  ===  ============  ==========  ===========================================
 
 en_clk_o follows rst_ni with no flop in between, because clk312 runs only
