@@ -1306,6 +1306,34 @@ written as ``benches/crossed.py`` writes it, one ngspice run at a time.
    0.02 MHz and the demultiplexer's maxima within 0.5 mV of the figures in
    section 4.2, and 313.3 MHz and 1.437 V at slow_hot.
 
+10. Set tap leg's node, not taken. The model bench at fast_cold on commit
+    d164e13 found 1.350 V from drain to bulk on xhold0 of slice 0's
+    pre-cursor tap, whose bit 0 is set at code -1, at the end of idle, and
+    1.385 V at the end of the active span. With the bit set, the leg's PMOS
+    has its gate at vdd and its source on neu (1.03 V), and the device at
+    vref has 0.28 V from gate to source, because the set leg sits at 0.63 V.
+    Neither conducts, so their shared drain keeps the level that it reached
+    through the PMOS in the power-up, and at -40 C no leakage brings it down.
+
+    A switch of one 1 um finger on each leg, gated by the bit, tied the node
+    to the leg while the bit was set (branch commit b0c0bc3, not on main). The
+    model bench with it gave 1.263 V at fast_cold and 1.203 V at tt as the
+    slices' largest sg13_lv difference in idle, 1.143 and 1.142 V at slow_hot
+    and slow_cold, and the tap gains unchanged to six digits. But div8, which
+    has no reset, ended its power-up in another state in the sampling runs,
+    which moved slice 0 by 200 to 400 ps, and training then found other
+    taps (39,700 word clocks at tt and fast_cold against about 21,300). The
+    lane bench at fast_cold gave 0 errors in 128 bits with a 60.5 mV eye, and
+    at tt 0 errors with a 70.5 mV eye and 10.3 % model against transistors
+    (hand runs of ``signoff sim signoff/drole.toml lane`` with the switch
+    merged onto main before the logic's pipelining). At slow_cold the lane
+    run stopped 18.07 ns into its power-up on a time step too small in phase
+    buffer 0's xqtp, where the same bench on main without the switch ran on
+    past that point (commit 6080f10, stopped by hand after 6 minutes of
+    lane run). The switch is therefore not taken, and the node stays on the
+    pending list. A reset for div8, so that the power-up ends in one state,
+    comes before the next attempt.
+
 Lane bench
 ----------
 
