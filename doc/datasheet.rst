@@ -168,7 +168,8 @@ The counters run only while the lane is trained and not in idle or a margin
 scan. A word is errored when the self-synchronising checker finds an error or
 every bit of the word is zero. The margin scan runs only on a trained lane. It
 walks 16 codes down, measures 32 codes upwards at eight thresholds of slice 7,
-and walks back to the trained code with zero net turns.
+and walks back to the trained code with zero net turns. At each point it lets
+four words settle and then judges eight.
 
 5 Operating conditions
 ======================
@@ -281,30 +282,35 @@ per 16 word clocks. The LMS keeps ten bits below each tap code and averages the
 taps found at each reference polarity. At the end slice 7 returns to its
 trimmed threshold and takes the shared taps.
 
-In the logic bench (``.venv/bin/python tb/run.py`` on commit 28bb5d0, the
+In the logic bench (``.venv/bin/python tb/run.py`` on commit e0c820a, the
 model at design values, recorded in the design notes, section 7.4) training
-from eight start phases took 20944 to 39449 word clocks (67 to 126 us), in one
+from eight start phases took 21021 to 39724 word clocks (67 to 127 us), in one
 or two rounds. The table below gives the codes that the logic found on the
-model of each corner in run G (section 7), which the transistor lane then ran
-with, and the training time that the lane bench printed as
-training_word_clocks (model).
+model of each corner in the corner runs of commit 8d1f816 (section 7.1), which
+the transistor lane then ran with, and the training time that the lane bench
+printed as training_word_clocks (model). Every offset code was trimmed to 31
+at tt and slow_hot and to 32 at slow_cold and fast_cold.
 
-=========  ===========================  =================  ========================
-Corner     Training time (word clocks)  Interpolator code  Taps (pre, post1, post2)
-=========  ===========================  =================  ========================
-tt         21397                        6                  -1, -5, 0
-slow_hot   20936                        29                 -1, -6, 0
-slow_cold  21513                        0                  -1, -5, +1
-fast_cold  21255                        13                 -1, -5, 0
-=========  ===========================  =================  ========================
+=========  ===========================  ======  =================  ========================
+Corner     Training time (word clocks)  Rounds  Interpolator code  Taps (pre, post1, post2)
+=========  ===========================  ======  =================  ========================
+tt         21341 (68.3 us)              1       6                  -1, -5, 0
+slow_hot   21013 (67.2 us)              1       29                 -1, -6, 0
+slow_cold  39858 (127.5 us)             2       62, one turn back  0, -6, +1
+fast_cold  21201 (67.8 us)              1       13                 -1, -6, 0
+=========  ===========================  ======  =================  ========================
 
-The trace below shows a training of rx_logic on the model at tt.
+Slice 7 ended with the shared taps at every corner. The margin scan that
+followed training left every code as it was, with zero net turns, and found
+74, 73, 63 and 70 open points of 256 at tt, slow_hot, slow_cold and fast_cold.
+
+The trace below shows the training of rx_logic on the model at tt.
 
 .. image:: training_trace.png
 
 The trace is drawn by ``make training_plot`` (``tb/plot_training.py``) from
-the training record of the model bench at tt (``signoff sim signoff/drole.toml
-model --corner tt -j 1`` on commit d178e75, model).
+the training record of the lane bench at tt in the corner runs of commit
+8d1f816 (model).
 
 7 Results
 =========
@@ -312,15 +318,23 @@ model --corner tt -j 1`` on commit d178e75, model).
 7.1 Runs
 --------
 
-Every figure in this section comes from run G, one run of ``.ci/run``
-(``make test``, which ends in ``signoff run signoff/drole.toml`` and
-``signoff run signoff/divider.toml``) on a clean clone of commit df69310 with
-an empty HOME on 8 cores, at the four corners of section 5.1, unless a row
-names another run. Transistor figures come from ngspice with the kit's models,
-in which div8 and phase_buf are their extracted layouts (Magic, capacitance
-only, parallel fingers merged) and every other block is its schematic. Model
-figures come from the Python model with the block figures that the same bench
-measured at the same corner, and an error rate from the model is an estimate.
+The lane figures come from the corner runs of commit 8d1f816, in which the
+lane bench ran at each corner in turn through ``signoff sim
+signoff/drole.toml lane --corner C -j 1 --samples 0``. Transistor figures come
+from ngspice with the kit's models, in which div8 and phase_buf are their
+extracted layouts (Magic, capacitance only, parallel fingers merged) and every
+other block is its schematic. Model figures come from the Python model with the
+block figures that the same bench measured at the same corner, and an error
+rate from the model is an estimate. The corner runs ran on a machine shared
+with other work, so their CPU times are not those of CI.
+
+The block and divider figures come from run G, one run of ``.ci/run`` (``make
+test``, which ends in ``signoff run signoff/drole.toml`` and ``signoff run
+signoff/divider.toml``) on a clean clone of commit df69310 with an empty HOME
+on 8 cores, at the four corners of section 5.1. The interpolator, div8,
+phase_buf and the latch have not changed since that commit, so their figures
+stand. The interpolator INL of the corner runs agrees with run G's to the
+digits given. Rows that come from another run name it.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus, in which
 the transistor lane runs with the codes that the logic found on the model. It
@@ -336,27 +350,28 @@ budget.
 7.2 Lane
 --------
 
-The figures of the lane bench in run G are given below.
+The figures of the lane bench in the corner runs of commit 8d1f816 are given
+below.
 
 ============================  ===============  =======  ==============  ====================  ======================
 Figure                        Minimum          Typical  Maximum         Limit                 Source
 ============================  ===============  =======  ==============  ====================  ======================
 PRBS7 errors (bits compared)  0 (128)          0 (128)  0 (128)         0 errors in 127 bits  schematic, extracted
                                                                         at least              divider
-Eye height at the latch       55.1 slow_cold   78.7     87.0 slow_hot   at least 50 at the    schematic, extracted
+Eye height at the latch       61.6 fast_cold   78.0     86.6 slow_hot   at least 50 at the    schematic, extracted
 inputs (mVppd)                                                          slow corners          divider
                                                                         (stretch 80)
-Energy per bit, both          33.4 slow_cold   40.6     48.5 fast_cold  at most 50 at tt      schematic, extracted
+Energy per bit, both          33.4 slow_cold   40.6     48.6 fast_cold  at most 50 at tt      schematic, extracted
 supplies (pJ)                                                                                 divider
-Timing margin at an           0.430 slow_cold  0.537    0.560 slow_hot  at least 0.25         model, 5 mV rms noise,
-estimated 1e-12 (UI)                                                    (stretch 0.35)        1 ps rms jitter
-Model against transistors     4.9 fast_cold    7.1      22.1 slow_cold  at most 20,           model and schematic,
-(%)                                                                     not met               extracted divider
-Model eye on the same         67.3 slow_cold   84.2     92.4 slow_hot                         model, noise-free
+Timing margin at an           0.524 slow_cold  0.531    0.587           at least 0.25         model, 5 mV rms noise,
+estimated 1e-12 (UI)                                    fast_cold       (stretch 0.35)        1 ps rms jitter
+Model against transistors     5.7 tt           5.7      20.24           at most 20,           model and schematic,
+(%)                                                     slow_cold       not met               extracted divider
+Model eye on the same         69.7 fast_cold   82.5     91.8 slow_hot                         model, noise-free
 decisions (mVppd)
-Sampling-instant spacing      2.31 fast_cold   3.91     3.91 tt                               schematic, extracted
+Sampling-instant spacing      1.20 fast_cold   2.56     3.81 slow_cold                        schematic, extracted
 error (ps)                                                                                    divider, sampling run
-Receiver load on each data    34.1 fast_cold   50.0     74.5 slow_hot   50 (design),          schematic, extracted
+Receiver load on each data    34.2 fast_cold   50.0     74.5 slow_hot   50 (design),          schematic, extracted
 pad (ohm)                                                               not met               divider, sampling run
 Samplers' track time          8.6 fast_cold    12.0     20.6 slow_hot   at most 20 (design),  schematic, front-end
 constant (ps)                                                           not met               bench
@@ -366,13 +381,21 @@ Energy per bit counts both supplies from the first compared bit to the end
 of the run, the clock path included. The model against transistors compares
 the opening at the latch inputs (the lowest input for a sent one less the
 highest for a sent zero) of the model without noise or jitter and of the
-transistor run, on exactly the same bits, codes, offsets and slices.
+transistor run, on exactly the same bits, codes, offsets and slices. It was
+6.1 % at slow_hot and 13.2 % at fast_cold. At slow_cold the model gave 77.2 mV
+against the lane's 64.2 mV, with a trained second post-cursor of +1.
 
-7.3 Blocks and logic
---------------------
+The first compared bit was sampled 55.5, 106.8, 66.5 and 60.5 ns into the run
+at tt, slow_hot, slow_cold and fast_cold. The lane bench took 810, 803, 1104
+and 1076 CPU s at those corners, block runs, training and model included.
 
-The block and logic figures of run G are given below. The mismatch rows take
-20 fixed-seed samples at tt.
+7.3 Blocks, logic and idle
+--------------------------
+
+The block figures of run G and the logic bench's figures on the pipelined
+logic are given below. The mismatch rows take 20 fixed-seed samples at tt. The
+logic bench ran as ``.venv/bin/python tb/run.py`` on commit e0c820a, on the
+model at design values in Icarus.
 
 ===========================  ==============  =============  ==============  ==============  ========================
 Figure                       Minimum         Typical        Maximum         Limit           Source
@@ -396,6 +419,84 @@ reset (bits)
 Both sign-off configurations ran the divider bench with div8 and phase_buf
 extracted and the clock path ahead of div8 from its schematics, and gave the
 same nominal phase spacing errors.
+
+The skew deck (``make skew``) places div8 and the eight phase buffers,
+extracted, behind the interpolator and steps the code from 0 through 63 and
+back to 0, with c5 moving 150 ps after c0. Over the 64 code changes at each
+corner it gave the figures below (commit f462eaf at slow_cold, dd80017 at
+slow_hot and fast_cold and e259bee at tt, schematic with div8 and phase_buf
+extracted). No divider edge was gained or lost, so the divider did not slip at
+any corner.
+
+=======================================  ==============  =============  ==============  ====================
+Figure                                   Minimum         Typical        Maximum         Limit
+=======================================  ==============  =============  ==============  ====================
+Divider edges gained or lost             0               0              0               0
+Net phase step across a change (ps)      2.27 slow_cold  2.47 to 3.75   4.17 slow_cold  forward
+Largest move in one divider period (ps)  -12.04          -8.38, +11.56  +15.68          within 19.125
+                                         fast_cold                      fast_cold       (design)
+=======================================  ==============  =============  ==============  ====================
+
+The logic was taken through the kit's stock OpenROAD flow (platform
+ihp-sg13g2) by a hand run of ``flow/run.py`` on commit e0c820a, and the routed
+design was timed with OpenROAD on the flow's extracted parasitics at the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty. Its
+figures are below. The sign-off configuration now holds the flow as a bench,
+which has not yet run in a full sign-off run.
+
+=========================  ==========  ==========  ==============================
+Figure                     Slow        Fast        Limit
+=========================  ==========  ==========  ==============================
+Setup slack (ns)           +0.1023     +1.0942     at least 0, 3.2 ns clk312
+Hold slack (ns)            +0.2365     +0.0703     at least 0
+Total negative slack (ns)  0           0           0
+Router violations          0                       0
+Antenna violations         0                       0
+Derate (%)                 5                       at least 5
+Cells                      14521                   2216 of them registers
+Cell area (um2)            253639                  fillers left out
+Flow CPU (s)               6821                    1200 (design), not met
+=========================  ==========  ==========  ==============================
+
+The worst setup path at slow ends in the LMS accumulator, and the worst hold
+path at fast on the flop of slice 5's offset code. The logic is pipelined, so
+a register read returns its word two word clocks after the address
+(section 3.2).
+
+In idle the logic drops en_data. The samplers, taps and latches then keep half
+their current, the VICs all of theirs, and the offset DACs stop. The clock
+path, the demultiplexer's divider and clk312 run on, so the logic can count
+the wake. The model bench runs the idle-and-wake deck (two slices with their
+converters, eight samplers and VICs, the pads and the bias block on
+transistors, far end sending) at its own corner and then idles and wakes
+rx_logic on the model. Its figures are below, from the model bench at each
+corner (commit eea0a83 at slow_hot and d164e13 at the others, schematic,
+``signoff sim signoff/drole.toml model --corner C -j 1``). The deck's currents
+are taken over the last 1.6 ns of the active run and of idle.
+
+===================================  ==============  ==============  ==============  =======================
+Figure                               Minimum         Typical         Maximum         Limit
+===================================  ==============  ==============  ==============  =======================
+Settling after the wake (ns)         23.4 slow_hot   27.4            37.8 fast_cold  well under 100 (design)
+Word clocks to the last errored      12 slow_hot     16              20 fast_cold    at most 128
+word after the wake (model)
+Codes changed by idle and wake       0               0               0               0
+clk312 in idle (MHz)                 312.7           313.0           313.3 slow_hot
+                                     fast_cold
+Deck's vcc current, active (mA)      39.2 slow_hot   45.4            52.4 fast_cold
+Deck's vcc current, idle (mA)        27.7 slow_hot   32.3            37.6 fast_cold
+Deck's vdd current, active (mA)      3.10 slow_cold  3.69            4.06 fast_cold
+Deck's vdd current, idle (mA)        2.23 slow_cold  2.73            2.99 fast_cold
+===================================  ==============  ==============  ==============  =======================
+
+Idle takes 28 to 29 % off the deck's vcc current at every corner (13.1 mA at
+tt) and 25 to 28 % off its vdd current (0.96 mA at tt), and the bias block's
+vdd current falls from 2.92 to 1.98 mA at tt (bias bench on commit d164e13,
+schematic). The deck leaves out the clock path, which runs on unchanged in
+idle, and six of the eight slices, so the saving of the whole lane was not
+measured. At the fast-hot point (ff, bcs, vdd 1.26 V, vcc 2.625 V, 125 C) a
+hand run of the deck outside sign-off gave 30.6 ns of settling. The lane bench
+does not run the deck.
 
 7.4 Drawn divider
 -----------------
@@ -430,49 +531,112 @@ mismatch samples                       corrector ahead of div8,     its clock pa
                                        schematic                    the corrector
 Model against      at most 20 %        20.2 % at the worst corner,  pending after three
 transistors                            schematic                    recorded attempts
-Wake from idle     128 word clocks,    12 to 20 word clocks and 0   pending until a full
-                   codes unchanged     codes changed at each        sign-off run gives all
-                                       corner, model with logic     four corners
-Logic flow         no negative slack,  not yet measured             flow not built
-                   0 violations
 =================  ==================  ===========================  =======================
 
-The phase spacing with mismatch was 16.09 ps on the schematics of div8 and
-phase_buf (``.ci/run`` on commit 8681fc6). The best figure came from a
-duty-cycle corrector (divider bench on commit d98e8db), which was left out of
-the lane because the lane could not wait for its loop to settle. The best
-figure of the model agreement came at slow_hot in ``.ci/run`` on commit
-8681fc6. Both of its misses came with a trained second post-cursor of +1,
-where the model takes the tap gain measured at code 7. The wake figures come
-from the model bench at each corner (commit eea0a83 at slow_hot and d164e13
-at the others), with 23.4 to 37.8 ns of settling that the idle-and-wake deck
-measured at the same corner on the schematic. The stretch rows gate nothing.
+The phase spacing with mismatch was 22.46 ps with div8 and phase_buf
+extracted (run G) and 16.09 ps on their schematics (``.ci/run`` on commit
+8681fc6). The best figure came from a duty-cycle corrector (divider bench on
+commit d98e8db), which was left out of the lane because the lane could not
+wait for its loop to settle.
+
+The model against transistors was 20.24 % at slow_cold in the corner runs of
+commit 8d1f816, and 5.7, 6.1 and 13.2 % at tt, slow_hot and fast_cold. The
+best figure, 20.2 % at slow_hot, came from ``.ci/run`` on commit 8681fc6 with
+every block on its schematic. Every miss so far came with a trained second
+post-cursor of +1, where the model takes the tap gain measured at code 7.
+
+The wake and logic flow rows are now met. The model bench at each corner gave
+12 to 20 word clocks to the last errored word after the wake, against 128, and
+no changed code (section 7.3). The hand run of the flow on commit e0c820a
+routed the logic with no violation and positive setup and hold slack at slow
+and fast with the 5 % derate (section 7.3). The stretch rows gate nothing.
 The eye height misses its stretch at slow_cold, and the timing margin meets
 its stretch at every corner.
 
 The design figures below, which have no row of their own in the
-specification, are not met either.
+specification, are not met either. Each carries the name of its entry in the
+pending list.
 
-==============================  ================  =======================  ==========================
-Design figure                   Budget            Figure                   Source
-==============================  ================  =======================  ==========================
-sg13_lv terminal difference in  at most 1.32 V    1.40 to 1.56 V           schematic, every corner
-the TSPC demultiplexer
-npn13G2 VCE above 1.4 V in the  base held at low  above 1.4 V at tt,       extracted, divider bench
-divider bench                   impedance         slow_cold and fast_cold
-Pad common-mode drop            at most 50 mV     57 mV at slow_hot        schematic, front-end bench
-VIC tail headroom at slow_cold  at least 0.15 V   0.123 V at track start   schematic, front-end bench
-sg13_lv terminal difference at  at most 1.32 V    1.385 V active, 1.350 V  schematic, idle-and-wake
-a set tap leg's steering node                     in idle, fast_cold       deck
-Currents in idle                samplers, taps    halved, VICs at full     schematic, idle-and-wake
-                                and latches off   current                  deck
-==============================  ================  =======================  ==========================
+==============================  =================  ========================  ==========================
+Design figure                   Budget             Figure                    Source
+==============================  =================  ========================  ==========================
+Pad common-mode drop            at most 50 mV      57 mV at slow_hot         schematic, front-end bench
+(frontend_pad_cm)
+Receiver load on each data pad  50 ohm             34.2 to 74.5 ohm          schematic, extracted
+(frontend_termination)                                                       divider, corner runs of
+                                                                             8d1f816
+Samplers' track time constant   at most 20 ps      20.6 ps at slow_hot       schematic, front-end
+(frontend_track_tau)                                                         bench, corner runs of
+                                                                             8d1f816
+VIC tail headroom at slow_cold  at least 0.15 V    0.123 V at track start    schematic, front-end bench
+(frontend_vic_tail)
+sg13_lv terminal difference in  at most 1.32 V     1.40 to 1.56 V, 1.437 to  schematic, every corner
+the TSPC demultiplexer                             1.542 V in idle
+(demux_lv_max)
+Currents in idle                samplers, taps     halved, VICs at full      schematic, idle-and-wake
+(idle_currents)                 and latches off    current                   deck
+sg13_lv terminal difference at  at most 1.32 V     1.385 V active, 1.350 V   schematic, idle-and-wake
+a set tap leg's steering node                      in idle, fast_cold        deck
+(tap_set_leg_node)
+npn13G2 VCE above 1.4 V in the  base held at low   above 1.4 V at tt,        extracted, divider bench,
+divider bench                   impedance          slow_cold and fast_cold   run G
+(divider_vce_base)
+sg13_lv terminal difference in  at most 1.32 V     1.353 V at tt, 1.455 V    schematic, divider bench,
+the divider bench                                  at fast_cold, with the    commit d48eb3e, not rerun
+(divider_lv_max)                                   corrector
+Tap gain against code           linear             4.0 mV a unit near the    schematic, the model takes
+(tap_linearity)                                    cursor, 2.9 mV on a       the measured gains
+                                                   small tap
+Sampling-instant spacing error  clock path         1.20 to 3.81 ps 2.4 ns    schematic, extracted
+in the lane                     settled            after the clock's         divider, corner runs of
+(lane_sampling_spacing)                            arrival                   8d1f816
+Latch bench at ff, bcs, 125 C,  runs through       stalls under the          schematic, ``make crossed``
+low supplies                                       trapezoidal rule, runs    at commit 8668148
+(crossed_latch_fast_hot)                           under gear
+Divider bench at ff, bcs,       runs through       stalls, runs with the     schematic, hand runs,
+125 C                                              HBTs' self-heating off    commit 8668148
+(crossed_divider_fast_hot)
+Interpolator at ss, bcs, 27 C   0 backward steps   5, before the flop        schematic, ``make crossed``
+(crossed_interp_slow_fast_rc)                      repair, not rerun         at commit 8668148
+Offset trim during the bias     codes unchanged    unchanged up to 40 ns,    model at design values,
+restart (logic_trim_settling)   by the settling    five offsets moved at     ``tb/train.py``, commit
+                                                   100 ns, 23.4 to 37.8 ns   d178e75
+                                                   measured
+Start-phase spread              within 10 % of     met with 8192 LMS clocks  model at design values,
+(logic_r1_margin)               the centred        a round, and two of       logic bench
+                                opening            eight missed by about
+                                                   1 mV with 4096
+Lane and model bench CPU        30 and 8 CPU       lane 3169 to 4345 s,      run G
+(cpu_budget)                    minutes a corner   model 790 to 1030 s
+Flow CPU (flow_cpu)             20 CPU minutes     6821 CPU s                hand run of the flow,
+                                                                             commit e0c820a
+==============================  =================  ========================  ==========================
 
 The demultiplexer and front-end figures come from schematic runs recorded in
 the design notes, section 8, and the idle figures from the model bench's
-idle-and-wake deck (design notes, sections 4.1 and 4.2). The device with the largest VCE in the divider
-bench (section 7.4) was not identified in the fully extracted run, so whether
-its base is held at low impedance is not shown.
+idle-and-wake deck (design notes, sections 4.1 and 4.2). The device with the
+largest VCE in the divider bench (section 7.4) was not identified in the fully
+extracted run, so whether its base is held at low impedance is not shown. The
+lane bench took 803 to 1104 CPU s in the corner runs of commit 8d1f816, on a
+machine shared with other work, and CI has not yet timed the lane bench
+without the idle-and-wake deck.
+
+The parts below are not built yet and stay on the pending list.
+
+=====================  ========================================================================
+Part                   State
+=====================  ========================================================================
+fault_circuit_model    the track-wire fault moves the model bench's timing margin, but its
+                       rerun of the model bench at every corner does not fit CI's time
+fault_layout_detour    a 190 um detour on one phase line gives 2.75 ps of spacing error,
+                       which the 6 ps row does not catch, so the layout fault in CI is the
+                       LVS-caught phase swap
+signoff_time           ``make signoff-time`` is written and has not been run
+review_L11             with the clock pads at rest div8 runs near 8.6 GHz, and neither a
+                       static div8 nor a logic hold is built
+review_L10             the TSPC demultiplexer's output latches dip when a bit stays 1, and a
+                       static demultiplexer gave errors in its own bench
+=====================  ========================================================================
 
 8 Layout
 ========
@@ -510,6 +674,15 @@ of each differential pair.
 Both pictures are drawn by ``layout/plot.py`` (``make plots``) with the kit's
 layer colours, from the layouts of commit df69310.
 
+The logic is placed and routed by the kit's stock OpenROAD flow with the
+settings of ``flow/``, from its standard cells at 45 % core utilisation. The
+hand run of ``flow/run.py`` on commit e0c820a gave the routed logic below, with
+14521 cells in 253639 um2 of cell area, no router or antenna violation and the
+timing of section 7.3. The picture is drawn by ``layout/plot.py`` (``make
+logic_plot``) from that run's 6_final.gds.
+
+.. image:: logic_layout.png
+
 9 Plots
 =======
 
@@ -523,11 +696,10 @@ the benches simulate.
 The eye at the latch inputs at tt is shown below. Each point is the
 differential summing-node voltage of one slice at one compared decision,
 filled for the transistor run and open for the model without noise or jitter
-on the same bits and codes. It was drawn by ``make eye`` from the record of
-the lane bench at tt in ``.ci/run`` on commit df69310 (schematic, div8 and
-phase_buf extracted). That bench left no decision record, so the plot reads
-its waveform again with the bench's own functions, and it gives the same eye
-and model eye as section 7.2 gives for tt.
+on the same bits and codes. It was drawn by ``make eye`` from the decision
+record of the lane bench at tt in the corner runs of commit 8d1f816
+(schematic, div8 and phase_buf extracted), and it gives the same eye and model
+eye as section 7.2 gives for tt.
 
 .. image:: eye_latch.png
 
@@ -536,9 +708,8 @@ codes, both against the phase from the trained code. The map comes from the
 logic's margin scan on the model, read from the MARGIN_MAP registers. It is
 noise-free and takes slice 7 alone, with errored points dark. The bathtub is
 the model's estimated error probability with 5 mV rms noise and 1 ps rms
-jitter over every slice. Both come from the model bench at tt (``signoff sim
-signoff/drole.toml model --corner tt -j 1`` on commit d178e75, model with the
-block figures that the same run measured) and were drawn by ``make
-margin_plot``.
+jitter over every slice. Both come from the lane bench at tt in the corner
+runs of commit 8d1f816 (model with the block figures that the same run
+measured) and were drawn by ``make margin_plot``.
 
 .. image:: margin_scan.png

@@ -633,8 +633,10 @@ wake_code_changes                              0
 timing margin at an estimated 1e-12            0.547 UI
 =============================================  ==========================
 
-The margin map of the run on commit d178e75 is drawn below beside the model's
-bathtub at the same codes, against the phase from the trained code. The map
+The margin map of the lane bench at tt on commit 8d1f816 (``signoff sim
+signoff/drole.toml lane --corner tt -j 1 --samples 0``, 74 open points, trained
+code 6 with taps of -1, -5 and 0) is drawn below beside the model's bathtub at
+the same codes, against the phase from the trained code. The map
 is noise-free and takes slice 7 alone, while the bathtub holds 5 mV rms noise
 and 1 ps rms jitter and every slice. Errored map points are dark, and the red
 cross marks the trained code at the trimmed threshold. ``make margin_plot``
@@ -642,7 +644,7 @@ draws it with ``tb/plot_margin.py``.
 
 .. image:: margin_scan.png
 
-The training trace of the same run is below, drawn by ``make training_plot``
+The training trace of the same lane bench run is below, drawn by ``make training_plot``
 with ``tb/plot_training.py``. Coarse centring walks 32 codes up with the
 preset taps and returns to the middle of the open run. Slice 7's taps then
 move through both LMS polarities while the shared taps hold, LMS ends by
@@ -853,7 +855,7 @@ no settling time. With the LMS error sign inverted
 28bb5d0.
 
 The bench leaves its scan's map in ``build/logic/bench/margin_map.json``. The
-map of the model bench at tt is drawn in section 6.1.
+map of the lane bench at tt is drawn in section 6.1.
 
 7.5 Flow
 --------
