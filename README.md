@@ -12,7 +12,7 @@ transistors, builds the Python model from those figures, lets the logic train on
 runs the whole transistor lane with the codes that the logic found.
 
 The datasheet (Drole receive lane: datasheet, in `doc/`) gives the ports, registers, operating conditions, training
-sequence, results at every corner and the layout of the drawn divider.
+sequence, results at every corner and the layouts of the drawn divider and the routed logic.
 
 ## Block diagram
 
@@ -36,58 +36,55 @@ its cause and fix; the design review there lists the review findings and what co
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, which ends in `signoff run
-signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit df69310 with an empty
-HOME on 8 cores, called run G here. Its layouts, logic and model are those of this release, and its circuits and
-benches are those of this release before idle entered them (see below). Transistor figures come from simulations
-with the kit's models, in which div8 and phase_buf are their extracted layouts (Magic, capacitance only, parallel
-fingers merged) and every other block is its schematic in `spice/`. Such figures are marked "extracted divider"
-below.
-Model figures come from the Python model with the block figures that the same bench measured at the same
-corner, and an error rate from the model is an estimate.
+The lane figures below come from the lane bench at each corner on commit 8d1f816, run one corner at a time
+through `signoff sim signoff/drole.toml lane --corner C -j 1 --samples 0` and called the corner runs of commit
+8d1f816 here. Transistor figures come from simulations with the kit's models, in which div8 and phase_buf are
+their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block is its schematic
+in `spice/`. Such figures are marked "extracted divider" below. Model figures come from the Python model with the
+block figures that the same bench measured at the same corner, and an error rate from the model is an estimate.
+The corner runs shared the machine with other work, so their CPU times are not those of CI.
 
-Run G took 5116 s and 495 CPU minutes, on a machine that other work shared at the same time. Its divider configuration ended `SIGNOFF PASS`, and both planted faults
-of the lane's configuration were caught. The lane's configuration ended `SIGNOFF OPEN`, and every one of its
-failures stood on the pending list. Run H, `.ci/run` on a clean clone of commit e1b9283 with the model bench's
-margin scan and wake run added, gave the same lane, block and divider figures in 5212 s and 480 CPU minutes, and
-ended the same way.
-
-Idle has since entered the lane's circuits: the bias block's idle legs, the demultiplexer's select copies retimed
-on ungated clocks, and the idle-and-wake deck in the block runs of the model and lane benches (commit d164e13). No
-full run has been made on them yet. The lane bench at tt on that commit (`signoff sim signoff/drole.toml lane
---corner tt -j 1`, extracted divider) gave 0 errors in 128 bits, a 79.7 mV eye, 6.6 % model against transistors,
-40.6 pJ per bit and 21411 word clocks of training, against 78.7 mV, 7.1 %, 40.6 pJ and 21397 in run G. The model
-bench at each corner (commit eea0a83 at slow_hot) gave 12 to 20 word clocks to the last errored word after the wake
-and no changed code, with the 23.4 to 37.8 ns of settling that the deck measured at the same corner. The design
-notes give the idle figures.
+The block and divider figures come from run G, one run of `.ci/run` (`make test`, which ends in `signoff run
+signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit df69310 with an empty HOME
+on 8 cores. The interpolator, div8, phase_buf and the latch have not changed since, so those figures stand. Run G
+took 5116 s and 495 CPU minutes on a shared machine. Its divider configuration ended `SIGNOFF PASS`, and its lane
+configuration ended `SIGNOFF OPEN` with every failure on the pending list. A full `.ci/run` on commit 8d1f816
+(run I), the first with idle in the circuits and the flow as a bench, is under way.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
-proves no error rate.
+proves no error rate. At each corner the lane bench measured the sampling instants, sampler and slice gains, the
+receiver's load on the data pads, the samplers' track time constant, the interpolator's step table and the latch,
+trained rx_logic on the model built from those figures in Icarus, and ran the transistor lane with the codes it
+found.
 
-The lane's codes come from the logic. At each corner the lane bench measured the sampling instants, sampler
-and slice gains, the receiver's load on the data pads, the samplers' track time constant, the interpolator's
-step table and the latch, trained rx_logic on the model built from those figures in Icarus, and ran the
-transistor lane with the codes it found.
-
-The table below gives the lane bench's figures of run G.
+The table below gives the lane bench's figures in the corner runs of commit 8d1f816.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in the bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, 127 bits at least | schematic, extracted divider |
-| Eye height at the latch inputs (mV) | 78.7 | 87.0 | 55.1 | 66.5 | 50 at the slow corners | schematic, extracted divider |
-| Model eye on the same decisions (mV) | 84.2 | 92.4 | 67.3 | 69.7 |  | model, noise-free |
-| Model against transistors (%) | 7.1 | 6.2 | 22.1 | 4.9 | 20 | model and schematic, extracted divider |
-| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | 48.5 | 50 at tt | schematic, extracted divider |
-| First compared bit (ns) | 55.47 | 106.78 | 65.27 | 60.27 |  | schematic, extracted divider |
-| Timing margin at an estimated 1e-12 (UI) | 0.537 | 0.560 | 0.430 | 0.516 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
-| Interpolator code, taps (pre, post1, post2) | 6, (-1, -5, 0) | 29, (-1, -6, 0) | 0, (-1, -5, 1) | 13, (-1, -5, 0) |  | trained by the logic on the model |
-| Sampling-instant spacing error (ps) | 3.91 | 3.27 | 2.77 | 2.31 |  | schematic, extracted divider, sampling run |
-| Receiver load on each data pad (ohm) | 50.0 | 74.5 | 45.1 | 34.1 |  | schematic, extracted divider, sampling run |
+| Eye height at the latch inputs (mV) | 78.0 | 86.6 | 64.2 | 61.6 | 50 at the slow corners | schematic, extracted divider |
+| Model eye on the same decisions (mV) | 82.5 | 91.8 | 77.2 | 69.7 |  | model, noise-free |
+| Model against transistors (%) | 5.7 | 6.1 | 20.24 | 13.2 | 20 | model and schematic, extracted divider |
+| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | 48.6 | 50 at tt | schematic, extracted divider |
+| First compared bit (ns) | 55.47 | 106.78 | 66.46 | 60.47 |  | schematic, extracted divider |
+| Timing margin at an estimated 1e-12 (UI) | 0.531 | 0.560 | 0.524 | 0.587 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
+| Interpolator code, taps (pre, post1, post2) | 6, (-1, -5, 0) | 29, (-1, -6, 0) | 62 one turn back, (0, -6, 1) | 13, (-1, -6, 0) |  | trained by the logic on the model |
+| Training (word clocks) | 21341 | 21013 | 39858 | 21201 |  | logic on the model, Icarus |
+| Margin scan open points (of 256) | 74 | 73 | 63 | 70 |  | logic on the model, Icarus |
+| Sampling-instant spacing error (ps) | 2.56 | 3.17 | 3.81 | 1.20 |  | schematic, extracted divider, sampling run |
+| Receiver load on each data pad (ohm) | 50.0 | 74.5 | 45.2 | 34.2 |  | schematic, extracted divider, sampling run |
 | Samplers' track time constant (ps) | 12.0 | 20.6 | 14.7 | 8.6 |  | schematic, front-end bench |
-| Lane bench CPU (s) | 3473 | 3169 | 4345 | 4288 | 1800 (budget) | ngspice and Icarus |
+| Lane bench CPU, shared machine (s) | 810 | 803 | 1104 | 1076 | 1800 (budget) | ngspice and Icarus |
 
-The table below gives the block and logic figures of run G.
+The model bench runs the idle-and-wake deck at its own corner and then idles and wakes the logic on the model. At
+each corner (commit eea0a83 at slow_hot and d164e13 at the others) the last errored word came 12 to 20 word
+clocks after the wake, against 128, with no changed code and 23.4 to 37.8 ns of settling on the schematic. Idle
+keeps half the current of the samplers, taps and latches and all of the VICs', and takes 28 to 29 % off the
+deck's vcc current. The design notes give the idle figures.
+
+The table below gives the block figures of run G and the logic bench on the pipelined logic (`tb/run.py` on
+commit e0c820a).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source, run |
 |---|---|---|---|---|---|---|
@@ -97,7 +94,18 @@ The table below gives the block and logic figures of run G.
 | Phase spacing error, 20 mismatch samples (ps) | 22.46 at most |  |  |  | 6 | schematic, extracted divider, divider bench (pending) |
 | Latch offset after trim, 20 mismatch samples (mV) | 4.14 at most |  |  |  | 8 | schematic, latch bench |
 | Interpolator flop settling after ck (ns) | 0.30 | 0.42 | 0.46 | 0.22 | 0.7 at slow_cold | schematic, interp bench |
-| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus, logic bench |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus, logic bench on e0c820a |
+
+The logic goes through the kit's stock OpenROAD flow. A hand run of `flow/run.py` on commit e0c820a gave the
+routed figures below, timed with OpenROAD on the flow's extracted parasitics with a 5 % derate.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Setup slack (ns) | +0.1023 | +1.0942 | 0 |
+| Hold slack (ns) | +0.2365 | +0.0703 | 0 |
+| Router violations | 0 |  | 0 |
+| Cells, registers | 14521, 2216 |  |  |
+| Flow CPU (s) | 6821 |  | 1200 (budget) |
 
 The table below gives the drawn divider's figures of run G, from `signoff run signoff/divider.toml`. DRC found
 no violation in div8 or phase_buf, LVS matched 53 devices and 13 ports in div8 and 50 devices and 15 ports
@@ -112,8 +120,9 @@ Mismatch is not simulated in this configuration.
 | phase_buf supply current, each (mA) | 4.86 | 4.42 | 4.11 | 5.45 |  | extracted, divider bench |
 | Largest npn13G2 VCE (V) | 1.431 | 1.241 | 1.538 | 1.569 | 1.6, over 1.4 only with a held base | extracted, divider bench |
 
-The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
-which CI prints. The design notes record each design failure with its cause and fix, and the design review
+The phase spacing with mismatch (22.46 ps against 6 ps) and the model against transistors (20.24 % at slow_cold
+against 20 %) are the two rows of the specification not met. They and every part not built yet are listed in
+`signoff/pending`, which CI prints. The design notes record each design failure with its cause and fix, and the design review
 lists every review finding with what covers it.
 
 ## Use
