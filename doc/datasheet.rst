@@ -444,24 +444,24 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty. Its
 figures are below. The sign-off configuration now holds the flow as a bench,
 which has not yet run in a full sign-off run.
 
-=========================  ==========  ==========  ==============================
-Figure                     Slow        Fast        Limit
-=========================  ==========  ==========  ==============================
-Setup slack (ns)           +0.1023     +1.0942     at least 0, 3.2 ns clk312
-Hold slack (ns)            +0.2365     +0.0703     at least 0
-Total negative slack (ns)  0           0           0
-Router violations          0                       0
-Antenna violations         0                       0
-Derate (%)                 5                       at least 5
-Cells                      14521                   2216 of them registers
-Cell area (um2)            253639                  fillers left out
-Flow CPU (s)               6821                    1200 (design), not met
-=========================  ==========  ==========  ==============================
+==========================  ============  ==========  ==============================
+Figure                      Slow          Fast        Limit
+==========================  ============  ==========  ==============================
+Setup slack (ns)            +0.1023       +1.0942     at least 0, 3.2 ns clk312
+Hold slack (ns)             +0.2365       +0.0703     at least 0
+Total negative slack (ns)   0             0           0
+Router violations           0                         0
+Antenna violations          0                         0
+Derate (%)                  5                         at least 5
+Cells (registers)           14521 (2216)
+Cell area (um2)             253639
+Flow CPU (s)                6821                      1200 (design), not met
+==========================  ============  ==========  ==============================
 
-The worst setup path at slow ends in the LMS accumulator, and the worst hold
-path at fast on the flop of slice 5's offset code. The logic is pipelined, so
-a register read returns its word two word clocks after the address
-(section 3.2).
+The cell area leaves out the fillers. The worst setup path at slow ends in
+the LMS accumulator, and the worst hold path at fast on the flop of slice 5's
+offset code. The logic is pipelined, so a register read returns its word two
+word clocks after the address (section 3.2).
 
 In idle the logic drops en_data. The samplers, taps and latches then keep half
 their current, the VICs all of theirs, and the offset DACs stop. The clock
