@@ -326,7 +326,10 @@ extracted layouts (Magic, capacitance only, parallel fingers merged) and every
 other block is its schematic. Model figures come from the Python model with the
 block figures that the same bench measured at the same corner, and an error
 rate from the model is an estimate. The corner runs ran on a machine shared
-with other work, so their CPU times are not those of CI.
+with other work, so their CPU times are not those of CI. Run I, ``.ci/run`` on
+a clean clone of the same commit with an empty HOME on 8 cores, gave the same
+lane figures at every corner, with lane bench CPU times of 811, 807, 1104 and
+1101 s at tt, slow_hot, slow_cold and fast_cold.
 
 The block and divider figures come from run G, one run of ``.ci/run`` (``make
 test``, which ends in ``signoff run signoff/drole.toml`` and ``signoff run
@@ -441,8 +444,10 @@ The logic was taken through the kit's stock OpenROAD flow (platform
 ihp-sg13g2) by a hand run of ``flow/run.py`` on commit e0c820a, and the routed
 design was timed with OpenROAD on the flow's extracted parasitics at the kit's
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty. Its
-figures are below. The sign-off configuration now holds the flow as a bench,
-which has not yet run in a full sign-off run.
+figures are below. The sign-off configuration holds the flow as a bench, and
+in run I (``.ci/run`` on a clean clone of commit 8d1f816) the bench gave setup
+slacks of +0.1335 and +0.8828 ns, hold slacks of +0.2165 and +0.0633 ns, no
+router violation and the 5 % derate, with 14689 cells in 5358 CPU s.
 
 ==========================  ============  ==========  ==============================
 Figure                      Slow          Fast        Limit

@@ -1629,6 +1629,18 @@ code 32 with 59.2 mV (``.venv/bin/python tb/run.py`` with the change, on
 commit fb1fbc6). It was not taken. The settling time that the idle-and-wake
 deck measures must therefore stay well under 100 ns.
 
+Logic fault after the pipelining. The planted LMS sign fault
+(``tests/faults/lms_error_sign.patch``) was written against sslms.sv before
+the pipelining moved its update loop, and in run I of the README (``.ci/run``
+on commit 8d1f816) its hunk no longer applied, so the sign-off's faults check
+ended in an error and the lane's configuration in SIGNOFF FAIL. The patch now
+follows the present sslms.sv and makes the same one-line change (commit
+d8427c2), and ``patch -p1 --dry-run`` applies every patch in tests/faults to
+that commit. With the patch applied to a copy of that commit, the logic bench
+(``tb/run.py``, 227 CPU s) failed 12 of its 16 cases, against none on the
+commit itself with the same RTL (section 8, Logic, margin scan settling).
+The sign-off's own faults check has not yet run on that commit.
+
 Flow
 ----
 

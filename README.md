@@ -48,8 +48,13 @@ The block and divider figures come from run G, one run of `.ci/run` (`make test`
 signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit df69310 with an empty HOME
 on 8 cores. The interpolator, div8, phase_buf and the latch have not changed since, so those figures stand. Run G
 took 5116 s and 495 CPU minutes on a shared machine. Its divider configuration ended `SIGNOFF PASS`, and its lane
-configuration ended `SIGNOFF OPEN` with every failure on the pending list. A full `.ci/run` on commit 8d1f816
-(run I), the first with idle in the circuits and the flow as a bench, is under way.
+configuration ended `SIGNOFF OPEN` with every failure on the pending list. Run I, `.ci/run` on a clean clone of commit
+8d1f816 with an empty HOME on 8 cores, the first with idle in the circuits and the flow as a bench, took 3966 s
+and 265 CPU minutes. It gave the same lane figures as the corner runs, met the flow's and the wake's rows, and
+ended `SIGNOFF PASS` for the divider. The lane's configuration ended `SIGNOFF FAIL`: its specification rows failed
+only where the pending list holds them, but the planted LMS sign fault no longer applied to sslms.sv after the
+pipelining, so its faults check ended in an error. The patch was brought up to date in commit d8427c2, and no
+full run has been made on that commit yet.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
