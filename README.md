@@ -146,9 +146,10 @@ drawn blocks with DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is
 means that everything that failed stands on the pending list.
 
 `make sim BENCH=latch CORNER=slow_cold` runs one bench at one corner while designing (benches: lane, model,
-latch, interp, divider, logic). `make flow` takes the logic through the kit's stock OpenROAD flow into
+latch, interp, divider, logic, flow). `make flow` takes the logic through the kit's stock OpenROAD flow into
 `build/flow/` and times the routed result at the slow and fast Liberty. `.venv/bin/python tb/run.py` runs the logic bench alone, `make crossed` runs
-each block's shortest bench at the crossed corners outside CI, and `make channel` regenerates the channel ladder
+each block's shortest bench at the crossed corners outside CI, `make skew` runs the interpolator and divider
+through every carry and the wrap with 150 ps of code-bit skew at CORNER (tt unless given), and `make channel` regenerates the channel ladder
 and its plot. `make layout` draws div8 and phase_buf into `build/gds/`, and `make plots` redraws their
 pictures in `doc/`. After a model bench run, `make margin_plot MODEL_RUN=DIR` and `make training_plot
 MODEL_RUN=DIR` redraw `doc/margin_scan.png` and `doc/training_trace.png` from its corner folder (for example
