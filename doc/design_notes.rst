@@ -1639,7 +1639,10 @@ d8427c2), and ``patch -p1 --dry-run`` applies every patch in tests/faults to
 that commit. With the patch applied to a copy of that commit, the logic bench
 (``tb/run.py``, 227 CPU s) failed 12 of its 16 cases, against none on the
 commit itself with the same RTL (section 8, Logic, margin scan settling).
-The sign-off's own faults check has not yet run on that commit.
+In ``signoff run signoff/drole.toml --only faults -j 6`` on that commit the
+planted copy's logic bench also failed 12 cases (logic_failures, at most 0),
+but that partial run was stopped before its clean baseline, which reruns
+every bench, had finished, so the faults check gave no verdict.
 
 Flow
 ----
