@@ -380,7 +380,8 @@ CLOCK_HIGH    = -1.15               # clock levels from vcc
 CLOCK_LOW     = -1.55
 EN_CLK        = 3e-9
 VCC_RAMP      = 1e-9
-VDD_UP        = VCC_RAMP + 1e-9
+VDD_RISE      = 1e-9                # vdd ramps after vcc
+VDD_UP        = VCC_RAMP + VDD_RISE
 # At slow_hot the word run stopped on a time step too small in a converter's
 # reference at 1.57 V of vcc in a 1 ns ramp, so that run ramps vcc over 2 ns.
 WORD_RAMP     = 2e-9
@@ -457,7 +458,7 @@ def enable_lines(idle: float, wake: float, ramp: float = VCC_RAMP) -> list:
     """vcc ramped from zero, then vdd over 1 ns, en_clk at EN_CLK at the earliest, and en_data from vdd logic
     through 1 kohm and 50 fF."""
     edge = 50e-12
-    vdd_up = ramp + 1e-9
+    vdd_up = ramp + VDD_RISE
     en_clk = max(EN_CLK, vdd_up)
     data = [(0, 0), (ramp, 0), (vdd_up, "{vdd}")]
     if idle is not None:
@@ -568,7 +569,7 @@ def wake_deck(corner: Corner, run: str) -> str:
     head = [f"* idle and wake, {run} run at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
             WAKE_OPTIONS]
     if run == "word":
-        start = WORD_RAMP + 2e-9
+        start = WORD_RAMP + VDD_RISE + 1e-9
         idle = start + 3 * PERIOD
         stop = idle + WORD_IDLE
         lines = head + enable_lines(idle, None, WORD_RAMP) + word_lines(start)

@@ -320,7 +320,7 @@ async def margin_scan(dut, lane: Lane) -> dict:
 
 async def idle_wake(dut, lane: Lane, idle_clocks: int = IDLE_CLOCKS) -> dict:
     """Idle through CONTROL, the wake, the last errored word after it, and the codes on either side."""
-    settle = lane.scenario.figures.wake_settle_ns
+    settle = lane.settle_ns
     if settle is None:
         raise BenchError("the block figures carry no settling time, so the lane cannot be woken")
     before = await outcome(dut, lane)
