@@ -4,6 +4,7 @@
 
 module train_seq #(
   parameter int unsigned TRIM_TIMEOUT   = 4096,
+  parameter int unsigned TRIM_HOLD      = 128,
   parameter int unsigned MARKER_TIMEOUT = 16384,
   parameter int unsigned COARSE_TIMEOUT = 4096,
   parameter int unsigned LMS_TIMEOUT    = 32768,
@@ -101,12 +102,19 @@ module train_seq #(
   // Offset trim
   // ---------------------------------------------------------------------------
 
-  // Every slice moves one code every second word, judged on a word taken
-  // wholly after its last move, and stops at its second change of direction.
+  // Every slice moves one code every second word and stops at its second
+  // upward turn. Only upward turns count, so that a slice ends on the same
+  // code from either side. In the logic bench the judged word still shows
+  // the code before the last move, and a slice dithers over four codes and
+  // ends on the highest code that reads low.
+
+  // No word is judged in the first TRIM_HOLD word clocks (410 ns), while the
+  // data group's bias settles after en_data rises.
+  logic        trim_held;
 
   logic [5:0]  trim_q      [8];
   logic [4:0]  ones_q      [8];
-  logic [1:0]  reversals_q [8];
+  logic [1:0]  up_turns_q  [8];
   logic [7:0]  last_down_q;
   logic [7:0]  moved_q;
   logic [7:0]  settled_q;
@@ -114,6 +122,8 @@ module train_seq #(
   logic        judge_q;
   logic        judge_now_q;
   logic [4:0]  total_q     [8];
+
+  assign trim_held = timer_q < 16'(TRIM_HOLD);
 
   // ---------------------------------------------------------------------------
   // Marker and reference
@@ -269,10 +279,10 @@ module train_seq #(
       position_up_q     <= '0;
       position_down_q   <= '0;
       for (int k = 0; k < 8; k++) begin
-        trim_q[k]  <= 6'd32;
-        ones_q[k]  <= '0;
-        total_q[k] <= '0;
-        reversals_q[k] <= '0;
+        trim_q[k]     <= 6'd32;
+        ones_q[k]     <= '0;
+        total_q[k]    <= '0;
+        up_turns_q[k] <= '0;
       end
     end else begin
       raw_prev_q     <= clk312_raw_i;
@@ -298,9 +308,9 @@ module train_seq #(
             railed_q       <= '0;
             judge_q        <= 1'b0;
             for (int k = 0; k < 8; k++) begin
-              trim_q[k]  <= 6'd32;
-              ones_q[k]  <= '0;
-              reversals_q[k] <= '0;
+              trim_q[k]     <= 6'd32;
+              ones_q[k]     <= '0;
+              up_turns_q[k] <= '0;
             end
           end
         end
@@ -317,14 +327,14 @@ module train_seq #(
           end
           if (clk312_slot_i == 2'd3) begin
             judge_q     <= !judge_q;
-            judge_now_q <= judge_q;
+            judge_now_q <= judge_q && !trim_held;
             for (int k = 0; k < 8; k++) begin
               total_q[k] <= ones_word[k];
             end
           end
           if (judge_now_q) begin
             for (int k = 0; k < 8; k++) begin
-              if (reversals_q[k] == 2'd2) begin
+              if (up_turns_q[k] == 2'd2) begin
                 settled_q[k] <= 1'b1;
               end else begin
                 // a slice reading high takes a lower code
@@ -334,9 +344,6 @@ module train_seq #(
                   end else begin
                     trim_q[k] <= trim_q[k] - 6'd1;
                   end
-                  if (moved_q[k] && !last_down_q[k]) begin
-                    reversals_q[k] <= reversals_q[k] + 2'd1;
-                  end
                   last_down_q[k] <= 1'b1;
                 end else begin
                   if (trim_q[k] == 6'd63) begin
@@ -345,7 +352,7 @@ module train_seq #(
                     trim_q[k] <= trim_q[k] + 6'd1;
                   end
                   if (moved_q[k] && last_down_q[k]) begin
-                    reversals_q[k] <= reversals_q[k] + 2'd1;
+                    up_turns_q[k] <= up_turns_q[k] + 2'd1;
                   end
                   last_down_q[k] <= 1'b0;
                 end
