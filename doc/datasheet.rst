@@ -263,8 +263,8 @@ training holds its codes until CONTROL starts it again.
 ====  =========================================================  ========  ====
 Step  Action                                                     Time-out  Code
 ====  =========================================================  ========  ====
-1     offset trim, every slice walked one code per judged word   4096      1
-      to its second change of direction
+1     offset trim from word clock 128, every slice walked one    4096      1
+      code per judged word to its second upward turn
 1     a slice that needs a code beyond 0 or 63                   none      7
 2     marker edge, at least twelve ones then twelve zeros        16384     2
 3     coarse centring over 32 codes with the preset taps         4096      3
@@ -282,7 +282,7 @@ per 16 word clocks. The LMS keeps ten bits below each tap code and averages the
 taps found at each reference polarity. At the end slice 7 returns to its
 trimmed threshold and takes the shared taps.
 
-In the logic bench (``.venv/bin/python tb/run.py`` on commit e0c820a, the
+In the logic bench (``.venv/bin/python tb/run.py`` on commit eaa66b7, the
 model at design values, recorded in the design notes, section 7.4) training
 from eight start phases took 21021 to 39724 word clocks (67 to 127 us), in one
 or two rounds. The table below gives the codes that the logic found on the
@@ -397,7 +397,7 @@ and 1076 CPU s at those corners, block runs, training and model included.
 
 The block figures of run G and the logic bench's figures on the pipelined
 logic are given below. The mismatch rows take 20 fixed-seed samples at tt. The
-logic bench ran as ``.venv/bin/python tb/run.py`` on commit e0c820a, on the
+logic bench ran as ``.venv/bin/python tb/run.py`` on commit eaa66b7, on the
 model at design values in Icarus.
 
 ===========================  ==============  =============  ==============  ==============  ========================
@@ -466,7 +466,9 @@ Flow CPU (s)                6821                      1200 (design), not met
 The cell area leaves out the fillers. The worst setup path at slow ends in
 the LMS accumulator, and the worst hold path at fast on the flop of slice 5's
 offset code. The logic is pipelined, so a register read returns its word two
-word clocks after the address (section 3.2).
+word clocks after the address (section 3.2). The offset trim's hold-off and
+stopping rule (commit eaa66b7) came after this run. They add no flop and have
+not been through the flow.
 
 In idle the logic drops en_data. The samplers, taps and latches then keep half
 their current, the VICs all of theirs, and the offset DACs stop. The clock
@@ -603,14 +605,6 @@ Divider bench at ff, bcs,       runs through       stalls, runs with the     sch
 (crossed_divider_fast_hot)
 Interpolator at ss, bcs, 27 C   0 backward steps   5, before the flop        schematic, ``make crossed``
 (crossed_interp_slow_fast_rc)                      repair, not rerun         at commit 8668148
-Offset trim during the bias     codes unchanged    unchanged up to 40 ns,    model at design values,
-restart (logic_trim_settling)   by the settling    five offsets moved at     ``tb/train.py``, commit
-                                                   100 ns, 23.4 to 37.8 ns   d178e75
-                                                   measured
-Start-phase spread              within 10 % of     met with 8192 LMS clocks  model at design values,
-(logic_r1_margin)               the centred        a round, and two of       logic bench
-                                opening            eight missed by about
-                                                   1 mV with 4096
 Lane and model bench CPU        30 and 8 CPU       lane 3169 to 4345 s,      run G
 (cpu_budget)                    minutes a corner   model 790 to 1030 s
 Flow CPU (flow_cpu)             20 CPU minutes     6821 CPU s                hand run of the flow,

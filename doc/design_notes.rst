@@ -568,8 +568,8 @@ as sampled two word clocks before it reaches rx_logic. The circuit takes less
 than that (a word spans 3.1 ns and the demultiplexer adds 1.6 to 1.8 ns), and
 the window never ends sooner in the bench than on the circuit. The same window
 follows the rise of en_data after reset, because the data group starts there
-in the same way. It falls within the offset trim, which 40 ns left unchanged
-and longer settling disturbs (see Logic in section 8).
+in the same way. The offset trim judges no word in its first 128 word clocks,
+so settling up to 300 ns leaves its codes unchanged (see Logic in section 8).
 
 wake_settle_ns is a required field of the block figures, and a figure file
 without it fails to load. It is null where the deck was not run. The model
@@ -732,8 +732,8 @@ send the marker within the marker time-out after that.
 ====  ==========================================================  =========  =====
 Step  Action                                                      Time-out   Code
 ====  ==========================================================  =========  =====
-1     offset trim, every slice walked one code per judged word    4096       1
-      to its second change of direction
+1     offset trim from word clock 128, every slice walked one     4096       1
+      code per judged word to its second upward turn
 1     a slice that needs a code beyond 0 or 63                    none       7
 2     marker edge: twelve ones then twelve zeros                  16384      2
 3     coarse centring over 32 codes with the preset taps          4096       3
@@ -819,8 +819,8 @@ file of block figures, then the scan, idle and wake of section 6.1, and writes
 the codes and figures it found.
 
 The cases and their results are below. They come from ``.venv/bin/python
-tb/run.py`` on commit e0c820a with the model's design-value figures (model,
-not schematic), in about 330 s beside a run of the flow.
+tb/run.py`` on commit eaa66b7 with the model's design-value figures (model,
+not schematic), in 93 CPU s.
 
 =========================  ===================================================  ========
 Case                       Check                                                Result
@@ -847,7 +847,7 @@ control_writes_keep_clock  three values to each of 32 addresses, en_clk high    
 The eight starts ended on sampling codes 31 and 32 with taps (pre, post1,
 post2) of (-1, -6, 0), (0, -7, 0) or (-1, -7, 0), and openings of 59.2 to
 66.4 mV at the latch input against 59.2 mV for the 0 ps run. They took 21021
-to 39724 word clocks, one or two rounds. The scan found 215 of the 256 map
+to 39724 word clocks, one or two rounds. The scan found 198 of the 256 map
 points errored. The idle case saw its last errored word 20 word clocks after
 the wake, against 8 on commit 28bb5d0, when the bench sent zeros in idle and
 no settling time. With the LMS error sign inverted
@@ -1587,8 +1587,29 @@ eight start phases ended 11 and 12 % below the centre-trained opening (57.1
 and 56.6 mV against 64.3 mV), one two sampling codes away and one with a
 pre-cursor tap two steps away, on commit 18c60b0. The pre-cursor tap has a weak
 gradient, so its value after the run still depended on the start. With 8192
-clocks all eight runs met both rules, but the spread stays at one step in the
-taps and in the sampling code, so the margin against the 10 % rule is small.
+clocks all eight runs meet both rules of design review R1. The logic bench on
+commit eaa66b7 (``.venv/bin/python tb/run.py``, 93 CPU s) gave the openings
+below against 59.2 mV for the 0 ps run, so that no run may fall below 53.3 mV.
+
+========  =============  ==============  ==================  ============
+Start     Sampling code  Taps (pre,      Opening (mV)        Word clocks
+                         post1, post2)
+========  =============  ==============  ==================  ============
+0 ps      32             -1, -6, 0       59.2 (reference)    21021
+12.5 ps   32             -1, -6, 0       59.2                21062
+25 ps     32             -1, -6, 0       59.2                21158
+37.5 ps   31             0, -7, 0        64.3                39492
+50 ps     32             -1, -6, 0       59.2                21302
+62.5 ps   32             -1, -6, 0       59.2                21274
+75 ps     31             -1, -7, 0       66.4                39724
+87.5 ps   32             -1, -6, 0       59.2                21431
+========  =============  ==============  ==================  ============
+
+Every opening is at least 5.9 mV above the floor, but the two runs that took
+a second round end one step from the reference in the sampling code and in
+one tap, which is the most that R1 allows. A change that moves the reference
+run by a step can therefore miss the rule, as the first trim attempt below
+did.
 
 Simulation speed. The first bench ran 480 word clocks a second, too slow for
 eight trainings in the bench's 5 CPU minutes. The checker, the PRBS7 lock and
@@ -1612,22 +1633,76 @@ the deserialiser's slot count and the rotation register. With the rotation
 moved by one bit in a copy of the logic, both framing cases failed on that
 check while all 64 words still matched the stream.
 
-Trim during the bias restart, still open. The offset trim starts at reset
+Trim during the bias restart, two attempts. The offset trim starts at reset
 release, when en_data first rises and the data group's bias starts. With the
 settling window of section 6.1 on the design-value figures (``tb/train.py
 --seed 1``, commit d178e75), 0 and 40 ns of settling gave the same codes in
 21512 word clocks and wake_words of 12 and 20. 100 ns moved five trimmed
 offsets by one or two codes, and 200 ns and 360 ns ended training with
 failure code 2 (marker not found), because the trim had stopped on random
-decisions with offsets up to eight codes from their trimmed values. A trim
-that judged no word in its first 64 word clocks (204.8 ns) trained through
-200 ns of settling on the design-value figures (``tb/train.py --seed 1``,
-status 0, wake_words 68), but the logic bench then missed the start-phase
-cases of design review R1 at 12.5, 37.5, 62.5 and 75 ps, because the 0 ps
-run ended on sampling code 30 with a 48.7 mV opening where the others ended on
-code 32 with 59.2 mV (``.venv/bin/python tb/run.py`` with the change, on
-commit fb1fbc6). It was not taken. The settling time that the idle-and-wake
-deck measures must therefore stay well under 100 ns.
+decisions with offsets up to eight codes from their trimmed values. On commit
+e19e20e the same command with 100 ns moved five offsets by one to three codes
+(32, 31, 33, 34, 34, 32, 31 and 31 against 31 for every slice at 0 ns,
+wake_words 40), and in hand runs of the logic bench's 0 ps start with the
+settling time raised, 100 ns cut the opening from 59.2 to 47.2 mV and 200 ns
+ended with failure code 2.
+
+1. A trim that judged no word in its first 64 word clocks (204.8 ns) trained
+   through 200 ns of settling on the design-value figures (status 0,
+   wake_words 68), but the logic bench then missed the start-phase cases at
+   12.5, 37.5, 62.5 and 75 ps, because the 0 ps run ended on sampling code 30
+   with a 48.7 mV opening where the others ended on code 32 with 59.2 mV
+   (``.venv/bin/python tb/run.py`` with the change, on commit fb1fbc6). It
+   was not taken. The cause was the stopping rule, which ended a slice at its
+   second change of direction. The judged word still shows the code before
+   the last move, so a slice dithers over four codes, and the rule left it on
+   the highest code that reads low when its first move was upward but on the
+   lowest code that reads high when its first move was downward. In the bench
+   the first judged word after reset is the held word of zeros from before
+   en_data rose, so every slice moved up first. The hold-off removed that
+   move, and the slices trimmed below code 32 ended one code higher. A hand
+   run of commit eaa66b7 with the old rule and a 64-clock hold-off ended
+   slices 0, 1, 6 and 7 of the bench's 0 ps start on 32, 31, 32 and 29
+   against 31, 30, 31 and 28.
+2. The trim now judges no word in its first 128 word clocks (410 ns), read
+   from the step's own timer, and stops a slice at its second upward turn, so
+   that every slice ends on the highest code that reads low from either side
+   (commit eaa66b7). With the bench's held zeros the old rule ended there as
+   well, so the trimmed codes at 0 and 40 ns are those of the old logic. If
+   the judged word showed the latest code, a slice would dither over two codes
+   and end on the lowest code that reads high, again from either side. The
+   runs of ``tb/train.py --seed 1`` on the design-value figures with
+   wake_settle_ns set as below all ended with status 0 on code 0, taps
+   (-1, -6, 0) and every offset at 31, in 21462 word clocks with 64 open
+   points of the margin scan.
+
+   =========  ======  =======================  ==========  =====
+   Settling   Status  Offsets moved from 0 ns  wake_words  CPU s
+   =========  ======  =======================  ==========  =====
+   0 ns       0       reference                16          13.3
+   40 ns      0       none                     20          13.2
+   100 ns     0       none                     40          13.7
+   200 ns     0       none                     68          13.3
+   300 ns     0       none                     100         13.4
+   =========  ======  =======================  ==========  =====
+
+   The logic bench's 0 ps start kept its offsets (31, 30, 32, 33, 32, 33, 31
+   and 28) and its 59.2 mV opening at 100, 200 and 300 ns (hand runs). The
+   logic bench passed all 16 cases in 93 CPU s with the start-phase figures of
+   the table above, unchanged from commit e19e20e. The bench's trim now ends
+   about 236 word clocks after reset release instead of 68, far_end_silent
+   ended with code 2 after 16626 word clocks against 20480, and
+   offset_beyond_range with code 7 after 393 against 4096. The hold-off was
+   chosen from hand runs of the same command with only TRIM_HOLD changed.
+   Without it, 200 ns moved slice 0 by two codes and slice 2 by one and
+   training took a second round. With 16 word clocks, 100 ns kept every code,
+   200 ns moved slice 0 by two codes and 300 ns moved four slices by two or
+   three. With 64, 300 ns moved one slice by one code. 128 word clocks keep
+   every code through 300 ns, nearly eight times the largest settling time
+   that the idle-and-wake deck measured (37.8 ns at fast_cold). The change
+   adds no flop. Synthesis of train_seq alone (yosys with the slang front
+   end, hand run) gave 441 flops and 2532 cells against 441 and 2579 before,
+   and the flow has not been run on this commit.
 
 Logic fault after the pipelining. The planted LMS sign fault
 (``tests/faults/lms_error_sign.patch``) was written against sslms.sv before

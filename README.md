@@ -89,7 +89,7 @@ keeps half the current of the samplers, taps and latches and all of the VICs', a
 deck's vcc current. The design notes give the idle figures.
 
 The table below gives the block figures of run G and the logic bench on the pipelined logic (`tb/run.py` on
-commit e0c820a).
+commit eaa66b7).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source, run |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ commit e0c820a).
 | Phase spacing error, 20 mismatch samples (ps) | 22.46 at most |  |  |  | 6 | schematic, extracted divider, divider bench (pending) |
 | Latch offset after trim, 20 mismatch samples (mV) | 4.14 at most |  |  |  | 8 | schematic, latch bench |
 | Interpolator flop settling after ck (ns) | 0.30 | 0.42 | 0.46 | 0.22 | 0.7 at slow_cold | schematic, interp bench |
-| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus, logic bench on e0c820a |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus, logic bench on eaa66b7 |
 
 The logic goes through the kit's stock OpenROAD flow. A hand run of `flow/run.py` on commit e0c820a gave the
 routed figures below, timed with OpenROAD on the flow's extracted parasitics with a 5 % derate.
