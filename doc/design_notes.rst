@@ -1555,6 +1555,19 @@ still takes one gain per tap, measured at code 7 (see tap_linearity on the
 pending list), no latch memory and no dynamic load of the sampler inputs on
 the pads.
 
+Run J (``.ci/run`` on a clean clone of commit e19e20e) repeated run I's lane
+figures to every printed digit. Its saved decision records were split outside
+signoff with the bench's own functions into the model's four tap
+contributions, and the transistor latch inputs were fitted on them by least
+squares. The cursor path came out at 0.973, 0.976, 0.950 and 0.968 of the
+model's at tt, slow_hot, slow_cold and fast_cold, the first post-cursor at
+0.99, 0.93, 0.91 and 1.03, and the pre-cursor at code -1 at 1.23 to 1.38,
+with 1.5 to 2.0 mV rms left over. At slow_cold the two decisions that set the
+transistor margin are ones after five and six zeros, 10.8 and 10.3 mV below
+the model. The model's cursor gain comes from the sampling run's flat levels,
+which the samplers reach at DC, so a cursor gain measured on data at speed is
+the next step, beside per-code tap gains.
+
 Block-run CPU, still open. The block runs of the model take about 10.5 CPU
 minutes at tt against 8. The interp deck under an 8 ps step ceiling took 185 s
 instead of 262 to 294 s, but moved single codes by up to 2.45 ps against the
