@@ -945,6 +945,25 @@ complete pass of about 8 minutes followed. The global-routing estimates of
 the same run (OpenSTA on 5_1_grt.odb, hand run) had given -0.149 ns at slow,
 so the routed parasitics came out lighter than the estimates there.
 
+Flow CPU, two attempts. The same flow gave 2398 CPU s in run J (``.ci/run``
+on commit e19e20e), with 0.1335 ns of setup slack at slow, so its CPU time
+varies by a factor of two between runs of one input, the router's passes
+with it. Two hand runs of the stock make with only the floorplan changed, on
+two threads beside other work, were made on commit e19e20e.
+
+1. CORE_UTILIZATION 30 % and PLACE_DENSITY 0.50 took 2004 CPU s, 1445 s of it
+   in detailed routing, with 0.148 ns of setup slack at slow and no
+   violation.
+2. CORE_UTILIZATION 60 % and PLACE_DENSITY 0.72 took 2486 CPU s, 2019 s of it
+   in detailed routing, with 0.189 ns at slow and no violation.
+
+Global routing used 15 % of the routing resource, and the router's first
+iteration left 4397 to 4784 violations at each density, 2782 of the 4397 of
+attempt 2 shorts and spacing on Metal2 (``detailed_route -droute_end_iter 0``
+on that run's 5_1_grt.odb, hand run). Room on the die therefore does not set
+the routing time, and 45 % stays. The pin access on Metal2 is the next
+attempt.
+
 The last routed figures before the fixes of section 8 (Flow) were those of
 commit 327e19d: setup -4.024 ns slow and -0.475 ns fast, hold +0.158 and
 +0.066 ns, no router violation, 15374 cells and 6874 CPU s.
