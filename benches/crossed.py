@@ -9,6 +9,7 @@ import math
 import os
 import re
 import resource
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -338,6 +339,27 @@ def run_signoff(block: Block, corner: Corner, folder: Path, locked: dict) -> Run
     return run
 
 
+def post_command(bench: str, configuration: Path) -> str:
+    """The post script that signoff runs after a bench's deck, "" where it has none."""
+    if not bench:
+        return ""
+    data = tomllib.loads(configuration.read_text())
+    for entry in data.get("bench", []):
+        if entry.get("name") == bench:
+            return entry.get("post", "")
+    raise CrossedError(f"{configuration.name} has no bench {bench!r}")
+
+
+def run_post(run: Run, command: str, folder: Path, environment: dict) -> None:
+    """The bench's post script over the written deck's folder, as signoff runs it."""
+    done = subprocess.run(shlex.split(command), cwd=ROOT, env=dict(environment, SIGNOFF_DIR=str(folder)),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    run.post = folder / "post.log"
+    run.post.write_text(done.stdout)
+    if done.returncode != 0:
+        run.failure = f"post script exit {done.returncode}"
+
+
 def run_written(block: Block, corner: Corner, folder: Path) -> Run:
     folder.mkdir(parents=True, exist_ok=True)
     kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -352,6 +374,13 @@ def run_written(block: Block, corner: Corner, folder: Path) -> Run:
     run.log.write_text(done.stdout)
     if done.returncode != 0:
         run.failure = f"ngspice exit {done.returncode}"
+        return run
+
+    # The interp bench's device maxima come from its post script, so a written
+    # deck without it would leave those rows without a figure.
+    post = post_command(block.bench, ROOT / "signoff" / "drole.toml")
+    if post:
+        run_post(run, post, folder, environment)
     return run
 
 

@@ -150,6 +150,30 @@ def test_post_script_figures_are_read_beside_the_deck(tmp_path):
     assert verdicts["inl_ps"] == (1.5, "pass")
 
 
+def test_written_interp_deck_takes_the_benchs_post_script():
+    configuration = ROOT / "signoff" / "drole.toml"
+    assert crossed.post_command("interp", configuration).endswith("benches/interp_post.py")
+    assert crossed.post_command("latch", configuration) == ""
+    assert crossed.post_command("", configuration) == ""
+    with pytest.raises(crossed.CrossedError):
+        crossed.post_command("nokit_bench", configuration)
+
+
+def test_post_script_runs_in_the_written_folder(tmp_path):
+    run = run_of(tmp_path, "interp", "inl_ps = 1.5\nbackward_steps = 0\n")
+    command = "python3 -c 'import os; print(\"lv_max = 1.1 at\", os.environ[\"SIGNOFF_DIR\"])'"
+    crossed.run_post(run, command, tmp_path, {"PATH": "/usr/bin:/bin"})
+    assert run.failure == ""
+    assert run.post.read_text().strip() == f"lv_max = 1.1 at {tmp_path}"
+
+
+def test_failed_post_script_fails_the_run(tmp_path):
+    run = run_of(tmp_path, "interp", "inl_ps = 1.5\nbackward_steps = 0\n")
+    crossed.run_post(run, "python3 -c 'raise SystemExit(3)'", tmp_path, {"PATH": "/usr/bin:/bin"})
+    assert run.failure == "post script exit 3"
+    assert all(row.verdict.startswith("run failed") for row in crossed.rows_of(run))
+
+
 def test_missing_log_fails(tmp_path):
     run = crossed.Run(block("bias"), corner("slow_cold"), "test", tmp_path / "absent.log")
     assert all(row.verdict.startswith("run failed") for row in crossed.rows_of(run))
