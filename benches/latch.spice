@@ -106,6 +106,14 @@ iacn  sumn 0     dc 0 ac 1
 
 .control
 set noaskquit
+
+* Every transient integrates under second-order gear. Under the trapezoidal rule
+* the runs stalled at ff, bcs, 125 C and low supplies 17.5 ps into the second
+* latch clock edge, in a diode-connected rail device. The option is set here
+* rather than as a .option line, because the lane bench's latch block run
+* takes this deck's circuit without its control block.
+option method=gear maxord=2
+
 set runs = 0
 set runplots = ( )
 
