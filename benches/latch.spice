@@ -106,14 +106,6 @@ iacn  sumn 0     dc 0 ac 1
 
 .control
 set noaskquit
-
-* Every transient integrates under second-order gear. Under the trapezoidal rule
-* the runs stalled at ff, bcs, 125 C and low supplies 17.5 ps into the second
-* latch clock edge, in a diode-connected rail device. The option is set here
-* rather than as a .option line, because the lane bench's latch block run
-* takes this deck's circuit without its control block.
-option method=gear maxord=2
-
 set runs = 0
 set runplots = ( )
 
@@ -127,6 +119,9 @@ set vddv = "$&vddop"
 * A higher code raises sump - sumn. Each step keeps its trial code unless
 * both decisions at zero input are ones. Every run is a new plot, so a meas
 * that fails leaves no value behind.
+* The search runs take the 2 ps step ceiling of the regeneration runs. With
+* 5 ps, one step spanned the latch clock's crossing, 12.5 to 17.5 ps into its
+* edge, and at ff, bcs and 125 C it stalled on "time step too small".
 set code = 0
 foreach weight 32 16 8 4 2 1
   let trial = $code + $weight
@@ -144,7 +139,7 @@ foreach weight 32 16 8 4 2 1
   alter vo4 dc = $&bit4
   alter vo5 dc = $&bit5
   setplot const
-  tran 2p 1.3n 0 5p
+  tran 2p 1.3n 0 2p
   set runplots = ( $runplots $curplot )
   let tend = time[length(time)-1]
   if tend gt 1.29e-9
@@ -234,7 +229,7 @@ repeat 5
   alter ip_cursor dc = $&ipv
   alter in_cursor dc = $&inv
   setplot const
-  tran 2p 1.3n 0 5p
+  tran 2p 1.3n 0 2p
   set runplots = ( $runplots $curplot )
   let tend = time[length(time)-1]
   if tend gt 1.29e-9
