@@ -583,26 +583,20 @@ Currents in idle                samplers, taps     halved, VICs at full      sch
 sg13_lv terminal difference at  at most 1.32 V     1.385 V active, 1.350 V   schematic, idle-and-wake
 a set tap leg's steering node                      in idle, fast_cold        deck
 (tap_set_leg_node)
-npn13G2 VCE above 1.4 V in the  base held at low   above 1.4 V at tt,        extracted, divider bench,
-divider bench                   impedance          slow_cold and fast_cold   run G
-(divider_vce_base)
-sg13_lv terminal difference in  at most 1.32 V     1.353 V at tt, 1.455 V    schematic, divider bench,
-the divider bench                                  at fast_cold, with the    commit d48eb3e, not rerun
-(divider_lv_max)                                   corrector
+npn13G2 VCE above 1.4 V in the  base held at low   1.430, 1.538 and 1.572 V  extracted, hand copies of
+divider bench                   impedance          at tt, slow_cold and      the divider bench, commit
+(divider_vce_base)                                 fast_cold, phase buffer   e19e20e
+                                                   A pairs on div8's
+                                                   followers
+Bias bench at the fast-hot      runs through       stalls 663 ns into the    schematic,
+point (stress_bias_fast_hot)                       power-up                  ``benches/crossed.py
+                                                                             --stress``, commit e19e20e
 Tap gain against code           linear             4.0 mV a unit near the    schematic, the model takes
 (tap_linearity)                                    cursor, 2.9 mV on a       the measured gains
                                                    small tap
 Sampling-instant spacing error  clock path         1.20 to 3.81 ps 2.4 ns    schematic, extracted
 in the lane                     settled            after the clock's         divider, corner runs of
 (lane_sampling_spacing)                            arrival                   8d1f816
-Latch bench at ff, bcs, 125 C,  runs through       stalls under the          schematic, ``make crossed``
-low supplies                                       trapezoidal rule, runs    at commit 8668148
-(crossed_latch_fast_hot)                           under gear
-Divider bench at ff, bcs,       runs through       stalls, runs with the     schematic, hand runs,
-125 C                                              HBTs' self-heating off    commit 8668148
-(crossed_divider_fast_hot)
-Interpolator at ss, bcs, 27 C   0 backward steps   5, before the flop        schematic, ``make crossed``
-(crossed_interp_slow_fast_rc)                      repair, not rerun         at commit 8668148
 Offset trim during the bias     codes unchanged    unchanged up to 40 ns,    model at design values,
 restart (logic_trim_settling)   by the settling    five offsets moved at     ``tb/train.py``, commit
                                                    100 ns, 23.4 to 37.8 ns   d178e75
@@ -619,12 +613,13 @@ Flow CPU (flow_cpu)             20 CPU minutes     6821 CPU s                han
 
 The demultiplexer and front-end figures come from schematic runs recorded in
 the design notes, section 8, and the idle figures from the model bench's
-idle-and-wake deck (design notes, sections 4.1 and 4.2). The device with the
-largest VCE in the divider bench (section 7.4) was not identified in the fully
-extracted run, so whether its base is held at low impedance is not shown. The
-lane bench took 803 to 1104 CPU s in the corner runs of commit 8d1f816, on a
-machine shared with other work, and CI has not yet timed the lane bench
-without the idle-and-wake deck.
+idle-and-wake deck (design notes, sections 4.1 and 4.2). Every VCE above 1.4 V
+in the divider bench (section 7.4) is in the phase buffers' A pairs, whose
+bases are the phase lines from div8's emitter followers, and whether a
+follower output holds a base low enough is not shown. The lane bench took 803
+to 1104 CPU s in the corner runs of commit 8d1f816, on a machine shared with
+other work, and CI has not yet timed the lane bench without the idle-and-wake
+deck.
 
 The parts below are not built yet and stay on the pending list.
 

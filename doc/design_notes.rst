@@ -1763,13 +1763,17 @@ at the low end of both supplies, and the passives crossed against the
 transistors. slow_cold is the locked corner, run again as the reference. The
 HBT and diode sections follow the MOS process at every corner. Where the block
 has a bench in the sign-off configuration and the corner is a locked corner
-moved in supply and temperature, the run goes through signoff sim. The front
-end, bias and demultiplexer benches have no entry there, and signoff cannot
-cross the passives, so for those runs ``benches/crossed.py`` writes the deck's
-header from the kit's corner libraries. In a hand run with the script of
-commit 8668148, the written header gave the same latch figures at slow_cold as
-signoff sim, to every printed digit. ``make crossed`` leaves its table in
-build/crossed and exits non-zero while any run gives no figure.
+moved in supply and temperature, the run goes through signoff sim, which
+simulates div8 and phase_buf extracted. The front end, bias and demultiplexer
+benches have no entry there, and signoff cannot cross the passives, so for
+those runs ``benches/crossed.py`` writes the deck's header from the kit's
+corner libraries and includes every block's schematic, div8 and phase_buf
+among them. A written deck also runs its bench's post script, as signoff
+does, so the interpolator's device maxima are read at every corner. In a hand
+run with the script of commit 8668148, the written header gave the same latch
+figures at slow_cold as signoff sim, to every printed digit. ``make crossed``
+leaves its table in build/crossed and exits non-zero while any run gives no
+figure.
 
 The corners are listed in the table below.
 
@@ -1782,14 +1786,19 @@ slow_fast_rc         ss   wcs  bcs  bcs  1.20   2.500   27
 fast_slow_rc         ff   bcs  wcs  wcs  1.20   2.500   27
 ===================  ===  ===  ===  ===  =====  ======  ======
 
-The results below come from schematic runs, ``make crossed`` on commit
-8668148, one ngspice run at a time. The latch figures are its nominal sample
-without mismatch, and the divider figures its nominal deck. The interpolator,
-divider and demultiplexer are being changed, so their figures hold for the
-circuits of that commit only. A miss is marked with an asterisk, and "stalled"
-means that the run stopped on "time step too small" and gave no figure. The
-script holds VCE to 1.6 V only and does not check that a VCE above 1.4 V has
-its base at low impedance.
+The results below come from ``benches/crossed.py`` on commit e19e20e, run in
+two halves on two cores as ``taskset -c 4,5 .venv/bin/python benches/crossed.py
+--out DIR --block divider --block latch --block frontend`` and the same with
+``--block interp --block demux --block bias``. The interpolator at
+slow_fast_rc and fast_slow_rc was run again on commit 6267b1a, because the
+written deck ran the interp bench's post script only from commit 4f0da80 on.
+The latch was run again at every corner on commit 9a590a5, with the 2 ps step
+ceiling of attempt 4 below. The divider at slow_cold and fast_hot_low_supply
+ran with div8 and phase_buf extracted, and every other run on schematics. The
+latch figures are its nominal sample without mismatch, and the divider
+figures its nominal deck. A miss is marked with an asterisk. The script holds
+VCE to 1.6 V only and does not check that a VCE above 1.4 V has its base at
+low impedance.
 
 ========  =================  =============  =========  ===================  ============  ============
 Block     Figure             Limit          slow_cold  fast_hot_low_supply  slow_fast_rc  fast_slow_rc
@@ -1801,60 +1810,172 @@ frontend  track_tau_ps       at most 20     14.7       11.1                 12.6
 frontend  vce_max            at most 1.6    1.47       1.53                 1.5           1.49
 frontend  vbe_reverse_max    at most 1      0.175      0.334                0.142         0.373
 frontend  lv_max             at most 1.32   0.635      0.892                0.808         0.83
-bias      restart_ns         at most 200    41.2       40.2                 36.8          41.7
-bias      vce_max            at most 1.6    0.871      0.75                 0.864         0.794
-bias      vbe_reverse_max    at most 1      0.011      9.83e-17             0.00633       0.00236
-bias      lv_max             at most 1.32   1.19       1.16                 1.26          1.22
-latch     offset_mv          at most 8      3.79       stalled              1.05          0.674
-latch     lsb_mv             at most 6      4.83       stalled              4.06          5.02
-latch     regen_ps           at most 100    62         stalled              66.3          56.7
-latch     vce_max            at most 1.6    1.28       stalled              1.25          1.11
-latch     vbe_reverse_max    at most 1      0          stalled              0             0
-latch     lv_max             at most 1.32   1.14       stalled              1.2           1.2
-interp    inl_ps             at most 8      12.8 *     0.651                4.51          1.03
-interp    backward_steps     at most 0      12 *       0                    5 *           0
-interp    vce_max            at most 1.6    1.28       1.18                 1.16          1.24
-interp    vbe_reverse_max    at most 1      0          0                    0             0
-interp    lv_max             at most 1.32   1.25       1.33 *               1.34 *        1.38 *
-divider   spacing_error_ps   at most 6      0.227      stalled              0.032         0.488
-divider   lat_delay_min_ps   at least 235   247        stalled              255           247
-divider   lat_delay_max_ps   at most 265    247        stalled              255           247
-divider   lat_crossings_min  at least 2     2          stalled              2             2
-divider   lat_crossings_max  at most 2      2          stalled              2             2
-divider   vce_max            at most 1.6    1.57       stalled              1.56          1.41
-divider   vbe_reverse_max    at most 1      -0.166     stalled              -0.146        0.00671
-divider   lv_max             at most 1.32   0.869      stalled              1.09          0.999
+bias      restart_ns         at most 200    26.8       29.9                 25.7          29.6
+bias      vce_max            at most 1.6    0.87       0.747                0.864         0.802
+bias      vbe_reverse_max    at most 1      0.0106     0                    0.00615       0.00218
+bias      lv_max             at most 1.32   1.18       1.17                 1.24          1.23
+latch     offset_mv          at most 8      3.79       3.28                 1.05          0.454
+latch     lsb_mv             at most 6      4.83       4.18                 4.06          5.02
+latch     regen_ps           at most 100    62.0       58.5                 66.3          47.6
+latch     vce_max            at most 1.6    1.28       1.08                 1.25          1.11
+latch     vbe_reverse_max    at most 1      0          0                    0             0
+latch     lv_max             at most 1.32   1.14       1.14                 1.2           1.2
+interp    inl_ps             at most 8      1.54       0.584                1.67          0.946
+interp    backward_steps     at most 0      0          0                    0             0
+interp    vce_max            at most 1.6    1.27       1.18                 1.16          1.24
+interp    vbe_reverse_max    at most 1      -0.607     -0.432               -0.573        -0.497
+interp    lv_max             at most 1.32   1.2        1.17                 1.25          1.22
+divider   spacing_error_ps   at most 6      2.42       1.49                 0.054         0.636
+divider   lat_delay_min_ps   at least 235   242.2      247.2                256.4         244.7
+divider   lat_delay_max_ps   at most 265    245.7      248.7                256.5         245.5
+divider   lat_crossings_min  at least 2     2          2                    2             2
+divider   lat_crossings_max  at most 2      2          2                    2             2
+divider   vce_max            at most 1.6    1.54       1.23                 1.54          1.41
+divider   vbe_reverse_max    at most 1      -0.194     0.0314               -0.143        0.00894
+divider   lv_max             at most 1.32   0.875      1.05                 1.09          0.998
 demux     errors             at most 0      0          0                    0             0
 demux     bits               at least 128   128        128                  128           128
 demux     vce_max            at most 1.6    1.53       1.22                 1.38          1.34
 demux     vbe_reverse_max    at most 1      -0.471     -0.307               -0.422        -0.399
-demux     lv_max             at most 1.32   1.51 *     1.37 *               1.54 *        1.47 *
+demux     lv_max             at most 1.32   1.53 *     1.37 *               1.51 *        1.48 *
 ========  =================  =============  =========  ===================  ============  ============
 
-Latch and divider at fast_hot_low_supply. Both benches stop on "time step too
-small" and give no figure. The latch stalls in 3 of its 13 transients, each at
-917.5 ps, during the second rising edge of the latch clock (900 to 925 ps),
-where the clock hands the summing nodes to the regenerating pair. In hand runs
-through signoff sim on the same circuits it also stalled at 125 C on the ff
-and bcs sections with only vcc low (2 transients, at 917.5 ps) and with only
-vdd low (1 transient, at 117.5 ps), and ran through at 125 C with both
-supplies high (offset 2.76 mV, LSB 4.23 mV). Under second-order gear a copy of
-the deck with the written header ran all 13 transients at fast_hot_low_supply,
-with an offset of 3.65 mV, an LSB of 4.18 mV and 56.3 ps of regeneration, so
-the trapezoidal rule at the clock edge is the likely cause.
+Several blocks changed after the table of commit 8668148. The interpolator's
+retiming flops were repaired (commits 9557e10 and d913233), and its 12
+backward steps at slow_cold and 5 at slow_fast_rc are gone, with an INL of
+1.54 and 1.67 ps there. Its largest sg13_lv difference is now 1.25 V, where
+it was 1.33 to 1.38 V at three corners. The divider bench takes div8 and
+phase_buf extracted wherever it runs through signoff sim, and its spacing
+error at slow_cold is 2.42 ps against 0.227 ps on the schematics of commit
+8668148. The bias block has had its idle group since commits f2b8a0e and
+d164e13, and it restarts in 25.7 to 29.9 ns against 36.8 to 41.7 ns. The
+demultiplexer's select copies are retimed on ungated clocks (commits 931f783
+and b58bb2f), and its TSPC nodes still reach 1.37 to 1.53 V against 1.32 V.
+The front end gave the figures of commit 8668148 to the printed digit, and so
+did the latch at slow_cold and slow_fast_rc. At fast_slow_rc the latch's 2 ps
+search moved its offset from 0.674 to 0.454 mV and its regeneration from 56.7
+to 47.6 ps.
 
-The divider stalls in the clock path 0.78 ns after the start, naming another
-HBT of clk_amp or the interpolator under each setting. Copies of the deck with
-the written header stalled in the same way under gear and with the deck's gmin
-and shunt removed. Through signoff sim it stalled at 125 C on the ff and bcs
-sections with both supplies high (at 0.32 ns), and ran through at -40 C with
-both supplies low (0.093 ps of spacing error). With self-heating turned off
-(``selft=0``) in every HBT of clk_amp, the interpolator, div8 and phase_buf, a
-copy of the deck ran through at fast_hot_low_supply with 0.037 ps of spacing
-error and 254 ps of latch clock delay. The stall therefore follows the kit's
-HBT self-heating at 125 C on the ff and bcs sections. Whether the model or the
-circuit is at fault is not settled, and neither bench was changed. These hand
-runs used the circuits of commit 8668148.
+Latch at fast_hot_low_supply. On commit e19e20e the bench still stopped on
+"time step too small" in 3 of its 13 transients, each at 917.5 ps, 17.5 ps
+into the second rising edge of the latch clock (900 to 925 ps). Every stall
+named xdiodep_pre, the diode-connected npn13G2 that stands in for the
+pre-cursor VIC's rail load, and every stall came in a search run, whose step
+ceiling was 5 ps. From the breakpoint at 900 ps the step doubled up to
+912.5 ps, and the next step of 5 ps spanned the latch clock's crossing, where
+the tail passes from the neutral pair to the regenerating pair. A hand run at
+offset code 16 stalled in the same step, with smooth waveforms up to it and
+the summing nodes 30 to 100 mV above the rails. The regeneration runs, with a
+2 ps ceiling, never stalled. The attempts are listed below. Each is a hand run
+of the deck with the written header unless a run is named.
+
+1. Second-order gear (commit 8668148). All 13 transients ran at
+   fast_hot_low_supply, with an offset of 3.65 mV, an LSB of 4.18 mV and
+   56.3 ps of regeneration.
+2. Gear in the bench (commit 6267b1a, ``benches/crossed.py --block latch``
+   and ``benches/crossed.py --stress --block latch``). fast_hot_low_supply ran
+   through with the figures of attempt 1, but the fast-hot point then stopped
+   in the same device at 117.5 ps, in the first clock edge, where the
+   trapezoidal rule runs through. Not taken.
+3. The lane bench's 1 nS gmin and 10 Gohm shunt. Under the trapezoidal rule
+   fast_hot_low_supply ran through and the fast-hot point stalled in 6
+   transients, and under gear the fast-hot point stalled in 7. Self-heating
+   turned on in the rail devices, as the VIC's own devices have it, stalled in
+   5 transients at fast_hot_low_supply under the trapezoidal rule and in 8 at
+   the fast-hot point under gear. Not taken.
+4. A 2 ps ceiling in the search runs (commit 9a590a5). Both points ran
+   through under the trapezoidal rule. A 1 ps ceiling in every run gave the
+   same offset and LSB at both points to every printed digit, so the search
+   is resolved at 2 ps. The runs with a 5 ps search that ran through at
+   fast_hot_low_supply, under gear or with an extra clock breakpoint at the
+   crossing, gave 3.65 mV of offset against 3.28 mV. The bench now takes
+   2 ps in every transient, as the lane bench's latch block run already does.
+
+The table below compares the bench at the locked corners before and after
+attempt 4, from ``taskset -c 4,5 signoff sim signoff/drole.toml latch
+--corner CORNER -j 1 --samples 0`` on commits e19e20e and 9a590a5
+(schematic). The LSB, VCE and sg13_lv figures did not move by more than
+0.001.
+
+=========  ==================  ==================  ===================
+Corner     offset_mv           lsb_mv              regen_ps
+           (before, after)     (before, after)     (before, after)
+=========  ==================  ==================  ===================
+tt         0.779, 0.779        4.53, 4.53          55.0, 55.0
+slow_hot   0.0153, 0.0153      4.90, 4.90          81.0, 81.0
+slow_cold  3.79, 3.79          4.83, 4.83          62.0, 62.0
+fast_cold  0.906, 1.46         4.20, 4.20          39.0, 38.7
+=========  ==================  ==================  ===================
+
+With the row's 20 mismatch samples at tt (the same command without
+``--samples 0``) the largest offset moved from 4.14 to 4.34 mV against 8 mV,
+with 14 of the 20 samples moving by one or two search steps of about 0.2 mV,
+and the regeneration spread from 51.2 to 63.6 ps became 51.4 to 58.6 ps. A
+nominal latch run takes 23 to 25 CPU s where it took 20 s.
+
+Divider at ff, bcs and 125 C. Through signoff sim, with div8 and phase_buf
+extracted, the bench now runs through at both ends of the supplies, with
+1.49 ps of spacing error at fast_hot_low_supply and 1.01 ps at the fast-hot
+point. On the schematics of every block it still stalls. The attempts are
+listed below. Each is a hand copy of the deck with the written header at
+fast_hot_low_supply unless a run is named.
+
+1. Second-order gear (commit 8668148). It stalled in the clock path 0.78 ns
+   after the start, as under the trapezoidal rule.
+2. The deck's gmin and shunt removed (commit 8668148). It stalled in the same
+   way.
+3. Self-heating off (``selft=0``) in every HBT of clk_amp, the interpolator,
+   div8 and phase_buf (commit 8668148). It ran through, with 0.037 ps of
+   spacing error and 254 ps of latch clock delay. Through signoff sim the deck
+   of that commit also stalled at 125 C with both supplies high (at 0.32 ns)
+   and ran through at -40 C with both low.
+4. The present bench through signoff sim (commit e19e20e,
+   ``benches/crossed.py`` and its stress run). It ran through at both supply
+   ends, with the figures of the tables.
+5. The schematic deck of commit e19e20e. Under the bench's 4 ps ceiling it
+   stalled at 8.024 ns naming xi.xqcb, the interpolator's diode-connected
+   cascode bias device, and under gear at 0.276 ns naming the follower
+   xi.xqfp. Up to the stall the waveforms are smooth, the bias node sits at
+   1.200 V and xqcb's self-heating rise is 0.42 K, and the stall comes about
+   0.1 ns after ck's retiming edge at 7.9 ns. A 2 ps ceiling ran through, as
+   did 1 ps, with 0.031 ps of spacing error and 256.0 to 256.2 ps of latch
+   clock delay. It was not taken, because the bench as the sign-off runs it,
+   with the drawn blocks extracted, runs through at 4 ps, and 2 ps costs
+   about 60 % more CPU in each of the bench's 84 decks.
+
+The stalled device changes with the integration method and the step, in the
+divider as in the latch, so the stalls follow the step sequence of the
+npn13G2 models at 125 C on the ff and bcs sections rather than one node of
+either circuit. A step ceiling that keeps a step from spanning the fastest
+edge has run through every case tried.
+
+Divider device maxima. The divider bench prints the largest VCE over div8
+and phase_buf, and the largest sg13_lv difference over their tails only.
+Hand copies of its deck at tt, slow_cold and fast_cold on commit e19e20e,
+with div8 and phase_buf extracted, wrote every node, and ``python -m
+model.stress`` read every device. At slow_cold the copy gave the bench's own
+figures to every printed digit. The table below gives the largest VCE and the
+largest sg13_lv difference over every device, the interpolator included.
+
+=========  ===========================  ====================  ======================
+Corner     Largest VCE, at any time     Largest VCE after     Largest sg13_lv
+           and after 1.5 ns (V)         1.5 ns, devices       difference (V)
+                                        above 1.4 V
+=========  ===========================  ====================  ======================
+tt         1.430, 1.416                 16                    1.199
+slow_cold  1.538, 1.535                 48                    1.229
+fast_cold  1.572, 1.556                 48                    1.191
+=========  ===========================  ====================  ======================
+
+Every VCE above 1.4 V is in the A pairs of the phase buffers (xqa1 and xqa2),
+whose bases are phase lines driven by div8's emitter followers, and the
+largest values come in the first 0.3 ns. The largest sg13_lv difference is at
+the interpolator's xtpx5 and xipx5 at every corner, so the interpolator on
+the lane's present clock path keeps within 1.32 V, where the path with the
+duty-cycle corrector gave 1.353 V at tt and 1.455 V at fast_cold.
+
+Interpolator at slow_fast_rc. Since the flop repair the corner gives no
+backward step, an INL of 1.67 ps and at most 1.25 V on an sg13_lv device.
 
 Pad common mode. The drop is 52.5 mV at fast_hot_low_supply and 53.3 mV at
 fast_slow_rc against 50 mV, and 44.8 mV with bcs resistors at slow_fast_rc.
@@ -1862,21 +1983,13 @@ The likely cause is the rsil termination, which is higher on the wcs section
 and at 125 C, as at slow_hot. This is the open front-end figure above, and an
 rppd termination is still the next attempt.
 
-Interpolator. At slow_fast_rc 5 codes step backwards, with steps from -2.38 to
-7.42 ps and an INL of 4.51 ps. Slow MOS alone, at 27 C and nominal supply,
-brings back the backward steps of the slow corners, so the retiming flops'
-clock gating on slow MOS is the likely cause, as at slow_cold. The largest
-sg13_lv terminal difference is 1.33 to 1.38 V at three of the four corners
-against 1.32 V.
-
-Demultiplexer. The TSPC nodes reach 1.37 to 1.54 V across an sg13_lv device at
-every corner of the run against 1.32 V, as at the locked corners. Every run
+Demultiplexer. The TSPC nodes reach 1.37 to 1.53 V across an sg13_lv device
+at every corner of the run against 1.32 V, as at the locked corners. Every run
 compared 128 bits without error.
 
-The VIC tail at slow_cold (0.122 V against 0.15 V) and the interpolator at
-slow_cold (12.8 ps, 12 backward steps) repeat the locked corner's known
-misses. The bias block, the latch at the two crossed-passive corners and the
-divider at the three corners that ran met every figure.
+The VIC tail at slow_cold (0.122 V against 0.15 V) repeats the locked
+corner's known miss. The bias block, the latch, the interpolator and the
+divider met every figure at the four corners.
 
 Stress point
 ------------
@@ -1884,13 +1997,14 @@ Stress point
 ``make stress`` runs the same benches once at the fast-hot point, with ff
 transistors, bcs HBTs and passives, vdd at 1.26 V, vcc at 2.625 V and 125 C,
 and leaves its table in build/stress. The point is fast_cold moved to 125 C
-through signoff sim where the block has a bench there, and a written header
-otherwise. The results below come from ``make stress`` on commit 38a3a5c
-(schematic, div8 and phase_buf extracted in the divider bench), with the
-interpolator rerun by ``benches/crossed.py --stress --block interp`` on commit
-cb95ed8, because the script had read only the deck's log and not the
-interpolator's post script, which prints its device maxima. A miss is marked
-with an asterisk.
+through signoff sim where the block has a bench there, with div8 and
+phase_buf extracted in the divider bench, and a written header with
+schematics otherwise. The results below come from ``taskset -c 4,5
+.venv/bin/python benches/crossed.py --stress --out DIR`` in two halves, the
+divider, latch and front end on commit e19e20e and the interpolator,
+demultiplexer and bias block on commit 4f0da80, which changed only the
+script. The latch was run again on commit 9a590a5 (attempt 4 above). A miss
+is marked with an asterisk.
 
 ========  =================  =============  ========
 Block     Figure             Limit          fast_hot
@@ -1901,30 +2015,37 @@ frontend  vic_tail           at least 0.15  0.636
 frontend  track_tau_ps       at most 20     10.5
 frontend  vce_max            at most 1.6    1.53
 frontend  lv_max             at most 1.32   1.13
-bias      restart_ns         at most 200    40.3
-bias      lv_max             at most 1.32   1.27
+bias      restart_ns         at most 200    stalled
+bias      lv_max             at most 1.32   stalled
 latch     offset_mv          at most 8      2.76
 latch     lsb_mv             at most 6      4.23
 latch     regen_ps           at most 100    55.9
 latch     vce_max            at most 1.6    1.24
-latch     lv_max             at most 1.32   1.31
+latch     lv_max             at most 1.32   1.305
 interp    inl_ps             at most 8      0.595
 interp    backward_steps     at most 0      0
 interp    vce_max            at most 1.6    1.39
 interp    lv_max             at most 1.32   1.29
 divider   spacing_error_ps   at most 6      1.01
+divider   lat_delay_min_ps   at least 235   247.5
+divider   lat_delay_max_ps   at most 265    248.8
 divider   vce_max            at most 1.6    1.28
 divider   lv_max             at most 1.32   1.28
 demux     errors             at most 0      0
+demux     vce_max            at most 1.6    1.12
 demux     lv_max             at most 1.32   1.51 *
 ========  =================  =============  ========
 
-The reverse VBE stayed below 0.37 V in every block. The two misses are the
-open pad common mode and the demultiplexer's TSPC nodes, both on the pending
-list. The latch and the divider, which stall at ff, bcs and 125 C with the
-supplies low, ran through at the high supplies. The stress point covers the
-active lane. Idle at the same point is covered by the idle-and-wake runs of
-section 4.2.
+The bias bench stopped on "time step too small" 663 ns into its power-up,
+8 ns after vdd reached 95 %, naming xbias.xq1, and gave no figure. It ran
+through at this point on commit 38a3a5c, before the idle group, with 40.3 ns
+of restart, and it runs through at fast_hot_low_supply. No attempt has been
+made yet, and the stall stands in the pending list. Every other figure of the
+table of commit 38a3a5c came again to the printed digit, and the reverse VBE
+stayed below 0.37 V in every block that ran. The two misses are the open pad common mode
+and the demultiplexer's TSPC nodes, both on the pending list. The stress point
+covers the active lane. Idle at the same point is covered by the idle-and-wake
+runs of section 4.2.
 
 Faults
 ------
