@@ -438,7 +438,8 @@ def commit() -> str:
 
 
 def markdown(rows, runs, revision: str, corners=CORNERS, target: str = "crossed") -> str:
-    lines = [f"Block benches, schematic, `make {target}` on commit {revision}.", "",
+    lines = [f"Block benches, `make {target}` on commit {revision}. Runs through signoff sim take div8 and "
+             "phase_buf extracted, and written headers every block's schematic.", "",
              "| Corner | MOS | HBT | R | C | vdd | vcc | temp |", "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         lines.append(f"| {corner.name} | {corner.mos} | {corner.hbt} | {corner.res} | {corner.cap} "
