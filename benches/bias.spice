@@ -183,7 +183,10 @@ vrmon    rmon      vss  1
 *-------------------------------------------------------------------------------
 .control
 save all @q.xbias.xq1.qnpn13g2[ic]
-tran 0.5n 3u 0 2n
+
+* A 0.5 ns step ceiling, because with 2 ns the fast-hot point stopped on "time
+* step too small" in xq1 at 663 ns, where the reference starts on the vdd ramp.
+tran 0.5n 3u 0 0.5n
 
 set gated = ( dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 )
 set halved = ( smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 lat0 lat1 lat2 lat3 lat4 lat5 lat6 lat7 )
