@@ -588,9 +588,6 @@ divider bench                   impedance          at tt, slow_cold and      the
 (divider_vce_base)                                 fast_cold, phase buffer   e19e20e
                                                    A pairs on div8's
                                                    followers
-Bias bench at the fast-hot      runs through       stalls 663 ns into the    schematic,
-point (stress_bias_fast_hot)                       power-up                  ``benches/crossed.py
-                                                                             --stress``, commit e19e20e
 Tap gain against code           linear             4.0 mV a unit near the    schematic, the model takes
 (tap_linearity)                                    cursor, 2.9 mV on a       the measured gains
                                                    small tap

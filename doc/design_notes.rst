@@ -1793,7 +1793,8 @@ two halves on two cores as ``taskset -c 4,5 .venv/bin/python benches/crossed.py
 slow_fast_rc and fast_slow_rc was run again on commit 6267b1a, because the
 written deck ran the interp bench's post script only from commit 4f0da80 on.
 The latch was run again at every corner on commit 9a590a5, with the 2 ps step
-ceiling of attempt 4 below. The divider at slow_cold and fast_hot_low_supply
+ceiling of attempt 4 below, and the bias block on commit 9daf9ba, with the
+0.5 ns ceiling of the stress point's bias note. The divider at slow_cold and fast_hot_low_supply
 ran with div8 and phase_buf extracted, and every other run on schematics. The
 latch figures are its nominal sample without mismatch, and the divider
 figures its nominal deck. A miss is marked with an asterisk. The script holds
@@ -1810,9 +1811,9 @@ frontend  track_tau_ps       at most 20     14.7       11.1                 12.6
 frontend  vce_max            at most 1.6    1.47       1.53                 1.5           1.49
 frontend  vbe_reverse_max    at most 1      0.175      0.334                0.142         0.373
 frontend  lv_max             at most 1.32   0.635      0.892                0.808         0.83
-bias      restart_ns         at most 200    26.8       29.9                 25.7          29.6
-bias      vce_max            at most 1.6    0.87       0.747                0.864         0.802
-bias      vbe_reverse_max    at most 1      0.0106     0                    0.00615       0.00218
+bias      restart_ns         at most 200    26.9       30.1                 25.8          29.6
+bias      vce_max            at most 1.6    0.87       0.75                 0.863         0.794
+bias      vbe_reverse_max    at most 1      0.0126     0                    0.00687       0.00293
 bias      lv_max             at most 1.32   1.18       1.17                 1.24          1.23
 latch     offset_mv          at most 8      3.79       3.28                 1.05          0.454
 latch     lsb_mv             at most 6      4.83       4.18                 4.06          5.02
@@ -1848,7 +1849,7 @@ it was 1.33 to 1.38 V at three corners. The divider bench takes div8 and
 phase_buf extracted wherever it runs through signoff sim, and its spacing
 error at slow_cold is 2.42 ps against 0.227 ps on the schematics of commit
 8668148. The bias block has had its idle group since commits f2b8a0e and
-d164e13, and it restarts in 25.7 to 29.9 ns against 36.8 to 41.7 ns. The
+d164e13, and it restarts in 25.8 to 30.1 ns against 36.8 to 41.7 ns. The
 demultiplexer's select copies are retimed on ungated clocks (commits 931f783
 and b58bb2f), and its TSPC nodes still reach 1.37 to 1.53 V against 1.32 V.
 The front end gave the figures of commit 8668148 to the printed digit, and so
@@ -2003,8 +2004,8 @@ schematics otherwise. The results below come from ``taskset -c 4,5
 .venv/bin/python benches/crossed.py --stress --out DIR`` in two halves, the
 divider, latch and front end on commit e19e20e and the interpolator,
 demultiplexer and bias block on commit 4f0da80, which changed only the
-script. The latch was run again on commit 9a590a5 (attempt 4 above). A miss
-is marked with an asterisk.
+script. The latch was run again on commit 9a590a5 (attempt 4 above), and
+the bias block on commit 9daf9ba (below). A miss is marked with an asterisk.
 
 ========  =================  =============  ========
 Block     Figure             Limit          fast_hot
@@ -2015,8 +2016,8 @@ frontend  vic_tail           at least 0.15  0.636
 frontend  track_tau_ps       at most 20     10.5
 frontend  vce_max            at most 1.6    1.53
 frontend  lv_max             at most 1.32   1.13
-bias      restart_ns         at most 200    stalled
-bias      lv_max             at most 1.32   stalled
+bias      restart_ns         at most 200    30.3
+bias      lv_max             at most 1.32   1.28
 latch     offset_mv          at most 8      2.76
 latch     lsb_mv             at most 6      4.23
 latch     regen_ps           at most 100    55.9
@@ -2036,13 +2037,16 @@ demux     vce_max            at most 1.6    1.12
 demux     lv_max             at most 1.32   1.51 *
 ========  =================  =============  ========
 
-The bias bench stopped on "time step too small" 663 ns into its power-up,
-8 ns after vdd reached 95 %, naming xbias.xq1, and gave no figure. It ran
-through at this point on commit 38a3a5c, before the idle group, with 40.3 ns
-of restart, and it runs through at fast_hot_low_supply. No attempt has been
-made yet, and the stall stands in the pending list. Every other figure of the
-table of commit 38a3a5c came again to the printed digit, and the reverse VBE
-stayed below 0.37 V in every block that ran. The two misses are the open pad common mode
+Bias block. On commit 4f0da80 the bias bench stopped on "time step too small"
+663 ns into its power-up, 8 ns after vdd reached 95 % and while the reference
+was still starting, naming xbias.xq1, and gave no figure. It had run through
+at this point on commit 38a3a5c, before the idle group, with 40.3 ns of
+restart. Hand copies of the deck ran through with a 0.5 ns step ceiling in
+place of 2 ns (30.3 ns of restart) and under second-order gear (29.9 ns). The
+bench now takes the 0.5 ns ceiling (commit 9daf9ba), and a run takes about
+10 CPU s where it took 3 s. Every other figure of the table of commit
+38a3a5c came again to the printed digit, and the reverse VBE stayed below
+0.37 V in every block. The two misses are the open pad common mode
 and the demultiplexer's TSPC nodes, both on the pending list. The stress point
 covers the active lane. Idle at the same point is covered by the idle-and-wake
 runs of section 4.2.
