@@ -421,7 +421,9 @@ reset (bits)
 
 Both sign-off configurations ran the divider bench with div8 and phase_buf
 extracted and the clock path ahead of div8 from its schematics, and gave the
-same nominal phase spacing errors.
+same nominal phase spacing errors. The latch bench's trim and threshold searches
+take a 2 ps step ceiling since commit 9a590a5, and the largest offset over the
+same 20 samples is then 4.34 mV (design notes, section 8, Crossed corners).
 
 The skew deck (``make skew``) places div8 and the eight phase buffers,
 extracted, behind the interpolator and steps the code from 0 through 63 and
@@ -588,6 +590,9 @@ divider bench                   impedance          at tt, slow_cold and      the
 (divider_vce_base)                                 fast_cold, phase buffer   e19e20e
                                                    A pairs on div8's
                                                    followers
+Latch bench with mismatch at    runs through       4 of 20 samples find no   schematic, latch bench,
+fast_cold                                          operating point           commit 9a590a5
+(latch_samples_fast_cold)
 Tap gain against code           linear             4.0 mV a unit near the    schematic, the model takes
 (tap_linearity)                                    cursor, 2.9 mV on a       the measured gains
                                                    small tap

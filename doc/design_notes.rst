@@ -1866,7 +1866,7 @@ ceiling was 5 ps. From the breakpoint at 900 ps the step doubled up to
 912.5 ps, and the next step of 5 ps spanned the latch clock's crossing, where
 the tail passes from the neutral pair to the regenerating pair. A hand run at
 offset code 16 stalled in the same step, with smooth waveforms up to it and
-the summing nodes 30 to 100 mV above the rails. The regeneration runs, with a
+the summing nodes 40 and 105 mV above the rails. The regeneration runs, with a
 2 ps ceiling, never stalled. The attempts are listed below. Each is a hand run
 of the deck with the written header unless a run is named.
 
@@ -1913,6 +1913,15 @@ With the row's 20 mismatch samples at tt (the same command without
 with 14 of the 20 samples moving by one or two search steps of about 0.2 mV,
 and the regeneration spread from 51.2 to 63.6 ps became 51.4 to 58.6 ps. A
 nominal latch run takes 23 to 25 CPU s where it took 20 s.
+
+The row takes its samples at tt. Run with the same 20 samples at the other
+locked corners on commit 9a590a5, the largest offset is 4.27 mV at slow_hot
+and 4.28 mV at slow_cold. At fast_cold samples 2, 4, 12 and 13 found no
+operating point, the HBT temperature limiting receiving NaN and then
+xdiodep_pre stalling in the operating point, and the other 16 gave at most
+3.63 mV. Hand copies of samples 2 and 13 failed in the same way with the 5 ps
+search, so this failure is older than attempt 4. It stands in the pending
+list.
 
 Divider at ff, bcs and 125 C. Through signoff sim, with div8 and phase_buf
 extracted, the bench now runs through at both ends of the supplies, with
