@@ -1951,13 +1951,15 @@ fast_hot_low_supply unless a run is named.
    did 1 ps, with 0.031 ps of spacing error and 256.0 to 256.2 ps of latch
    clock delay. It was not taken, because the bench as the sign-off runs it,
    with the drawn blocks extracted, runs through at 4 ps, and 2 ps costs
-   about 60 % more CPU in each of the bench's 84 decks.
+   about 60 % more CPU in each of the bench's 24 decks (the nominal deck at
+   four corners and 20 samples at tt).
 
 The stalled device changes with the integration method and the step, in the
 divider as in the latch, so the stalls follow the step sequence of the
 npn13G2 models at 125 C on the ff and bcs sections rather than one node of
 either circuit. A step ceiling that keeps a step from spanning the fastest
-edge has run through every case tried.
+edge has run through every case tried, and the bias bench's stall at the
+fast-hot point (Stress point, below) yielded to one as well.
 
 Divider device maxima. The divider bench prints the largest VCE over div8
 and phase_buf, and the largest sg13_lv difference over their tails only.
@@ -2053,12 +2055,13 @@ at this point on commit 38a3a5c, before the idle group, with 40.3 ns of
 restart. Hand copies of the deck ran through with a 0.5 ns step ceiling in
 place of 2 ns (30.3 ns of restart) and under second-order gear (29.9 ns). The
 bench now takes the 0.5 ns ceiling (commit 9daf9ba), and a run takes about
-10 CPU s where it took 3 s. Every other figure of the table of commit
-38a3a5c came again to the printed digit, and the reverse VBE stayed below
-0.37 V in every block. The two misses are the open pad common mode
-and the demultiplexer's TSPC nodes, both on the pending list. The stress point
-covers the active lane. Idle at the same point is covered by the idle-and-wake
-runs of section 4.2.
+10 CPU s where it took 3 s.
+
+Every other figure of the table of commit 38a3a5c came again to the printed
+digit, and the reverse VBE stayed below 0.37 V in every block. The two misses
+are the open pad common mode and the demultiplexer's TSPC nodes, both on the
+pending list. The stress point covers the active lane. Idle at the same point
+is covered by the idle-and-wake runs of section 4.2.
 
 Faults
 ------
