@@ -16,17 +16,6 @@ xm6  b   clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm7  qb  y   vdd vdd sg13_lv_pmos w=0.8u l=0.13u   ; fans out to two gates
 xm8  qb  clk c   vss sg13_lv_nmos w=0.5u l=0.13u   ; weak, limits the glitch when qb stays high
 xm9  c   y   vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* keepers
-* Each node that floats in a clock phase is held by a device that is on only
-* while its level is the right one, because a floating node is pushed past
-* the rails by the clock and data edges around it.
-xm10 x   y   vdd vdd sg13_lv_pmos w=0.15u l=0.26u  ; x high while y is low, gives way to xm3
-xm11 y   qb  vdd vdd sg13_lv_pmos w=0.15u l=0.26u  ; y high while qb is low, gives way to xm5
-xm12 held qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; sense inverter, light load on qb
-xm13 held qb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xm14 qb  held vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ; weak return, holds qb while clk is low
-xm15 qb  held vss vss sg13_lv_nmos w=0.15u l=0.5u
 .ends demux_ff
 
 *-------------------------------------------------------------------------------
@@ -39,10 +28,6 @@ xm3  x   d   vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm4  b   x   vdd vdd sg13_lv_pmos w=1.5u l=0.13u   ; 25 fF output load
 xm5  q   clk b   vdd sg13_lv_pmos w=1.5u l=0.13u
 xm6  q   x   vss vss sg13_lv_nmos w=1u l=0.13u     ; 25 fF output load
-
-* keepers, a weak return inverter from q
-xm7  x   q   vdd vdd sg13_lv_pmos w=0.15u l=0.26u  ; gives way to xm3 when d rises
-xm8  x   q   vss vss sg13_lv_nmos w=0.15u l=0.5u   ; gives way to xm1 and xm2 when d falls
 .ends demux_latch
 
 *-------------------------------------------------------------------------------
@@ -77,12 +62,7 @@ xnf  f2   sb   f3  vss sg13_lv_nmos w=2u l=0.13u
 xng  f3   en   vss vss sg13_lv_nmos w=2u l=0.13u
 
 * output latches, oldest bit in q0
-* The newest bit is taken by a flop on the closing edge instead of a latch,
-* because d is still the slice's previous decision for about 150 ps after the
-* latches open, and a latch passed it to q3 as a dip.
-xf3  d    lk   l3  vdd vss demux_ff
-xpq3 q3   l3   vdd vdd sg13_lv_pmos w=2u l=0.13u   ; as q0 and q2
-xnq3 q3   l3   vss vss sg13_lv_nmos w=1u l=0.13u
+xl3  d    lk   q3  vdd vss demux_latch
 xl2  c0   lk   l2  vdd vss demux_latch
 xl1  c1   lk   q1  vdd vss demux_latch
 xl0  c2   lk   l0  vdd vss demux_latch
