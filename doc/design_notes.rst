@@ -1202,24 +1202,110 @@ would run far above 312.5 MHz. This is not mended.
 CMOS
 ----
 
-Demultiplexer levels. The TSPC capture flops pass their dynamic nodes above
-vdd when the clock edge couples in, 1.40 to 1.56 V over the corners, beyond
-the 1.32 V that an sg13_lv device may see.
+Demultiplexer levels. Every TSPC flop and latch of the demultiplexer leaves a
+node floating in one clock phase, and the clock and data edges around that
+node push it past a rail through the overlap capacitance of the devices it
+joins. In the block bench on commit 5d7ea96 (runs below, under attempt 2) the
+largest sg13_lv terminal difference is 1.488 V at tt, from node x of slice 1's
+second capture flop (xs1.xc1) to the bulk of its xm2 at vdd, and 1.563 V at
+fast_cold, from node x of slice 5's first output latch (xs5.xl0) to its gate
+on c2, against 1.32 V.
 
-Static demultiplexer, not taken. A demultiplexer of static pass-gate flops
-with long-channel keepers, capture clocks gated by pass gates, a registered
-word load and clk312 from the ungated divide-by-four was built and run in its
-own bench (schematic, ``benches/demux_run.py`` on commit dae9396, 128 bits).
-It kept clk312 at 312.5 MHz with en low at tt and fast_cold, and its largest
-sg13_lv terminal difference was 1.302 V at tt but 1.344 V at fast_cold. At tt
-it gave 2 errors and 5 word-bus dips inside the logic's setup window, because
-every flop output fell about 100 ps later than it rose (the nmos keeper was
-stronger than the pmos one), so the word load stayed high 915 ps where 800 ps
-was meant. Weaker nmos keepers left no operating point at tt and slow_hot, and
-the slow corners found no operating point in the last run either. The lane
-keeps the TSPC demultiplexer. A faster master stage with keepers of equal
-strength is the next attempt, and L8 and L10 stay pending. V1 is met in the
-TSPC demultiplexer, as section 4.1 describes.
+The path at tt runs as follows. The capture flops share ckb, and c0, the
+output of the flop ahead, falls about 50 ps after the edge on which xc1 took a
+one. xm2 is off by then, so x floats low once xm3 turns off, and the falling
+gate pulls it to -0.18 V through the gate-drain overlap of xm3. On the next
+falling edge of ckb the overlap of xm2 pulls x on to -0.29 V before xm2
+conducts and charges it. At fast_cold, c2 floats low while ckb is low and sits
+at -0.155 V, while x of the latch it feeds floats high with lk high and sits
+at 1.405 V.
+
+The same mechanism reaches past the rule on every kind of node in the block at
+fast_cold, where 60 mV beyond a rail is enough. Nodes x, y and b of the flops
+reach 0.30, 0.19 and 0.26 V below vss, and x and y 0.12 to 0.13 V above vdd.
+The flop outputs, which float while their clock is low (c0 to c2, jx and the
+selects), reach 0.12 to 0.23 V beyond a rail. In the latches, a reaches 0.27 V
+above vdd, and x and the outputs l0 and l2 up to 0.19 V beyond a rail. The
+series nodes f1 to f3 of the latch clock NAND reach 0.34 V below vss. Static
+outputs overshoot by 50 to 100 mV as well (lk, ckb and the q pins), from the
+charge their fast input edges couple in.
+
+Demultiplexer attempt 1, static flops, not taken. A demultiplexer of static
+pass-gate flops with long-channel keepers, capture clocks gated by pass gates,
+a registered word load and clk312 from the ungated divide-by-four was built
+and run in its own bench (schematic, ``benches/demux_run.py`` on commit
+dae9396, 128 bits). It kept clk312 at 312.5 MHz with en low at tt and
+fast_cold, and its largest sg13_lv terminal difference was 1.302 V at tt but
+1.344 V at fast_cold. At tt it gave 2 errors and 5 word-bus dips inside the
+logic's setup window, because every flop output fell about 100 ps later than
+it rose (the nmos keeper was stronger than the pmos one), so the word load
+stayed high 915 ps where 800 ps was meant. Weaker nmos keepers left no
+operating point at tt and slow_hot, and the slow corners found no operating
+point in the last run either. The lane keeps the TSPC demultiplexer. A faster
+master stage with keepers of equal strength is the next attempt, and L8 and
+L10 stay pending. V1 is met in the TSPC demultiplexer, as section 4.1
+describes.
+
+Demultiplexer attempt 2, keepers and an output flop, not taken. The attempt
+(commit 0abc4dc, reverted in the commit after it) kept the TSPC cells and held
+their floating nodes with weak keepers that conduct only while the node has
+the level they hold. Each flop took a pmos on x gated by y and a pmos on y
+gated by qb (0.15u/0.26u), and a sense inverter on qb with a long-channel
+return inverter (0.15u/0.5u). Each latch took a return inverter from q to x.
+Keepers that would fight a precharge unless clocked (x held low, b and the
+latch output) were left out, because each needs a series device whose middle
+node floats in turn. The newest bit of each slice was taken by a flop on the
+rising edge of lk, with an inverter to q3, because the latch for q3 opens
+about 150 ps before d carries its bit and passed the slice's previous decision
+to the pin. In the block bench every dip is of this kind. The dips fall on q24
+to q31, 1.41 to 1.94 ns before clk312, and last up to 200 ps.
+
+The runs were hand runs of the block bench on the schematic, with a header
+written as ``benches/crossed.py`` writes it, at tt, slow_cold and fast_cold of
+the specification and at the fast-hot point, one ngspice thread each, on
+commits 5d7ea96 and 0abc4dc. Every device node was written and read by
+model.stress, which agreed with the bench's own lv_max. On both commits
+``benches/crossed.py --block demux --corner slow_cold`` and
+``benches/crossed.py --stress --block demux`` gave the same errors, bits,
+lv_max and vce_max as the hand runs. A dip is an output that crosses vdd/2 and
+returns between two clk312 edges, over the three words between the four
+compared edges. The lowest steady high is the lowest level of an output that
+reads high at two consecutive edges. Settled and held are the bench's setup_ns
+and hold_ns, the word bus's last change before the clk312 edge and its first
+change after it. The table below gives both circuits, each over 128 bits.
+
+==========  ==========  ======  ====  ===========  =======  ======  ======  ========
+Corner      Circuit     Errors  Dips  Lowest high  Settled  Held    lv_max  vce_max
+                                      (V)          (ns)     (ns)    (V)     (V)
+==========  ==========  ======  ====  ===========  =======  ======  ======  ========
+tt          TSPC        0       8     0.501        1.064    1.236   1.488   1.358
+tt          attempt 2   0       0     1.131        0.844    1.223   1.511   1.358
+slow_cold   TSPC        0       0     0.671        1.151    1.231   1.534   1.530
+slow_cold   attempt 2   37      1     0.570        0.901    1.486   1.524   1.530
+fast_cold   TSPC        0       12    -0.009       1.020    1.251   1.563   1.424
+fast_cold   attempt 2   0       0     1.249        0.827    1.245   1.546   1.424
+fast-hot    TSPC        0       12    0.084        1.033    1.247   1.514   1.117
+fast-hot    attempt 2   0       0     1.243        0.832    1.240   1.477   1.117
+==========  ==========  ======  ====  ===========  =======  ======  ======  ========
+
+The output flop took the dips away at tt and at both fast corners, but the
+word now settles 0.83 to 0.90 ns before clk312, where the logic is timed with
+a 2.2 ns input delay and so needs 1.0 ns (section 7.5). The keepers left every
+corner at 1.47 V or more, because the nodes they cannot hold (b and a low x in
+the flops, a in the latches and the NAND's series nodes) carry the same
+differences. At slow_cold the attempt gave 37 errors, all on the latched
+outputs q0 to q23, and the bench's capture setup and hold fell from 0.180 and
+0.133 ns to 0.036 and 0.039 ns. The cause of these errors was not traced.
+
+Thick oxide, not tried. In a hand deck of inverters, each loaded by the next,
+at slow_cold (ss, 1.14 V, -40 C), a stage took 289 ps with sg13_hv devices (1u
+and 2u wide, 0.45u and 0.4u long) against 36 ps with the block's sg13_lv
+sizes. A TSPC phase is 400 ps, so the block was not drawn in thick oxide.
+
+The rule leaves 60 mV beyond either rail at fast_cold, which the block's
+static outputs already use. A demultiplexer that meets it needs cells with no
+floating node and edges slow enough to keep the coupled charge under 60 mV.
+The lane keeps the TSPC demultiplexer, and L8 and L10 stay pending.
 
 Idle and wake
 -------------
