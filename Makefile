@@ -9,7 +9,7 @@ CONFIG      := signoff/drole.toml
 CORNER      ?= tt
 
 .PHONY: all venv channel layout extracted plots margin_plot training_plot diagram eye lane sim crossed \
-        stress skew signoff-time flow logic_plot test unit signoff clean
+        stress skew noclock signoff-time flow logic_plot test unit signoff clean
 
 all: test
 
@@ -129,6 +129,11 @@ signoff-time: venv layout extracted
 # phase buffers extracted. One corner takes 8 to 11 CPU minutes.
 skew: venv layout extracted
 	$(PYTHON) benches/skew.py --corner $(CORNER)
+
+# div8 and clk312 with the forwarded clock pads at rest, div8 and the phase
+# buffers extracted. It prints a frequency of 0 while div8 holds still.
+noclock: venv layout extracted
+	$(PYTHON) benches/noclock.py --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic through the stock flow, timed at slow and fast
