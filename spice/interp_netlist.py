@@ -75,6 +75,16 @@ dev("Xrl2n", ["vcc", "l2n", "vss", ""], "rppd", "w=1u l=1.17u")
 dev("Xqt2", ["tl2", "cb", "dl2", "vss"], "npn13G2", "Nx=2")
 dev("Xmt2", ["dl2", "ib", "vss", "vss"], N, "w=2u l=0.5u m=16")
 a("")
+a("""* Hysteresis. With the clock pads at rest the sum is at differential zero and
+* div8 would run as a ring. This pair has a loop gain of about 2 there, so the
+* output rests on one side and div8 holds still. Its 0.3 mA against the 0.8 mA
+* of the stage delays both crossings of a running clock alike, which keeps
+* the duty cycle.""")
+dev("Xqh1", ["l2n", "l2p", "th", "vss"], "npn13G2", "Nx=1", "0.15 mA each at rest, gm x 375 ohm about 2")
+dev("Xqh2", ["l2p", "l2n", "th", "vss"], "npn13G2", "Nx=1")
+dev("Xqth", ["th", "cb", "dh", "vss"], "npn13G2", "Nx=1", "cascode keeps the sink below 0.6 V")
+dev("Xmth", ["dh", "ib", "vss", "vss"], N, "w=2u l=0.5u m=6", "0.3 mA, 110 mV held at the output")
+a("")
 a("* followers to the divider, common mode vcc - 1.0 V")
 dev("Xqfp", ["vcc", "l2p", "outp", "vss"], "npn13G2", "Nx=2")
 dev("Xqfn", ["vcc", "l2n", "outn", "vss"], "npn13G2", "Nx=2")
