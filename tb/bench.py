@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.figures import SLICES, UI_PS, BlockFigures
@@ -43,6 +43,15 @@ FAIL_TRIM_RANGE = 7
 
 QUIET_BITS = 1024 * WORD_BITS        # far end at differential zero for 1024 word clocks
 
+# Every register but the checker's running counts. ERRORS is left out too,
+# because Icarus 13 takes $countones of an indexed part-select (the byte counts
+# in prbs_check.sv) as 9 to 15 for a zero byte, so under Icarus ERRORS grows by
+# 128 a word on error-free data. ERRORED_WORDS is counted right and stays in.
+RUNNING_REGISTERS = (ERRORS, BITS_LOW, BITS_HIGH)
+HELD_REGISTERS = [address for address in range(CENTRE_MAP + 1) if address not in RUNNING_REGISTERS] + \
+                 [MARGIN_MAP + level for level in range(8)]
+
+clock = None
 clock_task = None
 
 
@@ -205,9 +214,10 @@ def status_fields(status: int) -> dict:
 
 async def start(dut, scenario: Scenario) -> Lane:
     """Clock, reset and the lane loop; training starts at reset release."""
-    global clock_task
+    global clock, clock_task
     if clock_task is None or clock_task.done():
-        clock_task = cocotb.start_soon(Clock(dut.clk312_i, CLOCK_PS, unit="ps").start())
+        clock = Clock(dut.clk312_i, CLOCK_PS, unit="ps")
+        clock_task = clock.start()
     dut.rst_ni.value = 0
     dut.lane_words_i.value = 0
     dut.lane_first_i.value = 0
@@ -267,6 +277,7 @@ WORDS_CHECKED = 64
 SCAN_POLLS    = 64            # of 256 word clocks each, past the scan's 11 000
 IDLE_CLOCKS   = 256
 WAKE_WINDOW   = 1100          # word clocks, past the 1023 that the wake count covers
+CLOCK_GAP_PS  = 500_000       # clk312 removed for 500 ns
 
 
 async def data_check(dut, lane: Lane, result: Outcome, words: int = WORDS_CHECKED) -> tuple:
@@ -340,6 +351,35 @@ async def idle_wake(dut, lane: Lane, idle_clocks: int = IDLE_CLOCKS) -> dict:
     collected, matched, at_marker = await data_check(dut, lane, after)
     return {"wake_words": wake & 0x3FF, "code_changes": code_changes(before.codes(), after.codes()),
             "gated": int(gated), "idle_clocks": idle_clocks, "settle_ns": settle,
+            "words_checked": collected, "words_exact": matched, "at_marker": int(at_marker),
+            "before": before.codes(), "after": after.codes()}
+
+
+async def clock_gap(dut, lane: Lane, gap_ps: int = CLOCK_GAP_PS) -> dict:
+    """clk312 held low for gap_ps and restored: registers and codes on either side, and the words after it."""
+    global clock, clock_task
+    held = [await read_register(dut, address) for address in HELD_REGISTERS]
+    before = await outcome(dut, lane)
+    bench_turns = lane.turns.turns
+
+    # stop after a falling edge, so that the gap begins with a whole low phase
+    await FallingEdge(dut.clk312_i)
+    clock.stop()
+    dut.clk312_i.value = 0
+    loads = lane.batch
+    await Timer(gap_ps, unit="ps")
+    loads = lane.batch - loads
+    clock = Clock(dut.clk312_i, CLOCK_PS, unit="ps")
+    clock_task = clock.start()
+    await ClockCycles(dut.clk312_i, 16)
+
+    again = [await read_register(dut, address) for address in HELD_REGISTERS]
+    changed = [f"{address:#04x} {first} to {second}" for address, first, second in zip(HELD_REGISTERS, held, again)
+               if first != second]
+    after = await outcome(dut, lane)
+    collected, matched, at_marker = await data_check(dut, lane, after)
+    return {"gap_ns": 1e-3 * gap_ps, "loads_in_gap": loads, "registers_changed": changed,
+            "code_changes": code_changes(before.codes(), after.codes()), "net_turns": lane.turns.turns - bench_turns,
             "words_checked": collected, "words_exact": matched, "at_marker": int(at_marker),
             "before": before.codes(), "after": after.codes()}
 

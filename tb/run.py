@@ -15,7 +15,7 @@ from tb.common import ROOT, BuildError, simulate     # noqa: E402
 # Every case that the bench must record; one that is absent counts as failed.
 CASES = ["reset_outputs_known"] + [f"start_phase_{12.5 * step:g}ps" for step in range(8)] + \
         ["code_wrap_framed", "far_end_silent", "offset_beyond_range", "margin_scan_framing",
-         "stuck_at_zero_errored", "idle_wake", "control_writes_keep_clock"]
+         "stuck_at_zero_errored", "idle_wake", "clock_removed_restored", "control_writes_keep_clock"]
 
 
 class BenchFailure(RuntimeError):

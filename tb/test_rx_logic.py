@@ -12,7 +12,7 @@ from cocotb.triggers import ClockCycles, RisingEdge, Timer
 from model.figures import BlockFigures, UI_PS
 from model.link import Link
 from tb.bench import (CLEAR, CLOCK_PS, CONTROL, ERRORED_WORDS, FAIL_TRIM_RANGE, IDLE, PRESET, TIMEOUTS, Scenario,
-                      data_check, idle_wake, margin_scan, read_register, record, start, wait_trained,
+                      clock_gap, data_check, idle_wake, margin_scan, read_register, record, start, wait_trained,
                       write_register)
 from tb.lane import codes_agree, sampling_code, trained_opening_v, unknown_bits, within_fraction
 
@@ -170,7 +170,7 @@ async def calibration_failures(dut):
 
 @cocotb.test()
 async def after_training(dut):
-    """Margin scan and framing, a stuck lane, idle and wake, and writes to every control register."""
+    """Margin scan and framing, a stuck lane, idle and wake, a clock gap, and writes to every control register."""
     base = figures()
     scenario = Scenario(figures=base, start_ps=eye_centre_ps(base) + 40.0, rotation_seed=5)
     lane, before = await train_once(dut, scenario)
@@ -203,6 +203,16 @@ async def after_training(dut):
            f"en_data low in idle {wake['gated']}, codes changed {wake['code_changes']}, last errored word "
            f"{wake['wake_words']} word clocks after the wake (limit {WAKE_LIMIT}, {wake['settle_ns']:g} ns "
            f"settling), {wake['words_exact']} of {wake['words_checked']} words bit-exact")
+
+    # clk312 removed and restored, as div8 holds still while no forwarded clock arrives
+    gap = await clock_gap(dut, lane)
+    record("clock_removed_restored", not gap["registers_changed"] and gap["code_changes"] == 0
+           and gap["loads_in_gap"] == 0 and gap["net_turns"] == 0 and gap["words_checked"] > 0
+           and gap["words_exact"] == gap["words_checked"] and gap["at_marker"],
+           f"clk312 low for {gap['gap_ns']:g} ns, registers changed {gap['registers_changed'] or 'none'}, "
+           f"codes changed {gap['code_changes']}, feed loads in the gap {gap['loads_in_gap']}, "
+           f"{gap['words_exact']} of {gap['words_checked']} words bit-exact after it, word start "
+           f"{'at' if gap['at_marker'] else 'not at'} the marker's end")
 
     # control writes
     dropped = 0
