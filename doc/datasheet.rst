@@ -235,10 +235,12 @@ Pattern          the training sequence of section 5.3, then PRBS7
 The forwarded clock must run for the logic to run. clk312 is derived from the
 forwarded clock in the lane, and en_clk rises when rst_ni is released, so the
 forwarded clock must be present at the clock pads before rst_ni is released
-and must keep running, idle included. With the clock pads at rest div8
-oscillates near 8.6 GHz (8688 MHz in a tt run recorded in the design notes,
-section 8), so clk312 would run near 540 MHz, beyond what the logic is timed
-for. No clock detector or hold is built.
+and must keep running, idle included. With the clock pads at rest div8 holds
+still and clk312 stops, and the logic keeps its registers and trained codes
+until the clock returns. Data flows again without training if the divider
+resumes in step with the far end. A clock that stops or starts with runt
+cycles can rotate the word by whole slices, and the lane must then be trained
+again.
 
 During training the far end must send the sequence below.
 
@@ -334,10 +336,14 @@ lane figures at every corner, with lane bench CPU times of 811, 807, 1104 and
 The block and divider figures come from run G, one run of ``.ci/run`` (``make
 test``, which ends in ``signoff run signoff/drole.toml`` and ``signoff run
 signoff/divider.toml``) on a clean clone of commit df69310 with an empty HOME
-on 8 cores, at the four corners of section 5.1. The interpolator, div8,
-phase_buf and the latch have not changed since that commit, so their figures
-stand. The interpolator INL of the corner runs agrees with run G's to the
-digits given. Rows that come from another run name it.
+on 8 cores, at the four corners of section 5.1. div8, phase_buf and the latch
+have not changed since that commit, so their figures stand. The interpolator
+gained its hysteresis pair in commit 2bb7b19, after the corner runs, and at tt
+it then gave 1.09 ps of INL, 2.04 ps of nominal phase spacing error and 0
+errors in the lane bench (design notes, section 8, Divider without a clock).
+The other corners have not been rerun with it. The interpolator INL of the
+corner runs agrees with run G's to the digits given. Rows that come from
+another run name it.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus, in which
 the transistor lane runs with the codes that the logic found on the model. It
@@ -637,8 +643,6 @@ fault_layout_detour    a 190 um detour on one phase line gives 2.75 ps of spacin
                        which the 6 ps row does not catch, so the layout fault in CI is the
                        LVS-caught phase swap
 signoff_time           ``make signoff-time`` is written and has not been run
-review_L11             with the clock pads at rest div8 runs near 8.6 GHz, and neither a
-                       static div8 nor a logic hold is built
 review_L10             the TSPC demultiplexer's output latches dip when a bit stays 1, and a
                        static demultiplexer gave errors in its own bench
 =====================  ========================================================================

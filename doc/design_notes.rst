@@ -80,6 +80,15 @@ cml2cmos inputs alone. The track and latch clocks keep their estimated wire
 to the slices, which lies outside the drawn blocks. The rest of the clock path
 is still simulated from its schematics.
 
+With the clock pads at rest the interpolator's weighted sum sits at
+differential zero. A cross-coupled pair of 0.3 mA on the loads of its second
+limiter stage then holds the output about 100 mV to one side, so div8 holds
+its state and clk312 stops, where the ring would otherwise run near 2.6 GHz.
+A running clock steers the stage's 0.8 mA and overrides the pair on both
+edges alike, which delays the clock at div8 by about 5 ps and leaves its duty
+cycle as it was. The logic keeps every register and code while clk312 is
+stopped, and div8 resumes from its held state when the clock returns.
+
 4 Block interfaces
 ==================
 
@@ -108,7 +117,7 @@ cml2cmos     16     inp inn out vcc vdd vss                             0.5 mA
 demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four,
                                                                         clk312 not gated by en
 clk_amp      2      inp inn outp outn ib vcc vss                        3 mA, linear
-interp       1      ip in qp qn outp outn c0..c5 ck en ib vcc vdd vss   5 mA, limiter to div8
+interp       1      ip in qp qn outp outn c0..c5 ck en ib vcc vdd vss   5 mA, hysteretic limiter to div8
 div8         1      clkp clkn ph0..ph7 ib vcc vss                       four CML latches, 8 mA
 phase_buf    8      ap an bp bn cp cn dp dn trkp trkn latp latn ib      track clock and mid-phase latch
                     vcc vss                                             clock
@@ -358,10 +367,9 @@ vcc ramp of commit eea0a83.
 
 The rules below bind the parts that are still on the pending list.
 
-Divider without a clock. With no forwarded clock div8 runs as a ring near
-8.6 GHz, so clk312 would run near 540 MHz, beyond what the logic is timed
-for. div8 must stay static while no clock arrives, or the logic must hold its
-state until the clock is in range.
+Output latches. The demultiplexer's output latches must hold a steady bit
+without a dip, or the word's valid window must be stated at every corner
+(design review L10).
 
 6 Model
 =======
@@ -841,8 +849,19 @@ idle_wake                  256 word clocks of idle: en_data low, codes kept,    
                            last errored word at most 128 word clocks after
                            the wake with 40 ns of settling, 64 words
                            bit-exact
+clock_removed_restored     clk312 held low for 500 ns after the wake: every     pass
+                           register but the running counts and every code
+                           kept, no feed load in the gap, 64 words bit-exact
+                           after it
 control_writes_keep_clock  three values to each of 32 addresses, en_clk high    pass
 =========================  ===================================================  ========
+
+clock_removed_restored was added with the interpolator's hysteresis pair and
+passed with the other 16 cases in ``.venv/bin/python tb/run.py`` on commit
+ff83e2f, where the scan found 198 of 256 map points errored and every other
+result was as described below. The bench restores
+clk312 in step with the feed, as div8 resumes from its held state, and it
+leaves out ERRORS with the bit count (section 8, Logic).
 
 The eight starts ended on sampling codes 31 and 32 with taps (pre, post1,
 post2) of (-1, -6, 0), (0, -7, 0) or (-1, -7, 0), and openings of 59.2 to
@@ -1195,9 +1214,74 @@ phase_spacing stays pending. A corrector whose integrator is held until the
 clock arrives, with the clock detector that L11 also needs, is the next
 attempt.
 
-Divider without a clock. With the pads at rest, div8 runs as a ring at
+Divider without a clock. With the pads at rest, div8 ran as a ring at
 8688 MHz (``make noclock`` with the corrector, tt, commit d48eb3e), so clk312
-would run far above 312.5 MHz. This is not mended.
+would run far above 312.5 MHz. That deck was removed with the corrector. The
+present deck (``benches/noclock.spice``, run by ``benches/noclock.py`` and
+``make noclock``) powers the clock amplifiers, the interpolator at code 8,
+div8 and the eight phase buffers up from zero with the pads held at rest, as
+the lane bench ramps its supplies. A 30 ps pull on ph0 at 5 ns would start the
+ring, and a 100 ps pulse of 50 mV at the I pads at 7 ns stands in for noise on
+the clock path, because a schematic at rest can stay at its balance point.
+The script counts div8's cycles on ph0 - ph4 from 10 to 25 ns, each cycle
+leaving a 50 mV band on both sides, and prints their frequency, 0 with fewer
+than two cycles, and a quarter of it as clk312's. Before the repair, on the
+deck of commit 0f291dd with div8 and phase_buf extracted, div8 ran at
+2577 MHz at tt, so clk312 would have run at 644 MHz. The older figure came
+from div8's schematic, the corrector and lumped loads.
+
+Attempt 1, taken. A cross-coupled npn13G2 pair with a 0.3 mA tail was placed
+on the 375 ohm loads of the interpolator's second limiter stage (Xqh1 and
+Xqh2). Its loop gain at rest is about 2, so the output rests to one side and
+div8 holds. A static offset at div8's input would also stop the ring, but
+30 mV on the 125 mV peak clock costs about 8 ps of duty error an edge.
+Hysteresis in the clock amplifiers would not do, because both would latch and
+the interpolator's weighted sum of two static inputs can still be zero. The
+table below gives the figures before the repair and on commit 2bb7b19, with
+div8 and phase_buf extracted and every other block a schematic. The lane's
+figures before it are those of commit 81c63ae (section 4.2), and its sampling
+spacing error, code and taps are those of run I in the README.
+
+==============================================  ================  ================  ==========================
+Figure                                          Before            Commit 2bb7b19    Run
+==============================================  ================  ================  ==========================
+div8 frequency, pads at rest, tt                2577 MHz          0                 ``make noclock``
+div8 frequency, fast_cold, slow_hot, slow_cold  not run           0, 0, 0           ``make noclock``
+interpolator output at rest, mean, tt           0.8 mV            104.4 mV          ``make noclock``
+mean at fast_cold, slow_hot, slow_cold          not run           101.9, 97.5,      ``make noclock``
+                                                                  115.7 mV
+phase spacing error, nominal, tt                1.98 ps           2.04 ps           divider bench
+latch clock delay, tt                           245.7 to 247.6    246.2 to 248.5    divider bench
+                                                ps                ps
+latch clock high, tt                            399.8 to 401.0    399.9 to 401.2    divider bench
+                                                ps                ps
+interpolator INL, tt                            1.05 ps (run G)   1.09 ps           interp bench
+errors in the bits compared, tt                 0 of 128          0 of 128          lane bench
+eye height at the latch inputs, tt              79.7 mV           81.5 mV           lane bench
+sampling-instant spacing error, tt              2.56 ps           3.25 ps           lane bench
+interpolator code, taps, tt                     6, (-1, -5, 0)    4, (-1, -6, 0)    lane bench
+training, word clocks, tt                       21411             21385             lane bench
+timing margin at an estimated 1e-12, tt         0.547 UI          0.567 UI          lane bench
+==============================================  ================  ================  ==========================
+
+The divider bench ran as ``signoff sim signoff/drole.toml divider --corner tt
+-j 1 --samples 0`` on commit e19e20e and on the tree of commit 2bb7b19, the
+interp bench and the lane bench likewise on that tree. Each of the four
+no-clock runs took 73 to 103 CPU s. The held level still drifts by 9 to 20 mV
+over the window. Every hold instant of the divider bench
+moves about 5 ps later and the crossings of the latch clock keep two a period.
+The interp bench's largest npn13G2 VCE is 1.276 V and its largest sg13_lv
+terminal difference 1.223 V at tt, and the interpolator's vcc current in the
+lane is 5.14 mA. In the lane bench the clock reaches the pads at 53.3 ns, after
+a power-up with the clock pads at rest, and the lane carried the data from
+54.4 ns.
+
+Not run: the divider bench's mismatch samples, where the pair's own offset
+adds to the duty-cycle error that phase_spacing carries, the other corners of
+the divider, interp and lane benches, and a clock that returns with runt
+cycles. A returning clock that the divider counts differently from the far
+end rotates the word by whole slices, and the logic then needs training to
+frame it again.
 
 CMOS
 ----
@@ -1643,6 +1727,17 @@ In ``signoff run signoff/drole.toml --only faults -j 6`` on that commit the
 planted copy's logic bench also failed 12 cases (logic_failures, at most 0),
 but that partial run was stopped before its clean baseline, which reruns
 every bench, had finished, so the faults check gave no verdict.
+
+Error count under Icarus, still open. In the first version of the clock-gap
+case, which compared ERRORS, the register grew by 128 a word on data that the
+bench found bit-exact, both with the clock running and across the gap, while
+ERRORED_WORDS stayed at 72 (the RTL of commit ff83e2f). Icarus 13 evaluates
+``$countones`` of an indexed part-select, as in prbs_check.sv's byte counts, to
+9 to 15 for a zero byte, while a byte first copied into a variable counts
+right (a small test under ``iverilog -g2012``). The construct is legal
+SystemVerilog, and a rewrite would change the timed logic, whose flow was not
+rerun, so the RTL is left as it is. No case of the bench compares ERRORS, so
+the register is not verified in simulation.
 
 Flow
 ----

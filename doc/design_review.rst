@@ -151,10 +151,14 @@ L9     minor     phase_buf takes 38.8 mA at tt    None needed for the 50 pJ/bit 
 L10    minor     Output latches dip when a bit    Output latches that hold a       Not mended: the static demultiplexer that was
                  stays 1, inside the logic's      steady bit, with a registered    to fix it gave 5 dips and 2 errors at tt in its
                  setup window at slow corners     word load                        own bench. Pending as review_L10.
-L11    serious   With no forwarded clock div8     div8 static without a clock, or  make noclock prints div8 at 8688 MHz with the
-                 free-runs near 8.6 GHz and       the logic holding its state      pads at rest (tt). Not fixed, and no
-                 clk312 near 540 MHz              until the clock is in range      logic-bench case removes the clock; on the
-                                                                                   pending list.
+L11    serious   With no forwarded clock div8     div8 static without a clock, or  No-clock deck (make noclock): with the pads at
+                 free-runs near 8.6 GHz and       the logic holding its state      rest div8 ran at 2577 MHz at tt before the
+                 clk312 near 540 MHz              until the clock is in range      fix and holds still at all four corners with
+                                                                                   the interpolator's hysteresis pair. Logic
+                                                                                   bench case clock_removed_restored: clk312
+                                                                                   stopped for 500 ns after training, codes and
+                                                                                   every register but the running counts kept,
+                                                                                   64 words bit-exact after it.
 =====  ========  ===============================  ===============================  ===============================================
 
 4 Review of the revised plan

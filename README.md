@@ -46,7 +46,10 @@ The corner runs shared the machine with other work, so their CPU times are not t
 
 The block and divider figures come from run G, one run of `.ci/run` (`make test`, which ends in `signoff run
 signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit df69310 with an empty HOME
-on 8 cores. The interpolator, div8, phase_buf and the latch have not changed since, so those figures stand. Run G
+on 8 cores. div8, phase_buf and the latch have not changed since, so those figures stand. The interpolator gained a
+hysteresis pair in commit 2bb7b19, after every run named here, so that div8 holds still with no forwarded clock; at
+tt it then gave 1.09 ps of INL, 2.04 ps of nominal phase spacing error and 0 errors of 128 in the lane bench, and the
+other corners have not been rerun with it. Run G
 took 5116 s and 495 CPU minutes on a shared machine. Its divider configuration ended `SIGNOFF PASS`, and its lane
 configuration ended `SIGNOFF OPEN` with every failure on the pending list. Run I, `.ci/run` on a clean clone of commit
 8d1f816 with an empty HOME on 8 cores, the first with idle in the circuits and the flow as a bench, took 3966 s
@@ -149,7 +152,8 @@ means that everything that failed stands on the pending list.
 latch, interp, divider, logic, flow). `make flow` takes the logic through the kit's stock OpenROAD flow into
 `build/flow/` and times the routed result at the slow and fast Liberty. `.venv/bin/python tb/run.py` runs the logic bench alone, `make crossed` runs
 each block's shortest bench at the crossed corners outside CI, `make skew` runs the interpolator and divider
-through every carry and the wrap with 150 ps of code-bit skew at CORNER (tt unless given), and `make channel` regenerates the channel ladder
+through every carry and the wrap with 150 ps of code-bit skew at CORNER (tt unless given), `make noclock` prints div8's and
+clk312's frequencies with the forwarded clock pads at rest at CORNER, and `make channel` regenerates the channel ladder
 and its plot. `make layout` draws div8 and phase_buf into `build/gds/`, and `make plots` redraws their
 pictures in `doc/`. After a model bench run, `make margin_plot MODEL_RUN=DIR` and `make training_plot
 MODEL_RUN=DIR` redraw `doc/margin_scan.png` and `doc/training_trace.png` from its corner folder (for example
