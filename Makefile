@@ -130,8 +130,9 @@ signoff-time: venv layout extracted
 skew: venv layout extracted
 	$(PYTHON) benches/skew.py --corner $(CORNER)
 
-# div8 and clk312 with the forwarded clock pads at rest, div8 and the phase
-# buffers extracted. It prints a frequency of 0 while div8 holds still.
+# div8 and clk312 with the forwarded clock pads at rest, then div8 during and
+# after a clock burst, div8 and the phase buffers extracted. It prints a
+# frequency of 0 while div8 holds still.
 noclock: venv layout extracted
 	$(PYTHON) benches/noclock.py --corner $(CORNER)
 

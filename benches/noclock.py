@@ -20,8 +20,10 @@ from model.waves import WaveError, check_axis, read_wrdata                      
 
 DECK    = ROOT / "benches" / "noclock.spice"
 WAVES   = "noclock_waves.txt"
-START   = 10e-9       # after the power-up and both disturbances
+START   = 10e-9       # at rest, after the power-up and both disturbances
 STOP    = 25e-9
+RUNNING = (28e-9, 34e-9)    # the clock runs from 26 to 34 ns
+STOPPED = (36e-9, 44e-9)
 BAND    = 0.05        # V differential; a cycle must leave it on both sides
 DIVIDE  = 4           # the demultiplexer's divide-by-four from one phase to clk312
 VECTORS = ("pip", "pin", "clkp", "clkn", "ph0", "ph4")
@@ -83,16 +85,25 @@ def figures(waves) -> dict:
     if missing:
         raise NoclockError(f"no vector {', '.join(missing)}")
     time = waves.time
-    cycles, phase = frequency(time, waves["ph0"] - waves["ph4"])
-    clock = window(time, waves["clkp"] - waves["clkn"])
+    divider = waves["ph0"] - waves["ph4"]
+    interpolator = waves["clkp"] - waves["clkn"]
+    cycles, phase = frequency(time, divider)
+    _, running = frequency(time, divider, *RUNNING)
+    _, clock = frequency(time, interpolator, *RUNNING)
+    stopped_cycles, stopped = frequency(time, divider, *STOPPED)
+    held = window(time, interpolator)
     pads = window(time, waves["pip"] - waves["pin"])
     return {
         "div8_cycles": cycles,
         "div8_mhz": 1e-6 * phase,
         "clk312_mhz": 1e-6 * phase / DIVIDE,
-        "clock_offset_mv": 1e3 * float(np.mean(clock)),
-        "clock_swing_mv": 1e3 * float(np.ptp(clock)),
+        "clock_offset_mv": 1e3 * float(np.mean(held)),
+        "clock_swing_mv": 1e3 * float(np.ptp(held)),
         "pad_swing_mv": 1e3 * float(np.ptp(pads)),
+        "clock_running_mhz": 1e-6 * clock,
+        "div8_running_mhz": 1e-6 * running,
+        "div8_stopped_cycles": stopped_cycles,
+        "div8_stopped_mhz": 1e-6 * stopped,
     }
 
 
@@ -104,7 +115,8 @@ def measure_folder(folder: Path) -> int:
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print("# div8 holds still" if values["div8_cycles"] == 0 else "# div8 runs without a clock")
+    still = values["div8_cycles"] == 0 and values["div8_stopped_cycles"] == 0
+    print("# div8 holds still without a clock" if still else "# div8 runs without a clock")
     return 0
 
 # ------------------------------------------------------------------------------

@@ -25,15 +25,22 @@ Iib6   vdd  ib6  50u
 Iib7   vdd  ib7  50u
 
 *-------------------------------------------------------------------------------
-* forwarded clock at rest
+* forwarded clock at rest, then running from 26 to 34 ns
 *-------------------------------------------------------------------------------
-* Each pad is held through 50 ohm from vcc - 0.4 V, the transmitter's level at
-* differential zero, so every pad of a pair sits at the same voltage.
+* Each pad is driven through 50 ohm from vcc - 0.4 V, the transmitter's level
+* at differential zero, so both pads of a pair sit at the same voltage while
+* the clock rests. The clock's amplitude rises and falls in 200 ps, and Q lags
+* I by 50 ps as in the divider bench.
 Vrest  rest 0    pwl(0 0 1n {vcc-0.4})
-Rsip   rest pip  50
-Rsin   rest pin  50
-Rsqp   rest pqp  50
-Rsqn   rest pqn  50
+Venv   env  0    pwl(0 0 26n 0 26.2n 1 34n 1 34.2n 0)
+Bsip   sip  0    v = v(rest) + 0.081*v(env)*sin(2*pi*5e9*time)
+Bsin   sin  0    v = v(rest) - 0.081*v(env)*sin(2*pi*5e9*time)
+Bsqp   sqp  0    v = v(rest) + 0.081*v(env)*sin(2*pi*5e9*(time - 50p))
+Bsqn   sqn  0    v = v(rest) - 0.081*v(env)*sin(2*pi*5e9*(time - 50p))
+Rsip   sip  pip  50
+Rsin   sin  pin  50
+Rsqp   sqp  pqp  50
+Rsqn   sqn  pqn  50
 Xti    pip  pin  ri_p ri_n vcc vss rx_term
 Xtq    pqp  pqn  rq_p rq_n vcc vss rx_term
 Xai    ri_p ri_n aip  ain  iba  vcc vss clk_amp
@@ -134,9 +141,10 @@ Ipadn  pin  0    pulse(0 1m 7n 20p 20p 100p 1)
 *-------------------------------------------------------------------------------
 * measurement
 *-------------------------------------------------------------------------------
-* benches/noclock.py counts div8's cycles from 10 to 25 ns in these waveforms.
+* benches/noclock.py counts div8's cycles at rest from 10 to 25 ns, with the
+* clock from 28 to 34 ns and after it stops from 36 to 44 ns.
 .control
-tran 1p 26n 0 4p
+tran 1p 45n 0 4p
 set wr_singlescale
 set wr_vecnames
 set numdgt=10

@@ -8,18 +8,26 @@ import pytest
 from benches import noclock
 from model.waves import WaveError, make_waves, read_wrdata
 
-STEP = 2e-12
-STOP = 26e-9
+STEP  = 2e-12
+STOP  = 45e-9
+CLOCK = 5e9
 
 
-def record(phase=None, stop=STOP, step=STEP):
-    """The deck's vectors with pads and clock at rest and the given ph0 - ph4."""
+def record(phase=None, stop=STOP, step=STEP, clock=None):
+    """The deck's vectors with the pads at rest, the given ph0 - ph4 and interpolator output."""
     time = np.arange(0.0, stop + step / 2, step)
     difference = np.zeros_like(time) if phase is None else phase(time)
+    output = np.full_like(time, 0.1) if clock is None else clock(time)
     vectors = {"pip": np.full_like(time, 2.1), "pin": np.full_like(time, 2.1),
-               "clkp": np.full_like(time, 1.55), "clkn": np.full_like(time, 1.45),
+               "clkp": 1.5 + output / 2, "clkn": 1.5 - output / 2,
                "ph0": 1.45 + difference / 2, "ph4": 1.45 - difference / 2}
     return make_waves(time, vectors, "test record")
+
+
+def burst(frequency, start=26e-9, stop=34e-9, rest=0.0, amplitude=0.4):
+    """A signal that runs between start and stop and rests elsewhere."""
+    return lambda time: np.where((time > start) & (time < stop),
+                                 amplitude * np.sin(2 * np.pi * frequency * time), rest)
 
 
 def ring(frequency, amplitude=0.4):
@@ -51,6 +59,21 @@ def test_flat_phase_gives_zero():
     assert values["clk312_mhz"] == 0.0
     assert values["clock_offset_mv"] == pytest.approx(100.0)
     assert values["clock_swing_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_divider_that_follows_the_clock_burst():
+    values = noclock.figures(record(burst(CLOCK / 4, rest=-0.4), clock=burst(CLOCK, rest=0.1)))
+    assert values["div8_mhz"] == 0.0
+    assert values["clock_running_mhz"] == pytest.approx(5000.0, rel=2e-3)
+    assert values["div8_running_mhz"] == pytest.approx(1250.0, rel=2e-3)
+    assert values["div8_stopped_cycles"] == 0
+    assert values["div8_stopped_mhz"] == 0.0
+
+
+def test_divider_that_runs_on_after_the_burst():
+    values = noclock.figures(record(burst(CLOCK / 4, stop=45e-9), clock=burst(CLOCK, rest=0.1)))
+    assert values["div8_stopped_mhz"] == pytest.approx(1250.0, rel=2e-3)
+    assert values["div8_stopped_cycles"] > 0
 
 
 def test_static_offset_gives_zero():
@@ -86,9 +109,10 @@ def test_missing_vector_fails():
         noclock.figures(make_waves(waves.time, vectors, "short record"))
 
 
-def test_record_shorter_than_window_fails():
+@pytest.mark.parametrize("stop", [20e-9, 40e-9])
+def test_record_shorter_than_a_window_fails(stop):
     with pytest.raises(noclock.NoclockError, match="leaves the record"):
-        noclock.figures(record(ring(1e9), stop=20e-9))
+        noclock.figures(record(ring(1e9), stop=stop))
 
 
 def test_not_finite_signal_fails():
@@ -112,7 +136,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_written_record_is_read(tmp_path, capsys):
-    waves = record(ring(2e9))
+    waves = record(ring(2e9), step=10e-12)
     names = list(waves.vectors)
     columns = np.column_stack([waves.time, *(waves.vectors[name] for name in names)])
     header = " ".join(["time", *(f"v({name})" for name in names)])
