@@ -1223,12 +1223,15 @@ div8 and the eight phase buffers up from zero with the pads held at rest, as
 the lane bench ramps its supplies. A 30 ps pull on ph0 at 5 ns would start the
 ring, and a 100 ps pulse of 50 mV at the I pads at 7 ns stands in for noise on
 the clock path, because a schematic at rest can stay at its balance point.
-The script counts div8's cycles on ph0 - ph4 from 10 to 25 ns, each cycle
-leaving a 50 mV band on both sides, and prints their frequency, 0 with fewer
-than two cycles, and a quarter of it as clk312's. Before the repair, on the
-deck of commit 0f291dd with div8 and phase_buf extracted, div8 ran at
-2577 MHz at tt, so clk312 would have run at 644 MHz. The older figure came
-from div8's schematic, the corrector and lumped loads.
+The forwarded clock then runs from 26 to 34 ns, its amplitude rising and
+falling in 200 ps, and the pads rest again. The script counts div8's cycles on
+ph0 - ph4, each cycle leaving a 50 mV band on both sides, at rest from 10 to
+25 ns, with the clock from 28 to 34 ns and after it from 36 to 44 ns. It
+prints their frequencies, 0 with fewer than two cycles, and a quarter of the
+first as clk312's. Before the repair, with the interpolator of commit e19e20e
+and div8 and phase_buf extracted, div8 ran at 2577 MHz at rest and at
+2583 MHz after the clock stopped, so clk312 would have run at 644 MHz. The
+older figure came from div8's schematic, the corrector and lumped loads.
 
 Attempt 1, taken. A cross-coupled npn13G2 pair with a 0.3 mA tail was placed
 on the 375 ohm loads of the interpolator's second limiter stage (Xqh1 and
@@ -1237,16 +1240,20 @@ div8 holds. A static offset at div8's input would also stop the ring, but
 30 mV on the 125 mV peak clock costs about 8 ps of duty error an edge.
 Hysteresis in the clock amplifiers would not do, because both would latch and
 the interpolator's weighted sum of two static inputs can still be zero. The
-table below gives the figures before the repair and on commit 2bb7b19, with
-div8 and phase_buf extracted and every other block a schematic. The lane's
+table below gives the figures before the repair and with the pair (commit
+2bb7b19 and later), with div8 and phase_buf extracted and every other block a
+schematic. The lane's
 figures before it are those of commit 81c63ae (section 4.2), and its sampling
 spacing error, code and taps are those of run I in the README.
 
 ==============================================  ================  ================  ==========================
-Figure                                          Before            Commit 2bb7b19    Run
+Figure                                          Before            With the pair     Run
 ==============================================  ================  ================  ==========================
 div8 frequency, pads at rest, tt                2577 MHz          0                 ``make noclock``
 div8 frequency, fast_cold, slow_hot, slow_cold  not run           0, 0, 0           ``make noclock``
+div8 frequency with the clock, tt               1250.1 MHz        1250.1 MHz        ``make noclock``
+div8 frequency after the clock stops, tt        2583 MHz          0                 ``make noclock``
+after it stops, fast_cold, slow_hot, slow_cold  not run           0, 0, 0           ``make noclock``
 interpolator output at rest, mean, tt           0.8 mV            104.4 mV          ``make noclock``
 mean at fast_cold, slow_hot, slow_cold          not run           101.9, 97.5,      ``make noclock``
                                                                   115.7 mV
@@ -1264,24 +1271,34 @@ training, word clocks, tt                       21411             21385         
 timing margin at an estimated 1e-12, tt         0.547 UI          0.567 UI          lane bench
 ==============================================  ================  ================  ==========================
 
-The divider bench ran as ``signoff sim signoff/drole.toml divider --corner tt
--j 1 --samples 0`` on commit e19e20e and on the tree of commit 2bb7b19, the
-interp bench and the lane bench likewise on that tree. Each of the four
-no-clock runs took 73 to 103 CPU s. The held level still drifts by 9 to 20 mV
-over the window. Every hold instant of the divider bench
-moves about 5 ps later and the crossings of the latch clock keep two a period.
+The no-clock figures with the pair come from ``make noclock`` on commit
+d4eb942, 139 to 159 CPU s a corner, and the rest figures had been the same on
+commit 2bb7b19. The figures before the repair come from the same deck with the
+interpolator of commit e19e20e, run by hand and measured with
+``benches/noclock.py --post``. The divider bench ran as ``signoff sim
+signoff/drole.toml divider --corner tt -j 1 --samples 0`` on commit e19e20e
+and on the tree of commit 2bb7b19, and the interp bench and the lane bench
+likewise on that tree. With the clock, div8 ran at 1250.1 to 1250.2 MHz at
+every corner. The held level still drifts by 9 to 20 mV over the rest window.
+Every hold instant of the divider bench moves about 5 ps later, and the latch
+clock keeps two crossings a period.
 The interp bench's largest npn13G2 VCE is 1.276 V and its largest sg13_lv
 terminal difference 1.223 V at tt, and the interpolator's vcc current in the
 lane is 5.14 mA. In the lane bench the clock reaches the pads at 53.3 ns, after
 a power-up with the clock pads at rest, and the lane carried the data from
 54.4 ns.
 
+In a hand run of an earlier form of the deck at tt, with the clock from 10 to
+20 ns and again from 28 ns, div8 ran at 1250.1 MHz with the clock and held
+still between. From its last cycle before the gap to its first after it, div8
+advanced one cycle for the four clock cycles that reached it in that span,
+the ramped ones included. A returning clock that the divider counts
+differently from the far end still rotates the word by whole slices, and the
+logic then needs training to frame it again.
+
 Not run: the divider bench's mismatch samples, where the pair's own offset
-adds to the duty-cycle error that phase_spacing carries, the other corners of
-the divider, interp and lane benches, and a clock that returns with runt
-cycles. A returning clock that the divider counts differently from the far
-end rotates the word by whole slices, and the logic then needs training to
-frame it again.
+adds to the duty-cycle error that phase_spacing carries, and the other corners
+of the divider, interp and lane benches.
 
 CMOS
 ----

@@ -153,8 +153,9 @@ L10    minor     Output latches dip when a bit    Output latches that hold a    
                  setup window at slow corners     word load                        own bench. Pending as review_L10.
 L11    serious   With no forwarded clock div8     div8 static without a clock, or  No-clock deck (make noclock): with the pads at
                  free-runs near 8.6 GHz and       the logic holding its state      rest div8 ran at 2577 MHz at tt before the
-                 clk312 near 540 MHz              until the clock is in range      fix and holds still at all four corners with
-                                                                                   the interpolator's hysteresis pair. Logic
+                 clk312 near 540 MHz              until the clock is in range      fix, and with the interpolator's hysteresis
+                                                                                   pair it holds still at all four corners, at
+                                                                                   rest and after an 8 ns clock burst. Logic
                                                                                    bench case clock_removed_restored: clk312
                                                                                    stopped for 500 ns after training, codes and
                                                                                    every register but the running counts kept,
