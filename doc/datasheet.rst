@@ -340,8 +340,10 @@ on 8 cores, at the four corners of section 5.1. div8, phase_buf and the latch
 have not changed since that commit, so their figures stand. The interpolator
 gained its hysteresis pair in commit 2bb7b19, after the corner runs, and at tt
 it then gave 1.09 ps of INL, 2.04 ps of nominal phase spacing error and 0
-errors in the lane bench (design notes, section 8, Divider without a clock).
-The other corners have not been rerun with it. The interpolator INL of the
+errors in the lane bench, and the nominal divider bench gave 1.97, 2.45 and
+0.94 ps at slow_hot, slow_cold and fast_cold (design notes, section 8,
+Divider without a clock). The interp and lane benches have not been rerun at
+the other corners with it. The interpolator INL of the
 corner runs agrees with run G's to the digits given. Rows that come from
 another run name it.
 

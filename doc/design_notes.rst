@@ -1281,7 +1281,21 @@ and on the tree of commit 2bb7b19, and the interp bench and the lane bench
 likewise on that tree. With the clock, div8 ran at 1250.1 to 1250.2 MHz at
 every corner. The held level still drifts by 9 to 20 mV over the rest window.
 Every hold instant of the divider bench moves about 5 ps later, and the latch
-clock keeps two crossings a period.
+clock keeps two crossings a period. The nominal divider bench at the other
+corners, run the same way on commit 20373df, gave the figures below against
+those of run G.
+
+================================  ==================  ==================  ==================
+Divider bench, nominal            slow_hot            slow_cold           fast_cold
+================================  ==================  ==================  ==================
+phase spacing error, run G        1.94 ps             2.42 ps             0.86 ps
+phase spacing error, with pair    1.97 ps             2.45 ps             0.94 ps
+latch clock delay, run G          241.0 to 244.3 ps   242.2 to 245.7 ps   249.6 to 251.2 ps
+latch clock delay, with pair      240.7 to 243.9 ps   242.2 to 245.4 ps   249.4 to 251.7 ps
+largest VCE, run G                1.241 V             1.538 V             1.569 V
+largest VCE, with pair            1.253 V             1.528 V             1.552 V
+================================  ==================  ==================  ==================
+
 The interp bench's largest npn13G2 VCE is 1.276 V and its largest sg13_lv
 terminal difference 1.223 V at tt, and the interpolator's vcc current in the
 lane is 5.14 mA. In the lane bench the clock reaches the pads at 53.3 ns, after
@@ -1297,8 +1311,8 @@ differently from the far end still rotates the word by whole slices, and the
 logic then needs training to frame it again.
 
 Not run: the divider bench's mismatch samples, where the pair's own offset
-adds to the duty-cycle error that phase_spacing carries, and the other corners
-of the divider, interp and lane benches.
+adds to the duty-cycle error that phase_spacing carries, and the interp and
+lane benches at the other corners.
 
 CMOS
 ----
