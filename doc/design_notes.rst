@@ -1298,9 +1298,12 @@ largest VCE, with pair            1.253 V             1.528 V             1.552 
 
 The interp bench's largest npn13G2 VCE is 1.276 V and its largest sg13_lv
 terminal difference 1.223 V at tt, and the interpolator's vcc current in the
-lane is 5.14 mA. In the lane bench the clock reaches the pads at 53.3 ns, after
-a power-up with the clock pads at rest, and the lane carried the data from
-54.4 ns.
+lane is 5.14 mA. The interp bench at slow_cold and fast_cold, run the same way
+on commit 194880f, gave 1.56 and 1.51 ps of INL against 1.54 and 1.46 ps, no
+backward step, and the same flop settling and largest sg13_lv difference as in
+the table under Code flop settling above. In the lane bench the clock reaches
+the pads at 53.3 ns, after a power-up with the clock pads at rest, and the lane
+carried the data from 54.4 ns.
 
 In a hand run of an earlier form of the deck at tt, with the clock from 10 to
 20 ns and again from 28 ns, div8 ran at 1250.1 MHz with the clock and held
@@ -1311,8 +1314,8 @@ differently from the far end still rotates the word by whole slices, and the
 logic then needs training to frame it again.
 
 Not run: the divider bench's mismatch samples, where the pair's own offset
-adds to the duty-cycle error that phase_spacing carries, and the interp and
-lane benches at the other corners.
+adds to the duty-cycle error that phase_spacing carries, the interp bench at
+slow_hot, and the lane bench at fast_cold.
 
 CMOS
 ----
