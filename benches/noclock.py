@@ -20,12 +20,12 @@ from model.waves import WaveError, check_axis, read_wrdata                      
 
 DECK    = ROOT / "benches" / "noclock.spice"
 WAVES   = "noclock_waves.txt"
-START   = 10e-9       # at rest, after the power-up and both disturbances
+START   = 10e-9               # at rest, after the power-up and both disturbances
 STOP    = 25e-9
-RUNNING = (28e-9, 34e-9)    # the clock runs from 26 to 34 ns
+RUNNING = (28e-9, 34e-9)      # the clock runs from 26 to 34 ns
 STOPPED = (36e-9, 44e-9)
-BAND    = 0.05        # V differential; a cycle must leave it on both sides
-DIVIDE  = 4           # the demultiplexer's divide-by-four from one phase to clk312
+BAND    = 0.05                # V differential; a cycle must leave it on both sides
+DIVIDE  = 4                   # the demultiplexer's divide-by-four from one phase to clk312
 VECTORS = ("pip", "pin", "clkp", "clkn", "ph0", "ph4")
 
 
