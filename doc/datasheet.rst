@@ -341,9 +341,11 @@ have not changed since that commit, so their figures stand. The interpolator
 gained its hysteresis pair in commit 2bb7b19, after the corner runs, and at tt
 it then gave 1.09 ps of INL, 2.04 ps of nominal phase spacing error and 0
 errors in the lane bench, and the nominal divider bench gave 1.97, 2.45 and
-0.94 ps at slow_hot, slow_cold and fast_cold (design notes, section 8,
-Divider without a clock). The interp and lane benches have not been rerun at
-the other corners with it. The interpolator INL of the
+0.94 ps at slow_hot, slow_cold and fast_cold. The lane bench at slow_hot and
+slow_cold then found no errors with 64.9 and 68.0 mV of eye, after training
+on the model ended with a second post-cursor of +1 at both (design notes,
+section 8, Divider without a clock). The tables below hold the figures from
+before the pair. The interpolator INL of the
 corner runs agrees with run G's to the digits given. Rows that come from
 another run name it.
 

@@ -1305,6 +1305,32 @@ the table under Code flop settling above. In the lane bench the clock reaches
 the pads at 53.3 ns, after a power-up with the clock pads at rest, and the lane
 carried the data from 54.4 ns.
 
+The lane bench at slow_hot and slow_cold (``signoff sim signoff/drole.toml
+lane --corner NAME -j 1 --samples 0`` on commit 194880f) carried the data with
+the pair, but training on the model ended with a second post-cursor of +1 at
+both corners, where the model takes the tap gain measured at code 7. At
+slow_hot the eye and the timing margin fell and the model's error came close to
+its 20 % row, and at slow_cold the model's error fell below it. The table
+below gives those runs against the corner runs of commit 8d1f816 (run I's
+figures).
+
+======================================  ================  ================  =================  =================
+Lane bench                              slow_hot, run I   slow_hot, pair    slow_cold, run I   slow_cold, pair
+======================================  ================  ================  =================  =================
+errors in the bits compared             0 of 128          0 of 128          0 of 128           0 of 128
+eye height at the latch inputs          86.6 mV           64.9 mV           64.2 mV            68.0 mV
+model eye on the same decisions         91.8 mV           77.4 mV           77.2 mV            75.3 mV
+model against transistors               6.1 %             19.2 %            20.24 %            10.7 %
+timing margin at an estimated 1e-12     0.560 UI          0.433 UI          0.524 UI           0.514 UI
+interpolator code                       29                26                62, a turn back    29
+taps (pre, post1, post2)                (-1, -6, 0)       (-1, -6, 1)       (0, -6, 1)         (-1, -6, 1)
+training, word clocks                   21013             21069             39858              21013
+margin scan open points                 73                63                63                 65
+sampling-instant spacing error          3.17 ps           2.03 ps           3.81 ps            3.83 ps
+energy per bit                          33.7 pJ           33.7 pJ           33.4 pJ            33.5 pJ
+lane bench CPU, shared machine          803 s             1215 s            1104 s             1472 s
+======================================  ================  ================  =================  =================
+
 In a hand run of an earlier form of the deck at tt, with the clock from 10 to
 20 ns and again from 28 ns, div8 ran at 1250.1 MHz with the clock and held
 still between. From its last cycle before the gap to its first after it, div8
@@ -1315,7 +1341,7 @@ logic then needs training to frame it again.
 
 Not run: the divider bench's mismatch samples, where the pair's own offset
 adds to the duty-cycle error that phase_spacing carries, the interp bench at
-slow_hot, and the lane bench at fast_cold.
+slow_hot, the lane bench at fast_cold, and the model bench's idle and wake.
 
 CMOS
 ----

@@ -49,8 +49,9 @@ signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of 
 on 8 cores. div8, phase_buf and the latch have not changed since, so those figures stand. The interpolator gained a
 hysteresis pair in commit 2bb7b19, after every run named here, so that div8 holds still with no forwarded clock; at
 tt it then gave 1.09 ps of INL, 2.04 ps of nominal phase spacing error and 0 errors of 128 in the lane bench, the
-nominal divider bench gave 1.97, 2.45 and 0.94 ps at slow_hot, slow_cold and fast_cold, and the interp and lane benches
-have not been rerun at the other corners with it. Run G
+nominal divider bench gave 1.97, 2.45 and 0.94 ps at slow_hot, slow_cold and fast_cold, and the lane bench found no
+errors at slow_hot and slow_cold with 64.9 and 68.0 mV of eye. The tables below hold the figures from before the pair;
+the design notes give those with it. Run G
 took 5116 s and 495 CPU minutes on a shared machine. Its divider configuration ended `SIGNOFF PASS`, and its lane
 configuration ended `SIGNOFF OPEN` with every failure on the pending list. Run I, `.ci/run` on a clean clone of commit
 8d1f816 with an empty HOME on 8 cores, the first with idle in the circuits and the flow as a bench, took 3966 s
