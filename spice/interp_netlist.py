@@ -83,7 +83,7 @@ a("""* Hysteresis. With the clock pads at rest the sum is at differential zero a
 dev("Xqh1", ["l2n", "l2p", "th", "vss"], "npn13G2", "Nx=1", "0.15 mA each at rest, gm x 375 ohm about 2")
 dev("Xqh2", ["l2p", "l2n", "th", "vss"], "npn13G2", "Nx=1")
 dev("Xqth", ["th", "cb", "dh", "vss"], "npn13G2", "Nx=1", "cascode keeps the sink below 0.6 V")
-dev("Xmth", ["dh", "ib", "vss", "vss"], N, "w=2u l=0.5u m=6", "0.3 mA, 110 mV held at the output")
+dev("Xmth", ["dh", "ib", "vss", "vss"], N, "w=2u l=0.5u m=6", "0.3 mA, about 100 mV held at the output")
 a("")
 a("* followers to the divider, common mode vcc - 1.0 V")
 dev("Xqfp", ["vcc", "l2p", "outp", "vss"], "npn13G2", "Nx=2")
