@@ -80,6 +80,15 @@ cml2cmos inputs alone. The track and latch clocks keep their estimated wire
 to the slices, which lies outside the drawn blocks. The rest of the clock path
 is still simulated from its schematics.
 
+With the clock pads at rest the interpolator's weighted sum sits at
+differential zero. A cross-coupled pair of 0.3 mA on the loads of its second
+limiter stage then holds the output about 100 mV to one side, so div8 holds
+its state and clk312 stops, where the ring would otherwise run near 2.6 GHz.
+A running clock steers the stage's 0.8 mA and overrides the pair on both
+edges alike, which delays the clock at div8 by about 5 ps and leaves its duty
+cycle as it was. The logic keeps every register and code while clk312 is
+stopped, and div8 resumes from its held state when the clock returns.
+
 4 Block interfaces
 ==================
 
@@ -108,7 +117,7 @@ cml2cmos     16     inp inn out vcc vdd vss                             0.5 mA
 demux        1      d0..d7 ck0..ck7 q0..q31 clk312 en vdd vss           TSPC capture, divide by four,
                                                                         clk312 not gated by en
 clk_amp      2      inp inn outp outn ib vcc vss                        3 mA, linear
-interp       1      ip in qp qn outp outn c0..c5 ck en ib vcc vdd vss   5 mA, limiter to div8
+interp       1      ip in qp qn outp outn c0..c5 ck en ib vcc vdd vss   5 mA, hysteretic limiter to div8
 div8         1      clkp clkn ph0..ph7 ib vcc vss                       four CML latches, 8 mA
 phase_buf    8      ap an bp bn cp cn dp dn trkp trkn latp latn ib      track clock and mid-phase latch
                     vcc vss                                             clock
@@ -358,10 +367,9 @@ vcc ramp of commit eea0a83.
 
 The rules below bind the parts that are still on the pending list.
 
-Divider without a clock. With no forwarded clock div8 runs as a ring near
-8.6 GHz, so clk312 would run near 540 MHz, beyond what the logic is timed
-for. div8 must stay static while no clock arrives, or the logic must hold its
-state until the clock is in range.
+Output latches. The demultiplexer's output latches must hold a steady bit
+without a dip, or the word's valid window must be stated at every corner
+(design review L10).
 
 6 Model
 =======
@@ -841,8 +849,19 @@ idle_wake                  256 word clocks of idle: en_data low, codes kept,    
                            last errored word at most 128 word clocks after
                            the wake with 40 ns of settling, 64 words
                            bit-exact
+clock_removed_restored     clk312 held low for 500 ns after the wake: every     pass
+                           register but the running counts and every code
+                           kept, no feed load in the gap, 64 words bit-exact
+                           after it
 control_writes_keep_clock  three values to each of 32 addresses, en_clk high    pass
 =========================  ===================================================  ========
+
+clock_removed_restored was added with the interpolator's hysteresis pair and
+passed with the other 16 cases in ``.venv/bin/python tb/run.py`` on commit
+ff83e2f, where the scan found 198 of 256 map points errored and every other
+result was as described below. The bench restores
+clk312 in step with the feed, as div8 resumes from its held state, and it
+leaves out ERRORS with the bit count (section 8, Logic).
 
 The eight starts ended on sampling codes 31 and 32 with taps (pre, post1,
 post2) of (-1, -6, 0), (0, -7, 0) or (-1, -7, 0), and openings of 59.2 to
@@ -1214,9 +1233,134 @@ phase_spacing stays pending. A corrector whose integrator is held until the
 clock arrives, with the clock detector that L11 also needs, is the next
 attempt.
 
-Divider without a clock. With the pads at rest, div8 runs as a ring at
+Divider without a clock. With the pads at rest, div8 ran as a ring at
 8688 MHz (``make noclock`` with the corrector, tt, commit d48eb3e), so clk312
-would run far above 312.5 MHz. This is not mended.
+would run far above 312.5 MHz. That deck was removed with the corrector. The
+present deck (``benches/noclock.spice``, run by ``benches/noclock.py`` and
+``make noclock``) powers the clock amplifiers, the interpolator at code 8,
+div8 and the eight phase buffers up from zero with the pads held at rest, as
+the lane bench ramps its supplies. A 30 ps pull on ph0 at 5 ns would start the
+ring, and a 100 ps pulse of 50 mV at the I pads at 7 ns stands in for noise on
+the clock path, because a schematic at rest can stay at its balance point.
+The forwarded clock then runs from 26 to 34 ns, its amplitude rising and
+falling in 200 ps, and the pads rest again. The script counts div8's cycles on
+ph0 - ph4, each cycle leaving a 50 mV band on both sides, at rest from 10 to
+25 ns, with the clock from 28 to 34 ns and after it from 36 to 44 ns. It
+prints their frequencies, 0 with fewer than two cycles, and a quarter of the
+first as clk312's. Before the repair, with the interpolator of commit e19e20e
+and div8 and phase_buf extracted, div8 ran at 2577 MHz at rest and at
+2583 MHz after the clock stopped, so clk312 would have run at 644 MHz. The
+older figure came from div8's schematic, the corrector and lumped loads.
+
+Attempt 1, taken. A cross-coupled npn13G2 pair with a 0.3 mA tail was placed
+on the 375 ohm loads of the interpolator's second limiter stage (Xqh1 and
+Xqh2). Its loop gain at rest is about 2, so the output rests to one side and
+div8 holds. A static offset at div8's input would also stop the ring, but
+30 mV on the 125 mV peak clock costs about 8 ps of duty error an edge.
+Hysteresis in the clock amplifiers would not do, because both would latch and
+the interpolator's weighted sum of two static inputs can still be zero. The
+table below gives the figures before the repair and with the pair (commit
+2bb7b19 and later), with div8 and phase_buf extracted and every other block a
+schematic. The lane's
+figures before it are those of commit 81c63ae (section 4.2), and its sampling
+spacing error, code and taps are those of run I in the README.
+
+==============================================  ================  ================  ==========================
+Figure                                          Before            With the pair     Run
+==============================================  ================  ================  ==========================
+div8 frequency, pads at rest, tt                2577 MHz          0                 ``make noclock``
+div8 frequency, fast_cold, slow_hot, slow_cold  not run           0, 0, 0           ``make noclock``
+div8 frequency with the clock, tt               1250.1 MHz        1250.1 MHz        ``make noclock``
+div8 frequency after the clock stops, tt        2583 MHz          0                 ``make noclock``
+after it stops, fast_cold, slow_hot, slow_cold  not run           0, 0, 0           ``make noclock``
+interpolator output at rest, mean, tt           0.8 mV            104.4 mV          ``make noclock``
+mean at fast_cold, slow_hot, slow_cold          not run           101.9, 97.5,      ``make noclock``
+                                                                  115.7 mV
+phase spacing error, nominal, tt                1.98 ps           2.04 ps           divider bench
+latch clock delay, tt                           245.7 to 247.6    246.2 to 248.5    divider bench
+                                                ps                ps
+latch clock high, tt                            399.8 to 401.0    399.9 to 401.2    divider bench
+                                                ps                ps
+interpolator INL, tt                            1.05 ps (run G)   1.09 ps           interp bench
+errors in the bits compared, tt                 0 of 128          0 of 128          lane bench
+eye height at the latch inputs, tt              79.7 mV           81.5 mV           lane bench
+sampling-instant spacing error, tt              2.56 ps           3.25 ps           lane bench
+interpolator code, taps, tt                     6, (-1, -5, 0)    4, (-1, -6, 0)    lane bench
+training, word clocks, tt                       21411             21385             lane bench
+timing margin at an estimated 1e-12, tt         0.547 UI          0.567 UI          lane bench
+==============================================  ================  ================  ==========================
+
+The no-clock figures with the pair come from ``make noclock`` on commit
+d4eb942, 139 to 159 CPU s a corner, and the rest figures had been the same on
+commit 2bb7b19. The figures before the repair come from the same deck with the
+interpolator of commit e19e20e, run by hand and measured with
+``benches/noclock.py --post``. The divider bench ran as ``signoff sim
+signoff/drole.toml divider --corner tt -j 1 --samples 0`` on commit e19e20e
+and on the tree of commit 2bb7b19, and the interp bench and the lane bench
+likewise on that tree. With the clock, div8 ran at 1250.1 to 1250.2 MHz at
+every corner. The held level still drifts by 9 to 20 mV over the rest window.
+Every hold instant of the divider bench moves about 5 ps later, and the latch
+clock keeps two crossings a period. The nominal divider bench at the other
+corners, run the same way on commit 20373df, gave the figures below against
+those of run G.
+
+================================  ==================  ==================  ==================
+Divider bench, nominal            slow_hot            slow_cold           fast_cold
+================================  ==================  ==================  ==================
+phase spacing error, run G        1.94 ps             2.42 ps             0.86 ps
+phase spacing error, with pair    1.97 ps             2.45 ps             0.94 ps
+latch clock delay, run G          241.0 to 244.3 ps   242.2 to 245.7 ps   249.6 to 251.2 ps
+latch clock delay, with pair      240.7 to 243.9 ps   242.2 to 245.4 ps   249.4 to 251.7 ps
+largest VCE, run G                1.241 V             1.538 V             1.569 V
+largest VCE, with pair            1.253 V             1.528 V             1.552 V
+================================  ==================  ==================  ==================
+
+The interp bench's largest npn13G2 VCE is 1.276 V and its largest sg13_lv
+terminal difference 1.223 V at tt, and the interpolator's vcc current in the
+lane is 5.14 mA. The interp bench at slow_cold and fast_cold, run the same way
+on commit 194880f, gave 1.56 and 1.51 ps of INL against 1.54 and 1.46 ps, no
+backward step, and the same flop settling and largest sg13_lv difference as in
+the table under Code flop settling above. In the lane bench the clock reaches
+the pads at 53.3 ns, after a power-up with the clock pads at rest, and the lane
+carried the data from 54.4 ns.
+
+The lane bench at slow_hot and slow_cold (``signoff sim signoff/drole.toml
+lane --corner NAME -j 1 --samples 0`` on commit 194880f) carried the data with
+the pair, but training on the model ended with a second post-cursor of +1 at
+both corners, where the model takes the tap gain measured at code 7. At
+slow_hot the eye and the timing margin fell and the model's error came close to
+its 20 % row, and at slow_cold the model's error fell below it. The table
+below gives those runs against the corner runs of commit 8d1f816 (run I's
+figures).
+
+======================================  ================  ================  =================  =================
+Lane bench                              slow_hot, run I   slow_hot, pair    slow_cold, run I   slow_cold, pair
+======================================  ================  ================  =================  =================
+errors in the bits compared             0 of 128          0 of 128          0 of 128           0 of 128
+eye height at the latch inputs          86.6 mV           64.9 mV           64.2 mV            68.0 mV
+model eye on the same decisions         91.8 mV           77.4 mV           77.2 mV            75.3 mV
+model against transistors               6.1 %             19.2 %            20.24 %            10.7 %
+timing margin at an estimated 1e-12     0.560 UI          0.433 UI          0.524 UI           0.514 UI
+interpolator code                       29                26                62, a turn back    29
+taps (pre, post1, post2)                (-1, -6, 0)       (-1, -6, 1)       (0, -6, 1)         (-1, -6, 1)
+training, word clocks                   21013             21069             39858              21013
+margin scan open points                 73                63                63                 65
+sampling-instant spacing error          3.17 ps           2.03 ps           3.81 ps            3.83 ps
+energy per bit                          33.7 pJ           33.7 pJ           33.4 pJ            33.5 pJ
+lane bench CPU, shared machine          803 s             1215 s            1104 s             1472 s
+======================================  ================  ================  =================  =================
+
+In a hand run of an earlier form of the deck at tt, with the clock from 10 to
+20 ns and again from 28 ns, div8 ran at 1250.1 MHz with the clock and held
+still between. From its last cycle before the gap to its first after it, div8
+advanced one cycle for the four clock cycles that reached it in that span,
+the ramped ones included. A returning clock that the divider counts
+differently from the far end still rotates the word by whole slices, and the
+logic then needs training to frame it again.
+
+Not run: the divider bench's mismatch samples, where the pair's own offset
+adds to the duty-cycle error that phase_spacing carries, the interp bench at
+slow_hot, the lane bench at fast_cold, and the model bench's idle and wake.
 
 CMOS
 ----
@@ -1836,6 +1980,17 @@ In ``signoff run signoff/drole.toml --only faults -j 6`` on that commit the
 planted copy's logic bench also failed 12 cases (logic_failures, at most 0),
 but that partial run was stopped before its clean baseline, which reruns
 every bench, had finished, so the faults check gave no verdict.
+
+Error count under Icarus, still open. In the first version of the clock-gap
+case, which compared ERRORS, the register grew by 128 a word on data that the
+bench found bit-exact, both with the clock running and across the gap, while
+ERRORED_WORDS stayed at 72 (the RTL of commit ff83e2f). Icarus 13 evaluates
+``$countones`` of an indexed part-select, as in prbs_check.sv's byte counts, to
+9 to 15 for a zero byte, while a byte first copied into a variable counts
+right (a small test under ``iverilog -g2012``). The construct is legal
+SystemVerilog, and a rewrite would change the timed logic, whose flow was not
+rerun, so the RTL is left as it is. No case of the bench compares ERRORS, so
+the register is not verified in simulation.
 
 Flow
 ----

@@ -155,10 +155,15 @@ L10    minor     Output latches dip when a bit    Output latches that hold a    
                  setup window at slow corners     word load                        own bench, and a flop for q3 took the dips
                                                                                    away but settled the word 0.83 ns before
                                                                                    clk312 against 1.0 ns. Pending as review_L10.
-L11    serious   With no forwarded clock div8     div8 static without a clock, or  make noclock prints div8 at 8688 MHz with the
-                 free-runs near 8.6 GHz and       the logic holding its state      pads at rest (tt). Not fixed, and no
-                 clk312 near 540 MHz              until the clock is in range      logic-bench case removes the clock; on the
-                                                                                   pending list.
+L11    serious   With no forwarded clock div8     div8 static without a clock, or  No-clock deck (make noclock): with the pads at
+                 free-runs near 8.6 GHz and       the logic holding its state      rest div8 ran at 2577 MHz at tt before the
+                 clk312 near 540 MHz              until the clock is in range      fix, and with the interpolator's hysteresis
+                                                                                   pair it holds still at all four corners, at
+                                                                                   rest and after an 8 ns clock burst. Logic
+                                                                                   bench case clock_removed_restored: clk312
+                                                                                   stopped for 500 ns after training, codes and
+                                                                                   every register but the running counts kept,
+                                                                                   64 words bit-exact after it.
 =====  ========  ===============================  ===============================  ===============================================
 
 4 Review of the revised plan
