@@ -1817,6 +1817,17 @@ the model. The model's cursor gain comes from the sampling run's flat levels,
 which the samplers reach at DC, so a cursor gain measured on data at speed is
 the next step, beside per-code tap gains.
 
+With the interpolator's hysteresis pair (section 8, Divider without a
+clock) the clock path's timing moved by a few ps, and training found other
+codes at every corner. The lane bench at each corner on the circuits of
+commit 58cc31f (``signoff sim signoff/drole.toml lane --corner C -j 1
+--samples 0``, extracted divider, one run a corner beside other work) then
+gave 4.30, 19.18, 10.68 and 4.94 % at tt, slow_hot, slow_cold and fast_cold,
+with a second post-cursor of +1 at both slow corners, so the row is met at
+every corner and has left the pending list. slow_hot is 0.8 % inside the
+limit, and the model's cursor gain stays the weakest part of it, so the
+step above is still the next one. The model itself did not change.
+
 Block-run CPU, still open. The block runs of the model take about 10.5 CPU
 minutes at tt against 8. The interp deck under an 8 ps step ceiling took 185 s
 instead of 262 to 294 s, but moved single codes by up to 2.45 ps against the
