@@ -288,31 +288,30 @@ In the logic bench (``.venv/bin/python tb/run.py`` on commit eaa66b7, the
 model at design values, recorded in the design notes, section 7.4) training
 from eight start phases took 21021 to 39724 word clocks (67 to 127 us), in one
 or two rounds. The table below gives the codes that the logic found on the
-model of each corner in the corner runs of commit 8d1f816 (section 7.1), which
-the transistor lane then ran with, and the training time that the lane bench
-printed as training_word_clocks (model). Every offset code was trimmed to 31
-at tt and slow_hot and to 32 at slow_cold and fast_cold.
+model of each corner in run K (section 7.1), which the transistor lane then
+ran with, and the training time that the lane bench printed as
+training_word_clocks (model). Every offset code was trimmed to 31 at tt and
+fast_cold, to 30 at slow_hot and to 32 at slow_cold.
 
 =========  ===========================  ======  =================  ========================
 Corner     Training time (word clocks)  Rounds  Interpolator code  Taps (pre, post1, post2)
 =========  ===========================  ======  =================  ========================
-tt         21341 (68.3 us)              1       6                  -1, -5, 0
-slow_hot   21013 (67.2 us)              1       29                 -1, -6, 0
-slow_cold  39858 (127.5 us)             2       62, one turn back  0, -6, +1
-fast_cold  21201 (67.8 us)              1       13                 -1, -6, 0
+tt         21385 (68.4 us)              1       4                  -1, -6, 0
+slow_hot   21069 (67.4 us)              1       26                 -1, -6, +1
+slow_cold  21013 (67.2 us)              1       29                 -1, -6, +1
+fast_cold  21223 (67.9 us)              1       12                 -1, -5, 0
 =========  ===========================  ======  =================  ========================
 
 Slice 7 ended with the shared taps at every corner. The margin scan that
 followed training left every code as it was, with zero net turns, and found
-74, 73, 63 and 70 open points of 256 at tt, slow_hot, slow_cold and fast_cold.
+76, 63, 65 and 68 open points of 256 at tt, slow_hot, slow_cold and fast_cold.
 
 The trace below shows the training of rx_logic on the model at tt.
 
 .. image:: training_trace.png
 
 The trace is drawn by ``make training_plot`` (``tb/plot_training.py``) from
-the training record of the lane bench at tt in the corner runs of commit
-8d1f816 (model).
+the training record of the model bench at tt in run K (model).
 
 7 Results
 =========
@@ -320,34 +319,16 @@ the training record of the lane bench at tt in the corner runs of commit
 7.1 Runs
 --------
 
-The lane figures come from the corner runs of commit 8d1f816, in which the
-lane bench ran at each corner in turn through ``signoff sim
-signoff/drole.toml lane --corner C -j 1 --samples 0``. Transistor figures come
-from ngspice with the kit's models, in which div8 and phase_buf are their
-extracted layouts (Magic, capacitance only, parallel fingers merged) and every
-other block is its schematic. Model figures come from the Python model with the
-block figures that the same bench measured at the same corner, and an error
-rate from the model is an estimate. The corner runs ran on a machine shared
-with other work, so their CPU times are not those of CI. Run I, ``.ci/run`` on
-a clean clone of the same commit with an empty HOME on 8 cores, gave the same
-lane figures at every corner, with lane bench CPU times of 811, 807, 1104 and
-1101 s at tt, slow_hot, slow_cold and fast_cold.
-
-The block and divider figures come from run G, one run of ``.ci/run`` (``make
+Every figure of this section comes from run K, one run of ``.ci/run`` (``make
 test``, which ends in ``signoff run signoff/drole.toml`` and ``signoff run
-signoff/divider.toml``) on a clean clone of commit df69310 with an empty HOME
-on 8 cores, at the four corners of section 5.1. div8, phase_buf and the latch
-have not changed since that commit, so their figures stand. The interpolator
-gained its hysteresis pair in commit 2bb7b19, after the corner runs, and at tt
-it then gave 1.09 ps of INL, 2.04 ps of nominal phase spacing error and 0
-errors in the lane bench, and the nominal divider bench gave 1.97, 2.45 and
-0.94 ps at slow_hot, slow_cold and fast_cold. The lane bench at slow_hot and
-slow_cold then found no errors with 64.9 and 68.0 mV of eye, after training
-on the model ended with a second post-cursor of +1 at both (design notes,
-section 8, Divider without a clock). The tables below hold the figures from
-before the pair. The interpolator INL of the
-corner runs agrees with run G's to the digits given. Rows that come from
-another run name it.
+signoff/divider.toml``) on a clean clone of commit 58cc31f with an empty HOME
+on 8 cores, at the four corners of section 5.1, unless the row names another
+run. Transistor figures come from ngspice with the kit's models, in which
+div8 and phase_buf are their extracted layouts (Magic, capacitance only,
+parallel fingers merged) and every other block is its schematic. Model
+figures come from the Python model with the block figures that the same
+bench measured at the same corner, and an error rate from the model is an
+estimate.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus, in which
 the transistor lane runs with the codes that the logic found on the model. It
@@ -363,28 +344,27 @@ budget.
 7.2 Lane
 --------
 
-The figures of the lane bench in the corner runs of commit 8d1f816 are given
-below.
+The figures of the lane bench in run K are given below.
 
 ============================  ===============  =======  ==============  ====================  ======================
 Figure                        Minimum          Typical  Maximum         Limit                 Source
 ============================  ===============  =======  ==============  ====================  ======================
 PRBS7 errors (bits compared)  0 (128)          0 (128)  0 (128)         0 errors in 127 bits  schematic, extracted
                                                                         at least              divider
-Eye height at the latch       61.6 fast_cold   78.0     86.6 slow_hot   at least 50 at the    schematic, extracted
+Eye height at the latch       64.0 fast_cold   81.5     81.5 tt         at least 50 at the    schematic, extracted
 inputs (mVppd)                                                          slow corners          divider
                                                                         (stretch 80)
-Energy per bit, both          33.4 slow_cold   40.6     48.6 fast_cold  at most 50 at tt      schematic, extracted
+Energy per bit, both          33.5 slow_cold   40.7     48.6 fast_cold  at most 50 at tt      schematic, extracted
 supplies (pJ)                                                                                 divider
-Timing margin at an           0.524 slow_cold  0.531    0.587           at least 0.25         model, 5 mV rms noise,
-estimated 1e-12 (UI)                                    fast_cold       (stretch 0.35)        1 ps rms jitter
-Model against transistors     5.7 tt           5.7      20.24           at most 20,           model and schematic,
-(%)                                                     slow_cold       not met               extracted divider
-Model eye on the same         69.7 fast_cold   82.5     91.8 slow_hot                         model, noise-free
+Timing margin at an           0.433 slow_hot   0.567    0.567 tt        at least 0.25         model, 5 mV rms noise,
+estimated 1e-12 (UI)                                                    (stretch 0.35)        1 ps rms jitter
+Model against transistors     4.30 tt          4.30     19.18 slow_hot  at most 20            model and schematic,
+(%)                                                                                           extracted divider
+Model eye on the same         67.2 fast_cold   85.0     85.0 tt                               model, noise-free
 decisions (mVppd)
-Sampling-instant spacing      1.20 fast_cold   2.56     3.81 slow_cold                        schematic, extracted
+Sampling-instant spacing      2.03 slow_hot    3.25     4.43 fast_cold                        schematic, extracted
 error (ps)                                                                                    divider, sampling run
-Receiver load on each data    34.2 fast_cold   50.0     74.5 slow_hot   50 (design),          schematic, extracted
+Receiver load on each data    34.2 fast_cold   50.1     74.2 slow_hot   50 (design),          schematic, extracted
 pad (ohm)                                                               not met               divider, sampling run
 Samplers' track time          8.6 fast_cold    12.0     20.6 slow_hot   at most 20 (design),  schematic, front-end
 constant (ps)                                                           not met               bench
@@ -395,35 +375,35 @@ of the run, the clock path included. The model against transistors compares
 the opening at the latch inputs (the lowest input for a sent one less the
 highest for a sent zero) of the model without noise or jitter and of the
 transistor run, on exactly the same bits, codes, offsets and slices. It was
-6.1 % at slow_hot and 13.2 % at fast_cold. At slow_cold the model gave 77.2 mV
-against the lane's 64.2 mV, with a trained second post-cursor of +1.
+10.68 % at slow_cold and 4.94 % at fast_cold. At slow_hot the model gave
+77.4 mV against the lane's 64.9 mV, with a trained second post-cursor of +1.
 
-The first compared bit was sampled 55.5, 106.8, 66.5 and 60.5 ns into the run
-at tt, slow_hot, slow_cold and fast_cold. The lane bench took 810, 803, 1104
-and 1076 CPU s at those corners, block runs, training and model included.
+The first compared bit was sampled 55.9, 106.4, 65.8 and 61.1 ns into the run
+at tt, slow_hot, slow_cold and fast_cold. The lane bench took 1197,
+1271, 1560 and 1501 CPU s at those corners, block runs, training and model
+included, beside the other benches of the run.
 
 7.3 Blocks, logic and idle
 --------------------------
 
-The block figures of run G and the logic bench's figures on the pipelined
-logic are given below. The mismatch rows take 20 fixed-seed samples at tt. The
-logic bench ran as ``.venv/bin/python tb/run.py`` on commit eaa66b7, on the
+The block figures and the logic bench's figures of run K are given below. The
+mismatch rows take 20 fixed-seed samples at tt. The logic bench runs on the
 model at design values in Icarus.
 
 ===========================  ==============  =============  ==============  ==============  ========================
 Figure                       Minimum         Typical        Maximum         Limit           Source
 ===========================  ==============  =============  ==============  ==============  ========================
-Interpolator INL (ps)        0.92 slow_hot   1.05           1.54 slow_cold  at most 8       schematic, interp bench
+Interpolator INL (ps)        1.02 slow_hot   1.09           1.56 slow_cold  at most 8       schematic, interp bench
 Interpolator backward steps  0               0              0               0               schematic, interp bench
 Interpolator flop settling   0.22 fast_cold  0.30           0.46 slow_cold  at most 0.7     schematic, interp bench
 after ck (ns)                                                               (design)
-Phase spacing error,         0.86 fast_cold  1.98           2.42 slow_cold  at most 6       extracted div8 and
+Phase spacing error,         0.94 fast_cold  2.04           2.45 slow_cold  at most 6       extracted div8 and
 nominal (ps)                                                                                phase_buf, divider bench
-Phase spacing error, 20                      22.46 largest                  at most 6,      extracted div8 and
+Phase spacing error, 20                      21.61 largest                  at most 6,      extracted div8 and
 mismatch samples (ps)                                                       not met         phase_buf, divider bench
-Latch offset after trim, 20                  4.14 largest                   at most 8       schematic, latch bench
+Latch offset after trim, 20                  4.34 largest                   at most 8       schematic, latch bench
 mismatch samples (mV)
-Logic bench, failed cases                    0 (16)                         0 (at least 6)  model at design values,
+Logic bench, failed cases                    0 (17)                         0 (at least 6)  model at design values,
 (cases run)                                                                                 Icarus, logic bench
 Logic outputs unknown after                  0                              0               Icarus, logic bench
 reset (bits)
@@ -432,8 +412,9 @@ reset (bits)
 Both sign-off configurations ran the divider bench with div8 and phase_buf
 extracted and the clock path ahead of div8 from its schematics, and gave the
 same nominal phase spacing errors. The latch bench's trim and threshold searches
-take a 2 ps step ceiling since commit 9a590a5, and the largest offset over the
-same 20 samples is then 4.34 mV (design notes, section 8, Crossed corners).
+take a 2 ps step ceiling since commit 9a590a5 (design notes, section 8,
+Crossed corners), and before it the largest offset over the same 20 samples
+was 4.14 mV (run G).
 
 The skew deck (``make skew``) places div8 and the eight phase buffers,
 extracted, behind the interpolator and steps the code from 0 through 63 and
@@ -452,35 +433,32 @@ Largest move in one divider period (ps)  -12.04          -8.38, +11.56  +15.68  
                                          fast_cold                      fast_cold       (design)
 =======================================  ==============  =============  ==============  ====================
 
-The logic was taken through the kit's stock OpenROAD flow (platform
-ihp-sg13g2) by a hand run of ``flow/run.py`` on commit e0c820a, and the routed
-design was timed with OpenROAD on the flow's extracted parasitics at the kit's
+The logic is taken through the kit's stock OpenROAD flow (platform
+ihp-sg13g2) by ``flow/run.py``, the sign-off's flow bench, and the routed
+design is timed with OpenROAD on the flow's extracted parasitics at the kit's
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty. Its
-figures are below. The sign-off configuration holds the flow as a bench, and
-in run I (``.ci/run`` on a clean clone of commit 8d1f816) the bench gave setup
-slacks of +0.1335 and +0.8828 ns, hold slacks of +0.2165 and +0.0633 ns, no
-router violation and the 5 % derate, with 14689 cells in 5358 CPU s.
+figures in run K are below.
 
 ==========================  ============  ==========  ==============================
 Figure                      Slow          Fast        Limit
 ==========================  ============  ==========  ==============================
-Setup slack (ns)            +0.1023       +1.0942     at least 0, 3.2 ns clk312
-Hold slack (ns)             +0.2365       +0.0703     at least 0
-Total negative slack (ns)   0             0           0
+Setup slack (ns)            +0.1084       +0.8590     at least 0, 3.2 ns clk312
+Hold slack (ns)             +0.2187       +0.0578     at least 0
 Router violations           0                         0
 Antenna violations          0                         0
 Derate (%)                  5                         at least 5
-Cells (registers)           14521 (2216)
-Cell area (um2)             253639
-Flow CPU (s)                6821                      1200 (design), not met
+Cells                       14925
+Cell area (um2)             259321
+Flow CPU (s)                2416                      1200 (design), not met
 ==========================  ============  ==========  ==============================
 
-The cell area leaves out the fillers. The worst setup path at slow ends in
-the LMS accumulator, and the worst hold path at fast on the flop of slice 5's
-offset code. The logic is pipelined, so a register read returns its word two
-word clocks after the address (section 3.2). The offset trim's hold-off and
-stopping rule (commit eaa66b7) came after this run. They add no flop and have
-not been through the flow.
+The cell area leaves out the fillers. In a hand run of the flow on commit
+e0c820a the worst setup path at slow ended in the LMS accumulator, and the
+worst hold path at fast on the flop of slice 5's offset code. The logic is
+pipelined, so a register read returns its word two word clocks after the
+address (section 3.2). The flow's CPU time varies from run to run with the
+router's passes: 2398 CPU s in run J and 6821 CPU s in the hand run of commit
+e0c820a.
 
 In idle the logic drops en_data. The samplers, taps and latches then keep half
 their current, the VICs all of theirs, and the offset DACs stop. The clock
@@ -488,16 +466,18 @@ path, the demultiplexer's divider and clk312 run on, so the logic can count
 the wake. The model bench runs the idle-and-wake deck (two slices with their
 converters, eight samplers and VICs, the pads and the bias block on
 transistors, far end sending) at its own corner and then idles and wakes
-rx_logic on the model. Its figures are below, from the model bench at each
-corner (commit eea0a83 at slow_hot and d164e13 at the others, schematic,
-``signoff sim signoff/drole.toml model --corner C -j 1``). The deck's currents
-are taken over the last 1.6 ns of the active run and of idle.
+rx_logic on the model. Its figures are below. The first three rows come from
+the model bench in run K, and the currents from the model bench at each
+corner on commit eea0a83 at slow_hot and d164e13 at the others (schematic,
+``signoff sim signoff/drole.toml model --corner C -j 1``), taken over the last
+1.6 ns of the active run and of idle. The idle circuits have not changed
+since.
 
 ===================================  ==============  ==============  ==============  =======================
 Figure                               Minimum         Typical         Maximum         Limit
 ===================================  ==============  ==============  ==============  =======================
 Settling after the wake (ns)         23.4 slow_hot   27.4            37.8 fast_cold  well under 100 (design)
-Word clocks to the last errored      12 slow_hot     16              20 fast_cold    at most 128
+Word clocks to the last errored      16              16              20 fast_cold    at most 128
 word after the wake (model)
 Codes changed by idle and wake       0               0               0               0
 clk312 in idle (MHz)                 312.7           313.0           313.3 slow_hot
@@ -521,16 +501,16 @@ does not run the deck.
 -----------------
 
 The divider bench in the configuration of the drawn divider (``signoff run
-signoff/divider.toml`` in run G) gave the figures below, with div8 and
+signoff/divider.toml`` in run K) gave the figures below, with div8 and
 phase_buf extracted and no mismatch.
 
 ====================================  ==============  ==============  ===============  ====================
 Figure                                Minimum         Typical         Maximum          Limit
 ====================================  ==============  ==============  ===============  ====================
-Latch clock after the hold edge (ps)  241.0 slow_hot  245.7 to 247.6  251.2 fast_cold
-div8 supply current (mA)              7.18 slow_cold  8.28            9.11 fast_cold
+Latch clock after the hold edge (ps)  240.7 slow_hot  246.2 to 248.5  251.7 fast_cold
+div8 supply current (mA)              7.17 slow_cold  8.28            9.11 fast_cold
 phase_buf supply current, each (mA)   4.11 slow_cold  4.86            5.45 fast_cold
-Largest npn13G2 VCE (V)               1.241 slow_hot  1.431           1.569 fast_cold  at most 1.6 (design)
+Largest npn13G2 VCE (V)               1.253 slow_hot  1.413           1.552 fast_cold  at most 1.6 (design)
 ====================================  ==============  ==============  ===============  ====================
 
 The first row gives the delay from each sampler's hold edge to its latch
@@ -539,7 +519,7 @@ clock, and its typical entry is the range over the eight slices at tt.
 7.5 Rows not met
 ----------------
 
-The specification rows below are not met, and each stays on the project's
+The specification row below is not met, and it stays on the project's
 pending list with the best figure given here.
 
 =================  ==================  ===========================  =======================
@@ -548,29 +528,24 @@ Row                Limit               Best figure                  State
 Phase spacing, 20  at most 6 ps        6.85 ps with a duty-cycle    pending, the lane keeps
 mismatch samples                       corrector ahead of div8,     its clock path without
                                        schematic                    the corrector
-Model against      at most 20 %        20.2 % at the worst corner,  pending after three
-transistors                            schematic                    recorded attempts
 =================  ==================  ===========================  =======================
 
-The phase spacing with mismatch was 22.46 ps with div8 and phase_buf
-extracted (run G) and 16.09 ps on their schematics (``.ci/run`` on commit
+The phase spacing with mismatch was 21.61 ps with div8 and phase_buf
+extracted (run K) and 16.09 ps on their schematics (``.ci/run`` on commit
 8681fc6). The best figure came from a duty-cycle corrector (divider bench on
 commit d98e8db), which was left out of the lane because the lane could not
-wait for its loop to settle.
+wait for its loop to settle. The model against transistors, pending until
+the interpolator's hysteresis pair, is met at every corner in run K, at
+19.18 % at slow_hot against 20 %.
 
-The model against transistors was 20.24 % at slow_cold in the corner runs of
-commit 8d1f816, and 5.7, 6.1 and 13.2 % at tt, slow_hot and fast_cold. The
-best figure, 20.2 % at slow_hot, came from ``.ci/run`` on commit 8681fc6 with
-every block on its schematic. Every miss so far came with a trained second
-post-cursor of +1, where the model takes the tap gain measured at code 7.
+The model against transistors was 20.24 % at slow_cold before the
+interpolator's hysteresis pair (run I, ``.ci/run`` on commit 8d1f816). Every
+miss so far came with a trained second post-cursor of +1, which training
+chose at both slow corners in run K as well.
 
-The wake and logic flow rows are now met. The model bench at each corner gave
-12 to 20 word clocks to the last errored word after the wake, against 128, and
-no changed code (section 7.3). The hand run of the flow on commit e0c820a
-routed the logic with no violation and positive setup and hold slack at slow
-and fast with the 5 % derate (section 7.3). The stretch rows gate nothing.
-The eye height misses its stretch at slow_cold, and the timing margin meets
-its stretch at every corner.
+The wake and logic flow rows are met in run K (section 7.3). The stretch rows
+gate nothing. The eye height misses its stretch at every corner but tt, and
+the timing margin meets its stretch at every corner.
 
 The design figures below, which have no row of their own in the
 specification, are not met either. Each carries the name of its entry in the
@@ -581,12 +556,10 @@ Design figure                   Budget             Figure                    Sou
 ==============================  =================  ========================  ==========================
 Pad common-mode drop            at most 50 mV      57 mV at slow_hot         schematic, front-end bench
 (frontend_pad_cm)
-Receiver load on each data pad  50 ohm             34.2 to 74.5 ohm          schematic, extracted
-(frontend_termination)                                                       divider, corner runs of
-                                                                             8d1f816
+Receiver load on each data pad  50 ohm             34.2 to 74.2 ohm          schematic, extracted
+(frontend_termination)                                                       divider, run K
 Samplers' track time constant   at most 20 ps      20.6 ps at slow_hot       schematic, front-end
-(frontend_track_tau)                                                         bench, corner runs of
-                                                                             8d1f816
+(frontend_track_tau)                                                         bench, run K
 VIC tail headroom at slow_cold  at least 0.15 V    0.123 V at track start    schematic, front-end bench
 (frontend_vic_tail)
 sg13_lv terminal difference in  at most 1.32 V     1.40 to 1.56 V, 1.437 to  schematic, every corner
@@ -608,13 +581,12 @@ fast_cold                                          operating point           com
 Tap gain against code           linear             4.0 mV a unit near the    schematic, the model takes
 (tap_linearity)                                    cursor, 2.9 mV on a       the measured gains
                                                    small tap
-Sampling-instant spacing error  clock path         1.20 to 3.81 ps 2.4 ns    schematic, extracted
-in the lane                     settled            after the clock's         divider, corner runs of
-(lane_sampling_spacing)                            arrival                   8d1f816
-Lane and model bench CPU        30 and 8 CPU       lane 3169 to 4345 s,      run G
-(cpu_budget)                    minutes a corner   model 790 to 1030 s
-Flow CPU (flow_cpu)             20 CPU minutes     6821 CPU s                hand run of the flow,
-                                                                             commit e0c820a
+Sampling-instant spacing error  clock path         2.03 to 4.43 ps 2.4 ns    schematic, extracted
+in the lane                     settled            after the clock's         divider, run K
+(lane_sampling_spacing)                            arrival
+Lane and model bench CPU        30 and 8 CPU       lane 1197 to 1560 s,      run K, beside the other
+(cpu_budget)                    minutes a corner   model 747 to 906 s        benches
+Flow CPU (flow_cpu)             20 CPU minutes     2416 CPU s                run K
 ==============================  =================  ========================  ==========================
 
 The demultiplexer and front-end figures come from schematic runs recorded in
@@ -622,10 +594,9 @@ the design notes, section 8, and the idle figures from the model bench's
 idle-and-wake deck (design notes, sections 4.1 and 4.2). Every VCE above 1.4 V
 in the divider bench (section 7.4) is in the phase buffers' A pairs, whose
 bases are the phase lines from div8's emitter followers, and whether a
-follower output holds a base low enough is not shown. The lane bench took 803
-to 1104 CPU s in the corner runs of commit 8d1f816, on a machine shared with
-other work, and CI has not yet timed the lane bench without the idle-and-wake
-deck.
+follower output holds a base low enough is not shown. In run K the lane bench
+took 1197 to 1560 CPU s and the model bench 747 to 906 CPU s, each beside the
+run's other benches on 8 cores.
 
 The parts below are not built yet and stay on the pending list.
 
@@ -638,8 +609,11 @@ fault_layout_detour    a 190 um detour on one phase line gives 2.75 ps of spacin
                        which the 6 ps row does not catch, so the layout fault in CI is the
                        LVS-caught phase swap
 signoff_time           ``make signoff-time`` is written and has not been run
-review_L10             the TSPC demultiplexer's output latches dip when a bit stays 1, and a
-                       static demultiplexer gave errors in its own bench
+review_L10             the TSPC demultiplexer's q3 output latches dip when a bit stays 1; a
+                       static demultiplexer and keepers with an output flop gave errors in
+                       the block's own bench
+logic_errors_icarus    Icarus 13 miscounts the ones of an indexed part-select, so the logic
+                       bench does not compare the ERRORS register
 =====================  ========================================================================
 
 8 Layout
@@ -654,7 +628,8 @@ Each phase buffer is 30.8 um wide and 63.4 um tall, so the eight take 246 um of
 the bus.
 
 The configuration of the drawn divider checked both cells in run G with the
-results below.
+results below, and the layouts have not changed since. Run K passed the same
+DRC, LVS and extraction checks.
 
 =====================================  ==========================  ==========================
 Figure                                 div8                        phase_buf
@@ -701,9 +676,9 @@ The eye at the latch inputs at tt is shown below. Each point is the
 differential summing-node voltage of one slice at one compared decision,
 filled for the transistor run and open for the model without noise or jitter
 on the same bits and codes. It was drawn by ``make eye`` from the decision
-record of the lane bench at tt in the corner runs of commit 8d1f816
-(schematic, div8 and phase_buf extracted), and it gives the same eye and model
-eye as section 7.2 gives for tt.
+record of the lane bench at tt in run K (schematic, div8 and phase_buf
+extracted), and it gives the same eye and model eye as section 7.2 gives for
+tt.
 
 .. image:: eye_latch.png
 
@@ -712,8 +687,8 @@ codes, both against the phase from the trained code. The map comes from the
 logic's margin scan on the model, read from the MARGIN_MAP registers. It is
 noise-free and takes slice 7 alone, with errored points dark. The bathtub is
 the model's estimated error probability with 5 mV rms noise and 1 ps rms
-jitter over every slice. Both come from the lane bench at tt in the corner
-runs of commit 8d1f816 (model with the block figures that the same run
-measured) and were drawn by ``make margin_plot``.
+jitter over every slice. Both come from the model bench at tt in run K
+(model with the block figures that the same run measured) and were drawn by
+``make margin_plot``.
 
 .. image:: margin_scan.png

@@ -36,30 +36,20 @@ its cause and fix; the design review there lists the review findings and what co
 
 ## Results
 
-The lane figures below come from the lane bench at each corner on commit 8d1f816, run one corner at a time
-through `signoff sim signoff/drole.toml lane --corner C -j 1 --samples 0` and called the corner runs of commit
-8d1f816 here. Transistor figures come from simulations with the kit's models, in which div8 and phase_buf are
-their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block is its schematic
-in `spice/`. Such figures are marked "extracted divider" below. Model figures come from the Python model with the
-block figures that the same bench measured at the same corner, and an error rate from the model is an estimate.
-The corner runs shared the machine with other work, so their CPU times are not those of CI.
+Every figure below comes from run K, one run of `.ci/run` (`make test`, which ends in `signoff run
+signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit 58cc31f with an empty HOME
+on 8 cores, unless a row names another run. Run K took 2747 s and 252 CPU minutes. Its divider
+configuration ended `SIGNOFF PASS`, and its lane configuration ended `SIGNOFF OPEN` with its one failing row on
+the pending list. Transistor figures come from simulations with the kit's models, in which div8 and phase_buf
+are their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block is its
+schematic in `spice/`. Such figures are marked "extracted divider" below. Model figures come from the Python
+model with the block figures that the same bench measured at the same corner, and an error rate from the model
+is an estimate.
 
-The block and divider figures come from run G, one run of `.ci/run` (`make test`, which ends in `signoff run
-signoff/drole.toml` and `signoff run signoff/divider.toml`) on a clean clone of commit df69310 with an empty HOME
-on 8 cores. div8, phase_buf and the latch have not changed since, so those figures stand. The interpolator gained a
-hysteresis pair in commit 2bb7b19, after every run named here, so that div8 holds still with no forwarded clock; at
-tt it then gave 1.09 ps of INL, 2.04 ps of nominal phase spacing error and 0 errors of 128 in the lane bench, the
-nominal divider bench gave 1.97, 2.45 and 0.94 ps at slow_hot, slow_cold and fast_cold, and the lane bench found no
-errors at slow_hot and slow_cold with 64.9 and 68.0 mV of eye. The tables below hold the figures from before the pair;
-the design notes give those with it. Run G
-took 5116 s and 495 CPU minutes on a shared machine. Its divider configuration ended `SIGNOFF PASS`, and its lane
-configuration ended `SIGNOFF OPEN` with every failure on the pending list. Run I, `.ci/run` on a clean clone of commit
-8d1f816 with an empty HOME on 8 cores, the first with idle in the circuits and the flow as a bench, took 3966 s
-and 265 CPU minutes. It gave the same lane figures as the corner runs, met the flow's and the wake's rows, and
-ended `SIGNOFF PASS` for the divider. The lane's configuration ended `SIGNOFF FAIL`: its specification rows failed
-only where the pending list holds them, but the planted LMS sign fault no longer applied to sslms.sv after the
-pipelining, so its faults check ended in an error. The patch was brought up to date in commit d8427c2, and no
-full run has been made on that commit yet.
+The run before it, run J (`.ci/run` on a clean clone of commit e19e20e), ended `SIGNOFF OPEN` and `SIGNOFF PASS`
+in 3083 s on this machine. CI's own run of that commit ended `SIGNOFF FAIL` after 6907 s, 2.2 times slower, and
+the sign-off's bench time-outs were then raised to about three times the longest wall time seen here (flow 180,
+lane 120 and model 60 minutes).
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
@@ -68,72 +58,72 @@ receiver's load on the data pads, the samplers' track time constant, the interpo
 trained rx_logic on the model built from those figures in Icarus, and ran the transistor lane with the codes it
 found.
 
-The table below gives the lane bench's figures in the corner runs of commit 8d1f816.
+The table below gives the lane bench's figures in run K.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in the bits compared | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, 127 bits at least | schematic, extracted divider |
-| Eye height at the latch inputs (mV) | 78.0 | 86.6 | 64.2 | 61.6 | 50 at the slow corners | schematic, extracted divider |
-| Model eye on the same decisions (mV) | 82.5 | 91.8 | 77.2 | 69.7 |  | model, noise-free |
-| Model against transistors (%) | 5.7 | 6.1 | 20.24 | 13.2 | 20 | model and schematic, extracted divider |
-| Energy per bit, both supplies (pJ) | 40.6 | 33.7 | 33.4 | 48.6 | 50 at tt | schematic, extracted divider |
-| First compared bit (ns) | 55.47 | 106.78 | 66.46 | 60.47 |  | schematic, extracted divider |
-| Timing margin at an estimated 1e-12 (UI) | 0.531 | 0.560 | 0.524 | 0.587 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
-| Interpolator code, taps (pre, post1, post2) | 6, (-1, -5, 0) | 29, (-1, -6, 0) | 62 one turn back, (0, -6, 1) | 13, (-1, -6, 0) |  | trained by the logic on the model |
-| Training (word clocks) | 21341 | 21013 | 39858 | 21201 |  | logic on the model, Icarus |
-| Margin scan open points (of 256) | 74 | 73 | 63 | 70 |  | logic on the model, Icarus |
-| Sampling-instant spacing error (ps) | 2.56 | 3.17 | 3.81 | 1.20 |  | schematic, extracted divider, sampling run |
-| Receiver load on each data pad (ohm) | 50.0 | 74.5 | 45.2 | 34.2 |  | schematic, extracted divider, sampling run |
+| Eye height at the latch inputs (mV) | 81.5 | 64.9 | 68.0 | 64.0 | 50 at the slow corners | schematic, extracted divider |
+| Model eye on the same decisions (mV) | 85.0 | 77.4 | 75.3 | 67.2 |  | model, noise-free |
+| Model against transistors (%) | 4.30 | 19.18 | 10.68 | 4.94 | 20 | model and schematic, extracted divider |
+| Energy per bit, both supplies (pJ) | 40.7 | 33.7 | 33.5 | 48.6 | 50 at tt | schematic, extracted divider |
+| First compared bit (ns) | 55.87 | 106.37 | 65.77 | 61.07 |  | schematic, extracted divider |
+| Timing margin at an estimated 1e-12 (UI) | 0.567 | 0.433 | 0.514 | 0.473 | 0.25 | model, 5 mV rms noise and 1 ps rms jitter |
+| Interpolator code, taps (pre, post1, post2) | 4, (-1, -6, 0) | 26, (-1, -6, 1) | 29, (-1, -6, 1) | 12, (-1, -5, 0) |  | trained by the logic on the model |
+| Training (word clocks) | 21385 | 21069 | 21013 | 21223 |  | logic on the model, Icarus |
+| Margin scan open points (of 256) | 76 | 63 | 65 | 68 |  | logic on the model, Icarus |
+| Sampling-instant spacing error (ps) | 3.25 | 2.03 | 3.83 | 4.43 |  | schematic, extracted divider, sampling run |
+| Receiver load on each data pad (ohm) | 50.1 | 74.2 | 45.2 | 34.2 |  | schematic, extracted divider, sampling run |
 | Samplers' track time constant (ps) | 12.0 | 20.6 | 14.7 | 8.6 |  | schematic, front-end bench |
-| Lane bench CPU, shared machine (s) | 810 | 803 | 1104 | 1076 | 1800 (budget) | ngspice and Icarus |
+| Lane bench CPU (s) | 1197 | 1271 | 1560 | 1501 | 1800 (budget) | ngspice and Icarus, beside the run's other benches |
 
-The model bench runs the idle-and-wake deck at its own corner and then idles and wakes the logic on the model. At
-each corner (commit eea0a83 at slow_hot and d164e13 at the others) the last errored word came 12 to 20 word
-clocks after the wake, against 128, with no changed code and 23.4 to 37.8 ns of settling on the schematic. Idle
-keeps half the current of the samplers, taps and latches and all of the VICs', and takes 28 to 29 % off the
-deck's vcc current. The design notes give the idle figures.
+The model bench runs the idle-and-wake deck at its own corner and then idles and wakes the logic on the model.
+In run K the last errored word came 16, 16, 16 and 20 word clocks after the wake at tt, slow_hot, slow_cold and
+fast_cold, against 128, with no changed code and 27.4, 23.4, 26.6 and 37.8 ns of settling on the schematic. The
+model bench took 747 to 906 CPU s. Idle keeps half the current of the samplers, taps and latches and all of the
+VICs', and takes 28 to 29 % off the deck's vcc current. The design notes give the idle figures.
 
-The table below gives the block figures of run G and the logic bench on the pipelined logic (`tb/run.py` on
-commit eaa66b7).
+With the forwarded clock pads at rest the interpolator's hysteresis pair holds div8 still, so clk312 stops
+instead of running near 540 MHz. `make noclock` counted 0 MHz at rest and after an 8 ns clock burst, and
+1250.1 to 1250.2 MHz during it, at the four corners (design notes, section 8, Divider without a clock).
 
-| Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source, run |
-|---|---|---|---|---|---|---|
-| Interpolator INL (ps) | 1.05 | 0.92 | 1.54 | 1.46 | 8 | schematic, interp bench |
-| Interpolator backward steps | 0 | 0 | 0 | 0 | 0 | schematic, interp bench |
-| Phase spacing error, nominal (ps) | 1.98 | 1.94 | 2.42 | 0.86 | 6 | schematic, extracted divider, divider bench |
-| Phase spacing error, 20 mismatch samples (ps) | 22.46 at most |  |  |  | 6 | schematic, extracted divider, divider bench (pending) |
-| Latch offset after trim, 20 mismatch samples (mV) | 4.14 at most |  |  |  | 8 | schematic, latch bench |
-| Interpolator flop settling after ck (ns) | 0.30 | 0.42 | 0.46 | 0.22 | 0.7 at slow_cold | schematic, interp bench |
-| Logic bench: failed cases, cases, unknown outputs after reset | 0, 16, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus, logic bench on eaa66b7 |
-
-The logic goes through the kit's stock OpenROAD flow. A hand run of `flow/run.py` on commit e0c820a gave the
-routed figures below, timed with OpenROAD on the flow's extracted parasitics with a 5 % derate.
-
-| Figure | slow | fast | Limit |
-|---|---|---|---|
-| Setup slack (ns) | +0.1023 | +1.0942 | 0 |
-| Hold slack (ns) | +0.2365 | +0.0703 | 0 |
-| Router violations | 0 |  | 0 |
-| Cells, registers | 14521, 2216 |  |  |
-| Flow CPU (s) | 6821 |  | 1200 (budget) |
-
-The table below gives the drawn divider's figures of run G, from `signoff run signoff/divider.toml`. DRC found
-no violation in div8 or phase_buf, LVS matched 53 devices and 13 ports in div8 and 50 devices and 15 ports
-in phase_buf, and the extraction gave 483.1 fF and 180.8 fF of wiring on areas of 23960 and 1953 um2.
-Mismatch is not simulated in this configuration.
+The table below gives the block figures and the logic bench of run K.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Phase spacing error (ps) | 1.98 | 1.94 | 2.42 | 0.86 | 6 | extracted div8 and phase_buf, divider bench |
-| Latch clock after the hold edge (ps) | 245.7 to 247.6 | 241.0 to 244.3 | 242.2 to 245.7 | 249.6 to 251.2 |  | extracted, divider bench |
-| div8 supply current (mA) | 8.28 | 7.69 | 7.18 | 9.11 |  | extracted, divider bench |
-| phase_buf supply current, each (mA) | 4.86 | 4.42 | 4.11 | 5.45 |  | extracted, divider bench |
-| Largest npn13G2 VCE (V) | 1.431 | 1.241 | 1.538 | 1.569 | 1.6, over 1.4 only with a held base | extracted, divider bench |
+| Interpolator INL (ps) | 1.09 | 1.02 | 1.56 | 1.51 | 8 | schematic, interp bench |
+| Interpolator backward steps | 0 | 0 | 0 | 0 | 0 | schematic, interp bench |
+| Phase spacing error, nominal (ps) | 2.04 | 1.97 | 2.45 | 0.94 | 6 | schematic, extracted divider, divider bench |
+| Phase spacing error, 20 mismatch samples (ps) | 21.61 at most |  |  |  | 6 | schematic, extracted divider, divider bench (pending) |
+| Latch offset after trim, 20 mismatch samples (mV) | 4.34 at most |  |  |  | 8 | schematic, latch bench |
+| Interpolator flop settling after ck (ns) | 0.30 | 0.42 | 0.46 | 0.22 | 0.7 at slow_cold | schematic, interp bench |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 17, 0 |  |  |  | 0, 6 at least, 0 | model at design values, Icarus |
 
-The phase spacing with mismatch (22.46 ps against 6 ps) and the model against transistors (20.24 % at slow_cold
-against 20 %) are the two rows of the specification not met. They and every part not built yet are listed in
-`signoff/pending`, which CI prints. The design notes record each design failure with its cause and fix, and the design review
-lists every review finding with what covers it.
+The logic goes through the kit's stock OpenROAD flow as the sign-off's flow bench, timed with OpenROAD on the
+flow's extracted parasitics with a 5 % derate. Its figures in run K are below.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Setup slack (ns) | +0.1084 | +0.8590 | 0 |
+| Hold slack (ns) | +0.2187 | +0.0578 | 0 |
+| Router violations | 0 |  | 0 |
+| Cells | 14925 |  |  |
+| Flow CPU (s) | 2416 |  | 1200 (budget) |
+
+The table below gives the drawn divider's figures of run K, from `signoff run signoff/divider.toml`. DRC found
+no violation in div8 or phase_buf, and LVS matched both cells. Mismatch is not simulated in this configuration.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Phase spacing error (ps) | 2.04 | 1.97 | 2.45 | 0.94 | 6 | extracted div8 and phase_buf, divider bench |
+| Latch clock after the hold edge (ps) | 246.2 to 248.5 | 240.7 to 243.9 | 242.2 to 245.4 | 249.4 to 251.7 |  | extracted, divider bench |
+| div8 supply current (mA) | 8.28 | 7.69 | 7.17 | 9.11 |  | extracted, divider bench |
+| phase_buf supply current, each (mA) | 4.86 | 4.42 | 4.11 | 5.45 |  | extracted, divider bench |
+| Largest npn13G2 VCE (V) | 1.413 | 1.253 | 1.528 | 1.552 | 1.6, over 1.4 only with a held base | extracted, divider bench |
+
+The phase spacing with mismatch (21.61 ps against 6 ps) is the one row of the specification not met. It and
+every part not built yet are listed in `signoff/pending`, which CI prints. The design notes record each design
+failure with its cause and fix, and the design review lists every review finding with what covers it.
 
 ## Use
 
