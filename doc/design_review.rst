@@ -60,9 +60,9 @@ R9     serious   The agreement row compared a     The model runs noise-free on  
                                                                                    model follows the slices and bits that it is
                                                                                    given.
 R10    serious   The current budget left out      Full budget of about 36 pJ/bit   The lane bench prints the supply current of
-                 taps, buffers, converters and                                     every block beside energy_pj: 40.5 pJ/bit at
-                 terminations                                                      tt on schematics, phase_buf the largest at
-                                                                                   38.8 mA, in run A of the Results.
+                 taps, buffers, converters and                                     every block beside energy_pj: 40.7 pJ/bit at
+                 terminations                                                      tt, phase_buf the largest at 38.8 mA, in
+                                                                                   run K of the README.
 R11    blocking  A whole CI run came to 195 to    200 CPU minutes with faults,     The lane bench prints its CPU seconds and CI
                  299 CPU minutes                  short block benches, the lane    prints its core count, wall time and CPU time.
                                                   cut to warm-up and 127 bits      The make target for the time on two cores is

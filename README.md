@@ -52,8 +52,7 @@ the sign-off's bench time-outs were then raised to about three times the longest
 lane 120 and model 60 minutes).
 
 Earlier runs that the design notes and the pending list cite are all `.ci/run` on a clean clone with an empty
-HOME: run G on commit df69310, run H on commit e1b9283, run I on commit 8d1f816 and run J on commit e19e20e. Run
-A, which the design review cites, is the first lane's run, whose figures the design review gives.
+HOME: run G on commit df69310, run H on commit e1b9283, run I on commit 8d1f816 and run J on commit e19e20e.
 
 Each lane run is a noiseless transient with a fixed PRBS7 stimulus. It compares the bits from the first word
 whose oldest bit was sampled after the clock ran, which shows that the lane carries data at that corner and
