@@ -1736,6 +1736,17 @@ alone, and every later word is still judged. Read again from that run's
 record, the lane gave 0 errors in 128 bits, an eye of 87.0 mV and 6.2 %
 between model and transistors at slow_hot.
 
+Sign-off time-outs. CI's own run of commit e19e20e ended in SIGNOFF FAIL
+after 6907 s, where run J of the README, ``.ci/run`` on a clean clone of the
+same commit on this machine, ended SIGNOFF OPEN in 3083 s with the same lane
+figures as run I. Only the end of CI's log was kept, so the failing item is
+not known. The whole run was 2.2 times slower there, and at that rate the
+model bench at fast_cold (1124 s in run J against a 40-minute time-out) and a
+flow of 50 minutes or more (its router varies) would have been cut off, which
+the sign-off counts as a failure. The time-outs are now about three times the
+longest wall time seen here: 180 minutes for the flow, 120 for a lane bench
+and 60 for a model bench. Run K (``.ci/run`` on commit 58cc31f) took 2747 s.
+
 Model
 -----
 
