@@ -1721,8 +1721,68 @@ Sampling spacing. With the sampling ramp 2.4 ns after the clock's arrival,
 where it had been about 4.9 ns, the spacing error of the sampling run is
 3.25 ps at tt (slice 7 early, commit 42e5be4), 3.51 ps at slow_hot (commit
 475fde8) and 2.71 ps at fast_cold (commit c2a0437), against 0.50 ps at tt in
-CI's sign-off run on commit 9416972. The clock path may still be settling
-2.4 ns after the clock arrives. This is not resolved.
+CI's sign-off run on commit 9416972. In run K of the README (``.ci/run`` on
+commit 58cc31f) it is 3.25, 2.03, 3.83 and 4.43 ps at tt, slow_hot, slow_cold
+and fast_cold, where the divider bench gives 2.04, 1.97, 2.45 and 0.94 ps. The
+attempts below ask whether the clock path is still settling 2.4 ns after the
+clock arrives.
+
+1. Ramp moved later, not settled. The sampling decks of run K at tt and
+   fast_cold (schematic, extracted divider) were copied by hand, and the
+   data's step, flat level and ramp were moved 2.5 and 5 ns later, with the
+   stop moved alike. Each copy ran once in ngspice on one core, and its record
+   was read with ``sampling_figures`` of ``benches/lane.py`` on commit
+   27888a8. Read the same way, the records of run K give the bench's 3.25 and
+   4.43 ps again. The track-clock figure is the spacing error of the falling
+   zero crossings of the eight track clocks (trkp minus trkn), the nodes that
+   the divider bench measures, taken one clock period at a time over the
+   ramp. The last column takes each slice's instant as its track clock's
+   crossing during the ramp plus one lag common to all slices, the median of
+   effective instant minus crossing over every hold of the ramp.
+
+   The table below gives the spacing error against the ramp's start, counted
+   from the clock's arrival at the pads.
+
+   ==========  ==========  ========  ================  ===================
+   Corner      Ramp start  Bench     Track clocks      Crossing plus lag
+   ==========  ==========  ========  ================  ===================
+   tt          2.4 ns      3.25 ps   1.27 to 1.60 ps   1.25 ps
+   tt          4.9 ns      2.47 ps   1.28 to 1.36 ps   1.36 ps
+   tt          7.4 ns      2.14 ps   1.38 to 1.44 ps   1.41 ps
+   fast_cold   2.4 ns      4.43 ps   0.72 to 0.85 ps   0.69 ps
+   fast_cold   4.9 ns      1.50 ps   0.93 to 1.15 ps   0.93 ps
+   fast_cold   7.4 ns      3.52 ps   0.74 to 0.94 ps   0.84 ps
+   ==========  ==========  ========  ================  ===================
+
+   The track clocks settle early. At tt their spacing error is 7.3 ps in the
+   first period, 1.86 ps at 1.4 ns, 1.40 ps at 3.0 ns and 1.25 to 1.44 ps from
+   3.8 ns to the end of the runs at 9.4 ns. At fast_cold it is 0.62 to 1.27 ps
+   from 1.7 ns on. The clock path is therefore settled to within about 0.3 ps
+   when the bench's ramp starts. The lane's loads and bias add no spacing error
+   of note to the divider bench's 2.04 and 0.94 ps at tt and fast_cold, the
+   lane's track clocks reading at most 0.21 ps more at fast_cold. The bench's
+   own figure falls towards the divider bench's at tt but does not settle at
+   fast_cold, where it rises again at 7.4 ns.
+
+   The scatter comes from the ramp readout. Each slice's effective instant
+   lies a nearly fixed lag before its track clock's crossing, 11.3 to 11.9 ps
+   at tt (about the track time constant) and 6.7 to 9.0 ps at fast_cold. In
+   five of the six runs the hold 0.63 to 0.66 ns into the ramp reads 2.0 to
+   3.5 ps earlier than that lag. At tt it falls on the next slice each time
+   the ramp moves by 2.5 ns (25 UI), and with that hold replaced by its
+   crossing plus the common lag the bench's figure becomes 1.29, 1.33 and
+   1.66 ps. At fast_cold it becomes 2.01, 1.50 and 2.10 ps, the rest coming
+   from the spread of the lag. The pad carries a ripple of about 0.25 mV each
+   way on the ramp's 0.30 mV/ps at tt, worth about 1 ps, which covers the
+   spread but not that hold, whose cause was not found. Each slice sees the
+   ramp only once or twice, so one bad hold is not outvoted.
+
+   Moving the ramp was not taken into the bench. The next step is a bench
+   change in ``sampling_figures``: take each slice's sampling instant from its
+   track clock's falling crossings over the ramp, plus the common lag from
+   the ramp's holds as in the last column. The ramp would then give the gain,
+   the lag and the skew, but not the spacing, and a bad hold would move every
+   slice alike.
 
 Power-up word. With the extracted divider, the slow_hot lane bench of
 ``.ci/run`` on a state that the history does not keep stopped on "q0 is 0.793 V at the clk312 edge
