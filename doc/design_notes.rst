@@ -2293,6 +2293,55 @@ xdiodep_pre stalling in the operating point, and the other 16 gave at most
 search, so this failure is older than attempt 4. It stands in the pending
 list.
 
+The NaN message alone is harmless, because sample 1 prints it too and then
+converges. In the failing samples the Newton iteration diverges, every node
+not tied to a voltage source ends as NaN, and dynamic gmin, true gmin and
+source stepping and the transient operating point all fail in turn. The
+attempts below were hand copies of the deck that ``taskset -c 0,1 signoff sim
+signoff/drole.toml latch --corner fast_cold -j 1 --samples 5`` wrote on
+commit 27888a8, whose latch bench and cells are those of commit 9a590a5. The
+copies changed only the seed and the added lines, and they ran one ngspice
+thread each on schematics.
+
+1. Longer gmin and source stepping (``.option gminsteps=200 srcsteps=200
+   itl1=1000 itl6=200``). The operating point still failed in all four
+   samples, in the same way.
+2. ``.nodeset`` from the operating point of sample 1 at fast_cold. Held on the
+   regenerative pair alone (sump, sumn, xlatch.regen and xlatch.tail), it
+   changed nothing. Held on every node of the deck, it gave all four
+   samples an operating point and a full bench run, with 13 of 13
+   transients. Subsets behaved without pattern: the rails alone rescued
+   samples 4 and 13, the tap internals alone sample 12, and every node except
+   the tap internals (89 nodes) all four.
+3. A supply ramp. Vcc and Vdd rose from 0 to their values in 2 ns with the
+   latch clock held at its levels at time 0, a 6 ns transient ran from zero
+   (``uic``), and every node voltage at its end became the ``.nodeset``
+   of the same sample's deck. All four samples ran, and their figures agree
+   with attempt 2 to within 0.3 uV of offset. Samples 1 and 3, which run
+   without help, gave the figures of signoff sim to every printed digit with
+   their own ramp's nodeset, so the nodeset moves no result.
+
+The samples that attempts 2 and 3 recovered gave the figures in the table
+below (attempt 2).
+
+======  =========  =========  ======  ========
+Sample  trim_code  offset_mv  lsb_mv  regen_ps
+======  =========  =========  ======  ========
+2       29         0.0133     4.25    38.9
+4       31         1.85       4.25    38.8
+12      22         2.60       4.27    39.9
+13      38         3.65       4.19    38.6
+======  =========  =========  ======  ========
+
+With the other 16 samples of commit 9a590a5, the largest offset at fast_cold
+over all 20 is 3.65 mV (sample 13) against 8 mV. The bench change that would
+carry attempt 2 is a ``.nodeset`` block in benches/latch.spice for every
+node, taken from a converged sample at fast_cold as in attempt 2. Attempt 3
+needs a second ngspice run before the deck and does not fit one bench deck.
+Because partial nodesets rescued samples at random, the block would have to
+be shown on the 20 samples at all four locked corners, with their figures
+unchanged, before the bench takes it.
+
 Divider at ff, bcs and 125 C. Through signoff sim, with div8 and phase_buf
 extracted, the bench now runs through at both ends of the supplies, with
 1.49 ps of spacing error at fast_hot_low_supply and 1.01 ps at the fast-hot
