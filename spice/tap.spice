@@ -50,13 +50,4 @@ xhold1 idle1  vref leg1  vss sg13_lv_nmos w=5u l=0.13u m=2
 xhold2 idle2  vref leg2  vss sg13_lv_nmos w=5u l=0.13u m=4
 xhold3 idle3  vref leg3  vss sg13_lv_nmos w=5u l=0.13u m=8
 
-* set leg keepers
-* With its bit set, a leg's PMOS and its device at vref are both off, and the
-* node between them would keep its power-up level. A high resistor ties it to
-* the leg, and it carries only a few uA around xhold while the bit is clear.
-xkeep0 idle0 leg0 vss rhigh w=0.5u l=36u  ; about 4 uA with the bit clear
-xkeep1 idle1 leg1 vss rhigh w=0.5u l=36u
-xkeep2 idle2 leg2 vss rhigh w=0.5u l=36u
-xkeep3 idle3 leg3 vss rhigh w=0.5u l=36u
-
 .ends tap
