@@ -1585,10 +1585,12 @@ written as ``benches/crossed.py`` writes it, one ngspice run at a time.
     pending list. A reset for div8, so that the power-up ends in one state,
     comes before the next attempt.
 
-11. Set tap leg's node, attempt 2, not taken yet. The node floats because
-    vcc rises before vdd. While vdd is low, the leg's PMOS is on and charges
-    the node with neu, which follows vcc up in the power-up. Once vdd and the
-    bit are up, no device is left to pull it back. Attempt 2 adds no switch.
+11. Set tap leg's node, attempt 2, not taken yet. The node is charged in
+    the power-up, where vcc rises over the first 1 ns and vdd over the next.
+    While vdd is low, the leg's PMOS is on and the node follows neu to about
+    1.3 V. As the bit rises with vdd, the PMOS turns off and its gate lifts
+    the node to 1.45 V at fast_cold, and nothing pulls it down after that.
+    Attempt 2 adds no switch.
     A high resistor (rhigh, 0.5 by 36 um, 102 kohm at fast_cold) runs from
     each leg's node to its own leg, so a set leg's node sits at the leg's
     level. With the bit clear the resistor carries 5.4 uA around the device
@@ -1616,21 +1618,22 @@ written as ``benches/crossed.py`` writes it, one ngspice run at a time.
     Sampling spacing error          4.43 ps          5.77 ps
     ==============================  ===============  ================
 
-    The tap gains are within 2e-5 of run K's. A hand run of the same
-    wake deck at fast_cold, with the idle and leg nodes of both slices' taps
+    The tap gains are within 2e-5 of run K's. A hand run of the same wake
+    deck at fast_cold, with the idle and leg nodes of both slices' taps
     saved over the whole run, held xtpre0's node at 0.639 V at most in the
     4 ns of active run before idle, 0.676 V at the end of idle and 0.698 V
     at most from the clocks' start to the end. The same deck without the
     resistors gave 1.391, 1.349 and 1.391 V. During the supply ramp the node
-    still reached 1.213 V (1.447 V without the resistors). That is below the
-    limit, but the stress runs do not cover the ramp.
+    still reached 1.213 V (1.447 V without the resistors). That is below
+    1.32 V, but the stress runs do not cover the ramp.
 
     As with the switch, div8 ended its power-up in another state. Slice 0
     sampled at 121.8 ps against 721.4 ps, so the phases were rotated by two
     slices, and training found other codes in almost twice the word clocks.
     The resistors do not connect to div8, and how they change its power-up
-    was not traced. Before the change is taken, the model bench at tt, slow_hot and
-    slow_cold must give the slices' sg13_lv maximum below 1.32 V. A lane run
+    was not traced. Before the change is taken, the model bench at tt,
+    slow_hot and slow_cold must give the slices' sg13_lv maximum below
+    1.32 V. A lane run
     at all four corners must then run through its power-up (slow_cold stalled
     with the switch) and give 0 errors in 128 bits, an eye of at least 50 mV
     at the slow corners and a model within 20 % of the transistors. The
