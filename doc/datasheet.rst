@@ -251,11 +251,16 @@ During training the far end must send the sequence below.
 2. The 32-bit marker, 16 ones then 16 zeros, within the marker time-out
    after the end of the trim. A marker that starts between 4096 and 16384
    word clocks after training starts meets both bounds.
-3. PRBS7 (x^7 + x^6 + 1) from seed 7F, starting with the bit after the marker
-   and repeated without a break until training has ended.
+3. PRBS7 (x^7 + x^6 + 1) whose first seven bits after the marker are ones
+   (seed 7F), repeated without a break until training has ended. The bits
+   after the marker therefore begin 1111111 0000001 0000011. A far end built
+   as a shift register loaded with 7F must send its seven seed bits before its
+   first feedback bit.
 
-A margin scan also needs the far end to send PRBS7. Training starts on the
-release of rst_ni and on a write to CONTROL.
+A margin scan also needs the far end to send the PRBS7 of item 3, continued
+without a break from training until the scan has ended, because the scan
+sets the framed bit only for that sequence in that phase. Training starts on
+the release of rst_ni and on a write to CONTROL.
 
 6 Training
 ==========

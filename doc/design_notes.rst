@@ -767,7 +767,8 @@ results are averaged into the shared taps. Slice 7 then returns to its trimmed
 threshold and takes the shared taps.
 
 Framing in step 6 locks a PRBS7 generator to slices 0 to 6, finds its index
-in the sequence from seed 7F, and adds the difference from the index that the
+in the PRBS7 whose first seven bits after the marker are ones (seed 7F), and
+adds the difference from the index that the
 marker predicts (within 63 bits) to the word rotation. A genuine marker
 frames within 3 bits, so a larger difference means that the edge found was
 not the marker's, and training fails with code 6. The same search after a
@@ -812,7 +813,8 @@ Each counter takes the sum of a word's four clocks in slot 3, and its carries
 move one segment a clock, so they have settled by the next slot 3, where the
 register port samples it. A read therefore never sees a carry in flight.
 ERRORS stops within 128 of its top and ERRORED_WORDS at its top.
-The margin scan runs only on a trained lane, with the far end sending PRBS7.
+The margin scan runs only on a trained lane, with the far end sending the
+training PRBS7 continued without a break.
 It walks 16 codes down, then measures 32 codes upwards at eight thresholds of
 slice 7 each (four words of settling, eight measured), and walks 15 codes back
 down, so it ends on the trained code with zero net turns. A word is errored
@@ -826,7 +828,8 @@ carries 32 decisions that the lane model (``model/link.py``) gives for the
 codes rx_logic shows, so every loop of the training closes around the model.
 A small wrapper (``tb/rx_logic_tb.sv``) takes 128 decisions every four cycles.
 The far end rests at differential zero for 1024 word clocks, then sends the
-32-bit marker and PRBS7 from seed 7F. The untrimmed offsets are drawn with
+32-bit marker and PRBS7 whose first seven bits after the marker are ones
+(seed 7F). The untrimmed offsets are drawn with
 seed 7 at 15 mV rms, the start rotation of the word is a whole number of
 slices drawn from each case's seed, and the model runs without noise or
 jitter. In idle the bench repeats the last word, and after every rise of

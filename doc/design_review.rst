@@ -266,4 +266,8 @@ T4     minor     Each wake counted errors on a    Counting resumes 24 word clock
                  clean lane from bits captured    after en_data rises              (Verilator): idle with zeros and with random
                  in idle                                                           bits, ERRORS and ERRORED_WORDS unchanged over
                                                                                    64 clean words after each wake.
+T5     minor     Seed 7F also reads as feedback   Datasheet section 5.3 puts       No bench covers it. Documents only.
+                 bits first, seven bits later,    seven ones first after the
+                 which ends in code 6 on landed   marker
+                 logic (Icarus, tt)
 =====  ========  ===============================  ===============================  ===============================================
